@@ -1,0 +1,55 @@
+# PLEAT make targets. `make loop` (CORNER=tt by default) is the main job; `make test` is the test command.
+CORNER ?= tt
+MODE ?= shaped
+CORNERS := tt ss ff ss_fastrc ff_slowrc
+PYTHON ?= python3
+LEAVES := $(sort $(basename $(notdir $(wildcard blocks/*.sch))))
+NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
+
+export CORNER
+
+.PHONY: all loop bands model budget flow wires datasheet test netlists swap review plots check-corner
+
+all: netlists
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "make: no corner '$(CORNER)': the corners are $(CORNERS)" >&2; exit 2;; esac
+
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: blocks/%.sch $(wildcard blocks/%.sym) xschemrc tools/netlist.sh
+	@tools/netlist.sh build/netlists $<
+
+# Whole loop on transistors at one corner, N = 16, from loop close (codes driven by the bench until the logic exists).
+loop: check-corner netlists
+	$(PYTHON) benches/loop.py --csv build/work/$(CORNER)/lock_$(CORNER).csv
+
+# Tuning curves, coverage, overlap and gain of every band, both modes (printed side by side).
+bands: check-corner netlists
+	$(PYTHON) benches/bands.py
+
+# Behavioural closure first, then each block swapped for its transistors, one at a time (tt).
+swap: netlists
+	$(PYTHON) benches/swap.py
+
+# Design benches for the review's findings (docs/review.md): F3 port and loop arithmetic, F4 window, F5 monitor, F9 pump.
+review: check-corner netlists
+	$(PYTHON) benches/vco_port.py
+	$(PYTHON) benches/pfd_lockwin.py
+	$(PYTHON) benches/refmon.py
+	$(PYTHON) benches/cp_sweep.py
+	$(PYTHON) benches/divider.py
+
+plots: netlists
+	$(PYTHON) tools/plot_bands.py
+	$(PYTHON) tools/plot_lock.py
+
+model budget flow wires datasheet:
+	@echo "make $@: not built yet; its rows are listed in signoff/pending" >&2; exit 1
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/pleat.toml
+	@echo "--- signoff/pending (open items, each with its reason) ---"
+	@cat signoff/pending

@@ -1,0 +1,139 @@
+"""PLEAT bench runner: corner header, leaf netlists, one ngspice run in one folder, measures read strictly.
+
+Under `signoff` the corner comes from $SIGNOFF_HEADER and the leaves from $SIGNOFF_NETLIST; run from make, the
+header is built from signoff/pleat.limits.toml for $CORNER (default tt) and the leaves from build/netlists/.
+Every run is single-threaded (one ngspice thread a run) and any error, abort or failed measure raises SimError.
+"""
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corners():
+    lim = tomllib.loads((ROOT / "signoff/pleat.limits.toml").read_text())
+    return {c["name"]: c for c in lim["corner"]}
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or "tt"
+
+
+def header(overrides=None):
+    """The corner's header: models, temperature, vdd and the corner parameters (cwire, rspread, cspread)."""
+    overrides = overrides or {}
+    if os.environ.get("SIGNOFF_HEADER") and not overrides:
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cs = corners()
+    name = corner_name()
+    if name not in cs:
+        raise SimError(f"unknown corner '{name}': the corners are {', '.join(cs)}")
+    c = cs[name]
+    params = dict(c.get("params", {}))
+    for k, v in os.environ.items():  # signoff's --at reaches a command as SIGNOFF_<PARAM>
+        if k.startswith("SIGNOFF_") and k[8:].lower() in params:
+            params[k[8:].lower()] = float(v)
+    params.update(overrides)
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    lines = [f"* {name}", f".include {pdk}/asap7/models/ngspice/{MODELS[c['process']]}",
+             f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def vdd():
+    return float(os.environ.get("SIGNOFF_VDD") or corners()[corner_name()]["vdd"])
+
+
+def netlist_includes():
+    """.include lines for the leaves and the SPICE levels above them."""
+    out = []
+    if os.environ.get("SIGNOFF_NETLIST"):
+        out.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
+    else:
+        nl = sorted((ROOT / "build/netlists").glob("*.spice"))
+        if not nl:
+            raise SimError("no leaf netlists in build/netlists: run 'make netlists'")
+        out += [f'.include "{p}"' for p in nl]
+    out += [f'.include "{p}"' for p in sorted((ROOT / "blocks/levels").glob("*.spice"))]
+    return "\n".join(out) + "\n"
+
+
+def workdir(name):
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/work" / corner_name())
+    d = base / name
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+_FATAL = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no convergence|"
+                    r"cannot|unknown|could not|fatal|doAnalyses: ).*$")
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run(deck, d, name="run", timeout=None, expect_failed=()):
+    """Run one ngspice deck in folder d; return the measures it printed as a dict of floats.
+
+    The deck must end its control block with 'echo PLEAT_END' (added here) so a run that stopped early is caught.
+    """
+    d = Path(d)
+    (d / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n")
+    text = deck.rstrip() + "\n"
+    if ".control" in text:
+        text = text.replace(".endc", "echo PLEAT_END\n.endc", 1)
+    (d / f"{name}.sp").write_text(text)
+    try:
+        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{d}/{name}.sp: ngspice ran out of time")
+    log = p.stdout + p.stderr
+    (d / f"{name}.log").write_text(log)
+    bad = [m.group(0) for m in _FATAL.finditer(log)
+           if "warning" not in m.group(0).lower() and "model issue" not in m.group(0).lower()]
+    if p.returncode != 0 or bad:
+        raise SimError(f"{d}/{name}.log: ngspice failed (exit {p.returncode}): {bad[:3]}")
+    if ".control" in text and "PLEAT_END" not in log:
+        raise SimError(f"{d}/{name}.log: the run stopped before its end")
+    failed = [ln for ln in log.splitlines() if re.search(r"\bfailed\b", ln, re.I)]
+    failed = [ln for ln in failed if not any(e in ln for e in expect_failed)]
+    if failed:
+        raise SimError(f"{d}/{name}.log: a measure failed: {failed[:3]}")
+    return {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(log)}
+
+
+def _netlist_files():
+    if os.environ.get("SIGNOFF_NETLIST"):
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        files = [Path(m) for m in re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.M)]
+    else:
+        files = sorted((ROOT / "build/netlists").glob("*.spice"))
+    return files + sorted((ROOT / "blocks/levels").glob("*.spice"))
+
+
+def mismatched_includes(d, seed, sigma=8e-3):
+    """.include lines for copies of the netlists in folder d where every transistor instance carries its own
+    threshold offset, delvtrand = agauss(0, sigma, 1), drawn from ngspice's generator under .option seed=SEED.
+    The product's leaves hold no mismatch: only these copies do."""
+    d = Path(d)
+    out = [f".option seed={int(seed)}"]
+    for f in _netlist_files():
+        text = f.read_text()
+        text = re.sub(r"(?im)^(N\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_\w+.*?)\s*$",
+                      lambda m: f"{m.group(1)} delvtrand={{agauss(0,{sigma},1)}}", text)
+        (d / f"mm_{f.name}").write_text(text)
+        out.append(f'.include "{d / ("mm_" + f.name)}"')
+    return "\n".join(out) + "\n"
+
+
+def header_noseed(overrides=None):
+    """The corner header without its own .option seed line (for decks that set their own seed)."""
+    return re.sub(r"(?im)^\.option\s+seed=\S+\s*$", "", header(overrides))

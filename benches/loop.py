@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+"""Loop bench: the whole PLL on transistors at one corner, N = 16 (4.0 GHz), from loop close.
+
+1. Re-measures at the corner what the loop needs (design-review F11): the ring trim by the logic's counting rule
+   (band 4, vctrl = vmid), the band for 4.0 GHz (binary search at vmid, then the nearer bracketing band whose
+   counts at 0.20 and 0.50 V bracket the target), and the control voltage that gives 4.0 GHz in that band.
+2. Runs the whole deck (blocks/levels/pleat_analog.spice) from loop close: codes fixed by this bench (the logic is
+   not built yet), vctrl, the pump node and C1 started at that voltage (.ic), the divider released so that its
+   first edge meets a reference edge. A 20 ns probe first projects the CPU time of the full run.
+3. Prints, over the last 64 reference cycles: lock_error_ps (worst |ref - fb| edge time at the PFD), power_mw
+   (supply power of the whole analog part), spur_dbc (reference sideband of the output's phase), and the codes.
+
+--behav pfd,cp,... swaps blocks for the stand-ins of benches/behav (the ladder of `make swap`); signoff runs none.
+"""
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import pleat_spice as ps  # noqa: E402
+import vco_tune  # noqa: E402
+
+FREF = 250e6
+TREF = 1 / FREF
+N = 16
+P, S = 8, 0
+PUMP = N - 10          # Icp = I_u*(10 + pump): proportional to N, so the bandwidth holds over N
+HOLD = 64              # reference cycles judged at the end
+T_REF0 = 1e-9          # first reference edge
+LEVEL_BLOCKS = {"vco": "vco", "divider": "divider"}
+
+
+def includes(behav):
+    """Leaf netlists and levels, with the named blocks swapped for their behavioural stand-ins."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        if behav:
+            raise ps.SimError("the behavioural stand-ins are for design runs, not for signoff")
+        return ps.netlist_includes()
+    lines = []
+    for f in sorted((ps.ROOT / "build/netlists").glob("*.spice")):
+        if f.stem not in behav:
+            lines.append(f'.include "{f}"')
+    for f in sorted((ps.ROOT / "blocks/levels").glob("*.spice")):
+        if f.stem not in behav:
+            lines.append(f'.include "{f}"')
+    for b in sorted(behav):
+        lines.append(f'.include "{ps.ROOT / "benches/behav" / (b + ".spice")}"')
+    if not any("pleat_analog" in ln for ln in lines):
+        raise ps.SimError("blocks/levels/pleat_analog.spice is missing")
+    return "\n".join(lines) + "\n"
+
+
+def c1_node(behav):
+    """The lf leaf's internal node between R1 and C1 (the 120 pF capacitor), for its .ic."""
+    src = ps.ROOT / ("benches/behav/lf.spice" if "lf" in behav else "build/netlists/lf.spice")
+    if os.environ.get("SIGNOFF_NETLIST"):
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        src = next(Path(p) for p in re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.M) if Path(p).stem == "lf")
+    for ln in src.read_text().splitlines():
+        tok = ln.split()
+        if tok and tok[0].upper().startswith("C") and "120p" in ln:
+            return tok[1] if tok[2] in ("vss", "0") else tok[2]
+    raise ps.SimError(f"{src}: no 120 pF capacitor (C1) found")
+
+
+def bits(value, n):
+    return [(value >> k) & 1 for k in reversed(range(n))]
+
+
+def loop_deck(inc, codes, vlock, c1, t_stop, t_release, t_close, ring_ic, out="loop.dat"):
+    band, trim = codes["band"], codes["trim"]
+    en = [1 if band >= k else 0 for k in range(1, 8)]
+    src = {"bias_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 0, "shaped": 1,
+           "fc_gate": 0, "fc_clr": 1, "bp_sel": 1, "bp_rst_n": 1, "s": S}
+    src.update({f"en{k}": en[k - 1] for k in range(1, 8)})
+    src.update(dict(zip(["trim2", "trim1", "trim0"], bits(trim, 3))))
+    src.update(dict(zip(["pump2", "pump1", "pump0"], bits(PUMP, 3))))
+    src.update(dict(zip(["p3", "p2", "p1", "p0"], bits(P, 4))))
+    lines = [f"* PLEAT loop bench: N = {N}, band {band}, trim {trim}, pump {PUMP}", ps.header(), inc,
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    for name, val in src.items():
+        lines.append(f"V{name} {name} 0 {{{val}*vdd}}")
+    # the reference runs from the start; the divider is held in reset until its first edge will meet a reference
+    # edge, and the pump is enabled (loop close) a quarter cycle after that edge, with the PFD idle
+    lines.append(f"Vdiv_rst div_rst 0 PWL(0 {{vdd}} {t_release:.4e} {{vdd}} {t_release + 20e-12:.4e} 0)")
+    lines.append(f"Vcp_en cp_en 0 PWL(0 0 {t_close:.4e} 0 {t_close + 20e-12:.4e} {{vdd}})")
+    lines.append(f"Vref ref 0 PULSE(0 {{vdd}} {T_REF0:.4e} 20p 20p {TREF / 2 - 20e-12:.4e} {TREF:.4e})")
+    lines.append("xpa ref clk_out bias_en cp_en preset_en preset_sel1 preset_sel0 en1 en2 en3 en4 en5 en6 en7 shaped"
+                 " trim2 trim1 trim0 pump2 pump1 pump0 p3 p2 p1 p0 s div_rst fc_gate fc_clr q8 q7 q6 q5 q4 q3 q2"
+                 " q1 q0 bp_sel bp_rst_n inwin side ref_ok ack vdd vss pleat_analog")
+    lines.append("Cload clk_out 0 20f")
+    lines.append(f".ic v(xpa.vctrl)={vlock:.5f} v(xpa.vcp)={vlock:.5f} v(xpa.xlf.{c1})={vlock:.5f}")
+    lines += vco_tune.start_ic("xpa.xvco") if ring_ic else []
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 5p {t_stop:.5e} 0 5p",
+              f"wrdata {out} v(ref) v(xpa.fb) v(xpa.ck) v(xpa.vctrl) i(Vdd) v(clk_out) v(inwin)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossings(t, v, level, rising=True):
+    s = np.sign(v - level)
+    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def cpu_s():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--behav", default="", help="blocks swapped for behavioural stand-ins, comma-separated")
+    ap.add_argument("--settle", type=int, default=60, help="reference cycles allowed to settle before the hold")
+    ap.add_argument("--csv", help="write the lock transient (t, vctrl, phase error) to this CSV")
+    a = ap.parse_args()
+    behav = {b for b in a.behav.split(",") if b}
+    vdd = ps.vdd()
+    d = ps.workdir("loop" + ("_b_" + "_".join(sorted(behav)) if behav else ""))
+    inc = includes(behav)
+    t0 = cpu_s()
+
+    # 1. re-measure the ring at this corner: trim, band, lock voltage
+    ring_ic = "vco" not in behav
+    tune = vco_tune.Tuner(d, ps.header(), inc, vdd, ring_ic)
+    trim = tune.trim_rule()
+    band, vlock = tune.band_for(N * FREF)
+    print(f"trim_code = {trim}")
+    print(f"band_code = {band}")
+    print(f"vctrl_lock_v = {vlock:.4f}")
+    print(f"remeasure_cpu_min = {(cpu_s() - t0) / 60:.2f}")
+
+    codes = {"band": band, "trim": trim}
+    c1 = c1_node(behav)
+    # 2. a 20 ns probe with the pump off: it times the divider's first edge after its release (the latency) and
+    #    projects the CPU time of the whole run
+    t_rel_probe = 2e-9
+    t1 = cpu_s()
+    ps.run(loop_deck(inc, codes, vlock, c1, 20e-9, t_rel_probe, 1.0, ring_ic, "probe.dat"), d, "probe")
+    probe_cpu = cpu_s() - t1
+    pr = np.loadtxt(d / "probe.dat", skiprows=1)
+    fb1 = crossings(pr[:, 0], pr[:, 2], vdd / 2)
+    fb1 = fb1[fb1 > t_rel_probe]
+    if not len(fb1):
+        raise ps.SimError("probe: no feedback edge within 20 ns of the divider's release")
+    latency = float(fb1[0]) - t_rel_probe
+    k = math.ceil((t_rel_probe + latency - T_REF0) / TREF)
+    t_meet = T_REF0 + k * TREF               # the reference edge that the first fb edge meets
+    t_release = t_meet - latency
+    t_close = t_meet + TREF / 4
+    t_stop = t_meet + (a.settle + HOLD + 0.5) * TREF
+    print(f"divider_latency_ns = {latency * 1e9:.3f}")
+    print(f"cpu_projected_min = {probe_cpu * t_stop / 20e-9 / 60:.1f}")
+    t2 = cpu_s()
+    ps.run(loop_deck(inc, codes, vlock, c1, t_stop, t_release, t_close, ring_ic), d, "loop")
+    print(f"loop_cpu_min = {(cpu_s() - t2) / 60:.1f}")
+
+    # 3. judge the last 64 reference cycles
+    data = np.loadtxt(d / "loop.dat", skiprows=1)
+    t, vref, vfb, vck, vctrl, idd, vout = (data[:, k] for k in range(7))
+    tr = crossings(t, vref, vdd / 2)
+    tf = crossings(t, vfb, vdd / 2)
+    t_hold = t_stop - (HOLD + 0.5) * TREF
+    refs = tr[tr >= t_hold][:HOLD]
+    if len(refs) < HOLD or len(tf) < HOLD:
+        raise ps.SimError(f"only {len(refs)} reference and {len(tf)} feedback edges in the hold window")
+    errs = np.array([tf[np.argmin(np.abs(tf - r))] - r for r in refs])
+    lock_err = float(np.max(np.abs(errs)) * 1e12)
+    w = (t >= refs[0]) & (t <= refs[-1] + TREF)
+    power = float(-np.trapezoid(idd[w], t[w]) / (t[w][-1] - t[w][0]) * vdd * 1e3)
+    # reference spur: phase of the output's edges against a straight line, its component at f_ref
+    te = crossings(t, vck, vdd / 2)
+    te = te[(te >= refs[0]) & (te < refs[0] + HOLD * TREF)]
+    k = np.arange(len(te))
+    fit = np.polyfit(k, te, 1)
+    phase = 2 * math.pi * (te - np.polyval(fit, k)) / fit[0]
+    amp = 2 * abs(np.mean(phase * np.exp(-2j * math.pi * FREF * te)))
+    spur = 20 * math.log10(max(amp / 2, 1e-12))
+    f_out = 1 / fit[0]
+    print(f"f_out_ghz = {f_out / 1e9:.5f}")
+    print(f"mean_phase_error_ps = {np.mean(errs) * 1e12:.2f}")
+    print(f"lock_error_ps = {lock_err:.2f}")
+    print(f"power_mw = {power:.3f}")
+    print(f"spur_dbc = {spur:.1f}")
+    print(f"cpu_min = {(cpu_s() - t0) / 60:.1f}")
+    if a.csv:
+        tt_ = tr[tr > t_meet - 1e-12]
+        pe = np.array([tf[np.argmin(np.abs(tf - r))] - r for r in tt_])
+        vc = np.interp(tt_, t, vctrl)
+        with open(a.csv, "w") as f:
+            f.write("# generated by benches/loop.py --csv: lock transient at corner "
+                    f"{ps.corner_name()}, N = {N}, band {band}, trim {trim}\n")
+            f.write("t_ns,vctrl_v,phase_error_ps\n")
+            for x, y, z in zip(tt_, vc, pe):
+                f.write(f"{x * 1e9:.4f},{y:.5f},{z * 1e12:.3f}\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ps.SimError as e:
+        print(f"loop: {e}", file=sys.stderr)
+        sys.exit(1)

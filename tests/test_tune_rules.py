@@ -1,0 +1,48 @@
+"""The logic's counting rules as the benches apply them (benches/lib/vco_tune.py), on synthetic ring speeds."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches/lib"))
+import vco_tune  # noqa: E402
+
+CASES = [ln.split(",") for ln in (ROOT / "tests/cases/trim_curves.csv").read_text().splitlines()
+         if ln and not ln.startswith("#")]
+
+
+class FakeTuner(vco_tune.Tuner):
+    def __init__(self, band4, step=0.215e9, kvco=1.05e9):
+        self.band4, self.step, self.kvco, self.cache, self.trim = band4, step, kvco, {}, None
+
+    def freqs(self, band, trim, levels, shaped=1):
+        f4 = self.band4[trim]
+        return [f4 + (4 - band) * self.step + self.kvco * (v - 0.35) for v in levels]
+
+
+def test_count_is_what_fcount_reads():
+    assert vco_tune.count(4.0e9) == 256
+    assert vco_tune.count(2.5e9) == 160
+
+
+@pytest.mark.parametrize("case", CASES, ids=[c[0] for c in CASES])
+def test_trim_rule_takes_the_nearer_code_by_count(case):
+    band4 = [float(x) * 1e9 for x in case[1:9]]
+    t = FakeTuner(band4)
+    code = t.trim_rule()
+    target = vco_tune.count(vco_tune.F_TRIM)
+    best = min(range(8), key=lambda c: abs(vco_tune.count(band4[c]) - target))
+    assert code == int(case[9])
+    assert abs(vco_tune.count(band4[code]) - target) == abs(vco_tune.count(band4[best]) - target)
+
+
+@pytest.mark.parametrize("f_ghz", [2.5, 2.75, 3.0, 3.25, 3.5, 3.75, 4.0])
+def test_band_rule_brackets_the_target_and_finds_its_voltage(f_ghz):
+    t = FakeTuner([3.18e9] * 8)
+    t.trim = 3
+    band, v = t.band_for(f_ghz * 1e9)
+    lo, _, hi = t.freqs(band, 3, [0.20, 0.35, 0.50])
+    assert lo <= f_ghz * 1e9 <= hi
+    assert 0.20 <= v <= 0.50
+    assert abs(t.freqs(band, 3, [v])[0] - f_ghz * 1e9) < 1e6
