@@ -33,7 +33,8 @@ N = 16
 P, S = 8, 0
 PUMP = N - 10          # Icp = I_u*(10 + pump): proportional to N, so the bandwidth holds over N
 HOLD = 64              # reference cycles judged at the end
-T_REF0 = 1e-9          # first reference edge
+T_REF0 = 1e-9          # the probe's first reference edge; the reference runs from the start
+T_RELEASE = 10e-9      # divider released after the reference monitor has seen two reference cycles
 LEVEL_BLOCKS = {"vco": "vco", "divider": "divider"}
 
 
@@ -74,7 +75,7 @@ def bits(value, n):
     return [(value >> k) & 1 for k in reversed(range(n))]
 
 
-def loop_deck(inc, codes, vlock, c1, t_stop, t_release, t_close, ring_ic, out="loop.dat"):
+def loop_deck(inc, codes, vlock, c1, t_stop, t_release, t_close, ring_ic, t_ref0, out="loop.dat"):
     band, trim = codes["band"], codes["trim"]
     en = [1 if band >= k else 0 for k in range(1, 8)]
     src = {"bias_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 0, "shaped": 1,
@@ -83,15 +84,15 @@ def loop_deck(inc, codes, vlock, c1, t_stop, t_release, t_close, ring_ic, out="l
     src.update(dict(zip(["trim2", "trim1", "trim0"], bits(trim, 3))))
     src.update(dict(zip(["pump2", "pump1", "pump0"], bits(PUMP, 3))))
     src.update(dict(zip(["p3", "p2", "p1", "p0"], bits(P, 4))))
-    lines = [f"* PLEAT loop bench: N = {N}, band {band}, trim {trim}, pump {PUMP}", ps.header(), inc,
+    lines = [f"* PLEAT loop bench: N = {N}, band {band}, trim {trim}, pump {PUMP}", ps.header(), ps.OPTIONS, inc,
              "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
     for name, val in src.items():
         lines.append(f"V{name} {name} 0 {{{val}*vdd}}")
-    # the reference runs from the start; the divider is held in reset until its first edge will meet a reference
-    # edge, and the pump is enabled (loop close) a quarter cycle after that edge, with the PFD idle
+    # the reference runs from the start; the divider is held in reset until t_release, and the pump is enabled
+    # (loop close) at t_close
     lines.append(f"Vdiv_rst div_rst 0 PWL(0 {{vdd}} {t_release:.4e} {{vdd}} {t_release + 20e-12:.4e} 0)")
     lines.append(f"Vcp_en cp_en 0 PWL(0 0 {t_close:.4e} 0 {t_close + 20e-12:.4e} {{vdd}})")
-    lines.append(f"Vref ref 0 PULSE(0 {{vdd}} {T_REF0:.4e} 20p 20p {TREF / 2 - 20e-12:.4e} {TREF:.4e})")
+    lines.append(f"Vref ref 0 PULSE(0 {{vdd}} {t_ref0:.5e} 20p 20p {TREF / 2 - 20e-12:.4e} {TREF:.4e})")
     lines.append("xpa ref clk_out bias_en cp_en preset_en preset_sel1 preset_sel0 en1 en2 en3 en4 en5 en6 en7 shaped"
                  " trim2 trim1 trim0 pump2 pump1 pump0 p3 p2 p1 p0 s div_rst fc_gate fc_clr q8 q7 q6 q5 q4 q3 q2"
                  " q1 q0 bp_sel bp_rst_n inwin side ref_ok ack vdd vss pleat_analog")
@@ -99,7 +100,7 @@ def loop_deck(inc, codes, vlock, c1, t_stop, t_release, t_close, ring_ic, out="l
     lines.append(f".ic v(xpa.vctrl)={vlock:.5f} v(xpa.vcp)={vlock:.5f} v(xpa.xlf.{c1})={vlock:.5f}")
     lines += vco_tune.start_ic("xpa.xvco") if ring_ic else []
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 5p {t_stop:.5e} 0 5p",
+              f"tran {ps.TMAX:.3g} {t_stop:.5e} 0 {ps.TMAX:.3g}",
               f"wrdata {out} v(ref) v(xpa.fb) v(xpa.ck) v(xpa.vctrl) i(Vdd) v(clk_out) v(inwin)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -119,7 +120,10 @@ def cpu_s():
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--behav", default="", help="blocks swapped for behavioural stand-ins, comma-separated")
-    ap.add_argument("--settle", type=int, default=60, help="reference cycles allowed to settle before the hold")
+    ap.add_argument("--settle", type=int, default=8, help="reference cycles allowed to settle before the hold")
+    ap.add_argument("--hold", type=int, default=HOLD, help="reference cycles judged (64 for the rows; fewer only "
+                    "for quick design runs, which then print no row figure)")
+    ap.add_argument("--codes", help="design runs only: BAND,TRIM,VLOCK instead of the re-measure (no row figure)")
     ap.add_argument("--csv", help="write the lock transient (t, vctrl, phase error) to this CSV")
     a = ap.parse_args()
     behav = {b for b in a.behav.split(",") if b}
@@ -130,9 +134,12 @@ def main():
 
     # 1. re-measure the ring at this corner: trim, band, lock voltage
     ring_ic = "vco" not in behav
-    tune = vco_tune.Tuner(d, ps.header(), inc, vdd, ring_ic)
-    trim = tune.trim_rule()
-    band, vlock = tune.band_for(N * FREF)
+    if a.codes:
+        band, trim, vlock = (f(x) for f, x in zip((int, int, float), a.codes.split(",")))
+    else:
+        tune = vco_tune.Tuner(d, ps.header(), inc, vdd, ring_ic)
+        trim = tune.trim_rule()
+        band, vlock = tune.band_for(N * FREF)
     print(f"trim_code = {trim}")
     print(f"band_code = {band}")
     print(f"vctrl_lock_v = {vlock:.4f}")
@@ -140,27 +147,27 @@ def main():
 
     codes = {"band": band, "trim": trim}
     c1 = c1_node(behav)
-    # 2. a 20 ns probe with the pump off: it times the divider's first edge after its release (the latency) and
-    #    projects the CPU time of the whole run
-    t_rel_probe = 2e-9
+    # 2. a 20 ns probe with the pump off: it times the divider's first edge after its release at T_RELEASE and
+    #    projects the CPU time of the whole run. The whole run is the same deck up to loop close, so its first fb
+    #    edge falls at the same time: the reference's phase is set so that one of its edges meets it there, and the
+    #    pump is enabled (loop close) a quarter cycle later, with the PFD idle.
     t1 = cpu_s()
-    ps.run(loop_deck(inc, codes, vlock, c1, 20e-9, t_rel_probe, 1.0, ring_ic, "probe.dat"), d, "probe")
+    ps.run(loop_deck(inc, codes, vlock, c1, 20e-9, T_RELEASE, 1.0, ring_ic, T_REF0, "probe.dat"), d, "probe")
     probe_cpu = cpu_s() - t1
     pr = np.loadtxt(d / "probe.dat", skiprows=1)
     fb1 = crossings(pr[:, 0], pr[:, 2], vdd / 2)
-    fb1 = fb1[fb1 > t_rel_probe]
+    fb1 = fb1[fb1 > T_RELEASE]
     if not len(fb1):
         raise ps.SimError("probe: no feedback edge within 20 ns of the divider's release")
-    latency = float(fb1[0]) - t_rel_probe
-    k = math.ceil((t_rel_probe + latency - T_REF0) / TREF)
-    t_meet = T_REF0 + k * TREF               # the reference edge that the first fb edge meets
-    t_release = t_meet - latency
+    t_meet = float(fb1[0])
+    ref0 = t_meet - math.floor((t_meet - T_REF0) / TREF) * TREF - 10e-12   # its 20 ps edge crosses mid-rail at t_meet
     t_close = t_meet + TREF / 4
-    t_stop = t_meet + (a.settle + HOLD + 0.5) * TREF
-    print(f"divider_latency_ns = {latency * 1e9:.3f}")
+    hold = a.hold
+    t_stop = t_meet + (a.settle + hold + 0.5) * TREF
+    print(f"divider_latency_ns = {(t_meet - T_RELEASE) * 1e9:.3f}")
     print(f"cpu_projected_min = {probe_cpu * t_stop / 20e-9 / 60:.1f}")
     t2 = cpu_s()
-    ps.run(loop_deck(inc, codes, vlock, c1, t_stop, t_release, t_close, ring_ic), d, "loop")
+    ps.run(loop_deck(inc, codes, vlock, c1, t_stop, T_RELEASE, t_close, ring_ic, ref0), d, "loop")
     print(f"loop_cpu_min = {(cpu_s() - t2) / 60:.1f}")
 
     # 3. judge the last 64 reference cycles
@@ -168,9 +175,9 @@ def main():
     t, vref, vfb, vck, vctrl, idd, vout = (data[:, k] for k in range(7))
     tr = crossings(t, vref, vdd / 2)
     tf = crossings(t, vfb, vdd / 2)
-    t_hold = t_stop - (HOLD + 0.5) * TREF
-    refs = tr[tr >= t_hold][:HOLD]
-    if len(refs) < HOLD or len(tf) < HOLD:
+    t_hold = t_stop - (hold + 0.5) * TREF
+    refs = tr[tr >= t_hold][:hold]
+    if len(refs) < hold or len(tf) < hold:
         raise ps.SimError(f"only {len(refs)} reference and {len(tf)} feedback edges in the hold window")
     errs = np.array([tf[np.argmin(np.abs(tf - r))] - r for r in refs])
     lock_err = float(np.max(np.abs(errs)) * 1e12)
@@ -178,7 +185,7 @@ def main():
     power = float(-np.trapezoid(idd[w], t[w]) / (t[w][-1] - t[w][0]) * vdd * 1e3)
     # reference spur: phase of the output's edges against a straight line, its component at f_ref
     te = crossings(t, vck, vdd / 2)
-    te = te[(te >= refs[0]) & (te < refs[0] + HOLD * TREF)]
+    te = te[(te >= refs[0]) & (te < refs[0] + hold * TREF)]
     k = np.arange(len(te))
     fit = np.polyfit(k, te, 1)
     phase = 2 * math.pi * (te - np.polyval(fit, k)) / fit[0]
@@ -187,9 +194,10 @@ def main():
     f_out = 1 / fit[0]
     print(f"f_out_ghz = {f_out / 1e9:.5f}")
     print(f"mean_phase_error_ps = {np.mean(errs) * 1e12:.2f}")
-    print(f"lock_error_ps = {lock_err:.2f}")
-    print(f"power_mw = {power:.3f}")
-    print(f"spur_dbc = {spur:.1f}")
+    tag = "" if hold == HOLD and not a.codes else f"design_hold{hold}_"   # a design run prints no row figure
+    print(f"{tag}lock_error_ps = {lock_err:.2f}")
+    print(f"{tag}power_mw = {power:.3f}")
+    print(f"{tag}spur_dbc = {spur:.1f}")
     print(f"cpu_min = {(cpu_s() - t0) / 60:.1f}")
     if a.csv:
         tt_ = tr[tr > t_meet - 1e-12]

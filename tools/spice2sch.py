@@ -65,7 +65,7 @@ def main(src, out):
             model = tok[5]
             sym = "pfet" if model.startswith("pmos") else "nfet"
             attrs = dict(t.split("=", 1) for t in tok[6:])
-            devs.append((sym, tok[0], tok[1:5], f"name={tok[0]} model={model} l={attrs.get('l', '21n')} nfin={attrs['nfin']}", comment.strip()))
+            devs.append((sym, tok[0], tok[1:5], f"name={tok[0]} model={model} l={esc(attrs.get('l', '21n'))} nfin={esc(attrs['nfin'])}", comment.strip()))
         elif kind in "CR":
             sym = "capa" if kind == "C" else "res"
             val = " ".join(tok[3:])

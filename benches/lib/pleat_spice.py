@@ -50,6 +50,19 @@ def header(overrides=None):
     return "\n".join(lines) + "\n"
 
 
+# Convergence aid for every transient of the ring: a 1 Gohm shunt from every node to ground. The bank's out
+# branches leave floating plates, which cost ngspice three to four Newton iterations a step without it (measured:
+# band 0, tt, 26 s against 8.9 s for the same 1.5 ns); it leaks at most 0.7 nA a node, which on vctrl is below 2 fs
+# of static phase offset against a 600 uA pump.
+# chgtol: the default 1e-14 C is a hundred times the charge on a 7 nm node, so the step control would ignore the
+# logic's nodes and ngspice loses the step at clock edges (found by designer div); 1e-18 C keeps it.
+# reltol 5e-3: measured on the ring (band 0, tt) it runs 1.6 times faster than 1e-3 and moves the frequency by 0.01%.
+OPTIONS = ".option rshunt=1e9 chgtol=1e-18 reltol=5e-3\n"
+# Largest time step: 2 ps (125 a cycle at 4 GHz). At 3 ps and more, ngspice 45 loses the step ('timestep too small')
+# on the ring's bias nodes with these models (known-traps: ASAP7 may need 1 ps or less).
+TMAX = 2e-12
+
+
 def vdd():
     return float(os.environ.get("SIGNOFF_VDD") or corners()[corner_name()]["vdd"])
 
@@ -103,7 +116,9 @@ def run(deck, d, name="run", timeout=None, expect_failed=()):
         raise SimError(f"{d}/{name}.log: ngspice failed (exit {p.returncode}): {bad[:3]}")
     if ".control" in text and "PLEAT_END" not in log:
         raise SimError(f"{d}/{name}.log: the run stopped before its end")
-    failed = [ln for ln in log.splitlines() if re.search(r"\bfailed\b", ln, re.I)]
+    # a failed measure prints 'meas ... failed!'; 'gmin stepping failed' is ngspice moving on to source stepping
+    # (if that fails too, the operating point error above is caught)
+    failed = [ln for ln in log.splitlines() if re.search(r"\bmeas(ure)?\b.*\bfailed\b", ln, re.I)]
     failed = [ln for ln in failed if not any(e in ln for e in expect_failed)]
     if failed:
         raise SimError(f"{d}/{name}.log: a measure failed: {failed[:3]}")

@@ -13,9 +13,9 @@ import numpy as np
 import pleat_spice as ps
 
 GATE = 32 / 250e6                 # fcount's gate: 32 reference cycles
-F_TRIM = 3.18e9                   # design centre, band 4 at vmid: 4.04 GHz - 4 x 215 MHz
+F_TRIM = 3.099e9                  # design centre, band 4 at vmid: the vco.spice plan's f at 0.35 V (tt, after trim)
 V_LO, V_MID, V_HI = 0.20, 0.35, 0.50
-HOLD_CYCLES = 24                  # VCO cycles (at 2 GHz) a control level is held; the last 2/3 are measured
+HOLD_CYCLES = 12                  # VCO cycles (at 2 GHz) a control level is held; the last 2/3 are measured
 
 
 def count(f):
@@ -23,10 +23,22 @@ def count(f):
 
 
 def start_ic(inst):
-    """.ic lines that start the ring at instance path inst from a forced, latched state: one side of every stage
-    high and the other low, alternating, so the ring leaves it at once (the ring's own start-up is tested there)."""
-    return [f".ic v({inst}.{n})={{vdd}}" for n in ("n1p", "n2n", "n3p", "n4n")] + \
-           [f".ic v({inst}.{n})=0" for n in ("n1n", "n2p", "n3n", "n4p")]
+    """.ic lines that start the ring (instance path inst, nodes p1..p4, n1..n4 of blocks/levels/vco.spice) from
+    the forced-latched state of the bands bench: every stage's latch at p = vdd, n = 0, which the crossed wrap makes
+    inconsistent at stage 1, so the ring leaves it at once."""
+    return [f".ic v({inst}.p{k})={{vdd}} v({inst}.n{k})=0" for k in range(1, 5)]
+
+
+def trim_code(count_of):
+    """The sequencer's trim rule on count_of(code): binary over the 3 bits (keep a bit while the count is not above
+    the target), then the nearer of the result and the code above it, by count; ties keep the lower code."""
+    target = count(F_TRIM)
+    code = 0
+    for bit in (4, 2, 1):
+        if count_of(code | bit) <= target:
+            code |= bit
+    cands = [code] + ([code + 1] if code < 7 else [])
+    return min(cands, key=lambda c: (abs(count_of(c) - target), c))
 
 
 class Tuner:
@@ -44,13 +56,15 @@ class Tuner:
         hold = HOLD_CYCLES / 2e9
         pwl, t = [], 0.0
         for v in levels:
-            pwl += [f"{t:.4e} {v}", f"{t + hold - 5e-12:.4e} {v}"]
+            pwl += [f"{t + (20e-12 if t else 0):.4e} {v}", f"{t + hold:.4e} {v}"]
             t += hold
         en = [1 if band >= k else 0 for k in range(1, 8)]
         tb = [(trim >> 2) & 1, (trim >> 1) & 1, trim & 1]
-        lines = [f"* ring tuning: band {band} trim {trim} shaped {shaped}", self.header, self.inc,
+        lines = [f"* ring tuning: band {band} trim {trim} shaped {shaped}", self.header, ps.OPTIONS, self.inc,
                  "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vben ben 0 {vdd}",
                  "xbias ben vdd vss iref ib_ring ib_misc vmid vlo vhi bias",
+                 "* the pump's reference and the spare output sink into diode-like 0.35 V loads",
+                 "Viref iref 0 0.35", "Vmisc ib_misc 0 0.35",
                  f"Vctrl vctrl 0 PWL({' '.join(pwl)})"]
         for k in range(7):
             lines.append(f"Ven{k + 1} en{k + 1} 0 {{{en[k]}*vdd}}")
@@ -59,7 +73,7 @@ class Tuner:
         lines.append("xvco vctrl vmid en1 en2 en3 en4 en5 en6 en7 shaped trim2 trim1 trim0 ib_ring ck ckb vdd vss vco")
         lines.append("Cck ck 0 1f")
         lines += start_ic("xvco") if self.ring_ic else []
-        lines += [".control", "set wr_singlescale", f"tran 2p {t:.4e} 0 4p", "wrdata tune.dat v(ck)", ".endc", ".end"]
+        lines += [".control", "set wr_singlescale", f"tran {ps.TMAX:.3g} {t + 50e-12:.4e} 0 {ps.TMAX:.3g}", "wrdata tune.dat v(ck)", ".endc", ".end"]
         name = f"tune_{band}_{trim}_{shaped}_{self.runs}"
         self.runs += 1
         ps.run("\n".join(lines) + "\n", self.d, name)
@@ -78,23 +92,8 @@ class Tuner:
         return out
 
     def trim_rule(self, band=4):
-        target = count(F_TRIM)
-        code, seen = 0, {}
-        for bit in (4, 2, 1):
-            c = code | bit
-            seen[c] = count(self.freqs(band, c, [V_MID])[0])
-            if seen[c] <= target:
-                code = c
-        if code not in seen:
-            seen[code] = count(self.freqs(band, code, [V_MID])[0])
-        if code < 7 and seen[code] < target:
-            up = code + 1
-            if up not in seen:
-                seen[up] = count(self.freqs(band, up, [V_MID])[0])
-            if abs(seen[up] - target) < abs(seen[code] - target):
-                code = up
-        self.trim = code
-        return code
+        self.trim = trim_code(lambda c: count(self.freqs(band, c, [V_MID])[0]))
+        return self.trim
 
     def band_for(self, f):
         target = count(f)

@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""bias_startup: the bias starts from every node at 0 V and from every node at vdd, at every corner, and I_u.
+
+Each run holds vdd and en high from t = 0 with uic and .ic on every node of the bias instance (all 0, or all vdd),
+loads iref, ib_ring and ib_misc with 0.40 / 0.35 / 0.35 V sources (a pump diode's gate and a ring's mirror sit near
+there), runs 300 ns (50 ps steps) and reads the currents and taps over the last 50 ns. Started means I_u within 2 % of
+its value from the other start and above half the nominal 60 uA. Prints per corner and start: i_u, i_ring, i_misc,
+vmid, vlo, vhi, supply current; exits non-zero if a run fails or a start does not start.
+usage: benches/bias_startup.py   (CORNERS env: default every corner)
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import pleat_spice as ps  # noqa: E402
+
+
+def bias_nodes():
+    text = (ps.ROOT / "build/netlists/bias.spice").read_text()
+    ports = re.search(r"^\.subckt bias (.*)$", text, re.M).group(1).split()
+    nets = set()
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0][0] in "NRC" and not ln.startswith("*"):
+            nets.update(t[1:5] if t[0][0] == "N" else t[1:3])
+    return sorted(n for n in nets if n not in ports and n not in ("vss", "vdd")), ports
+
+
+def deck(start):
+    internal, _ = bias_nodes()
+    v0 = "0" if start == "zero" else "{vdd}"
+    ics = " ".join(f"v(xb.{n})={v0}" for n in internal)
+    ics += f" v(vmid)={v0} v(vlo)={v0} v(vhi)={v0}"
+    return (ps.header() + ps.netlist_includes() + f"""
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vir iref 0 0.40
+Vrg ibr 0 0.35
+Vms ibm 0 0.35
+Xb en vdd 0 iref ibr ibm vmid vlo vhi bias
+.ic {ics}
+.control
+tran 50p 300n uic
+meas tran i_u avg i(vir) from=250n to=300n
+meas tran i_ring avg i(vrg) from=250n to=300n
+meas tran i_misc avg i(vms) from=250n to=300n
+meas tran vmid avg v(vmid) from=250n to=300n
+meas tran vlo avg v(vlo) from=250n to=300n
+meas tran vhi avg v(vhi) from=250n to=300n
+meas tran i_vdd avg i(vdd) from=250n to=300n
+.endc
+.end
+""")
+
+
+def main():
+    corners = os.environ.get("CORNERS", "tt ss ff ss_fastrc ff_slowrc").split()
+    ok = True
+    for c in corners:
+        os.environ["CORNER"] = c
+        got = {}
+        for start in ("zero", "vdd"):
+            d = ps.ROOT / "build/work/cp" / f"bias_startup_{c}_{start}"
+            d.mkdir(parents=True, exist_ok=True)
+            try:
+                m = ps.run(deck(start), d, "bias")
+            except ps.SimError as e:
+                print(f"bias_startup {c} {start}: FAILED: {e}")
+                ok = False
+                continue
+            got[start] = m
+            print(f"{c}.{start}: i_u_ua = {-m['i_u'] * 1e6:.2f} i_ring_ua = {-m['i_ring'] * 1e6:.2f} "
+                  f"i_misc_ua = {-m['i_misc'] * 1e6:.2f} vmid = {m['vmid']:.4f} vlo = {m['vlo']:.4f} "
+                  f"vhi = {m['vhi']:.4f} i_supply_ua = {-m['i_vdd'] * 1e6:.1f}")
+        if len(got) == 2:
+            a, b = -got["zero"]["i_u"], -got["vdd"]["i_u"]
+            started = abs(a - b) <= 0.02 * max(abs(a), abs(b)) and min(a, b) > 30e-6
+            print(f"{c}_i_u_ua = {a * 1e6:.2f}")
+            print(f"{c}_started = {1 if started else 0}")
+            ok &= started
+    print(f"bias_startup_pass = {1 if ok else 0}")
+    sys.exit(0 if ok else 1)
+
+
+if __name__ == "__main__":
+    main()

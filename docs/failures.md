@@ -9,3 +9,142 @@ while ck was high the charged stack node f1x dumped into a1 (0.26 V), which half
 discharged b1; the stage-3 data nmos sat next to q1b, so the discharged foot node pulled q1b from 0.70 to 0.57 V
 while ck was low. Fix: the clock device next to the dynamic node in stages 1 and 3 (vdd - logic pmos - ck pmos - a;
 q - ck nmos - data nmos - vss); the prescaler then divides by 2 and 3 correctly from 2 to 12 GHz at tt.
+
+## bypass_mux: PLL-side flops came out of reset holding a 1
+The first draft cleared the flip-flops' master with a NOR (mb forced low), which stores D = 1, while the slave's NOR
+held Q low: at the release of rst_n each PLL flop's Q rose and put one PLL pulse on the output during reset-to-ref.
+Cause: the master's clear had the wrong polarity for a falling-edge flop whose master node is the complement of D.
+Fix: the master's clear is a NAND with rst_n (mb forced high, Q = 0 stored), the slave keeps its NOR with rst.
+
+## bypass bench: transient aborted (timestep too small) in the phase sweep
+The 360 ns sweep deck aborted at 179 ns and, with damped trap alone, at 346 ns ('timestep too small ... node
+xmux.rst', 6e-24 s), a few ps after a reference edge that fell just before an edge of the ideal clock; plain trap
+also rang (1e-5 V alternating) on the static nets. Cause: Newton ran out of its 10 transient iterations on the
+stiff BSIM-CMG gate nets right after back-to-back source breakpoints. Fix: 50 iterations a step (itl4=50) and trap
+lightly damped (xmu=0.45); the same deck then runs through. The run still fails the bench on any abort.
+
+## vco: first bank 50 % fast, tuning steep only at the top (designer vco)
+What failed: the first bank (tt, trim 100, bench bands run_one) ran band 0 at 5.09-6.49 GHz against a plan of
+3.84-4.26 GHz, and its curves rose mostly between 0.35 and 0.5 V. Cause: vbranch's plate switches had fixed sizes
+(2 fins for the varactor plate, 4 for the fixed-capacitor plate); for the base branch (219 fixed fins) the plate RC was
+a large part of a period, so the capacitors never charged fully, and the series nmos switches lost the varactor as
+vctrl rose. Fix: the switches scale with the branch (Nc1/Nc2/Npf nfin = nfv/4, Nbf nfin = nff/8), the unit fins were
+re-measured with them, and the bank re-planned; band 0 then ran 3.82-4.25 GHz against 3.84-4.26.
+
+## ring_trim: trim range 6 % instead of +-25 % (designer vco)
+What failed: bench bands at tt (bias leaf) gave band 4 at 0.35 V from 2.95 GHz (code 000) to 3.13 GHz (code 111).
+Cause: light starving: the header/footer were 3x the pair and the vtp/vtn diodes ran in weak inversion, so the
+diode voltages hardly moved with the DAC current and the ring's f went as about I^0.3. Fix: the starving devices now
+mirror 45-fin diodes (moderate starving), the DAC runs 5 to 12 units of 5 uA; range about 1.38 (2.57-3.55 GHz at tt)
+with steps <= 8 %. Still short of +-25 %: with f ~ I^0.25-0.35 a linear 3-bit DAC cannot span more than about 1.36
+in steps <= 8 %; see build/status/vco.md for what this leaves unmet at ff.
+
+## vbranch: KVCO at vmid 0.62 GHz/V, not 1.05; the curves steepen above 0.45 V (designer vco; not fixed)
+What failed: bench bands at tt (trim 101) gives a flat KVCO across the bands (spread 2.7 %) and spans of 400-450 MHz,
+but KVCO is 0.62 GHz/V at 0.35 V, 0.85 at 0.20 V and 2.2-2.3 at 0.50 V. Cause: the varactor's plate reaches vctrl
+through two series nmos switches (en, shaped); above about 0.45 V their gate drive (vdd - vctrl) vanishes and the
+varactor leaves the node, so the top 0.1 V carries half the span. A pmos (or transmission-gate) plate switch needs an
+active-low enable; with the fixed ports (vbranch gets en and shaped only) each of the 64 branches would need its own
+NAND and inverter (about 11 transistors a branch, 760 in the VCO). Fix proposed, not made: a shared band decoder
+(en_k and shaped to sel_k/selb_k, 14 inverters/NANDs for all 64 branches) and a vbranch port for selb, then a
+transmission-gate plate switch; until then the loop model must use the measured KVCO at the lock point (printed
+per band at 0.20/0.35/0.50 V by bench bands), not the 1.05 GHz/V plan.
+
+## ring_trim: ss residue -4.6 % with the bank planned at mid trim (designer vco)
+What failed: bench bands (bias leaf) chose trim 111 at ss with a residue of -4.55 % (limit +-4 %); tt 101 +0.5 %,
+ff 000 +1.0 %. Cause: the corner spread at one code (ff/ss about 1.41) equals the trim's range (about 1.38), and
+the bank was planned with the ring table taken only 2 % slow, which left ss at the end of the range. Fix: the bank
+re-planned with the table taken 3.7 % slow (the ring runs about 1.7 % faster against the same target), which moves
+every corner's landing point by about +1.7 %; a wider trim range needs a non-linear DAC (see ring_trim above).
+
+## cp: pump current not held over 0.23-0.47 V at ss (F9)
+What failed: benches/cp_sweep.py at ss and ss_fastrc (0.665 V, 125 C): up current fell 13 % and up/down mismatch
+reached 9 % over 0.23-0.47 V, and the up current was 63 % of Icp at 0.55 V; at tt all three were met.
+Cause: the steering switch is the up side's cascode; at 0.47 V it and the source share 0.195 V, and at 125 C in
+moderate inversion both need about 0.1 V each, so the switch leaves saturation; with l = 21n the first cut also
+lost 13 % to code-dependent switch density and DIBL. The replica branch then could not reach vcp, so its loop gave
+no matching.
+Fix (partial): l = 42n, one steering pair per DAC cell (equal density at every code), cascoded reference diodes,
+and a second replica loop (loop A) that trims the PMOS gate so a PMOS unit gives I_u with its drain at vcp. ss is
+still open (10 % error, 9.6 % mismatch, 76 % at 0.55 V): the NMOS reference sink gains 7 % with drain voltage and
+the loops' OTAs lose gain where their pairs hand over; next: longer sources and a higher-gain replica amplifier.
+
+## vpreset: 19 mV error at the vlo step at ss
+What failed: benches/vpreset_settle.py at ss: 32 ns after the step to vlo (0.188 V) vcp sat 19 mV off (limit 5 mV);
+tt met (13 ns, 2.9 mV).
+Cause: a systematic offset, not slewing: the OTA's output o1 rests at the inverter stage's trip point (~0.36 V),
+which leaves the PMOS pair's output device 57 mV of Vds at a 0.19 V input (its tail node sits at 0.42 V), so the
+pair is unbalanced. The same squeeze at the NMOS pair gave 9.5 mV at vhi before the pair was changed to lvt.
+Fix (first part): mirror diodes set to o1's rest (equal pair Vds), NMOS pair lvt: tt met. Open at ss: the PMOS
+pair needs more Vsg (lvt) without opening a dead zone at vmid, or a folded output.
+
+## bypass bench: the first fix above did not hold; the cause is the step size
+With itl4=50 and damped trap the sweep still aborted (at 202.8 ns, then with rshunt at 204.8 ns), always a few ps
+after a clock edge. Reduced to four ASAP7 inverters on one ideal (or even a smooth tanh) clock, ngspice 45 aborts
+with 'timestep too small' (6e-24 s) at a 5 ps and 4 ps largest step and at some 2.5 ps runs, under trap and gear,
+with any of reltol, abstol, vntol, chgtol, trtol, gmin, rshunt, itl4 changed. Cause: the BSIM-CMG (OSDI) devices
+do not converge on a few steps this long after an edge (known-traps: ASAP7 may need 1 ps or less). Fix: the
+bypass bench's largest step is 2 ps (125 a 4 GHz cycle); the 50-a-cycle rule is a floor, not a step to use.
+
+## lockwin: window edge at ss too close to the 104 ps limit
+First cut: six delay stages loaded by 4-fin slvt MOS capacitors of l = 126n gave window edges of 85/83 ps at tt,
+99/99 ps at ss and 79/77 ps at ff (benches/pfd_lockwin.py sweep, nominal): 5 ps of margin at ss before mismatch.
+Cause: the delay was set at 80 ps at tt, but it grows 1.17x at ss and shrinks 0.92x at ff; the corner centre is
+lower. Fix: MOS capacitor length 105n: 77/75 ps at tt, 91/89 at ss, 69/69 at ff (13 ps from either limit).
+
+## refmon: timeout below the half period at ff (false ref loss while ref runs)
+First cut: timers with an ideal capacitor {200f*cspread} discharged by a 1-fin lvt nmos: timeout 3.0 ns at tt,
+4.9 ns at ss, 1.9 ns at ff, so at ff ref_ok fell between edges of a running reference. Cause: the discharge current
+and the capacitor's cspread both make ss slow and ff fast (ss/ff 2.6, against 2.5 available between the 2 ns half
+period and 5.2 ns). Fix: the timing capacitor is the channel of a large rvt MOS capacitor, whose charge above the rvt
+threshold falls where the current falls: about 3.3 (tt), 3.6 (ss), 3.4 ns (ff).
+
+## refmon: edge-pulse precharge never charged the timer
+An earlier draft precharged one capacitor with a 12 ps pulse on each ref edge: the timer node stayed near 0 V.
+Cause: a pulse of three inverter delays cannot move 50 fF through a 4-fin pmos against the discharge current. Fix:
+half-period timers, each precharged for a whole half period and discharged in the other.
+
+## pfd_lockwin bench: transient aborted (timestep too small) at steps above ~1.5 ps
+The sweep deck aborted at the first ref edges with 2 to 50 ps largest steps, trap or gear, with or without
+chgtol/xmu changes; the aborted run's exit code was 0 once. Cause: this ngspice with the ASAP7 OSDI models on these
+latch circuits (not found further). Fix: trap at 1 ps steps from uic, ideal sources through 1 kOhm; the cost is
+about 2.3 CPU s per simulated ns, so the sweep runs ref at 0.6 ns cycles (every cycle ends within 0.3 ns).
+(Correction to the note above: the exit codes of those aborted runs were not all checked; pleat_spice.run caught
+each abort from its log, whatever the exit code.)
+
+## bypass bench: the sel-phase sweep left 12.8 ps gaps at the PLL side's request
+The first sweep stepped sel by 9.26 ps over a whole VCO period (ideal clock, tt), but the phase of the request edge
+that the PLL side's first flop samples (req_p) had gaps of 12.8 ps. Cause: the sel -> req_p delay moves by about
+4 ps (20.8 to 25.0 ps) where the flop's master opens, because req_p then also charges the master node; the gap sits
+exactly at the sampling instant, the phase that matters most. Fix: the refine run also fills the request-phase gaps
+and steps 1.5 ps around the first flop's decision point (found from the jump of the sel -> en_p latency); the bench
+fails on a gap over 10 ps in either phase.
+
+## bypass bench: the shared-VCO sweep (14 mux copies) aborted even at 1 ps steps
+To fit the CPU budget the sweep put 14 mux + outbuf copies on one transistor VCO (ideal unity buffers on ck), each
+with its own ck_ref and sel. At tt (band 0, trim 100, vctrl 0.2713 V, 4.004 GHz) it aborted at 6.45 ns with
+'timestep too small' (1.25e-24 s), where the 14 copies' first events put about 28 ideal-source breakpoints within
+one VCO period. The single-copy runs of the same deck (code search, period) ran through at 1 ps. Cause (not proven):
+closely spaced source breakpoints force abrupt step changes that the ASAP7 OSDI devices do not converge through.
+Not fixed yet: the bench is back to one copy a run (NI = 1), which runs through but costs about 8 CPU s a ns, far
+over the 25 CPU minutes of the brief; spacing the copies' edges apart is the next thing to try.
+
+## vpreset (update): ss still 5.7 mV, ss_fastrc 8.7 mV at the vhi step
+After the PMOS pair was also made lvt (8 fins, l = 84n) the vlo offset at ss fell from 19 mV to 5.3 mV; tt (3.3 mV),
+ff and ff_slowrc meet. Widening the tails to work at 50 mV broke it (tails ran 3x their current against the mirror
+diodes: 41-58 mV errors); reverted. What is left at ss is the load: 0.665 V leaves the output PMOS 0.195 V at vhi,
+so its gain falls while it sources ~0.3 mA into C1. Not fixed.
+
+## vco_port bench: operating point of the bank not found at ff
+What failed: benches/vco_port.py at ff: "Transient op failed", after gmin and source stepping failed (at tt and ss
+the op came only from ngspice's transient op). Cause: out branches leave varactor plates floating behind off
+switches, with no DC path. Fix: a 1e10 ohm rshunt on every node and the .ac at 100 MHz (the shunt is then 0.1 % of
+the smallest node admittance); the figures at tt are unchanged to 0.1 fF and every corner runs in seconds.
+
+## bias: I_u 10 % low, then 15 % high at ss, then 4 uA
+What failed: benches/bias_startup.py. (1) Nvi (NMOS over R_ref, gate from a PMOS-input OTA) gave 54 uA at tt instead
+of 60: the OTA's output could not rise above its tail node (~0.42 V) while Nvi needed ~0.39 V plus margin. (2) A PMOS
+driver into R_ref with a PMOS/NMOS mirror copy to iref gave +7 % at tt and +15 % at ss (the copies' Vds differ).
+(3) The en pull-up on the driver's gate was wired to enb, so it held the driver off while enabled (4 uA).
+Fix: Nvi sinks iref through R_ref directly, and the OTA (NMOS pair) compares vlo and vr lifted by matched PMOS
+followers, so its output reaches Nvi's gate; the en pull-down is on enb. I_u = vlo / R_ref within 0.2 % at tt.
