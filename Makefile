@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 
 export CORNER
 
-.PHONY: all loop bands model budget flow wires datasheet test netlists swap review plots check-corner
+.PHONY: all loop bands model budget flow wires datasheet test netlists swap review blocks plots check-corner
 
 all: netlists
 
@@ -33,13 +33,24 @@ bands: check-corner netlists
 swap: netlists
 	$(PYTHON) benches/swap.py
 
-# Design benches for the review's findings (docs/review.md): F3 port and loop arithmetic, F4 window, F5 monitor, F9 pump.
+# Design benches for the review's findings (docs/review.md): F3 VCO port and loop arithmetic, F4 lock window,
+# F5 reference monitor, F9 pump compliance, and the second review's case 1 (the divider at every N).
 review: check-corner netlists
 	$(PYTHON) benches/vco_port.py
 	$(PYTHON) benches/pfd_lockwin.py
 	$(PYTHON) benches/refmon.py
 	$(PYTHON) benches/cp_sweep.py
 	$(PYTHON) benches/divider.py
+
+# The blocks' own design benches at one corner (each prints its figures; see docs/review.md and build/status notes).
+blocks: check-corner netlists
+	$(PYTHON) benches/bias_startup.py
+	$(PYTHON) benches/vpreset_settle.py
+	$(PYTHON) benches/cp_pulse.py
+	$(PYTHON) benches/leaf_supply.py
+	$(PYTHON) benches/presc23.py
+	$(PYTHON) benches/fcount.py
+	$(PYTHON) benches/vco_osc_port.py
 
 plots: netlists
 	$(PYTHON) tools/plot_bands.py

@@ -2,8 +2,10 @@
 """Swap ladder at one corner (default tt): the loop closed on behavioural stand-ins first, then each block swapped
 for its transistors, one at a time, in the order below; each step prints whether the loop held lock.
 
-Each step is a run of benches/loop.py with the remaining stand-ins (benches/behav). A step that loses lock is
-printed as such and the ladder goes on; the exit status is non-zero if any step failed to run or lost lock."""
+Each step is a design run of benches/loop.py (settle 4, hold 8 reference cycles) with the remaining stand-ins
+(benches/behav). While the VCO is behavioural its codes are the stand-in's own (band 0, trim 4, 0.3119 V for
+4.0 GHz); the last step, the transistor VCO, re-measures them. A step that loses lock is printed as such and the
+ladder goes on; the exit status is non-zero if any step failed to run or lost lock."""
 import re
 import subprocess
 import sys
@@ -21,9 +23,11 @@ def main():
     for k, swapped in enumerate(steps):
         if swapped:
             behav.remove(swapped)
-        p = subprocess.run([sys.executable, str(ROOT / "benches/loop.py"), "--behav", ",".join(behav), "--settle", "40"],
-                           cwd=ROOT, capture_output=True, text=True)
-        figs = dict(re.findall(r"^(\w+) = (\S+)$", p.stdout, re.M))
+        cmd = [sys.executable, str(ROOT / "benches/loop.py"), "--behav", ",".join(behav), "--settle", "4", "--hold", "8"]
+        if "vco" in behav:
+            cmd += ["--codes", "0,4,0.3119"]
+        p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+        figs = {k.replace("design_hold8_", ""): v for k, v in re.findall(r"^(\w+) = (\S+)$", p.stdout, re.M)}
         label = f"step {k:2d} {'all behavioural' if not swapped else 'swap ' + swapped:18s}"
         if p.returncode != 0 or "lock_error_ps" not in figs:
             bad += 1

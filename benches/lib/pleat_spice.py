@@ -56,8 +56,10 @@ def header(overrides=None):
 # of static phase offset against a 600 uA pump.
 # chgtol: the default 1e-14 C is a hundred times the charge on a 7 nm node, so the step control would ignore the
 # logic's nodes and ngspice loses the step at clock edges (found by designer div); 1e-18 C keeps it.
-# reltol 5e-3: measured on the ring (band 0, tt) it runs 1.6 times faster than 1e-3 and moves the frequency by 0.01%.
-OPTIONS = ".option rshunt=1e9 chgtol=1e-18 reltol=5e-3\n"
+# reltol 5e-3, abstol 10 nA, vntol 1 mV: measured on the ring (band 0, tt) reltol 5e-3 runs 1.6 times faster than
+# 1e-3 and moves the frequency by 0.01%; on the whole loop deck (tt, 5 ns) abstol and vntol save another 30%, and the
+# VCO's edges move by at most 0.25 ps against reltol 5e-3 alone. 10 nA against a 600 uA pump is 0.07 ps of offset.
+OPTIONS = ".option rshunt=1e9 chgtol=1e-18 reltol=5e-3 abstol=1e-8 vntol=1e-3\n"
 # Largest time step: 2 ps (125 a cycle at 4 GHz). At 3 ps and more, ngspice 45 loses the step ('timestep too small')
 # on the ring's bias nodes with these models (known-traps: ASAP7 may need 1 ps or less).
 TMAX = 2e-12

@@ -15,6 +15,10 @@ import pleat_spice as ps
 GATE = 32 / 250e6                 # fcount's gate: 32 reference cycles
 F_TRIM = 3.099e9                  # design centre, band 4 at vmid: the vco.spice plan's f at 0.35 V (tt, after trim)
 V_LO, V_MID, V_HI = 0.20, 0.35, 0.50
+# The divider's required speed at each corner: 1.2 x the VCO's highest frequency (any band and trim, vctrl 0-0.7 V).
+# ff is from the measured 6.01 GHz (band 0, trim 111, 0.7 V; designer vco's run); tt and ss are not measured yet and
+# are taken at 6.5 and 5.5 GHz, above 1.2 x what band 0 reaches there at the top of the control range.
+F_OVERSPEED = {"tt": 6.5e9, "ss": 5.5e9, "ff": 7.2e9, "ss_fastrc": 5.5e9, "ff_slowrc": 7.2e9}
 HOLD_CYCLES = 12                  # VCO cycles (at 2 GHz) a control level is held; the last 2/3 are measured
 
 
@@ -120,4 +124,10 @@ class Tuner:
         roots = [r.real for r in np.roots(coef - np.array([0, 0, f])) if abs(r.imag) < 1e-9 and 0.1 < r.real < 0.6]
         if not roots:
             raise ps.SimError(f"band {best}: no control voltage for {f / 1e9:.3f} GHz")
-        return best, min(roots, key=lambda r: abs(r - V_MID))
+        v0 = min(roots, key=lambda r: abs(r - V_MID))
+        # one more run at that voltage, and a Newton step on the fitted slope: the curve steepens towards 0.55 V, so
+        # the fit alone can leave a percent of frequency error, which the loop would take tens of cycles to remove
+        f0 = self.freqs(best, trim, [round(v0, 4)])[0]
+        v1 = v0 + (f - f0) / np.polyval(np.polyder(coef), v0)
+        self.f_at_lock = f0
+        return best, float(v1)

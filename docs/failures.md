@@ -148,3 +148,29 @@ driver into R_ref with a PMOS/NMOS mirror copy to iref gave +7 % at tt and +15 %
 (3) The en pull-up on the driver's gate was wired to enb, so it held the driver off while enabled (4 uA).
 Fix: Nvi sinks iref through R_ref directly, and the OTA (NMOS pair) compares vlo and vr lifted by matched PMOS
 followers, so its output reaches Nvi's gate; the en pull-down is on enb. I_u = vlo / R_ref within 0.2 % at tt.
+
+## bypass bench: the step-size aborts above came from chgtol
+The aborts at 2-5 ps steps (notes above) go away with chgtol = 1e-18 C: the mux deck that aborted at a 5 ps step
+and the four-inverter chain that aborted at 4 ps both run through with it (the default 1e-14 C is far above a 7 nm
+node's charge, so the step control ignored those nets; designer div found the same, pleat_spice.OPTIONS now holds
+it). Fix: the bypass bench uses the project's OPTIONS and its 2 ps step (TMAX) instead of its own 1 ps step.
+
+## loop bench (behavioural closure): ngspice 45 crashed on an .ic inside a subcircuit and on an .ic with a floating pin
+What failed: the first all-behavioural loop deck ended in a segmentation fault (exit -11, no message). Cause: an .ic
+line inside the behavioural VCO's subcircuit crashes ngspice 45; with that removed, an .ic on vctrl still crashed it
+while the behavioural bias sank fixed currents from unloaded pins (iref, ib_misc: nodes with no DC path). Fix: the
+stand-in VCO starts from a 10 ps kick instead of an .ic, and the stand-in bias's unloaded sinks fade out near vss.
+
+## loop bench: the transistor ring lost its time step above 2 ps, and cost 26 s for 1.5 ns
+What failed: ring tuning runs and the loop deck stopped with 'timestep too small' (at the bias leaf's enable node or
+the ring trim's ib node) at maximum steps of 3 to 5 ps, and band 0 took 39 ms a step. Causes: the bank's out
+branches leave floating plates (three to four Newton iterations a step), and the default chgtol (1e-14 C) is far
+above a 7 nm node's charge (found by designer div). Fix: every bench deck carries pleat_spice.OPTIONS (rshunt 1 Gohm,
+chgtol 1e-18, reltol 5e-3, abstol 10 nA, vntol 1 mV) and a 2 ps maximum step: 6.3 ms a step for the ring at tt.
+
+## loop bench: the whole transistor loop costs about 10 CPU s a simulated ns, far over the plan's 600 transistors
+What failed: design-review F11's budget (40 CPU minutes a corner for the loop bench) assumed about 600 transistors at
+7.8 ms a step; the first-cut leaves add up to 1394 (bank 384, fcount 198, swallow 188, bypass_mux 128, cp 124,
+lockwin 106), and the ring needs 2 ps steps. Measured on the whole deck at tt: 20 ns in 6 CPU minutes at the
+default tolerances, 30% less with the OPTIONS above. Not fixed: the leaves' transistor counts are the lever (the
+bench is as short as its rows allow: 64 reference cycles held, 4 of settling after an aligned loop close).
