@@ -1,6 +1,6 @@
 # PLEAT make targets. `make loop` (CORNER=tt by default) is the main job; `make test` is the test command.
 CORNER ?= tt
-MODE ?= shaped
+MODE ?= both
 CORNERS := tt ss ff ss_fastrc ff_slowrc
 PYTHON ?= python3
 LEAVES := $(sort $(basename $(notdir $(wildcard blocks/*.sch))))
@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 
 export CORNER
 
-.PHONY: all loop bands model budget flow wires datasheet test netlists swap review blocks plots check-corner
+.PHONY: all loop bands model budget flow wires datasheet test netlists bypass swap review blocks plots check-corner
 
 all: netlists
 
@@ -25,9 +25,13 @@ build/netlists/%.spice: blocks/%.sch $(wildcard blocks/%.sym) xschemrc tools/net
 loop: check-corner netlists
 	$(PYTHON) benches/loop.py --csv build/work/$(CORNER)/lock_$(CORNER).csv
 
-# Tuning curves, coverage, overlap and gain of every band, both modes (printed side by side).
+# Tuning curves, coverage, overlap, gain and step of every band: MODE=shaped, fallback or both (the default).
 bands: check-corner netlists
-	$(PYTHON) benches/bands.py
+	MODE=$(MODE) $(PYTHON) benches/bands.py
+
+# The bypass bench (not in sign-off until it completes; see signoff/pending).
+bypass: check-corner netlists
+	$(PYTHON) benches/bypass.py
 
 # Behavioural closure first, then each block swapped for its transistors, one at a time (tt).
 swap: netlists
@@ -59,8 +63,10 @@ plots: netlists
 model budget flow wires datasheet:
 	@echo "make $@: not built yet; its rows are listed in signoff/pending" >&2; exit 1
 
+# -j 10: the ten bench runs (bands and loop at five corners) start together on 8 cores, so that the loop runs, the
+# longest, do not wait for a core.
 test: netlists
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/pleat.toml
+	signoff run -j 10 signoff/pleat.toml
 	@echo "--- signoff/pending (open items, each with its reason) ---"
 	@cat signoff/pending

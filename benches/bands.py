@@ -138,8 +138,12 @@ def main():
     print(f"trim_code = {code}")
     print(f"trim_code_bits = {code:03b}")
     print(f"trim_residue_pct = {100 * (counts[code] - TRIM_TARGET) / TRIM_TARGET:.2f}")
-    # 2. tuning curves
-    for shaped in (True, False):
+    # 2. tuning curves: both modes (signoff), or the one that MODE names (make bands MODE=shaped|fallback)
+    mode = os.environ.get("MODE", "both")
+    if mode not in ("both", "shaped", "fallback"):
+        print(f"bands: MODE must be shaped, fallback or both, not '{mode}'", file=sys.stderr)
+        sys.exit(2)
+    for shaped in [m for m in (True, False) if mode == "both" or mode == ("shaped" if m else "fallback")]:
         pre = "" if shaped else "fallback_"
         sfx = "" if shaped else "_fb"
         curves = {}

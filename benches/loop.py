@@ -34,7 +34,8 @@ P, S = 8, 0
 PUMP = N - 10          # Icp = I_u*(10 + pump): proportional to N, so the bandwidth holds over N
 HOLD = 64              # reference cycles judged at the end
 T_REF0 = 1e-9          # the probe's first reference edge; the reference runs from the start
-T_RELEASE = 10e-9      # divider released after the reference monitor has seen two reference cycles
+T_RELEASE = 6e-9       # divider released after the reference monitor has seen a reference edge
+KVCO_DESIGN = 0.6e9    # design runs with --codes only: the ring's gain at 4.0 GHz for the frequency correction
 LEVEL_BLOCKS = {"vco": "vco", "divider": "divider"}
 
 
@@ -90,8 +91,11 @@ def loop_deck(inc, codes, vlock, c1, t_stop, t_release, t_close, ring_ic, t_ref0
         lines.append(f"V{name} {name} 0 {{{val}*vdd}}")
     # the reference runs from the start; the divider is held in reset until t_release, and the pump is enabled
     # (loop close) at t_close
-    lines.append(f"Vdiv_rst div_rst 0 PWL(0 {{vdd}} {t_release:.4e} {{vdd}} {t_release + 20e-12:.4e} 0)")
-    lines.append(f"Vcp_en cp_en 0 PWL(0 0 {t_close:.4e} 0 {t_close + 20e-12:.4e} {{vdd}})")
+    lines.append(f"Vdiv_rst div_rst 0 PWL(0 {{vdd}} {t_release:.6e} {{vdd}} {t_release + 20e-12:.6e} 0)")
+    if t_close < t_stop:
+        lines.append(f"Vcp_en cp_en 0 PWL(0 0 {t_close:.6e} 0 {t_close + 20e-12:.6e} {{vdd}})")
+    else:
+        lines.append("Vcp_en cp_en 0 0")
     lines.append(f"Vref ref 0 PULSE(0 {{vdd}} {t_ref0:.5e} 20p 20p {TREF / 2 - 20e-12:.4e} {TREF:.4e})")
     lines.append("xpa ref clk_out bias_en cp_en preset_en preset_sel1 preset_sel0 en1 en2 en3 en4 en5 en6 en7 shaped"
                  " trim2 trim1 trim0 pump2 pump1 pump0 p3 p2 p1 p0 s div_rst fc_gate fc_clr q8 q7 q6 q5 q4 q3 q2"
@@ -120,7 +124,7 @@ def cpu_s():
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--behav", default="", help="blocks swapped for behavioural stand-ins, comma-separated")
-    ap.add_argument("--settle", type=int, default=8, help="reference cycles allowed to settle before the hold")
+    ap.add_argument("--settle", type=int, default=2, help="reference cycles allowed to settle before the hold")
     ap.add_argument("--hold", type=int, default=HOLD, help="reference cycles judged (64 for the rows; fewer only "
                     "for quick design runs, which then print no row figure)")
     ap.add_argument("--codes", help="design runs only: BAND,TRIM,VLOCK instead of the re-measure (no row figure)")
@@ -136,10 +140,12 @@ def main():
     ring_ic = "vco" not in behav
     if a.codes:
         band, trim, vlock = (f(x) for f, x in zip((int, int, float), a.codes.split(",")))
+        kvco = KVCO_DESIGN
     else:
         tune = vco_tune.Tuner(d, ps.header(), inc, vdd, ring_ic)
         trim = tune.trim_rule()
         band, vlock = tune.band_for(N * FREF)
+        kvco = tune.kvco
     print(f"trim_code = {trim}")
     print(f"band_code = {band}")
     print(f"vctrl_lock_v = {vlock:.4f}")
@@ -147,6 +153,20 @@ def main():
 
     codes = {"band": band, "trim": trim}
     c1 = c1_node(behav)
+
+    # the ring in the whole deck carries the divider and the mux on its clock, which the tuning runs do not: an
+    # 8 ns run of the whole deck with the pump off measures its frequency at vlock, and one Newton step on the
+    # tuning slope corrects vlock, so that the loop closes without a frequency step to pull in
+    ps.run(loop_deck(inc, codes, vlock, c1, 8e-9, T_RELEASE, 1.0, ring_ic, T_REF0, "freq.dat"), d, "freq")
+    fr = np.loadtxt(d / "freq.dat", skiprows=1)
+    ck = crossings(fr[:, 0], fr[:, 3], vdd / 2)
+    ck = ck[ck > 3e-9]
+    if len(ck) < 8:
+        raise ps.SimError(f"frequency run: only {len(ck)} clock edges after 3 ns")
+    f_deck = (len(ck) - 1) / (ck[-1] - ck[0])
+    vlock += (N * FREF - f_deck) / kvco
+    print(f"f_deck_at_tuned_vctrl_ghz = {f_deck / 1e9:.5f}")
+    print(f"vctrl_close_v = {vlock:.4f}")
     # 2. a 20 ns probe with the pump off: it times the divider's first edge after its release at T_RELEASE and
     #    projects the CPU time of the whole run. The whole run is the same deck up to loop close, so its first fb
     #    edge falls at the same time: the reference's phase is set so that one of its edges meets it there, and the

@@ -128,6 +128,6 @@ class Tuner:
         # one more run at that voltage, and a Newton step on the fitted slope: the curve steepens towards 0.55 V, so
         # the fit alone can leave a percent of frequency error, which the loop would take tens of cycles to remove
         f0 = self.freqs(best, trim, [round(v0, 4)])[0]
-        v1 = v0 + (f - f0) / np.polyval(np.polyder(coef), v0)
-        self.f_at_lock = f0
+        self.kvco = float(np.polyval(np.polyder(coef), v0))
+        v1 = v0 + (f - f0) / self.kvco
         return best, float(v1)

@@ -22,7 +22,33 @@ repository) and their limits the locked `signoff/pleat.limits.toml`.
 
 ## Results
 
-RESULTS_TABLE
+Figures of this session. Each names its run: the bench, the corner, and the commit whose leaves it simulated. The
+loop figures are from `signoff sim signoff/pleat.toml loop --corner tt`; the band figures from `benches/bands.py` at
+each corner (design runs by the ring's designer); the block figures from the design benches listed in
+`docs/review.md`. The whole-CI run (`signoff run` at every corner) is summarised in the closing note of issue 2.
+
+| row (limit) | figure | run |
+|---|---|---|
+| lock_typical: worst phase error over the last 64 reference cycles, tt (≤ 80 ps) | LOCK_ERR ps | loop, tt, LOOP_COMMIT |
+| power at 4.0 GHz, tt (≤ 12 mW) | POWER mW | loop, tt, LOOP_COMMIT |
+| spur, stretch (≤ -32 dBc) | SPUR dBc | loop, tt, LOOP_COMMIT |
+| coverage_low (≤ 2.5 GHz) / coverage_high (≥ 4.0 GHz), shaped, after trim | worst 2.315 / 4.098 GHz (tt 2.253 / 4.213) | bands, five corners, a93ed33 |
+| band_overlap (≥ 30 %) | worst 40.3 % (ff_slowrc); tt 43.8 % | bands, five corners, a93ed33 |
+| kvco_flatness (≤ 15 %) | worst 3.5 % (ff_slowrc); tt 2.8 % | bands, five corners, a93ed33 |
+| fallback (stretch, gates nothing) | overlap 0 %, KVCO spread 52-62 % | bands, five corners, a93ed33 |
+| bypass_pulse (≥ 90 ps) | not signed: the swept bench has not completed (signoff/pending); one mux copy on the transistor VCO, 3 switches each way, nominal and seeds 1-2: 120.5-122.4 ps | design runs, tt, a93ed33 |
+| bandwidth, phase margin, cold start, relock, jitter, model agreement | not built: the model is the next issue | signoff/pending |
+| logic bench, model benches, flow | not built: the logic is the next issue | signoff/pending |
+
+Plots (each generated, with its generator named on it): `docs/bands_tt.png`, the eight bands' tuning curves at tt
+in both modes (tools/plot_bands.py from benches/bands.py); `docs/lock_tt.png`, vctrl and the phase error at the
+PFD from loop close (tools/plot_lock.py from a design run of benches/loop.py at tt: settle 8, hold 8 reference
+cycles; worst error 30.0 ps, f_out 4.0002 GHz, 1.54 mW).
+
+Where the first cut stands against its plan (docs/review.md): KVCO at mid-control is 0.60 GHz/V against the planned
+1.05, so with today's pump the loop bandwidth would be about 4.8 MHz (below the 5.6 MHz limit; model rows are the
+next issue) and 4.0 GHz locks at vctrl 0.45 V at tt; the pump misses its ±5% / ±3% accuracy at ss (F9); the whole
+transistor loop has 1394 transistors against the plan's 600, and costs about an hour of CPU a corner (F11).
 
 Every figure above names the run that made it. What is not met or not built yet is listed, each with its reason, in
 `signoff/pending`, which CI prints.
@@ -37,8 +63,8 @@ PATH), these do all the set-up themselves:
   netlists from the schematics, re-measures the ring at the corner (trim by the logic's counting rule, band and lock
   voltage for 4.0 GHz), runs the loop and prints lock error, power, reference spur and CPU time. Until the logic
   exists, the bench sets the codes itself; the cold start from reset with the logic in d_cosim is not built yet.
-- `make test` — the tests: the project's own (`pytest`), then `signoff run signoff/pleat.toml`, then the pending
-  list. `.ci/run` installs what these use (Python packages) and calls `make test`.
+- `make test` — the tests: the project's own (`pytest`), then `signoff run -j 10 signoff/pleat.toml`, then the
+  pending list. `.ci/run` installs what these use (Python packages) and calls `make test`.
 
 `signoff` is a tool this project needs: it is the project's sign-off, and it is not part of this repository. Only a
 last line of **SIGNOFF PASS** from `signoff run signoff/pleat.toml` is signed off; SIGNOFF OPEN means that all that

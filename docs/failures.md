@@ -174,3 +174,44 @@ What failed: design-review F11's budget (40 CPU minutes a corner for the loop be
 lockwin 106), and the ring needs 2 ps steps. Measured on the whole deck at tt: 20 ns in 6 CPU minutes at the
 default tolerances, 30% less with the OPTIONS above. Not fixed: the leaves' transistor counts are the lever (the
 bench is as short as its rows allow: 64 reference cycles held, 4 of settling after an aligned loop close).
+
+## bypass bench (mux2): the seeds' phases missed their targets by up to 6 ps
+What failed: benches/bypass.py aims each seed's sel edges at grid phases from a line fitted to a short period run's
+ck_pll edges (1.0-3.2 ns); in the event run the ref -> pll events (about 8.5 ns) landed up to 6.1 ps off target
+(smoke test, tt, seed 1, uic start), enough to break a 7.8 ps grid into gaps over 10 ps. Cause: the VCO's period
+still drifts for nanoseconds after the start (0.6 ps over 4 ns with uic, where the bias leaf and the band bank's
+floating plates start at 0 V; about 0.5 ps with an operating point), so a straight line extrapolated 20 cycles is
+late. Fix: the deck takes an operating point with the ring's nodes forced by .ic (as vco_tune's Tuner), and each seed
+aims by the previous seed's mean miss in each direction (the drift is nearly the same for every seed); the last run
+fills any union gap wider than 9 ps, timed from that seed's own measured edges. The gate on phase_step_ps stands.
+
+## bypass bench (mux2): 15 CPU minutes a corner not met with 8 seeds x 4 pairs
+What failed: the budget. A pll -> ref switch needs the reference side's two falling edges (ack up to 2.5 ck_ref
+periods after sel) and a ref -> pll switch about 3.6 ns, so each event holds a mux copy for about 6 ns; 32 phases a
+direction (7.8 ps over 250 ps) over 8 seeds cost about 2.4 CPU min a seed (tt: 4 copies, 3.2 ns period run + 13 ns
+event run, 7.7 CPU s a simulated ns), plus 3.1 CPU min for vco_tune's trim_rule/band_for. Cause: the event latency
+of the mux, not the step. Not fixed: see the bench's cpu_min; the 15-minute target is reported unmet.
+
+## swap ladder: the last steps stopped at the operating point, and the whole transistor loop closed with a frequency step
+Run: benches/swap.py at tt, started 23:30 UTC on the leaves of commit e3c0ceb (some leaves still being edited by their
+designers while it ran). Steps 0-9 (all stand-ins, then lf, bias, refmon, vpreset, fcount, lockwin, pfd, cp and the
+divider swapped for transistors) held lock: 2.2 to 5.8 ps worst error over 8 cycles.
+What failed: (1) steps 10 and 11 (bypass_mux, outbuf swapped, the VCO still the stand-in) stopped with 'Transient op
+failed' at the bias's start-up node and the PFD's latch. Probable cause (not proven by a run): the stand-in VCO's clock
+is a B-source at mid-rail in the operating point, so every flop it clocks starts at its metastable point. The all-transistor deck (step 12, and the
+signoff loop bench) finds its operating point at tt, ss and ff. Not fixed in the stand-in. (2) Step 12, all
+transistors: the loop closed aligned (-0.08 ps) but the phase error grew 15 ps a cycle to 96 ps before turning: the
+ring in the whole deck carries the divider and the mux on ck and ran 0.39% slower than in the tuning runs (1 fF on
+ck), so the loop had to pull in a frequency step (vctrl 0.449 -> 0.466 V). Fix: the loop bench measures the whole
+deck's frequency at the tuned voltage in an 8 ns run with the pump off and corrects vctrl by one Newton step on the
+tuning slope before it closes the loop.
+
+## bypass bench (mux2): under sigma(Vth) = 8 mV the VCO at its nominal 4.0 GHz vctrl runs 3.55-4.68 GHz
+What failed: benches/bypass.py at tt reuses the nominal setting (band 0, trim 100, vctrl 0.4499 V from vco_tune's
+band_for) for every seed, as planned; the seeds' measured VCO frequencies were 4.27, 3.72, 3.56, 3.90, 4.23, 4.68,
+3.55 GHz (seeds 1-7), not 'slightly' off. The narrowest pulse follows half the VCO period (seed 6: 105.2 ps at 4.68
+GHz, period 213.6 ps). Cause: not the mux; the ring's current comes through the bias leaf and ring_trim mirrors,
+whose offsets under 8 mV per device move it by several per cent (not traced further). Also the seeds' phase grids no
+longer interleave in ps, so the bench joins them as fractions of each seed's period. Not fixed: a per-seed vctrl
+correction to 4.0 GHz (one more short period run a seed) is the next step; until then the seeds above 4.0 GHz are a
+harder test than the specification's and those below it an easier one.
