@@ -29,9 +29,9 @@ each corner (design runs by the ring's designer); the block figures from the des
 
 | row (limit) | figure | run |
 |---|---|---|
-| lock_typical: worst phase error over the last 64 reference cycles, tt (≤ 80 ps) | design run (8 cycles held after 8 of settling): 30.0 ps; the signoff figure is in the closing note of issue 2 | loop, tt, 1fbe63e (settle 8) |
-| power at 4.0 GHz, tt (≤ 12 mW) | design run: 1.54 mW | loop, tt, 1fbe63e (settle 8) |
-| spur, stretch (≤ -32 dBc) | design run: -52.9 dBc over 8 cycles | loop, tt, 1fbe63e (settle 8) |
+| lock_typical: worst phase error over the last 64 reference cycles, tt (≤ 80 ps) | design run (8 cycles held after 8 of settling): 30.0 ps; the signoff figure is in the closing note of issue 2 | loop, tt: the loop bench of 1fbe63e run with --settle 8 --hold 8 and the divider released at 10 ns (now 6 ns) |
+| power at 4.0 GHz, tt (≤ 12 mW) | design run: 1.54 mW | loop, tt: the loop bench of 1fbe63e run with --settle 8 --hold 8 and the divider released at 10 ns (now 6 ns) |
+| spur, stretch (≤ -32 dBc) | design run: -52.9 dBc over 8 cycles | loop, tt: the loop bench of 1fbe63e run with --settle 8 --hold 8 and the divider released at 10 ns (now 6 ns) |
 | coverage_low (≤ 2.5 GHz) / coverage_high (≥ 4.0 GHz), shaped, after trim | worst 2.315 / 4.098 GHz (tt 2.253 / 4.213) | bands, five corners, a93ed33 |
 | band_overlap (≥ 30 %) | worst 40.3 % (ff_slowrc); tt 43.8 % | bands, five corners, a93ed33 |
 | kvco_flatness (≤ 15 %) | worst 3.5 % (ff_slowrc); tt 2.8 % | bands, five corners, a93ed33 |
