@@ -6,7 +6,7 @@
    counts at 0.20 and 0.50 V bracket the target), and the control voltage that gives 4.0 GHz in that band.
 2. Runs the whole deck (blocks/levels/pleat_analog.spice) from loop close: codes fixed by this bench (the logic is
    not built yet), vctrl, the pump node and C1 started at that voltage (.ic), the divider released so that its
-   first edge meets a reference edge. A 20 ns probe first projects the CPU time of the full run.
+   first edge meets a reference edge. An 11 ns probe first projects the CPU time of the full run.
 3. Prints, over the last 64 reference cycles: lock_error_ps (worst |ref - fb| edge time at the PFD), power_mw
    (supply power of the whole analog part), spur_dbc (reference sideband of the output's phase), and the codes.
 
@@ -35,6 +35,7 @@ PUMP = N - 10          # Icp = I_u*(10 + pump): proportional to N, so the bandwi
 HOLD = 64              # reference cycles judged at the end
 T_REF0 = 1e-9          # the probe's first reference edge; the reference runs from the start
 T_RELEASE = 6e-9       # divider released after the reference monitor has seen a reference edge
+T_PROBE = 11e-9        # probe length: the divider's first edge comes within N VCO cycles (4 ns) of its release
 KVCO_DESIGN = 0.6e9    # design runs with --codes only: the ring's gain at 4.0 GHz for the frequency correction
 LEVEL_BLOCKS = {"vco": "vco", "divider": "divider"}
 
@@ -167,25 +168,25 @@ def main():
     vlock += (N * FREF - f_deck) / kvco
     print(f"f_deck_at_tuned_vctrl_ghz = {f_deck / 1e9:.5f}")
     print(f"vctrl_close_v = {vlock:.4f}")
-    # 2. a 20 ns probe with the pump off: it times the divider's first edge after its release at T_RELEASE and
+    # 2. an 11 ns probe with the pump off: it times the divider's first edge after its release at T_RELEASE and
     #    projects the CPU time of the whole run. The whole run is the same deck up to loop close, so its first fb
     #    edge falls at the same time: the reference's phase is set so that one of its edges meets it there, and the
     #    pump is enabled (loop close) a quarter cycle later, with the PFD idle.
     t1 = cpu_s()
-    ps.run(loop_deck(inc, codes, vlock, c1, 20e-9, T_RELEASE, 1.0, ring_ic, T_REF0, "probe.dat"), d, "probe")
+    ps.run(loop_deck(inc, codes, vlock, c1, T_PROBE, T_RELEASE, 1.0, ring_ic, T_REF0, "probe.dat"), d, "probe")
     probe_cpu = cpu_s() - t1
     pr = np.loadtxt(d / "probe.dat", skiprows=1)
     fb1 = crossings(pr[:, 0], pr[:, 2], vdd / 2)
     fb1 = fb1[fb1 > T_RELEASE]
     if not len(fb1):
-        raise ps.SimError("probe: no feedback edge within 20 ns of the divider's release")
+        raise ps.SimError(f"probe: no feedback edge within {(T_PROBE - T_RELEASE) * 1e9:.0f} ns of the divider's release")
     t_meet = float(fb1[0])
     ref0 = t_meet - math.floor((t_meet - T_REF0) / TREF) * TREF - 10e-12   # its 20 ps edge crosses mid-rail at t_meet
     t_close = t_meet + TREF / 4
     hold = a.hold
     t_stop = t_meet + (a.settle + hold + 0.5) * TREF
     print(f"divider_latency_ns = {(t_meet - T_RELEASE) * 1e9:.3f}")
-    print(f"cpu_projected_min = {probe_cpu * t_stop / 20e-9 / 60:.1f}")
+    print(f"cpu_projected_min = {probe_cpu * t_stop / T_PROBE / 60:.1f}")
     t2 = cpu_s()
     ps.run(loop_deck(inc, codes, vlock, c1, t_stop, T_RELEASE, t_close, ring_ic, ref0), d, "loop")
     print(f"loop_cpu_min = {(cpu_s() - t2) / 60:.1f}")

@@ -75,7 +75,9 @@ class Tuner:
         lines += [f"Vshaped shaped 0 {{{shaped}*vdd}}"]
         lines += [f"Vtrim{2 - k} trim{2 - k} 0 {{{tb[k]}*vdd}}" for k in range(3)]
         lines.append("xvco vctrl vmid en1 en2 en3 en4 en5 en6 en7 shaped trim2 trim1 trim0 ib_ring ck ckb vdd vss vco")
+        # both outputs loaded alike (an unloaded ckb edge lost ngspice its step at ff)
         lines.append("Cck ck 0 1f")
+        lines.append("Cckb ckb 0 1f")
         lines += start_ic("xvco") if self.ring_ic else []
         lines += [".control", "set wr_singlescale", f"tran {ps.TMAX:.3g} {t + 50e-12:.4e} 0 {ps.TMAX:.3g}", "wrdata tune.dat v(ck)", ".endc", ".end"]
         name = f"tune_{band}_{trim}_{shaped}_{self.runs}"

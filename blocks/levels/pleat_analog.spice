@@ -19,6 +19,9 @@ xpreset vcp vmid vlo vhi preset_sel1 preset_sel0 preset_en vdd vss vpreset
 xlf vcp vctrl vss lf
 * ring VCO with its band bank (fallback bias vfix = vmid)
 xvco vctrl vmid en1 en2 en3 en4 en5 en6 en7 shaped trim2 trim1 trim0 ib_ring ck ckb vdd vss vco
+* dummy load on the complementary output, about the 27 gate fins that ck drives (presc23 23, mux 4): the buffer's
+* two outputs switch alike, and ckb is not left as a bare node (unloaded, ngspice lost its step there at ff)
+Cckb_dummy ckb vss {1.2f*cspread}
 * feedback divider N = 2P + S, and the frequency counter on the prescaler output
 xdiv ck p3 p2 p1 p0 s div_rst fb pout vdd vss divider
 xfcount pout fc_gate fc_clr q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss fcount

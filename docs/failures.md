@@ -215,3 +215,14 @@ whose offsets under 8 mV per device move it by several per cent (not traced furt
 longer interleave in ps, so the bench joins them as fractions of each seed's period. Not fixed: a per-seed vctrl
 correction to 4.0 GHz (one more short period run a seed) is the next step; until then the seeds above 4.0 GHz are a
 harder test than the specification's and those below it an easier one.
+
+## loop bench at ff and ff_slowrc: 'timestep too small' in the first ring-tuning run
+What failed: in the clean-clone CI run of 13fa847 the loop bench stopped at ff and ff_slowrc in its first tuning run
+(band 4, trim 4, vctrl 0.35 V): ngspice 45 lost the step ('trouble with node xbias.enb', elsewhere 'xbias.vgn'). The
+named node sat at 0 V within 100 nV. Cause, from the raw data up to the abort (ff, band 4, trim 4): the last failed
+Newton point had the buffer's complementary output ckb at 14.6 V; ckb was a bare node (its wire capacitor only) in
+the tuning deck and in the whole deck (blocks/levels/pleat_analog.spice leaves it unconnected), and at ff, -40 C its
+edge is fast enough that Newton diverged at 2 ps steps. Gear integration and a 1e8 shunt did not help; 1 ps steps did
+(twice the CPU). Fix: ckb carries a dummy load like ck's (1.2 fF, about the 27 gate fins ck drives) in the whole
+deck, and the tuning deck loads both outputs with 1 fF. After it the loop bench ran at ff and ff_slowrc (design runs,
+settle 1, hold 4: 2.9 and 23.8 ps).
