@@ -22,33 +22,40 @@ repository) and their limits the locked `signoff/pleat.limits.toml`.
 
 ## Results
 
-Figures of this session. Each names its run: the bench, the corner, and the commit whose leaves it simulated. The
-loop figures are from `signoff sim signoff/pleat.toml loop --corner tt`; the band figures from `benches/bands.py` at
-each corner (design runs by the ring's designer); the block figures from the design benches listed in
-`docs/review.md`. The whole-CI run (`signoff run` at every corner) is summarised in the closing note of issue 2.
+Figures of the sign-off run that CI made on a clean clone of commit 1aae9b1 (22 Dec 2026: `.ci/run` with an empty
+HOME, `make test`, `signoff run -j 10 signoff/pleat.toml`; verdict SIGNOFF OPEN, all that failed is on the pending
+list; 84.9 minutes of wall time on 8 cores). Each row names its bench and corners; "design run" marks a figure from a
+bench outside sign-off, with its commit.
 
 | row (limit) | figure | run |
 |---|---|---|
-| lock_typical: worst phase error over the last 64 reference cycles, tt (≤ 80 ps) | design run (8 cycles held after 8 of settling): 30.0 ps; the signoff figure is in the closing note of issue 2 | loop, tt: the loop bench of 1fbe63e run with --settle 8 --hold 8 and the divider released at 10 ns (now 6 ns) |
-| power at 4.0 GHz, tt (≤ 12 mW) | design run: 1.54 mW | loop, tt: the loop bench of 1fbe63e run with --settle 8 --hold 8 and the divider released at 10 ns (now 6 ns) |
-| spur, stretch (≤ -32 dBc) | design run: -52.9 dBc over 8 cycles | loop, tt: the loop bench of 1fbe63e run with --settle 8 --hold 8 and the divider released at 10 ns (now 6 ns) |
-| coverage_low (≤ 2.5 GHz) / coverage_high (≥ 4.0 GHz), shaped, after trim | worst 2.315 / 4.098 GHz (tt 2.253 / 4.213) | bands, five corners, a93ed33 |
-| band_overlap (≥ 30 %) | worst 40.3 % (ff_slowrc); tt 43.8 % | bands, five corners, a93ed33 |
-| kvco_flatness (≤ 15 %) | worst 3.5 % (ff_slowrc); tt 2.8 % | bands, five corners, a93ed33 |
-| fallback (stretch, gates nothing) | overlap 0 %, KVCO spread 52-62 % | bands, five corners, a93ed33 |
-| bypass_pulse (≥ 90 ps) | not signed: the swept bench has not completed (signoff/pending); one mux copy on the transistor VCO, 3 switches each way, nominal and seeds 1-2: 120.5-122.4 ps | design runs, tt, a93ed33 |
+| lock_typical: worst phase error at the PFD over the last 64 reference cycles, tt (≤ 80 ps) | 29.72 ps | loop, tt, 1aae9b1 (sign-off) |
+| lock: the same at every corner (≤ 80 ps) | worst 31.80 ps (ff_slowrc); tt 29.72, ss 13.43, ff 23.73, ss_fastrc 11.70 | loop, five corners, 1aae9b1 (sign-off) |
+| power at 4.0 GHz, tt (≤ 12 mW) | 1.539 mW (ss 1.361 to ff 1.931) | loop, tt (others for reference), 1aae9b1 (sign-off) |
+| spur, stretch (≤ -32 dBc) | worst -55.8 dBc (ff_slowrc); tt -57.3 | loop, five corners, 1aae9b1 (sign-off) |
+| coverage_low (≤ 2.5 GHz) / coverage_high (≥ 4.0 GHz), shaped, after trim | worst 2.3154 / 4.0976 GHz | bands, five corners, 1aae9b1 (sign-off) |
+| band_overlap (≥ 30 %) | worst 40.3 % | bands, five corners, 1aae9b1 (sign-off) |
+| kvco_flatness (≤ 15 %) | worst 3.5 % | bands, five corners, 1aae9b1 (sign-off) |
+| fallback (stretch, gates nothing) | f_low 2.33-2.43 GHz, f_high 4.10-4.47 GHz, overlap 0 %, KVCO spread 51.9-62.2 % | bands, five corners, 1aae9b1 (sign-off) |
+| divider_counts (project row, second review case 1: 0 wrong fb periods) | 0 at every corner | divider, five corners, 1aae9b1 (sign-off) |
+| bypass_pulse (≥ 90 ps) | not signed: the swept bench has not passed (signoff/pending); its full tt run stopped on gaps in its phase coverage, narrowest pulse seen 105.2 ps | bypass, tt, 13fa847 (design run) |
 | bandwidth, phase margin, cold start, relock, jitter, model agreement | not built: the model is the next issue | signoff/pending |
 | logic bench, model benches, flow | not built: the logic is the next issue | signoff/pending |
 
+The loop locks at every corner with the codes its own re-measure picks (trim, band, vctrl at loop close): tt 4 / 0 /
+0.4635 V, ss 7 / 0 / 0.4992 V, ff 0 / 1 / 0.4782 V, ss_fastrc 6 / 0 / 0.4565 V, ff_slowrc 0 / 1 / 0.4950 V, and
+f_out 4.0000-4.0005 GHz over the hold; each corner costs 71.5-79.2 CPU minutes (loop, 1aae9b1).
+
 Plots (each generated, with its generator named on it): `docs/bands_tt.png`, the eight bands' tuning curves at tt
-in both modes (tools/plot_bands.py from benches/bands.py); `docs/lock_tt.png`, vctrl and the phase error at the
-PFD from loop close (tools/plot_lock.py from a design run of benches/loop.py at tt: settle 8, hold 8 reference
-cycles; worst error 30.0 ps, f_out 4.0002 GHz, 1.54 mW).
+in both modes (tools/plot_bands.py from benches/bands.py, a93ed33's leaves); `docs/lock_tt.png`, vctrl and the phase
+error at the PFD from loop close to the end of the hold (tools/plot_lock.py from the lock.csv of the sign-off loop
+bench at tt in the CI run of 1aae9b1): the error peaks at 29.7 ps about 50 ns after loop close, while vctrl pulls in
+the last 7 mV (about 0.1 %) of frequency error, and ends near 4 ps.
 
 Where the first cut stands against its plan (docs/review.md): KVCO at mid-control is 0.60 GHz/V against the planned
 1.05, so with today's pump the loop bandwidth would be about 4.8 MHz (below the 5.6 MHz limit; model rows are the
 next issue) and 4.0 GHz locks at vctrl 0.45 V at tt; the pump misses its ±5% / ±3% accuracy at ss (F9); the whole
-transistor loop has 1394 transistors against the plan's 600, and costs about an hour of CPU a corner (F11).
+transistor loop has 1394 transistors against the plan's 600, and costs 72-79 CPU minutes a corner (F11).
 
 Every figure above names the run that made it. What is not met or not built yet is listed, each with its reason, in
 `signoff/pending`, which CI prints.

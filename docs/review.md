@@ -21,7 +21,7 @@ as committed in a93ed33 (the leaves did not change after those runs); the signof
 | F8 re-search timer shorter than the time to lock | the model counts re-search events over cold starts and relocks | - | - | later: logic and model (next issue) |
 | F9 cascoded pump headroom at 0.665 V | up and dn forced into a vctrl source swept 0.15-0.55 V, every code, tt, ss, ss_fastrc | benches/cp_sweep.py | tt: Icp error 3.21 %, up/down 0.89 %, >= 98.9 % at 0.15/0.55 V (met); ss and ss_fastrc: 10.05 %, 6.36 %, 79.4 % at 0.55 V (unmet: limits 5 %, 3 %, 80 %) (design runs) | open at ss and ss_fastrc: the reference sink rises about 6 % with drain voltage and the replica amplifiers lose gain where their input pairs hand over |
 | F10 band plan margins from a straight line | the bands bench prints per band and corner the span, KVCO at 0.20/0.35/0.50 V and each overlap | benches/bands.py | least overlap 40.3-43.8 % over the five corners (limit 30 %); spans 388-436 MHz at tt; KVCO 0.8 / 0.60 / 1.9-2.3 GHz/V at 0.20 / 0.35 / 0.50 V, spread across bands 2.2-3.5 % (design runs) | overlap and flatness met; KVCO at vmid is 0.60 GHz/V, not the planned 1.05 (nmos-only plate switches lose drive at high vctrl), so 4.0 GHz sits at 0.46 V (tt) and 0.50 V (ss), at or past the pump's accurate window |
-| F11 sign-off time of the transistor loop | the loop bench starts at loop close (codes from its own re-measure, .ic on vctrl and C1, the divider released so that its first edge meets a reference edge) and prints its projected CPU time from a probe (20 ns, since 22 Dec 11 ns) | benches/loop.py | design run at tt (settle 8, hold 8): re-measure 3.4, frequency run and probe 6.5, loop 18.0 CPU minutes for 76 ns; projected for the signoff length (about 270 ns) about 70 CPU minutes a corner | fix in place (loop close, aligned first edge, frequency-corrected vctrl: the error peaks at 30 ps instead of 96 ps); the 40-minute budget is not met: the leaves hold 1394 transistors against the plan's 600, and ASAP7 in ngspice 45 needs 2 ps steps (docs/failures.md) |
+| F11 sign-off time of the transistor loop | the loop bench starts at loop close (codes from its own re-measure, .ic on vctrl and C1, the divider released so that its first edge meets a reference edge) and prints its projected CPU time from a probe (20 ns, since 22 Dec 11 ns) | benches/loop.py | design run at tt (settle 8, hold 8): re-measure 3.4, frequency run and probe 6.5, loop 18.0 CPU minutes for 76 ns; projected for the signoff length (about 270 ns) about 70 CPU minutes a corner; sign-off (CI run of 1aae9b1 on a clean clone, 22 Dec): 71.5 / 71.9 / 79.2 / 72.2 / 79.0 CPU minutes at tt / ss / ff / ss_fastrc / ff_slowrc, the whole CI 84.9 minutes of wall time on 8 cores; lock error 29.7 / 13.4 / 23.7 / 11.7 / 31.8 ps | fix in place (loop close, aligned first edge, frequency-corrected vctrl: the error peaks at 30 ps instead of 96 ps); the 40-minute budget is not met: the leaves hold 1394 transistors against the plan's 600, and ASAP7 in ngspice 45 needs 2 ps steps (docs/failures.md) |
 
 
 ## Second review of the plan (issue 4)
@@ -31,7 +31,7 @@ it held for the plan.
 
 | case | run | figure (run) | status |
 |---|---|---|---|
-| 1. No transistor bench makes the prescaler divide by 3, so odd N could lock at a wrong frequency | benches/divider.py: the transistor divider (presc23 + swallow) at every N = 10 to 16, odd N included (S = 1 swallows with the prescaler at divide-by-3), at 2.5 GHz, 4.0 GHz and the corner's overspeed (1.2 x the VCO's highest: 6.5 / 5.5 / 7.2 GHz at tt / ss / ff), counting VCO edges in every fb period, and across P/S writes (N = 13, 16, 10, 11); any wrong count fails. Since this change it is the signoff bench `divider` with the project's own row `divider_counts` (max 0) in signoff/pleat.toml, at every corner | 0 wrong counts at all five corners: tt, ss, ff, ss_fastrc, ff_slowrc (design runs of benches/divider.py on 13fa847's leaves, 22 Dec; 7.5-10 CPU minutes a corner); the signoff figures are in the closing note of issue 2 | fixed |
+| 1. No transistor bench makes the prescaler divide by 3, so odd N could lock at a wrong frequency | benches/divider.py: the transistor divider (presc23 + swallow) at every N = 10 to 16, odd N included (S = 1 swallows with the prescaler at divide-by-3), at 2.5 GHz, 4.0 GHz and the corner's overspeed (1.2 x the VCO's highest: 6.5 / 5.5 / 7.2 GHz at tt / ss / ff), counting VCO edges in every fb period, and across P/S writes (N = 13, 16, 10, 11); any wrong count fails. Since this change it is the signoff bench `divider` with the project's own row `divider_counts` (max 0) in signoff/pleat.toml, at every corner | 0 wrong counts at all five corners: tt, ss, ff, ss_fastrc, ff_slowrc (design runs of benches/divider.py on 13fa847's leaves, 22 Dec; 7.5-10 CPU minutes a corner); sign-off (CI run of 1aae9b1): divider_counts 0 at all five corners | fixed |
 | 2. Re-searches keep the old trim, so heating after start-up ends in FAIL | - | - | not built yet: the rule (restart at trim after loss of lock and after ndiv or mode writes, unless trim is overridden; a logic-bench case whose ring speed shifts 25 % after first lock) goes with the sequencer; listed in signoff/pending as review2_case2 |
 | 3. The bypass bench does not sweep the select edge across the VCO cycle | benches/bypass.py sweeps the select edge over a full VCO period in steps of 10 ps or less in both directions, refines around the narrowest pulse, seeds 1-8, and fails if the measured phases leave a gap over 10 ps | not complete: its one full tt run (designer mux2) stopped in FAIL after 22 CPU minutes, before the refine run, because the seeds' phase grids were joined in ps while mismatch moved the ring 3.55-4.68 GHz (periods 213-282 ps); the narrowest pulse seen in that run was 105.2 ps (seed 6, the ring at 4.68 GHz: half its period). A check on its printed phases after the fix (joined as fractions of each seed's period) leaves gaps of 15.3 ps (ref to pll) and 10.0 ps (pll to ref) for the refine run to fill, not run. One mux copy on the transistor VCO at tt, 3 switches each way: 122.4 ps nominal, 121.8 and 120.5 ps at seeds 1 and 2 (design runs) Rerun in full at tt on 13fa847 (22 Dec): FAIL again, 'the union left 17 gaps to fill' after 23 CPU minutes of event runs; seeds 1-8 ran the ring at 3.55-4.68 GHz, narrowest pulse 105.2 ps (seed 6), the others 113.5-137.4 ps. The next step is a per-seed vctrl correction to 4.0 GHz, not built | still open, listed in signoff/pending (pleat:spec:bypass_pulse); the bench is out of sign-off until it completes |
 
