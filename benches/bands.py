@@ -114,7 +114,16 @@ def trim_rule(counts):
     return vco_tune.trim_code(counts.__getitem__)
 
 
+MODES = {"both": (True, False), "shaped": (True,), "fallback": (False,)}
+
+
 def main():
+    # the modes whose curves are run: both (signoff), or the one that MODE names (make bands MODE=shaped|fallback);
+    # a wrong name stops here, before any simulation
+    mode = os.environ.get("MODE", "both")
+    if mode not in MODES:
+        print(f"bands: MODE must be shaped, fallback or both, not '{mode}'", file=sys.stderr)
+        sys.exit(2)
     t0 = time.time()
     vdd = ps.vdd()
     corner = ps.corner_name()
@@ -139,11 +148,7 @@ def main():
     print(f"trim_code_bits = {code:03b}")
     print(f"trim_residue_pct = {100 * (counts[code] - TRIM_TARGET) / TRIM_TARGET:.2f}")
     # 2. tuning curves: both modes (signoff), or the one that MODE names (make bands MODE=shaped|fallback)
-    mode = os.environ.get("MODE", "both")
-    if mode not in ("both", "shaped", "fallback"):
-        print(f"bands: MODE must be shaped, fallback or both, not '{mode}'", file=sys.stderr)
-        sys.exit(2)
-    for shaped in [m for m in (True, False) if mode == "both" or mode == ("shaped" if m else "fallback")]:
+    for shaped in MODES[mode]:
         pre = "" if shaped else "fallback_"
         sfx = "" if shaped else "_fb"
         curves = {}

@@ -22,9 +22,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import pleat_spice as ps  # noqa: E402
 import vco_tune  # noqa: E402
 
-# Overspeed: 1.2 x the VCO's highest frequency at the corner (any band, trim, vctrl 0 to 0.7 V). First-cut values
-# from the divider brief until designer vco states the measured maxima (build/status/vco.md).
-F_OVER = vco_tune.F_OVERSPEED   # 1.2 x the VCO's highest frequency at the corner
+# Overspeed: 1.2 x the VCO's highest frequency at the corner (any band, trim, vctrl 0 to 0.7 V); one table for every
+# bench, in benches/lib/vco_tune.py, where its sources are stated.
+F_OVER = vco_tune.F_OVERSPEED
 TR = 25e-12          # clock edge, 0-100 % (20 ps 10-90 %)
 RST_CYCLES = 10      # ck cycles at 2.5 GHz with rst high (the first pout period is start-up)
 START = 1            # fb periods of start-up after rst falls, not judged

@@ -16,8 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import pleat_spice as ps  # noqa: E402
 import vco_tune  # noqa: E402
 
-# 1.2 x the VCO's highest frequency at the corner: first-cut values from the divider brief (see benches/divider.py).
-F_OVER = vco_tune.F_OVERSPEED   # 1.2 x the VCO's highest frequency at the corner
+# 1.2 x the VCO's highest frequency at the corner: the one table in benches/lib/vco_tune.py.
+F_OVER = vco_tune.F_OVERSPEED
 TR = 25e-12
 TGATE = 128e-9       # 32 cycles of the 250 MHz reference
 STEPS = 50

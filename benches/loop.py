@@ -111,12 +111,6 @@ def loop_deck(inc, codes, vlock, c1, t_stop, t_release, t_close, ring_ic, t_ref0
     return "\n".join(lines) + "\n"
 
 
-def crossings(t, v, level, rising=True):
-    s = np.sign(v - level)
-    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
-
 def cpu_s():
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     return r.ru_utime + r.ru_stime
@@ -160,7 +154,7 @@ def main():
     # tuning slope corrects vlock, so that the loop closes without a frequency step to pull in
     ps.run(loop_deck(inc, codes, vlock, c1, 8e-9, T_RELEASE, 1.0, ring_ic, T_REF0, "freq.dat"), d, "freq")
     fr = np.loadtxt(d / "freq.dat", skiprows=1)
-    ck = crossings(fr[:, 0], fr[:, 3], vdd / 2)
+    ck = ps.crossings(fr[:, 0], fr[:, 3], vdd / 2)
     ck = ck[ck > 3e-9]
     if len(ck) < 8:
         raise ps.SimError(f"frequency run: only {len(ck)} clock edges after 3 ns")
@@ -176,7 +170,7 @@ def main():
     ps.run(loop_deck(inc, codes, vlock, c1, T_PROBE, T_RELEASE, 1.0, ring_ic, T_REF0, "probe.dat"), d, "probe")
     probe_cpu = cpu_s() - t1
     pr = np.loadtxt(d / "probe.dat", skiprows=1)
-    fb1 = crossings(pr[:, 0], pr[:, 2], vdd / 2)
+    fb1 = ps.crossings(pr[:, 0], pr[:, 2], vdd / 2)
     fb1 = fb1[fb1 > T_RELEASE]
     if not len(fb1):
         raise ps.SimError(f"probe: no feedback edge within {(T_PROBE - T_RELEASE) * 1e9:.0f} ns of the divider's release")
@@ -194,8 +188,8 @@ def main():
     # 3. judge the last 64 reference cycles
     data = np.loadtxt(d / "loop.dat", skiprows=1)
     t, vref, vfb, vck, vctrl, idd, vout = (data[:, k] for k in range(7))
-    tr = crossings(t, vref, vdd / 2)
-    tf = crossings(t, vfb, vdd / 2)
+    tr = ps.crossings(t, vref, vdd / 2)
+    tf = ps.crossings(t, vfb, vdd / 2)
     t_hold = t_stop - (hold + 0.5) * TREF
     refs = tr[tr >= t_hold][:hold]
     if len(refs) < hold or len(tf) < hold:
@@ -205,7 +199,7 @@ def main():
     w = (t >= refs[0]) & (t <= refs[-1] + TREF)
     power = float(-np.trapezoid(idd[w], t[w]) / (t[w][-1] - t[w][0]) * vdd * 1e3)
     # reference spur: phase of the output's edges against a straight line, its component at f_ref
-    te = crossings(t, vck, vdd / 2)
+    te = ps.crossings(t, vck, vdd / 2)
     te = te[(te >= refs[0]) & (te < refs[0] + hold * TREF)]
     k = np.arange(len(te))
     fit = np.polyfit(k, te, 1)

@@ -10,6 +10,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
@@ -63,6 +65,13 @@ OPTIONS = ".option rshunt=1e9 chgtol=1e-18 reltol=5e-3 abstol=1e-8 vntol=1e-3\n"
 # Largest time step: 2 ps (125 a cycle at 4 GHz). At 3 ps and more, ngspice 45 loses the step ('timestep too small')
 # on the ring's bias nodes with these models (known-traps: ASAP7 may need 1 ps or less).
 TMAX = 2e-12
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (rising or falling), interpolated linearly between samples."""
+    s = np.sign(v - level)
+    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
 def vdd():

@@ -85,9 +85,7 @@ class Tuner:
         ps.run("\n".join(lines) + "\n", self.d, name)
         data = np.loadtxt(self.d / "tune.dat")
         tt, v = data[:, 0], data[:, 1]
-        s = np.sign(v - self.vdd / 2)
-        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
-        edges = tt[idx] + (self.vdd / 2 - v[idx]) * (tt[idx + 1] - tt[idx]) / (v[idx + 1] - v[idx])
+        edges = ps.crossings(tt, v, self.vdd / 2)
         out = []
         for i, lv in enumerate(levels):
             e = edges[(edges > i * hold + hold / 3) & (edges < (i + 1) * hold - 10e-12)]
