@@ -226,3 +226,15 @@ edge is fast enough that Newton diverged at 2 ps steps. Gear integration and a 1
 (twice the CPU). Fix: ckb carries a dummy load like ck's (1.2 fF, about the 27 gate fins ck drives) in the whole
 deck, and the tuning deck loads both outputs with 1 fF. After it the loop bench ran at ff and ff_slowrc (design runs,
 settle 1, hold 4: 2.9 and 23.8 ps).
+
+## CI on a clean clone of 70a63ab: the loop bench timed out at ff and ff_slowrc
+What failed: `bash .ci/run` on a clean clone of 70a63ab (/tmp/x, 22 Dec) ended SIGNOFF FAIL after 90.1 minutes: the
+loop bench at ff and ff_slowrc had not finished after its 90 minutes (signoff/pleat.toml, bench loop), so the rows
+lock and spur had no value there. The run of 1aae9b1 two hours earlier had finished them in 79.2 and 79.0 CPU minutes
+(lock error 23.7 and 31.8 ps). 70a63ab changes no deck: tt, ss and ss_fastrc gave the same figures to the last digit
+(29.72, 13.43, 11.70 ps), but each cost 79-81 CPU minutes instead of 72, the bands and divider benches ran about 35
+minutes instead of 25 beside them, and the probe projected 103-106 CPU minutes for the ff loop instead of 75-76.
+Cause: no margin. The loop bench needs about 80 CPU minutes a corner (F11 plans 40), and with ten runs on eight cores
+and the machine's speed varying by 10 % or more from run to run, the ff corners cross both the bench's 90 minutes and
+CI's 90. Not fixed: the fix is a cheaper loop run (fewer transistors in the whole deck, or a shorter run to the same
+64-cycle hold), not a longer time-out.
