@@ -24,10 +24,10 @@ repository) and their limits the locked `signoff/pleat.limits.toml`.
 
 Figures of the sign-off run that CI made on a clean clone of commit 1aae9b1 (22 Dec 2026: `.ci/run` with an empty
 HOME, `make test`, `signoff run -j 10 signoff/pleat.toml`; verdict SIGNOFF OPEN, all that failed is on the pending
-list; 84.9 minutes of wall time on 8 cores)). A later CI run, on a clean clone of 70a63ab, which
+list; 84.9 minutes of wall time on 8 cores). A later CI run, on a clean clone of 70a63ab, which
 changes no deck, ended SIGNOFF FAIL: the loop bench at ff and ff_slowrc ran past its 90 minutes (docs/failures.md);
-the loop's cost per corner is the open item that CI's time depends on. Each row names its bench and corners; "design run" marks a figure from a
-bench outside sign-off, with its commit.
+the loop's cost per corner is the open item that CI's time depends on. Each row names its bench and corners;
+"design run" marks a figure from a bench outside sign-off, with its commit.
 
 | row (limit) | figure | run |
 |---|---|---|
