@@ -104,9 +104,13 @@ def loop_deck(inc, codes, vlock, c1, t_stop, t_release, t_close, ring_ic, t_ref0
     lines.append("Cload clk_out 0 20f")
     lines.append(f".ic v(xpa.vctrl)={vlock:.5f} v(xpa.vcp)={vlock:.5f} v(xpa.xlf.{c1})={vlock:.5f}")
     lines += vco_tune.start_ic("xpa.xvco") if ring_ic else []
+    # only what is written is kept: storing every node of a 270 ns run took ngspice 3.4 GB, five corners at once
+    # nearly all of the machine's memory
+    vecs = "v(ref) v(xpa.fb) v(xpa.ck) v(xpa.vctrl) i(Vdd) v(clk_out) v(inwin)"
+    lines.append(f".save {vecs}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {ps.TMAX:.3g} {t_stop:.5e} 0 {ps.TMAX:.3g}",
-              f"wrdata {out} v(ref) v(xpa.fb) v(xpa.ck) v(xpa.vctrl) i(Vdd) v(clk_out) v(inwin)",
+              f"wrdata {out} {vecs}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

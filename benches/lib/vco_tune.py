@@ -79,7 +79,7 @@ class Tuner:
         lines.append("Cck ck 0 1f")
         lines.append("Cckb ckb 0 1f")
         lines += start_ic("xvco") if self.ring_ic else []
-        lines += [".control", "set wr_singlescale", f"tran {ps.TMAX:.3g} {t + 50e-12:.4e} 0 {ps.TMAX:.3g}", "wrdata tune.dat v(ck)", ".endc", ".end"]
+        lines += [".save v(ck)", ".control", "set wr_singlescale", f"tran {ps.TMAX:.3g} {t + 50e-12:.4e} 0 {ps.TMAX:.3g}", "wrdata tune.dat v(ck)", ".endc", ".end"]
         name = f"tune_{band}_{trim}_{shaped}_{self.runs}"
         self.runs += 1
         ps.run("\n".join(lines) + "\n", self.d, name)

@@ -238,3 +238,19 @@ Cause: no margin. The loop bench needs about 80 CPU minutes a corner (F11 plans 
 and the machine's speed varying by 10 % or more from run to run, the ff corners cross both the bench's 90 minutes and
 CI's 90. Not fixed: the fix is a cheaper loop run (fewer transistors in the whole deck, or a shorter run to the same
 64-cycle hold), not a longer time-out.
+
+## The loop bench's cost: what was tried on 22 Dec (after the CI run of 70a63ab timed out)
+What failed: the loop bench costs 72-79 CPU minutes a corner, too near its 90 minutes and CI's 90 (entry above).
+Tried, one change at a time, on the whole loop deck (design runs, loop bench):
+- Keep only the seven written vectors (`.save`): ngspice's memory for an 11 ns run fell from 181 MB to 27-32 MB
+  (a whole run had reached 3.4 GB, five corners at once most of the machine's 23 GB). Kept. CPU time unchanged:
+  the full loop bench at tt 72.1 CPU minutes (lock error 29.9 ps), at ff 78.8 (22.95 ps), against 71.5 and 79.2 in the
+  CI run of 1aae9b1.
+- The KLU solver: factor and solve fell from 22.8 s to 7.0 s of about 200 s in the 11 ns probe, but the full runs
+  above (which had it) cost the same as before, and known-traps says KLU breaks .noise. Not kept.
+- A 3 ps largest step (2 ps now): 30 % fewer timepoints in the tt probe, but the ss re-measure lost its step at a
+  tuning run's initial timepoint ('trouble with node xvco.xb1p1.bp') and ff_slowrc's re-measure found no band
+  bracketing 4.0 GHz; 4 ps stopped the ring silently 6.5 ns into the tt probe. Not kept.
+Cause: device loading is 85 % of the time (1394 BSIM-CMG transistors at about 11 ms a Newton iteration, three a
+2 ps step); F11 planned 600 transistors at 5 ps steps. Not fixed: the cost falls only with a smaller whole deck or a
+deck that is accurate at longer steps; signoff runs with -j 10 so that the five loop runs start at once.
