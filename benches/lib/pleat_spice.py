@@ -62,12 +62,12 @@ def header(overrides=None):
 # 1e-3 and moves the frequency by 0.01%; on the whole loop deck (tt, 5 ns) abstol and vntol save another 30%, and the
 # VCO's edges move by at most 0.25 ps against reltol 5e-3 alone. 10 nA against a 600 uA pump is 0.07 ps of offset.
 OPTIONS = ".option rshunt=1e9 chgtol=1e-18 reltol=5e-3 abstol=1e-8 vntol=1e-3\n"
-# Largest time step: 2 ps (125 a cycle at 4 GHz); it is the limit that sets the timepoints (in an 11 ns run of the
-# whole loop deck 5599 of 5708 steps were taken, 1.96 ps on average), so it sets the loop bench's CPU time, and it is not raised to save
-# time. Tried on 22 Dec (loop bench, design runs): at 3 ps the ss re-measure lost its step at a tuning run's initial
-# timepoint ('trouble with node xvco.xb1p1.bp') and ff_slowrc's re-measure found no band bracketing 4.0 GHz; at 4 ps
-# the ring of the whole deck (tt) stopped oscillating 6.5 ns into the run with no error printed (known-traps: ASAP7
-# may need 1 ps or less).
+# Largest time step: 2 ps (125 a cycle at 4 GHz). It is the limit that sets the timepoints (an 11 ns run of the whole
+# loop deck at tt: 5708 timepoints, 1.9 ps apart on average), so it sets the loop bench's CPU time; it is not raised
+# to save time. Tried on 22 Dec (loop bench, design runs): at 3 ps the ss re-measure lost its step at a tuning run's
+# initial timepoint ('trouble with node xvco.xb1p1.bp') and ff_slowrc's re-measure found no band bracketing 4.0 GHz;
+# at 4 ps the ring of the whole deck (tt) stopped oscillating 6.5 ns into the run with no error printed (known-traps:
+# ASAP7 may need 1 ps or less).
 TMAX = 2e-12
 
 
