@@ -79,7 +79,9 @@ class Tuner:
         lines.append("Cck ck 0 1f")
         lines.append("Cckb ckb 0 1f")
         lines += start_ic("xvco") if self.ring_ic else []
-        lines += [".save v(ck)", ".control", "set wr_singlescale", f"tran {ps.TMAX:.3g} {t + 50e-12:.4e} 0 {ps.TMAX:.3g}", "wrdata tune.dat v(ck)", ".endc", ".end"]
+        vecs = "v(ck)"   # kept and written alike, as in the loop bench's deck
+        lines += [f".save {vecs}", ".control", "set wr_singlescale",
+                  f"tran {ps.TMAX:.3g} {t + 50e-12:.4e} 0 {ps.TMAX:.3g}", f"wrdata tune.dat {vecs}", ".endc", ".end"]
         name = f"tune_{band}_{trim}_{shaped}_{self.runs}"
         self.runs += 1
         ps.run("\n".join(lines) + "\n", self.d, name)
