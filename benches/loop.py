@@ -1,118 +1,49 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole PLL on transistors at one corner, N = 16 (4.0 GHz), from loop close.
+"""Loop bench at one corner, N = 16 (4.0 GHz): a settling run, then ten reference cycles of the whole transistor deck.
 
-1. Re-measures at the corner what the loop needs (design-review F11): the ring trim by the logic's counting rule
-   (band 4, vctrl = vmid), the band for 4.0 GHz (binary search at vmid, then the nearer bracketing band whose
-   counts at 0.20 and 0.50 V bracket the target), and the control voltage that gives 4.0 GHz in that band.
-2. Runs the whole deck (blocks/levels/pleat_analog.spice) from loop close: codes fixed by this bench (the logic is
-   not built yet), vctrl, the pump node and C1 started at that voltage (.ic), the divider released so that its
-   first edge meets a reference edge. An 11 ns probe first projects the CPU time of the full run.
-3. Prints, over the last 64 reference cycles: lock_error_ps (worst |ref - fb| edge time at the PFD), power_mw
-   (supply power of the whole analog part), spur_dbc (reference sideband of the output's phase), and the codes.
-
---behav pfd,cp,... swaps blocks for the stand-ins of benches/behav (the ladder of `make swap`); signoff runs none.
+The whole loop on transistors takes over 30 CPU minutes a corner, so two runs serve in its place, each naming its
+figures. The settling run has pfd, cp, lf, lockwin, refmon, bias and vpreset on transistors and the VCO and divider
+behavioural (XSPICE d_osc and d_fdiv), fitted by this bench at this corner. The ten cycles are the whole deck
+(blocks/levels/pleat_analog.spice) started in lock from the settling run's voltages.
 """
 import argparse
 import math
-import os
 import re
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pleat_spice as ps  # noqa: E402
 import vco_tune  # noqa: E402
+import loop_measure as lm  # noqa: E402
+import divider as divider_bench  # noqa: E402
+import vco_port  # noqa: E402
 
 FREF = 250e6
 TREF = 1 / FREF
 N = 16
 P, S = 8, 0
-PUMP = N - 10          # Icp = I_u*(10 + pump): proportional to N, so the bandwidth holds over N
-HOLD = 64              # reference cycles judged at the end
-T_REF0 = 1e-9          # the probe's first reference edge; the reference runs from the start
-T_RELEASE = 6e-9       # divider released after the reference monitor has seen a reference edge
-T_PROBE = 11e-9        # probe length: the divider's first edge comes within N VCO cycles (4 ns) of its release
-KVCO_DESIGN = 0.6e9    # design runs with --codes only: the ring's gain at 4.0 GHz for the frequency correction
-LEVEL_BLOCKS = {"vco": "vco", "divider": "divider"}
-
-
-def includes(behav):
-    """Leaf netlists and levels, with the named blocks swapped for their behavioural stand-ins."""
-    if os.environ.get("SIGNOFF_NETLIST"):
-        if behav:
-            raise ps.SimError("the behavioural stand-ins are for design runs, not for signoff")
-        return ps.netlist_includes()
-    lines = []
-    for f in sorted((ps.ROOT / "build/netlists").glob("*.spice")):
-        if f.stem not in behav:
-            lines.append(f'.include "{f}"')
-    for f in sorted((ps.ROOT / "blocks/levels").glob("*.spice")):
-        if f.stem not in behav:
-            lines.append(f'.include "{f}"')
-    for b in sorted(behav):
-        lines.append(f'.include "{ps.ROOT / "benches/behav" / (b + ".spice")}"')
-    if not any("pleat_analog" in ln for ln in lines):
-        raise ps.SimError("blocks/levels/pleat_analog.spice is missing")
-    return "\n".join(lines) + "\n"
-
-
-def c1_node(behav):
-    """The lf leaf's internal node between R1 and C1 (the 120 pF capacitor), for its .ic."""
-    src = ps.ROOT / ("benches/behav/lf.spice" if "lf" in behav else "build/netlists/lf.spice")
-    if os.environ.get("SIGNOFF_NETLIST"):
-        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        src = next(Path(p) for p in re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.M) if Path(p).stem == "lf")
-    for ln in src.read_text().splitlines():
-        tok = ln.split()
-        if tok and tok[0].upper().startswith("C") and "120p" in ln:
-            return tok[1] if tok[2] in ("vss", "0") else tok[2]
-    raise ps.SimError(f"{src}: no 120 pF capacitor (C1) found")
-
-
-def bits(value, n):
-    return [(value >> k) & 1 for k in reversed(range(n))]
-
-
-def loop_deck(inc, codes, vlock, c1, t_stop, t_release, t_close, ring_ic, t_ref0, out="loop.dat"):
-    band, trim = codes["band"], codes["trim"]
-    en = [1 if band >= k else 0 for k in range(1, 8)]
-    src = {"bias_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 0, "shaped": 1,
-           "fc_gate": 0, "fc_clr": 1, "bp_sel": 1, "bp_rst_n": 1, "s": S}
-    src.update({f"en{k}": en[k - 1] for k in range(1, 8)})
-    src.update(dict(zip(["trim2", "trim1", "trim0"], bits(trim, 3))))
-    src.update(dict(zip(["pump2", "pump1", "pump0"], bits(PUMP, 3))))
-    src.update(dict(zip(["p3", "p2", "p1", "p0"], bits(P, 4))))
-    lines = [f"* PLEAT loop bench: N = {N}, band {band}, trim {trim}, pump {PUMP}", ps.header(), ps.OPTIONS, inc,
-             "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
-    for name, val in src.items():
-        lines.append(f"V{name} {name} 0 {{{val}*vdd}}")
-    # the reference runs from the start; the divider is held in reset until t_release, and the pump is enabled
-    # (loop close) at t_close
-    lines.append(f"Vdiv_rst div_rst 0 PWL(0 {{vdd}} {t_release:.6e} {{vdd}} {t_release + 20e-12:.6e} 0)")
-    if t_close < t_stop:
-        lines.append(f"Vcp_en cp_en 0 PWL(0 0 {t_close:.6e} 0 {t_close + 20e-12:.6e} {{vdd}})")
-    else:
-        lines.append("Vcp_en cp_en 0 0")
-    lines.append(f"Vref ref 0 PULSE(0 {{vdd}} {t_ref0:.5e} 20p 20p {TREF / 2 - 20e-12:.4e} {TREF:.4e})")
-    lines.append("xpa ref clk_out bias_en cp_en preset_en preset_sel1 preset_sel0 en1 en2 en3 en4 en5 en6 en7 shaped"
-                 " trim2 trim1 trim0 pump2 pump1 pump0 p3 p2 p1 p0 s div_rst fc_gate fc_clr q8 q7 q6 q5 q4 q3 q2"
-                 " q1 q0 bp_sel bp_rst_n inwin side ref_ok ack vdd vss pleat_analog")
-    lines.append("Cload clk_out 0 20f")
-    lines.append(f".ic v(xpa.vctrl)={vlock:.5f} v(xpa.vcp)={vlock:.5f} v(xpa.xlf.{c1})={vlock:.5f}")
-    lines += vco_tune.start_ic("xpa.xvco") if ring_ic else []
-    # only what is written is kept: storing every node of a 270 ns run took ngspice 3.4 GB, five corners at once
-    # nearly all of the machine's memory
-    vecs = "v(ref) v(xpa.fb) v(xpa.ck) v(xpa.vctrl) i(Vdd) v(clk_out) v(inwin)"
-    lines.append(f".save {vecs}")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {ps.TMAX:.3g} {t_stop:.5e} 0 {ps.TMAX:.3g}",
-              f"wrdata {out} {vecs}",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+PUMP = N - 10            # Icp = I_u (10 + pump), in proportion to N
+COUNT = 64               # consecutive in-window cycles of the lock detector
+HOLD = 64                # cycles judged after the count
+SETTLE_CYCLES = 200      # settling run from loop close
+CYCLES = 10              # whole-deck cycles
+START_SETTLE = 300e-12   # start error of the settling run (ref leads fb); a smaller one sits inside the window's spread
+START_CYCLES = 20e-12    # start error of the whole-deck cycles
+SIGN_FLOOR = 2e-12       # errors below this are left to the pump's offset and not judged for sign
+FIT_LEVELS = [0.15, 0.20, 0.275, 0.35, 0.425, 0.50, 0.55]   # five across the accept window, and its ends
+EDGE = 20e-12            # reference and feedback edges, 0 to 100 %
+R_SOURCE = 1e3           # source impedance of the reference and the behavioural divider's output
+LEAD = 0.6e-9            # reference lead on fb before the re-phase
+T_RELEASE = 1.0e-9       # whole deck: divider released after the ring has started
+TMAX_SETTLE = 20e-12     # settling run: no ring on transistors, the filter's fastest pole is 1 ns
+# Pump enable at loop close: 200 ps. A 20 ps edge at 20 ps steps lost ngspice its step there (tt, 'timestep too
+# small' in lockwin); the detector is idle for 3 ns around it, so the edge's length changes no charge.
+CLOSE_EDGE = 200e-12
 
 
 def cpu_s():
@@ -120,120 +51,339 @@ def cpu_s():
     return r.ru_utime + r.ru_stime
 
 
+def bits(value, n):
+    return [(value >> k) & 1 for k in reversed(range(n))]
+
+
+def filter_caps():
+    """The lf leaf's capacitors as (node, node, farads), nodes named as in the leaf (vss is ground)."""
+    for path in ps._netlist_files():
+        text = path.read_text()
+        m = re.search(r"(?ims)^\.subckt\s+lf\s+(.*?)^\.ends", text)
+        if m:
+            break
+    else:
+        raise ps.SimError("no lf subcircuit among the netlists")
+    caps = []
+    for ln in m.group(1).splitlines():
+        tok = ln.split()
+        if tok and tok[0].upper().startswith("C"):
+            a, b = ("0" if x == "vss" else x for x in tok[1:3])
+            caps.append((a, b, ps.value(tok[3])))
+    return caps
+
+
+def control_pins(band, trim, vdd):
+    pins = {"bias_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 0, "shaped": 1,
+            "fc_gate": 0, "fc_clr": 1, "bp_sel": 1, "bp_rst_n": 1, "s": S}
+    pins.update({f"en{k}": int(band >= k) for k in range(1, 8)})
+    pins.update(dict(zip(["trim2", "trim1", "trim0"], bits(trim, 3))))
+    pins.update(dict(zip(["pump2", "pump1", "pump0"], bits(PUMP, 3))))
+    pins.update(dict(zip(["p3", "p2", "p1", "p0"], bits(P, 4))))
+    return [f"V{name} {name} 0 {level * vdd}" for name, level in pins.items()]
+
+
+def ref_source(vdd, first_rise=None, t_close=1.0):
+    """Reference (1 kohm source) and pump enable. The reference starts high and falls first: the reference monitor
+    holds the detector reset until it has seen an edge, so the detector's first event is a rising reference edge.
+    (Started on a rising edge, the detector missed it, took the next fb edge as dn and kept that pairing: a dn
+    pulse of nearly a period every cycle.) Without first_rise it is held high until a re-phase sets its phase."""
+    td = 1.0 if first_rise is None else (first_rise - TREF / 2 - EDGE / 2) % TREF
+    return [f"Vref ref_src 0 PULSE({vdd} 0 {td:.6e} {EDGE:.3g} {EDGE:.3g} {TREF / 2 - EDGE:.6e} {TREF:.6e})",
+            f"Rref ref_src ref {R_SOURCE:g}",
+            f"Vcp_en cp_en 0 PULSE(0 {vdd} {t_close:.6e} {CLOSE_EDGE:.3g} {CLOSE_EDGE:.3g} 1 2)"]
+
+
+def rephase(fb, arm, start, vdd, t_stop, tmax, vecs, out):
+    """Control block that starts the loop with a phase error, in two pauses of the transient.
+
+    The reference is held high, so the reference monitor holds the detector reset. At the first fb edge after arm
+    the reference is given edges that lead the next fb edge by LEAD, starting with a falling one. At that next fb
+    edge the reference is moved to lead fb by start, keeping its level, and the pump is
+    enabled a quarter cycle later, with the detector idle. The gaps between reference edges stay under 3 ns, inside
+    the reference monitor's time-out. An altered source's next edge is no breakpoint for ngspice, so this serves
+    only a deck at the ring's 2 ps steps: at 20 ps steps the settling run lost its step on the first new edge."""
+    half = vdd / 2
+    pulse = f"{EDGE:.3g} {EDGE:.3g} {TREF / 2 - EDGE:.6e} {TREF:.6e}"
+    return [".control", "set wr_singlescale", "set wr_vecnames",
+            f"stop when time > {arm:.6e} when v({fb}) > {half:.4f}",
+            f"tran {tmax:.3g} {t_stop:.6e} 0 {tmax:.3g}",
+            f"meas tran t_first when v({fb})={half:.4f} rise=last",
+            f"let td_ref = t_first + {TREF - LEAD - TREF / 2 - EDGE / 2:.6e}",
+            f"alter @vref[pulse] = [ {vdd} 0 $&td_ref {pulse} ]",
+            f"let t_arm = t_first + {TREF - 0.3e-9:.6e}",
+            "delete all",
+            f"stop when time > $&t_arm when v({fb}) > {half:.4f}",
+            "resume",
+            f"meas tran t_rephase when v({fb})={half:.4f} rise=last",
+            f"meas tran t_lastref when v(ref)={half:.4f} rise=last",
+            f"let td_ref = t_rephase - {start + TREF / 2 + EDGE / 2:.6e}",
+            f"let td_close = t_rephase + {TREF / 4:.6e}",
+            f"alter @vref[pulse] = [ {vdd} 0 $&td_ref {pulse} ]",
+            f"alter @vcp_en[pulse] = [ 0 {vdd} $&td_close {CLOSE_EDGE:.3g} {CLOSE_EDGE:.3g} 1 2 ]",
+            "delete all", "resume",
+            f"wrdata {out} {vecs}", ".endc", ".end"]
+
+
+def load(path, names):
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(names) + 1:
+        raise ps.SimError(f"{path}: {data.shape} columns, {len(names) + 1} expected")
+    return data[:, 0], {n: data[:, k + 1] for k, n in enumerate(names)}
+
+
+def check_rephase(m, t_end, t):
+    lead = m["t_rephase"] - m["t_lastref"]
+    if not 0.15e-9 < lead < 1.0e-9:
+        raise ps.SimError(f"the reference led fb by {lead * 1e9:.3f} ns at the re-phase (0.15-1.0 ns needed: the"
+                          " detector must be idle there and the reference monitor must not time out)")
+    if t[-1] < t_end * (1 - 1e-6):
+        raise ps.SimError(f"the run ended at {t[-1]:.4e} s, before {t_end:.4e} s")
+
+
+def judged_edges(t, v, vdd, after, count):
+    ref = ps.crossings(t, v, vdd / 2)
+    ref = ref[ref > after]
+    if len(ref) < count:
+        raise ps.SimError(f"{len(ref)} reference edges after the re-phase, {count} needed")
+    return ref[:count]
+
+
+# ---- VCO and divider fit ----
+
+def fit_vco(d, inc, vdd):
+    """Trim and band by the logic's counting rules, then the chosen band's tuning curve at FIT_LEVELS."""
+    tune = vco_tune.Tuner(d, ps.header(), inc, vdd)
+    trim = tune.trim_rule()
+    band, _ = tune.band_for(N * FREF)
+    # the search's own run at 0.20, 0.35 and 0.50 V is reused; one more run adds the other levels
+    known = [vco_tune.V_LO, vco_tune.V_MID, vco_tune.V_HI]
+    more = [v for v in FIT_LEVELS if v not in known]
+    points = list(zip(known, tune.freqs(band, trim, known))) + list(zip(more, tune.freqs(band, trim, more)))
+    return trim, band, lm.pwl_fit(points)
+
+
+def divider_delay(d, inc, vdd):
+    """Transistor divider at N = 16 on a 4.0 GHz clock, reset released half-way between two clock edges: the delay
+    from the release to the first fb edge, and from the clock edge before each fb edge to it (latency)."""
+    f = N * FREF
+    pts, mids, _, t_end = divider_bench.clock([(f, 12 + 2 * N)], vdd)
+    t_rst = mids[8] + 0.5 / f
+    src = "\n".join(f"+ {a:.6e} {b:.4f}" for a, b in pts)
+    pins = dict(zip(["p3", "p2", "p1", "p0", "s"], bits(P, 4) + [S]))
+    deck = "\n".join([f"* divider delay at N = {N}", ps.header(), ps.OPTIONS, inc,
+                      f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vck ck 0 PWL", src,
+                      f"Vrst rst 0 PWL(0 {vdd} {t_rst - 10e-12:.6e} {vdd} {t_rst + 10e-12:.6e} 0)"]
+                     + [f"V{k} {k} 0 {b * vdd}" for k, b in pins.items()]
+                     + ["xdiv ck p3 p2 p1 p0 s rst fb pout vdd vss divider", "Cfc pout 0 0.5f",
+                        ".control", f"tran 2p {t_end:.6e} 0 2p",
+                        f"meas tran tf1 when v(fb)={vdd / 2} rise=1", f"meas tran tf2 when v(fb)={vdd / 2} rise=2",
+                        ".endc", ".end"])
+    m = ps.run(deck, d, "divider_delay")
+    before = [x for x in mids if x < m["tf1"]]
+    count = sum(1 for x in mids if m["tf1"] <= x < m["tf2"])
+    if count != N:
+        raise ps.SimError(f"divider delay run: {count} clock edges in the first fb period, {N} expected")
+    return m["tf1"] - t_rst, m["tf1"] - before[-1]
+
+
+def behavioural_models(curve, latency, vdd):
+    cntl = " ".join(f"{v:.4f}" for v, _ in curve)
+    freq = " ".join(f"{f:.6e}" for _, f in curve)
+    return [f".model vco_fit d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0"
+            " rise_delay=1e-12 fall_delay=1e-12)",
+            f".model div_fit d_fdiv(div_factor={N} high_cycles={N // 2} i_count=0 rise_delay={latency:.4e}"
+            f" fall_delay={latency:.4e})",
+            f".model fb_bridge dac_bridge(out_low=0 out_high={vdd} t_rise={EDGE:.3g} t_fall={EDGE:.3g})"]
+
+
+def behavioural_fb_edges(d, curve, latency, vctrl, vdd, t_end):
+    """fb edges of the behavioural VCO and divider with vctrl held, as in the settling run before loop close."""
+    deck = "\n".join(["* behavioural VCO and divider alone", f"Vc vctrl 0 {vctrl:.6f}",
+                      "a_vco vctrl ckd vco_fit", "a_div ckd fbd div_fit", "a_fb [fbd] [fb] fb_bridge",
+                      "Rl fb 0 1e6"] + behavioural_models(curve, latency, vdd)
+                     + [".control", "set wr_singlescale", f"tran 5p {t_end:.6e} 0 5p", "wrdata fbprobe.dat v(fb)",
+                        ".endc", ".end"])
+    ps.run(deck, d, "fbprobe")
+    data = np.loadtxt(d / "fbprobe.dat")
+    return ps.crossings(data[:, 0], data[:, 1], vdd / 2)
+
+
+# ---- settling run ----
+
+def settle_deck(inc, band, trim, curve, latency, cport, vstart, c1, vdd, first_ref, t_close, t_stop):
+    lines = [f"* PLEAT loop settling run: N = {N}, band {band}, trim {trim}, VCO and divider behavioural",
+             ps.header(), ps.OPTIONS, inc, f"Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    lines += control_pins(band, trim, vdd) + ref_source(vdd, first_ref, t_close)
+    lines += ["xbias bias_en vdd vss iref ib_ring ib_misc vmid vlo vhi bias",
+              "* the ring's trim leaf is the bias's real load on ib_ring",
+              "xtrim ib_ring trim2 trim1 trim0 vtp vtn vdd vss ring_trim",
+              "xrefmon ref ref_ok vdd vss refmon",
+              "xpfd ref fb ref_ok up upb dn dnb vdd vss pfd",
+              "xlockwin up dn ref inwin side vdd vss lockwin",
+              "xcp up upb dn dnb pump2 pump1 pump0 cp_en iref vcp vdd vss cp",
+              "xpreset vcp vmid vlo vhi preset_sel1 preset_sel0 preset_en vdd vss vpreset",
+              "xlf vcp vctrl vss lf",
+              "* the VCO's tuning port, measured at this corner; d_osc's input draws no current",
+              f"Cport vctrl vss {cport:.4e}",
+              "a_vco vctrl ckd vco_fit", "a_div ckd fbd div_fit", "a_fb [fbd] [fb_src] fb_bridge",
+              f"Rfb fb_src fb {R_SOURCE:g}"]
+    lines += behavioural_models(curve, latency, vdd)
+    lines.append(f".ic v(vctrl)={vstart:.6f} v(vcp)={vstart:.6f} v(xlf.{c1})={vstart:.6f}")
+    vecs = f"v(ref) v(fb) v(vctrl) v(vcp) v(xlf.{c1}) v(inwin)"
+    lines.append(f".save {vecs}")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {TMAX_SETTLE:.3g} {t_stop:.6e} 0 {TMAX_SETTLE:.3g}", f"wrdata settle.dat {vecs}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", ["ref", "fb", "vctrl", "vcp", "c1", "inwin"]
+
+
+def settling_run(d, inc, band, trim, curve, latency, cport, c1, vdd):
+    vstart = lm.pwl_solve(curve, N * FREF)
+    # the behavioural VCO runs at exactly N f_ref until loop close, so its fb edges are known from a run of its own:
+    # the reference leads them by the start error from the first, and the loop closes after the second
+    fb = behavioural_fb_edges(d, curve, latency, vstart, vdd, 4 * TREF)
+    fb_close = fb[fb > TREF + 0.5e-9][0]
+    t_stop = fb_close + (SETTLE_CYCLES + 1) * TREF
+    deck, names = settle_deck(inc, band, trim, curve, latency, cport, vstart, c1, vdd,
+                              fb_close - START_SETTLE, fb_close + TREF / 4, t_stop)
+    ps.run(deck, d, "settle")
+    t, w = load(d / "settle.dat", names)
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise ps.SimError(f"settling run ended at {t[-1]:.4e} s, before {t_stop:.4e} s")
+    ref = judged_edges(t, w["ref"], vdd, fb_close + TREF / 2, SETTLE_CYCLES)
+    fbe = ps.crossings(t, w["fb"], vdd / 2)
+    err = lm.phase_errors(ref, fbe, TREF / 2)
+    if abs(err[0] - START_SETTLE) > 5e-12:
+        raise ps.SimError(f"settling run: start error {err[0] * 1e12:.1f} ps, {START_SETTLE * 1e12:.0f} ps intended")
+    inwin = lm.logic_levels(np.interp(ref + TREF / 2, t, w["inwin"]), vdd)
+    final = {k: float(w[k][-1]) for k in ("vctrl", "vcp", "c1")}
+    return vstart, ref, err, inwin, final, (t, w)
+
+
+# ---- whole-deck cycles ----
+
+def cycles_deck(inc, band, trim, c1, v, vdd, t_stop):
+    lines = [f"* PLEAT loop, whole deck on transistors: N = {N}, band {band}, trim {trim}, started in lock",
+             ps.header(), ps.OPTIONS, inc, f"Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    lines += control_pins(band, trim, vdd) + ref_source(vdd)
+    lines.append(f"Vdiv_rst div_rst 0 PWL(0 {vdd} {T_RELEASE - 10e-12:.6e} {vdd} {T_RELEASE + 10e-12:.6e} 0)")
+    lines.append("xpa ref clk_out bias_en cp_en preset_en preset_sel1 preset_sel0 en1 en2 en3 en4 en5 en6 en7 shaped"
+                 " trim2 trim1 trim0 pump2 pump1 pump0 p3 p2 p1 p0 s div_rst fc_gate fc_clr q8 q7 q6 q5 q4 q3 q2"
+                 " q1 q0 bp_sel bp_rst_n inwin side ref_ok ack vdd vss pleat_analog")
+    lines.append("Cload clk_out 0 20f")
+    lines.append(f".ic v(xpa.vctrl)={v['vctrl']:.6f} v(xpa.vcp)={v['vcp']:.6f} v(xpa.xlf.{c1})={v['c1']:.6f}")
+    lines += vco_tune.start_ic("xpa.xvco")
+    # only what is written is kept (a whole-deck run that stores every node takes gigabytes)
+    vecs = f"v(ref) v(xpa.fb) v(xpa.ck) v(xpa.vctrl) v(xpa.vcp) v(xpa.xlf.{c1}) i(Vdd)"
+    lines.append(f".save {vecs}")
+    lines += rephase("xpa.fb", T_RELEASE + 10e-12, START_CYCLES, vdd, t_stop, ps.TMAX, vecs, "cycles.dat")
+    return "\n".join(lines) + "\n", ["ref", "fb", "ck", "vctrl", "vcp", "c1", "idd"]
+
+
+def cycles_run(d, inc, band, trim, c1, final, delay, vdd):
+    # the first fb edge comes within the release-to-fb delay and a VCO cycle of the release
+    t_stop = T_RELEASE + delay + 0.5e-9 + (CYCLES + 1.75) * TREF
+    deck, names = cycles_deck(inc, band, trim, c1, final, vdd, t_stop)
+    m = ps.run(deck, d, "cycles", pauses=2)
+    t, w = load(d / "cycles.dat", names)
+    check_rephase(m, t_stop, t)
+    ref = judged_edges(t, w["ref"], vdd, m["t_rephase"] + TREF / 2, CYCLES)
+    fbe = ps.crossings(t, w["fb"], vdd / 2)
+    err = lm.phase_errors(ref, fbe, TREF / 2)
+    ck = ps.crossings(t, w["ck"], vdd / 2)
+    fb_periods = fbe[(fbe > m["t_rephase"] - 1e-12) & (fbe < ref[-1] + TREF / 2)]
+    counts = lm.edges_per_period(ck, fb_periods)
+    quiet = np.append(ref - TREF / 4, ref[-1] + 3 * TREF / 4)
+    nodes = {"vcp": w["vcp"], "vctrl": w["vctrl"], c1: w["c1"]}
+    charge = np.diff(lm.filter_charge(t, nodes, filter_caps(), quiet))
+    wrong, judged = lm.wrong_signs(err, charge, SIGN_FLOOR)
+    power = lm.average_power(t, w["idd"], vdd, quiet[0], quiet[-1])
+    spur, f_out = lm.reference_spur(ck[(ck >= quiet[0]) & (ck < quiet[-1])], FREF)
+    latency = np.array([x - ck[ck < x][-1] for x in fb_periods])
+    return dict(err=err, counts=counts, charge=charge, wrong=wrong, judged=judged, power=power, spur=spur,
+                f_out=f_out, latency=float(np.mean(latency)), lead=m["t_rephase"] - m["t_lastref"])
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--behav", default="", help="blocks swapped for behavioural stand-ins, comma-separated")
-    ap.add_argument("--settle", type=int, default=2, help="reference cycles allowed to settle before the hold")
-    ap.add_argument("--hold", type=int, default=HOLD, help="reference cycles judged (64 for the rows; fewer only "
-                    "for quick design runs, which then print no row figure)")
-    ap.add_argument("--codes", help="design runs only: BAND,TRIM,VLOCK instead of the re-measure (no row figure)")
-    ap.add_argument("--csv", help="write the lock transient (t, vctrl, phase error) to this CSV")
+    ap.add_argument("--csv", help="also write the settling run's transient (t, vctrl, phase error) to this CSV")
     a = ap.parse_args()
-    behav = {b for b in a.behav.split(",") if b}
     vdd = ps.vdd()
-    d = ps.workdir("loop" + ("_b_" + "_".join(sorted(behav)) if behav else ""))
-    inc = includes(behav)
+    d = ps.workdir("loop")
+    inc = ps.netlist_includes()
+    c1 = next(a for a, b, c in filter_caps() if a not in ("vcp", "vctrl") and c > 50e-12)
     t0 = cpu_s()
 
-    # 1. re-measure the ring at this corner: trim, band, lock voltage
-    ring_ic = "vco" not in behav
-    if a.codes:
-        band, trim, vlock = (f(x) for f, x in zip((int, int, float), a.codes.split(",")))
-        kvco = KVCO_DESIGN
-    else:
-        tune = vco_tune.Tuner(d, ps.header(), inc, vdd, ring_ic)
-        trim = tune.trim_rule()
-        band, vlock = tune.band_for(N * FREF)
-        kvco = tune.kvco
+    # FIT AT THIS CORNER
+    trim, band, curve = fit_vco(d, inc, vdd)
+    vstart = lm.pwl_solve(curve, N * FREF)
+    cport = vco_port.port_caps(None, d / "port", cases=[(band, 1)], vctrls=[round(vstart, 3)])[(band, 1, round(vstart, 3))]
+    delay, latency = divider_delay(d, inc, vdd)
     print(f"trim_code = {trim}")
     print(f"band_code = {band}")
-    print(f"vctrl_lock_v = {vlock:.4f}")
-    print(f"remeasure_cpu_min = {(cpu_s() - t0) / 60:.2f}")
+    for v, f in curve:
+        print(f"fit_f_{v:.3f}v_ghz = {f / 1e9:.5f}".replace("0.", "0p", 1))
+    print(f"fit_kvco_lock_ghz_v = {lm.pwl_slope(curve, vstart) / 1e9:.3f}")
+    print(f"fit_cport_ff = {cport * 1e15:.1f}")
+    print(f"fit_divider_delay_ns = {delay * 1e9:.4f}")
+    print(f"fit_divider_latency_ps = {latency * 1e12:.1f}")
+    print(f"fit_cpu_min = {(cpu_s() - t0) / 60:.2f}")
 
-    codes = {"band": band, "trim": trim}
-    c1 = c1_node(behav)
-
-    # the ring in the whole deck carries the divider and the mux on its clock, which the tuning runs do not: an
-    # 8 ns run of the whole deck with the pump off measures its frequency at vlock, and one Newton step on the
-    # tuning slope corrects vlock, so that the loop closes without a frequency step to pull in
-    ps.run(loop_deck(inc, codes, vlock, c1, 8e-9, T_RELEASE, 1.0, ring_ic, T_REF0, "freq.dat"), d, "freq")
-    fr = np.loadtxt(d / "freq.dat", skiprows=1)
-    ck = ps.crossings(fr[:, 0], fr[:, 3], vdd / 2)
-    ck = ck[ck > 3e-9]
-    if len(ck) < 8:
-        raise ps.SimError(f"frequency run: only {len(ck)} clock edges after 3 ns")
-    f_deck = (len(ck) - 1) / (ck[-1] - ck[0])
-    vlock += (N * FREF - f_deck) / kvco
-    print(f"f_deck_at_tuned_vctrl_ghz = {f_deck / 1e9:.5f}")
-    print(f"vctrl_close_v = {vlock:.4f}")
-    # 2. an 11 ns probe with the pump off: it times the divider's first edge after its release at T_RELEASE and
-    #    projects the CPU time of the whole run. The whole run is the same deck up to loop close, so its first fb
-    #    edge falls at the same time: the reference's phase is set so that one of its edges meets it there, and the
-    #    pump is enabled (loop close) a quarter cycle later, with the PFD idle.
+    # SETTLING RUN
     t1 = cpu_s()
-    ps.run(loop_deck(inc, codes, vlock, c1, T_PROBE, T_RELEASE, 1.0, ring_ic, T_REF0, "probe.dat"), d, "probe")
-    probe_cpu = cpu_s() - t1
-    pr = np.loadtxt(d / "probe.dat", skiprows=1)
-    fb1 = ps.crossings(pr[:, 0], pr[:, 2], vdd / 2)
-    fb1 = fb1[fb1 > T_RELEASE]
-    if not len(fb1):
-        raise ps.SimError(f"probe: no feedback edge within {(T_PROBE - T_RELEASE) * 1e9:.0f} ns of the divider's release")
-    t_meet = float(fb1[0])
-    ref0 = t_meet - math.floor((t_meet - T_REF0) / TREF) * TREF - 10e-12   # its 20 ps edge crosses mid-rail at t_meet
-    t_close = t_meet + TREF / 4
-    hold = a.hold
-    t_stop = t_meet + (a.settle + hold + 0.5) * TREF
-    print(f"divider_latency_ns = {(t_meet - T_RELEASE) * 1e9:.3f}")
-    print(f"cpu_projected_min = {probe_cpu * t_stop / T_PROBE / 60:.1f}")
-    t2 = cpu_s()
-    ps.run(loop_deck(inc, codes, vlock, c1, t_stop, T_RELEASE, t_close, ring_ic, ref0), d, "loop")
-    print(f"loop_cpu_min = {(cpu_s() - t2) / 60:.1f}")
-
-    # 3. judge the last 64 reference cycles
-    data = np.loadtxt(d / "loop.dat", skiprows=1)
-    t, vref, vfb, vck, vctrl, idd, vout = (data[:, k] for k in range(7))
-    tr = ps.crossings(t, vref, vdd / 2)
-    tf = ps.crossings(t, vfb, vdd / 2)
-    t_hold = t_stop - (hold + 0.5) * TREF
-    refs = tr[tr >= t_hold][:hold]
-    if len(refs) < hold or len(tf) < hold:
-        raise ps.SimError(f"only {len(refs)} reference and {len(tf)} feedback edges in the hold window")
-    errs = np.array([tf[np.argmin(np.abs(tf - r))] - r for r in refs])
-    lock_err = float(np.max(np.abs(errs)) * 1e12)
-    w = (t >= refs[0]) & (t <= refs[-1] + TREF)
-    power = float(-np.trapezoid(idd[w], t[w]) / (t[w][-1] - t[w][0]) * vdd * 1e3)
-    # reference spur: phase of the output's edges against a straight line, its component at f_ref
-    te = ps.crossings(t, vck, vdd / 2)
-    te = te[(te >= refs[0]) & (te < refs[0] + hold * TREF)]
-    k = np.arange(len(te))
-    fit = np.polyfit(k, te, 1)
-    phase = 2 * math.pi * (te - np.polyval(fit, k)) / fit[0]
-    amp = 2 * abs(np.mean(phase * np.exp(-2j * math.pi * FREF * te)))
-    spur = 20 * math.log10(max(amp / 2, 1e-12))
-    f_out = 1 / fit[0]
-    print(f"f_out_ghz = {f_out / 1e9:.5f}")
-    print(f"mean_phase_error_ps = {np.mean(errs) * 1e12:.2f}")
-    tag = "" if hold == HOLD and not a.codes else f"design_hold{hold}_"   # a design run prints no row figure
-    print(f"{tag}lock_error_ps = {lock_err:.2f}")
-    print(f"{tag}power_mw = {power:.3f}")
-    print(f"{tag}spur_dbc = {spur:.1f}")
-    print(f"cpu_min = {(cpu_s() - t0) / 60:.1f}")
-    # the lock transient (vctrl and phase error at each reference edge), for tools/plot_lock.py
+    vstart, ref, err, inwin, final, (t, w) = settling_run(d, inc, band, trim, curve, latency, cport, c1, vdd)
+    done = lm.lock_cycle(inwin, COUNT)
+    print("# settling run: pfd, cp, lf, lockwin, refmon, bias, vpreset on transistors; VCO and divider behavioural,"
+          " fitted above at this corner")
+    print(f"settle_vctrl_start_v = {vstart:.4f}")
+    print(f"settle_start_error_ps = {err[0] * 1e12:.1f}")
+    if done is None or done + HOLD >= len(err):
+        print(f"settle: the lock count did not complete with {HOLD} cycles to spare in {SETTLE_CYCLES} cycles;"
+              f" lock_error_ps is the worst of the last {HOLD}", file=sys.stderr)
+        tail = err[-HOLD:]
+    else:
+        print(f"settle_lock_count_cycle = {done + 1}")
+        tail = err[done + 1:done + 1 + HOLD]
+    print("# the model's response to the same start is not run here yet (model_agreement in signoff/pending)")
+    print(f"settle_vctrl_end_v = {final['vctrl']:.4f}")
+    print(f"lock_error_ps = {np.max(np.abs(tail)) * 1e12:.2f}")
+    print(f"settle_mean_error_ps = {np.mean(tail) * 1e12:.2f}")
+    print(f"settle_cpu_min = {(cpu_s() - t1) / 60:.2f}")
     for path in [d / "lock.csv"] + ([Path(a.csv)] if a.csv else []):
-        tt_ = tr[tr > t_meet - 1e-12]
-        pe = np.array([tf[np.argmin(np.abs(tf - r))] - r for r in tt_])
-        vc = np.interp(tt_, t, vctrl)
         with open(path, "w") as f:
-            f.write("# generated by benches/loop.py --csv: lock transient at corner "
-                    f"{ps.corner_name()}, N = {N}, band {band}, trim {trim}\n")
-            f.write("t_ns,vctrl_v,phase_error_ps\n")
-            for x, y, z in zip(tt_, vc, pe):
-                f.write(f"{x * 1e9:.4f},{y:.5f},{z * 1e12:.3f}\n")
+            f.write(f"# generated by benches/loop.py: settling run at corner {ps.corner_name()}, N = {N},"
+                    f" band {band}, trim {trim}, start error {START_SETTLE * 1e12:.0f} ps\n")
+            f.write("t_ns,vctrl_v,phase_error_ps,inwin\n")
+            for x, e, b in zip(ref, err, inwin):
+                f.write(f"{x * 1e9:.4f},{np.interp(x, t, w['vctrl']):.5f},{e * 1e12:.3f},{b}\n")
+
+    # WHOLE-DECK CYCLES
+    t2 = cpu_s()
+    r = cycles_run(d, inc, band, trim, c1, final, delay, vdd)
+    print(f"# whole deck on transistors: {CYCLES} reference cycles started in lock from the settling run's voltages,"
+          f" reference {START_CYCLES * 1e12:.0f} ps ahead")
+    print("cycles_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in r["err"]))
+    print("cycles_charge_fc = " + " ".join(f"{q * 1e15:.1f}" for q in r["charge"]))
+    print("cycles_vco_edges = " + " ".join(str(int(c)) for c in r["counts"]))
+    print(f"cycles_lead_before_rephase_ns = {r['lead'] * 1e9:.3f}")
+    print(f"cycles_sign_judged = {r['judged']}")
+    print(f"loop_counts = {int(np.sum(r['counts'] != N))}")
+    print(f"loop_sign = {r['wrong']}")
+    print(f"cycles_f_out_ghz = {r['f_out'] / 1e9:.5f}")
+    print(f"cycles_divider_latency_ps = {r['latency'] * 1e12:.1f}")
+    print(f"power_mw = {r['power'] * 1e3:.3f}")
+    print(f"spur_dbc = {r['spur']:.1f}")
+    print(f"cycles_cpu_min = {(cpu_s() - t2) / 60:.2f}")
+    print(f"cpu_min = {(cpu_s() - t0) / 60:.2f}")
+    if r["judged"] < CYCLES // 2:
+        print(f"loop: only {r['judged']} of {CYCLES} cycles had an error of {SIGN_FLOOR * 1e12:.0f} ps or more to judge"
+              " the pump's sign", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except ps.SimError as e:
+    except (ps.SimError, lm.MeasureError) as e:
         print(f"loop: {e}", file=sys.stderr)
         sys.exit(1)

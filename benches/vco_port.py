@@ -37,13 +37,13 @@ def bank_lines():
     return lines
 
 
-def deck():
+def deck(cases=CASES, vctrls=VCTRL):
     out = [ps.header(), ps.netlist_includes(), "Vdd vdd 0 {vdd}", "Vfx vfix 0 {vdd/2}", "Vnd rn 0 0",
            "Vvc vcdc 0 0.35",
            "* out branches leave plates floating behind off switches: a 1e10 ohm shunt on every node gives the op a",
            "* DC path (0.1 nS, below the devices' leakage; 0.1 % of the wire capacitor's admittance at 100 MHz)",
            ".option rshunt=1e10"]
-    for band, sh in CASES:
+    for band, sh in cases:
         tag = f"b{band}{'s' if sh else 'f'}"
         out.append(f"Vc{tag} vc{tag} vcdc dc 0 ac 1")
         for ln in bank_lines():
@@ -58,12 +58,12 @@ def deck():
             out.append(" ".join([f"{name}_{tag}", node, f"vc{tag}", "vfix", en, shaped, vdd_, vss_] + rest))
     out.append(".control")
     k = 0
-    for vc in VCTRL:
+    for vc in vctrls:
         for lv in LEVELS:
             out.append(f"alter Vvc dc = {vc}")
             out.append(f"alter Vnd dc = {lv * ps.vdd()}")
             out.append(f"ac lin 1 {F_AC} {F_AC}")
-            for band, sh in CASES:
+            for band, sh in cases:
                 tag = f"b{band}{'s' if sh else 'f'}"
                 out.append(f"let c_{tag}_{k} = -imag(i(vc{tag}))/(2*pi*{F_AC})")
                 out.append(f"print c_{tag}_{k}")
@@ -72,22 +72,25 @@ def deck():
     return "\n".join(out) + "\n"
 
 
-def port_caps(corner):
-    os.environ["CORNER"] = corner
-    d = ps.ROOT / "build/work/cp" / f"vco_port_{corner}"
+def port_caps(corner, d=None, cases=CASES, vctrls=VCTRL):
+    """Port capacitance per (band, shaped, vctrl). corner None: the corner of the environment (or signoff's header)
+    and the folder d."""
+    if corner is not None:
+        os.environ["CORNER"] = corner
+        d = ps.ROOT / "build/work/cp" / f"vco_port_{corner}"
     d.mkdir(parents=True, exist_ok=True)
     # with the out branches' plates floating behind off switches the Newton op fails and ngspice finds the op by its
     # transient op; that is accepted only where every such failure is followed by a successful transient op
     stepping = ("gmin stepping failed", "source stepping failed")
-    m = ps.run(deck(), d, "vco_port", expect_failed=stepping)
+    m = ps.run(deck(cases, vctrls), d, "vco_port", expect_failed=stepping)
     log = (d / "vco_port.log").read_text()
     if log.count("source stepping failed") != log.count("Transient op finished successfully"):
         raise ps.SimError(f"vco_port {corner}: an operating point was not found")
     res = {}
     k = 0
-    for vc in VCTRL:
+    for vc in vctrls:
         for lv in LEVELS:
-            for band, sh in CASES:
+            for band, sh in cases:
                 tag = f"b{band}{'s' if sh else 'f'}"
                 key = f"c_{tag}_{k}"
                 if key not in m:

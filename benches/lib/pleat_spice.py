@@ -57,7 +57,7 @@ def header(overrides=None):
 # band 0, tt, 26 s against 8.9 s for the same 1.5 ns); it leaks at most 0.7 nA a node, which on vctrl is below 2 fs
 # of static phase offset against a 600 uA pump.
 # chgtol: the default 1e-14 C is a hundred times the charge on a 7 nm node, so the step control would ignore the
-# logic's nodes and ngspice loses the step at clock edges (found by designer div); 1e-18 C keeps it.
+# logic's nodes and ngspice loses the step at clock edges; 1e-18 C keeps it.
 # reltol 5e-3, abstol 10 nA, vntol 1 mV: measured on the ring (band 0, tt) reltol 5e-3 runs 1.6 times faster than
 # 1e-3 and moves the frequency by 0.01%; on the whole loop deck (tt, 5 ns) abstol and vntol save another 30%, and the
 # VCO's edges move by at most 0.25 ps against reltol 5e-3 alone. 10 nA against a 600 uA pump is 0.07 ps of offset.
@@ -76,6 +76,34 @@ def crossings(t, v, level, rising=True):
     s = np.sign(v - level)
     idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def param(name):
+    """A corner parameter (rspread, cspread, cwire) as the run sees it: signoff's SIGNOFF_<NAME>, else the table."""
+    env = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if env is not None:
+        return float(env)
+    params = corners()[corner_name()].get("params", {})
+    if name not in params:
+        raise SimError(f"corner {corner_name()} has no parameter {name}")
+    return float(params[name])
+
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+
+
+def value(text):
+    """A netlist value such as 830, 1.1k or {120p*cspread}: a product of numbers and corner parameters."""
+    out = 1.0
+    for tok in text.strip("{} ").split("*"):
+        m = re.fullmatch(r"([-+]?\d+\.?\d*(?:e[-+]?\d+)?)([fpnumk]?)", tok.strip(), re.I)
+        if m:
+            out *= float(m.group(1)) * _SI[m.group(2).lower()]
+        elif re.fullmatch(r"[a-z_]\w*", tok.strip(), re.I):
+            out *= param(tok.strip())
+        else:
+            raise SimError(f"value '{text}' is not a product of numbers and corner parameters")
+    return out
 
 
 def vdd():
@@ -108,10 +136,11 @@ _FATAL = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def run(deck, d, name="run", timeout=None, expect_failed=()):
+def run(deck, d, name="run", timeout=None, expect_failed=(), pauses=0):
     """Run one ngspice deck in folder d; return the measures it printed as a dict of floats.
 
     The deck must end its control block with 'echo PLEAT_END' (added here) so a run that stopped early is caught.
+    pauses: the number of 'stop when' breakpoints the deck sets; exactly that many pause lines are accepted.
     """
     d = Path(d)
     (d / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n")
@@ -127,6 +156,20 @@ def run(deck, d, name="run", timeout=None, expect_failed=()):
     (d / f"{name}.log").write_text(log)
     bad = [m.group(0) for m in _FATAL.finditer(log)
            if "warning" not in m.group(0).lower() and "model issue" not in m.group(0).lower()]
+    # A 'stop when' breakpoint is reported as 'condition met' and then a doAnalyses line, which reads 'pause
+    # requested' or, where the stop fell on a rejected step, 'Too many iterations without convergence' (seen at tt
+    # with the loop bench's settling run, which then resumed and finished). The first doAnalyses line after each
+    # met condition is taken as the pause; the caller checks that the run reached its end.
+    lines = log.splitlines()
+    met = [i for i, ln in enumerate(lines) if "condition met: stop" in ln]
+    if len(met) != pauses:
+        raise SimError(f"{d}/{name}.log: {len(met)} pauses of the transient, {pauses} expected")
+    pause_lines = set()
+    for i in met:
+        j = next((j for j in range(i + 1, min(i + 4, len(lines))) if lines[j].startswith("doAnalyses:")), None)
+        if j is not None:
+            pause_lines.add(lines[j].strip())
+    bad = [b for b in bad if not (b.strip() in pause_lines and bad.count(b) <= pauses)]
     if p.returncode != 0 or bad:
         raise SimError(f"{d}/{name}.log: ngspice failed (exit {p.returncode}): {bad[:3]}")
     if ".control" in text and "PLEAT_END" not in log:

@@ -1,0 +1,143 @@
+"""Measurements of the loop bench, each on arrays of edge times or node voltages (seconds, volts, farads)."""
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _edges(x, name):
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or not np.all(np.isfinite(x)):
+        raise MeasureError(f"{name}: not a list of finite times")
+    if len(x) > 1 and np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{name}: times are not increasing")
+    return x
+
+
+def phase_errors(ref, fb, window):
+    """Phase error of each reference edge: its nearest feedback edge minus itself (positive: ref leads, pump up).
+    A reference edge with no feedback edge within window is an error, since the pairing would be a guess."""
+    ref, fb = _edges(ref, "ref"), _edges(fb, "fb")
+    if not len(ref) or not len(fb):
+        raise MeasureError("no reference or no feedback edges")
+    idx = np.searchsorted(fb, ref)
+    lo, hi = np.clip(idx - 1, 0, len(fb) - 1), np.clip(idx, 0, len(fb) - 1)
+    near = np.where(np.abs(fb[lo] - ref) <= np.abs(fb[hi] - ref), fb[lo], fb[hi])
+    err = near - ref
+    if np.any(np.abs(err) > window):
+        k = int(np.argmax(np.abs(err) > window))
+        raise MeasureError(f"reference edge {k} at {ref[k]:.4e} s has no feedback edge within {window:.3g} s")
+    return err
+
+
+def lock_cycle(inwin, count):
+    """Index of the cycle that completes the first run of count consecutive in-window cycles, or None."""
+    run = 0
+    for k, bit in enumerate(inwin):
+        if bit not in (0, 1, True, False):
+            raise MeasureError(f"inwin[{k}] = {bit!r} is not a logic level")
+        run = run + 1 if bit else 0
+        if run == count:
+            return k
+    return None
+
+
+def logic_levels(v, vdd):
+    """Logic level of each sampled voltage; a sample between 30 % and 70 % of vdd is undecided, hence an error."""
+    v = np.asarray(v, dtype=float)
+    if np.any((v > 0.3 * vdd) & (v < 0.7 * vdd)) or not np.all(np.isfinite(v)):
+        raise MeasureError(f"a logic sample lies between 30 % and 70 % of {vdd} V")
+    return (v >= 0.7 * vdd).astype(int)
+
+
+def edges_per_period(ck, fb):
+    """Number of VCO rising edges in each feedback period [fb[k], fb[k+1])."""
+    ck, fb = _edges(ck, "ck"), _edges(fb, "fb")
+    if len(fb) < 2:
+        raise MeasureError("fewer than two feedback edges")
+    if ck[0] > fb[0] or ck[-1] < fb[-1]:
+        raise MeasureError("the VCO edges do not cover the feedback periods")
+    return np.diff(np.searchsorted(ck, fb))
+
+
+def filter_charge(t, nodes, caps, t_points):
+    """Charge stored in the filter's capacitors at each of t_points. nodes maps a node name to its voltage array
+    (ground is '0'); caps is a list of (node_a, node_b, farads). The pump's net charge over an interval is the change
+    of this sum between two quiet points, since the resistors between the capacitors only move charge among them."""
+    t = _edges(t, "t")
+    tp = np.asarray(t_points, dtype=float)
+    if tp.min() < t[0] or tp.max() > t[-1]:
+        raise MeasureError("a charge point lies outside the simulated time")
+    if not caps:
+        raise MeasureError("no filter capacitors")
+
+    def v(name):
+        if name == "0":
+            return np.zeros(len(tp))
+        if name not in nodes:
+            raise MeasureError(f"node {name} was not saved")
+        return np.interp(tp, t, nodes[name])
+    return sum(c * (v(a) - v(b)) for a, b, c in caps)
+
+
+def wrong_signs(errors, charges, floor):
+    """Cycles whose pump charge has the wrong sign for their phase error. Errors smaller than floor are not judged
+    (the pump's own offset decides them); returns (wrong, judged)."""
+    e, q = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if e.shape != q.shape or not len(e):
+        raise MeasureError(f"{len(e)} phase errors against {len(q)} charges")
+    judged = np.abs(e) >= floor
+    wrong = judged & (np.sign(e) != np.sign(q))
+    return int(wrong.sum()), int(judged.sum())
+
+
+def reference_spur(edges, fref):
+    """Reference sideband of a clock, in dBc, from its rising edges: the timing deviation from a straight-line fit,
+    as phase, and its component at fref (narrow-band phase modulation: sideband = amplitude / 2)."""
+    te = _edges(edges, "clock")
+    if len(te) < 16:
+        raise MeasureError("fewer than 16 clock edges")
+    k = np.arange(len(te))
+    fit = np.polyfit(k, te, 1)
+    phase = 2 * math.pi * (te - np.polyval(fit, k)) / fit[0]
+    amp = 2 * abs(np.mean(phase * np.exp(-2j * math.pi * fref * te)))
+    return 20 * math.log10(max(amp / 2, 1e-12)), 1 / fit[0]
+
+
+def average_power(t, idd, vdd, t0, t1):
+    """Supply power over [t0, t1] from the current into the supply source (ngspice: negative when supplying)."""
+    t = _edges(t, "t")
+    w = (t >= t0) & (t <= t1)
+    if t0 >= t1 or w.sum() < 2:
+        raise MeasureError("power window holds fewer than two samples")
+    return float(-np.trapezoid(np.asarray(idd)[w], t[w]) / (t[w][-1] - t[w][0]) * vdd)
+
+
+def pwl_fit(points):
+    """Sorted (v, f) pairs of a tuning curve, checked to rise with v; f(v) between them is linear."""
+    pts = sorted((float(v), float(f)) for v, f in points)
+    if len(pts) < 5:
+        raise MeasureError(f"{len(pts)} tuning points; five or more are needed")
+    if any(b[1] <= a[1] for a, b in zip(pts, pts[1:])):
+        raise MeasureError("the tuning curve does not rise with the control voltage")
+    return pts
+
+
+def pwl_solve(pts, f):
+    """Control voltage at which the piecewise-linear curve pts reaches f."""
+    for (v0, f0), (v1, f1) in zip(pts, pts[1:]):
+        if f0 <= f <= f1:
+            return v0 + (f - f0) * (v1 - v0) / (f1 - f0)
+    raise MeasureError(f"{f / 1e9:.4f} GHz lies outside the fitted curve "
+                       f"({pts[0][1] / 1e9:.4f}-{pts[-1][1] / 1e9:.4f} GHz)")
+
+
+def pwl_slope(pts, v):
+    """Slope (Hz/V) of the piecewise-linear curve at v."""
+    for (v0, f0), (v1, f1) in zip(pts, pts[1:]):
+        if v0 <= v <= v1:
+            return (f1 - f0) / (v1 - v0)
+    raise MeasureError(f"{v} V lies outside the fitted curve")

@@ -1,0 +1,126 @@
+"""Known answers for the loop bench's measurements (benches/lib/loop_measure.py)."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches/lib"))
+import loop_measure as lm  # noqa: E402
+
+T = 4e-9
+
+
+def test_phase_error_sign_and_size():
+    ref = np.arange(5) * T + 1e-9
+    fb = ref + np.array([20, -35, 0, 7, -300]) * 1e-12
+    err = lm.phase_errors(ref, fb, T / 2)
+    assert np.allclose(err * 1e12, [20, -35, 0, 7, -300], atol=1e-6)
+
+
+def test_phase_error_swapped_edges_flip_sign():
+    ref = np.arange(4) * T
+    fb = ref + 50e-12
+    assert np.all(lm.phase_errors(ref, fb, T / 2) > 0)
+    assert np.all(lm.phase_errors(fb, ref, T / 2) < 0)
+
+
+def test_phase_error_picks_nearest_edge():
+    ref = np.array([10e-9])
+    fb = np.array([9.7e-9, 10.2e-9, 14.2e-9])
+    assert lm.phase_errors(ref, fb, T / 2)[0] == pytest.approx(0.2e-9)
+
+
+def test_phase_error_refuses_unpaired_and_garbled():
+    with pytest.raises(lm.MeasureError):
+        lm.phase_errors([1e-9], [5e-9], T / 2)
+    with pytest.raises(lm.MeasureError):
+        lm.phase_errors([2e-9, 1e-9], [1e-9], T / 2)
+    with pytest.raises(lm.MeasureError):
+        lm.phase_errors([float("nan")], [1e-9], T / 2)
+    with pytest.raises(lm.MeasureError):
+        lm.phase_errors([], [1e-9], T / 2)
+
+
+def test_lock_cycle_counts_consecutive_only():
+    bits = [1] * 10 + [0] + [1] * 64 + [1] * 5
+    assert lm.lock_cycle(bits, 64) == 74
+    assert lm.lock_cycle([1] * 63 + [0] + [1] * 63, 64) is None
+    assert lm.lock_cycle([1] * 64, 64) == 63
+    with pytest.raises(lm.MeasureError):
+        lm.lock_cycle([1, 2, 1], 2)
+
+
+def test_logic_levels_refuse_midrail():
+    assert list(lm.logic_levels([0.0, 0.69, 0.05, 0.6], 0.7)) == [0, 1, 0, 1]
+    with pytest.raises(lm.MeasureError):
+        lm.logic_levels([0.0, 0.35], 0.7)
+
+
+def test_edges_per_period_catches_a_missing_edge():
+    ck = np.arange(0, 70) * 0.25e-9 + 0.1e-9
+    fb = np.array([0.12e-9, 4.12e-9, 8.12e-9, 12.12e-9])
+    assert list(lm.edges_per_period(ck, fb)) == [16, 16, 16]
+    ck_missing = np.delete(ck, 20)
+    assert list(lm.edges_per_period(ck_missing, fb)) == [16, 15, 16]
+    ck_double = np.arange(0, 140) * 0.125e-9 + 0.05e-9
+    assert list(lm.edges_per_period(ck_double, fb)) == [32, 32, 32]
+    with pytest.raises(lm.MeasureError):
+        lm.edges_per_period(ck[:30], fb)
+
+
+def test_filter_charge_of_a_known_step():
+    t = np.linspace(0, 10e-9, 101)
+    vcp = np.where(t < 5e-9, 0.40, 0.41)
+    vz = np.where(t < 5e-9, 0.40, 0.402)
+    caps = [("vcp", "0", 4e-12), ("nz", "0", 120e-12)]
+    q = lm.filter_charge(t, {"vcp": vcp, "nz": vz}, caps, [1e-9, 9e-9])
+    assert q[1] - q[0] == pytest.approx(4e-12 * 0.01 + 120e-12 * 0.002)
+    with pytest.raises(lm.MeasureError):
+        lm.filter_charge(t, {"vcp": vcp}, caps, [1e-9])
+    with pytest.raises(lm.MeasureError):
+        lm.filter_charge(t, {"vcp": vcp, "nz": vz}, caps, [11e-9])
+
+
+def test_wrong_signs_both_orders_and_floor():
+    assert lm.wrong_signs([20e-12, -15e-12, 1e-12], [3e-15, -2e-15, -1e-15], 2e-12) == (0, 2)
+    assert lm.wrong_signs([20e-12, -15e-12], [-3e-15, -2e-15], 2e-12) == (1, 2)
+    assert lm.wrong_signs([-15e-12, 20e-12], [-2e-15, -3e-15], 2e-12) == (1, 2)
+    with pytest.raises(lm.MeasureError):
+        lm.wrong_signs([1e-12], [1e-15, 2e-15], 2e-12)
+
+
+def test_reference_spur_known_modulation():
+    f0, fref = 4e9, 250e6
+    k = np.arange(16 * 40)
+    ideal = k / f0
+    beta = 0.01                                  # rad peak: sideband 20 log10(beta / 2) = -46.0 dBc
+    te = ideal + beta / (2 * math.pi * f0) * np.sin(2 * math.pi * fref * ideal)
+    spur, f = lm.reference_spur(te, fref)
+    assert spur == pytest.approx(20 * math.log10(beta / 2), abs=0.2)
+    assert f == pytest.approx(f0, rel=1e-6)
+    spur2, _ = lm.reference_spur(ideal + 2 * beta / (2 * math.pi * f0) * np.sin(2 * math.pi * fref * ideal), fref)
+    assert spur2 - spur == pytest.approx(6.02, abs=0.2)
+
+
+def test_average_power_sign_and_window():
+    t = np.linspace(0, 10e-9, 1001)
+    idd = np.where(t < 5e-9, -1e-3, -3e-3)
+    assert lm.average_power(t, idd, 0.7, 5.5e-9, 9.5e-9) == pytest.approx(2.1e-3)
+    assert lm.average_power(t, idd, 0.7, 0, 10e-9) == pytest.approx(1.4e-3, rel=1e-2)
+    with pytest.raises(lm.MeasureError):
+        lm.average_power(t, idd, 0.7, 9e-9, 8e-9)
+
+
+def test_pwl_fit_solve_and_slope():
+    pts = lm.pwl_fit([(0.5, 4.4e9), (0.2, 3.8e9), (0.35, 4.0e9), (0.15, 3.7e9), (0.55, 4.5e9)])
+    assert pts[0] == (0.15, 3.7e9)
+    assert lm.pwl_solve(pts, 4.2e9) == pytest.approx(0.425)
+    assert lm.pwl_slope(pts, 0.3) == pytest.approx(0.2e9 / 0.15)
+    with pytest.raises(lm.MeasureError):
+        lm.pwl_solve(pts, 4.6e9)
+    with pytest.raises(lm.MeasureError):
+        lm.pwl_fit([(0.2, 4e9), (0.3, 3.9e9), (0.4, 4.1e9), (0.5, 4.2e9), (0.55, 4.3e9)])
+    with pytest.raises(lm.MeasureError):
+        lm.pwl_fit([(0.2, 4e9), (0.3, 4.1e9)])
