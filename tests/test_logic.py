@@ -1,0 +1,90 @@
+"""The control logic's bench in pieces: lint, the behaviour cases, two planted bugs on copies, a broken input."""
+import importlib.util
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches/logic.py"
+TOOLS = ("verilator", "iverilog", "vvp", "yosys", "patch")
+BEHAVIOUR = "reset,outofband,slow,refloss,writes,late,lol,badwrite"
+
+spec = importlib.util.spec_from_file_location("logic_bench", BENCH)
+logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic)
+
+
+def need_tools():
+    missing = [t for t in TOOLS if shutil.which(t) is None]
+    if missing:
+        pytest.fail(f"not on PATH: {', '.join(missing)}")
+
+
+def bench(*args, work):
+    p = subprocess.run([sys.executable, str(BENCH), "--no-synth", "--work", str(work), *args],
+                       capture_output=True, text=True, timeout=300)
+    failures = re.search(r"^failures = (\d+)$", p.stdout, re.M)
+    assert failures, p.stdout[-2000:] + p.stderr[-2000:]
+    return p, int(failures.group(1))
+
+
+def cases(log):
+    return dict((name, verdict) for verdict, name in re.findall(r"^CASE (PASS|FAIL) (.*) \(cycle", log, re.M))
+
+
+def test_rtl_lints_clean(tmp_path):
+    need_tools()
+    assert logic.lint(ROOT / "rtl", tmp_path) == 0
+
+
+def test_behaviour_cases_pass(tmp_path):
+    # The cold starts at every N run first as references for these cases; their lock-voltage window is the
+    # bench's row, judged by sign-off, not here.
+    need_tools()
+    bench("--group", BEHAVIOUR, work=tmp_path)
+    verdicts = cases((tmp_path / "tb_logic.log").read_text())
+    behaviour = {k: v for k, v in verdicts.items() if not k.startswith("cold N=")}
+    assert len(behaviour) >= 30
+    assert [k for k, v in behaviour.items() if v != "PASS"] == []
+    assert verdicts["out of band: band 7 from 2.64 GHz, N=10"] == "PASS"
+
+
+@pytest.mark.parametrize("bug, group, symptom", [
+    ("park", "writes", r"codes moved with the output not parked"),
+    ("lock", "refloss", r"lock high with ref_ok low"),
+])
+def test_planted_bug_is_caught(tmp_path, bug, group, symptom):
+    need_tools()
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    patch = ROOT / f"tests/cases/logic_planted_{bug}.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    p, failures = bench("--rtl", str(copy / "rtl"), "--group", group, work=tmp_path / "work")
+    log = (tmp_path / "work/tb_logic.log").read_text()
+    assert failures > 0
+    assert re.search(symptom, log)
+
+
+def test_missing_rtl_fails(tmp_path):
+    p, failures = bench("--rtl", str(tmp_path / "nowhere"), work=tmp_path)
+    assert failures >= 1
+    assert p.returncode != 0
+
+
+def test_garbled_map_fails(tmp_path):
+    need_tools()
+    garbled = tmp_path / "map.csv"
+    garbled.write_text("band,f\n0,abc\n")
+    work = tmp_path / "work"
+    work.mkdir()
+    tb = ROOT / "benches/logic"
+    subprocess.run(["iverilog", "-g2012", "-s", "tb_logic", "-o", str(work / "tb.vvp")]
+                   + [str(ROOT / "rtl" / f) for f in logic.RTL] + [str(tb / f) for f in logic.TB], check=True)
+    out = subprocess.run(["vvp", "-n", str(work / "tb.vvp"), "+group=none", f"+map={garbled}"],
+                         capture_output=True, text=True, timeout=120).stdout
+    done = re.search(r"^TB DONE .*failures=(\d+)", out, re.M)
+    assert done and int(done.group(1)) > 0
