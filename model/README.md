@@ -1,0 +1,68 @@
+# PLEAT loop model
+
+The loop model is fitted at each corner by the `model` bench (`benches/model.py`), which measures the blocks on
+transistors through the corner's header and the leaf netlists:
+
+- the ring trim by the sequencer's counting rule, then every band's tuning curve after trim (shaped at 0.20, 0.275,
+  0.35, 0.425 and 0.50 V; fallback at 0.20, 0.35 and 0.50 V);
+- the pump's up and down currents at every code against the pump-node voltage (cp and bias, DC sweep);
+- the bank's capacitance on vctrl at 0.35 V for every band and mode, averaged over the ring's swing;
+- the pump's output noise with both sides on (cp and bias, `.noise`), for the jitter estimate.
+
+From these it takes the lock point of every N = 10 to 16 (the band the search rule chooses, and the vctrl where
+f = N × 250 MHz) and prints the bandwidth and phase margin there, in both modes. It then closes the logic
+(`rtl/pleat_ctrl.sv`) around the fitted model in Verilator at every N and prints the cold start from reset to the
+lock flag and the relock after a 2 us loss of reference.
+
+## Files
+
+| file | contents |
+|---|---|
+| `loop_equations.py` | filter impedance, open-loop gain with the PFD's sampling delay exp(-s Tref/2), unity-gain bandwidth, phase margin, closed-loop -3 dB frequency |
+| `fit.py` | tuning-curve fit (quadratic through the nearest three points), lock voltage, trim step, the parameter file |
+| `pleat_analog_model.sv` | real-number model of the analog side on exactly the logic's analog ports |
+| `pleat_model_top.sv` | `pleat_ctrl` closed around the model, and the checks that need both |
+| `tb/tb_loop.sv` | loop close with a start phase error, and an optional reference phase step |
+| `tb/tb_cold.sv` | cold start from reset at one N, then relock after a 2 us loss of reference, with the logic |
+| `sim.py`, `step.py` | builds and runs the testbench in Icarus or Verilator; `step.py PARAMS N START_PS` prints the error at every reference cycle and the cycle at which 64 consecutive in-window cycles completed |
+| `jitter.py` | jitter estimate from the noise sources shaped by the loop |
+| `params_tt.svh` | the parameter file written by the model bench at tt, used by the `modelsim` bench |
+
+## The real-number model
+
+The model is event driven with a 5 ps filter step (`timescale 1ps/1fs`):
+
+- The VCO toggles every half period, taken from the band's table at the vctrl of that moment and scaled by the trim
+  step for codes other than the fitted one.
+- The tri-state PFD sets up on a reference edge and down on a fb edge, and resets both a fixed time after both are
+  set. The pump's charge is counted between these events as the fitted up or down current at the pump node's
+  voltage times the time each side is on, and enters the filter as its mean current over the step.
+- The filter's three node equations (C1, the pump node and vctrl with the port) are stepped by Heun's method. The
+  preset drives the pump node through a fixed resistance.
+- The divider counts N = 2P + S VCO cycles a fb period and loads P and S at its terminal count. While it is held in
+  reset the prescaler output runs at VCO/2 into the frequency counter.
+- lockwin latches `inwin` (|error| below 80 ps) and `side` at the end of each reset. refmon drops `ref_ok` 1.3 Tref
+  after the last reference edge and holds the PFD reset. The bypass mux stops the active side low and starts the
+  other after two of its own falling edges; `ack` is the enable of the side `bp_sel` asks for.
+
+The model's own assertion flags any change of band, trim, mode, preset or P/S while the output is on the PLL.
+`pleat_checks` in `pleat_model_top.sv` adds the checks that need the logic: no lock flag over out-of-window cycles,
+vctrl inside 0.20 to 0.50 V while locked, and clk_out never faster than the requested frequency after an ndiv write.
+
+## Parameter file
+
+The bench writes `pleat_model_params.svh` into its run folder: SystemVerilog assignment statements, included inside
+the model's initial block at compile time. Tables are on a 41-point grid from 0.10 to 0.60 V. Values not measured by
+the bench are stated in it: the PFD reset time (60 ps), the window (80 ps) and the preset driver (a 50 ohm source).
+
+## Known approximations
+
+- The -3 dB frequency the model's phase step is held to is that of the loop equations without the sampling delay.
+  The model delivers its charge at the PFD's edges and R1-C2 (3.3 ns) spreads it over about a reference period, so
+  the sampled loop's closed-loop gain follows G(s) itself. The phase margin rows keep exp(-s Tref/2) as margin.
+- The port capacitance is taken at 0.35 V for every lock voltage, and the pump's currents are DC currents, not
+  charge per pulse.
+- The jitter estimate holds the ring (its sensitivity to charge at one node from kicks in one transient, and the
+  node's noise current from `.noise` at eight bias points of the cycle, counted for all eight nodes), the pump and
+  bias, the filter resistors and the stated reference floor (-150 dBc/Hz at 250 MHz). The divider and the PFD are
+  not in it.
