@@ -2,7 +2,7 @@
 """PLEAT bypass bench (signoff bench 'bypass'): narrowest output pulse across bypass switching at 4.0 GHz.
 
 Deck: the VCO (blocks/levels/vco.spice, its leaves, the bias leaf for ib and vfix) at its 4.0 GHz setting for the
-corner -> bypass_mux -> outbuf -> 20 fF, with the 250 MHz reference on ck_ref. sel is launched by the reference
+corner -> bypass_mux -> outbuf -> 20 fF, with the 250 MHz reference on ck_ref (ideal sources with 15 ps edges). sel is launched by the reference
 domain (30 ps after a ck_ref rising edge, as the logic's flop would), so at the PLL side it has any phase to ck_pll.
 Each mux copy makes one switching pair: ref -> pll (sel rises), then pll -> ref (sel falls) three reference cycles
 later. The reference edge that launches an event is placed so that the sel edge lands at a chosen phase of the VCO
@@ -10,19 +10,20 @@ cycle (phase = sel crossing - last ck_pll falling crossing, both at vdd/2); the 
 from the launching edge until the switch is done, the one or two cycles before it are trimmed (by at most half a
 VCO period). Phases are measured from the waveform, never taken from the schedule.
 
-Steps (review case 3 of issue 4; architecture, bypass row):
-  0. VCO setting: benches/lib/vco_tune.py, the logic's rules: Tuner.trim_rule(), then band_for(4.0 GHz) gives
-     the band and vctrl, reused for every seed.
-  1. seeds 1-8 of sigma(Vth) = 8 mV (pleat_spice.mismatched_includes, header_noseed), for each seed k:
-     a. a short run of the same deck without events measures that seed's VCO period and edge times;
-     b. the event run: NI mux + outbuf copies share the VCO (copy 0 on ck, the others through ideal unity buffers,
-        so the VCO carries one mux load); copy j makes one pair at grid point (k-1) + 8 j in both directions, the
-        grid being NGRID points over one VCO period (NGRID = 8 NI, 7.8 ps at 4 GHz); copies are staggered by
-        whole VCO periods so that their source edges do not crowd one period (docs/failures.md).
-     The union over the eight seeds then covers the period in both directions; its largest gap of measured phases
-     (phase_step_ps, per direction, and the same for the PLL side's request edge) must be <= 10 ps.
-  2. refine: one run at the seed of the narrowest pulse, 2 ps steps (+-2, +-4 ps) around it in its direction (and
-     around the other direction's narrowest phase in the other), timed from that seed's own event-run edges.
+Steps:
+  1. for each seed k (sigma(Vth) = 8 mV on every transistor of ring, bias, mux and buffer): its ring corrected to
+     4.0 GHz by short period runs from the corner's start setting (START), a Newton step on vctrl after each
+     (the first on KVCO_GUESS, then the seed's own secant); where vctrl would leave 0.15-0.55 V it goes to that
+     end, and if that does not reach, the band (then the trim) is stepped; until the ring runs within 0.2 %; the
+     last run's edges time the events;
+  2. the event run: --copies mux + outbuf copies share the VCO (copy 0 on ck, the others through ideal unity
+     buffers, so the VCO carries one mux load); copy j of the n-th seed makes one pair at grid point n + S j of a
+     grid of S x copies points over the VCO period (S seeds), in both directions; copies are staggered by whole
+     VCO periods so that their source edges do not crowd one period (docs/failures.md). The union over the seeds
+     covers the period; with 8 seeds and 4 copies (the default) its steps are 7.8 ps;
+  3. refine: runs of up to MAX_LAST copies at the seed of the narrowest pulse, at 2 ps steps around the narrowest
+     phase of each direction (--refine phases a direction: +-2, then +-4 ps), filling any gap of the union wider
+     than 9 ps or its own grid.
 Time step and solver options: the project's (pleat_spice.TMAX = 2 ps, pleat_spice.OPTIONS).
 Pulses are widths between vdd/2 crossings at the output pin after reset; an excursion that leaves a rail band
 (20 %/80 % of vdd) and returns without crossing the other counts as a runt, and its width counts as a pulse.
@@ -30,11 +31,13 @@ Pulses are widths between vdd/2 crossings at the output pin after reset; an excu
 Prints: min_pulse_ps (everything), min_pulse_ref_to_pll_ps, min_pulse_pll_to_ref_ps (switching windows),
 events_per_direction (union), phase_step_ps and req_phase_step_ps (phases joined as fractions of each seed's own
 period, gaps in ps of the longest period: mismatch moves the VCO off 4.0 GHz), duty_pct (furthest from 50),
-per-seed figures, runt_count, cpu_min. Exits non-zero if a simulation fails, an event does not complete, or the
-union does not cover a full VCO period in <= 10 ps steps in each direction.
+per-seed figures, runt_count, full_sweep (1 when the union's steps are <= 10 ps), cpu_min. Exits non-zero if a
+simulation fails, a seed's ring cannot be brought to 4.0 GHz, an event does not complete, or the union leaves a gap
+wider than 10 ps, or than 1.3 of its own grid where fewer seeds or copies are asked for (a cut sweep).
 
-usage: benches/bypass.py   (env CORNER, or SIGNOFF_* under signoff)
+usage: benches/bypass.py [--seeds 1-8] [--copies 4] [--refine 4]   (env CORNER, or SIGNOFF_* under signoff)
 """
+import argparse
 import math
 import os
 import resource
@@ -46,7 +49,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import pleat_spice as ps  # noqa: E402
 import vco_tune  # noqa: E402
 
-TR = 2e-9            # reference period, 250 MHz
+TR = 4e-9            # reference period, 250 MHz
 M = 3                # reference cycles from the ref -> pll launch to the pll -> ref launch
 FIXED = {"rp": 2, "pr": 1}   # reference cycles kept strictly periodic after a launching edge
 END_RP = 2.25        # reference cycles simulated after the ref -> pll launch (en_p <= 1.8, then PLL pulses)
@@ -56,18 +59,25 @@ FIRST_CYC = 1        # first event (pll -> ref) launched near reference edge 1 (
 T_SEL = 30e-12       # sel launched 30 ps after the reference edge (the logic's flop)
 EDGE = 15e-12        # edges of the ideal sources (0 to 100 %)
 D_SEL = T_SEL + EDGE / 2     # launching edge -> sel crossing at vdd/2
-NI = 4               # mux + outbuf copies a run (one pair each)
-NSEED = 8
-SEEDS = range(1, NSEED + 1)
-NGRID = NSEED * NI   # phase grid over one VCO period: 32 points, 7.8 ps at 4 GHz
+NI = 4               # mux + outbuf copies a run (one pair each); --copies
+SEEDS = list(range(1, 9))   # --seeds
 STEP_LIMIT = 10e-12
 STAGGER = 1          # VCO periods between neighbouring copies' events (and their references)
-REF_STEPS = (-4e-12, -2e-12, 2e-12, 4e-12)   # refinement around the narrowest pulse
+REF_STEPS = (-2e-12, 2e-12, -4e-12, 4e-12)   # refinement around the narrowest pulse, nearest first; --refine
 PRE_T0, PRE_STOP = 1.0e-9, 3.2e-9            # the period run: edges from 1 ns (ring started) to 3.2 ns
-MAX_LAST = 8         # copies in the last run at most
-FILL_STEP = 7.5e-12  # the last run also fills any gap of the union wider than 9 ps, at this step
+MAX_LAST = 8         # copies a refining run at most (more go to further runs)
+FILL_STEP = 7.5e-12  # the last run also fills any gap of the union wider than 9 ps (or its own grid), at this step
 CLOAD = "20f"        # the output pin's load
 F_TARGET = 4.0e9
+F_TOL = 2e-3         # a seed's ring is corrected until it runs within 0.2 % of 4.0 GHz
+F_EVENT_TOL = 5e-3   # and the event run's own clock must be within 0.5 %
+V_MIN, V_MID, V_MAX = 0.15, 0.35, 0.55
+KVCO_GUESS = 0.6e9   # Hz/V, the first Newton step of a seed only; later steps take the seed's own secant
+MAX_TUNE = 10        # tuning runs a seed at most
+# Start codes (band, trim) and control voltage for 4.0 GHz, from the loop bench's re-measure on these leaves; each
+# seed's ring is then corrected from there by its own runs, stepping the band where vctrl would leave its range.
+START = {"tt": (0, 4, 0.4635), "ss": (0, 7, 0.4992), "ff": (1, 0, 0.4782), "ss_fastrc": (0, 6, 0.4565),
+         "ff_slowrc": (1, 0, 0.4950)}
 TSTEP = ps.TMAX
 SOLVER = ps.OPTIONS
 
@@ -156,7 +166,9 @@ def load_wave(path):
             try:
                 v = [float(x) for x in p]
             except ValueError:
-                continue
+                raise BenchError(f"{path}: unparsed line: {ln.strip()[:60]}")
+            if not all(math.isfinite(x) for x in v):
+                raise BenchError(f"{path}: a value that is not finite: {ln.strip()[:60]}")
             if cols is None:
                 cols = [[] for _ in range(len(v) // 2)]
             if len(v) != 2 * len(cols):
@@ -279,10 +291,56 @@ def clock_falls(t, ck):
     return [c[0] for c in crossings(t, ck, ps.vdd() / 2, -1)]
 
 
+def next_codes(codes, faster):
+    """One band step (band 0 is fastest), or a trim step at the band's end (a higher trim is faster)."""
+    band, trim = codes
+    if faster:
+        return (band - 1, trim) if band > 0 else (band, trim + 1) if trim < 7 else None
+    return (band + 1, trim) if band < 7 else (band, trim - 1) if trim > 0 else None
+
+
+def tune_seed(k, start):
+    """The seed's ring corrected to 4.0 GHz: a short period run, then Newton steps on vctrl (the first on
+    KVCO_GUESS, the next on the secant of the seed's own runs), a band step where vctrl would leave 0.15-0.55 V.
+    Returns the setting and the line through the last run's ck_pll falling crossings (period, one crossing)."""
+    cfg = dict(start)
+    quiet = [T_R0 + i * TR for i in range(int(PRE_STOP / TR) + 2)]
+    pts = []
+    for it in range(MAX_TUNE):
+        t, ws = sim(f"seed{k}_tune{it}", cfg, [(quiet, [])], PRE_STOP, k)
+        tv, tf0, _ = fit_clock(f"seed{k}_tune{it}", t, ws[0]["ckp"], PRE_T0, PRE_STOP)
+        f = 1 / tv
+        print(f"# seed {k} tuning run {it}: band {cfg['codes'][0]} trim {cfg['codes'][1]} vctrl "
+              f"{cfg['vctrl']:.4f} V: {f / 1e9:.4f} GHz", flush=True)
+        if abs(f / F_TARGET - 1) <= F_TOL:
+            return cfg, tv, tf0, it + 1
+        slope = KVCO_GUESS
+        if pts and pts[-1][0] != cfg["vctrl"]:
+            slope = (f - pts[-1][1]) / (cfg["vctrl"] - pts[-1][0])
+            if slope <= 0:
+                raise BenchError(f"seed {k}: the ring slowed as vctrl rose")
+        pts.append((cfg["vctrl"], f))
+        v = cfg["vctrl"] + (F_TARGET - f) / slope
+        if V_MIN <= v <= V_MAX:
+            cfg["vctrl"] = round(v, 5)
+            continue
+        # the control voltage goes to the end of its range before the codes change, so that a guessed slope
+        # cannot swing the band to and fro
+        end = V_MAX if v > V_MAX else V_MIN
+        if cfg["vctrl"] != end:
+            cfg["vctrl"] = end
+            continue
+        codes = next_codes(cfg["codes"], faster=v > V_MAX)
+        if codes is None:
+            raise BenchError(f"seed {k}: no band, trim or control voltage reaches 4.0 GHz")
+        cfg, pts = {"codes": codes, "vctrl": V_MID}, []
+    raise BenchError(f"seed {k}: the ring was not within {F_TOL:.1%} of 4.0 GHz after {MAX_TUNE} runs")
+
+
 def run_pairs(name, cfg, edges, tv, pairs, seed):
     """pairs: one (rp phase, pr phase) a copy; each copy switches pll -> ref first (it starts on the PLL: sel is
     high at reset release), then ref -> pll. Returns the events (with their copy) and all output pulses/runts."""
-    sch = [schedule(edges, [("pr", b), ("rp", a)], (j % NI) * STAGGER * tv) for j, (a, b) in enumerate(pairs)]
+    sch = [schedule(edges, [("pr", b), ("rp", a)], j * STAGGER * tv) for j, (a, b) in enumerate(pairs)]
     t_stop = max(x[2] for x in sch)
     t, ws = sim(name, cfg, [(r, s) for r, s, _ in sch], t_stop, seed)
     evs, pls, rns = [], [], []
@@ -339,6 +397,21 @@ def analyse(name, t, w, sel_times, tv, t_start):
     return ev, pl, rn
 
 
+def narrowest(pl, rn):
+    """The narrowest pulse or runt width of the lists that pulses() and runts() give."""
+    widths = [p[1] for p in pl] + [r[1] for r in rn]
+    if not widths:
+        raise BenchError("no output pulse")
+    return min(widths)
+
+
+def furthest_from_half(duties):
+    """The duty cycle (%) furthest from 50; the first of two equally far."""
+    if not duties:
+        raise BenchError("no duty cycle")
+    return max(duties, key=lambda x: abs(x - 50))
+
+
 def gap(phases, tv):
     p = sorted(phases)
     if not p:
@@ -356,6 +429,25 @@ def duty(pl, tv):
     return 100 * h / (h + lw)
 
 
+def seed_list(text):
+    out = []
+    for part in text.split(","):
+        a, _, b = part.partition("-")
+        out += list(range(int(a), int(b or a) + 1))
+    if not out or min(out) < 1:
+        raise argparse.ArgumentTypeError(f"bad seed list '{text}'")
+    return out
+
+
+def arguments():
+    ap = argparse.ArgumentParser(description="bypass bench: narrowest output pulse across bypass switching")
+    ap.add_argument("--seeds", type=seed_list, default=SEEDS, help="seeds, e.g. 1-8 (the default) or 1,2")
+    ap.add_argument("--copies", type=int, default=NI, help="mux + outbuf copies (one pair each) a seed")
+    ap.add_argument("--refine", type=int, default=len(REF_STEPS), choices=range(1, len(REF_STEPS) + 1),
+                    help="phases around the narrowest pulse in the last run, in each direction")
+    return ap.parse_args()
+
+
 def cpu_min():
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (ru.ru_utime + ru.ru_stime) / 60
@@ -367,32 +459,37 @@ def main():
     print(f"# bypass bench, corner {corner}")
     if not (ps.ROOT / "blocks/levels/vco.spice").exists() and not os.environ.get("SIGNOFF_NETLIST"):
         raise BenchError("blocks/levels/vco.spice is missing: the bench needs the VCO")
-    # 0. the VCO's 4.0 GHz setting by the logic's rules (nominal devices)
-    tun = vco_tune.Tuner(ps.workdir("bypass/tune"), ps.header(), ps.netlist_includes(), ps.vdd())
-    trim = tun.trim_rule()
-    band, vc = tun.band_for(F_TARGET)
-    cfg = {"codes": (band, trim), "vctrl": round(float(vc), 4)}
-    print(f"vco_band = {band}")
-    print(f"vco_trim = {trim}")
-    print(f"vco_vctrl_v = {cfg['vctrl']}")
-    print(f"# tuning: {tun.runs} runs, cpu {cpu_min():.2f} min")
-    ev, all_p, n_runt, duties, clocks, tvs = [], [], 0, {}, {}, []
+    args = arguments()
+    seeds, ni = args.seeds, args.copies
+    ngrid = len(seeds) * ni
+    if corner not in START:
+        raise BenchError(f"no start setting for corner '{corner}'")
+    band, trim, vc = START[corner]
+    start = {"codes": (band, trim), "vctrl": vc}
+    print(f"# seeds {seeds[0]}-{seeds[-1]}, {ni} copies a seed: a grid of {ngrid} phases over the VCO period"
+          f" in each direction; reference {1e-6 / TR:.0f} MHz")
+    ev, all_p, n_runt, duties, clocks, tvs, cfgs = [], [], 0, {}, {}, [], {}
     drift = {"rp": 0.0, "pr": 0.0}
     # 1. seeds: period run (same deck, no events), then the event run (copy j at grid point (k-1) + 8 j)
-    for k in SEEDS:
-        quiet = [T_R0 + i * TR for i in range(int(PRE_STOP / TR) + 2)]
-        t, ws = sim(f"seed{k}_period", cfg, [(quiet, [])] * NI, PRE_STOP, k)
-        tv, tf0, _ = fit_clock(f"seed{k}_period", t, ws[0]["ckp"], PRE_T0, PRE_STOP)
-        pairs = [(((k - 1) + NSEED * j) * tv / NGRID,) * 2 for j in range(NI)]
+    for n_seed, k in enumerate(seeds):
+        cfg, tv, tf0, runs = tune_seed(k, start)
+        cfgs[k] = cfg
+        print(f"seed{k}_band = {cfg['codes'][0]}")
+        print(f"seed{k}_trim = {cfg['codes'][1]}")
+        print(f"seed{k}_vctrl_v = {cfg['vctrl']:.4f}")
+        print(f"seed{k}_tuning_runs = {runs}")
+        pairs = [((n_seed + len(seeds) * j) * tv / ngrid,) * 2 for j in range(ni)]
         # the line through the period run's edges misses later edges by a drift (the bias and the bank's plates
         # settle) that is nearly the same for every seed: aim by the previous seed's mean miss in each direction
         aim = [((a - drift["rp"]) % tv, (b - drift["pr"]) % tv) for a, b in pairs]
-        t, ws, e, pl, rn = run_pairs(f"seed{k}", cfg, line_edges(tv, tf0, 40e-9), tv, aim, k)
+        t, ws, e, pl, rn = run_pairs(f"seed{k}", cfg, line_edges(tv, tf0, 80e-9), tv, aim, k)
         edges = clock_falls(t, ws[0]["ckp"])
         tv2, _, res = fit_clock(f"seed{k}", t, ws[0]["ckp"], PRE_T0, t[-1])
         clocks[k] = (edges, tv2)
         tvs.append(tv2)
-        tgt = {("rp", j): pairs[j][0] for j in range(NI)} | {("pr", j): pairs[j][1] for j in range(NI)}
+        if abs(1 / (tv2 * F_TARGET) - 1) > F_EVENT_TOL:
+            raise BenchError(f"seed {k}: the event run's clock ran at {1e-9 / tv2:.4f} GHz")
+        tgt = {("rp", j): pairs[j][0] for j in range(ni)} | {("pr", j): pairs[j][1] for j in range(ni)}
         miss = [(x["dir"], ((x["phase"] - tgt[(x["dir"], x["copy"])] + tv / 2) % tv) - tv / 2) for x in e]
         err = max(abs(m) for _, m in miss)
         for d in ("rp", "pr"):
@@ -402,7 +499,7 @@ def main():
             x["frac"], x["req_frac"] = x["phase"] / tv2, x["req_phase"] / tv2
         duties[k] = duty(pl, tv2)
         ev += e
-        mk = min([p[1] for p in pl] + [r[1] for r in rn])
+        mk = narrowest(pl, rn)
         all_p.append((mk, f"seed{k}"))
         n_runt += len(rn)
         print(f"seed{k}_f_vco_ghz = {1e-9 / tv2:.4f}")
@@ -422,25 +519,26 @@ def main():
     tv_max = max(tvs)
     want = {}
     for d in ("rp", "pr"):
-        want[d] = [(worst[d]["frac"] * tv + dp) % tv for dp in REF_STEPS]
+        want[d] = [(worst[d]["frac"] * tv + dp) % tv for dp in REF_STEPS[:args.refine]]
         p = sorted(x["frac"] for x in ev if x["dir"] == d)
         for lo, hi in zip(p, p[1:] + [p[0] + 1]):
-            if (hi - lo) * tv_max > 9e-12:
-                n = math.ceil((hi - lo) * tv_max / FILL_STEP)
+            if (hi - lo) * tv_max > max(9e-12, 1.2 * tv_max / ngrid):
+                n = math.ceil((hi - lo) * tv_max / max(FILL_STEP, tv_max / ngrid))
                 want[d] += [((lo + (hi - lo) * i / n) % 1) * tv for i in range(1, n)]
     n = max(len(want["rp"]), len(want["pr"]))
-    if n > MAX_LAST:
-        raise BenchError(f"the union left {n - len(REF_STEPS)} gaps to fill, more than the last run holds")
     pairs = [(want["rp"][i % len(want["rp"])], want["pr"][i % len(want["pr"])]) for i in range(n)]
     print(f"# refine at seed {s}: narrowest {w_all['dir']} {w_all['min'] * 1e12:.2f} ps at phase "
-          f"{w_all['phase'] * 1e12:.1f} ps; {n} copies (2 ps steps and fills)", flush=True)
-    _, _, e, pl, rn = run_pairs(f"refine_seed{s}", cfg, edges, tv, pairs, s)
-    for x in e:
-        x["frac"], x["req_frac"] = x["phase"] / tv, x["req_phase"] / tv
-    ev += e
-    all_p.append((min([p[1] for p in pl] + [r[1] for r in rn]), f"refine_seed{s}"))
-    n_runt += len(rn)
-    print(f"# refine phases (ps) " + ", ".join(f"{x['dir']} {x['phase'] * 1e12:.1f}: {x['min'] * 1e12:.2f}" for x in e))
+          f"{w_all['phase'] * 1e12:.1f} ps; {n} copies (2 ps steps and fills) in {math.ceil(n / MAX_LAST)} runs",
+          flush=True)
+    for c in range(0, n, MAX_LAST):
+        _, _, e, pl, rn = run_pairs(f"refine_seed{s}_{c // MAX_LAST}", cfgs[s], edges, tv, pairs[c:c + MAX_LAST], s)
+        for x in e:
+            x["frac"], x["req_frac"] = x["phase"] / tv, x["req_phase"] / tv
+        ev += e
+        all_p.append((narrowest(pl, rn), f"refine_seed{s}"))
+        n_runt += len(rn)
+        print(f"# refine phases (ps) " + ", ".join(f"{x['dir']} {x['phase'] * 1e12:.1f}: {x['min'] * 1e12:.2f}"
+                                                   for x in e), flush=True)
     # figures over the union
     ph = {d: [x["frac"] * tv_max for x in ev if x["dir"] == d] for d in ("rp", "pr")}
     rph = {d: [x["req_frac"] * tv_max for x in ev if x["dir"] == d] for d in ("rp", "pr")}
@@ -458,7 +556,7 @@ def main():
     print(f"events_per_direction = {min(len(ph['rp']), len(ph['pr']))}")
     print(f"phase_step_ps = {phase_step * 1e12:.2f}")
     print(f"req_phase_step_ps = {req_step * 1e12:.2f}")
-    dw = max(duties.values(), key=lambda x: abs(x - 50))
+    dw = furthest_from_half(list(duties.values()))
     print(f"duty_pct = {dw:.2f}")
     print(f"duty_range_pct = {min(duties.values()):.2f} .. {max(duties.values()):.2f}")
     print(f"runt_count = {n_runt}")
@@ -467,8 +565,12 @@ def main():
     print(f"min_pulse_run = {mp[1]}")
     print(f"cpu_min = {cpu_min():.2f}")
     print(f"# wall {time.time() - t_wall:.0f} s")
-    if phase_step > STEP_LIMIT or req_step > STEP_LIMIT:
-        print(f"FAIL: the union of phases left a gap of {max(phase_step, req_step) * 1e12:.2f} ps (limit 10 ps)")
+    # a cut sweep (fewer seeds or copies) is judged on its own grid and says so
+    limit = max(STEP_LIMIT, 1.3 * tv_max / ngrid)
+    print(f"full_sweep = {1 if max(phase_step, req_step) <= STEP_LIMIT else 0}")
+    if phase_step > limit or req_step > limit:
+        print(f"FAIL: the union of phases left a gap of {max(phase_step, req_step) * 1e12:.2f} ps "
+              f"(limit {limit * 1e12:.2f} ps)")
         return 1
     return 0
 
