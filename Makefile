@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 
 export CORNER
 
-.PHONY: all loop bands model budget flow wires datasheet test netlists bypass swap review blocks plots check-corner
+.PHONY: all loop bands logic model budget flow wires datasheet test netlists bypass swap review blocks plots check-corner
 
 all: netlists
 
@@ -29,7 +29,11 @@ loop: check-corner netlists
 bands: check-corner netlists
 	MODE=$(MODE) $(PYTHON) benches/bands.py
 
-# The bypass bench (not in sign-off until it completes; see signoff/pending).
+# The control logic: lint, synthesis, the d_cosim run and the self-checking testbench.
+logic:
+	$(PYTHON) benches/logic.py
+
+# The full bypass sweep: seeds 1-8, four mux copies each (7.8 ps steps); not in sign-off yet (signoff/pending).
 bypass: check-corner netlists
 	$(PYTHON) benches/bypass.py
 
@@ -60,7 +64,19 @@ plots: netlists
 	$(PYTHON) tools/plot_bands.py
 	$(PYTHON) tools/plot_lock.py
 
-model budget flow wires datasheet:
+# Loop model at one corner: blocks measured, bandwidth and margin at every N, cold start and relock, then the model
+# benches in Icarus and Verilator on that fit. About 21 CPU minutes.
+model: check-corner netlists
+	@echo "make model: about 21 CPU minutes at one corner (tuning of every band is most of it)"
+	$(PYTHON) benches/model.py
+	$(PYTHON) benches/modelsim.py build/work/$(CORNER)/model/pleat_model_params.svh --work build/work/$(CORNER)/modelsim
+
+# Jitter budget at 4.0 GHz by source, from the model bench's run at the corner (an estimate: see model/README.md).
+budget: check-corner netlists
+	@[ -f build/work/$(CORNER)/model/lock.json ] || $(PYTHON) benches/model.py
+	$(PYTHON) model/jitter.py build/work/$(CORNER)/model/lock.json
+
+flow wires datasheet:
 	@echo "make $@: not built yet; its rows are listed in signoff/pending" >&2; exit 1
 
 # -j 10: the ten bench runs (bands and loop at five corners) start together on 8 cores, so that the loop runs, the

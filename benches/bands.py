@@ -16,7 +16,7 @@ Forced-latched start: every ring stage's latch holds p = vdd, n = 0 (.ic); the c
 inconsistent only at stage 1, and the ring must leave it. A band or trim code that does not oscillate is a printed
 failure and the bench exits non-zero. Any failed simulation also exits non-zero.
 
-Bias: the bias leaf (blocks/bias.sch, designer cp) supplies ib (ib_ring) and vfix (vmid) when its netlist exists;
+Bias: the bias leaf (blocks/bias.sch) supplies ib (ib_ring) and vfix (vmid) when its netlist exists;
 otherwise (or with PLEAT_IDEAL_BIAS=1) an ideal 20 uA sink and vfix = vdd/2, and the bench says so.
 Lengths are cycle counts, 50 trap steps a cycle of the fastest band; one ngspice at a time; prints its CPU time.
 usage: CORNER=tt python3 benches/bands.py

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Divider bench: the transistor divider (presc23 + swallow, blocks/levels/divider.spice) at every N = 10 to 16.
 
-Answers the second review's case 1, issue 4 ('no transistor bench ever makes the prescaler divide by 3, so odd N can
+Answers the second review's case 1 ('no transistor bench ever makes the prescaler divide by 3, so odd N can
 lock at a wrong frequency'): for each N, P = N // 2 and S = N % 2 are applied as the binary word p3..p0 and s, and one
 transient drives ck from an ideal clock with a realistic edge (25 ps 0-100 %, 20 ps 10-90 %), phase-continuous over
 three segments: 2.5 GHz, 4.0 GHz and the corner's overspeed frequency (1.2 x the VCO's highest). The run starts with

@@ -16,7 +16,7 @@ GATE = 32 / 250e6                 # fcount's gate: 32 reference cycles
 F_TRIM = 3.099e9                  # design centre, band 4 at vmid: the vco.spice plan's f at 0.35 V (tt, after trim)
 V_LO, V_MID, V_HI = 0.20, 0.35, 0.50
 # The divider's required speed at each corner: 1.2 x the VCO's highest frequency (any band and trim, vctrl 0-0.7 V).
-# ff is from the measured 6.01 GHz (band 0, trim 111, 0.7 V; designer vco's run); tt and ss are not measured yet and
+# ff is from the measured 6.01 GHz (band 0, trim 111, 0.7 V; a design run); tt and ss are not measured yet and
 # are taken at 6.5 and 5.5 GHz, above 1.2 x what band 0 reaches there at the top of the control range.
 F_OVERSPEED = {"tt": 6.5e9, "ss": 5.5e9, "ff": 7.2e9, "ss_fastrc": 5.5e9, "ff_slowrc": 7.2e9}
 HOLD_CYCLES = 12                  # VCO cycles (at 2 GHz) a control level is held; the last 2/3 are measured

@@ -5,8 +5,8 @@ PLEAT is a clock-generator IP for a system-on-chip on ASAP7: an integer-N charge
 differential ring VCO carries a shaped band bank: seven switched MOS-varactor branches at every ring node, each sized
 from its own Cmin and Cmax by the four-step procedure of *A 90nm, Low Power VCO with Reduced KVCO and Sub-band
 Spacing Variation* (section IV-A), so that gain and band spacing stay flat over eight bands. It is a pre-layout
-design on the kit's predictive models; the requirements are `../shared/specification.md` (not part of this
-repository) and their limits the locked `signoff/pleat.limits.toml`.
+design on the kit's predictive models; the limits of its specification are the locked
+`signoff/pleat.limits.toml`.
 
 ```
  ref ──┬─> refmon ─ ref_ok ──────────┐ (missing edge: reset PFD, pump off at once)
@@ -17,47 +17,62 @@ repository) and their limits the locked `signoff/pleat.limits.toml`.
        │   ┌──┴───────────────┐  vpreset (vmid, 0.20, 0.50 V)│ck                   sel, ack│
        │   │ swallow counter  │<── TSPC 2/3 <───────────────┘──> fcount (gated count)     │
        │   └──────────────────┘      bias: constant-gm core, V/R pump reference, taps      │
-       └──> logic (SystemVerilog, clk_ref only; not built yet): sequencer, lock, ref loss, registers
+       └──> logic (SystemVerilog, clk_ref only, rtl/): sequencer, lock, ref loss, registers
 ```
 
 ## Results
 
-Figures of the sign-off run that CI made on a clean clone of commit 1aae9b1 (22 Dec 2026: `.ci/run` with an empty
-HOME, `make test`, `signoff run -j 10 signoff/pleat.toml`; verdict SIGNOFF OPEN, all that failed is on the pending
-list; 84.9 minutes of wall time on 8 cores). A later CI run, on a clean clone of 70a63ab, which
-changes no deck, ended SIGNOFF FAIL: the loop bench at ff and ff_slowrc ran past its 90 minutes (docs/failures.md);
-the loop's cost per corner is the open item that CI's time depends on. Each row names its bench and corners;
-"design run" marks a figure from a bench outside sign-off, with its commit.
+The loop is judged in two runs, because the whole transistor loop costs over 30 CPU minutes a corner. The settling
+run has the PFD, pump, filter, lock window, reference monitor, bias and preset on transistors, and the VCO and
+divider as XSPICE models (d_osc, d_fdiv) fitted by the bench at the corner: the chosen band's tuning curve at seven
+control voltages, the VCO port's capacitance and the transistor divider's latency. It starts at N = 16 with the
+reference 300 ps ahead and runs 200 reference cycles; lock_error_ps is the worst error over the 64 cycles after the
+lock count (64 consecutive in-window cycles) completes. Then ten reference cycles of the whole transistor deck start
+from the settling run's voltages with the reference 20 ps ahead; they give power, spur, the VCO edge count of every
+fb period (loop_counts) and the sign of the pump's charge in every cycle (loop_sign).
+
+Figures of design runs of `benches/loop.py` on 22 Dec 2026, on the leaves of c821c71 (unchanged since), one corner a
+run; "sign-off" rows of the earlier bench are kept where this one has not run yet. Each row names its run.
 
 | row (limit) | figure | run |
 |---|---|---|
-| lock_typical: worst phase error at the PFD over the last 64 reference cycles, tt (≤ 80 ps) | 29.72 ps | loop, tt, 1aae9b1 (sign-off) |
-| lock: the same at every corner (≤ 80 ps) | worst 31.80 ps (ff_slowrc); tt 29.72, ss 13.43, ff 23.73, ss_fastrc 11.70 | loop, five corners, 1aae9b1 (sign-off) |
-| power at 4.0 GHz, tt (≤ 12 mW) | 1.539 mW (ss 1.361 to ff 1.931) | loop, tt (others for reference), 1aae9b1 (sign-off) |
-| spur, stretch (≤ -32 dBc) | worst -55.8 dBc (ff_slowrc); tt -57.3 | loop, five corners, 1aae9b1 (sign-off) |
+| lock_typical / lock: worst phase error over 64 cycles after the lock count (≤ 80 ps) | tt 5.14 ps, ss 6.75 ps, ff 10.17 ps; count complete at cycle 69 (tt, ss), 72 (ff) | loop, settling run, design runs |
+| loop_counts (project row: fb periods without 16 VCO edges, max 0) | 0 at tt and ff | loop, whole deck, design runs |
+| loop_sign (project row: cycles whose pump charge has the wrong sign, max 0) | 0 of 10 judged at tt and ff | loop, whole deck, design runs |
+| power at 4.0 GHz, tt (≤ 12 mW) | 1.560 mW (ff 1.948) | loop, whole deck, design runs |
+| spur, stretch (≤ -32 dBc) | tt -42.6 dBc, ff -52.4 dBc, over ten cycles that still carry the pull-in (below) | loop, whole deck, design runs |
 | coverage_low (≤ 2.5 GHz) / coverage_high (≥ 4.0 GHz), shaped, after trim | worst 2.3154 / 4.0976 GHz | bands, five corners, 1aae9b1 (sign-off) |
 | band_overlap (≥ 30 %) | worst 40.3 % | bands, five corners, 1aae9b1 (sign-off) |
 | kvco_flatness (≤ 15 %) | worst 3.5 % | bands, five corners, 1aae9b1 (sign-off) |
 | fallback (stretch, gates nothing) | f_low 2.33-2.43 GHz, f_high 4.10-4.47 GHz, overlap 0 %, KVCO spread 51.9-62.2 % | bands, five corners, 1aae9b1 (sign-off) |
-| divider_counts (project row, second review case 1: 0 wrong fb periods) | 0 at every corner | divider, five corners, 1aae9b1 (sign-off) |
-| bypass_pulse (≥ 90 ps) | not signed: the swept bench has not passed (signoff/pending); its full tt run stopped on gaps in its phase coverage, narrowest pulse seen 105.2 ps | bypass, tt, 13fa847 (design run) |
-| bandwidth, phase margin, cold start, relock, jitter, model agreement | not built: the model is the next issue | signoff/pending |
-| logic bench, model benches, flow | not built: the logic is the next issue | signoff/pending |
+| divider_counts (project row: 0 wrong fb periods) | 0 at every corner | divider, five corners, 1aae9b1 (sign-off) |
+| model_sims (0 failures) | 0: phase-step -3 dB frequency 15.30 MHz against 15.78 from the loop equations (N = 16), Icarus and Verilator equal | modelsim, design run |
+| logic_bench (0 failures) | 38 failed checks, all lock points of today's VCO (33 outside 0.23-0.47 V, 5 out of reach at N = 16); every sequencing, reference-loss, write, timer and reset check passes | logic, design run |
+| bandwidth, phase margin (5.6-10.4 MHz, ≥ 50°) | tt 4.81-10.03 MHz, 56.8°; ss 4.90-16.48 MHz, 41.5° (N = 16 locks at 0.497 V, KVCO 2.36 GHz/V) | model bench (`make model`), tt and ss, design runs; not in sign-off |
+| cold start (≤ 5 µs), relock (≤ 1.5 µs) | tt 2.81 µs, 0.64 µs; ss: N = 16 ends in FAIL (band 0 reads exactly the target count at 0.50 V) | model bench, tt and ss, design runs |
+| jitter (≤ 5 ps; 4 ps stretch) | estimate: tt 4.76 ps, ss 4.15 ps (ring 4.75 ps at tt); divider and PFD not in it | model bench, tt and ss, design runs |
+| bypass_pulse (≥ 90 ps) | tt 118.91 ps, ff 119.54 ps (seeds 1-2); ss stops: seed 1's ring cannot reach 4.0 GHz | bypass (reworked), design runs; not in sign-off |
+| model agreement, flow rows | not built | signoff/pending |
 
-The loop locks at every corner with the codes its own re-measure picks (trim, band, vctrl at loop close): tt 4 / 0 /
-0.4635 V, ss 7 / 0 / 0.4992 V, ff 0 / 1 / 0.4782 V, ss_fastrc 6 / 0 / 0.4565 V, ff_slowrc 0 / 1 / 0.4950 V, and
-f_out 4.0000-4.0005 GHz over the hold; each corner costs 71.5-79.2 CPU minutes (loop, 1aae9b1).
+The settling run picks trim 4 / band 0 at tt (lock at 0.4425 V, fitted KVCO there 1.45 GHz/V), 7 / 0 at ss
+(0.4965 V, 1.78 GHz/V) and ff's band 0 (0.4627 V, 0.68 GHz/V). It costs 7.5 (tt) to 9.1 (ff) CPU minutes, the fit 4.7
+to 5.1 and the ten whole-deck cycles 8.7 to 9.3; the bench takes 20.9 (tt) and 23.5 (ff) CPU minutes a corner, against
+66-79 for the earlier whole-loop bench.
+
+The whole deck runs 0.24 % slow at tt (3.9903 GHz) and 0.11 % at ff against the fitted curve, because the tuning runs
+load the ring's buffer with 1 fF where the deck has the divider and the mux. Over the ten cycles the error therefore
+grows from 38 to 130 ps at tt (27 to 67 ps at ff) while the pump answers it with the right sign in every cycle; the
+spur figure of those cycles includes that pull-in.
 
 Plots (each generated, with its generator named on it): `docs/bands_tt.png`, the eight bands' tuning curves at tt
 in both modes (tools/plot_bands.py from benches/bands.py, a93ed33's leaves); `docs/lock_tt.png`, vctrl and the phase
-error at the PFD from loop close to the end of the hold (tools/plot_lock.py from the lock.csv of the sign-off loop
-bench at tt in the CI run of 1aae9b1): the error peaks at 29.7 ps about 50 ns after loop close, while vctrl pulls in
-the last 7 mV (about 0.1 %) of frequency error, and ends near 4 ps.
+error of the settling run at tt from the 300 ps start (tools/plot_lock.py from its lock.csv, design run above).
 
-Where the first cut stands against its plan (docs/review.md): KVCO at mid-control is 0.60 GHz/V against the planned
-1.05, so with today's pump the loop bandwidth would be about 4.8 MHz (below the 5.6 MHz limit; model rows are the
-next issue) and 4.0 GHz locks at vctrl 0.45 V at tt; the pump misses its ±5% / ±3% accuracy at ss (F9); the whole
-transistor loop has 1394 transistors against the plan's 600, and costs 72-79 CPU minutes a corner (F11).
+Where the design stands against its plan (docs/review.md): KVCO at the lock point spans 0.59-1.31 GHz/V at tt and
+reaches 2.36 GHz/V at ss, because the bank's NMOS plate switches rectify the ring's swing (design review R1), so the
+bandwidth rows fail at the end N; the pump misses its balance (R8: 21-39 % against 3 % in charge per pulse) and its
+DC accuracy at ss (F9); mismatch moves the ring about 10 % against a trim on its end codes (R3). A first repair of
+the plate switches and bank was measured and not merged (docs/failures.md).
 
 Every figure above names the run that made it. What is not met or not built yet is listed, each with its reason, in
 `signoff/pending`, which CI prints.
@@ -67,11 +82,11 @@ Every figure above names the run that made it. What is not met or not built yet 
 On a fresh machine of this project's kind (ngspice 45, xschem, the ASAP7 kit under `$PDK_ROOT` and `signoff` on
 PATH), these do all the set-up themselves:
 
-- `make loop` — the main job: the whole PLL on transistors at one corner (`CORNER=tt` by default; `tt ss ff ss_fastrc
-  ff_slowrc`, any other name stops with an error naming these five), N = 16, from loop close. It writes the leaf
-  netlists from the schematics, re-measures the ring at the corner (trim by the logic's counting rule, band and lock
-  voltage for 4.0 GHz), runs the loop and prints lock error, power, reference spur and CPU time. Until the logic
-  exists, the bench sets the codes itself; the cold start from reset with the logic in d_cosim is not built yet.
+- `make loop` — the main job: the loop bench at one corner (`CORNER=tt` by default; `tt ss ff ss_fastrc ff_slowrc`,
+  any other name stops with an error naming these five), N = 16, about 21-24 CPU minutes. It writes the leaf
+  netlists from the schematics, fits the VCO and divider at the corner (trim and band by the logic's counting rules),
+  runs the settling run and the ten whole-deck cycles, and prints lock error, power, spur, counts, signs and CPU time.
+  The whole transistor loop with the logic in d_cosim is not built yet (signoff/pending).
 - `make test` — the tests: the project's own (`pytest`), then `signoff run -j 10 signoff/pleat.toml`, then the
   pending list. `.ci/run` installs what these use (Python packages) and calls `make test`.
 
@@ -79,14 +94,19 @@ PATH), these do all the set-up themselves:
 last line of **SIGNOFF PASS** from `signoff run signoff/pleat.toml` is signed off; SIGNOFF OPEN means that all that
 failed is on the pending list, and is not a sign-off.
 
-Other targets: `make bands` (tuning curves, both modes), `make swap` (the behavioural-to-transistor swap ladder),
-`make review` (the design benches of the review's findings, docs/review.md), `make plots`. `make model`, `budget`,
-`flow`, `wires` and `datasheet` are not built yet and say so.
+Other targets: `make bands` (tuning curves, both modes), `make logic` (lint, synthesis, d_cosim check and the
+logic's testbench), `make model` (the loop model fitted at the corner, about 21 CPU minutes, then its benches in
+Icarus and Verilator), `make budget` (the jitter estimate by source), `make bypass` (the full bypass sweep, about 45 CPU
+minutes), `make swap`, `make review`, `make blocks`, `make plots`. `make flow`, `wires` and `datasheet` are not built
+yet and say so.
 
 ## Layout of the repository
 - `blocks/` — one xschem leaf a file (`blocks/README.md`: conventions and ports), ASAP7 device symbols in
   `blocks/asap7/`, the hand-written SPICE levels above the leaves in `blocks/levels/` (vco, divider, pleat_analog).
-- `benches/` — the signoff benches (`loop.py`, `bands.py`, `bypass.py`), the design benches of the review's findings,
+- `rtl/` — the control logic (`rtl/README.md`: ports, registers, sequencer); `model/` — the loop equations, the
+  real-number SystemVerilog model of the analog side and the jitter estimate (`model/README.md`).
+- `benches/` — the signoff benches (`loop.py`, `bands.py`, `divider.py`, `logic.py`, `modelsim.py`), the model bench
+  (`model.py`), `cp_pulse.py` and `bypass.py`, the design benches of the review's findings,
   the bench runner `benches/lib/`, and the behavioural stand-ins `benches/behav/` used only by the swap ladder.
 - `signoff/` — `pleat.toml` (benches, cells), the locked `pleat.limits.toml`, and `pending`.
 - `docs/` — `review.md` (findings F1 to F11 and the second review's cases), `failures.md`, plots.

@@ -23,7 +23,7 @@ also rang (1e-5 V alternating) on the static nets. Cause: Newton ran out of its 
 stiff BSIM-CMG gate nets right after back-to-back source breakpoints. Fix: 50 iterations a step (itl4=50) and trap
 lightly damped (xmu=0.45); the same deck then runs through. The run still fails the bench on any abort.
 
-## vco: first bank 50 % fast, tuning steep only at the top (designer vco)
+## vco: first bank 50 % fast, tuning steep only at the top
 What failed: the first bank (tt, trim 100, bench bands run_one) ran band 0 at 5.09-6.49 GHz against a plan of
 3.84-4.26 GHz, and its curves rose mostly between 0.35 and 0.5 V. Cause: vbranch's plate switches had fixed sizes
 (2 fins for the varactor plate, 4 for the fixed-capacitor plate); for the base branch (219 fixed fins) the plate RC was
@@ -31,7 +31,7 @@ a large part of a period, so the capacitors never charged fully, and the series 
 vctrl rose. Fix: the switches scale with the branch (Nc1/Nc2/Npf nfin = nfv/4, Nbf nfin = nff/8), the unit fins were
 re-measured with them, and the bank re-planned; band 0 then ran 3.82-4.25 GHz against 3.84-4.26.
 
-## ring_trim: trim range 6 % instead of +-25 % (designer vco)
+## ring_trim: trim range 6 % instead of +-25 %
 What failed: bench bands at tt (bias leaf) gave band 4 at 0.35 V from 2.95 GHz (code 000) to 3.13 GHz (code 111).
 Cause: light starving: the header/footer were 3x the pair and the vtp/vtn diodes ran in weak inversion, so the
 diode voltages hardly moved with the DAC current and the ring's f went as about I^0.3. Fix: the starving devices now
@@ -39,7 +39,7 @@ mirror 45-fin diodes (moderate starving), the DAC runs 5 to 12 units of 5 uA; ra
 with steps <= 8 %. Still short of +-25 %: with f ~ I^0.25-0.35 a linear 3-bit DAC cannot span more than about 1.36
 in steps <= 8 %; see build/status/vco.md for what this leaves unmet at ff.
 
-## vbranch: KVCO at vmid 0.62 GHz/V, not 1.05; the curves steepen above 0.45 V (designer vco; not fixed)
+## vbranch: KVCO at vmid 0.62 GHz/V, not 1.05; the curves steepen above 0.45 V (not fixed)
 What failed: bench bands at tt (trim 101) gives a flat KVCO across the bands (spread 2.7 %) and spans of 400-450 MHz,
 but KVCO is 0.62 GHz/V at 0.35 V, 0.85 at 0.20 V and 2.2-2.3 at 0.50 V. Cause: the varactor's plate reaches vctrl
 through two series nmos switches (en, shaped); above about 0.45 V their gate drive (vdd - vctrl) vanishes and the
@@ -50,7 +50,7 @@ NAND and inverter (about 11 transistors a branch, 760 in the VCO). Fix proposed,
 transmission-gate plate switch; until then the loop model must use the measured KVCO at the lock point (printed
 per band at 0.20/0.35/0.50 V by bench bands), not the 1.05 GHz/V plan.
 
-## ring_trim: ss residue -4.6 % with the bank planned at mid trim (designer vco)
+## ring_trim: ss residue -4.6 % with the bank planned at mid trim
 What failed: bench bands (bias leaf) chose trim 111 at ss with a residue of -4.55 % (limit +-4 %); tt 101 +0.5 %,
 ff 000 +1.0 %. Cause: the corner spread at one code (ff/ss about 1.41) equals the trim's range (about 1.38), and
 the bank was planned with the ring table taken only 2 % slow, which left ss at the end of the range. Fix: the bank
@@ -152,7 +152,7 @@ followers, so its output reaches Nvi's gate; the en pull-down is on enb. I_u = v
 ## bypass bench: the step-size aborts above came from chgtol
 The aborts at 2-5 ps steps (notes above) go away with chgtol = 1e-18 C: the mux deck that aborted at a 5 ps step
 and the four-inverter chain that aborted at 4 ps both run through with it (the default 1e-14 C is far above a 7 nm
-node's charge, so the step control ignored those nets; designer div found the same, pleat_spice.OPTIONS now holds
+node's charge, so the step control ignored those nets; the divider bench found the same, pleat_spice.OPTIONS now holds
 it). Fix: the bypass bench uses the project's OPTIONS and its 2 ps step (TMAX) instead of its own 1 ps step.
 
 ## loop bench (behavioural closure): ngspice 45 crashed on an .ic inside a subcircuit and on an .ic with a floating pin
@@ -165,7 +165,7 @@ stand-in VCO starts from a 10 ps kick instead of an .ic, and the stand-in bias's
 What failed: ring tuning runs and the loop deck stopped with 'timestep too small' (at the bias leaf's enable node or
 the ring trim's ib node) at maximum steps of 3 to 5 ps, and band 0 took 39 ms a step. Causes: the bank's out
 branches leave floating plates (three to four Newton iterations a step), and the default chgtol (1e-14 C) is far
-above a 7 nm node's charge (found by designer div). Fix: every bench deck carries pleat_spice.OPTIONS (rshunt 1 Gohm,
+above a 7 nm node's charge. Fix: every bench deck carries pleat_spice.OPTIONS (rshunt 1 Gohm,
 chgtol 1e-18, reltol 5e-3, abstol 10 nA, vntol 1 mV) and a 2 ps maximum step: 6.3 ms a step for the ring at tt.
 
 ## loop bench: the whole transistor loop costs about 10 CPU s a simulated ns, far over the plan's 600 transistors
@@ -193,8 +193,8 @@ event run, 7.7 CPU s a simulated ns), plus 3.1 CPU min for vco_tune's trim_rule/
 of the mux, not the step. Not fixed: see the bench's cpu_min; the 15-minute target is reported unmet.
 
 ## swap ladder: the last steps stopped at the operating point, and the whole transistor loop closed with a frequency step
-Run: benches/swap.py at tt, started 23:30 UTC on the leaves of commit e3c0ceb (some leaves still being edited by their
-designers while it ran). Steps 0-9 (all stand-ins, then lf, bias, refmon, vpreset, fcount, lockwin, pfd, cp and the
+Run: benches/swap.py at tt, started 23:30 UTC on the leaves of commit e3c0ceb (some leaves still being edited
+while it ran). Steps 0-9 (all stand-ins, then lf, bias, refmon, vpreset, fcount, lockwin, pfd, cp and the
 divider swapped for transistors) held lock: 2.2 to 5.8 ps worst error over 8 cycles.
 What failed: (1) steps 10 and 11 (bypass_mux, outbuf swapped, the VCO still the stand-in) stopped with 'Transient op
 failed' at the bias's start-up node and the PFD's latch. Probable cause (not proven by a run): the stand-in VCO's clock
@@ -254,3 +254,76 @@ Tried, one change at a time, on the whole loop deck (design runs, loop bench):
 Cause: device loading is 85 % of the time (1394 BSIM-CMG transistors at about 11 ms a Newton iteration, three a
 2 ps step); F11 planned 600 transistors at 5 ps steps. Not fixed: the cost falls only with a smaller whole deck or a
 deck that is accurate at longer steps; signoff runs with -j 10 so that the five loop runs start at once.
+
+## loop bench: the settling run's detector held a dn pulse of nearly a period every cycle
+What failed: the first settling run at tt (behavioural VCO and divider) pumped vcp to 0.03 V right after loop close,
+slipped a cycle and locked only at cycle 140. Cause: the reference started low and rose first. The reference
+monitor held the detector reset until that edge, so the detector missed it, took the next fb edge (0.6 ns later) as
+dn, and from then on paired each fb edge with the following reference edge. Fix: the reference is held high until
+the bench sets its phase, and its first edge is a falling one, which releases the detector before the first rising
+edge. The count then completes at cycle 69 (tt, ss).
+
+## loop bench: 'timestep too small' at loop close in the settling run
+What failed: with 20 ps steps the settling run lost its step at the pump enable's 20 ps edge (tt, singular matrix
+named in lockwin). Cause: the enable switches every pump cell at once between two of the solver's widest steps.
+Fix: the enable ramps in 200 ps. The detector is idle for 3 ns around it, so the ramp's length moves no charge.
+A run at 5 ps steps passed too, but took 18.6 CPU minutes against 10.
+
+## loop bench: a whole transistor loop over 30 CPU minutes a corner
+What failed: the bench ran the whole transistor deck from loop close for 66 reference cycles, 66-79 CPU minutes a
+corner, and a clean-clone CI run passed its time limit at every corner. Fix: the two runs of the specification. The
+settling run (transistor pfd, cp, lf, lockwin, refmon, bias and vpreset, with the VCO and divider as XSPICE models
+fitted at the corner) runs 200 cycles. Ten cycles of the whole deck, started in lock from its voltages, give power,
+spur, the VCO edge count per fb period and the pump's sign.
+
+## pleat_ctrl_cosim: a 40-bit output word read wrong bits in d_cosim
+What failed: in the d_cosim smoke run bias_en read 1 during reset and cfg_rdata carried bits 7:0 of the word. Cause:
+ngspice's Verilator shim tests output bits with an int mask (1 << i), which is sign-extended at bit 31 and wraps
+above it. Fix: the wrapper's output vector keeps to 32 bits (the register read-back is left out of it), and the logic
+bench compares every d_cosim bit with Icarus. Also, vlnggen names its library after an argument ending in .v, so
+with .sv sources the bench renames the library after the build.
+
+## logic bench: lock points outside 0.23-0.47 V with today's VCO (F1 test)
+What failed: 33 of the shifted-map cases lock at 0.186-0.229 V or 0.476-0.499 V, and 5 (N = 16, residue -2 to -4 %)
+end in FAIL because band 0 at 0.50 V reads below 256 counts. Cause: KVCO is 0.60 GHz/V at vmid, not the planned
+1.05, so half a band step lies about 0.18 V from vmid, and the curve steepens above 0.45 V. Fix: not in the logic,
+whose rule passes on the plan's straight bands except N = 16 at -4 %. It belongs to the VCO's plate switch (R1).
+
+## loop model: preset, KVCO fit, lock solve and a cold-start figure after a failure
+- The preset stood as a 2 kohm source, and the first cold start ended in FAIL because vctrl never reached the preset
+  level in the 8-cycle settle. The follower settles within 5 mV in 32 ns, so it is now a 50 ohm source.
+- The quadratic fit took the three points below the lock point and gave 0.30 GHz/V at 0.36 V on band 2 (tt). It now
+  takes the three points centred nearest.
+- The lock-voltage solve stopped at 0.20-0.50 V, so N = 10 had no lock point. The count rule accepts a band whose lock
+  lies just outside, so the solve covers 0.15-0.55 V.
+- In Verilator, code after $finish ran on, so a failed cold start at ss (N = 16) still printed a figure. The rest of
+  the run now sits in an else branch, and the bench drops the figures of any N whose checks failed.
+- The ring's kick measurement was spoiled by the ring's 0.2 % drift over the run (12 ps residual) in a global edge
+  fit. Each kick's shift is now taken from the 3 periods after it against the 2 before, with hysteresis on crossings.
+
+## cp_pulse: lost time step, and the pump's up/down balance (R8 on transistors)
+- Trap lost its step ('trouble with node ref', 40-120 ps after a reference edge) at largest steps of 6-20 ps at tt
+  and at 4 ps at ff (seed 1). Cause not found; ref is the 1 kohm source node. Fix: a 3 ps largest step.
+- The down side's charge slope exceeds the up side's at every corner run (tt 1.20 against 0.87 fC/ps), a balance of
+  21-39 % against 3 %, and the slope moves by -30 % to +60 % between seeds. Probable cause, not traced by a run: the up
+  side's headroom near 0.5 V (F9), and reference and mirror devices at about 1 uA a fin in weak inversion. Not fixed.
+
+## bypass bench: band swinging, an 8-seed run stopped at refining, and the budget
+- A guessed 0.6 GHz/V slope swung the band between 2 and 3 at ff and never settled. Fix: vctrl goes to the end of its
+  range before the codes change.
+- The 8-seed tt run stopped after 35 CPU minutes at the refining step with more gaps than one run holds (aim misses of
+  up to 12.8 ps in seeds 2 and 7). Fix: refining runs split into runs of 8 copies; not rerun.
+- Eight seeds at <= 10 ps cost about 45 CPU minutes a corner (each mux copy is busy about 26 ns a switching pair at
+  250 MHz). Fix: a cut (seeds 1-2) for sign-off, the full sweep as `make bypass`.
+
+## vco: first repair of the plate switches and the bank (design review R1; attempt 1, not merged)
+What failed: on branch vco-repair (04ce4e2) the plate switches became transmission gates on a plate shared by each
+stage's two nodes (plate within 0.12 mV of vctrl or vfix at tt, ss and ff), and the bank was re-planned, but the
+bands bench at the accept points gave overlap 22.7 % (tt), 0 % (ss), 29.0 % (ff), coverage_high 3.664 GHz at ss, and
+KVCO 0.30-0.58 (ss), 0.69-1.09 (tt), 0.95-1.56 GHz/V (ff). Cause: with the plate truly at vctrl no flavour of the
+kit's varactor tunes above about 0.45 V (the node peaks near vdd, so the varactor turns off once the plate is a
+threshold below it), and the control leg added to ring_trim to carry the gain there moves with Vth and temperature,
+so the gain doubles from ss to ff while the 3-bit trim sits on its end codes (residue -6.9 % ss, +5.9 % ff). From a
+supply ramp with no .ic the ring at band 0 (tt) stays static (R5). Fix: open. The branch is not merged because it
+would lose coverage_high at ss, a row met today. Next: a ring starved more deeply, so that f follows current nearly
+linearly, with a corner-tracking leg, then R3 and R4.
