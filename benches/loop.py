@@ -7,7 +7,6 @@ behavioural (XSPICE d_osc and d_fdiv), fitted by this bench at this corner. The 
 (blocks/levels/pleat_analog.spice) started in lock from the settling run's voltages.
 """
 import argparse
-import math
 import re
 import resource
 import sys

@@ -31,42 +31,45 @@ lock count (64 consecutive in-window cycles) completes. Then ten reference cycle
 from the settling run's voltages with the reference 20 ps ahead; they give power, spur, the VCO edge count of every
 fb period (loop_counts) and the sign of the pump's charge in every cycle (loop_sign).
 
-Figures of design runs of `benches/loop.py` on 22 Dec 2026, on the leaves of c821c71 (unchanged since), one corner a
-run; "sign-off" rows of the earlier bench are kept where this one has not run yet. Each row names its run.
+Figures of the sign-off run that CI made on a clean clone of commit 64dc15e (22 Dec 2026: `.ci/run` with an empty
+HOME, `make test`, `signoff run -j 10 signoff/pleat.toml`; exit 0, verdict SIGNOFF OPEN, all that failed is on the
+pending list; `make test` took 1902 s of wall time on 8 cores). "Design run" marks a figure from a bench outside
+sign-off. Each row names its run.
 
 | row (limit) | figure | run |
 |---|---|---|
-| lock_typical / lock: worst phase error over 64 cycles after the lock count (≤ 80 ps) | tt 5.14 ps, ss 6.75 ps, ff 10.17 ps; count complete at cycle 69 (tt, ss), 72 (ff) | loop, settling run, design runs |
-| loop_counts (project row: fb periods without 16 VCO edges, max 0) | 0 at tt and ff | loop, whole deck, design runs |
-| loop_sign (project row: cycles whose pump charge has the wrong sign, max 0) | 0 of 10 judged at tt and ff | loop, whole deck, design runs |
-| power at 4.0 GHz, tt (≤ 12 mW) | 1.560 mW (ff 1.948) | loop, whole deck, design runs |
-| spur, stretch (≤ -32 dBc) | tt -42.6 dBc, ff -52.4 dBc, over ten cycles that still carry the pull-in (below) | loop, whole deck, design runs |
-| coverage_low (≤ 2.5 GHz) / coverage_high (≥ 4.0 GHz), shaped, after trim | worst 2.3154 / 4.0976 GHz | bands, five corners, 1aae9b1 (sign-off) |
-| band_overlap (≥ 30 %) | worst 40.3 % | bands, five corners, 1aae9b1 (sign-off) |
-| kvco_flatness (≤ 15 %) | worst 3.5 % | bands, five corners, 1aae9b1 (sign-off) |
-| fallback (stretch, gates nothing) | f_low 2.33-2.43 GHz, f_high 4.10-4.47 GHz, overlap 0 %, KVCO spread 51.9-62.2 % | bands, five corners, 1aae9b1 (sign-off) |
-| divider_counts (project row: 0 wrong fb periods) | 0 at every corner | divider, five corners, 1aae9b1 (sign-off) |
-| model_sims (0 failures) | 0: phase-step -3 dB frequency 15.30 MHz against 15.78 from the loop equations (N = 16), Icarus and Verilator equal | modelsim, design run |
-| logic_bench (0 failures) | 38 failed checks, all lock points of today's VCO (33 outside 0.23-0.47 V, 5 out of reach at N = 16); every sequencing, reference-loss, write, timer and reset check passes | logic, design run |
+| lock_typical / lock: worst phase error over 64 cycles after the lock count (≤ 80 ps) | tt 5.14, ss 6.75, ff 10.17, ss_fastrc 4.81, ff_slowrc 8.57 ps; count complete at cycle 68-72 | loop, settling run, five corners, 64dc15e (sign-off) |
+| loop_counts (project row: fb periods without 16 VCO edges, max 0) | 0 at every corner | loop, whole deck, five corners, 64dc15e (sign-off) |
+| loop_sign (project row: cycles whose pump charge has the wrong sign, max 0) | 0 of 10 judged at every corner | loop, whole deck, five corners, 64dc15e (sign-off) |
+| power at 4.0 GHz, tt (≤ 12 mW) | 1.560 mW (ss 1.358 to ff 1.948) | loop, whole deck, tt (others for reference), 64dc15e (sign-off) |
+| spur, stretch (≤ -32 dBc) | worst -42.6 dBc (tt), over ten cycles that still carry a pull-in (below); ff_slowrc -58.0 | loop, whole deck, five corners, 64dc15e (sign-off) |
+| coverage_low (≤ 2.5 GHz) / coverage_high (≥ 4.0 GHz), shaped, after trim | worst 2.3154 / 4.0976 GHz | bands, five corners, 64dc15e (sign-off) |
+| band_overlap (≥ 30 %) | worst 40.3 % | bands, five corners, 64dc15e (sign-off) |
+| kvco_flatness (≤ 15 %) | worst 3.5 % | bands, five corners, 64dc15e (sign-off) |
+| fallback (stretch, gates nothing) | f_low 2.33-2.43 GHz, f_high 4.10-4.47 GHz, overlap 0 %, KVCO spread 51.9-62.2 % | bands, five corners, 64dc15e (sign-off) |
+| divider_counts (project row: 0 wrong fb periods) | 0 at every corner | divider, five corners, 64dc15e (sign-off) |
+| model_sims (0 failures) | 0: phase-step -3 dB frequency 15.30 MHz against 15.78 from the loop equations (N = 16), Icarus and Verilator equal | modelsim, 64dc15e (sign-off) |
+| logic_bench (0 failures) | 38 failed checks, all lock points of today's VCO (33 outside 0.23-0.47 V, 5 out of reach at N = 16); every sequencing, reference-loss, write, timer and reset check passes | logic, 64dc15e (sign-off; pending) |
 | bandwidth, phase margin (5.6-10.4 MHz, ≥ 50°) | tt 4.81-10.03 MHz, 56.8°; ss 4.90-16.48 MHz, 41.5° (N = 16 locks at 0.497 V, KVCO 2.36 GHz/V) | model bench (`make model`), tt and ss, design runs; not in sign-off |
 | cold start (≤ 5 µs), relock (≤ 1.5 µs) | tt 2.81 µs, 0.64 µs; ss: N = 16 ends in FAIL (band 0 reads exactly the target count at 0.50 V) | model bench, tt and ss, design runs |
 | jitter (≤ 5 ps; 4 ps stretch) | estimate: tt 4.76 ps, ss 4.15 ps (ring 4.75 ps at tt); divider and PFD not in it | model bench, tt and ss, design runs |
-| bypass_pulse (≥ 90 ps) | tt 118.91 ps, ff 119.54 ps (seeds 1-2); ss stops: seed 1's ring cannot reach 4.0 GHz | bypass (reworked), design runs; not in sign-off |
+| bypass_pulse (≥ 90 ps) | tt 118.91 ps, ff 119.54 ps (seeds 1-2); ss stops: seed 1's ring cannot reach 4.0 GHz | bypass (reworked), design runs on c821c71's leaves; not in sign-off |
 | model agreement, flow rows | not built | signoff/pending |
 
-The settling run picks trim 4 / band 0 at tt (lock at 0.4425 V, fitted KVCO there 1.45 GHz/V), 7 / 0 at ss
-(0.4965 V, 1.78 GHz/V) and ff's band 0 (0.4627 V, 0.68 GHz/V). It costs 7.5 (tt) to 9.1 (ff) CPU minutes, the fit 4.7
-to 5.1 and the ten whole-deck cycles 8.7 to 9.3; the bench takes 20.9 (tt) and 23.5 (ff) CPU minutes a corner, against
-66-79 for the earlier whole-loop bench.
+The bench picks trim / band / lock voltage tt 4 / 0 / 0.4425 V, ss 7 / 0 / 0.4965 V, ff 0 / 1 / 0.4627 V, ss_fastrc
+6 / 0 / 0.4394 V and ff_slowrc 0 / 1 / 0.4987 V. It takes 21.6-25.6 CPU minutes a corner in the CI run (fit about 5,
+settling run 7-9, whole-deck cycles about 9), against 66-79 for the earlier whole-loop bench; bands takes 14.6-15.5.
 
-The whole deck runs 0.24 % slow at tt (3.9903 GHz) and 0.11 % at ff against the fitted curve, because the tuning runs
-load the ring's buffer with 1 fF where the deck has the divider and the mux. Over the ten cycles the error therefore
-grows from 38 to 130 ps at tt (27 to 67 ps at ff) while the pump answers it with the right sign in every cycle; the
-spur figure of those cycles includes that pull-in.
+The whole deck runs up to 0.24 % slow against the fitted curve (tt 3.9903 GHz, ss_fastrc 3.9955, ff 3.9957; ss and
+ff_slowrc 0.02-0.03 % fast), because the tuning runs load the ring's buffer with 1 fF where the deck has the divider
+and the mux. Over the ten cycles the error therefore grows from 38 to 130 ps at tt (to 86 ps at ss_fastrc, 67 ps at
+ff) while the pump answers it with the right sign in every cycle; the spur figures of those cycles include that
+pull-in.
 
 Plots (each generated, with its generator named on it): `docs/bands_tt.png`, the eight bands' tuning curves at tt
 in both modes (tools/plot_bands.py from benches/bands.py, a93ed33's leaves); `docs/lock_tt.png`, vctrl and the phase
-error of the settling run at tt from the 300 ps start (tools/plot_lock.py from its lock.csv, design run above).
+error of the settling run at tt from the 300 ps start (tools/plot_lock.py from the lock.csv of a design run of
+benches/loop.py at tt on c821c71's leaves, the same figures as the CI run: lock_error_ps 5.14, count at cycle 69).
 
 Where the design stands against its plan (docs/review.md): KVCO at the lock point spans 0.59-1.31 GHz/V at tt and
 reaches 2.36 GHz/V at ss, because the bank's NMOS plate switches rectify the ring's swing (design review R1), so the
