@@ -9,8 +9,8 @@ approximation); vctrl at 0.35 V (env VCO_PORT_VCTRL for more); bands 0 and 7, sh
 
 Loop: G(s) = (Icp / 2 pi) Z(s) (2 pi KVCO / s) / N exp(-s Tref / 2) = Icp Z(s) KVCO / (s N) exp(-s Tref/2), with
 Z the filter (R1-C1 || C2, then R3 to C3 + C_port), KVCO in Hz/V, Icp = 60 uA (N), the PFD's sampling delay as a
-delay of Tref / 2. (The brief writes Icp Z KVCO 2 pi / (s N); that omits the phase detector's 1 / 2 pi and would
-give 2 pi times the bandwidth.) At tt, N = 10 with band 7 and N = 16 with band 0, shaped. KVCO: env KVCO_GHZ_V
+delay of Tref / 2. (Icp Z KVCO 2 pi / (s N) omits the phase detector's 1 / 2 pi and would give 2 pi times the
+bandwidth.) At tt, N = 10 with band 7 and N = 16 with band 0, shaped. KVCO: env KVCO_GHZ_V
 (required; from build/status/vco.md or the bands bench), stated in the output.
 """
 import cmath

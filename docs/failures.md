@@ -127,7 +127,7 @@ with its own ck_ref and sel. At tt (band 0, trim 100, vctrl 0.2713 V, 4.004 GHz)
 one VCO period. The single-copy runs of the same deck (code search, period) ran through at 1 ps. Cause (not proven):
 closely spaced source breakpoints force abrupt step changes that the ASAP7 OSDI devices do not converge through.
 Not fixed yet: the bench is back to one copy a run (NI = 1), which runs through but costs about 8 CPU s a ns, far
-over the 25 CPU minutes of the brief; spacing the copies' edges apart is the next thing to try.
+over its budget of 25 CPU minutes; spacing the copies' edges apart is the next thing to try.
 
 ## vpreset (update): ss still 5.7 mV, ss_fastrc 8.7 mV at the vhi step
 After the PMOS pair was also made lvt (8 fins, l = 84n) the vlo offset at ss fell from 19 mV to 5.3 mV; tt (3.3 mV),
