@@ -236,8 +236,7 @@ def settle_deck(inc, band, trim, curve, latency, cport, vstart, c1, vdd, first_r
     return "\n".join(lines) + "\n", ["ref", "fb", "vctrl", "vcp", "c1", "inwin"]
 
 
-def settling_run(d, inc, band, trim, curve, latency, cport, c1, vdd):
-    vstart = lm.pwl_solve(curve, N * FREF)
+def settling_run(d, inc, band, trim, curve, latency, cport, c1, vdd, vstart):
     # the behavioural VCO runs at exactly N f_ref until loop close, so its fb edges are known from a run of its own:
     # the reference leads them by the start error from the first, and the loop closes after the second
     fb = behavioural_fb_edges(d, curve, latency, vstart, vdd, 4 * TREF)
@@ -256,7 +255,7 @@ def settling_run(d, inc, band, trim, curve, latency, cport, c1, vdd):
         raise ps.SimError(f"settling run: start error {err[0] * 1e12:.1f} ps, {START_SETTLE * 1e12:.0f} ps intended")
     inwin = lm.logic_levels(np.interp(ref + TREF / 2, t, w["inwin"]), vdd)
     final = {k: float(w[k][-1]) for k in ("vctrl", "vcp", "c1")}
-    return vstart, ref, err, inwin, final, (t, w)
+    return ref, err, inwin, final, (t, w)
 
 
 # ---- whole-deck cycles ----
@@ -330,7 +329,7 @@ def main():
 
     # SETTLING RUN
     t1 = cpu_s()
-    vstart, ref, err, inwin, final, (t, w) = settling_run(d, inc, band, trim, curve, latency, cport, c1, vdd)
+    ref, err, inwin, final, (t, w) = settling_run(d, inc, band, trim, curve, latency, cport, c1, vdd, vstart)
     done = lm.lock_cycle(inwin, COUNT)
     print("# settling run: pfd, cp, lf, lockwin, refmon, bias, vpreset on transistors; VCO and divider behavioural,"
           " fitted above at this corner")

@@ -85,7 +85,7 @@ def port_caps(corner, d=None, cases=CASES, vctrls=VCTRL):
     m = ps.run(deck(cases, vctrls), d, "vco_port", expect_failed=stepping)
     log = (d / "vco_port.log").read_text()
     if log.count("source stepping failed") != log.count("Transient op finished successfully"):
-        raise ps.SimError(f"vco_port {corner}: an operating point was not found")
+        raise ps.SimError(f"vco_port {ps.corner_name()}: an operating point was not found")
     res = {}
     k = 0
     for vc in vctrls:
@@ -94,7 +94,7 @@ def port_caps(corner, d=None, cases=CASES, vctrls=VCTRL):
                 tag = f"b{band}{'s' if sh else 'f'}"
                 key = f"c_{tag}_{k}"
                 if key not in m:
-                    raise ps.SimError(f"vco_port {corner}: measure {key} missing")
+                    raise ps.SimError(f"vco_port {ps.corner_name()}: measure {key} missing")
                 res.setdefault((band, sh, vc), []).append(m[key])
             k += 1
     # mean over the node swing (trapezoid over the five equally spaced levels)

@@ -154,22 +154,19 @@ def run(deck, d, name="run", timeout=None, expect_failed=(), pauses=0):
         raise SimError(f"{d}/{name}.sp: ngspice ran out of time")
     log = p.stdout + p.stderr
     (d / f"{name}.log").write_text(log)
-    bad = [m.group(0) for m in _FATAL.finditer(log)
-           if "warning" not in m.group(0).lower() and "model issue" not in m.group(0).lower()]
     # A 'stop when' breakpoint is reported as 'condition met' and then a doAnalyses line, which reads 'pause
     # requested' or, where the stop fell on a rejected step, 'Too many iterations without convergence' (seen at tt
     # with the loop bench's settling run, which then resumed and finished). The first doAnalyses line after each
-    # met condition is taken as the pause; the caller checks that the run reached its end.
+    # met condition is taken as the pause, and only that line is excused; the caller checks that the run reached
+    # its end.
     lines = log.splitlines()
     met = [i for i, ln in enumerate(lines) if "condition met: stop" in ln]
     if len(met) != pauses:
         raise SimError(f"{d}/{name}.log: {len(met)} pauses of the transient, {pauses} expected")
-    pause_lines = set()
-    for i in met:
-        j = next((j for j in range(i + 1, min(i + 4, len(lines))) if lines[j].startswith("doAnalyses:")), None)
-        if j is not None:
-            pause_lines.add(lines[j].strip())
-    bad = [b for b in bad if not (b.strip() in pause_lines and bad.count(b) <= pauses)]
+    excused = {next((j for j in range(i + 1, min(i + 4, len(lines))) if lines[j].startswith("doAnalyses:")), None)
+               for i in met}
+    bad = [ln for j, ln in enumerate(lines) if j not in excused and _FATAL.fullmatch(ln)
+           and "warning" not in ln.lower() and "model issue" not in ln.lower()]
     if p.returncode != 0 or bad:
         raise SimError(f"{d}/{name}.log: ngspice failed (exit {p.returncode}): {bad[:3]}")
     if ".control" in text and "PLEAT_END" not in log:
