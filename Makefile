@@ -41,7 +41,7 @@ bypass: check-corner netlists
 swap: netlists
 	$(PYTHON) benches/swap.py
 
-# Design benches for the review's findings (docs/review.md): F3 VCO port and loop arithmetic, F4 lock window,
+# Design benches for the review's findings (doc/review.md): F3 VCO port and loop arithmetic, F4 lock window,
 # F5 reference monitor, F9 pump compliance, and the second review's case 1 (the divider at every N).
 review: check-corner netlists
 	$(PYTHON) benches/vco_port.py
@@ -50,7 +50,7 @@ review: check-corner netlists
 	$(PYTHON) benches/cp_sweep.py
 	$(PYTHON) benches/divider.py
 
-# The blocks' own design benches at one corner (each prints its figures; see docs/review.md and build/status notes).
+# The blocks' own design benches at one corner (each prints its figures; see doc/review.md and build/status notes).
 blocks: check-corner netlists
 	$(PYTHON) benches/bias_startup.py
 	$(PYTHON) benches/vpreset_settle.py

@@ -19,7 +19,7 @@ Steps:
   2. the event run: --copies mux + outbuf copies share the VCO (copy 0 on ck, the others through ideal unity
      buffers, so the VCO carries one mux load); copy j of the n-th seed makes one pair at grid point n + S j of a
      grid of S x copies points over the VCO period (S seeds), in both directions; copies are staggered by whole
-     VCO periods so that their source edges do not crowd one period (docs/failures.md). The union over the seeds
+     VCO periods so that their source edges do not crowd one period (doc/failures.md). The union over the seeds
      covers the period; with 8 seeds and 4 copies (the default) its steps are 7.8 ps;
   3. refine: runs of up to MAX_LAST copies at the seed of the narrowest pulse, at 2 ps steps around the narrowest
      phase of each direction (--refine phases a direction: +-2, then +-4 ps), filling any gap of the union wider
@@ -149,7 +149,7 @@ def deck(cfg, insts, t_stop, incl, hdr):
         probes += [f"v(out{i})", f"v(sel{i})", f"v(ack{i})", f"v(xmux{i}.req_p)", f"v(xmux{i}.en_p)"]
     # operating point with the ring's nodes forced (.ic, as vco_tune's Tuner): the bias leaf and the band bank's
     # plates start at their DC values, so the VCO runs at the Tuner's frequency from the start (with uic the plates
-    # started at 0 V: 3 % fast, drifting for nanoseconds; docs/failures.md)
+    # started at 0 V: 3 % fast, drifting for nanoseconds; doc/failures.md)
     lines += [".control", f"tran {TSTEP:.4e} {t_stop:.5e} 0 {TSTEP:.4e}",
               "wrdata wave.dat " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"

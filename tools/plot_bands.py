@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the tt tuning curves of the 8 bands, shaped and fallback, from the bands bench (docs/bands_tt.png).
+"""Plot the tt tuning curves of the 8 bands, shaped and fallback, from the bands bench (doc/bands_tt.png).
 
 The PNG it writes is generated: its title names this generator, the bench (benches/bands.py) and the corner, and the
 trim code that the bench's trim rule chose. The curve points are the bench's printed figures
@@ -34,7 +34,7 @@ def main():
         text = p.stdout
         if p.returncode != 0:
             sys.exit(f"plot_bands: the bands bench failed (exit {p.returncode}); no plot\n{text[-2000:]}")
-    out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "docs/bands_tt.png"
+    out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc/bands_tt.png"
     vals, corner = read(text)
     curves = {}
     for mode, sfx in (("shaped", ""), ("fallback", "_fb")):

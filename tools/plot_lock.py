@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Plot the lock transient (vctrl and phase error at the PFD) written by `make loop` (benches/loop.py --csv).
-Generates docs/lock_tt.png; its data names the run that made it in its first line.
+Generates doc/lock_tt.png; its data names the run that made it in its first line.
 usage: plot_lock.py [CSV] [PNG]"""
 import sys
 from pathlib import Path
@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 src = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/work/tt/lock_tt.csv"
-out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "docs/lock_tt.png"
+out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc/lock_tt.png"
 head = src.read_text().splitlines()[0].lstrip("# ")
 d = np.loadtxt(src, delimiter=",", comments="#", skiprows=2)
 fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)

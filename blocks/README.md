@@ -13,9 +13,8 @@ text beside its device. No behavioural source sits inside a leaf.
   subcircuits of leaf instances only.
 
 `make netlists` writes `build/netlists/LEAF.spice` from each schematic with xschem in batch mode
-(`tools/netlist.sh`); a pin without a label fails it. `tools/spice2sch.py` is a drawing aid: it places a leaf drawn
-first as a draft `.subckt` (N, C and R lines, each with its reason after ';') onto a schematic, which is the leaf's
-source from then on.
+(`tools/netlist.sh`); a pin without a label fails it. Each `.sch` is its leaf's source; a changed leaf is redrawn in
+xschem with its wires in signal-flow order.
 
 ## Ports (order as in the netlist)
 | leaf | ports |

@@ -21,7 +21,7 @@ as committed in a93ed33 (the leaves did not change after those runs); the signof
 | F8 re-search timer shorter than the time to lock | the model counts re-search events over cold starts and relocks | - | - | later: logic and model (later work) |
 | F9 cascoded pump headroom at 0.665 V | up and dn forced into a vctrl source swept 0.15-0.55 V, every code, tt, ss, ss_fastrc | benches/cp_sweep.py | tt: Icp error 3.21 %, up/down 0.89 %, >= 98.9 % at 0.15/0.55 V (met); ss and ss_fastrc: 10.05 %, 6.36 %, 79.4 % at 0.55 V (unmet: limits 5 %, 3 %, 80 %) (design runs) | open at ss and ss_fastrc: the reference sink rises about 6 % with drain voltage and the replica amplifiers lose gain where their input pairs hand over |
 | F10 band plan margins from a straight line | the bands bench prints per band and corner the span, KVCO at 0.20/0.35/0.50 V and each overlap | benches/bands.py | least overlap 40.3-43.8 % over the five corners (limit 30 %); spans 388-436 MHz at tt; KVCO 0.8 / 0.60 / 1.9-2.3 GHz/V at 0.20 / 0.35 / 0.50 V, spread across bands 2.2-3.5 % (design runs) | overlap and flatness met; KVCO at vmid is 0.60 GHz/V, not the planned 1.05 (nmos-only plate switches lose drive at high vctrl), so 4.0 GHz sits at 0.46 V (tt) and 0.50 V (ss), at or past the pump's accurate window |
-| F11 sign-off time of the transistor loop | the loop bench starts at loop close (codes from its own re-measure, .ic on vctrl and C1, the divider released so that its first edge meets a reference edge) and prints its projected CPU time from a probe (20 ns, since 22 Dec 11 ns) | benches/loop.py | design run at tt (settle 8, hold 8): re-measure 3.4, frequency run and probe 6.5, loop 18.0 CPU minutes for 76 ns; projected for the signoff length (about 270 ns) about 70 CPU minutes a corner; sign-off (CI run of 1aae9b1 on a clean clone, 22 Dec): 71.5 / 71.9 / 79.2 / 72.2 / 79.0 CPU minutes at tt / ss / ff / ss_fastrc / ff_slowrc, the whole CI 84.9 minutes of wall time on 8 cores; lock error 29.7 / 13.4 / 23.7 / 11.7 / 31.8 ps | fix in place (loop close, aligned first edge, frequency-corrected vctrl: the error peaks at 30 ps instead of 96 ps); the 40-minute budget is not met: the leaves hold 1394 transistors against the plan's 600, and ASAP7 in ngspice 45 needs 2 ps steps (docs/failures.md) |
+| F11 sign-off time of the transistor loop | the loop bench starts at loop close (codes from its own re-measure, .ic on vctrl and C1, the divider released so that its first edge meets a reference edge) and prints its projected CPU time from a probe (20 ns, since 22 Dec 11 ns) | benches/loop.py | design run at tt (settle 8, hold 8): re-measure 3.4, frequency run and probe 6.5, loop 18.0 CPU minutes for 76 ns; projected for the signoff length (about 270 ns) about 70 CPU minutes a corner; sign-off (CI run of 1aae9b1 on a clean clone, 22 Dec): 71.5 / 71.9 / 79.2 / 72.2 / 79.0 CPU minutes at tt / ss / ff / ss_fastrc / ff_slowrc, the whole CI 84.9 minutes of wall time on 8 cores; lock error 29.7 / 13.4 / 23.7 / 11.7 / 31.8 ps | fix in place (loop close, aligned first edge, frequency-corrected vctrl: the error peaks at 30 ps instead of 96 ps); the 40-minute budget is not met: the leaves hold 1394 transistors against the plan's 600, and ASAP7 in ngspice 45 needs 2 ps steps (doc/failures.md) |
 
 
 ## Second review of the plan
