@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 
 export CORNER
 
-.PHONY: all loop bands logic model budget flow wires datasheet test netlists bypass swap review blocks plots check-corner
+.PHONY: all loop bands bands-sweep logic model budget flow wires datasheet test netlists bypass swap review blocks plots check-corner
 
 all: netlists
 
@@ -21,27 +21,35 @@ netlists: $(NETLISTS)
 build/netlists/%.spice: blocks/%.sch $(wildcard blocks/%.sym) xschemrc tools/netlist.sh
 	@tools/netlist.sh build/netlists $<
 
-# Whole loop on transistors at one corner, N = 16, from loop close (codes driven by the bench until the logic exists).
+# Whole loop on transistors at one corner, N = 16, with the logic in d_cosim (Verilator): from loop close on the codes
+# written through the register overrides to the lock flag and 64 cycles more. About 2.5 CPU hours a corner, so it is
+# not in CI (sign-off runs benches/loop.py, the settling run and ten whole-deck cycles); its figures are recorded.
 loop: check-corner netlists
-	$(PYTHON) benches/loop.py --csv build/work/$(CORNER)/lock_$(CORNER).csv
+	$(PYTHON) benches/loop_cosim.py
 
-# Tuning curves, coverage, overlap, gain and step of every band: MODE=shaped, fallback or both (the default).
+# Tuning curves, coverage, overlap, gain and step of every band after the trim rule, nominal and seeds 1-4, and the
+# start from a supply ramp: MODE=shaped, fallback or both (the default).
 bands: check-corner netlists
 	MODE=$(MODE) $(PYTHON) benches/bands.py
+
+# The full seed sweep of the bands bench: seeds 1-8, every band and level; recorded, not in sign-off.
+bands-sweep: check-corner netlists
+	MODE=$(MODE) $(PYTHON) benches/bands.py --full
 
 # The control logic: lint, synthesis, the d_cosim run and the self-checking testbench.
 logic:
 	$(PYTHON) benches/logic.py
 
-# The full bypass sweep: seeds 1-8, four mux copies each (7.8 ps steps); not in sign-off yet (signoff/pending).
+# The full bypass sweep: seeds 1-8, each sweeping 26 select phases a direction then bisecting; about 50 CPU minutes
+# a corner, so sign-off runs seed 1 alone and this figure is recorded.
 bypass: check-corner netlists
-	$(PYTHON) benches/bypass.py
+	$(PYTHON) benches/bypass.py --seeds 1-8
 
 # Behavioural closure first, then each block swapped for its transistors, one at a time (tt).
 swap: netlists
 	$(PYTHON) benches/swap.py
 
-# Design benches for the review's findings (doc/review.md): F3 VCO port and loop arithmetic, F4 lock window,
+# Design benches for the review's findings (doc/design_review.rst): F3 VCO port and loop arithmetic, F4 lock window,
 # F5 reference monitor, F9 pump compliance, and the second review's case 1 (the divider at every N).
 review: check-corner netlists
 	$(PYTHON) benches/vco_port.py
@@ -50,7 +58,7 @@ review: check-corner netlists
 	$(PYTHON) benches/cp_sweep.py
 	$(PYTHON) benches/divider.py
 
-# The blocks' own design benches at one corner (each prints its figures; see doc/review.md and build/status notes).
+# The blocks' own design benches at one corner (each prints its figures; see doc/design_review.rst).
 blocks: check-corner netlists
 	$(PYTHON) benches/bias_startup.py
 	$(PYTHON) benches/vpreset_settle.py
@@ -65,15 +73,19 @@ plots: netlists
 	$(PYTHON) tools/plot_lock.py
 
 # Loop model at one corner: blocks measured, bandwidth and margin at every N, cold start and relock, then the model
-# benches in Icarus and Verilator on that fit. About 21 CPU minutes.
+# benches in Icarus and Verilator on that fit. About 8 CPU minutes. The model benches run on the fit even when the
+# bench has missed a row, and make then ends with the bench's status.
 model: check-corner netlists
-	@echo "make model: about 21 CPU minutes at one corner (tuning of every band is most of it)"
-	$(PYTHON) benches/model.py
-	$(PYTHON) benches/modelsim.py build/work/$(CORNER)/model/pleat_model_params.svh --work build/work/$(CORNER)/modelsim
+	@echo "make model: about 8 CPU minutes at one corner"
+	$(PYTHON) benches/model.py; status=$$?; \
+	$(PYTHON) benches/modelsim.py build/work/$(CORNER)/model/pleat_model_params.svh \
+	  --work build/work/$(CORNER)/modelsim && exit $$status
 
 # Jitter budget at 4.0 GHz by source, from the model bench's run at the corner (an estimate: see model/README.md).
+# The bench writes its lock point before it judges cold start, so a missed row there still leaves the budget.
 budget: check-corner netlists
-	@[ -f build/work/$(CORNER)/model/lock.json ] || $(PYTHON) benches/model.py
+	@[ -f build/work/$(CORNER)/model/lock.json ] || $(PYTHON) benches/model.py \
+	  || [ -f build/work/$(CORNER)/model/lock.json ]
 	$(PYTHON) model/jitter.py build/work/$(CORNER)/model/lock.json
 
 flow wires datasheet:

@@ -1,26 +1,5 @@
 #!/usr/bin/env python3
-"""Bands bench: the transistor VCO (blocks/levels/vco.spice) at one corner, after the logic's own trim rule.
-
-1. Trim (design-review F2): band 4, shaped, vctrl = 0.35 V. For each trim code one run from the forced-latched
-   start measures f; the logic's count is floor(f/2 * 128 ns) (fcount counts the prescaler output over a 32-cycle
-   gate of the 250 MHz reference). The rule is the sequencer's: binary (successive approximation) over the 3 bits
-   against TRIM_TARGET, then the nearer of the last two codes (the result and the code above it) by count.
-   Prints the counts, trim_code and trim_residue_pct (the chosen code's count against the target).
-2. Tuning curves: all 8 bands in shaped and fallback mode at the chosen code, each band one run from the forced-latched
-   start with vctrl held in PWL steps (LEVELS: 0.15 to 0.55 V, HOLD cycles each, the last MEAS timed).
-   Prints f_low_ghz, f_high_ghz, overlap_min_pct, kvco_spread_pct (largest distance of a band's KVCO at 0.35 V from
-   the mean of the eight), the same with 'fallback_', and per band span and KVCO at 0.20/0.35/0.50 V (F10), and the
-   curve points bandB[_fb]_f_0pVV_ghz for tools/plot_bands.py.
-
-Forced-latched start: every ring stage's latch holds p = vdd, n = 0 (.ic); the crossed wrap makes that state
-inconsistent only at stage 1, and the ring must leave it. A band or trim code that does not oscillate is a printed
-failure and the bench exits non-zero. Any failed simulation also exits non-zero.
-
-Bias: the bias leaf (blocks/bias.sch) supplies ib (ib_ring) and vfix (vmid) when its netlist exists;
-otherwise (or with PLEAT_IDEAL_BIAS=1) an ideal 20 uA sink and vfix = vdd/2, and the bench says so.
-Lengths are cycle counts, 50 trap steps a cycle of the fastest band; one ngspice at a time; prints its CPU time.
-usage: CORNER=tt python3 benches/bands.py
-"""
+import argparse
 import math
 import os
 import resource
@@ -28,166 +7,441 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import pleat_spice as ps  # noqa: E402
 import vco_tune  # noqa: E402
 
-TRIM_TARGET_GHZ = vco_tune.F_TRIM / 1e9   # design centre of band 4 at vmid (the plan's f at 0.35 V, tt after trim)
-GATE = 128e-9                # fcount gate: 32 reference cycles of 4 ns; it counts f/2 (the prescaler output)
-TRIM_TARGET = math.floor(TRIM_TARGET_GHZ * 1e9 / 2 * GATE)   # 198 counts
-# vctrl levels: the ends (span) and pairs 0.1 V apart about 0.20, 0.35 and 0.50 V (KVCO there, central difference)
-LEVELS = [0.15, 0.25, 0.30, 0.40, 0.45, 0.55]
-KPAIRS = {0.20: (0.15, 0.25), 0.35: (0.30, 0.40), 0.50: (0.45, 0.55)}
-HOLD = 10                    # cycles at each vctrl level, counted at the band's slowest expected frequency
-MEAS = 5                     # cycles timed at the end of each level (after 0.4 of the level as settling)
-START = 8                    # extra cycles at the first level: the start from the forced-latched state
-TRIM_CYC = 18                # cycles of a trim run (band 4 at vmid)
-STEPS = 50                   # trap steps a cycle of the band's fastest expected frequency
-# design table of vco.spice (tt, after trim): band top and bottom; the run lengths and steps use top x 1.15 and
-# bottom x 0.8 so that every corner and trim code fits (lengths stay cycle counts)
+# CONTROL LEVELS
+V_LO, V_MID, V_HI = vco_tune.V_LO, vco_tune.V_MID, vco_tune.V_HI   # accept points and the trim level
+V_MIN, V_MAX = 0.15, 0.55                                          # ends of the control range
+DV = 0.05                                                          # half the step of a KVCO difference
+KVCO_AT = (0.20, 0.35, 0.50)
+SHAPED_LEVELS = [0.20, 0.25, 0.30, 0.40, 0.45, 0.50]
+FULL_LEVELS = [0.15] + SHAPED_LEVELS + [0.55]
+FALLBACK_LEVELS = [0.20, 0.30, 0.40, 0.50]
+SEED_LEVELS = [V_LO, V_HI]
+TRIM_TARGET = vco_tune.count(vco_tune.F_TRIM)
+
+# RUN LENGTHS
+START = 2         # cycles from the forced-latched state before the first level
+HOLD = 6          # cycles a level
+SETTLE = 1.5      # cycles at the start of a level left out of its frequency (a step settles within one)
+LEAST_EDGES = 4   # rising edges a level must show
+# The window of HOLD - SETTLE cycles must hold LEAST_EDGES edges at the slowest expected frequency: with 4.5 cycles
+# and 4 edges it always does, so too few edges means the ring is slower than 0.85 of its plan or has stopped.
+STEPS = 50        # trap steps a cycle of the fastest expected frequency
+# A 1 ns supply ramp is kept for the start run because it lands today's ring in its stable static state (design review
+# R5) at tt, which 2 and 5 ns ramps miss in band 0: a ring that starts only on some ramps has no start device.
+RAMP = 1e-9       # supply ramp of the start run
+START_RUN = 12    # cycles after the ramp in the start run; the last half must oscillate
+SWING = 0.6       # least swing of ck, as a share of vdd, for a started ring
+
+# Plan table of blocks/levels/vco.spice (tt, after trim): band tops at 0.55 V and bottoms at 0.15 V. A level's length
+# is counted at its frequency on the straight line between them and the step at the band's top, both scaled by the
+# ring's own trim run, with these margins.
 F_TOP = [4.230, 4.015, 3.800, 3.585, 3.370, 3.155, 2.940, 2.725]
 F_BOT = [3.810, 3.595, 3.380, 3.165, 2.950, 2.735, 2.520, 2.305]
-NODES = [f"{s}{k}" for k in (1, 2, 3, 4) for s in "pn"]
+SLOW, FAST = 0.85, 1.15
+SLOW_UNTRIMMED, FAST_UNTRIMMED = 0.7, 1.35
 
 
-def bias_lines():
-    ideal = os.environ.get("PLEAT_IDEAL_BIAS") == "1"
-    have = (ps.ROOT / "build/netlists/bias.spice").exists() or bool(os.environ.get("SIGNOFF_NETLIST"))
-    if have and not ideal:
-        return ("* bias leaf: ib_ring -> ib, vmid -> vfix; the pump reference iref and ib_misc into 0.35 V stand-ins\n"
-                "xbias vdd vdd vss iref ib vmisc vfix vlo vhi bias\nViref iref vss 0.35\nVmisc vmisc vss 0.35\n"), "bias leaf"
-    return "Iib ib vss 20u\nVfix vfix vss {vdd/2}\n", "ideal 20 uA sink and vfix = vdd/2"
+def key(v):
+    return ("%.2f" % v).replace(".", "p")
 
 
-def deck(band, shaped, code, levels, hold, vdd):
-    T = 1.0 / (1.15e9 * F_TOP[band])   # fastest expected period: sets the step
-    tl = hold / (0.8e9 * F_BOT[band])  # level duration: hold cycles of the slowest expected period
-    t0s = [0.0] + [START / (0.8e9 * F_BOT[band]) + i * tl for i in range(1, len(levels) + 1)]  # level starts
-    pwl = []
-    for i, v in enumerate(levels):
-        pwl += [f"{t0s[i] + (5e-12 if i else 0):.6g} {v}", f"{t0s[i + 1]:.6g} {v}"]
-    en = " ".join("vdd" if k <= band else "vss" for k in range(1, 8))
-    tr = " ".join("vdd" if code >> b & 1 else "vss" for b in (2, 1, 0))
-    sh = "vdd" if shaped else "vss"
-    bias, _ = bias_lines()
-    mid = vdd / 2
-    meas = []
-    for i in range(len(levels)):
-        t0 = t0s[i + 1] - 0.6 * tl
-        meas += [f"meas tran ta{i} when v(ck)={mid} rise=1 from={t0:.6g}",
-                 f"meas tran tb{i} when v(ck)={mid} rise={MEAS + 1} from={t0:.6g}",
-                 f"let f{i} = {MEAS}/(tb{i} - ta{i})", f"print f{i}"]
-    meas += [f"meas tran idd avg i(vdd) from={t0s[1] - 0.6 * tl:.6g} to={t0s[1]:.6g}", "print idd"]
-    ic = " ".join(f"v(xvco.{n})={vdd if n[0] == 'p' else 0}" for n in NODES)
-    return "\n".join([
-        f"* bands bench: band {band}, {'shaped' if shaped else 'fallback'}, trim {code:03b}",
-        ps.header(), ps.netlist_includes(),
-        "vdd vdd 0 {vdd}", "vss vss 0 0", bias,
-        f"vctrl vctrl vss pwl({' '.join(pwl)})",
-        f"xvco vctrl vfix {en} {sh} {tr} ib ck ckb vdd vss vco",
-        "* the clock's loads: prescaler input and bypass mux (about 3 fF each side)",
-        "cck ck vss 3f", "cckb ckb vss 3f",
-        f".ic {ic}",
-        ".control", f"tran {T / STEPS:.4g} {t0s[-1]:.6g} 0 {T / STEPS:.4g} uic", *meas, ".endc", ".end"])
+# MEASUREMENTS
+
+def check_wave(t, v):
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3:
+        raise ValueError("waveform: time and value must be equal one-dimensional arrays of three points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform: a sample is not a finite number")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("waveform: time does not rise")
+    return t, v
 
 
-def run_one(tag, band, shaped, code, levels, hold, vdd, fails):
-    d = ps.workdir(f"bands/{tag}")
-    try:
-        r = ps.run(deck(band, shaped, code, levels, hold, vdd), d, name="run")
-    except ps.SimError as e:
-        msg = str(e)
-        if "measure" in msg:  # a timing measure found no edges ('failed' or 'out of interval')
-            fails.append(f"{tag}: no oscillation from the forced-latched start ({msg.splitlines()[0][:160]})")
+def level_frequency(edges, t0, t1, least=LEAST_EDGES):
+    """Frequency from the rising edges inside [t0, t1]."""
+    edges = np.asarray(edges, float)
+    if not t1 > t0:
+        raise ValueError(f"level window {t0:.4g}-{t1:.4g} s is empty")
+    if np.any(~np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must be finite and rising")
+    e = edges[(edges >= t0) & (edges <= t1)]
+    if len(e) < least:
+        raise ps.SimError(f"{len(e)} rising edges between {t0 * 1e9:.3f} and {t1 * 1e9:.3f} ns, {least} needed")
+    return (len(e) - 1) / (e[-1] - e[0])
+
+
+def ring_started(t, v, vdd, t0, least=LEAST_EDGES, swing=SWING):
+    """Whether the clock oscillates after t0: at least `least` rising crossings of vdd/2 and a swing of swing*vdd.
+    Returns (started, rising edges, swing in V)."""
+    t, v = check_wave(t, v)
+    if not vdd > 0:
+        raise ValueError("vdd must be positive")
+    sel = t >= t0
+    if sel.sum() < 3:
+        raise ValueError(f"waveform ends before {t0:.4g} s")
+    n = len(ps.crossings(t[sel], v[sel], vdd / 2))
+    sw = float(v[sel].max() - v[sel].min())
+    return n >= least and sw >= swing * vdd, n, sw
+
+
+def freq(curve, v):
+    """The band's frequency at v, which must be a finite positive number."""
+    f = curve.get(round(v, 2))
+    if f is None or not math.isfinite(f) or f <= 0:
+        raise ValueError(f"no frequency at {v} V")
+    return f
+
+
+def check_curves(curves, levels):
+    """curves: band -> {vctrl: f}, bands 0 to 7, every level a finite positive frequency."""
+    if sorted(curves) != list(range(8)):
+        raise ValueError(f"curves of bands {sorted(curves)}, not 0 to 7")
+    for b, c in curves.items():
+        for v in levels:
+            try:
+                freq(c, v)
+            except ValueError as e:
+                raise ValueError(f"band {b}: {e}")
+
+
+def coverage(curves, v_lo, v_hi):
+    """Lowest frequency at v_lo and highest at v_hi over the bands."""
+    check_curves(curves, [v_lo, v_hi])
+    return min(freq(c, v_lo) for c in curves.values()), max(freq(c, v_hi) for c in curves.values())
+
+
+def span(curve, v_lo, v_hi):
+    return freq(curve, v_hi) - freq(curve, v_lo)
+
+
+def overlap_pct(a, c, v_lo, v_hi):
+    """Overlap of two bands' ranges between v_lo and v_hi as a share of the narrower range; a gap is negative.
+    Either band may be the faster one."""
+    ra = sorted((freq(a, v_lo), freq(a, v_hi)))
+    rc = sorted((freq(c, v_lo), freq(c, v_hi)))
+    narrower = min(ra[1] - ra[0], rc[1] - rc[0])
+    if not narrower > 0:
+        raise ValueError("a band does not tune between the two levels")
+    return 100 * (min(ra[1], rc[1]) - max(ra[0], rc[0])) / narrower
+
+
+def overlaps(curves, v_lo, v_hi):
+    """Overlap of each band with the next, as overlap_pct."""
+    check_curves(curves, [v_lo, v_hi])
+    return [overlap_pct(curves[b], curves[b + 1], v_lo, v_hi) for b in range(7)]
+
+
+def kvco(curve, v, dv=DV):
+    """Gain at v from inside 0.20-0.50 V: the central difference at vmid, three-point one-sided differences at the
+    accept points (exact on a parabola)."""
+    if not dv > 0:
+        raise ValueError("dv must be positive")
+    if v <= V_LO:
+        f0, f1, f2 = (freq(curve, v + i * dv) for i in range(3))
+        return (-3 * f0 + 4 * f1 - f2) / (2 * dv)
+    if v >= V_HI:
+        f0, f1, f2 = (freq(curve, v - i * dv) for i in range(3))
+        return (3 * f0 - 4 * f1 + f2) / (2 * dv)
+    return (freq(curve, v + dv) - freq(curve, v - dv)) / (2 * dv)
+
+
+def kvco_spread_pct(gains):
+    """Largest distance of a gain from the mean of all, as a share of the mean."""
+    gains = [float(k) for k in gains]
+    if len(gains) < 2 or not all(math.isfinite(k) for k in gains):
+        raise ValueError("two finite gains or more needed")
+    mean = sum(gains) / len(gains)
+    if not mean > 0:
+        raise ValueError("the mean gain is not positive: f must rise with vctrl")
+    return 100 * max(abs(k - mean) for k in gains) / mean
+
+
+def residue_pct(count, target=TRIM_TARGET):
+    if not target > 0:
+        raise ValueError("the trim target must be positive")
+    return 100 * (count - target) / target
+
+
+def worst_abs(values):
+    """The value farthest from zero, with its sign; the first of equal ones."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=abs)
+
+
+# RING RUNS
+
+class Ring(vco_tune.Tuner):
+    """The VCO with the bias leaf, nominal or under one seed's mismatch, run at fixed codes with vctrl in steps."""
+
+    def __init__(self, tag, seed=0):
+        d = ps.workdir(f"bands/{tag}")
+        if seed:
+            header, includes = ps.header_noseed(), ps.mismatched_includes(d, seed)
         else:
-            fails.append(f"{tag}: simulation failed: {msg[:200]}")
-        return None
-    return [r[f"f{i}"] for i in range(len(levels))], -r["idd"]
+            header, includes = ps.header(), ps.netlist_includes()
+        super().__init__(d, header, includes, ps.vdd())
+        self.tag, self.seed, self.scale = tag, seed, None
+        self.timepoints = 0
+
+    def expected(self, band, v):
+        """Slowest expected frequency of the band at v, and its fastest at any level."""
+        plan = 1e9 * (F_BOT[band] + (F_TOP[band] - F_BOT[band]) * (v - V_MIN) / (V_MAX - V_MIN))
+        if self.scale is None:
+            return plan * SLOW_UNTRIMMED, F_TOP[band] * 1e9 * FAST_UNTRIMMED
+        return plan * self.scale * SLOW, F_TOP[band] * 1e9 * self.scale * FAST
+
+    def deck(self, band, trim, shaped, pwl, t_stop, tstep, ramp):
+        vdd = "pwl(0 0 {:.4g} {{vdd}})".format(RAMP) if ramp else "{vdd}"
+        stand_in = f"pwl(0 0 {RAMP:.4g} 0.35)" if ramp else "0.35"
+        en = " ".join("vdd" if band >= k else "vss" for k in range(1, 8))
+        tr = " ".join("vdd" if trim >> b & 1 else "vss" for b in (2, 1, 0))
+        lines = [f"* bands bench: {self.tag}, band {band}, {'shaped' if shaped else 'fallback'}, trim {trim:03b}"
+                 + (", supply ramp" if ramp else ""),
+                 self.header, ps.OPTIONS, self.inc,
+                 f"Vdd vdd 0 {vdd}", "Vss vss 0 0",
+                 "xbias vdd vdd vss iref ib vmisc vfix vlo vhi bias",
+                 "* the pump's reference and the spare output sink into 0.35 V stand-ins",
+                 f"Viref iref vss {stand_in}", f"Vmisc vmisc vss {stand_in}",
+                 f"Vctrl vctrl vss pwl({' '.join(pwl)})",
+                 f"xvco vctrl vfix {en} {'vdd' if shaped else 'vss'} {tr} ib ck ckb vdd vss vco",
+                 "* the clock's loads: prescaler input and bypass mux",
+                 "Cck ck vss 3f", "Cckb ckb vss 3f"]
+        if not ramp:
+            lines += vco_tune.start_ic("xvco")
+        lines += [".save v(ck)", ".control", "set wr_singlescale",
+                  f"tran {tstep:.4g} {t_stop:.6g} 0 {tstep:.4g}", "wrdata ck.dat v(ck)", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def wave(self, name, text):
+        (self.d / "ck.dat").unlink(missing_ok=True)
+        ps.run(text, self.d, name)
+        t, v = check_wave(*np.loadtxt(self.d / "ck.dat", ndmin=2).T[:2])
+        self.timepoints += len(t)
+        return t, v
+
+    def freqs(self, band, trim, levels, shaped=1):
+        key_ = (band, trim, tuple(levels), shaped)
+        if key_ in self.cache:
+            return self.cache[key_]
+        holds = [HOLD / self.expected(band, v)[0] for v in levels]
+        fast = self.expected(band, levels[0])[1]
+        starts = [START / self.expected(band, levels[0])[0]]
+        for h in holds:
+            starts.append(starts[-1] + h)
+        pwl = []
+        for i, v in enumerate(levels):
+            pwl += [f"{starts[i] if i else 0:.6g} {v}", f"{starts[i + 1] - 5e-12:.6g} {v}"]
+        name = f"b{band}_t{trim}_{'s' if shaped else 'f'}_{len(levels)}"
+        t, v = self.wave(name, self.deck(band, trim, shaped, pwl, starts[-1], 1 / (fast * STEPS), ramp=False))
+        edges = ps.crossings(t, v, self.vdd / 2)
+        out = []
+        for i, lv in enumerate(levels):
+            try:
+                t0 = starts[i + 1] - holds[i] * (HOLD - SETTLE) / HOLD
+                out.append(level_frequency(edges, t0, starts[i + 1] - 5e-12))
+            except ps.SimError as e:
+                raise ps.SimError(f"{self.tag} {name}: the ring stopped or ran below 0.85 of its plan at {lv} V ({e})")
+        self.cache[key_] = out
+        return out
+
+    def start(self, band, trim):
+        """The ring from a supply ramp with no .ic, vctrl rising with the supply to vmid, shaped."""
+        slow, fast = self.expected(band, V_MID)
+        t_stop = RAMP + START_RUN / slow
+        pwl = ["0 0", f"{RAMP:.4g} {V_MID}", f"{t_stop:.6g} {V_MID}"]
+        t, v = self.wave(f"start_b{band}", self.deck(band, trim, 1, pwl, t_stop, 1 / (fast * STEPS), ramp=True))
+        return ring_started(t, v, self.vdd, t_stop - START_RUN / 2 / slow)
 
 
-def count(f):
-    return math.floor(f / 2 * GATE)
+def cpu_min():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (r.ru_utime + r.ru_stime) / 60
 
 
-def trim_rule(counts):
-    """The sequencer's rule (benches/lib/vco_tune.py) on the table of counts by code."""
-    return vco_tune.trim_code(counts.__getitem__)
+def trim(ring, out):
+    """The logic's trim rule on the ring; prints the counts it read, the code and its residue."""
+    pre = f"seed{ring.seed}_" if ring.seed else ""
+    code = ring.trim_rule()
+    for (band, c, levels, shaped), fs in sorted(ring.cache.items()):
+        out(f"{pre}trim{c}_f_ghz", fs[0] / 1e9, 4)
+        out(f"{pre}trim{c}_count", vco_tune.count(fs[0]), 0)
+    f = ring.cache[(4, code, (V_MID,), 1)][0]
+    ring.scale = f / vco_tune.F_TRIM
+    res = residue_pct(vco_tune.count(f))
+    out(f"{pre}trim_code", code, 0)
+    out(f"{pre}trim_code_bits", int(f"{code:03b}"), 0)
+    out(f"{pre}trim_residue_signed_pct", res, 2)
+    return code, res
+
+
+def curves_of(ring, code, shaped, levels, ends=False):
+    """band -> {vctrl: f}; with ends, band 7 also at 0.15 V and band 0 at 0.55 V (the reading at the range's ends)."""
+    out = {}
+    for b in range(8):
+        lv = ([V_MIN] if ends and b == 7 and V_MIN not in levels else []) + list(levels)
+        lv += [V_MAX] if ends and b == 0 and V_MAX not in levels else []
+        out[b] = dict(zip(lv, ring.freqs(b, code, lv, shaped)))
+    return out
+
+
+def gains_at(curve, v, dv=DV):
+    """KVCO at v where the curve holds the levels it needs, else None."""
+    need = [v, v + dv, v + 2 * dv] if v <= V_LO else [v, v - dv, v - 2 * dv] if v >= V_HI else [v - dv, v + dv]
+    return kvco(curve, v, dv) if all(round(x, 2) in curve for x in need) else None
+
+
+def report_curves(curves, pre, band_pre, sfx, out, per_band):
+    """Prints the figures of one set of eight bands (summary names begin with pre, per band names with band_pre);
+    returns coverage at the accept points, the least overlap and the gains at vmid (None where not run)."""
+    lo, hi = coverage(curves, V_LO, V_HI)
+    ovl = overlaps(curves, V_LO, V_HI)
+    if per_band:
+        for b, c in curves.items():
+            for v in sorted(c):
+                out(f"{band_pre}band{b}{sfx}_f_{key(v)}_ghz", c[v] / 1e9, 4)
+            out(f"{band_pre}band{b}{sfx}_span_mhz", span(c, V_LO, V_HI) / 1e6, 1)
+            for v in KVCO_AT:
+                k = gains_at(c, v)
+                if k is not None:
+                    out(f"{band_pre}band{b}{sfx}_kvco_{key(v)}_ghz_per_v", k / 1e9, 4)
+        for b in range(7):
+            out(f"{band_pre}overlap{b}{b + 1}{sfx}_pct", ovl[b], 1)
+            out(f"{band_pre}step{b}{b + 1}{sfx}_mhz", (curves[b][V_HI] - curves[b + 1][V_HI]) / 1e6, 1)
+    out(f"{pre}f_low_ghz", lo / 1e9, 4)
+    out(f"{pre}f_high_ghz", hi / 1e9, 4)
+    out(f"{pre}overlap_min_pct", min(ovl), 1)
+    gains = [gains_at(curves[b], V_MID) for b in range(8)]
+    if None in gains:
+        gains = None
+    else:
+        out(f"{pre}kvco_spread_pct", kvco_spread_pct(gains), 1)
+    # the reading at 0.15 and 0.55 V, for comparison with the accept points
+    low_end = [c[V_MIN] for c in curves.values() if V_MIN in c]
+    high_end = [c[V_MAX] for c in curves.values() if V_MAX in c]
+    if low_end and high_end:
+        out(f"{pre}f_low_{key(V_MIN)}_ghz", min(low_end) / 1e9, 4)
+        out(f"{pre}f_high_{key(V_MAX)}_ghz", max(high_end) / 1e9, 4)
+    return lo, hi, min(ovl), gains
+
+
+def worst_rows(runs):
+    """The rows over nominal and seeds: highest f_low, lowest f_high, least overlap, the residue farthest from zero
+    (as a magnitude) and the largest KVCO spread of the runs that measured one."""
+    runs = list(runs)
+    if not runs:
+        raise ValueError("no runs")
+    spreads = [kvco_spread_pct(r["gains"]) for r in runs if r.get("gains")]
+    if not spreads:
+        raise ValueError("no run measured the gains at vmid")
+    return {"f_low": max(r["low"] for r in runs), "f_high": min(r["high"] for r in runs),
+            "overlap": min(r["overlap"] for r in runs), "residue": abs(worst_abs(r["residue"] for r in runs)),
+            "kvco_spread": max(spreads), "spread_runs": len(spreads)}
+
+
+def seed_list(text):
+    out = []
+    for part in text.split(","):
+        a, _, b = part.partition("-")
+        out += list(range(int(a), int(b or a) + 1))
+    if not out or min(out) < 1:
+        raise argparse.ArgumentTypeError(f"seeds '{text}': whole numbers from 1, as 1-4 or 1,3")
+    return out
 
 
 MODES = {"both": (True, False), "shaped": (True,), "fallback": (False,)}
 
 
 def main():
-    # the modes whose curves are run: both (signoff), or the one that MODE names (make bands MODE=shaped|fallback);
-    # a wrong name stops here, before any simulation
+    ap = argparse.ArgumentParser(description="Bands bench: the VCO's eight bands at one corner after the logic's trim")
+    ap.add_argument("--seeds", type=seed_list, default=None, help="mismatch seeds in shaped mode (default 1-4)")
+    ap.add_argument("--full", action="store_true", help="seeds 1-8 (unless --seeds), every band and level")
+    args = ap.parse_args()
     mode = os.environ.get("MODE", "both")
     if mode not in MODES:
-        print(f"bands: MODE must be shaped, fallback or both, not '{mode}'", file=sys.stderr)
-        sys.exit(2)
-    t0 = time.time()
-    vdd = ps.vdd()
+        sys.exit(f"bands: MODE must be shaped, fallback or both, not '{mode}'")
+    seeds = args.seeds or (list(range(1, 9)) if args.full else [1, 2, 3, 4])
+    shaped_on = True in MODES[mode]
+    t_wall = time.time()
     corner = ps.corner_name()
-    _, bias_note = bias_lines()
-    print(f"* bands bench at {corner}; bias: {bias_note}; trim target {TRIM_TARGET} counts ({TRIM_TARGET_GHZ} GHz)")
+    print(f"* bands bench at {corner}; trim target {TRIM_TARGET} counts ({vco_tune.F_TRIM / 1e9} GHz); "
+          f"seeds {seeds if shaped_on else 'none'}{' (full sweep)' if args.full else ''}")
     fails = []
-    # 1. trim
-    counts = {}
-    for code in range(8):
-        r = run_one(f"trim{code}", 4, True, code, [0.35], TRIM_CYC, vdd, fails)
-        if r:
-            counts[code] = count(r[0][0])
-            print(f"trim{code}_f_ghz = {r[0][0] / 1e9:.4f}")
-            print(f"trim{code}_count = {counts[code]}")
-    if len(counts) < 8:
-        for f in fails:
-            print("FAIL", f)
-        print(f"bands_failures = {len(fails)}")
-        sys.exit(1)
-    code = trim_rule(counts)
-    print(f"trim_code = {code}")
-    print(f"trim_code_bits = {code:03b}")
-    print(f"trim_residue_pct = {100 * (counts[code] - TRIM_TARGET) / TRIM_TARGET:.2f}")
-    # 2. tuning curves: both modes (signoff), or the one that MODE names (make bands MODE=shaped|fallback)
-    for shaped in MODES[mode]:
-        pre = "" if shaped else "fallback_"
-        sfx = "" if shaped else "_fb"
-        curves = {}
-        for band in range(8):
-            r = run_one(f"band{band}{sfx}", band, shaped, code, LEVELS, HOLD, vdd, fails)
-            if r is None:
-                continue
-            fs, idd = r
-            curves[band] = fs
-            for v, f in zip(LEVELS, fs):
-                print(f"band{band}{sfx}_f_{('%.2f' % v).replace('.', 'p')}_ghz = {f / 1e9:.4f}")
-            span = fs[-1] - fs[0]
-            print(f"band{band}{sfx}_span_mhz = {span / 1e6:.1f}")
-            for v, (a, c) in KPAIRS.items():
-                k = (fs[LEVELS.index(c)] - fs[LEVELS.index(a)]) / (c - a)
-                print(f"band{band}{sfx}_kvco_{('%.2f' % v).replace('.', 'p')}_ghz_per_v = {k / 1e9:.4f}")
-            print(f"band{band}{sfx}_idd_ua = {idd * 1e6:.1f}")
-        if len(curves) < 8:
-            continue
-        lo = min(min(c) for c in curves.values())
-        hi = max(max(c) for c in curves.values())
-        ovl = []
-        for b in range(7):
-            a, c = curves[b], curves[b + 1]       # band b is faster than band b+1
-            over = max(0.0, max(c) - min(a))
-            narrower = min(max(a) - min(a), max(c) - min(c))
-            ovl.append(100 * over / narrower if narrower > 0 else 0.0)
-            print(f"overlap{b}{b + 1}{sfx}_pct = {ovl[-1]:.1f}")
-            print(f"step{b}{b + 1}{sfx}_mhz = {(max(a) - max(c)) / 1e6:.1f}")
-        ia, ic = (LEVELS.index(x) for x in KPAIRS[0.35])
-        ks = [(curves[b][ic] - curves[b][ia]) / (KPAIRS[0.35][1] - KPAIRS[0.35][0]) for b in range(8)]
-        mean = sum(ks) / 8
-        print(f"{pre}f_low_ghz = {lo / 1e9:.4f}")
-        print(f"{pre}f_high_ghz = {hi / 1e9:.4f}")
-        print(f"{pre}overlap_min_pct = {min(ovl):.1f}")
-        print(f"{pre}kvco_spread_pct = {100 * max(abs(k - mean) for k in ks) / mean:.1f}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bands_cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
-    print(f"bands_wall_min = {(time.time() - t0) / 60:.2f}")
+
+    def out(name, value, digits):
+        print(f"{name} = {value:.{digits}f}")
+
+    # NOMINAL: TRIM AND BOTH MODES
+    rows = {}
+    nominal = Ring("nominal")
+    try:
+        code, res = trim(nominal, out)
+        rows["nominal"] = {"residue": res}
+        for shaped in MODES[mode]:
+            if shaped:
+                curves = curves_of(nominal, code, 1, FULL_LEVELS if args.full else SHAPED_LEVELS, ends=True)
+            else:
+                curves = curves_of(nominal, code, 0, FALLBACK_LEVELS)
+            lo, hi, ovl, gains = report_curves(curves, "nominal_" if shaped else "fallback_", "",
+                                               "" if shaped else "_fb", out, per_band=True)
+            if shaped:
+                rows["nominal"].update(low=lo, high=hi, overlap=ovl, gains=gains)
+    except ps.SimError as e:
+        fails.append(f"nominal: {e}")
+    out("nominal_cpu_min", cpu_min(), 2)
+
+    # START FROM A SUPPLY RAMP
+    starts = 0
+    if shaped_on and "nominal" in rows and not fails:
+        cpu0 = cpu_min()
+        try:
+            for b in range(8):
+                ok, n, sw = nominal.start(b, code)
+                starts += not ok
+                out(f"start_band{b}", int(ok), 0)
+                out(f"start_band{b}_edges", n, 0)
+                out(f"start_band{b}_swing_mv", sw * 1e3, 0)
+            out("start_failures", starts, 0)
+        except ps.SimError as e:
+            fails.append(f"start: {e}")
+        out("start_cpu_min", cpu_min() - cpu0, 2)
+
+    # SEEDS: SHAPED, EACH RE-TRIMMED
+    if shaped_on:
+        for seed in seeds:
+            cpu0 = cpu_min()
+            ring = Ring(f"seed{seed}", seed)
+            pre = f"seed{seed}_"
+            try:
+                scode, sres = trim(ring, out)
+                curves = curves_of(ring, scode, 1, FULL_LEVELS if args.full else SEED_LEVELS)
+                lo, hi, ovl, gains = report_curves(curves, pre, pre, "", out, per_band=True)
+                rows[f"seed{seed}"] = {"residue": sres, "low": lo, "high": hi, "overlap": ovl, "gains": gains}
+            except ps.SimError as e:
+                fails.append(f"seed {seed}: {e}")
+            out(f"{pre}cpu_min", cpu_min() - cpu0, 2)
+
+    # ROWS: WORST OVER NOMINAL AND SEEDS
+    complete = not fails and all(k in rows for k in ["nominal"] + [f"seed{s}" for s in seeds if shaped_on])
+    if complete and shaped_on:
+        worst = worst_rows(rows.values())
+        out("f_low_ghz", worst["f_low"] / 1e9, 4)
+        out("f_high_ghz", worst["f_high"] / 1e9, 4)
+        out("overlap_min_pct", worst["overlap"], 1)
+        out("kvco_spread_pct", worst["kvco_spread"], 1)
+        print(f"* kvco_spread_pct over {worst['spread_runs']} of {len(rows)} runs (seeds run 0.30 and 0.40 V only in "
+              "the full sweep)")
+        out("trim_residue_pct", worst["residue"], 2)
+    out("bands_cpu_min", cpu_min(), 2)
+    out("bands_wall_min", (time.time() - t_wall) / 60, 2)
     for f in fails:
         print("FAIL", f)
     print(f"bands_failures = {len(fails)}")

@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""cp_pulse: charge per reference cycle against phase skew, PFD + pump + bias on transistors, at the lock voltage.
-
-The reference and fb come from ideal sources with 20 ps edges through 1 kOhm into the pfd; the pfd drives the pump
-(code 6, N = 16) and the lock window (its next stage on up and dn); the bias leaf sets the pump's reference current;
-the loop filter sits on vcp, started at the lock voltage. skew = t_fb - t_ref, so a positive skew is a late fb and
-charges the filter. One transient with no mismatch and one a seed (1-4, sigma(Vth) = 8 mV on every transistor),
-one skew a cycle from -150 to +150 ps, each skew held for two cycles and read on the second: the first after a step
-differs by up to 12 fC, the charge that the cycle before left on C2 (printed as first_cycle_change_fc).
-
-Figures (charge in fC per 4 ns reference cycle, into the filter):
-  cp_balance_pct     worst over nominal and seeds of 100 (Q(+100) + Q(-100)) / Icp x 100 ps, where Icp x 100 ps is taken as
-                     (Q(+100) - Q(-100)) / 2: the up/down balance of equal and opposite pulses, net of both
-  static_offset_ps   worst |skew| over nominal and seeds at which the net charge is zero (linear between sweep points)
-  slope_up / dn      charge slope on each side in fC/ps (least squares over 0..150 ps and -150..0 ps) with no
-                     mismatch: the model's pump gain; also its range over the seeds
-  vctrl_v            the voltage the filter starts at: $CP_VCTRL if set, else 0.46 V at tt (the loop bench's tt
-                     lock voltage), else 0.35 V, which the bench then prints as a default
-usage: benches/cp_pulse.py   (env CORNER, or SIGNOFF_* under signoff; CP_SEEDS="1 2 3 4" to change)
-"""
+"""cp_pulse: charge per reference cycle against phase skew, PFD + pump + bias on transistors at the lock voltage."""
 import math
 import os
 import resource
@@ -34,9 +16,12 @@ EDGE = 20e-12                    # 0-100 % edge of the ideal sources
 RSRC = "1k"                      # their source impedance
 PUMP = 6
 ICP = 60e-6 * (10 + PUMP)        # nominal Icp, 960 uA
-SKEWS_PS = [-150, -100, -10, 0, 10, 100, 150]
-HOLD = 2                         # cycles a skew is held; the last is read
-SETTLE = 1                       # cycles at the first skew before the sweep
+# skew = t_fb - t_ref: a late fb charges the filter
+SKEWS_PS = [-150, -100, -10, 10, 100, 150]
+# Each skew is held two cycles and read on the second: the first after a step differs by up to 12 fC, the charge
+# that the cycle before left on C2. The first skew starts from the operating point, which needs no extra cycle.
+HOLD = 2
+SETTLE = 0
 T0 = 1e-9                        # first reference edge
 WINDOW_LEAD = 1e-9               # a cycle's window starts this long before its reference edge
 BALANCE_AT = 100
@@ -44,8 +29,12 @@ BALANCE_AT = 100
 # node ref', 40 to 120 ps after a reference edge) at 6 ps and above at tt, also with 1 or 10 fF on ref and under gear,
 # and at 4 ps at ff.
 TSTEP = 3e-12
-VCTRL_TT = 0.46
-VCTRL_DEFAULT = 0.35
+# The lock window's input load on up and on dn, as charge per volt of a full swing at tt (0.26 fF at ss, 0.35 at ff).
+# The leaf itself would add 106 transistors, a third of the deck's CPU time.
+LOCKWIN_LOAD = 0.3e-15
+# Lock voltage at N = 16 per corner, as the loop bench printed it in the sign-off run of 64dc15e (README). Benches
+# share no results, so the figures are held here and must follow the loop bench when the VCO changes.
+VCTRL_LOCK = {"tt": 0.4425, "ss": 0.4965, "ff": 0.4627, "ss_fastrc": 0.4394, "ff_slowrc": 0.4987}
 
 
 class BenchError(RuntimeError):
@@ -139,9 +128,9 @@ def worst(values):
 def vctrl_for(corner):
     if os.environ.get("CP_VCTRL"):
         return float(os.environ["CP_VCTRL"]), "CP_VCTRL"
-    if corner == "tt":
-        return VCTRL_TT, "loop bench's tt lock voltage"
-    return VCTRL_DEFAULT, "default (no lock voltage given for this corner)"
+    if corner not in VCTRL_LOCK:
+        raise BenchError(f"no lock voltage for corner '{corner}': the corners are {', '.join(VCTRL_LOCK)}")
+    return VCTRL_LOCK[corner], "loop bench's lock voltage at this corner (sign-off run of 64dc15e)"
 
 
 def edges():
@@ -176,7 +165,8 @@ def deck(includes, header, vctrl, c1):
         "Vring ib_ring 0 0.35",
         "Vmisc ib_misc 0 0.35",
         "xpfd ref fb vdd up upb dn dnb vdd 0 pfd",
-        "xlw up dn ref inwin side vdd 0 lockwin",
+        f"Clwu up 0 {LOCKWIN_LOAD:g}",
+        f"Clwd dn 0 {LOCKWIN_LOAD:g}",
         f"xcp up upb dn dnb {' '.join('vdd' if PUMP >> b & 1 else '0' for b in (2, 1, 0))} vdd iref cpo vdd 0 cp",
         "Vq cpo vcp 0",
         "xlf vcp vctrl 0 lf",

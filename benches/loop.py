@@ -3,7 +3,8 @@
 
 The whole loop on transistors takes over 30 CPU minutes a corner, so two runs serve in its place, each naming its
 figures. The settling run has pfd, cp, lf, lockwin, refmon, bias and vpreset on transistors and the VCO and divider
-behavioural (XSPICE d_osc and d_fdiv), fitted by this bench at this corner. The ten cycles are the whole deck
+behavioural (XSPICE d_osc and d_fdiv), fitted by this bench at this corner. The loop model (model/step.py), fitted
+by this bench too, answers the same start, and step_error_pct compares the two. The ten cycles are the whole deck
 (blocks/levels/pleat_analog.spice) started in lock from the settling run's voltages.
 """
 import argparse
@@ -14,13 +15,17 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches/lib"))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import pleat_spice as ps  # noqa: E402
 import vco_tune  # noqa: E402
 import loop_measure as lm  # noqa: E402
-import divider as divider_bench  # noqa: E402
 import vco_port  # noqa: E402
+import model as model_bench  # noqa: E402
+import sim  # noqa: E402
+import step  # noqa: E402
 
 FREF = 250e6
 TREF = 1 / FREF
@@ -29,17 +34,28 @@ P, S = 8, 0
 PUMP = N - 10            # Icp = I_u (10 + pump), in proportion to N
 COUNT = 64               # consecutive in-window cycles of the lock detector
 HOLD = 64                # cycles judged after the count
-SETTLE_CYCLES = 200      # settling run from loop close
+SETTLE_CYCLES = 140      # settling run from loop close; the count completed at cycle 68-72 in every CI run
 CYCLES = 10              # whole-deck cycles
 START_SETTLE = 300e-12   # start error of the settling run (ref leads fb); a smaller one sits inside the window's spread
 START_CYCLES = 20e-12    # start error of the whole-deck cycles
 SIGN_FLOOR = 2e-12       # errors below this are left to the pump's offset and not judged for sign
-FIT_LEVELS = [0.15, 0.20, 0.275, 0.35, 0.425, 0.50, 0.55]   # five across the accept window, and its ends
+# Tuning curve: the band search's own run at 0.20, 0.35 and 0.50 V, and one run at these offsets from its estimate
+# of the lock voltage, which may fall either side of it, and cover the settling run's reach (+40 mV at tt). At 30 mV
+# spacing d_osc's straight lines stay within 0.04 % of the curve. A search point within SPACING of a new one is
+# left out.
+FIT_OFFSETS = [-0.03, 0.0, 0.03, 0.06]
+SPACING = 0.015
+# Hold of a control level in 2 GHz cycles (tuning runs read the last two thirds, and need six edges there). 7 keeps
+# six down to 2.6 GHz, which is below every band and trim code the search visits for 4.0 GHz; the model bench holds 9
+# for band 7's 2.3 GHz.
+vco_tune.HOLD_CYCLES = 7
 EDGE = 20e-12            # reference and feedback edges, 0 to 100 %
 R_SOURCE = 1e3           # source impedance of the reference and the behavioural divider's output
 LEAD = 0.6e-9            # reference lead on fb before the re-phase
 T_RELEASE = 1.0e-9       # whole deck: divider released after the ring has started
-TMAX_SETTLE = 20e-12     # settling run: no ring on transistors, the filter's fastest pole is 1 ns
+# Settling run: no ring on transistors, and the filter's fastest pole is 1 ns. At 100 ps against 20 ps (tt, first 30
+# cycles) the phase errors moved by at most 0.47 ps and the run took a third less CPU time.
+TMAX_SETTLE = 100e-12
 # Pump enable at loop close: 200 ps. A 20 ps edge at 20 ps steps lost ngspice its step there (tt, 'timestep too
 # small' in lockwin); the detector is idle for 3 ns around it, so the edge's length changes no charge.
 CLOSE_EDGE = 200e-12
@@ -150,40 +166,119 @@ def judged_edges(t, v, vdd, after, count):
 
 # ---- VCO and divider fit ----
 
-def fit_vco(d, inc, vdd):
-    """Trim and band by the logic's counting rules, then the chosen band's tuning curve at FIT_LEVELS."""
+def loaded_deck(inc, band, trim, levels, hold, vdd):
+    """The ring at fixed codes and stepped control levels, with the loads the whole deck puts on it: the divider
+    (released at T_RELEASE, as there), the counter, the bypass mux with the output buffer and its 20 fF, and the
+    dummy on ckb."""
+    pwl, t = [], 0.0
+    for v in levels:
+        pwl += [f"{t + (20e-12 if t else 0):.4e} {v:.4f}", f"{t + hold:.4e} {v:.4f}"]
+        t += hold
+    lines = [f"* ring loaded as in the whole deck: band {band}, trim {trim}", ps.header(), ps.OPTIONS, inc,
+             f"Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    lines += control_pins(band, trim, vdd)
+    lines += [f"Vref ref 0 PULSE({vdd} 0 1n {EDGE:.3g} {EDGE:.3g} {TREF / 2 - EDGE:.6e} {TREF:.6e})",
+              f"Vdiv_rst div_rst 0 PWL(0 {vdd} {T_RELEASE - 10e-12:.6e} {vdd} {T_RELEASE + 10e-12:.6e} 0)",
+              f"Vctrl vctrl 0 PWL({' '.join(pwl)})",
+              "xbias bias_en vdd vss iref ib_ring ib_misc vmid vlo vhi bias",
+              "* the pump's reference input stands in as a diode-like 0.35 V load",
+              "Viref iref 0 0.35",
+              "xvco vctrl vmid en1 en2 en3 en4 en5 en6 en7 shaped trim2 trim1 trim0 ib_ring ck ckb vdd vss vco",
+              "* loads of blocks/levels/pleat_analog.spice",
+              "Cckb_dummy ckb vss {1.2f*cspread}",
+              "xdiv ck p3 p2 p1 p0 s div_rst fb pout vdd vss divider",
+              "xfcount pout fc_gate fc_clr q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss fcount",
+              "xmux ck ref bp_sel bp_rst_n ckmux ack vdd vss bypass_mux",
+              "xoutbuf ckmux clk_out vdd vss outbuf",
+              "Cload clk_out 0 20f"]
+    lines += vco_tune.start_ic("xvco")
+    lines += [".save v(ck) v(fb)", ".control", "set wr_singlescale",
+              f"tran {ps.TMAX:.3g} {t + 50e-12:.4e} 0 {ps.TMAX:.3g}", "wrdata loaded.dat v(ck) v(fb)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def loaded_ring(d, inc, band, trim, level, vdd):
+    """Frequency at one control level, and the divider's release-to-fb delay and latency from its first fb edge.
+    The level is held as long as a tuning run holds it, and its last two thirds are measured."""
+    hold = vco_tune.HOLD_CYCLES / 2e9
+    ps.run(loaded_deck(inc, band, trim, [level], hold, vdd), d, "loaded")
+    data = np.loadtxt(d / "loaded.dat")
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise ps.SimError(f"loaded ring run: {data.shape} written, three columns expected")
+    ck = ps.crossings(data[:, 0], data[:, 1], vdd / 2)
+    fb = ps.crossings(data[:, 0], data[:, 2], vdd / 2)
+    freq = lm.edge_frequency(ck, hold / 3, hold - 10e-12)
+    first = fb[(fb > T_RELEASE) & (fb < hold)]
+    if not len(first):
+        raise ps.SimError(f"loaded ring run: no fb edge between the release and {hold * 1e9:.2f} ns")
+    return freq, first[0] - T_RELEASE, float(lm.divider_latency(ck, first[:1])[0])
+
+
+def fit_ring(d, inc, vdd):
+    """Trim and band by the logic's counting rules, then the chosen band's tuning curve around the lock point,
+    scaled to the loads of the whole deck. The band search ends with a run at its estimate of the lock voltage,
+    which missed it by 9 mV at tt (the curve bends up above 0.4 V, design review R1), so the new levels lie on both
+    sides of it.
+
+    The tuning runs load the ring's buffer with 1 fF where the deck has the divider, the counter and the mux (0.08 %
+    slower at tt). The loaded run measures the ring at the lock voltage with the deck's loads, and the whole curve is
+    scaled by its ratio to the 1 fF run there. The counting runs keep 1 fF, so a count that close to a boundary
+    could pick another code than the deck would."""
     tune = vco_tune.Tuner(d, ps.header(), inc, vdd)
     trim = tune.trim_rule()
-    band, _ = tune.band_for(N * FREF)
-    # the search's own run at 0.20, 0.35 and 0.50 V is reused; one more run adds the other levels
-    known = [vco_tune.V_LO, vco_tune.V_MID, vco_tune.V_HI]
-    more = [v for v in FIT_LEVELS if v not in known]
-    points = list(zip(known, tune.freqs(band, trim, known))) + list(zip(more, tune.freqs(band, trim, more)))
-    return trim, band, lm.pwl_fit(points)
+    band, v_lock = tune.band_for(N * FREF)
+    near = [round(v_lock + x, 4) for x in FIT_OFFSETS]
+    search = [vco_tune.V_LO, vco_tune.V_MID, vco_tune.V_HI]
+    points = [(v, f) for v, f in zip(search, tune.freqs(band, trim, search))
+              if min(abs(v - x) for x in near) > SPACING]
+    points += list(zip(near, tune.freqs(band, trim, near)))
+    loaded, delay, latency = loaded_ring(d, inc, band, trim, near[1], vdd)
+    ratio = loaded / dict(points)[near[1]]
+    curve = lm.pwl_fit([(v, f * ratio) for v, f in points])
+    return dict(trim=trim, band=band, curve=curve, load_ratio=ratio, delay=delay, latency=latency)
 
 
-def divider_delay(d, inc, vdd):
-    """Transistor divider at N = 16 on a 4.0 GHz clock, reset released half-way between two clock edges: the delay
-    from the release to the first fb edge, and from the clock edge before each fb edge to it (latency)."""
-    f = N * FREF
-    pts, mids, _, t_end = divider_bench.clock([(f, 12 + 2 * N)], vdd)
-    t_rst = mids[8] + 0.5 / f
-    src = "\n".join(f"+ {a:.6e} {b:.4f}" for a, b in pts)
-    pins = dict(zip(["p3", "p2", "p1", "p0", "s"], bits(P, 4) + [S]))
-    deck = "\n".join([f"* divider delay at N = {N}", ps.header(), ps.OPTIONS, inc,
-                      f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vck ck 0 PWL", src,
-                      f"Vrst rst 0 PWL(0 {vdd} {t_rst - 10e-12:.6e} {vdd} {t_rst + 10e-12:.6e} 0)"]
-                     + [f"V{k} {k} 0 {b * vdd}" for k, b in pins.items()]
-                     + ["xdiv ck p3 p2 p1 p0 s rst fb pout vdd vss divider", "Cfc pout 0 0.5f",
-                        ".control", f"tran 2p {t_end:.6e} 0 2p",
-                        f"meas tran tf1 when v(fb)={vdd / 2} rise=1", f"meas tran tf2 when v(fb)={vdd / 2} rise=2",
-                        ".endc", ".end"])
-    m = ps.run(deck, d, "divider_delay")
-    before = [x for x in mids if x < m["tf1"]]
-    count = sum(1 for x in mids if m["tf1"] <= x < m["tf2"])
-    if count != N:
-        raise ps.SimError(f"divider delay run: {count} clock edges in the first fb period, {N} expected")
-    return m["tf1"] - t_rst, m["tf1"] - before[-1]
+def fit_vco(d, inc, vdd):
+    """Trim code, band code and the band's tuning curve [(vctrl, f)] under the deck's loads, as fit_ring finds
+    them."""
+    r = fit_ring(d, inc, vdd)
+    return r["trim"], r["band"], r["curve"]
+
+
+def filter_values():
+    """The lf leaf at the corner as the model takes it: r1, c1, c2, r3, c3, each capacitance with its wiring."""
+    text = next((m.group(1) for m in (re.search(r"(?ims)^\.subckt\s+lf\s+(.*?)^\.ends", p.read_text())
+                                      for p in ps._netlist_files()) if m), None)
+    if text is None:
+        raise ps.SimError("no lf subcircuit among the netlists")
+    caps = {"vcp": 0.0, "vctrl": 0.0}
+    res = {}
+    for ln in text.splitlines():
+        tok = ln.split()
+        if tok and tok[0][0].upper() in "RC":
+            a, b = ("0" if x == "vss" else x for x in tok[1:3])
+            if tok[0][0].upper() == "C":
+                node = a if b == "0" else b
+                caps[node] = caps.get(node, 0.0) + ps.value(tok[3])
+            else:
+                res[frozenset((a, b))] = ps.value(tok[3])
+    r3 = res.pop(frozenset(("vcp", "vctrl")), None)
+    zero = [n for n in caps if n not in ("vcp", "vctrl")]
+    if r3 is None or len(zero) != 1 or frozenset(("vcp", zero[0])) not in res:
+        raise ps.SimError("the lf leaf is not R1-C1 and C2 on vcp, R3 to C3 on vctrl")
+    return dict(r1=res[frozenset(("vcp", zero[0]))], c1=caps[zero[0]], c2=caps["vcp"], r3=r3, c3=caps["vctrl"])
+
+
+def model_fit(d, band, trim, curve, vlock, cport, latency):
+    """The loop model's fit at this corner (model/step.py's Fitted): the bench's own curve, port and divider
+    latency, the pump's DC up and down currents at the lock voltage (the model bench's pump sweep), the lf leaf, and
+    the model bench's PFD reset and lock window, which no bench measures."""
+    # 11 points of the sweep: only the lock voltage is read, between two of them
+    model_bench.PUMP_SWEEP = (0.15, 0.55, 0.04)
+    up, dn = model_bench.measure_pump(d)
+    return step.Fitted(corner=ps.corner_name(), n=N, band=band, trim=trim, curve=curve, cport=cport,
+                       i_up=up[PUMP](vlock), i_dn=dn[PUMP](vlock), t_reset=model_bench.T_RESET, div_latency=latency,
+                       filt=filter_values(), window=model_bench.WINDOW)
 
 
 def behavioural_models(curve, latency, vdd):
@@ -279,7 +374,7 @@ def cycles_deck(inc, band, trim, c1, v, vdd, t_stop):
 
 
 def cycles_run(d, inc, band, trim, c1, final, delay, vdd):
-    # the first fb edge comes within the release-to-fb delay and a VCO cycle of the release
+    # the first fb edge comes within the release-to-fb delay (measured with the deck's loads) and a ring cycle
     t_stop = T_RELEASE + delay + 0.5e-9 + (CYCLES + 1.75) * TREF
     deck, names = cycles_deck(inc, band, trim, c1, final, vdd, t_stop)
     m = ps.run(deck, d, "cycles", pauses=2)
@@ -310,21 +405,26 @@ def main():
     d = ps.workdir("loop")
     inc = ps.netlist_includes()
     c1 = next(a for a, b, c in filter_caps() if a not in ("vcp", "vctrl") and c > 50e-12)
+    failed = []
     t0 = cpu_s()
 
     # FIT AT THIS CORNER
-    trim, band, curve = fit_vco(d, inc, vdd)
+    r = fit_ring(d, inc, vdd)
+    trim, band, curve, delay, latency = r["trim"], r["band"], r["curve"], r["delay"], r["latency"]
     vstart = lm.pwl_solve(curve, N * FREF)
     cport = vco_port.port_caps(None, d / "port", cases=[(band, 1)], vctrls=[round(vstart, 3)])[(band, 1, round(vstart, 3))]
-    delay, latency = divider_delay(d, inc, vdd)
+    fitted = model_fit(d, band, trim, curve, vstart, cport, latency)
     print(f"trim_code = {trim}")
     print(f"band_code = {band}")
+    print(f"fit_load_ratio_pct = {100 * (r['load_ratio'] - 1):.3f}   # ring under the deck's loads against 1 fF")
     for v, f in curve:
-        print(f"fit_f_{v:.3f}v_ghz = {f / 1e9:.5f}".replace("0.", "0p", 1))
+        print(f"fit_f_{v:.4f}v_ghz = {f / 1e9:.5f}".replace("0.", "0p", 1))
     print(f"fit_kvco_lock_ghz_v = {lm.pwl_slope(curve, vstart) / 1e9:.3f}")
     print(f"fit_cport_ff = {cport * 1e15:.1f}")
     print(f"fit_divider_delay_ns = {delay * 1e9:.4f}")
     print(f"fit_divider_latency_ps = {latency * 1e12:.1f}")
+    print(f"fit_pump_up_ua = {fitted.i_up * 1e6:.1f}")
+    print(f"fit_pump_dn_ua = {fitted.i_dn * 1e6:.1f}")
     print(f"fit_cpu_min = {(cpu_s() - t0) / 60:.2f}")
 
     # SETTLING RUN
@@ -335,17 +435,15 @@ def main():
           " fitted above at this corner")
     print(f"settle_vctrl_start_v = {vstart:.4f}")
     print(f"settle_start_error_ps = {err[0] * 1e12:.1f}")
+    print(f"settle_vctrl_end_v = {final['vctrl']:.4f}")
     if done is None or done + HOLD >= len(err):
-        print(f"settle: the lock count did not complete with {HOLD} cycles to spare in {SETTLE_CYCLES} cycles;"
-              f" lock_error_ps is the worst of the last {HOLD}", file=sys.stderr)
-        tail = err[-HOLD:]
+        failed.append(f"the lock count did not complete with {HOLD} cycles to spare in {SETTLE_CYCLES} cycles:"
+                      " no lock_error_ps")
     else:
         print(f"settle_lock_count_cycle = {done + 1}")
         tail = err[done + 1:done + 1 + HOLD]
-    print("# the model's response to the same start is not run here yet (model_agreement in signoff/pending)")
-    print(f"settle_vctrl_end_v = {final['vctrl']:.4f}")
-    print(f"lock_error_ps = {np.max(np.abs(tail)) * 1e12:.2f}")
-    print(f"settle_mean_error_ps = {np.mean(tail) * 1e12:.2f}")
+        print(f"lock_error_ps = {np.max(np.abs(tail)) * 1e12:.2f}")
+        print(f"settle_mean_error_ps = {np.mean(tail) * 1e12:.2f}")
     print(f"settle_cpu_min = {(cpu_s() - t1) / 60:.2f}")
     for path in [d / "lock.csv"] + ([Path(a.csv)] if a.csv else []):
         with open(path, "w") as f:
@@ -355,12 +453,34 @@ def main():
             for x, e, b in zip(ref, err, inwin):
                 f.write(f"{x * 1e9:.4f},{np.interp(x, t, w['vctrl']):.5f},{e * 1e12:.3f},{b}\n")
 
+    # MODEL FROM THE SAME START
+    # Both responses are indexed from loop close: entry k is the k-th phase comparison with the pump on, the first
+    # being the start error itself. The model closes at its own lock voltage with the reference START_SETTLE ahead.
+    t_model = cpu_s()
+    try:
+        model_err, model_done = step.respond(fitted, START_SETTLE * 1e12, len(err), work=d / "model")
+    except sim.ModelSimError as e:
+        raise ps.SimError(f"model run: {e}")
+    worst, k = lm.step_error(err * 1e12, model_err, START_SETTLE * 1e12)
+    print(f"# model: pleat_analog_model.sv in Icarus, fitted above, from the same {START_SETTLE * 1e12:.0f} ps start")
+    print(f"model_start_error_ps = {model_err[0]:.1f}")
+    print(f"# lock count complete at cycle: run {done + 1 if done is not None else 'none'},"
+          f" model {model_done or 'none'}")
+    if model_done:
+        print(f"model_lock_count_cycle = {model_done}")
+    print(f"step_error_cycle = {k + 1}")
+    print(f"step_error_pct = {100 * worst:.2f}")
+    if model_done is None:
+        failed.append(f"the model's lock count did not complete in {len(err)} cycles")
+    print(f"model_cpu_min = {(cpu_s() - t_model) / 60:.2f}")
+
     # WHOLE-DECK CYCLES
     t2 = cpu_s()
     r = cycles_run(d, inc, band, trim, c1, final, delay, vdd)
     print(f"# whole deck on transistors: {CYCLES} reference cycles started in lock from the settling run's voltages,"
           f" reference {START_CYCLES * 1e12:.0f} ps ahead")
     print("cycles_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in r["err"]))
+    print(f"cycles_error_max_ps = {np.max(np.abs(r['err'])) * 1e12:.1f}")
     print("cycles_charge_fc = " + " ".join(f"{q * 1e15:.1f}" for q in r["charge"]))
     print("cycles_vco_edges = " + " ".join(str(int(c)) for c in r["counts"]))
     print(f"cycles_lead_before_rephase_ns = {r['lead'] * 1e9:.3f}")
@@ -374,14 +494,17 @@ def main():
     print(f"cycles_cpu_min = {(cpu_s() - t2) / 60:.2f}")
     print(f"cpu_min = {(cpu_s() - t0) / 60:.2f}")
     if r["judged"] < CYCLES // 2:
-        print(f"loop: only {r['judged']} of {CYCLES} cycles had an error of {SIGN_FLOOR * 1e12:.0f} ps or more to judge"
-              " the pump's sign", file=sys.stderr)
+        failed.append(f"only {r['judged']} of {CYCLES} cycles had an error of {SIGN_FLOOR * 1e12:.0f} ps or more to"
+                      " judge the pump's sign")
+    for msg in failed:
+        print(f"loop: {msg}", file=sys.stderr)
+    if failed:
         sys.exit(1)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ps.SimError, lm.MeasureError) as e:
+    except (ps.SimError, lm.MeasureError, ValueError) as e:
         print(f"loop: {e}", file=sys.stderr)
         sys.exit(1)

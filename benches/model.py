@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the blocks measured at the corner, the loop model fitted to them, bandwidth and margin at every N."""
+"""Model bench: the blocks measured at the corner, the loop model fitted to them, and its rows at every N."""
 import dataclasses
 import json
 import math
@@ -15,6 +15,9 @@ sys.path.insert(0, str(ROOT / "model"))
 import pleat_spice as ps  # noqa: E402
 import vco_tune  # noqa: E402
 import vco_port  # noqa: E402
+import cp_pulse  # noqa: E402
+import divider as divider_bench  # noqa: E402
+import loop_measure as lm  # noqa: E402
 import numpy as np  # noqa: E402
 import fit  # noqa: E402
 import sim  # noqa: E402
@@ -25,20 +28,205 @@ FREF = 250e6
 NS = range(10, 17)
 LEVELS = {1: (0.20, 0.275, 0.35, 0.425, 0.50), 0: (0.20, 0.35, 0.50)}   # shaped, fallback
 I_U = 60e-6
-PUMP_SWEEP = (0.15, 0.55, 0.01)
-# 9 cycles at 2 GHz a level instead of the tuner's 12: the measured last two thirds still hold 7 edges at band 7's
-# 2.3 GHz, and band 4 at tt moved by 0.01 % against 12 cycles (design runs). It takes a quarter off the bench.
-vco_tune.HOLD_CYCLES = 9
+PUMP_SWEEP = (0.15, 0.55, 0.04)
 # Preset driver and PFD reset: not measured by this bench. The preset is a follower that settles within 5 mV in
 # 8 reference cycles on the filter (vpreset_settle), so a 50 ohm source stands for it.
 R_PRESET = 50.0
 T_RESET = 60e-12
 WINDOW = 80e-12
 
+# RING RUNS
+STEPS_A_CYCLE = 50
+# Band 7 at tt lost its step at 8.5 ps ('trouble with node xbias.enb'), so no tuning run goes above 5 ps; a run
+# that still loses its step is run again at the project's 2 ps.
+STEP_LIMIT = 5e-12
+WARM_CYCLES = 3         # after the start from the latched state
+SETTLE_CYCLES = 1       # after each step of vctrl
+MEASURE_CYCLES = 3
+SLOW_MARGIN = 0.88      # levels are held for their cycles at 0.88 of the estimated frequency
+BAND_RATIO = 0.93       # estimate of a band's frequency against the band above it (design step 215 MHz at 3.1 GHz)
+BAND0_RATIO = 1.3       # estimate of band 0 against band 4
+
+# PUMP CHARGE PER CYCLE
+PULSE_CODE = 6
+# Zero skew sits between the two that are read: straight from -100 to +100 ps the second cycle still read 12 fC
+# more than after zero skew, from the pump node's swing over the first (tt, design run).
+PULSE_SKEWS_PS = (-100, 0, 100)
+PULSE_HOLD = 2          # cycles a skew is held; the second is read (the first carries the last skew's charge on C2)
+
+# COLD START AND RELOCK
+START_PHASES_PS = (0.0, 1000.0, 2000.0, 3000.0)
+RELOCK_NS = (10, 16)
+F3DB_TOLERANCE_PCT = 10.0
+
 
 def cpu_min():
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (r.ru_utime + r.ru_stime) / 60
+
+
+# MEASUREMENTS
+def level_freqs(edges, windows, periods):
+    """Frequency in each (start, end) window from the rising edges inside it, which must span `periods` or more."""
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or np.any(np.diff(edges) <= 0):
+        raise ValueError("the edges are not a rising list of times")
+    out = []
+    for lo, hi in windows:
+        e = edges[(edges >= lo) & (edges <= hi)]
+        if len(e) < periods + 1:
+            raise ValueError(f"{len(e)} edges between {lo * 1e9:.4f} and {hi * 1e9:.4f} ns, {periods + 1} needed")
+        out.append((len(e) - 1) / (e[-1] - e[0]))
+    return out
+
+
+def step_error(f_fine, f_coarse, h_fine, h_coarse):
+    """c of the trap's frequency error, f_run = f (1 - c (f h)^2), from one ring point run at two steps."""
+    if not (0 < h_fine < h_coarse) or f_fine <= 0 or f_coarse <= 0:
+        raise ValueError("the step error needs a fine and a coarser step and two positive frequencies")
+    r = f_fine / f_coarse
+    if not 1.0 <= r < 1.01:
+        raise ValueError(f"the coarse step runs {100 * (r - 1):.3f} % fast of the fine one, not 0 to 1 % slow")
+    a, b = (f_fine * h_fine) ** 2, (f_fine * h_coarse) ** 2
+    return (r - 1) / (r * b - a)
+
+
+def at_fine_step(f, h, c, h_fine=ps.TMAX):
+    """A frequency run at step h, as the fine step would give it."""
+    return f * (1 - c * (f * h_fine) ** 2) / (1 - c * (f * h) ** 2)
+
+
+def pulse_gain(skews, charges):
+    """Mean gain of the pump's two sides (A: charge per second of phase error) from its net charge per reference
+    cycle at skews -x and +x (s, positive when fb is late). The charge at zero skew cancels."""
+    s = [float(x) for x in skews]
+    if len(s) != 2 or len(charges) != 2 or not s[0] < 0 < s[1] or s[0] != -s[1]:
+        raise ValueError(f"the charge per cycle needs skews -x and +x, got {skews}")
+    q_dn, q_up = (float(x) for x in charges)
+    if not (q_up > 0 > q_dn):
+        raise ValueError(f"the charge is {q_dn:.3g} C at -x and {q_up:.3g} C at +x: up and dn swapped?")
+    return (q_up - q_dn) / (2 * s[1])
+
+
+def kick_response(t, p1, t_kick, vdd):
+    """Phase of each charge kick in the period it falls in (share of the period after p1's rising crossing) and the
+    time it moved p1's later edges, from the three periods after it against the two before it. Returns phases,
+    shifts (s, positive when the edges come earlier) and the median period."""
+    t, p1 = np.asarray(t, float), np.asarray(p1, float)
+    # rising crossings with hysteresis (p1 must have fallen below vdd/5 since the last one): a kick just as p1
+    # falls through mid-rail can add a brief extra crossing
+    rising = []
+    for e in ps.crossings(t, p1, vdd / 2):
+        if not rising or np.min(p1[(t > rising[-1]) & (t < e)]) < vdd / 5:
+            rising.append(e)
+    rising = np.array(rising)
+    if len(rising) < 6:
+        raise ValueError(f"{len(rising)} rising edges of p1")
+    phases, shifts = [], []
+    for tk in t_kick:
+        j = int(np.searchsorted(rising, tk)) - 1
+        if j < 2 or j + 3 >= len(rising):
+            raise ValueError("a kick without two periods before it and three after")
+        base = (rising[j] - rising[j - 2]) / 2
+        after = np.diff(rising[j:j + 4])
+        if np.any(np.abs(after / base - 1) > 0.2):
+            raise ValueError(f"the periods after the kick at {tk * 1e9:.4f} ns are not near {base * 1e12:.2f} ps")
+        # a kick within 3 % of a period of p1's rising crossing moves the edge the phase is read from: left out
+        if min(tk - rising[j], rising[j + 1] - tk) < 0.03 * base:
+            continue
+        phases.append((tk - rising[j]) / base)
+        shifts.append(3 * base - (rising[j + 3] - rising[j]))
+    return np.array(phases), np.array(shifts), float(np.median(np.diff(rising)))
+
+
+def f3db_error_pct(model_hz, equations_hz):
+    """Difference of the model's closed-loop -3 dB frequency from the loop equations', as a share of the latter."""
+    if not (model_hz > 0 and equations_hz > 0):
+        raise ValueError(f"-3 dB frequencies must be positive ({model_hz}, {equations_hz})")
+    return 100 * abs(model_hz / equations_hz - 1)
+
+
+def worst_cold_start(runs):
+    """Worst cold start over runs {(n, start_ps): figures}, and its key. Every run must have raised the lock flag
+    with no re-search; the model's other checks are counted apart."""
+    if not runs:
+        raise ValueError("no cold-start runs")
+    for key, figs in runs.items():
+        if figs.get("researches", 1) or "cold_start_us" not in figs:
+            raise ValueError(f"the cold start at N = {key[0]}, start {key[1]:g} ps has no figure "
+                             f"({int(figs.get('researches', -1))} re-searches)")
+    key = max(runs, key=lambda k: runs[k]["cold_start_us"])
+    return runs[key]["cold_start_us"], key
+
+
+# RING
+def vco_lines(band, trim, vctrl_source, shaped=1):
+    """The ring with its bias at fixed codes, vctrl driven by vctrl_source (a value or a PWL)."""
+    en = [1 if band >= k else 0 for k in range(1, 8)]
+    lines = [ps.header(), ps.OPTIONS, ps.netlist_includes(), "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vben ben 0 {vdd}",
+             "xbias ben vdd vss iref ib_ring ib_misc vmid vlo vhi bias", "Viref iref 0 0.35",
+             "Vmisc ib_misc 0 0.35", f"Vctrl vctrl 0 {vctrl_source}", f"Vshaped shaped 0 {{{shaped}*vdd}}"]
+    lines += [f"Ven{k + 1} en{k + 1} 0 {{{en[k]}*vdd}}" for k in range(7)]
+    lines += [f"Vtrim{k} trim{k} 0 {{{(trim >> k) & 1}*vdd}}" for k in range(3)]
+    lines += ["xvco vctrl vmid en1 en2 en3 en4 en5 en6 en7 shaped trim2 trim1 trim0 ib_ring ck ckb vdd vss vco",
+              "Cck ck 0 1f", "Cckb ckb 0 1f"]
+    return lines
+
+
+class Ring:
+    """Tuning runs of the ring at fixed codes: each level of vctrl held for a count of cycles, at 50 trap steps a
+    cycle, taken to the project's 2 ps step by the step error measured at one point."""
+
+    def __init__(self, d):
+        self.d, self.runs, self.c, self.cache = d, 0, None, {}
+
+    def run(self, band, trim, shaped, levels, f_est, step=None):
+        """(frequencies at the levels as run, the step used)."""
+        f_slow = SLOW_MARGIN * f_est
+        ramp = 20e-12
+        warm, hold = WARM_CYCLES / f_slow, (SETTLE_CYCLES + MEASURE_CYCLES) / f_slow + ramp
+        starts = [0.0] + [warm + k * hold for k in range(1, len(levels))]
+        ends = [warm + (k + 1) * hold for k in range(len(levels))]
+        windows = [(e - MEASURE_CYCLES / f_slow, e) for e in ends]
+        pwl = [f"0 {levels[0]}"]
+        for k in range(1, len(levels)):
+            pwl += [f"{starts[k]:.5e} {levels[k - 1]}", f"{starts[k] + ramp:.5e} {levels[k]}"]
+        h = step or min(STEP_LIMIT, SLOW_MARGIN / (STEPS_A_CYCLE * f_est))
+        name = f"ring_{band}_{trim}_{shaped}_{self.runs}"
+        self.runs += 1
+        while True:
+            lines = [f"* ring tuning: band {band} trim {trim} shaped {shaped}"]
+            lines += vco_lines(band, trim, f"PWL({' '.join(pwl)})", shaped) + vco_tune.start_ic("xvco")
+            lines += [".save v(ck)", ".control", "set wr_singlescale",
+                      f"tran {h:.4g} {ends[-1] + 10e-12:.5e} 0 {h:.4g}", "wrdata ring.dat v(ck)", ".endc", ".end"]
+            try:
+                ps.run("\n".join(lines) + "\n", self.d, name)
+                break
+            except ps.SimError as e:
+                if h <= ps.TMAX or "timestep too small" not in str(e).lower():
+                    raise
+                print(f"# {name}: lost its step at {h * 1e12:.2f} ps, run again at {ps.TMAX * 1e12:g} ps")
+                h = ps.TMAX
+        data = np.loadtxt(self.d / "ring.dat")
+        edges = ps.crossings(data[:, 0], data[:, 1], ps.vdd() / 2)
+        try:
+            return level_freqs(edges, windows, MEASURE_CYCLES - 1), h
+        except ValueError as e:
+            raise ps.SimError(f"{name}: {e} (ring stopped, or far below {f_slow / 1e9:.3f} GHz)")
+
+    def calibrate(self, band, trim, f_est):
+        fine, _ = self.run(band, trim, 1, (vco_tune.V_MID,), f_est, step=ps.TMAX)
+        coarse, h = self.run(band, trim, 1, (vco_tune.V_MID,), f_est)
+        self.c = step_error(fine[0], coarse[0], ps.TMAX, h) if h > ps.TMAX else 0.0
+        self.cache[(band, trim, 1, (vco_tune.V_MID,))] = fine
+        return fine[0], coarse[0], h
+
+    def freqs(self, band, trim, shaped, levels, f_est):
+        key = (band, trim, shaped, tuple(levels))
+        if key not in self.cache:
+            fs, h = self.run(band, trim, shaped, levels, f_est)
+            self.cache[key] = [at_fine_step(f, h, self.c) for f in fs]
+        return self.cache[key]
 
 
 class TableTuner(vco_tune.Tuner):
@@ -51,6 +239,53 @@ class TableTuner(vco_tune.Tuner):
         return [self.curves[self.mode][band](v) for v in levels]
 
 
+RING_NODES = [f"{side}{k}" for k in range(1, 5) for side in "pn"]
+KICKS = 20            # kicks over 1.2 periods, one transient: the kicks' own phase shifts cannot leave a gap
+KICK_CYCLES = 4       # ring periods between kicks: the amplitude settles, the phase stays moved
+KICK_FC = 0.5         # fC a kick, about 2 % of a node's charge swing
+KICK_WARM = 8
+JITTER_STEPS = 200    # trap steps a cycle
+# The kick run integrates at reltol 1e-4: at the runner's 5e-3 the edges scatter by a few tenths of a ps, as much
+# as a kick's own shift.
+KICK_OPTIONS = ".option reltol=1e-4\n"
+
+
+def measure_ring_isf(d, band, trim, vctrl, period):
+    """Phase moved by a small charge kick into ring node p1 at KICKS phases of one period, in one transient, the
+    kicks placed on the period of the tuning curve. Returns the kicks' phases, the phase advance a coulomb (rad/C),
+    the period and the ring nodes' waveforms over one period."""
+    t_kick = [(KICK_WARM + k * KICK_CYCLES + 1.2 * k / KICKS) * period for k in range(KICKS)]
+    pwl = ["0 0"]
+    for t in t_kick:
+        pwl += [f"{t - 1e-12:.6e} 0", f"{t:.6e} {2 * KICK_FC * 1e-15 / 2e-12:.6e}", f"{t + 1e-12:.6e} 0"]
+    t_stop = t_kick[-1] + (KICK_CYCLES + 1) * period
+    step = period / JITTER_STEPS
+    lines = ["* ring impulse sensitivity: charge kicks into p1"] + vco_lines(band, trim, f"{vctrl:.5f}")
+    lines += [KICK_OPTIONS, f"Ikick 0 xvco.p1 PWL({' '.join(pwl)})"] + vco_tune.start_ic("xvco")
+    vecs = " ".join(f"v(xvco.{n})" for n in RING_NODES)
+    lines += [f".save {vecs}", ".control", "set wr_singlescale",
+              f"tran {step:.4g} {t_stop:.6e} 0 {step:.4g}", f"wrdata isf.dat {vecs}", ".endc", ".end"]
+    ps.run("\n".join(lines) + "\n", d, "isf")
+    data = np.loadtxt(d / "isf.dat")
+    t, p1 = data[:, 0], data[:, 1]
+    try:
+        phases, shifts, t_period = kick_response(t, p1, t_kick, ps.vdd())
+    except ValueError as e:
+        raise ps.SimError(f"ring kick run: {e}")
+    if abs(t_period / period - 1) > 0.02:
+        raise ps.SimError(f"ring kick run: period {t_period * 1e12:.2f} ps against {period * 1e12:.2f} ps "
+                          "from the tuning curve")
+    sens = 2 * math.pi * shifts / t_period / (KICK_FC * 1e-15)
+    rising = ps.crossings(t, p1, ps.vdd() / 2)
+    w0 = rising[-3]
+    sel = (t >= w0) & (t < w0 + t_period)
+    wave = {"x": ((t[sel] - w0) / t_period).tolist()}
+    for j, n in enumerate(RING_NODES):
+        wave[n] = data[sel, j + 1].tolist()
+    return phases, sens, t_period, wave
+
+
+# PUMP
 def pump_deck():
     """cp + bias at every pump code, up alone and down alone, into vcp swept over the control range."""
     lines = ["* pump currents against vcp, every code", ps.header(), ps.OPTIONS, ps.netlist_includes(),
@@ -86,6 +321,48 @@ def measure_pump(d):
     return up, dn
 
 
+def measure_pump_pulse(d, vlock, code):
+    """PFD, pump and bias on transistors into the filter at the lock voltage (the cp_pulse deck): the mean gain
+    from the net charge per reference cycle at skews -100 and +100 ps, and the charges at -100, 0 and +100 ps."""
+    cp_pulse.PUMP, cp_pulse.SKEWS_PS, cp_pulse.SETTLE, cp_pulse.HOLD = code, list(PULSE_SKEWS_PS), 0, PULSE_HOLD
+    (d / "charge.dat").unlink(missing_ok=True)
+    ps.run(cp_pulse.deck(ps.netlist_includes(), ps.header(), vlock, cp_pulse.c1_node()), d, "pump_pulse")
+    data = cp_pulse.load_columns(d / "charge.dat", 2)
+    refs, _ = cp_pulse.edges()
+    read = [refs[k * PULSE_HOLD + PULSE_HOLD - 1] - cp_pulse.WINDOW_LEAD for k in range(len(PULSE_SKEWS_PS))]
+    charges = cp_pulse.cycle_charges(data[:, 0], data[:, 1], read, cp_pulse.TREF)
+    return pulse_gain([PULSE_SKEWS_PS[0] * 1e-12, PULSE_SKEWS_PS[-1] * 1e-12], [charges[0], charges[-1]]), charges
+
+
+def measure_divider_latency(d, n=16):
+    """The transistor divider on a clock at N x 250 MHz, released between two clock edges: the mean delay from the
+    clock edge before each fb edge to it. Deck as in the divider bench: its options, supply ramp and step, because
+    the runner's options lost the step in the prescaler at ff ('trouble with node xdiv.xpresc.a1')."""
+    vdd, f = ps.vdd(), n * FREF
+    pts, mids, _, t_end = divider_bench.clock([(f, 8 + 2 * n)], vdd)
+    t_rst = mids[4] + 0.5 / f
+    step = 1 / f / divider_bench.STEPS
+    pins = dict(zip(["p3", "p2", "p1", "p0"], [(n // 2 >> k) & 1 for k in (3, 2, 1, 0)]), s=n % 2)
+    deck = "\n".join([f"* divider latency at N = {n}", ps.header(), divider_bench.OPTIONS, ps.netlist_includes(),
+                      f"Vdd vdd 0 PWL(0 0 50p {vdd})", "Vss vss 0 0", "Vck ck 0 PWL"]
+                     + [f"+ {a:.6e} {b:.4f}" for a, b in pts]
+                     + [f"Vrst rst 0 PWL(0 {vdd} {t_rst - 10e-12:.6e} {vdd} {t_rst + 10e-12:.6e} 0)"]
+                     + [f"V{k} {k} 0 PWL(0 0 50p {b * vdd})" for k, b in pins.items()]
+                     + ["xdiv ck p3 p2 p1 p0 s rst fb pout vdd vss divider", "Cfc pout 0 0.5f",
+                        ".save v(fb)", ".control", "set wr_singlescale", f"tran {step:.4e} {t_end:.6e} 0 {step:.4e}",
+                        "wrdata divider.dat v(fb)", ".endc", ".end"]) + "\n"
+    ps.run(deck, d, "divider")
+    data = np.loadtxt(d / "divider.dat")
+    fb = ps.crossings(data[:, 0], data[:, 1], vdd / 2)
+    fb = fb[fb > t_rst]
+    if len(fb) < 2:
+        raise ps.SimError(f"divider latency run: {len(fb)} fb edges after the release, 2 expected")
+    counts = [sum(1 for x in mids if a <= x < b) for a, b in zip(fb[:-1], fb[1:])]
+    if counts != [n] * len(counts):
+        raise ps.SimError(f"divider latency run: {counts} clock edges between fb edges, {n} expected")
+    return float(np.mean(lm.divider_latency(np.array(mids), fb)))
+
+
 def measure_pump_noise(d, code, vlock):
     """Output current noise of cp + bias with up and down both on (the reset overlap of the locked loop), A^2/Hz."""
     bits = " ".join("hi" if (code >> k) & 1 else "lo" for k in (2, 1, 0))
@@ -105,96 +382,6 @@ def measure_pump_noise(d, code, vlock):
     return [r[0] for r in rows], [r[1] ** 2 for r in rows]
 
 
-def vco_lines(band, trim, vctrl, shaped=1):
-    """The ring with its bias at fixed codes and a fixed control voltage, as the tuning runs hold it."""
-    en = [1 if band >= k else 0 for k in range(1, 8)]
-    lines = [ps.header(), ps.OPTIONS, ps.netlist_includes(), "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vben ben 0 {vdd}",
-             "xbias ben vdd vss iref ib_ring ib_misc vmid vlo vhi bias", "Viref iref 0 0.35",
-             "Vmisc ib_misc 0 0.35", f"Vctrl vctrl 0 {vctrl:.5f}", f"Vshaped shaped 0 {{{shaped}*vdd}}"]
-    lines += [f"Ven{k + 1} en{k + 1} 0 {{{en[k]}*vdd}}" for k in range(7)]
-    lines += [f"Vtrim{k} trim{k} 0 {{{(trim >> k) & 1}*vdd}}" for k in range(3)]
-    lines += ["xvco vctrl vmid en1 en2 en3 en4 en5 en6 en7 shaped trim2 trim1 trim0 ib_ring ck ckb vdd vss vco",
-              "Cck ck 0 1f", "Cckb ckb 0 1f"]
-    return lines
-
-
-RING_NODES = [f"{side}{k}" for k in range(1, 5) for side in "pn"]
-KICKS = 24            # kicks over 1.2 periods, one transient: the kicks' own phase shifts cannot leave a gap
-KICK_CYCLES = 4       # ring periods between kicks: the amplitude settles, the phase stays moved
-KICK_FC = 0.5         # fC a kick, about 2 % of a node's charge swing
-# The kick run integrates at reltol 1e-4: at the runner's 5e-3 the edges scatter by a few tenths of a ps, as much
-# as a kick's own shift.
-KICK_OPTIONS = ".option reltol=1e-4\n"
-WARM_CYCLES = 12
-
-
-def ring_period(d, band, trim, vctrl, f0):
-    """The ring's period at a fixed control voltage, from the edges of its last 8 of WARM_CYCLES + 8 cycles."""
-    lines = ["* ring period at a fixed control voltage"] + vco_lines(band, trim, vctrl) + vco_tune.start_ic("xvco")
-    lines += [".save v(xvco.p1)", ".control", "set wr_singlescale",
-              f"tran 1p {(WARM_CYCLES + 8) / f0:.6e} 0 1p", "wrdata period.dat v(xvco.p1)", ".endc", ".end"]
-    ps.run("\n".join(lines) + "\n", d, "period")
-    data = np.loadtxt(d / "period.dat")
-    edges = ps.crossings(data[:, 0], data[:, 1], ps.vdd() / 2)
-    edges = edges[edges > (WARM_CYCLES - 1) / f0]
-    if len(edges) < 6:
-        raise ps.SimError(f"ring period run: {len(edges)} edges after the warm-up")
-    return (edges[-1] - edges[0]) / (len(edges) - 1)
-
-
-def measure_ring_isf(d, band, trim, vctrl, f0):
-    """Phase moved by a small charge kick into ring node p1 at KICKS phases of one period, in one transient.
-    Returns the phase of each kick as a share of the period after p1's rising crossing, the phase advance a
-    coulomb (rad/C), the period, and the ring nodes' waveforms over one period."""
-    period = ring_period(d, band, trim, vctrl, f0)
-    t_kick = [(WARM_CYCLES + k * KICK_CYCLES + 1.2 * k / KICKS) * period for k in range(KICKS)]
-    pwl = ["0 0"]
-    for t in t_kick:
-        pwl += [f"{t - 1e-12:.6e} 0", f"{t:.6e} {2 * KICK_FC * 1e-15 / 2e-12:.6e}", f"{t + 1e-12:.6e} 0"]
-    t_stop = t_kick[-1] + (KICK_CYCLES + 1) * period
-    lines = ["* ring impulse sensitivity: charge kicks into p1"] + vco_lines(band, trim, vctrl)
-    lines += [KICK_OPTIONS, f"Ikick 0 xvco.p1 PWL({' '.join(pwl)})"] + vco_tune.start_ic("xvco")
-    vecs = " ".join(f"v(xvco.{n})" for n in RING_NODES)
-    lines += [f".save {vecs}", ".control", "set wr_singlescale",
-              f"tran 1p {t_stop:.6e} 0 1p", f"wrdata isf.dat {vecs}", ".endc", ".end"]
-    ps.run("\n".join(lines) + "\n", d, "isf")
-    data = np.loadtxt(d / "isf.dat")
-    t, p1 = data[:, 0], data[:, 1]
-    # rising crossings with hysteresis (p1 must have fallen below vdd/5 since the last one): a kick just as p1
-    # falls through mid-rail can add a brief extra crossing
-    rising = []
-    for e in ps.crossings(t, p1, ps.vdd() / 2):
-        if not rising or np.min(p1[(t > rising[-1]) & (t < e)]) < ps.vdd() / 5:
-            rising.append(e)
-    rising = np.array(rising)
-    # each kick's shift from the three periods after it against the two before it, so that the ring's slow drift
-    # over the run (about 0.2 % of its period at tt) does not enter
-    phases, shifts = [], []
-    for tk in t_kick:
-        j = int(np.searchsorted(rising, tk)) - 1
-        if j < 2 or j + 3 >= len(rising):
-            raise ps.SimError("ring kick run: a kick without two periods before it and three after")
-        base = (rising[j] - rising[j - 2]) / 2
-        after = np.diff(rising[j:j + 4])
-        if np.any(np.abs(after / base - 1) > 0.2):
-            raise ps.SimError(f"ring kick run: the periods after the kick at {tk * 1e9:.4f} ns are not near {base * 1e12:.2f} ps")
-        # a kick within 3 % of a period of p1's rising crossing moves the edge the phase is read from: left out
-        if min(tk - rising[j], rising[j + 1] - tk) < 0.03 * base:
-            continue
-        phases.append((tk - rising[j]) / base)
-        shifts.append(3 * base - (rising[j + 3] - rising[j]))
-    t_period = float(np.median(np.diff(rising)))
-    if abs(t_period / period - 1) > 0.02:
-        raise ps.SimError(f"ring kick run: period {t_period * 1e12:.2f} ps against {period * 1e12:.2f} ps before it")
-    sens = 2 * math.pi * np.array(shifts) / t_period / (KICK_FC * 1e-15)
-    w0 = rising[-3]
-    sel = (t >= w0) & (t < w0 + t_period)
-    wave = {"x": ((t[sel] - w0) / t_period).tolist()}
-    for j, n in enumerate(RING_NODES):
-        wave[n] = data[sel, j + 1].tolist()
-    return np.array(phases), sens, t_period, wave
-
-
 def measure_ring_noise(d, band, trim, vctrl, wave, points=8):
     """Noise current into p1 (A^2/Hz against f) with the eight ring nodes held at the waveform's values at
     `points` phases of the cycle (.noise at the cycle's bias points)."""
@@ -203,7 +390,7 @@ def measure_ring_noise(d, band, trim, vctrl, wave, points=8):
     for j in range(points):
         xi = j / points
         k = int(np.argmin(np.abs(x - xi)))
-        lines = [f"* ring noise at phase {xi:.3f}"] + vco_lines(band, trim, vctrl)
+        lines = [f"* ring noise at phase {xi:.3f}"] + vco_lines(band, trim, f"{vctrl:.5f}")
         for n in RING_NODES:
             v = wave[n][k]
             if n == "p1":
@@ -220,37 +407,48 @@ def measure_ring_noise(d, band, trim, vctrl, wave, points=8):
 
 
 def measure_port(d):
-    """Port capacitance of the bank on vctrl at 0.35 V, every band and mode, averaged over the ring's swing."""
-    cases = [(band, mode) for band in range(8) for mode in (1, 0)]
+    """Port capacitance of the bank on vctrl at 0.35 V, averaged over the ring's swing: every band shaped, and
+    bands 0 and 7 in fallback, where the branches that are in sit on vfix and the bands between are taken on the
+    straight line between them (26.3 fF at every band at tt, design run)."""
+    cases = [(band, 1) for band in range(8)] + [(0, 0), (7, 0)]
     caps = vco_port.port_caps(None, d, cases=cases, vctrls=[0.35])
-    return {mode: {band: caps[(band, mode, 0.35)] for band in range(8)} for mode in (1, 0)}
+    ends = caps[(0, 0, 0.35)], caps[(7, 0, 0.35)]
+    return {1: {band: caps[(band, 1, 0.35)] for band in range(8)},
+            0: {band: ends[0] + (ends[1] - ends[0]) * band / 7 for band in range(8)}}
+
+
+# LOOP AT EVERY N
+def lock_bands(curves, trim, mode):
+    """The band the sequencer's rule picks for each N and the vctrl at which that band gives N x 250 MHz."""
+    rows = {}
+    tuner = TableTuner(curves, trim, mode)
+    for n in NS:
+        try:
+            band, _ = tuner.band_for(n * FREF)
+            rows[n] = {"band": band, "vctrl": curves[mode][band].solve(n * FREF)}
+        except (ps.SimError, ValueError) as e:
+            rows[n] = {"error": str(e)}
+    return rows
 
 
 # The model's pump gives its charge at the PFD's edges and R1-C2 (3.3 ns) spreads it over about a reference period,
 # so the sampled loop's closed-loop gain follows G(s) without the exp(-s Tref/2) that the phase margin rows carry as
 # margin: the -3 dB frequency the model's phase step must match is taken without it (synthetic design run, 8 MHz
 # loop: 12.26 MHz in the model, 12.11 MHz without the delay, 13.83 MHz with it).
-def lock_points(curves, trim, mode, up, dn, cport, corner):
-    rows = {}
-    tuner = TableTuner(curves, trim, mode)
-    for n in NS:
-        f = n * FREF
-        try:
-            band, _ = tuner.band_for(f)
-            curve = curves[mode][band]
-            v = curve.solve(f)
-        except (ps.SimError, ValueError) as e:
-            rows[n] = {"error": str(e)}
+def loop_figures(rows, curves, mode, up, dn, cport, corner, latency):
+    for n, r in rows.items():
+        if "error" in r:
             continue
-        kvco = curve.slope(v)
+        band, v = r["band"], r["vctrl"]
+        kvco = curves[mode][band].slope(v)
         pump = n - 10
         icp = (up[pump](v) + dn[pump](v)) / 2
         lp = loop.Loop(icp, kvco, n, loop.Filter.at_corner(corner["rspread"], corner["cspread"],
-                                                           cport[mode][band] + corner["cwire"]))
+                                                           cport[mode][band] + corner["cwire"]), latency=latency)
         bw, pm = loop.bandwidth_margin(lp)
-        rows[n] = {"loop": lp, "band": band, "vctrl": v, "kvco": kvco, "icp": icp, "mismatch": up[pump](v) / dn[pump](v) - 1,
-                   "cport": cport[mode][band], "bw": bw, "pm": pm,
-                   "f3db": loop.closed_loop_3db(dataclasses.replace(lp, sampling_delay=False))}
+        r.update({"loop": lp, "kvco": kvco, "icp": icp, "mismatch": up[pump](v) / dn[pump](v) - 1,
+                  "cport": cport[mode][band], "bw": bw, "pm": pm,
+                  "f3db": loop.closed_loop_3db(dataclasses.replace(lp, sampling_delay=False))})
     return rows
 
 
@@ -277,64 +475,110 @@ def report(rows, prefix):
     return missing
 
 
-def main():
-    name = ps.corner_name()
+def corner_params(name):
     corner = dict(ps.corners()[name]["params"])
     for key in corner:
         env = f"SIGNOFF_{key.upper()}"
         if env in os.environ:
             corner[key] = float(os.environ[env])
+    return corner
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    name = ps.corner_name()
+    corner = corner_params(name)
     d = ps.workdir("model")
-    header, inc = ps.header(), ps.netlist_includes()
+    problems = []
     print(f"# model bench, corner {name}: rspread {corner['rspread']}, cspread {corner['cspread']}")
 
-    # trim by the logic's rule, then every band's tuning curve in both modes
-    tune = vco_tune.Tuner(d, header, inc, ps.vdd())
-    trim = tune.trim_rule()
-    trim_runs = {key[1]: f[0] for key, f in tune.cache.items() if key[0] == 4 and key[2] == (vco_tune.V_MID,)}
+    # TRIM: the logic's rule on band 4 at vmid, after the step error is taken at code 4
+    ring = Ring(d)
+    fine, coarse, h = ring.calibrate(4, 4, vco_tune.F_TRIM)
+    print(f"# step error: band 4, trim 4, vmid: {fine / 1e9:.5f} GHz at {ps.TMAX * 1e12:g} ps, "
+          f"{coarse / 1e9:.5f} GHz at {h * 1e12:.2f} ps")
+    print(f"ring_step_error_pct = {100 * (fine / coarse - 1):.3f}")
+    trim = vco_tune.trim_code(lambda code: vco_tune.count(ring.freqs(4, code, 1, (vco_tune.V_MID,),
+                                                                     vco_tune.F_TRIM)[0]))
+    trim_runs = {key[1]: f[0] for key, f in ring.cache.items() if key[0] == 4 and key[3] == (vco_tune.V_MID,)}
     print(f"trim_code = {trim}")
     print(f"trim_step_pct = {100 * fit.trim_step(trim_runs):.2f}")
-    curves = {mode: {} for mode in LEVELS}
-    for mode, levels in LEVELS.items():
+
+    # TUNING CURVES: every band, shaped over the accept window, fallback at its ends and vmid
+    curves = {1: {}, 0: {}}
+    f_est = ring.freqs(4, trim, 1, (vco_tune.V_MID,), vco_tune.F_TRIM)[0] * BAND0_RATIO
+    for band in range(8):
+        fs = ring.freqs(band, trim, 1, LEVELS[1], f_est)
+        curves[1][band] = fit.Curve(LEVELS[1], fs)
+        f_est = curves[1][band](vco_tune.V_MID) * BAND_RATIO
+    for band in range(8):
+        fs = ring.freqs(band, trim, 0, LEVELS[0], curves[1][band](vco_tune.V_MID))
+        curves[0][band] = fit.Curve(LEVELS[0], fs)
+    for mode in (1, 0):
         for band in range(8):
-            fs = tune.freqs(band, trim, list(levels), mode)
-            curves[mode][band] = fit.Curve(levels, fs)
-            label = "shaped" if mode else "fallback"
-            print(f"# {label} band {band}: " + " ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in zip(levels, fs)))
+            c = curves[mode][band]
+            print(f"# {'shaped' if mode else 'fallback'} band {band}: "
+                  + " ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in zip(c.v, c.f)))
     print(f"tuning_cpu_min = {cpu_min():.2f}")
 
+    # LOCK POINTS
+    shaped = lock_bands(curves, trim, 1)
+    fallback = lock_bands(curves, trim, 0)
+
+    # PUMP: DC shape against vcp, scaled to the mean charge per cycle at N = 16's lock voltage. The two sides'
+    # difference in charge per cycle is the cp_pulse bench's balance row and is left out of the model: with it in,
+    # the model's gain in lock is that of the side its offset puts it on, not the mean the loop equations take.
     up, dn = measure_pump(d)
+    v_pulse = shaped[16]["vctrl"] if "vctrl" in shaped.get(16, {}) else vco_tune.V_MID
+    gain, charges = measure_pump_pulse(d, v_pulse, PULSE_CODE)
+    k = 2 * gain / (up[PULSE_CODE](v_pulse) + dn[PULSE_CODE](v_pulse))
+    print("# pump charge per cycle at skew -100 / 0 / +100 ps: "
+          + " / ".join(f"{q * 1e15:.2f}" for q in charges) + f" fC, code {PULSE_CODE}, vctrl {v_pulse:.4f} V")
+    print(f"pump_pulse_gain_ua = {gain * 1e6:.1f}")
+    print(f"pump_pulse_to_dc = {k:.4f}")
+    print(f"pump_pulse_zero_skew_fc = {charges[1] * 1e15:.2f}")
     for c in range(8):
-        print(f"# pump {c}: up {up[c](0.35) * 1e6:.1f} uA, down {dn[c](0.35) * 1e6:.1f} uA at 0.35 V")
+        print(f"# pump {c}: up {up[c](0.35) * 1e6:.1f} uA, down {dn[c](0.35) * 1e6:.1f} uA DC at 0.35 V")
+    up = {c: up[c].scaled(k) for c in up}
+    dn = {c: dn[c].scaled(k) for c in dn}
+
+    # VCO PORT AND DIVIDER
     cport = measure_port(d)
     for mode in (1, 0):
         print(f"# port {'shaped' if mode else 'fallback'}: "
               + " ".join(f"b{b} {cport[mode][b] * 1e15:.1f}" for b in range(8)) + " fF")
+    latency = measure_divider_latency(d)
+    print(f"divider_latency_ps = {latency * 1e12:.1f}")
 
-    shaped = lock_points(curves, trim, 1, up, dn, cport, corner)
-    fallback = lock_points(curves, trim, 0, up, dn, cport, corner)
+    loop_figures(shaped, curves, 1, up, dn, cport, corner, latency)
+    loop_figures(fallback, curves, 0, up, dn, cport, corner, latency)
     missing = report(shaped, "")
     report(fallback, "fallback_")
+    if missing:
+        problems.append(f"{missing} of N = 10 to 16 have no lock point in shaped mode, so no bandwidth or margin "
+                        "covers every N")
 
     params = {"corner": name, "r1": 830 * corner["rspread"], "c1": 120e-12 * corner["cspread"],
               "c2": 4e-12 * corner["cspread"] + corner["cwire"], "r3": 1.1e3 * corner["rspread"],
               "c3": 0.8e-12 * corner["cspread"] + corner["cwire"], "trim_fit": trim,
               "trim_step": fit.trim_step(trim_runs), "t_reset": T_RESET, "window": WINDOW, "r_preset": R_PRESET,
-              "v_mid": vco_tune.V_MID, "v_lo": vco_tune.V_LO, "v_hi": vco_tune.V_HI, "curves": curves,
-              "cport": cport, "i_up": up, "i_dn": dn,
+              "div_latency": latency, "v_mid": vco_tune.V_MID, "v_lo": vco_tune.V_LO, "v_hi": vco_tune.V_HI,
+              "curves": curves, "cport": cport, "i_up": up, "i_dn": dn,
               "lock": {n: r for n, r in shaped.items() if "error" not in r}}
-    (d / "pleat_model_params.svh").write_text(fit.sv_params(params))
+    params_file = d / "pleat_model_params.svh"
+    params_file.write_text(fit.sv_params(params))
+    print(f"# model parameters: {params_file}")
 
-    # jitter at 4.0 GHz: the pump's noise in lock weighted by its duty (both sides on for the reset pulse), and the
+    # JITTER at 4.0 GHz: the pump's noise in lock weighted by its duty (both sides on for the reset pulse), and the
     # ring from its sensitivity to charge and its device noise across the cycle, at N = 16's lock point
     if 16 in params["lock"]:
         row = params["lock"][16]
         lp = row["loop"]
         temp = float(os.environ.get("SIGNOFF_TEMP") or ps.corners()[name]["temp"])
         nf, npsd = measure_pump_noise(d, 6, row["vctrl"])
-        duty = T_RESET * FREF
-        pump_psd = [x * duty for x in npsd]
-        phases, sens, period, wave = measure_ring_isf(d, row["band"], trim, row["vctrl"], 16 * FREF)
+        pump_psd = [x * T_RESET * FREF for x in npsd]
+        period = 1 / curves[1][row["band"]](row["vctrl"])
+        phases, sens, period, wave = measure_ring_isf(d, row["band"], trim, row["vctrl"], period)
         print(f"ring_kick_period_ps = {period * 1e12:.3f}")
         print("# ring sensitivity, rad/fC at phase: " + " ".join(f"{x:.3f} {s * 1e-15:.4f}" for x, s in
                                                                   sorted(zip(phases, sens))))
@@ -348,49 +592,92 @@ def main():
         for key, value in terms.items():
             print(f"jitter_{key}_ps = {value:.4f}")
         print(f"jitter_ps = {total:.4f}")
-        print("# jitter_ps: ring, pump and bias, filter resistors and the stated reference floor; the divider and the "
-              "PFD are not in it")
+        print("# jitter_ps: an estimate from .noise and the ring's impulse sensitivity (ring, pump and bias, filter "
+              "resistors, the stated reference floor); the divider and the PFD are not in it")
         (d / "lock.json").write_text(json.dumps({
-            "corner": name, "n": 16, "icp": lp.icp, "kvco": lp.kvco, "temp_c": temp,
+            "corner": name, "n": 16, "icp": lp.icp, "kvco": lp.kvco, "temp_c": temp, "latency": lp.latency,
             "filter": dataclasses.asdict(lp.filt), "pump_noise_f": nf, "pump_noise_a2_hz": pump_psd,
             "ring_f": f.tolist(), "ring_rad2_hz": vco.tolist()}, indent=1))
-    print(f"# model parameters: {d / 'pleat_model_params.svh'}")
+    else:
+        problems.append("N = 16 has no lock point, so there is no jitter figure")
 
-    # cold start and relock: the logic closed around the model at every N (Icarus)
-    cold, relock, checks = {}, {}, 0
-    for n in sorted(params["lock"]):
+    # MODEL AGAINST ITS LOOP EQUATIONS: a 20 ps reference step at every N (Verilator)
+    f3db_errors = {}
+    if params["lock"]:
         try:
-            figs, asserts = sim.cold_start(d / "pleat_model_params.svh", d / "cold", n)
-        except sim.ModelSimError as e:
-            raise ps.SimError(str(e))
-        for line in asserts:
-            print(f"# N = {n}: {line}")
-        bad = int(figs["failures"]) + int(figs.get("researches", 0))
-        checks += bad
-        if bad:
-            print(f"# N = {n}: {int(figs['failures'])} failed checks, {int(figs.get('researches', 0))} re-searches: "
-                  "no cold start or relock figure")
-            continue
-        if "cold_start_us" in figs:
-            cold[n] = figs["cold_start_us"]
-            print(f"n{n}_cold_start_us = {cold[n]:.4f}")
-        if "relock_us" in figs:
-            relock[n] = figs["relock_us"]
-            print(f"n{n}_relock_us = {relock[n]:.4f}")
-    print(f"model_check_failures = {checks}")
-    if len(cold) == len(params["lock"]) == len(NS):
-        print(f"cold_start_us = {max(cold.values()):.4f}")
-    if len(relock) == len(params["lock"]) == len(NS):
+            sim.build("verilator", params_file, d / "step")
+            for n in sorted(params["lock"]):
+                _, figs, asserts = sim.run("verilator", d / "step", n=n, step_ps=20, step_cycle=150, cycles=500)
+                for line in asserts:
+                    print(f"# step N = {n}: {line}")
+                f3db_errors[n] = f3db_error_pct(figs["step_f3db_mhz"], figs["loop_f3db_mhz"])
+                print(f"n{n}_step_f3db_mhz = {figs['step_f3db_mhz']:.3f}")
+                print(f"n{n}_loop_f3db_mhz = {figs['loop_f3db_mhz']:.3f}")
+        except (sim.ModelSimError, KeyError) as e:
+            problems.append(f"the model's phase step did not run: {e}")
+    if f3db_errors:
+        worst = max(f3db_errors, key=f3db_errors.get)
+        print(f"f3db_error_pct = {f3db_errors[worst]:.2f}")
+        print(f"# f3db_error_pct: worst at N = {worst}; the model's -3 dB frequency must be within "
+              f"{F3DB_TOLERANCE_PCT:g} % of the loop equations'")
+        if f3db_errors[worst] > F3DB_TOLERANCE_PCT:
+            problems.append(f"the model's -3 dB frequency at N = {worst} is {f3db_errors[worst]:.1f} % off the loop "
+                            "equations', so its cold start and relock are not trusted")
+
+    # COLD START over N and start phase, RELOCK after a 2 us loss at N = 10 and 16 (the logic around the model)
+    runs, relock, notes = {}, {}, {}
+    for n in sorted(params["lock"]):
+        for start in START_PHASES_PS:
+            with_relock = n in RELOCK_NS and start == START_PHASES_PS[0]
+            try:
+                figs, asserts = sim.cold_start(params_file, d / "cold", n, start_ps=start, relock=int(with_relock))
+            except sim.ModelSimError as e:
+                figs, asserts = {"failures": 1}, [str(e)]
+            for line in asserts[:2]:
+                print(f"# cold N = {n}, start {start:g} ps: {line}")
+            if len(asserts) > 2:
+                print(f"# cold N = {n}, start {start:g} ps: {len(asserts) - 2} more assertion lines in its log")
+            runs[(n, start)] = figs
+            notes[(n, start)] = asserts
+            if "cold_start_us" in figs:
+                print(f"# cold N = {n}, start {start:g} ps: {figs['cold_start_us']:.4f} us, "
+                      f"{int(figs.get('researches', -1))} re-searches, {int(figs.get('failures', -1))} failed checks")
+            if with_relock and "relock_us" in figs:
+                relock[n] = figs["relock_us"]
+                print(f"n{n}_relock_us = {relock[n]:.4f}")
+    bad = [k for k, f in runs.items() if f.get("researches", 1) or "cold_start_us" not in f]
+    why = {k: next((ln for ln in notes[k] if ln.startswith("ASSERT")), f"{int(runs[k].get('researches', 0))} re-searches")
+           for k in bad}
+    flagged = [k for k, f in runs.items() if k not in bad and f.get("failures", 0)]
+    print(f"cold_runs = {len(runs)}")
+    print(f"cold_runs_unlocked = {len(bad)}")
+    print(f"cold_runs_failed_checks = {len(flagged)}")
+    if flagged:
+        print("# cold runs that locked with failed checks of the model (see their lines above): "
+              + ", ".join(f"N = {k[0]} start {k[1]:g} ps" for k in flagged))
+    if len(params["lock"]) == len(NS) and not bad:
+        worst_us, (n, start) = worst_cold_start(runs)
+        print(f"cold_start_us = {worst_us:.4f}")
+        print(f"# cold_start_us: worst at N = {n}, start {start:g} ps, over N = 10 to 16 and starts "
+              + ", ".join(f"{x:g}" for x in START_PHASES_PS) + " ps")
+    else:
+        problems.append("no cold-start figure: " + ("N without a lock point" if not bad else
+                        "; ".join(f"N = {k[0]} start {k[1]:g} ps: {why[k]}" for k in bad)))
+    if sorted(relock) == sorted(RELOCK_NS):
         print(f"relock_us = {max(relock.values()):.4f}")
+    else:
+        problems.append("no relock figure at N = " + ", ".join(str(n) for n in RELOCK_NS if n not in relock))
     print(f"cpu_min = {cpu_min():.2f}")
-    if missing:
-        print(f"model: {missing} of the N = 10 to 16 have no lock point in shaped mode", file=sys.stderr)
+    for text in problems:
+        print(f"model: {text}", file=sys.stderr)
+    if problems:
         sys.exit(1)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ps.SimError, ValueError) as e:
+    except (ps.SimError, ValueError, cp_pulse.BenchError) as e:
         print(f"model: FAILED: {e}", file=sys.stderr)
+        print(f"cpu_min = {cpu_min():.2f}")
         sys.exit(1)

@@ -114,6 +114,8 @@ def loop(icp, kvco, n, cport, rs=1.0, cs=1.0, tref=4e-9):
         return icp * z * kvco / (s * n) * cmath.exp(-s * tref / 2)
 
     lo, hi = 2 * math.pi * 1e4, 2 * math.pi * 1e10
+    if not abs(g(lo)) > 1 > abs(g(hi)):
+        raise ValueError(f"loop: |G| does not fall through 1 between 10 kHz and 10 GHz (Icp {icp:g} A, KVCO {kvco:g} Hz/V)")
     for _ in range(200):  # |G| falls through 1 once: bisection on log w
         mid = math.sqrt(lo * hi)
         lo, hi = (mid, hi) if abs(g(mid)) > 1 else (lo, mid)

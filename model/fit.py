@@ -69,7 +69,7 @@ def sv_params(p):
            "// A SystemVerilog include, read inside pleat_analog_model by `include at compile time.",
            f"grid_points = {GRID_POINTS};"]
     for key in ("r1", "c1", "c2", "r3", "c3", "trim_fit", "trim_step", "t_reset", "window", "r_preset",
-                "v_mid", "v_lo", "v_hi"):
+                "div_latency", "v_mid", "v_lo", "v_hi"):
         out.append(f"{key} = {p[key]:.9g};")
     for mode in (0, 1):
         for band in range(8):
@@ -97,3 +97,6 @@ class Table:
 
     def __call__(self, x):
         return float(np.interp(x, self.v, self.y))
+
+    def scaled(self, k):
+        return Table(self.v, self.y * k)

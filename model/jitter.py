@@ -95,7 +95,7 @@ def main():
     try:
         data = json.loads(open(sys.argv[1]).read())
         fl = data["filter"]
-        lp = loop.Loop(data["icp"], data["kvco"], data["n"], loop.Filter(**fl))
+        lp = loop.Loop(data["icp"], data["kvco"], data["n"], loop.Filter(**fl), latency=data["latency"])
         fs, psd = np.array(data["pump_noise_f"]), np.array(data["pump_noise_a2_hz"])
         temp = data["temp_c"]
         rf, rpsd = np.array(data["ring_f"]), np.array(data["ring_rad2_hz"])

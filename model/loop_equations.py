@@ -40,12 +40,13 @@ class Loop:
     filt: Filter = Filter()
     tref: float = TREF
     sampling_delay: bool = True     # the PFD samples once a cycle: phase of exp(-s Tref/2)
+    latency: float = 0.0            # divider, VCO edge to fb edge, s
 
     def open_loop(self, s):
-        """G(s) = (Icp / 2 pi) Z(s) (2 pi KVCO / s) / N, times the sampling delay."""
+        """G(s) = (Icp / 2 pi) Z(s) (2 pi KVCO / s) / N, times the sampling delay and the divider's latency."""
         kpd = self.icp / (2 * math.pi)
         kv = 2 * math.pi * self.kvco / s
-        delay = cmath.exp(-s * self.tref / 2) if self.sampling_delay else 1.0
+        delay = cmath.exp(-s * (self.tref / 2 if self.sampling_delay else 0.0) - s * self.latency)
         return kpd * self.filt.impedance(s) * kv / self.n * delay
 
     def closed_loop(self, s):
@@ -57,7 +58,7 @@ class Loop:
         """Phase of G(jw) in degrees, unwrapped: the two integrators give -180, s Z(s) and the delay the rest."""
         s = 1j * w
         rest = math.degrees(cmath.phase(s * self.filt.impedance(s)))
-        delay = math.degrees(w * self.tref / 2) if self.sampling_delay else 0.0
+        delay = math.degrees(w * ((self.tref / 2 if self.sampling_delay else 0.0) + self.latency))
         return -180.0 + rest - delay
 
 

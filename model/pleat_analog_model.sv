@@ -37,6 +37,7 @@ module pleat_analog_model (
   int  grid_points;
   real r1, c1, c2, r3, c3, r_preset;
   real trim_fit, trim_step, t_reset, window;
+  real div_latency;                          // VCO edge to fb edge, s
   real v_mid, v_lo, v_hi;
   real cport [0:15];                         // mode * 8 + band, F
   real vco_hz [0:16*POINTS-1];               // (mode * 8 + band) * POINTS + k
@@ -124,7 +125,7 @@ module pleat_analog_model (
   initial begin
     v_c1 = 0.35; vcp = 0.35; vctrl = 0.35;
     q_pump = 0.0; t_pump = 0.0; error_ps = 0.0; errors_seen = 0;
-    ck = 0; fb = 0; pout = 0; up = 0; dn = 0;
+    ck = 0; fb <= 1'b0; pout = 0; up = 0; dn = 0;
     en_pll = 0; en_ref = 0; last_ref = -1e9;
     inwin = 0; side = 0; ref_ok = 0; fc_q = '0;
   end
@@ -160,12 +161,27 @@ module pleat_analog_model (
     ck = ~ck;
   end
 
-  // DIVIDER: N = 2P + S VCO cycles a fb period, P and S loaded at the terminal count. The prescaler output pout is
-  // VCO/2 while the divider is held in reset, else a pulse at the end of each prescaler cycle (S of 3, the rest of 2)
+  // START PHASE: a bench may hold the divider's first release after reset back by start_delay (ps), to sweep the
+  // phase error at the first loop close
+  real  start_delay = 0.0;
+  logic first_release = 1;
+  logic div_hold = 1;
+  always @(div_rst)
+    if (div_rst) div_hold = 1;
+    else begin
+      div_hold <= #(first_release ? start_delay : 0.0) 1'b0;
+      first_release = 0;
+    end
+
+  // DIVIDER: N = 2P + S VCO cycles a fb period, P and S loaded at the terminal count, fb div_latency after the VCO
+  // edge. The prescaler output pout is VCO/2 while the divider is held in reset, else a pulse at the end of each
+  // prescaler cycle (S of 3, the rest of 2)
   int count, n_div, s_div, pres_count, pres_len, swallowed;
-  always @(posedge ck or posedge div_rst) begin
-    if (div_rst) begin
-      count = 0; fb = 0; n_div = 2 * p + s; s_div = s;
+  logic fb_count = 0;                        // fb at the counter, before the latency
+  always @(fb_count) fb <= #(div_latency * 1e12) fb_count;
+  always @(posedge ck or posedge div_hold) begin
+    if (div_hold) begin
+      count = 0; fb_count = 0; n_div = 2 * p + s; s_div = s;
       swallowed = 0; pres_count = 0; pres_len = s ? 3 : 2;
       pout = ~pout;
     end else begin
@@ -179,10 +195,10 @@ module pleat_analog_model (
         pres_len = (swallowed < s_div) ? 3 : 2;
       end
       if (count == n_div) begin
-        count = 0; fb = 1; n_div = 2 * p + s; s_div = s;
+        count = 0; fb_count = 1; n_div = 2 * p + s; s_div = s;
         swallowed = 0; pres_count = 0; pres_len = s_div ? 3 : 2;
       end else if (count == n_div / 2) begin
-        fb = 0;
+        fb_count = 0;
       end
     end
   end

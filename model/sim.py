@@ -49,8 +49,9 @@ def build(tool, params, work, timeout=600):
     return work
 
 
-def cold_start(params, work, n, timeout=300):
-    """Cold start and relock of the logic closed around the model, in Verilator; the figures it printed."""
+def cold_start(params, work, n, timeout=300, **plusargs):
+    """Cold start (and relock, unless +relock=0) of the logic closed around the model, in Verilator; the figures
+    it printed and its assertion lines."""
     work = _stage(params, work)
     binary = work / "verilator_cold/tb_cold"
     if not binary.exists():
@@ -61,14 +62,16 @@ def cold_start(params, work, n, timeout=300):
         if p.returncode != 0:
             raise ModelSimError(f"verilator: the cold-start build failed, see {work}/build_cold.log")
     try:
-        p = subprocess.run([str(binary), f"+n={n}"], cwd=work, capture_output=True, text=True, timeout=timeout)
+        p = subprocess.run([str(binary), f"+n={n}"] + [f"+{k}={v}" for k, v in plusargs.items()], cwd=work,
+                           capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise ModelSimError(f"verilator: the cold start at N = {n} ran out of time")
-    (work / f"cold_{n}.log").write_text(p.stdout + p.stderr)
+    tag = "".join(f"_{k}{v}" for k, v in plusargs.items())
+    (work / f"cold_{n}{tag}.log").write_text(p.stdout + p.stderr)
     figures = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", p.stdout, re.M)}
     asserts = [ln for ln in p.stdout.splitlines() if ln.startswith("ASSERT")]
     if p.returncode != 0 or "failures" not in figures:
-        raise ModelSimError(f"verilator: the cold start at N = {n} did not finish, see {work}/cold_{n}.log")
+        raise ModelSimError(f"verilator: the cold start at N = {n} did not finish, see {work}/cold_{n}{tag}.log")
     return figures, asserts
 
 

@@ -4,8 +4,68 @@ consecutive in-window cycles completed."""
 import argparse
 import sys
 import tempfile
+from dataclasses import dataclass
+from pathlib import Path
 
+import fit
 import sim
+
+FREF = 250e6
+
+
+@dataclass
+class Fitted:
+    """One loop at one corner and N, as a bench measured it. Shaped mode; pump code N - 10."""
+    corner: str
+    n: int
+    band: int
+    trim: int
+    curve: list                 # [(vctrl V, f Hz)] of the band in use, three or more points, rising in vctrl
+    cport: float                # VCO tuning port, F
+    i_up: float                 # pump currents at the lock voltage, A
+    i_dn: float
+    t_reset: float              # PFD reset, both pump sides on, s
+    div_latency: float          # VCO edge to fb edge, s
+    filt: dict                  # lf leaf at the corner: r1, c1, c2, r3, c3 (ohm, F), wiring included
+    window: float = 80e-12      # lock window, s
+
+
+def params_text(f):
+    """The model's include (model/fit.py's sv_params) for a Fitted loop."""
+    curve = fit.Curve([v for v, _ in f.curve], [x for _, x in f.curve])
+    up, dn = fit.Table([0.0, 1.0], [f.i_up] * 2), fit.Table([0.0, 1.0], [f.i_dn] * 2)
+    vlock = curve.solve(f.n * FREF, lo=f.curve[0][0], hi=f.curve[-1][0])
+    # From loop close only the band in use, its port and pump code N - 10 enter: the other slots repeat them, and
+    # the preset values are never read because the preset stays off. The trim is held at the code fitted.
+    p = {"corner": f.corner, **f.filt, "trim_fit": f.trim, "trim_step": 0.0, "t_reset": f.t_reset,
+         "div_latency": f.div_latency, "window": f.window, "r_preset": 50.0, "v_mid": 0.35, "v_lo": 0.20, "v_hi": 0.50,
+         "curves": {mode: {b: curve for b in range(8)} for mode in (0, 1)},
+         "cport": {mode: {b: f.cport for b in range(8)} for mode in (0, 1)},
+         "i_up": {c: up for c in range(8)}, "i_dn": {c: dn for c in range(8)},
+         # lock_f3db is read only by a phase step after lock, which respond() does not make
+         "lock": {f.n: {"band": f.band, "vctrl": vlock, "f3db": 0.0}}}
+    return fit.sv_params(p)
+
+
+def respond(fitted, start_ps, cycles, work=None):
+    """The real-number model (pleat_analog_model.sv, in Icarus) from loop close at the N and codes of `fitted`.
+
+    The loop is closed with every filter node at the model's own lock voltage, so it starts at exactly N f_ref,
+    and the reference leads fb by start_ps (ps). Returns (errors, count_cycle): errors[k] is the phase error in ps
+    of the k-th phase comparison with the pump on (k = 0 is the start error; positive when the reference leads),
+    `cycles` of them; count_cycle is the 1-based cycle that completes 64 consecutive in-window cycles, or None.
+    work: build folder (a new temporary one by default). Raises sim.ModelSimError if the model does not run.
+    """
+    work = Path(work or tempfile.mkdtemp(prefix="pleat_step_"))
+    work.mkdir(parents=True, exist_ok=True)
+    params = work / sim.PARAMS_NAME
+    params.write_text(params_text(fitted))
+    sim.build("icarus", params, work)
+    errors, figures, _ = sim.run("icarus", work, n=fitted.n, start_ps=start_ps, cycles=cycles)
+    if len(errors) < cycles:
+        raise sim.ModelSimError(f"the model gave {len(errors)} phase errors, {cycles} asked for")
+    count = int(figures["lock_count_cycle"])
+    return errors[:cycles], (count if count > 0 else None)
 
 
 def main():

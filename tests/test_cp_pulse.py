@@ -43,6 +43,13 @@ def test_charge_on_uneven_timepoints_with_interpolated_ends():
     assert cp.cycle_charges(t, i, [0.5e-12], 7e-12)[0] == pytest.approx(expected, rel=1e-12)
 
 
+def test_charge_doubles_with_the_current():
+    t = np.linspace(0, 1e-9, 101)
+    one = cp.cycle_charges(t, 1e-3 * np.ones_like(t), [0.0], 1e-9)[0]
+    two = cp.cycle_charges(t, 2e-3 * np.ones_like(t), [0.0], 1e-9)[0]
+    assert (one, two) == (pytest.approx(1e-12), pytest.approx(2e-12))
+
+
 def test_charge_sign_follows_the_current():
     t = np.linspace(0, 1e-9, 101)
     assert cp.cycle_charges(t, -1e-3 * np.ones_like(t), [0.0], 1e-9)[0] == pytest.approx(-1e-12)
@@ -68,8 +75,8 @@ def test_static_offset_of_a_linear_charge(offset):
 
 def test_static_offset_is_read_linearly_between_sweep_points():
     q = pump(cp.SKEWS_PS, up=0.9, down=1.3, offset_ps=4.2)
-    # between 0 ps (-1.3 x 4.2 fC) and 10 ps (0.9 x 5.8 fC)
-    assert cp.zero_skew(cp.SKEWS_PS, q) == pytest.approx(10 * 5.46 / (5.46 + 5.22), abs=1e-9)
+    # between -10 ps (-1.3 x 14.2 fC) and +10 ps (0.9 x 5.8 fC)
+    assert cp.zero_skew(cp.SKEWS_PS, q) == pytest.approx(-10 + 20 * 18.46 / (18.46 + 5.22), abs=1e-9)
 
 
 def test_static_offset_is_not_halved_or_doubled():
@@ -84,9 +91,14 @@ def test_a_pump_of_the_wrong_sign_fails():
 
 
 def test_a_charge_that_changes_sign_twice_fails():
-    q = [-5, -3, 1, -1, 2, 4, 6]
+    q = [-5, 1, -1, 2, 4, 6]
     with pytest.raises(cp.BenchError):
         cp.zero_skew(cp.SKEWS_PS, q)
+
+
+def test_skews_out_of_order_fail():
+    with pytest.raises(cp.BenchError):
+        cp.zero_skew([-150, 10, -10, 100], [-5, 1, -1, 4])
 
 
 # SLOPES
@@ -99,6 +111,11 @@ def test_slopes_of_each_side():
 def test_slopes_are_not_swapped():
     up, down = cp.slopes(cp.SKEWS_PS, pump(cp.SKEWS_PS, up=1.3, down=0.9))
     assert (round(up, 6), round(down, 6)) == (1.3, 0.9)
+
+
+def test_slopes_double_with_the_charge():
+    up, down = cp.slopes(cp.SKEWS_PS, [2 * x for x in pump(cp.SKEWS_PS, up=0.9, down=1.3)])
+    assert (up, down) == (pytest.approx(1.8, abs=1e-9), pytest.approx(2.6, abs=1e-9))
 
 
 def test_a_falling_slope_fails():
@@ -127,11 +144,31 @@ def test_balance_needs_its_points():
         cp.balance_pct([-150, 0, 150], [-1, 0, 1])
 
 
+def test_balance_of_an_up_side_twice_the_down_side():
+    q = pump(cp.SKEWS_PS, up=2.0, down=1.0)
+    # (200 - 100) / ((200 + 100) / 2)
+    assert cp.balance_pct(cp.SKEWS_PS, q) == pytest.approx(66.6667, abs=1e-3)
+
+
+def test_balance_does_not_change_with_the_pump_current():
+    q = pump(cp.SKEWS_PS, up=1.03, down=0.97)
+    assert cp.balance_pct(cp.SKEWS_PS, [2 * x for x in q]) == pytest.approx(cp.balance_pct(cp.SKEWS_PS, q), abs=1e-9)
+
+
+def test_balance_of_a_pump_of_the_wrong_sign_fails():
+    with pytest.raises(cp.BenchError):
+        cp.balance_pct(cp.SKEWS_PS, [-x for x in pump(cp.SKEWS_PS)])
+
+
 # WORST OVER SEEDS
 @pytest.mark.parametrize("values, expected", [([1.0, -3.0, 2.0], -3.0), ([-3.0, 2.0, 1.0], -3.0),
                                               ([2.0, -1.0], 2.0), ([-1.0, 2.0], 2.0)])
 def test_worst_is_the_largest_magnitude_in_either_order(values, expected):
     assert cp.worst(values) == expected
+
+
+def test_worst_keeps_the_sign_of_a_negative_worst():
+    assert cp.worst([2.5, -2.5001]) == -2.5001 and cp.worst([-2.5001, 2.5]) == -2.5001
 
 
 def test_worst_of_nothing_fails():
@@ -154,6 +191,24 @@ def test_a_garbled_file_fails(name):
 def test_a_missing_file_fails():
     with pytest.raises(OSError):
         cp.load_columns(CASES / "cp_no_such_file.dat", 2)
+
+
+# LOCK VOLTAGE
+def test_every_corner_has_its_own_lock_voltage(monkeypatch):
+    monkeypatch.delenv("CP_VCTRL", raising=False)
+    assert cp.vctrl_for("tt")[0] == 0.4425 and cp.vctrl_for("ss")[0] == 0.4965
+    assert len(set(cp.VCTRL_LOCK.values())) == len(cp.VCTRL_LOCK) == 5
+
+
+def test_a_corner_without_a_lock_voltage_fails(monkeypatch):
+    monkeypatch.delenv("CP_VCTRL", raising=False)
+    with pytest.raises(cp.BenchError):
+        cp.vctrl_for("tt_hot")
+
+
+def test_the_lock_voltage_can_be_set(monkeypatch):
+    monkeypatch.setenv("CP_VCTRL", "0.2")
+    assert cp.vctrl_for("tt") == (0.2, "CP_VCTRL")
 
 
 # SCHEDULE

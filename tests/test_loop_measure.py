@@ -124,3 +124,56 @@ def test_pwl_fit_solve_and_slope():
         lm.pwl_fit([(0.2, 4e9), (0.3, 3.9e9), (0.4, 4.1e9), (0.5, 4.2e9), (0.55, 4.3e9)])
     with pytest.raises(lm.MeasureError):
         lm.pwl_fit([(0.2, 4e9), (0.3, 4.1e9)])
+
+
+def test_edge_frequency_known_clock_and_window():
+    ck = np.arange(200) * 0.25e-9 + 0.03e-9
+    assert lm.edge_frequency(ck, 5e-9, 15e-9) == pytest.approx(4e9, rel=1e-9)
+    assert lm.edge_frequency(np.arange(200) * 0.5e-9, 5e-9, 15e-9) == pytest.approx(2e9, rel=1e-9)
+    # a slower ring after 10 ns: only the window's own edges count
+    late = np.concatenate([ck[ck < 10e-9], 10e-9 + np.arange(1, 40) * 0.26e-9])
+    assert lm.edge_frequency(late, 1e-9, 9.9e-9) == pytest.approx(4e9, rel=1e-9)
+    assert lm.edge_frequency(late, 10.1e-9, 20e-9) == pytest.approx(1 / 0.26e-9, rel=1e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.edge_frequency(ck, 5e-9, 6e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.edge_frequency(ck[::-1], 5e-9, 15e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.edge_frequency([1e-9, float("nan"), 2e-9], 0, 3e-9, least=2)
+
+
+def test_divider_latency_known_delay_and_swapped_edges():
+    ck = np.arange(100) * 0.25e-9
+    fb = ck[[16, 32, 48]] + 60e-12
+    assert np.allclose(lm.divider_latency(ck, fb) * 1e12, [60, 60, 60])
+    assert np.allclose(lm.divider_latency(ck, ck[[16, 32]] + 120e-12) * 1e12, [120, 120])
+    # ck and fb swapped: each VCO edge is read against the last fb edge, not the 60 ps
+    assert not np.allclose(lm.divider_latency(fb, ck[ck > fb[0]][:3]) * 1e12, 60)
+    with pytest.raises(lm.MeasureError):
+        lm.divider_latency(ck[20:], fb[:1])
+    with pytest.raises(lm.MeasureError):
+        lm.divider_latency(ck, [5e-9, 4e-9])
+
+
+def test_step_error_worst_cycle_both_orders():
+    start = 300.0
+    model = np.array([300.0, 240.0, 170.0, 110.0, 60.0, 20.0])
+    run = model + np.array([0.0, 6.0, -30.0, 3.0, 0.0, -1.0])
+    assert lm.step_error(run, model, start) == (pytest.approx(0.1), 2)
+    assert lm.step_error(model, run, start) == (pytest.approx(0.1), 2)
+    assert lm.step_error(run[::-1], model[::-1], start) == (pytest.approx(0.1), 3)
+    assert lm.step_error(run, model, start / 2)[0] == pytest.approx(0.2)
+    # the worst first, and the worst last
+    assert lm.step_error([0, 0, 0], [-9.0, 4.0, 1.0], 30.0) == (pytest.approx(0.3), 0)
+    assert lm.step_error([0, 0, 0], [1.0, 4.0, -9.0], 30.0) == (pytest.approx(0.3), 2)
+
+
+def test_step_error_refuses_garbled_responses():
+    with pytest.raises(lm.MeasureError):
+        lm.step_error([1.0, 2.0], [1.0, 2.0, 3.0], 300.0)
+    with pytest.raises(lm.MeasureError):
+        lm.step_error([1.0, float("nan")], [1.0, 2.0], 300.0)
+    with pytest.raises(lm.MeasureError):
+        lm.step_error([1.0, 2.0], [1.0, 2.0], 0.0)
+    with pytest.raises(lm.MeasureError):
+        lm.step_error([], [], 300.0)

@@ -66,7 +66,8 @@ def test_parameter_file_lists_every_table_entry():
     curves = {m: {b: fit.Curve(VOLTS, [parabola(v) - b * 0.2e9 for v in VOLTS]) for b in range(8)} for m in (0, 1)}
     flat = {c: fit.Table([0.1, 0.6], [60e-6 * (10 + c)] * 2) for c in range(8)}
     p = {"corner": "tt", "r1": 830, "c1": 120e-12, "c2": 4e-12, "r3": 1100, "c3": 0.8e-12, "trim_fit": 4,
-         "trim_step": 0.036, "t_reset": 60e-12, "window": 80e-12, "r_preset": 2e3, "v_mid": 0.35, "v_lo": 0.2,
+         "trim_step": 0.036, "t_reset": 60e-12, "window": 80e-12, "r_preset": 2e3, "div_latency": 95e-12,
+         "v_mid": 0.35, "v_lo": 0.2,
          "v_hi": 0.5, "curves": curves, "cport": {m: {b: 5e-14 for b in range(8)} for m in (0, 1)},
          "i_up": flat, "i_dn": flat, "lock": {16: {"band": 0, "vctrl": 0.4, "f3db": 1e7}}}
     text = fit.sv_params(p)
@@ -75,6 +76,7 @@ def test_parameter_file_lists_every_table_entry():
     assert text.count("cp_up[") == 8 * fit.GRID_POINTS
     assert f"vco_hz[{8 * fit.GRID_POINTS + 20}] = {parabola(fit.GRID[20]):.9g};" in text
     assert "lock_band[16] = 0;" in text
+    assert "div_latency = 9.5e-11;" in text
 
 
 def test_slope_uses_the_three_points_centred_nearest():
@@ -90,3 +92,11 @@ def test_lock_just_below_the_accept_point_is_found():
     c = fit.Curve(VOLTS, [2.5119e9 + 0.8e9 * (v - 0.20) for v in VOLTS])
     v = c.solve(2.5e9)
     assert v == pytest.approx(0.20 - 0.0119 / 0.8, abs=1e-6)
+
+
+def test_table_scaled_to_the_pulse_charge():
+    dc = fit.Table([0.15, 0.35, 0.55], [0.8e-3, 1.0e-3, 0.9e-3])
+    pulse = dc.scaled(0.87)
+    assert pulse(0.35) == pytest.approx(0.87e-3, rel=1e-12)
+    assert pulse(0.45) == pytest.approx(0.87 * 0.95e-3, rel=1e-12)
+    assert dc(0.35) == pytest.approx(1.0e-3)

@@ -100,3 +100,16 @@ def test_closed_loop_3db_above_unity_gain():
 def test_no_crossing_fails():
     with pytest.raises(ValueError):
         loop.unity_gain(loop.Loop(1e-15, 1.0, 16))
+
+
+def test_divider_latency_costs_phase_not_gain():
+    # 100 ps at the hand case's 15.994 MHz crossing: 0.576 degrees, on top of the sampling delay's 11.52
+    w, pm = hand_case()
+    bw, margin = loop.bandwidth_margin(loop.Loop(1e-3, 1e9, 10, ZERO_ONLY, sampling_delay=False, latency=100e-12))
+    assert bw == pytest.approx(w / (2 * math.pi), rel=1e-6)
+    assert margin == pytest.approx(pm - math.degrees(w * 100e-12), abs=1e-4)
+    assert margin == pytest.approx(83.74, abs=0.01)
+    _, both = loop.bandwidth_margin(loop.Loop(1e-3, 1e9, 10, ZERO_ONLY, latency=100e-12))
+    assert both == pytest.approx(72.80 - 0.576, abs=0.01)
+    lp = loop.Loop(1e-3, 1e9, 10, ZERO_ONLY, latency=100e-12)
+    assert lp.phase_deg(w) == pytest.approx(math.degrees(__import__("cmath").phase(lp.open_loop(1j * w))), abs=1e-6)

@@ -46,3 +46,43 @@ def test_band_rule_brackets_the_target_and_finds_its_voltage(f_ghz):
     assert lo <= f_ghz * 1e9 <= hi
     assert 0.20 <= v <= 0.50
     assert abs(t.freqs(band, 3, [v])[0] - f_ghz * 1e9) < 1e6
+
+
+# TRIM RULE: COST, TIES AND NEIGHBOURS
+
+def counting(table):
+    read = []
+
+    def count_of(code):
+        read.append(code)
+        return table[code]
+    return count_of, read
+
+
+@pytest.mark.parametrize("case", CASES, ids=[c[0] for c in CASES])
+def test_trim_rule_reads_at_most_five_codes(case):
+    table = [vco_tune.count(float(x) * 1e9) for x in case[1:9]]
+    count_of, read = counting(table)
+    vco_tune.trim_code(count_of)
+    assert len(set(read)) <= 5
+
+
+def test_trim_rule_between_unequal_neighbours_in_both_orders():
+    target = vco_tune.count(vco_tune.F_TRIM)
+    below_near = [target - 40 + 10 * c for c in range(8)]   # codes 3 and 4 read target - 10 and target
+    assert vco_tune.trim_code(below_near.__getitem__) == 4
+    for low, high, want in ((-1, 3, 3), (-3, 1, 4), (-2, 2, 3)):
+        table = [target + low - 10 * (3 - c) if c <= 3 else target + high + 10 * (c - 4) for c in range(8)]
+        assert vco_tune.trim_code(table.__getitem__) == want, (low, high)
+
+
+def test_trim_rule_on_the_end_codes():
+    target = vco_tune.count(vco_tune.F_TRIM)
+    assert vco_tune.trim_code(lambda c: target - 30 + c) == 7
+    assert vco_tune.trim_code(lambda c: target + 30 + c) == 0
+
+
+def test_count_doubles_with_frequency():
+    for f in (1.25e9, 1.6e9, 2.0e9):
+        assert vco_tune.count(2 * f) == 2 * vco_tune.count(f)
+    assert vco_tune.count(3.099e9) == 198 and vco_tune.count(3.0999e9) == 198 and vco_tune.count(3.094e9) == 198

@@ -141,3 +141,33 @@ def pwl_slope(pts, v):
         if v0 <= v <= v1:
             return (f1 - f0) / (v1 - v0)
     raise MeasureError(f"{v} V lies outside the fitted curve")
+
+
+def edge_frequency(edges, t0, t1, least=6):
+    """Mean frequency of the rising edges inside (t0, t1): edges less one, over the time from first to last."""
+    e = _edges(edges, "edges")
+    e = e[(e > t0) & (e < t1)]
+    if len(e) < least:
+        raise MeasureError(f"{len(e)} edges between {t0:.4e} and {t1:.4e} s, {least} needed")
+    return (len(e) - 1) / (e[-1] - e[0])
+
+
+def divider_latency(ck, fb):
+    """For each feedback edge, its delay after the last VCO edge before it."""
+    ck, fb = _edges(ck, "ck"), _edges(fb, "fb")
+    if not len(fb) or not len(ck) or ck[0] >= fb[0]:
+        raise MeasureError("a feedback edge has no VCO edge before it")
+    return fb - ck[np.searchsorted(ck, fb) - 1]
+
+
+def step_error(run, model, start):
+    """Largest difference between two phase-error responses taken cycle by cycle, as a share of the start error
+    (1 is 100 %), and the index of that cycle. Both must be the same length and start is their common start."""
+    r, m = np.asarray(run, dtype=float), np.asarray(model, dtype=float)
+    if r.ndim != 1 or r.shape != m.shape or not len(r):
+        raise MeasureError(f"responses of {r.shape} and {m.shape} cycles")
+    if not (np.all(np.isfinite(r)) and np.all(np.isfinite(m))) or not start > 0:
+        raise MeasureError("a response holds a non-finite value, or the start error is not positive")
+    diff = np.abs(r - m)
+    k = int(np.argmax(diff))
+    return float(diff[k] / start), k

@@ -73,6 +73,9 @@ TMAX = 2e-12
 
 def crossings(t, v, level, rising=True):
     """Times at which v crosses level (rising or falling), interpolated linearly between samples."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise SimError("crossings: the waveform has samples that are not numbers, or unequal lengths")
     s = np.sign(v - level)
     idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])

@@ -9,6 +9,8 @@ module tb_cold;
   localparam real RELOCK_LIMIT = 5.0e6;
 
   int n = 16;
+  int relock = 1;                            // 0: cold start only
+  real start_ps = 0.0;                       // the divider's first release held back, ps
   logic clk_ref = 0, rst_n = 0, cfg_we = 0, ref_on = 1;
   logic [1:0] cfg_addr = '0;
   logic [7:0] cfg_wdata = '0, cfg_rdata;
@@ -32,6 +34,9 @@ module tb_cold;
   initial begin
     real t_release;
     void'($value$plusargs("n=%d", n));
+    void'($value$plusargs("relock=%d", relock));
+    void'($value$plusargs("start_ps=%f", start_ps));
+    top.analog.start_delay = start_ps;
     #(10 * TREF);
     @(negedge clk_ref);
     rst_n = 1;
@@ -71,33 +76,39 @@ module tb_cold;
     $display("lock_vctrl_v = %.4f", top.analog.vctrl);
     $display("lock_band = %0d", top.analog.band_of(top.band_en));
     $display("lock_trim = %0d", top.trim);
-
-    // RELOCK AFTER A 2 US LOSS OF REFERENCE
-    #(20 * TREF);
-    ref_on = 0;
-    #(LOSS);
-    ref_on = 1;
-    @(posedge clk_ref);
-    t_back = $realtime;
-    #(TREF / 2);
-    fork
-      begin
-        if (lock === 1'b1) @(negedge lock);
-        wait (lock === 1'b1);
-      end
-      #(RELOCK_LIMIT);
-    join_any
-    disable fork;
-    if (lock !== 1'b1) begin
-      failures++;
-      $display("ASSERT no relock %.2f us after the reference returned", RELOCK_LIMIT * 1e-6);
+    if (relock == 0) begin
+      #(20 * TREF);
+      $display("researches = %0d", researches);
+      $display("failures = %0d", failures + top.analog.failures + top.checks.failures);
+      $finish;
     end else begin
-      relock_us = ($realtime - t_back) * 1e-6;
-      $display("relock_us = %.4f", relock_us);
+      // RELOCK AFTER A 2 US LOSS OF REFERENCE
+      #(20 * TREF);
+      ref_on = 0;
+      #(LOSS);
+      ref_on = 1;
+      @(posedge clk_ref);
+      t_back = $realtime;
+      #(TREF / 2);
+      fork
+        begin
+          if (lock === 1'b1) @(negedge lock);
+          wait (lock === 1'b1);
+        end
+        #(RELOCK_LIMIT);
+      join_any
+      disable fork;
+      if (lock !== 1'b1) begin
+        failures++;
+        $display("ASSERT no relock %.2f us after the reference returned", RELOCK_LIMIT * 1e-6);
+      end else begin
+        relock_us = ($realtime - t_back) * 1e-6;
+        $display("relock_us = %.4f", relock_us);
+      end
+      $display("researches = %0d", researches);
+      $display("failures = %0d", failures + top.analog.failures + top.checks.failures);
+      $finish;
     end
-    $display("researches = %0d", researches);
-    $display("failures = %0d", failures + top.analog.failures + top.checks.failures);
-    $finish;
   endtask
 
 endmodule

@@ -1,0 +1,297 @@
+=========================
+PLEAT design review table
+=========================
+
+PLEAT was reviewed three times. The plan was reviewed before any circuit was drawn (findings F1 to F11), then read
+again against the specification with the blocks that existed run where they could be (cases 1 to 3). The first
+loop that locked on transistors was reviewed as a whole (R1 to R16). The findings and their failing cases are set
+out in *PLEAT design review of the plan*: F1 to F11 in its opening part, R1 to R16 in the section *Review of the
+first loop (R1 to R16)*. The plan itself is *PLEAT architecture*, whose section *Budgets* holds the CPU budget a
+bench and corner.
+
+We keep one row for each finding and case below. Each row gives the failing case in a line, its severity, the fix
+(or why there is none yet) and the test or run that covers it with its status on main. Every figure names its run.
+"Sign-off run of 64dc15e" is the CI run on a clean clone of that commit that the README's *Results* section
+reports. "Design run" is a bench run outside sign-off, on the leaves of the commit named. Rows whose bench is being
+reworked are marked open even where main meets them, because their figures will change.
+
+Severity is one of three:
+
+- high: a binding row, a sign-off run or a lock can fail;
+- medium: a margin or a budget is spent, or a fault stays invisible to the benches;
+- low: the project's own records.
+
+Every row that is open here is also in ``signoff/pending`` where a row or a part of the specification stands
+behind it.
+
+Plan review (F1 to F11)
+=======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - F1
+     - N = 10 at tt: band 7 reads 65 counts against 64 at vmid and the search ends in FAIL, though band 7 reaches
+       2.35 GHz. N = 12 and 13 stop on a band that misses the target.
+     - high
+     - fcount counts the prescaler output over 32 reference cycles. Binary search, then the nearer bracketing band,
+       accepted only where the counts at 0.20 and 0.50 V bracket the target. FAIL only on reach.
+     - Logic bench with band maps shifted -4 % to +4 % at every N: 38 failures in the sign-off run of 64dc15e, every
+       one a lock voltage of today's VCO (33 outside 0.23-0.47 V, 5 out of reach at N = 16). The rule's own tests
+       are ``tests/test_tune_rules.py``. Model cold start: tt 2.81 µs, ss N = 16 ends in FAIL (model bench, design
+       runs). **Open** with R1.
+   * - F2
+     - Trim counts of 817/N leave a ±6 % residue, so band 0's top falls to 3.91-4.01 GHz near a code boundary. An
+       ideal nearest-code trim in the bench hides it.
+     - high
+     - Trim on fcount counts, binary then the nearer of the last two. The bands bench applies the logic's integer
+       rule.
+     - Bands bench code and residue: tt 100 / -1.5 %, ss 111 / -2.5 %, ff 000 / +3.0 %, ss_fastrc 110 / 0.0 %,
+       ff_slowrc 000 / +2.5 % (design runs, a93ed33's leaves). ss and ff sit on the end codes (R3). **Open**, bench
+       in rework.
+   * - F3
+     - ss or ff_slowrc with the gain split at +25 %: phase margin 47-48°, and about 30° once the bank's varactors
+       load vctrl in band 7.
+     - high
+     - The VCO's tuning port is part of the filter: C3 ≥ 4 C_port,max, C2 ≥ 4 (C3 + C_port,max), C1 ≥ 30 C2,
+       zero at a fifth of the bandwidth, third pole at 20 times it.
+     - vco_port: largest port 105.4 fF (ff, band 7, 0.20 V), so the chain rule holds with C3 = 0.8 pF and
+       C2 = 4 pF (design runs, a93ed33's leaves). Model bench: 56.8° at tt, 41.5° at ss, N = 16 (design runs).
+       **Open**: phase_margin is pending (R1).
+   * - F4
+     - The tri-state PFD emits both pulses every cycle. Read literally every cycle is in window (false lock at 3 %
+       offset). Read on the wider pulse the window is 80 ps - t_rst, never met at ss.
+     - high
+     - lockwin measures the width of up XOR dn against a tracking 80 ps delay, latched at the end of reset. The
+       window is 56 to 104 ps of phase error.
+     - pfd_lockwin: edges tt 77 / 75 ps, ss 91 / 89, ff 69 / 69, seeds 1-8 within 67-93 ps; inwin on 1 of 50
+       cycles at a 4 % offset, tt (design runs, a93ed33's leaves). Closed at tt, ss and ff. ss_fastrc and ff_slowrc
+       were not run.
+   * - F5
+     - Locked at N = 16, a watchdog clocked by fb samples a ref toggle that it splits at random, and opens a healthy
+       loop about once in 16 tries.
+     - high
+     - refmon, an analog missing-edge monitor retriggered by every ref edge. The logic keeps clk_ref as its only
+       clock.
+     - refmon: ref_ok falls 3.38 / 3.66 / 3.45 ns after the last edge at tt / ss / ff (seeds 3.24-3.82 ns, limit
+       5.2 ns) and never while ref runs with ±20 ps of edge jitter (design runs at five corners, a93ed33's leaves).
+       Closed.
+   * - F6
+     - N = 16 at tt with ref stopped: dn stays on for 12-24 ns and vctrl sits about 55 mV low while lock reads 1. A
+       loss during the search leaves a wrong trim.
+     - high
+     - refmon resets the PFD and stops the pump. lock and ref_lost follow ref_ok. Counts during a loss are
+       discarded, and a loss before the first lock restarts at trim.
+     - Logic bench: a loss in every sequencer state ends with the codes of an uninterrupted run (passes in the
+       sign-off run of 64dc15e). vctrl drift over a 2 µs loss is an estimate (about 11 mV), not a run. Relock tt
+       0.64 µs (model bench, design run). **Open**: drift and relock at ss not run.
+   * - F7
+     - A restart puts band 4 (3.2 GHz) on clk_out for about 1 µs. An ndiv write 16 to 10 leaves band 0 running.
+       P and S can load 1101 or 0000 for a cycle.
+     - high
+     - Before any change the output moves to ref through the glitch-free mux and waits for ack. Writes restart at
+       the band search. P and S load at the divider's terminal count.
+     - Logic bench flags any code change while the output is not parked (passes, sign-off run of 64dc15e). Divider
+       P/S writes (N = 13, 16, 10, 11 at 4.0 GHz): 0 bad periods at ff, tt and ss (divider bench, ``signoff sim``,
+       on the commit that carries this table). Model ndiv write at N = 10 not run. **Open**.
+   * - F8
+     - The slowest loop needs 1.1 µs from close to the 64th in-window cycle. A 256-cycle timer re-runs the
+       search, and nothing locks by 5 µs.
+     - high
+     - 512 cycles from close; a second failure in the band ends in FAIL.
+     - Logic bench: lock 430 and 470 cycles after close, re-search at exactly 512 (passes, sign-off run of
+       64dc15e). The model bench fails any run with a re-search; cold starts at tt passed, ss N = 16 ends in FAIL
+       (design runs). **Open**: three corners not run.
+   * - F9
+     - ss with vctrl at 0.50-0.55 V leaves 0.115-0.165 V for source, cascode and switch, so I_up collapses and
+       the static offset grows.
+     - high
+     - Lock voltages kept in the window of F1 and R13; Icp ±5 % and up/down ±3 % budgeted over it at ss;
+       compliance ≥ 80 % at 0.15 and 0.55 V.
+     - cp_sweep: tt met (3.21 %, 0.89 %, ≥ 98.9 %); ss and ss_fastrc 10.05 %, 6.36 %, 79.4 % against 5 %, 3 %,
+       80 % (design runs). **Open**, pump in rework.
+   * - F10
+     - A straight tuning line gives a 319 MHz span at the low KVCO against a 220 MHz step: 31 % overlap, 29.7 %
+       with the step's spread.
+     - medium
+     - KVCO about 1.05 GHz/V, span 420 MHz, step 215 MHz. The procedure's step 0 tabulates f(C) at 0.20, 0.35 and
+       0.50 V.
+     - Bands bench: worst overlap 40.3 %, worst KVCO flatness 3.5 % (sign-off run of 64dc15e). KVCO at tt is 0.8 /
+       0.60 / 1.9-2.3 GHz/V at 0.20 / 0.35 / 0.50 V, spans 388-436 MHz (design runs, a93ed33's leaves). Rows met;
+       **open** with R1 and the bench's rework.
+   * - F11
+     - A loop bench run from reset needs 86-140 CPU minutes a corner, beyond CI's limit over five corners.
+     - high
+     - Superseded by R7: the loop is judged in two runs.
+     - Loop bench: 21.6-25.6 CPU minutes a corner (sign-off run of 64dc15e) against a budget of 20. **Open**,
+       bench in rework.
+
+Plan review, second reading (cases 1 to 3)
+==========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - case 1
+     - No transistor bench makes the prescaler divide by 3, so an odd N could lock at a wrong frequency.
+     - high
+     - The divider bench counts VCO edges in every fb period at every N = 10 to 16, at 2.5 GHz, 4.0 GHz and the
+       corner's overspeed, and across P/S writes. Project row divider_counts, max 0.
+     - divider_counts 0 at all five corners (sign-off run of 64dc15e). 0 at ff, tt and ss with two judged periods a
+       segment, 6.7, 6.0 and 4.8 CPU minutes (divider bench, ``signoff sim``, on the commit that carries this
+       table). Closed.
+   * - case 2
+     - A re-search keeps the old trim, so a ring 25 % slower after the first lock (heating) ends in FAIL.
+     - high
+     - Restart at trim after a loss of lock and after ndiv or mode writes, unless trim is overridden.
+     - Logic bench case: N = 12 relocks with the codes of a cold start on the slower ring, N = 16 ends in FAIL
+       because it is out of reach. It is not among the 38 failures of the sign-off run of 64dc15e, all of them lock
+       voltages (F1). Closed in the logic; the bench's row stays pending on those lock voltages.
+   * - case 3
+     - The bypass bench does not sweep the select edge across the VCO cycle, so the narrowest pulse may be missed.
+     - high
+     - Select swept over a whole VCO period in steps of 10 ps or less in both directions, refined at the narrowest
+       pulse, seeds 1-8.
+     - See R9. **Open**.
+
+First loop review (R1 to R16)
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - R1
+     - tt, band 0: 0.57, 1.9 and 2.6 GHz/V at 0.35, 0.45 and 0.50 V because the NMOS plate switches rectify the
+       ring's swing. N = 16 locks at 1.5-2.3 GHz/V and 11-18 MHz.
+     - high
+     - Plate switches that pass 0.15-0.55 V both ways, the bank re-planned on the true varactor curve, KVCO 0.85 to
+       1.20 GHz/V at every lock point.
+     - Model bench: tt 4.81-10.03 MHz, ss 4.90-16.48 MHz and 41.5° (design runs). A first repair was measured and
+       not merged, because it lost coverage_high at ss (``doc/failures.md``). **Open** (vco_repair).
+   * - R2
+     - ss: band 0 reaches 4.0976 GHz at 0.55 V but 4.002 GHz at 0.50 V, where the search accepts, so a 0.05 %
+       slowdown fails N = 16.
+     - high
+     - Coverage read at the accept points 0.20 and 0.50 V.
+     - Bands bench on main still reads coverage at 0.15 and 0.55 V: coverage_high 4.0976 GHz in the sign-off run
+       of 64dc15e is that reading. **Open**, bench in rework.
+   * - R3
+     - Seeds 1-8 at tt run the ring at 3.55-4.68 GHz at fixed codes. A die 1σ slow at ss stays on code 111 with
+       -11.5 % residue.
+     - high
+     - Bias and mirror devices at gm/Id ≤ 10, repeated instances where one dominates, a trim range over corners
+       and ±3σ.
+     - Bands bench with seeds 1-4, each re-trimmed: not on main. **Open** (vco_repair).
+   * - R4
+     - ff at -40 C: the start-up branch carries 11.3 µA and ib_ring is 31 µA against 18.3 µA at tt.
+     - medium
+     - Start-up branch at most 1 % of the core current at every corner.
+     - No bench prints the start-up branch current yet (bias_startup prints I_u and the taps). **Open**
+       (vco_repair).
+   * - R5
+     - The bare ring started from p = n alternating rests in a static state, and every bench hides it with a forced
+       .ic.
+     - high
+     - A start device, or an asymmetry, that makes the static state unstable.
+     - Ring start from a supply ramp with no .ic: not in the bands bench on main. Band 0 at tt stayed static in the
+       first repair's run. **Open**.
+   * - R6
+     - The loop bench started in lock and reported its own pull-in peak (29.7 ps); inwin was saved but never
+       judged.
+     - high
+     - Start with a phase error and judge lock by 64 consecutive in-window cycles, then the residual error.
+     - Settling run from 300 ps: lock error 4.81-10.17 ps, count complete at cycle 68-72 (sign-off run of 64dc15e).
+       Met on main; **open** while the loop bench is reworked.
+   * - R7
+     - The whole transistor loop costs 66-79 CPU minutes a corner, and a clean-clone CI run of 70a63ab timed out at
+       ff and ff_slowrc.
+     - high
+     - Two runs: a settling run with a behavioural VCO and divider fitted at the corner, and ten transistor cycles
+       started in lock.
+     - Loop bench 21.6-25.6 CPU minutes a corner, CI exit 0, ``make test`` 1902 s of wall time on 8 cores (sign-off
+       run of 64dc15e). **Open**: over the loop's budget of 20; CI's total CPU minutes are not printed.
+   * - R8
+     - ss, pump 6: the dn side's charge slope is 1.32-1.40 fC/ps against 0.89-1.02 for up, -6.3 fC at zero skew.
+     - high
+     - Up/down balance ±3 % in charge per pulse at the lock voltage.
+     - cp_pulse: balance tt 21.26 %, ss 38.14 %, ff 39.21 %; static offset 4.41 / 8.51 / 8.65 ps (design runs).
+       **Open**, pump in rework.
+   * - R9
+     - The bypass bench ran a 500 MHz reference, and its 105.2 ps minimum was seed 6's half period at 4.68 GHz,
+       not the mux.
+     - high
+     - Reference at 250 MHz, each seed's ring corrected to 4.0 GHz, mismatch on mux and buffer, select swept then
+       bisected.
+     - Bypass bench: tt 118.91 ps, ff 119.54 ps (seeds 1-2, design runs on c821c71's leaves); at ss seed 1's ring
+       reaches only 3.9904 GHz. Not in sign-off. **Open**.
+   * - R10
+     - Four of eight slips planted in a copy pass every test, and a reversed band order would report 150 % overlap
+       and pass.
+     - high
+     - Each measurement a function with known-answer tests, unequal values in both orders where it picks a worst,
+       and a garbled input that fails.
+     - Known-answer tests for the loop measurements, cp_pulse, bypass and the tuning rules, and for the divider's
+       counting, lock-window edges, the prescaler's fmax search, vco_port's loop, refmon's stimulus and the
+       runner's crossings, values and measures. **Open**: inline measurements remain in several block benches, and
+       the loop, model, pump, bypass and bands tests are in rework.
+   * - R11
+     - blocks/cp.sch held 197 symbols and 642 labels and no wires; the up path could be found only by its labels.
+     - medium
+     - The .sch is the source and the writer goes. The six leaves read most are drawn with wires as they change.
+     - The writer was removed in a37ee22. ring_stage, vbranch, ring_trim, bias, cp and pfd still hold no wires
+       (counted in the .sch files). **Open**.
+   * - R12
+     - The specification's faults and crossing runs were not pending, and files named people and documents by file
+       name.
+     - low
+     - The pending list holds every unbuilt part; files speak in the project's terms.
+     - ``signoff/pending`` lists faults, crossings and every unbuilt make target; names were removed in 64dc15e and
+       af1150a (read from the files of a37ee22). Closed.
+   * - R13
+     - At 1.05 GHz/V one wrong count puts the lock 0.117 V from vmid, and N = 16 with a -4 % residue locks at
+       0.471-0.499 V.
+     - high
+     - Pump and loop gain budgeted over 0.20-0.50 V: mean KVCO ≥ 1.02 GHz/V and KVCO·I_u 51-72 GHz·µA/V at every
+       lock point.
+     - Model bench at the lock point of every N: tt and ss only (design runs); logic bench lock voltages
+       0.186-0.499 V (sign-off run of 64dc15e). **Open**.
+   * - R14
+     - The repaired benches would cost about 1,050 CPU minutes over five corners.
+     - high
+     - Fallback at nominal only, seeds on the judging levels, a CPU budget a bench and corner, full sweeps as make
+       targets.
+     - bands 14.6-15.5 (budget 15) and loop 21.6-25.6 (20) in the sign-off run of 64dc15e; model 21 (10), cp_pulse
+       5.1-5.7 (5), bypass 8.7-11.3 (10) in design runs; divider 6.7 at ff, 6.0 at tt, 4.8 at ss (8), as in case 1.
+       **Open**.
+   * - R15
+     - Closing 0.10 V from the lock point gives 52-61 same-side cycles outside 56 ps, so a same-side trigger
+       re-runs a healthy pull-in and ends in FAIL.
+     - high
+     - No same-side trigger, 512 cycles from close, and the vmid count last so that C1 is charged before close.
+     - The logic has no same-side trigger and a 512-cycle timeout (read in ``rtl/pleat_ctrl.sv``). Model cold
+       starts without a re-search at tt (design runs). **Open** at the other corners.
+   * - R16
+     - A 100 ps start lies inside the lock window's spread: at a 104 ps edge a correct loop's count ends with 99 ps
+       of error.
+     - high
+     - Start at 300 ps or more, judge the 64 cycles after the count, print the count's cycle beside the model's.
+     - Settling run count at cycle 68-72 (sign-off run of 64dc15e) against 68 for the model's settling case.
+       step_error_pct is not built (model_agreement pending). **Open**.

@@ -1,0 +1,114 @@
+"""Known answers for the bench runner's measurements (benches/lib/pleat_spice.py): crossings, netlist values and
+the measures read from an ngspice run."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches/lib"))
+import pleat_spice as ps  # noqa: E402
+
+
+# ---- CROSSINGS ----
+def test_crossings_of_a_triangle():
+    t = np.arange(0, 9) * 1e-12
+    v = np.array([0.0, 0.7, 0.0, 0.7, 0.0, 0.7, 0.0, 0.7, 0.0])
+    assert ps.crossings(t, v, 0.35) == pytest.approx([0.5e-12, 2.5e-12, 4.5e-12, 6.5e-12], abs=1e-18)
+    assert ps.crossings(t, v, 0.35, rising=False) == pytest.approx([1.5e-12, 3.5e-12, 5.5e-12, 7.5e-12], abs=1e-18)
+
+
+def test_crossings_interpolate_at_the_level():
+    t = np.array([0.0, 10e-12, 20e-12])
+    v = np.array([0.1, 0.5, 0.7])
+    assert ps.crossings(t, v, 0.2) == pytest.approx([2.5e-12], abs=1e-18)
+    assert ps.crossings(t, v, 0.6) == pytest.approx([15e-12], abs=1e-18)
+    assert len(ps.crossings(t, v, 0.2, rising=False)) == 0
+
+
+def test_crossings_of_a_sine_give_its_period():
+    t = np.linspace(0, 10e-9, 20001)
+    v = 0.35 + 0.3 * np.sin(2 * np.pi * 1e9 * t)
+    up = ps.crossings(t, v, 0.35)
+    assert np.diff(up) == pytest.approx(1e-9, rel=1e-6)
+    assert up[0] == pytest.approx(1e-9, rel=1e-6)
+
+
+def test_crossings_refuse_a_garbled_waveform():
+    t = np.arange(0, 5) * 1e-12
+    v = np.array([0.0, 0.7, np.nan, 0.7, 0.0])
+    with pytest.raises((ValueError, ps.SimError)):
+        ps.crossings(t, v, 0.35)
+
+
+# ---- NETLIST VALUES ----
+@pytest.mark.parametrize("text,expected", [("830", 830.0), ("1.1k", 1100.0), ("4f", 4e-15), ("0.8p", 0.8e-12),
+                                           ("2u", 2e-6), ("{120p}", 120e-12), ("3m", 3e-3), ("1e3", 1000.0)])
+def test_value_of_numbers(text, expected):
+    assert ps.value(text) == pytest.approx(expected, rel=1e-12)
+
+
+def test_value_with_a_corner_parameter(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CSPREAD", "1.1")
+    monkeypatch.setenv("SIGNOFF_RSPREAD", "0.9")
+    assert ps.value("{120p*cspread}") == pytest.approx(132e-12, rel=1e-12)
+    assert ps.value("{830*rspread}") == pytest.approx(747.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["12x", "1meg", "{120p+cspread}", "", "{a b}"])
+def test_value_refuses_what_it_cannot_read(text):
+    with pytest.raises(ps.SimError):
+        ps.value(text)
+
+
+# ---- MEASURES OF A RUN ----
+DIVIDER = """* resistor divider
+v1 a 0 0.7
+r1 a b 1k
+r2 b 0 3k
+"""
+
+
+def test_run_reads_a_known_measure(tmp_path):
+    r = ps.run(DIVIDER + ".control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n", tmp_path, "op")
+    assert r["vb"] == pytest.approx(0.525, rel=1e-6)
+
+
+def test_run_fails_on_a_failed_measure(tmp_path):
+    deck = DIVIDER + ".control\ntran 1n 10n\nmeas tran tx when v(b)=5 rise=1\n.endc\n.end\n"
+    with pytest.raises(ps.SimError, match="measure"):
+        ps.run(deck, tmp_path, "meas")
+
+
+def test_run_fails_when_the_deck_stops_early(tmp_path):
+    with pytest.raises(ps.SimError):
+        ps.run(DIVIDER + ".control\nop\nquit\n.endc\n.end\n", tmp_path, "quit")
+
+
+def test_run_fails_on_an_unknown_node(tmp_path):
+    with pytest.raises(ps.SimError):
+        ps.run(DIVIDER + ".control\nop\nlet vz = v(nonode)\nprint vz\n.endc\n.end\n", tmp_path, "node")
+
+
+# ---- MISMATCH COPIES ----
+def test_mismatch_reaches_every_transistor_and_nothing_else(tmp_path, monkeypatch):
+    leaf = tmp_path / "leaf.spice"
+    leaf.write_text(".subckt leaf a b vdd vss\n"
+                    "* N0 a b vss vss nmos_lvt l=21n nfin=2\n"
+                    "N1 a b vss vss nmos_lvt l=21n nfin=2\n"
+                    "Nx2 b a vdd vdd pmos_slvt l=42n nfin=4   \n"
+                    "R1 a b 1k\n"
+                    "C1 a vss {120p*cspread}\n"
+                    ".ends\n")
+    top = tmp_path / "top.spice"
+    top.write_text(f'.include "{leaf}"\n')
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(top))
+    out = tmp_path / "mm"
+    out.mkdir()
+    lines = ps.mismatched_includes(out, 7).splitlines()
+    assert lines[0] == ".option seed=7"
+    copy = (out / "mm_leaf.spice").read_text().splitlines()
+    marked = [ln for ln in copy if "delvtrand" in ln]
+    assert [ln.split()[0] for ln in marked] == ["N1", "Nx2"]
+    assert all(ln.endswith("delvtrand={agauss(0,0.008,1)}") for ln in marked)
+    assert f'.include "{out / "mm_leaf.spice"}"' in lines

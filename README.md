@@ -71,7 +71,7 @@ in both modes (tools/plot_bands.py from benches/bands.py, a93ed33's leaves); `do
 error of the settling run at tt from the 300 ps start (tools/plot_lock.py from the lock.csv of a design run of
 benches/loop.py at tt on c821c71's leaves, the same figures as the CI run: lock_error_ps 5.14, count at cycle 69).
 
-Where the design stands against its plan (doc/review.md): KVCO at the lock point spans 0.59-1.31 GHz/V at tt and
+Where the design stands against its plan (doc/design_review.rst): KVCO at the lock point spans 0.59-1.31 GHz/V at tt and
 reaches 2.36 GHz/V at ss, because the bank's NMOS plate switches rectify the ring's swing (design review R1), so the
 bandwidth rows fail at the end N; the pump misses its balance (R8: 21-39 % against 3 % in charge per pulse) and its
 DC accuracy at ss (F9); mismatch moves the ring about 10 % against a trim on its end codes (R3). A first repair of
@@ -112,6 +112,6 @@ yet and say so.
   (`model.py`), `cp_pulse.py` and `bypass.py`, the design benches of the review's findings,
   the bench runner `benches/lib/`, and the behavioural stand-ins `benches/behav/` used only by the swap ladder.
 - `signoff/` — `pleat.toml` (benches, cells), the locked `pleat.limits.toml`, and `pending`.
-- `doc/` — `review.md` (findings F1 to F11 and the second review's cases), `failures.md`, plots.
+- `doc/` — `design_review.rst` (the review table: F1 to F11, cases 1 to 3, R1 to R16), `failures.md`, plots.
 - `tests/` — the project's own tests; `tests/cases/` holds the inputs it writes.
 - `tools/` — netlisting, the schematic drawing aid, plot generators.

@@ -327,3 +327,151 @@ so the gain doubles from ss to ff while the 3-bit trim sits on its end codes (re
 supply ramp with no .ic the ring at band 0 (tt) stays static (R5). Fix: open. The branch is not merged because it
 would lose coverage_high at ss, a row met today. Next: a ring starved more deeply, so that f follows current nearly
 linearly, with a corner-tracking leg, then R3 and R4.
+
+## whole loop with the logic in d_cosim: the logic never left reset, its outputs came 1 ns late, and trtol fell to 1
+What failed: the first runs of benches/loop_cosim.py (tt, codes 4 / 0 / 0.4425 V given) never closed the loop.
+- The library path was relative to the run folder, so ngspice said 'Cannot open shared library' and ran on with no
+  logic at all. The bench now passes an absolute path and stops ngspice at the first error line it prints.
+- With the logic loaded, bias_en rose only after the ctrl write. Cause: Verilator starts every flop at 0, and rst_n
+  rose before the first clock edge, so no reset branch ran and enable read 0. Fix: rst_n is held low over three
+  clock edges.
+- Every output lagged its clock edge by 1 ns, the default delay of d_cosim. Fix: delay=15p.
+- The whole deck cost 1.57 CPU minutes a reference cycle against about 1.0 in the loop bench. Cause: ngspice drops
+  trtol from 7 to 1 when a deck holds any A device ('Reducing trtol to 1 for xspice' in the log). Fix: `set xtrtol=7`
+  in the run's .spiceinit, the same truncation control as the loop bench's deck (preamble 10.8 CPU minutes against
+  16.1 at tt).
+Also seen, and left as it is: the bench clocks the logic's first 145 edges (reset, bias settle, park, charge) at
+5 GHz, and in those 43 ns the preset, enabled while the bias still starts, pulls vcp to 0.07 V and then holds it at
+vmid, so C1 falls from the 0.4425 V it starts at to 0.392 V by the close. The loop therefore closes with a frequency
+error of about 2 % as well as the 300 ps phase error.
+
+## model bench: CPU time, pump scaling, divider deck at ff, N = 10 at the accept point
+- Tuning every band in both modes at the 2 ps step cost 16.5 of the bench's 21 CPU minutes a corner. Fix: tuning runs
+  at 50 trap steps a cycle (5 ps at most), each level held 1 cycle to settle and 3 to measure; the coarse step's
+  error (0.07 to 0.16 % slow) is taken out by one run at both steps. Band 7 at 8.5 ps lost its step at tt ('trouble
+  with node xbias.enb'), so 5 ps is the cap and a run that loses its step is rerun at 2 ps.
+- With each pump side scaled to its own charge per cycle (up 0.97, down 1.23 of its DC current at tt), the model's
+  -3 dB frequency fell 11 to 16 % below the loop equations'. Cause: with down stronger than up, the reset overlap
+  holds the model's lock on the up side, where its gain is up's alone. Fix: both sides scaled by the mean charge per
+  cycle; the imbalance stays with the cp_pulse bench's balance row.
+- Read straight after -100 ps, the charge at +100 ps came out 12 fC above the figure read after zero skew, from the
+  pump node's swing. Fix: zero skew between the two.
+- The divider latency deck on the runner's options lost its step in the prescaler at ff ('trouble with node
+  xdiv.xpresc.a1'). Fix: the divider bench's options, supply ramp and step.
+- N = 10 at tt: band 6 reads 2.512 GHz at 0.20 V and band 7 2.500 GHz at 0.50 V, so the logic in the model locks
+  band 7 with vctrl at 0.500 V and the model's check of vctrl while locked fails in every start phase. Cause: the
+  bank's coverage at the accept points (design review R1, R2). Fix: open, with the VCO.
+
+## bypass bench: the ring beside the mux cost more than the budget by itself
+What failed: the bench's CPU budget of 10 minutes a corner. The ring deck (VCO, bias leaf, one mux on ck) costs about
+5 CPU s a simulated ns at tt and a mux + outbuf copy 0.75 to 0.9 CPU s. Each event holds the mux for two reference
+cycles (8 ns), because the reference side synchronises on two falling edges of ck_ref, and a sweep in steps of 10 ps
+or less needs 26 phases a direction: 416 ns of events, an estimated 40 CPU minutes with the ring beside the mux.
+Cause: the ring's 447 transistors at the 2 ps step for the whole sweep. Fix: the ring deck tunes each seed's ring to
+4.0 GHz and keeps one period of ck; the event decks replay that period at exactly 250 ps through a B-source (a
+repeating PWL source of the same period set a breakpoint at every sample: four times the timepoints). The
+sweep then costs about 5.5 CPU minutes at tt.
+
+## bypass bench: two seeds' request phases interleaved into 10.3 ps gaps
+What failed: seeds 1 and 2 each swept every other phase of a 26-phase grid (tt); the union of the ref -> pll
+request phases had eleven gaps of 10 to 10.5 ps, and filling them took the bench to 11.1 CPU minutes. Cause: the
+two seeds' muxes differ by 0.7 ps in their sel -> req_p delay, so the interleaved grid alternated steps of 8.9 and
+10.3 ps; within one mux the delay also grows by about 4 ps where the PLL side's first flop samples. Fix: every seed
+sweeps the whole grid on its one mux and gaps are judged per seed; the bisection runs fill the few gaps left at the
+flop's sampling instant. Sign-off runs seed 1 within the budget; `make bypass` runs seeds 1-8.
+
+## bypass bench: at ss seed 1's ring cannot reach 4.0 GHz inside the control window
+What failed: at ss, seed 1's ring ran 3.9904 GHz at band 0, trim 7 and vctrl 0.55 V, so the bench stopped without a
+figure. Cause: the VCO's trim range (design review R3). Fix in the bench: the ring only clocks the mux here, so when
+band and trim are at their end vctrl goes beyond 0.15-0.55 V, up to the rail or down to 0 V, and the bench prints
+this per seed (seedK_vctrl_beyond_window). The ring's reach stays with the bands rows.
+
+## bypass bench: a fill aimed by the request gap missed it at ss
+What failed: at ss (seed 1) a gap of 11.1 ps between pll -> ref request phases stayed after two fill rounds, so the
+bench failed its 10 ps gate. Cause: the fill placed sel at the lower event's phase plus the request gap, but the
+sel -> req_p delay grows from 26.9 to 31.7 ps between sel 120.2 and 126.4 ps, where the PLL side's first flop
+samples, so each fill landed above the gap again. Fix: the gap is split in select phase, evenly between the two
+events that bound it.
+
+## divider bench: about 10 CPU minutes a corner against a budget of 8, and no CPU figure printed
+What failed: the divider bench (seven runs, N = 10 to 16, and the P/S write run) took 7.5-10 CPU minutes a corner in
+design runs against the plan's 8, and printed no CPU time. Cause: each run took its largest step from the
+overspeed clock (2.8 ps at ff) in all three segments, so the 2.5 GHz segment, the longest, cost about 170 steps a
+cycle; each run also skipped its first fb period and ran on for N cycles after its last judged edge. Tried on the ff
+and tt decks (a37ee22's leaves):
+- reltol 5e-3 (as in pleat_spice.OPTIONS): the prescaler's dynamic node xpresc.a1 lost the time step at 4.2 ns (ff).
+- abstol 1e-8 and vntol 1e-3: 30 % fewer Newton iterations and a full pass at ff in 6.2 CPU minutes, but at tt
+  three runs and the P/S write run lost the step at a1, and at ff so did 5 ps and 8 ps steps.
+- one run for each frequency, each with its own largest step: the edges, not the step limit, then set about 120
+  steps a cycle; 9 % fewer iterations at ff (N = 10), none at tt.
+None of these was kept. Fix: the solver options stay as they were; the first fb period after reset is judged too;
+the overspeed segment ends 4 cycles after its last judged edge; the runs keep only v(fb), v(pout) and i(vdd); each
+segment judges two fb periods, which is what the bench required before (it ran three and passed on two). The bench
+prints cpu_min. Runs under `signoff sim`: 6.7 CPU minutes at ff, 6.0 at tt, 4.8 at ss, divider_failures 0 at each.
+
+## vco: read at the accept points, the bands leave gaps; the ring rests static after a fast supply ramp; trim range under mismatch
+What failed: the bands bench (a37ee22 plus working tree, five corners) read at the accept points 0.20 and 0.50 V
+(design review R2) gives no overlap between neighbouring bands: least overlap -9.8 % (tt), -3.9 % (ss), -20.5 % (ff)
+over nominal and seeds 1-4, where the 0.15-0.55 V reading gave 40 %. Band spans over 0.20-0.50 V are 204-264 MHz at
+tt against steps of 220-236 MHz. Cause: KVCO is 0.55-0.74 GHz/V at vmid over the bands and corners, and steep only
+above 0.45 V, so a band's span between the accept points is about one step (the rectifying plate switches of R1).
+- Under sigma(Vth) = 8 mV every seed at ss lands on trim code 111 (residue down to -10.1 %, band 0 at 0.50 V reaches
+  3.675 GHz), and seed 1 at ff and ff_slowrc on 000 (+15.7 % and +15.2 %, band 7 at 0.20 V 2.651 GHz). Cause: the
+  3-bit trim spans about 1.38 (R3).
+- From a 1 ns supply ramp with no .ic the ring stays static in 5 bands at tt, 6 at ss and 7 at ss_fastrc, with every
+  ring node at 0.129 V (tt, band 0). A 1 fC differential kick 2 ns after the ramp decays, so the state is stable
+  (R5). Ramps of 2 and 5 ns start band 0 at tt, and every band starts at ff and ff_slowrc.
+Fix: open, in the VCO repair (plate switches, trim range and a start device).
+
+## cp: up/down balance in charge per pulse (design review R8), three attempts
+The first cut missed the cp_pulse bench's balance by 21-39 %. We traced the nominal part first (tt, 0.4425 V, design
+runs on a37ee22's leaves). The down switch's drivers let gdd fall 20 ps before gd rose, so the down source's drain
+fell to 0 V at each edge and the next switch drew about 20 fC more from vcp for every down pulse. The replica loops
+also moved vbp2 and vbn by 20-60 mV within a nanosecond, because they followed the ripple that each pulse leaves on
+vcp. What was kept: make-before-break drivers (turn-on strong, turn-off weak) took the nominal balance from -21.3 %
+to -11.5 %, the loops reading vcp through 10 kohm and 1 pF took it to +2.1 % with a static offset of 0.0 ps, and
+repeated instances of the unit and replica sources took the worst seed at tt from 26.1 to 15.2 %.
+- Attempt 1, a loop on the main currents: the down units' gate was set by an integrator that held the dump node at
+  vcp, first alone and then behind a follower and a 5 kohm sense resistor. Nominal -17.8 % and -17.1 % (seed 1
+  -3.2 %). Cause: the dump drifted 40-80 mV from vcp (the amplifiers' own offsets, and a loop too slow for the
+  bench's runs of same-sign pulses), and the up side's output conductance (0.5 %/10 mV at 0.44 V, 3.4 % at 0.50 V at
+  ss) turned that into a pulse current unlike the balanced idle one. Such a loop also rails in the DC states that
+  the model and cp_sweep benches force (up or down alone). Not kept.
+- Attempt 2, stiff bias lines: 10 pF on vbp2 and vbn, or 40 pF on the loops' dominant poles, with a follower of
+  twice the current. Nominal +11.1 %, +9.9 % and +34.1 %. Cause: the slowed loops lag the steps of vcp, and their
+  idle mismatch outgrows the follower, so the dump fell to 0.10-0.27 V and its switches left saturation. Not kept.
+- Attempt 3, a gated trim: the follower's current through 5 kohm integrated only while up and dn are low, held on
+  40 pF across the ten down units' gates, with a 100 Mohm bleed so that DC states read the replica current. Nominal
+  -4.0 %, seeds +4.1, -20.8, -9.5 and +5.9 %, no better than without it. Cause: the idle currents it balances are not
+  the pulse currents once mismatch moves Icp by -35 to +70 % (bias leaf) and the dump by tens of mV. Not kept.
+The row stays missed. The balance spread is mismatch: over single devices at 8 mV (DC, both switches on, tt) the up/
+down ratio moves 14.4 % for the replica down unit, 9.5 % for the ten down units, 9.1 % for the replica up unit and
+5.7 % for the ten up units, because every source runs near 1 uA a fin (gm/Id about 20-25) to keep compliance at
+0.665 V. With the repeated instances the sum is still sigma 11 % of Icp, and meeting 3 % on four seeds would take
+about fifty times as many. At ss near 0.50 V the up side also lacks compliance, so a pulse's own ripple unbalances it
+(nominal -23 %). Sign-off runs of the kept design (cp_pulse, a37ee22 plus working tree): cp_balance_pct tt 33.26,
+ss 25.14, ff 40.67, ss_fastrc 19.51, ff_slowrc 43.29 (seed 3 worst at four corners); static offset 4.7-7.6 ps.
+
+## cp: more repeated instances in the pump (attempt 4 on the balance row)
+What failed: the replica units as 15 and 16 instances, their switches as 4 and the DAC's units one instance each
+(185 transistors against 148) lowered the DC spread of the up/down ratio by analysis from sigma 11 % to about 6.4 %
+of Icp, but the sign-off run at ss gave cp_balance_pct 49.66 % (seed 1; nominal -23.00 %) in 4.75 CPU minutes. Cause:
+four seeds cannot resolve a spread that large, and a changed instance list redraws every device's offset, so the
+worst seed moved, not the spread. Fix: not kept. The pump keeps 148 transistors (3.1-3.3 CPU minutes a corner).
+
+## loop bench: whole deck slower than its fitted curve, and the CPU cut
+- The whole-deck cycles ran up to 0.24 % slow against the fitted curve (tt: the error grew from 38 to 130 ps over
+  the ten cycles in 64dc15e's CI run). Cause: two parts. The fit's tuning runs load the ring's buffer with 1 fF where
+  the deck has the divider, the counter and the mux (0.065-0.08 % at tt, ss and ff with the deck's loads), and the
+  lock voltage (0.4425 V at tt) lay on a straight line between fit points at 0.425 and 0.50 V, across the curve's
+  bend (about 0.15 %). Fix: the curve is measured 30 mV below the band search's lock estimate, at it, and 30 and
+  60 mV above it, and scaled by a run at the estimate with the deck's loads (benches/loop.py, fit_ring).
+- A first cut placed the new levels only at and above the estimate. At ss the estimate then in use lay 10 mV above the
+  lock, which was left on a 150 mV straight line (KVCO 1.22 GHz/V against 2.94 at the lock), and step_error_pct
+  read 17.1 %. Fix: levels on both sides of the estimate (7.65 % at ss).
+- A first cut of the whole deck's start re-phased once, taking the first fb period after the divider's release as
+  one reference period. At ss that period is 29 ps long (the ring is still starting), so the start error was 48 ps
+  against 20. Fix: the two pauses are kept.
+- The bench stays over its 20 CPU minutes at ff: 25.31 (fit 4.54, settling run 5.98, whole-deck cycles 14.74), and tt
+  takes 22.57, on the pump leaf then in the working tree (build/netlists/cp.spice md5 055f33dc), against 18.51 at ss.
+  Open.
