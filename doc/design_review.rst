@@ -11,9 +11,10 @@ bench and corner.
 
 We keep one row for each finding and case below. Each row gives the failing case in a line, its severity, the fix
 (or why there is none yet) and the test or run that covers it with its status on main. Every figure names its run.
-"Sign-off run of 64dc15e" is the CI run on a clean clone of that commit that the README's *Results* section
-reports. "Design run" is a bench run outside sign-off, on the leaves of the commit named. Rows whose bench is being
-reworked are marked open even where main meets them, because their figures will change.
+"Sign-off run of 04b507d" is the CI run on a clean clone of that commit that the README's *Results* section
+reports (exit 0, SIGNOFF OPEN, 11 of 28 rows met). Every bench of the specification ran in it at all five corners,
+the model bench too, so no row waits on a bench in rework any more. "Design run" is a bench run outside sign-off, on
+the leaves of the commit named. A row is closed only where a run shows it closed in full.
 
 Severity is one of three:
 
@@ -42,19 +43,18 @@ Plan review (F1 to F11)
      - high
      - fcount counts the prescaler output over 32 reference cycles. Binary search, then the nearer bracketing band,
        accepted only where the counts at 0.20 and 0.50 V bracket the target. FAIL only on reach.
-     - Logic bench with band maps shifted -4 % to +4 % at every N: 38 failures in the sign-off run of 64dc15e, every
-       one a lock voltage of today's VCO (33 outside 0.23-0.47 V, 5 out of reach at N = 16). The rule's own tests
-       are ``tests/test_tune_rules.py``. Model cold start: tt 2.81 µs, ss N = 16 ends in FAIL (model bench, design
-       runs). **Open** with R1.
+     - Logic bench with band maps shifted -4 % to +4 % at every N: 38 failures in the sign-off run of 04b507d, every
+       one a lock voltage of today's VCO (33 outside 0.23-0.47 V, 5 out of reach at N = 16). Model cold start met at
+       tt, ss, ff and ss_fastrc (2.73-3.16 µs), but at ff_slowrc N = 16 ends in FAIL. **Open** with R1 and R2.
    * - F2
      - Trim counts of 817/N leave a ±6 % residue, so band 0's top falls to 3.91-4.01 GHz near a code boundary. An
        ideal nearest-code trim in the bench hides it.
      - high
      - Trim on fcount counts, binary then the nearer of the last two. The bands bench applies the logic's integer
        rule.
-     - Bands bench code and residue: tt 100 / -1.5 %, ss 111 / -2.5 %, ff 000 / +3.0 %, ss_fastrc 110 / 0.0 %,
-       ff_slowrc 000 / +2.5 % (design runs, a93ed33's leaves). ss and ff sit on the end codes (R3). **Open**, bench
-       in rework.
+     - Bands bench, nominal code and residue: tt 100 / -1.5 %, ss 111 / -2.5 %, ff 000 / +3.0 %, ss_fastrc 110 /
+       0.0 %, ff_slowrc 000 / +2.5 %. Over seeds 1-4 trim_residue is 2.02 / 10.10 / 15.66 / 3.54 / 15.15 % against
+       4 % (sign-off run of 04b507d). **Open**: ss, ff and ff_slowrc sit on the end codes (R3).
    * - F3
      - ss or ff_slowrc with the gain split at +25 %: phase margin 47-48°, and about 30° once the bank's varactors
        load vctrl in band 7.
@@ -62,8 +62,8 @@ Plan review (F1 to F11)
      - The VCO's tuning port is part of the filter: C3 ≥ 4 C_port,max, C2 ≥ 4 (C3 + C_port,max), C1 ≥ 30 C2,
        zero at a fifth of the bandwidth, third pole at 20 times it.
      - vco_port: largest port 105.4 fF (ff, band 7, 0.20 V), so the chain rule holds with C3 = 0.8 pF and
-       C2 = 4 pF (design runs, a93ed33's leaves). Model bench: 56.8° at tt, 41.5° at ss, N = 16 (design runs).
-       **Open**: phase_margin is pending (R1).
+       C2 = 4 pF (design runs, a93ed33's leaves). Model bench phase margin 55.34 / 39.67 / 58.28 / 53.81° at tt /
+       ss / ff / ss_fastrc, none at ff_slowrc (sign-off run of 04b507d). **Open**: 39.67° at ss (N = 16, R1).
    * - F4
      - The tri-state PFD emits both pulses every cycle. Read literally every cycle is in window (false lock at 3 %
        offset). Read on the wider pulse the window is 80 ps - t_rst, never met at ss.
@@ -89,48 +89,48 @@ Plan review (F1 to F11)
      - refmon resets the PFD and stops the pump. lock and ref_lost follow ref_ok. Counts during a loss are
        discarded, and a loss before the first lock restarts at trim.
      - Logic bench: a loss in every sequencer state ends with the codes of an uninterrupted run (passes in the
-       sign-off run of 64dc15e). vctrl drift over a 2 µs loss is an estimate (about 11 mV), not a run. Relock tt
-       0.64 µs (model bench, design run). **Open**: drift and relock at ss not run.
+       sign-off run of 04b507d). Model relock 0.680 / 0.604 / 0.704 / 0.488 µs at tt / ss / ff / ss_fastrc, none at
+       ff_slowrc, where N = 16 does not lock. vctrl drift over a 2 µs loss is an estimate (about 11 mV), not a run.
+       **Open**.
    * - F7
      - A restart puts band 4 (3.2 GHz) on clk_out for about 1 µs. An ndiv write 16 to 10 leaves band 0 running.
        P and S can load 1101 or 0000 for a cycle.
      - high
      - Before any change the output moves to ref through the glitch-free mux and waits for ack. Writes restart at
        the band search. P and S load at the divider's terminal count.
-     - Logic bench flags any code change while the output is not parked (passes, sign-off run of 64dc15e). Divider
-       P/S writes (N = 13, 16, 10, 11 at 4.0 GHz): 0 bad periods at ff, tt and ss (divider bench, ``signoff sim``,
-       on the commit that carries this table). Model ndiv write at N = 10 not run. **Open**.
+     - Logic bench flags any code change while the output is not parked (passes), and the divider's P/S writes
+       (N = 13, 16, 10, 11 at 4.0 GHz) give 0 bad periods at all five corners (sign-off run of 04b507d). **Open**:
+       the model bench has no ndiv write.
    * - F8
      - The slowest loop needs 1.1 µs from close to the 64th in-window cycle. A 256-cycle timer re-runs the
        search, and nothing locks by 5 µs.
      - high
      - 512 cycles from close; a second failure in the band ends in FAIL.
      - Logic bench: lock 430 and 470 cycles after close, re-search at exactly 512 (passes, sign-off run of
-       64dc15e). The model bench fails any run with a re-search; cold starts at tt passed, ss N = 16 ends in FAIL
-       (design runs). **Open**: three corners not run.
+       04b507d). Model cold starts with no re-search at tt, ss, ff and ss_fastrc (28 runs each), but at ff_slowrc
+       N = 16 raises no lock flag in all 4 start phases. **Open** at ff_slowrc.
    * - F9
      - ss with vctrl at 0.50-0.55 V leaves 0.115-0.165 V for source, cascode and switch, so I_up collapses and
        the static offset grows.
      - high
      - Lock voltages kept in the window of F1 and R13; Icp ±5 % and up/down ±3 % budgeted over it at ss;
        compliance ≥ 80 % at 0.15 and 0.55 V.
-     - cp_sweep: tt met (3.21 %, 0.89 %, ≥ 98.9 %); ss and ss_fastrc 10.05 %, 6.36 %, 79.4 % against 5 %, 3 %,
-       80 % (design runs). **Open**, pump in rework.
+     - cp_sweep on the first pump: tt met (3.21 %, 0.89 %, ≥ 98.9 %), ss and ss_fastrc 10.05 %, 6.36 %, 79.4 %
+       against 5 %, 3 %, 80 % (design runs). It has not run on the reworked pump. **Open** with R8.
    * - F10
      - A straight tuning line gives a 319 MHz span at the low KVCO against a 220 MHz step: 31 % overlap, 29.7 %
        with the step's spread.
      - medium
      - KVCO about 1.05 GHz/V, span 420 MHz, step 215 MHz. The procedure's step 0 tabulates f(C) at 0.20, 0.35 and
        0.50 V.
-     - Bands bench: worst overlap 40.3 %, worst KVCO flatness 3.5 % (sign-off run of 64dc15e). KVCO at tt is 0.8 /
-       0.60 / 1.9-2.3 GHz/V at 0.20 / 0.35 / 0.50 V, spans 388-436 MHz (design runs, a93ed33's leaves). Rows met;
-       **open** with R1 and the bench's rework.
+     - Bands bench at the accept points: overlap -9.8 / -3.9 / -20.5 / -0.6 / -20.6 % at tt / ss / ff / ss_fastrc /
+       ff_slowrc against 30 %, KVCO flatness 2.2-4.9 % met (sign-off run of 04b507d). **Open** with R1.
    * - F11
      - A loop bench run from reset needs 86-140 CPU minutes a corner, beyond CI's limit over five corners.
      - high
      - Superseded by R7: the loop is judged in two runs.
-     - Loop bench: 21.6-25.6 CPU minutes a corner (sign-off run of 64dc15e) against a budget of 20. **Open**,
-       bench in rework.
+     - Loop bench: 18.2 / 17.8 / 20.4 / 17.3 / 20.1 CPU minutes at tt / ss / ff / ss_fastrc / ff_slowrc (sign-off
+       run of 04b507d) against a budget of 20. **Open**: ff and ff_slowrc are over.
 
 Plan review, second reading (cases 1 to 3)
 ==========================================
@@ -149,15 +149,14 @@ Plan review, second reading (cases 1 to 3)
      - high
      - The divider bench counts VCO edges in every fb period at every N = 10 to 16, at 2.5 GHz, 4.0 GHz and the
        corner's overspeed, and across P/S writes. Project row divider_counts, max 0.
-     - divider_counts 0 at all five corners (sign-off run of 64dc15e). 0 at ff, tt and ss with two judged periods a
-       segment, 6.7, 6.0 and 4.8 CPU minutes (divider bench, ``signoff sim``, on the commit that carries this
-       table). Closed.
+     - divider_counts 0 at all five corners, P/S writes included, in 4.6-6.1 CPU minutes a corner against 8
+       (sign-off run of 04b507d). Closed.
    * - case 2
      - A re-search keeps the old trim, so a ring 25 % slower after the first lock (heating) ends in FAIL.
      - high
      - Restart at trim after a loss of lock and after ndiv or mode writes, unless trim is overridden.
      - Logic bench case: N = 12 relocks with the codes of a cold start on the slower ring, N = 16 ends in FAIL
-       because it is out of reach. It is not among the 38 failures of the sign-off run of 64dc15e, all of them lock
+       because it is out of reach. It is not among the 38 failures of the sign-off run of 04b507d, all of them lock
        voltages (F1). Closed in the logic; the bench's row stays pending on those lock voltages.
    * - case 3
      - The bypass bench does not sweep the select edge across the VCO cycle, so the narrowest pulse may be missed.
@@ -184,22 +183,25 @@ First loop review (R1 to R16)
      - high
      - Plate switches that pass 0.15-0.55 V both ways, the bank re-planned on the true varactor curve, KVCO 0.85 to
        1.20 GHz/V at every lock point.
-     - Model bench: tt 4.81-10.03 MHz, ss 4.90-16.48 MHz and 41.5° (design runs). A first repair was measured and
-       not merged, because it lost coverage_high at ss (``doc/failures.md``). **Open** (vco_repair).
+     - Model bench bandwidth 5.347-10.798 MHz at tt, 5.123-17.092 at ss, 5.349-6.741 at ff, 5.502-13.032 at
+       ss_fastrc, none at ff_slowrc (sign-off run of 04b507d). Attempts 1 and 2 of the repair are on a branch, not
+       merged (*PLEAT design failures*). **Open** (vco_repair).
    * - R2
      - ss: band 0 reaches 4.0976 GHz at 0.55 V but 4.002 GHz at 0.50 V, where the search accepts, so a 0.05 %
        slowdown fails N = 16.
      - high
      - Coverage read at the accept points 0.20 and 0.50 V.
-     - Bands bench on main still reads coverage at 0.15 and 0.55 V: coverage_high 4.0976 GHz in the sign-off run
-       of 64dc15e is that reading. **Open**, bench in rework.
+     - Bands bench reads coverage at 0.20 and 0.50 V, worst of nominal and seeds 1-4: f_high 4.0527 / 3.6752 /
+       4.0659 / 3.9499 / 4.0366 GHz at tt / ss / ff / ss_fastrc / ff_slowrc (sign-off run of 04b507d). Nominal ss
+       reaches 4.0024 GHz. **Open**: ss and ss_fastrc miss 4 GHz (R3).
    * - R3
      - Seeds 1-8 at tt run the ring at 3.55-4.68 GHz at fixed codes. A die 1σ slow at ss stays on code 111 with
        -11.5 % residue.
      - high
      - Bias and mirror devices at gm/Id ≤ 10, repeated instances where one dominates, a trim range over corners
        and ±3σ.
-     - Bands bench with seeds 1-4, each re-trimmed: not on main. **Open** (vco_repair).
+     - Bands bench with seeds 1-4, each re-trimmed: residue 10.10 % at ss (every seed on 111), 15.66 % at ff and
+       15.15 % at ff_slowrc (seed 1 on 000), f_low 2.6509 GHz at ff (sign-off run of 04b507d). **Open** (vco_repair).
    * - R4
      - ff at -40 C: the start-up branch carries 11.3 µA and ib_ring is 31 µA against 18.3 µA at tt.
      - medium
@@ -211,37 +213,39 @@ First loop review (R1 to R16)
        .ic.
      - high
      - A start device, or an asymmetry, that makes the static state unstable.
-     - Ring start from a supply ramp with no .ic: not in the bands bench on main. Band 0 at tt stayed static in the
-       first repair's run. **Open**.
+     - Bands bench, ring start from a 1 ns supply ramp with no .ic: 5 / 6 / 0 / 7 / 0 bands stay static at tt / ss /
+       ff / ss_fastrc / ff_slowrc (sign-off run of 04b507d). There is no start device yet. **Open** (vco_repair).
    * - R6
      - The loop bench started in lock and reported its own pull-in peak (29.7 ps); inwin was saved but never
        judged.
      - high
      - Start with a phase error and judge lock by 64 consecutive in-window cycles, then the residual error.
-     - Settling run from 300 ps: lock error 4.81-10.17 ps, count complete at cycle 68-72 (sign-off run of 64dc15e).
-       Met on main; **open** while the loop bench is reworked.
+     - Settling run from 300 ps: lock error 0.92-3.68 ps, count complete at cycle 68-71 at all five corners
+       (sign-off run of 04b507d). Closed for the loop bench. The whole loop with the logic is R7.
    * - R7
      - The whole transistor loop costs 66-79 CPU minutes a corner, and a clean-clone CI run of 70a63ab timed out at
        ff and ff_slowrc.
      - high
      - Two runs: a settling run with a behavioural VCO and divider fitted at the corner, and ten transistor cycles
        started in lock.
-     - Loop bench 21.6-25.6 CPU minutes a corner, CI exit 0, ``make test`` 1902 s of wall time on 8 cores (sign-off
-       run of 64dc15e). **Open**: over the loop's budget of 20; CI's total CPU minutes are not printed.
+     - Loop bench 17.3-20.4 CPU minutes a corner, CI exit 0, ``make test`` 2504 s of wall time on 8 cores and about
+       289 CPU minutes (sign-off run of 04b507d). ``make loop`` raised no lock flag by cycle 100 at tt and ss
+       (design runs, a37ee22's leaves). **Open**: ff and ff_slowrc over 20 minutes, and ``make loop``.
    * - R8
      - ss, pump 6: the dn side's charge slope is 1.32-1.40 fC/ps against 0.89-1.02 for up, -6.3 fC at zero skew.
      - high
      - Up/down balance ±3 % in charge per pulse at the lock voltage.
-     - cp_pulse: balance tt 21.26 %, ss 38.14 %, ff 39.21 %; static offset 4.41 / 8.51 / 8.65 ps (design runs).
-       **Open**, pump in rework.
+     - cp_pulse on the reworked pump: balance 33.26 / 25.14 / 40.67 / 19.51 / 43.29 % at tt / ss / ff / ss_fastrc /
+       ff_slowrc against 3 %, static offset 4.68-7.57 ps met (sign-off run of 04b507d). **Open** after four
+       attempts, because the spread is mismatch.
    * - R9
      - The bypass bench ran a 500 MHz reference, and its 105.2 ps minimum was seed 6's half period at 4.68 GHz,
        not the mux.
      - high
      - Reference at 250 MHz, each seed's ring corrected to 4.0 GHz, mismatch on mux and buffer, select swept then
        bisected.
-     - Bypass bench: tt 118.91 ps, ff 119.54 ps (seeds 1-2, design runs on c821c71's leaves); at ss seed 1's ring
-       reaches only 3.9904 GHz. Not in sign-off. **Open**.
+     - Bypass bench, seed 1 with its ring replayed at 4.0 GHz: 121.24-122.80 ps at all five corners (sign-off run
+       of 04b507d). At ss the ring needs vctrl 0.6042 V. **Open**: seeds 1-8 ran at tt only (``make bypass``).
    * - R10
      - Four of eight slips planted in a copy pass every test, and a reversed band order would report 150 % overlap
        and pass.
@@ -250,14 +254,15 @@ First loop review (R1 to R16)
        and a garbled input that fails.
      - Known-answer tests for the loop measurements, cp_pulse, bypass and the tuning rules, and for the divider's
        counting, lock-window edges, the prescaler's fmax search, vco_port's loop, refmon's stimulus and the
-       runner's crossings, values and measures. **Open**: inline measurements remain in several block benches, and
-       the loop, model, pump, bypass and bands tests are in rework.
+       runner's crossings, values and measures. The loop, model, cp_pulse, bypass and bands benches now have their
+       own test files, which passed in ``make test`` (sign-off run of 04b507d). **Open**: inline measurements remain
+       in ten block benches.
    * - R11
      - blocks/cp.sch held 197 symbols and 642 labels and no wires; the up path could be found only by its labels.
      - medium
      - The .sch is the source and the writer goes. The six leaves read most are drawn with wires as they change.
-     - The writer was removed in a37ee22. ring_stage, vbranch, ring_trim, bias, cp and pfd still hold no wires
-       (counted in the .sch files). **Open**.
+     - The writer was removed in a37ee22 and cp is redrawn with wires. ring_stage, vbranch, ring_trim, bias and pfd
+       still hold no wires (counted in the .sch files of 04b507d). **Open**.
    * - R12
      - The specification's faults and crossing runs were not pending, and files named people and documents by file
        name.
@@ -271,27 +276,29 @@ First loop review (R1 to R16)
      - high
      - Pump and loop gain budgeted over 0.20-0.50 V: mean KVCO ≥ 1.02 GHz/V and KVCO·I_u 51-72 GHz·µA/V at every
        lock point.
-     - Model bench at the lock point of every N: tt and ss only (design runs); logic bench lock voltages
-       0.186-0.499 V (sign-off run of 64dc15e). **Open**.
+     - Model bench at the lock point of every N at tt, ss, ff and ss_fastrc, none at ff_slowrc. At tt N = 10 locks
+       band 7 at 0.500 V and fails the model's vctrl check in all 4 cold starts, and the logic bench has 33 locks
+       outside 0.23-0.47 V (sign-off run of 04b507d). **Open**.
    * - R14
      - The repaired benches would cost about 1,050 CPU minutes over five corners.
      - high
      - Fallback at nominal only, seeds on the judging levels, a CPU budget a bench and corner, full sweeps as make
        targets.
-     - bands 14.6-15.5 (budget 15) and loop 21.6-25.6 (20) in the sign-off run of 64dc15e; model 21 (10), cp_pulse
-       5.1-5.7 (5), bypass 8.7-11.3 (10) in design runs; divider 6.7 at ff, 6.0 at tt, 4.8 at ss (8), as in case 1.
-       **Open**.
+     - CPU minutes a corner (budget) in the sign-off run of 04b507d: bands 12.9-15.2 (15), loop 17.3-20.4 (20),
+       model 8.8-9.6 (10), cp_pulse about 3 (5), bypass 6.8-7.4 (10), divider 4.6-6.1 (8). **Open**: bands and loop
+       are over at ff and ff_slowrc.
    * - R15
      - Closing 0.10 V from the lock point gives 52-61 same-side cycles outside 56 ps, so a same-side trigger
        re-runs a healthy pull-in and ends in FAIL.
      - high
      - No same-side trigger, 512 cycles from close, and the vmid count last so that C1 is charged before close.
      - The logic has no same-side trigger and a 512-cycle timeout (read in ``rtl/pleat_ctrl.sv``). Model cold
-       starts without a re-search at tt (design runs). **Open** at the other corners.
+       starts without a re-search at four corners, and ff_slowrc N = 16 ends in FAIL (sign-off run of 04b507d).
+       **Open** at ff_slowrc.
    * - R16
      - A 100 ps start lies inside the lock window's spread: at a 104 ps edge a correct loop's count ends with 99 ps
        of error.
      - high
      - Start at 300 ps or more, judge the 64 cycles after the count, print the count's cycle beside the model's.
-     - Settling run count at cycle 68-72 (sign-off run of 64dc15e) against 68 for the model's settling case.
-       step_error_pct is not built (model_agreement pending). **Open**.
+     - Settling run count against the model's at cycle 68/67, 69/67, 68/67, 68/67 and 71/70, step_error_pct
+       4.86-9.06 % against 20 % (sign-off run of 04b507d). Closed.

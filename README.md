@@ -24,58 +24,72 @@ design on the kit's predictive models; the limits of its specification are the l
 
 The loop is judged in two runs, because the whole transistor loop costs over 30 CPU minutes a corner. The settling
 run has the PFD, pump, filter, lock window, reference monitor, bias and preset on transistors, and the VCO and
-divider as XSPICE models (d_osc, d_fdiv) fitted by the bench at the corner: the chosen band's tuning curve at seven
-control voltages, the VCO port's capacitance and the transistor divider's latency. It starts at N = 16 with the
-reference 300 ps ahead and runs 200 reference cycles; lock_error_ps is the worst error over the 64 cycles after the
-lock count (64 consecutive in-window cycles) completes. Then ten reference cycles of the whole transistor deck start
-from the settling run's voltages with the reference 20 ps ahead; they give power, spur, the VCO edge count of every
-fb period (loop_counts) and the sign of the pump's charge in every cycle (loop_sign).
+divider as XSPICE models (d_osc, d_fdiv) fitted by the bench at the corner: the chosen band's tuning curve at four
+levels around the lock estimate, scaled by one run that carries the deck's own loads on the ring, the VCO port's
+capacitance and the transistor divider's latency. It starts at N = 16 with the reference 300 ps ahead and runs 140
+reference cycles; lock_error_ps is the worst error over the 64 cycles after the lock count (64 consecutive in-window
+cycles) completes. The same start is run on the real-number model with the bench's own fit (pump currents at the
+lock voltage, filter, window), and step_error_pct is the largest difference of the two responses, cycle by cycle
+from loop close, as a share of the start. Then ten reference cycles of the whole transistor deck start from the
+settling run's voltages with the reference 20 ps ahead; they give power, spur, the VCO edge count of every fb period
+(loop_counts) and the sign of the pump's charge in every cycle (loop_sign).
 
-Figures of the sign-off run that CI made on a clean clone of commit 64dc15e (22 Dec 2026: `.ci/run` with an empty
-HOME, `make test`, `signoff run -j 10 signoff/pleat.toml`; exit 0, verdict SIGNOFF OPEN, all that failed is on the
-pending list; `make test` took 1902 s of wall time on 8 cores). "Design run" marks a figure from a bench outside
-sign-off. Each row names its run.
+Figures of the sign-off run that CI made on a clean clone of commit 04b507d (23 Dec 2026: `.ci/run` with an empty
+HOME, `make test`, `signoff run -j 10 signoff/pleat.toml`; exit 0, verdict SIGNOFF OPEN, spec 11 of 28 passed, all
+that failed is on the pending list; `make test` took 2504 s of wall time on 8 cores and the benches printed about 289
+CPU minutes in all). Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc.
 
-| row (limit) | figure | run |
+| row (limit) | figure | met |
 |---|---|---|
-| lock_typical / lock: worst phase error over 64 cycles after the lock count (≤ 80 ps) | tt 5.14, ss 6.75, ff 10.17, ss_fastrc 4.81, ff_slowrc 8.57 ps; count complete at cycle 68-72 | loop, settling run, five corners, 64dc15e (sign-off) |
-| loop_counts (project row: fb periods without 16 VCO edges, max 0) | 0 at every corner | loop, whole deck, five corners, 64dc15e (sign-off) |
-| loop_sign (project row: cycles whose pump charge has the wrong sign, max 0) | 0 of 10 judged at every corner | loop, whole deck, five corners, 64dc15e (sign-off) |
-| power at 4.0 GHz, tt (≤ 12 mW) | 1.560 mW (ss 1.358 to ff 1.948) | loop, whole deck, tt (others for reference), 64dc15e (sign-off) |
-| spur, stretch (≤ -32 dBc) | worst -42.6 dBc (tt), over ten cycles that still carry a pull-in (below); ff_slowrc -58.0 | loop, whole deck, five corners, 64dc15e (sign-off) |
-| coverage_low (≤ 2.5 GHz) / coverage_high (≥ 4.0 GHz), shaped, after trim | worst 2.3154 / 4.0976 GHz | bands, five corners, 64dc15e (sign-off) |
-| band_overlap (≥ 30 %) | worst 40.3 % | bands, five corners, 64dc15e (sign-off) |
-| kvco_flatness (≤ 15 %) | worst 3.5 % | bands, five corners, 64dc15e (sign-off) |
-| fallback (stretch, gates nothing) | f_low 2.33-2.43 GHz, f_high 4.10-4.47 GHz, overlap 0 %, KVCO spread 51.9-62.2 % | bands, five corners, 64dc15e (sign-off) |
-| divider_counts (project row: 0 wrong fb periods) | 0 at every corner | divider, five corners, 64dc15e (sign-off) |
-| model_sims (0 failures) | 0: phase-step -3 dB frequency 15.30 MHz against 15.78 from the loop equations (N = 16), Icarus and Verilator equal | modelsim, 64dc15e (sign-off) |
-| logic_bench (0 failures) | 38 failed checks, all lock points of today's VCO (33 outside 0.23-0.47 V, 5 out of reach at N = 16); every sequencing, reference-loss, write, timer and reset check passes | logic, 64dc15e (sign-off; pending) |
-| bandwidth, phase margin (5.6-10.4 MHz, ≥ 50°) | tt 4.81-10.03 MHz, 56.8°; ss 4.90-16.48 MHz, 41.5° (N = 16 locks at 0.497 V, KVCO 2.36 GHz/V) | model bench (`make model`), tt and ss, design runs; not in sign-off |
-| cold start (≤ 5 µs), relock (≤ 1.5 µs) | tt 2.81 µs, 0.64 µs; ss: N = 16 ends in FAIL (band 0 reads exactly the target count at 0.50 V) | model bench, tt and ss, design runs |
-| jitter (≤ 5 ps; 4 ps stretch) | estimate: tt 4.76 ps, ss 4.15 ps (ring 4.75 ps at tt); divider and PFD not in it | model bench, tt and ss, design runs |
-| bypass_pulse (≥ 90 ps) | tt 118.91 ps, ff 119.54 ps (seeds 1-2); ss stops: seed 1's ring cannot reach 4.0 GHz | bypass (reworked), design runs on c821c71's leaves; not in sign-off |
-| model agreement, flow rows | not built | signoff/pending |
+| lock_typical / lock: worst phase error over the 64 cycles after the lock count (≤ 80 ps) | 1.18 / 3.68 / 2.96 / 0.92 / 3.59 ps; count completes at cycle 68 / 69 / 68 / 68 / 71 (model 67 / 67 / 67 / 67 / 70) | yes |
+| model_agreement: step_error_pct (≤ 20 %) | 4.86 / 7.65 / 9.06 / 8.66 / 7.77 % | yes |
+| loop_counts, loop_sign (project rows, max 0) | 0 and 0 at every corner | yes |
+| power at 4.0 GHz (≤ 12 mW) | 1.567 / 1.388 / 1.959 / 1.585 / 1.732 mW | yes |
+| spur, stretch (≤ -32 dBc) | -47.7 / -52.6 / -62.7 / -51.9 / -54.2 dBc | yes |
+| coverage_low (≤ 2.5 GHz) at 0.20 V, worst of nominal and seeds 1-4 | 2.3338 / 2.2931 / 2.6509 / 2.3529 / 2.6394 GHz (seed 1 on trim 000 at ff, ff_slowrc) | no |
+| coverage_high (≥ 4.0 GHz) at 0.50 V, worst of nominal and seeds 1-4 | 4.0527 / 3.6752 / 4.0659 / 3.9499 / 4.0366 GHz (seed 3 on trim 111 at ss, ss_fastrc) | no |
+| band_overlap (≥ 30 %) at 0.20 and 0.50 V | -9.8 / -3.9 / -20.5 / -0.6 / -20.6 % (gaps between bands) | no |
+| kvco_flatness (≤ 15 %) | 4.3 / 2.2 / 4.9 / 4.2 / 3.5 % | yes |
+| trim_residue (project row, ≤ 4 %) | 2.02 / 10.10 / 15.66 / 3.54 / 15.15 % | no |
+| start_failures (project row, max 0): bands static after a 1 ns supply ramp | 5 / 6 / 0 / 7 / 0 | no |
+| fallback (stretch, gates nothing) | f_low 2.347-2.444 GHz, f_high 4.002-4.282 GHz, overlap -186 to -149 %, KVCO spread 51-54 % | — |
+| bandwidth_low / bandwidth_high (5.6-10.4 MHz) | least 5.347 / 5.123 / 5.349 / 5.502 MHz, greatest 10.798 / 17.092 / 6.741 / 13.032 MHz; ff_slowrc no value (log 5.021 / 6.009) | no |
+| phase_margin (≥ 50°) | 55.34 / 39.67 / 58.28 / 53.81°; ff_slowrc no value (log 60.73) | no |
+| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.826 / 3.070 / 3.162 / 2.734 µs; relock 0.680 / 0.604 / 0.704 / 0.488 µs; at ff_slowrc N = 16 ends in FAIL, so the model bench gives no value there | no |
+| jitter (≤ 5 ps, 4 ps stretch), an estimate | 4.60 / 4.09 / 4.23 / 2.92 ps; ff_slowrc no value (log 4.16) | no |
+| model_checks (project row, max 0) | 4 at tt (N = 10 locks at vctrl 0.500 V), 0 at ss, ff, ss_fastrc; ff_slowrc no value | no |
+| cp_balance (project row, ≤ 3 %) | 33.26 / 25.14 / 40.67 / 19.51 / 43.29 % | no |
+| cp_static_offset (project row, ≤ 20 ps) | 5.38 / 6.82 / 6.66 / 4.68 / 7.57 ps | yes |
+| bypass_pulse (≥ 90 ps), seed 1 | 122.16 / 122.45 / 121.44 / 122.80 / 121.24 ps | yes |
+| divider_counts (project row, max 0) | 0 at every corner | yes |
+| logic_bench (0 failures) | 38, every one a lock point of today's VCO | no |
+| model_sims (0 failures) | 0 in Icarus and Verilator | yes |
+| flow rows | not built | no |
 
-The bench picks trim / band / lock voltage tt 4 / 0 / 0.4425 V, ss 7 / 0 / 0.4965 V, ff 0 / 1 / 0.4627 V, ss_fastrc
-6 / 0 / 0.4394 V and ff_slowrc 0 / 1 / 0.4987 V. It takes 21.6-25.6 CPU minutes a corner in the CI run (fit about 5,
-settling run 7-9, whole-deck cycles about 9), against 66-79 for the earlier whole-loop bench; bands takes 14.6-15.5.
+The loop bench picks trim / band / lock voltage 100 / 0 / 0.460 V at tt, 111 / 0 / 0.498 V at ss, 000 / 1 / 0.480 V at
+ff, 110 / 0 / 0.453 V at ss_fastrc and 000 / 1 / 0.498 V at ff_slowrc.
 
-The whole deck runs up to 0.24 % slow against the fitted curve (tt 3.9903 GHz, ss_fastrc 3.9955, ff 3.9957; ss and
-ff_slowrc 0.02-0.03 % fast), because the tuning runs load the ring's buffer with 1 fF where the deck has the divider
-and the mux. Over the ten cycles the error therefore grows from 38 to 130 ps at tt (to 86 ps at ss_fastrc, 67 ps at
-ff) while the pump answers it with the right sign in every cycle; the spur figures of those cycles include that
-pull-in.
+CPU minutes a corner in that run (the architecture's budget in brackets): bands 12.9-15.2 (15), model 8.8-9.6 (10),
+loop 17.3-20.4 (20; ff and ff_slowrc are over it), cp_pulse 3.0-3.2 (5), bypass 6.8-7.4 (10), divider 4.6-6.1 (8);
+logic 0.8 and modelsim 0.6.
+
+`make loop` runs the whole transistor loop with the logic in d_cosim (below). Its runs at tt and ss on the leaves of
+a37ee22 closed the loop through the register overrides and settled in frequency within about 20 reference cycles,
+but the logic raised no lock flag in 100 cycles after close at either corner, at about 1 CPU minute a cycle. They
+were stopped there, and the cause is not traced (signoff/pending, doc/failures.md).
 
 Plots (each generated, with its generator named on it): `doc/bands_tt.png`, the eight bands' tuning curves at tt
-in both modes (tools/plot_bands.py from benches/bands.py, a93ed33's leaves); `doc/lock_tt.png`, vctrl and the phase
-error of the settling run at tt from the 300 ps start (tools/plot_lock.py from the lock.csv of a design run of
-benches/loop.py at tt on c821c71's leaves, the same figures as the CI run: lock_error_ps 5.14, count at cycle 69).
+in both modes over the accept window (tools/plot_bands.py from the bands bench's tt log of the sign-off run of
+04b507d); `doc/lock_tt.png`, vctrl and the phase error of the settling run at tt from the 300 ps start
+(tools/plot_lock.py from the lock.csv of a design run of the earlier 200-cycle loop bench on c821c71's leaves).
 
-Where the design stands against its plan (doc/design_review.rst): KVCO at the lock point spans 0.59-1.31 GHz/V at tt and
-reaches 2.36 GHz/V at ss, because the bank's NMOS plate switches rectify the ring's swing (design review R1), so the
-bandwidth rows fail at the end N; the pump misses its balance (R8: 21-39 % against 3 % in charge per pulse) and its
-DC accuracy at ss (F9); mismatch moves the ring about 10 % against a trim on its end codes (R3). A first repair of
-the plate switches and bank was measured and not merged (doc/failures.md).
+Where the design stands against its plan (doc/design_review.rst): the bank's NMOS plate switches rectify the ring's
+swing, so KVCO at the lock points spans 0.60-2.35 GHz/V (design review R1) and the bands leave gaps at the accept
+points; the bandwidth and phase margin rows fail at the end N. Mismatch moves the ring about 10 % against a trim on
+its end codes (R3), the ring can rest static after a fast supply ramp (R5), and the pump misses its balance (R8). A
+second repair of the bank (varactor gates coupled from the ring and biased at vdd) meets coverage, overlap and
+flatness at nominal at all five corners and locks in the loop bench at tt, but it is not merged yet
+(doc/failures.md).
 
 Every figure above names the run that made it. What is not met or not built yet is listed, each with its reason, in
 `signoff/pending`, which CI prints.
@@ -85,11 +99,12 @@ Every figure above names the run that made it. What is not met or not built yet 
 On a fresh machine of this project's kind (ngspice 45, xschem, the ASAP7 kit under `$PDK_ROOT` and `signoff` on
 PATH), these do all the set-up themselves:
 
-- `make loop` — the main job: the loop bench at one corner (`CORNER=tt` by default; `tt ss ff ss_fastrc ff_slowrc`,
-  any other name stops with an error naming these five), N = 16, about 21-24 CPU minutes. It writes the leaf
-  netlists from the schematics, fits the VCO and divider at the corner (trim and band by the logic's counting rules),
-  runs the settling run and the ten whole-deck cycles, and prints lock error, power, spur, counts, signs and CPU time.
-  The whole transistor loop with the logic in d_cosim is not built yet (signoff/pending).
+- `make loop` — the main job: the whole loop on transistors at one corner (`CORNER=tt` by default; `tt ss ff
+  ss_fastrc ff_slowrc`, any other name stops with an error naming these five), N = 16, with the logic (rtl/) built
+  by Verilator into ngspice's d_cosim. It writes the leaf netlists from the schematics, fits the codes by the logic's
+  counting rules, writes them through the register block's overrides, closes the loop with the reference 300 ps
+  ahead and runs to the lock flag and 64 cycles more, printing its progress, lock time, lock error and the model's
+  response to the same start. It costs about 2.5 CPU hours a corner, so it is not in CI.
 - `make test` — the tests: the project's own (`pytest`), then `signoff run -j 10 signoff/pleat.toml`, then the
   pending list. `.ci/run` installs what these use (Python packages) and calls `make test`.
 
@@ -97,21 +112,22 @@ PATH), these do all the set-up themselves:
 last line of **SIGNOFF PASS** from `signoff run signoff/pleat.toml` is signed off; SIGNOFF OPEN means that all that
 failed is on the pending list, and is not a sign-off.
 
-Other targets: `make bands` (tuning curves, both modes), `make logic` (lint, synthesis, d_cosim check and the
-logic's testbench), `make model` (the loop model fitted at the corner, about 21 CPU minutes, then its benches in
-Icarus and Verilator), `make budget` (the jitter estimate by source), `make bypass` (the full bypass sweep, about 45 CPU
-minutes), `make swap`, `make review`, `make blocks`, `make plots`. `make flow`, `wires` and `datasheet` are not built
-yet and say so.
+Other targets: `make bands` (tuning curves, both modes, seeds 1-4), `make bands-sweep` (seeds 1-8 on every band
+and level, about 47 CPU minutes), `make logic` (lint, synthesis, d_cosim check and the logic's testbench), `make
+model` (the loop model fitted at the corner, about 9 CPU minutes, then its benches in Icarus and Verilator), `make
+budget` (the jitter estimate by source), `make bypass` (the full bypass sweep, seeds 1-8, about 60 CPU minutes),
+`make swap`, `make review`, `make blocks`, `make plots`. `make flow`, `wires` and `datasheet` are not built yet and
+say so. The sign-off loop bench alone is `python3 benches/loop.py` (about 20 CPU minutes a corner).
 
 ## Layout of the repository
 - `blocks/` — one xschem leaf a file (`blocks/README.md`: conventions and ports), ASAP7 device symbols in
   `blocks/asap7/`, the hand-written SPICE levels above the leaves in `blocks/levels/` (vco, divider, pleat_analog).
 - `rtl/` — the control logic (`rtl/README.md`: ports, registers, sequencer); `model/` — the loop equations, the
   real-number SystemVerilog model of the analog side and the jitter estimate (`model/README.md`).
-- `benches/` — the signoff benches (`loop.py`, `bands.py`, `divider.py`, `logic.py`, `modelsim.py`), the model bench
-  (`model.py`), `cp_pulse.py` and `bypass.py`, the design benches of the review's findings,
+- `benches/` — the sign-off benches (`loop.py`, `bands.py`, `model.py`, `cp_pulse.py`, `bypass.py`, `divider.py`,
+  `logic.py`, `modelsim.py`), the whole loop with the logic (`loop_cosim.py`), the design benches of the findings,
   the bench runner `benches/lib/`, and the behavioural stand-ins `benches/behav/` used only by the swap ladder.
 - `signoff/` — `pleat.toml` (benches, cells), the locked `pleat.limits.toml`, and `pending`.
 - `doc/` — `design_review.rst` (the review table: F1 to F11, cases 1 to 3, R1 to R16), `failures.md`, plots.
 - `tests/` — the project's own tests; `tests/cases/` holds the inputs it writes.
-- `tools/` — netlisting, the schematic drawing aid, plot generators.
+- `tools/` — netlisting and plot generators.

@@ -475,3 +475,29 @@ worst seed moved, not the spread. Fix: not kept. The pump keeps 148 transistors 
 - The bench stays over its 20 CPU minutes at ff: 25.31 (fit 4.54, settling run 5.98, whole-deck cycles 14.74), and tt
   takes 22.57, on the pump leaf then in the working tree (build/netlists/cp.spice md5 055f33dc), against 18.51 at ss.
   Open.
+
+## vco: second repair of the bank (design review R1; attempt 2, not merged)
+- What failed: with the plate truly at vctrl (attempt 1) no varactor tuned above about 0.45 V, because its gate
+  swings rail to rail with the ring node and the average C saturates.
+- Fix tried: each varactor gate is coupled from its node through an slvt MOS capacitor and biased at vdd through a
+  large resistor, so it swings about ±0.3 V around vdd - vctrl; sram and slvt varactors in parallel spread the knee
+  (*Challenges and Design Considerations for Integrated VCOs in Wireless Communications*, Issue #4). The ring_trim
+  control leg of attempt 1 is removed. Branch vco-repair, 696eeff.
+- Result (bands bench before seeds were added, shaped, nominal): coverage 2.308-2.465 / 4.023-4.533 GHz at 0.20 /
+  0.50 V, overlap 33.9-35.6 %, flatness 1.9-7.7 % at all five corners; plate within 0.13 mV of vctrl at tt; bands 0
+  and 7 start from a supply ramp at tt.
+- Still missed: KVCO at the accept points 0.69 (ss) to 1.51 GHz/V (ff) against 0.85-1.20; the curve is bell-shaped
+  (mid about 1.35 times the ends) and its level follows the MOS capacitance and vdd, on which the gate bias sits; the
+  trim on its end codes at ss and ff; the bands bench costs 16-22 CPU minutes a corner with 32 branches of 15
+  devices. Not merged, because the loop, model and bypass benches have not run on it.
+- Next: bias the varactor gates from a threshold-tracking reference instead of vdd, add a low-knee part to flatten
+  the bell, then the trim range (R3) and the bias start-up (R4).
+
+## make loop: no lock flag from the whole transistor loop with the logic
+- What failed: at tt and ss (a37ee22's leaves) the logic raised no lock flag by 80 and 90 reference cycles after
+  close (still none at 100, when they were stopped), while the settling run of the loop bench completes its count at cycle 68-69. Both loops had settled in
+  frequency within about 20 cycles.
+- Cause: not traced; the runs were stopped before their waveforms were written. The pump's up/down imbalance
+  (cp_balance) is the first suspect, then the lead-in, which closes with a 1.5-2 % frequency error as well as the
+  phase error because the preset drains C1 while the bias starts.
+- Fix: open. The next run saves inwin, side and the phase error every cycle through the pauses.
