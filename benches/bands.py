@@ -347,22 +347,12 @@ def worst_rows(runs):
             "kvco_spread": max(spreads), "spread_runs": len(spreads)}
 
 
-def seed_list(text):
-    out = []
-    for part in text.split(","):
-        a, _, b = part.partition("-")
-        out += list(range(int(a), int(b or a) + 1))
-    if not out or min(out) < 1:
-        raise argparse.ArgumentTypeError(f"seeds '{text}': whole numbers from 1, as 1-4 or 1,3")
-    return out
-
-
 MODES = {"both": (True, False), "shaped": (True,), "fallback": (False,)}
 
 
 def main():
     ap = argparse.ArgumentParser(description="Bands bench: the VCO's eight bands at one corner after the logic's trim")
-    ap.add_argument("--seeds", type=seed_list, default=None, help="mismatch seeds in shaped mode (default 1-4)")
+    ap.add_argument("--seeds", type=ps.seed_list, default=None, help="mismatch seeds in shaped mode (default 1-4)")
     ap.add_argument("--full", action="store_true", help="seeds 1-8 (unless --seeds), every band and level")
     args = ap.parse_args()
     mode = os.environ.get("MODE", "both")

@@ -474,19 +474,9 @@ def analyse(name, t, w, n_sel):
 
 
 # MAIN
-def seed_list(text):
-    out = []
-    for part in text.split(","):
-        a, _, b = part.partition("-")
-        out += list(range(int(a), int(b or a) + 1))
-    if not out or min(out) < 1:
-        raise argparse.ArgumentTypeError(f"bad seed list '{text}'")
-    return out
-
-
 def arguments():
     ap = argparse.ArgumentParser(description="bypass bench: narrowest output pulse across bypass switching")
-    ap.add_argument("--seeds", type=seed_list, default=SEEDS, help="seeds, e.g. 1-8 or 1,2 (default 1)")
+    ap.add_argument("--seeds", type=ps.seed_list, default=SEEDS, help="seeds, e.g. 1-8 or 1,2 (default 1)")
     ap.add_argument("--grid", type=int, default=GRID, help="select phases a direction a seed")
     ap.add_argument("--rounds", type=int, default=ROUNDS, help="bisection rounds")
     return ap.parse_args()

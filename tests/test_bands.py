@@ -298,11 +298,11 @@ def test_bench_trim_on_the_end_code_reports_the_whole_residue():
 
 
 def test_seed_list():
-    assert bands.seed_list("1-4") == [1, 2, 3, 4]
-    assert bands.seed_list("1,3,5-6") == [1, 3, 5, 6]
+    assert ps.seed_list("1-4") == [1, 2, 3, 4]
+    assert ps.seed_list("1,3,5-6") == [1, 3, 5, 6]
     for bad in ("0-2", "x", ""):
         with pytest.raises(Exception):
-            bands.seed_list(bad)
+            ps.seed_list(bad)
 
 
 def test_levels_hold_what_the_rows_read():

@@ -189,8 +189,8 @@ def test_a_missing_file_fails():
 
 
 def test_seed_lists():
-    assert bypass.seed_list("1-8") == list(range(1, 9))
-    assert bypass.seed_list("1,3-4") == [1, 3, 4]
+    assert bypass.ps.seed_list("1-8") == list(range(1, 9))
+    assert bypass.ps.seed_list("1,3-4") == [1, 3, 4]
 
 
 # RING PERIOD, CAPTURE AND CODES

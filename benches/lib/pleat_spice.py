@@ -4,6 +4,7 @@ Under `signoff` the corner comes from $SIGNOFF_HEADER and the leaves from $SIGNO
 header is built from signoff/pleat.limits.toml for $CORNER (default tt) and the leaves from build/netlists/.
 Every run is single-threaded (one ngspice thread a run) and any error, abort or failed measure raises SimError.
 """
+import argparse
 import os
 import re
 import subprocess
@@ -79,6 +80,17 @@ def crossings(t, v, level, rising=True):
     s = np.sign(v - level)
     idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def seed_list(text):
+    """Mismatch seeds from a command line: 1-4, 1,3 or 1,3-4."""
+    out = []
+    for part in text.split(","):
+        a, _, b = part.partition("-")
+        out += list(range(int(a), int(b or a) + 1))
+    if not out or min(out) < 1:
+        raise argparse.ArgumentTypeError(f"seeds '{text}': whole numbers from 1, as 1-4 or 1,3")
+    return out
 
 
 def param(name):
