@@ -8,6 +8,7 @@ its value from the other start and above half the nominal 60 uA. Prints per corn
 vmid, vlo, vhi, supply current; exits non-zero if a run fails or a start does not start.
 usage: benches/bias_startup.py   (CORNERS env: default every corner)
 """
+import math
 import os
 import re
 import sys
@@ -55,6 +56,20 @@ meas tran i_vdd avg i(vdd) from=250n to=300n
 """)
 
 
+def start_figures(m):
+    """Currents drawn from the iref, ib_ring, ib_misc and vdd sources (uA, positive out of the source) and the taps."""
+    fig = {"i_u_ua": -m["i_u"] * 1e6, "i_ring_ua": -m["i_ring"] * 1e6, "i_misc_ua": -m["i_misc"] * 1e6,
+           "vmid": m["vmid"], "vlo": m["vlo"], "vhi": m["vhi"], "i_supply_ua": -m["i_vdd"] * 1e6}
+    if not all(math.isfinite(x) for x in fig.values()):
+        raise ps.SimError(f"a bias measure is not a number: {m}")
+    return fig
+
+
+def started(i_zero_ua, i_vdd_ua):
+    """Both starts give the same I_u (within 2 % of the larger) and above half the nominal 60 uA."""
+    return abs(i_zero_ua - i_vdd_ua) <= 0.02 * max(abs(i_zero_ua), abs(i_vdd_ua)) and min(i_zero_ua, i_vdd_ua) > 30.0
+
+
 def main():
     corners = os.environ.get("CORNERS", "tt ss ff ss_fastrc ff_slowrc").split()
     ok = True
@@ -65,21 +80,21 @@ def main():
             d = ps.ROOT / "build/work/cp" / f"bias_startup_{c}_{start}"
             d.mkdir(parents=True, exist_ok=True)
             try:
-                m = ps.run(deck(start), d, "bias")
-            except ps.SimError as e:
+                m = start_figures(ps.run(deck(start), d, "bias"))
+            except (ps.SimError, KeyError) as e:
                 print(f"bias_startup {c} {start}: FAILED: {e}")
                 ok = False
                 continue
             got[start] = m
-            print(f"{c}.{start}: i_u_ua = {-m['i_u'] * 1e6:.2f} i_ring_ua = {-m['i_ring'] * 1e6:.2f} "
-                  f"i_misc_ua = {-m['i_misc'] * 1e6:.2f} vmid = {m['vmid']:.4f} vlo = {m['vlo']:.4f} "
-                  f"vhi = {m['vhi']:.4f} i_supply_ua = {-m['i_vdd'] * 1e6:.1f}")
+            print(f"{c}.{start}: i_u_ua = {m['i_u_ua']:.2f} i_ring_ua = {m['i_ring_ua']:.2f} "
+                  f"i_misc_ua = {m['i_misc_ua']:.2f} vmid = {m['vmid']:.4f} vlo = {m['vlo']:.4f} "
+                  f"vhi = {m['vhi']:.4f} i_supply_ua = {m['i_supply_ua']:.1f}")
         if len(got) == 2:
-            a, b = -got["zero"]["i_u"], -got["vdd"]["i_u"]
-            started = abs(a - b) <= 0.02 * max(abs(a), abs(b)) and min(a, b) > 30e-6
-            print(f"{c}_i_u_ua = {a * 1e6:.2f}")
-            print(f"{c}_started = {1 if started else 0}")
-            ok &= started
+            a, b = got["zero"]["i_u_ua"], got["vdd"]["i_u_ua"]
+            both = started(a, b)
+            print(f"{c}_i_u_ua = {a:.2f}")
+            print(f"{c}_started = {1 if both else 0}")
+            ok &= both
     print(f"bias_startup_pass = {1 if ok else 0}")
     sys.exit(0 if ok else 1)
 

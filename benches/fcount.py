@@ -49,18 +49,34 @@ xfc pout gate clr q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss fcount
 tran {T / STEPS:.4e} {t_r2 + 0.1e-9:.6e} 0 {T / STEPS:.4e}
 """ + "\n".join(meas) + "\n.endc\n.end\n"
     r = ps.run(deck, d, f"f{f / 1e9:.2f}")
-    bad = 0
-    vals = []
-    for pre in ("a", "b"):
-        v = 0
-        for b in bits:
-            x = r[f"{pre}{b}"]
-            if 0.2 * vdd < x < 0.8 * vdd:  # an undecided level is a failure, never a guess
-                print(f"# q{b} = {x:.3f} V at the {'first' if pre == 'a' else 'second'} read: not a logic level")
-                bad += 1
-            v += (x > vdd / 2) << b
+    vals, bad = [], 0
+    for pre, when in (("a", "first"), ("b", "second")):
+        v, undecided = read_count(r, pre, vdd)
+        for b, x in undecided:
+            print(f"# q{b} = {x:.3f} V at the {when} read: not a logic level")
         vals.append(v)
+        bad += len(undecided)
     return vals, bad
+
+
+def read_count(r, pre, vdd):
+    """The count from the levels of q8..q0 at one read, and the bits that sit at no logic level (NaN included)."""
+    count, undecided = 0, []
+    for b in range(8, -1, -1):
+        x = r[f"{pre}{b}"]
+        if not (x <= 0.2 * vdd or x >= 0.8 * vdd):  # an undecided level is a failure, never a guess
+            undecided.append((b, x))
+        count += (x > vdd / 2) << b
+    return count, undecided
+
+
+def expected_count(f):
+    return f / 2 * TGATE
+
+
+def count_misses(first, second, expected):
+    """A count read twice must not change, and must lie within 1 of the expected count (the gate's phase)."""
+    return (first != second) + (abs(first - expected) > 1)
 
 
 def main():
@@ -70,7 +86,7 @@ def main():
     failures = 0
     for f in fs:
         tag = f"{f / 1e9:.1f}".replace(".", "p")
-        exp = f / 2 * TGATE
+        exp = expected_count(f)
         try:
             (c1, c2), bad = run_f(f, d)
         except ps.SimError as e:
@@ -78,7 +94,7 @@ def main():
             print(f"fc_{tag}g_bad = 1")
             failures += 1
             continue
-        bad += (c1 != c2) + (abs(c1 - exp) > 1)
+        bad += count_misses(c1, c2, exp)
         print(f"# {f / 1e9:.2f} GHz: count {c1} (read again 5 ns later: {c2}), expected {exp:.1f} +- 1")
         print(f"fc_{tag}g_count = {c1}")
         print(f"fc_{tag}g_expected = {exp:.1f}")

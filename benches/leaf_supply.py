@@ -6,6 +6,7 @@ ideal 60 uA sink (its 60 uA is not counted here); cp with en low; bias (iref, ib
 0.35 V: their currents are drawn from those sources, not vdd); vpreset holding vmid (en high) and released (en low),
 vcp held at the tap by a source. One .op each; prints microamps drawn from vdd.
 """
+import math
 import os
 import sys
 from pathlib import Path
@@ -55,6 +56,23 @@ print cp_pump0_ua cp_pump6_ua cp_en_low_ua bias_ua vpreset_hold_ua vpreset_relea
 """
 
 
+# Each leaf's own supply source. The deck prints the drawn current in uA (ngspice's source current flows into the +
+# terminal, so it is negated there): ngspice prints a negative number, or one in amps, to six digits instead of
+# seven, which moves the last printed digit of a figure.
+SUPPLIES = {"cp_pump0_ua": "vc0", "cp_pump6_ua": "vc6", "cp_en_low_ua": "vcx", "bias_ua": "vb",
+            "vpreset_hold_ua": "vv1", "vpreset_released_ua": "vv2"}
+
+
+def supply_figures(m):
+    """Microamps drawn from each leaf's supply source, as the .op printed them."""
+    fig = {}
+    for name in SUPPLIES:
+        if name not in m or not math.isfinite(m[name]):
+            raise ps.SimError(f"{name} not printed as a number")
+        fig[name] = m[name]
+    return fig
+
+
 def main():
     c = ps.corner_name()
     d = ps.workdir("leaf_supply") if os.environ.get("SIGNOFF_DIR") else ps.ROOT / "build/work/cp" / f"leaf_supply_{c}"
@@ -64,12 +82,14 @@ def main():
     except ps.SimError as e:
         print(f"leaf_supply {c}: FAILED: {e}")
         sys.exit(1)
+    try:
+        fig = supply_figures(m)
+    except ps.SimError as e:
+        print(f"leaf_supply {c}: FAILED: {e}")
+        sys.exit(1)
     print(f"# leaf_supply (benches/leaf_supply.py), corner {c}: microamps from vdd")
-    for k in ("cp_pump0_ua", "cp_pump6_ua", "cp_en_low_ua", "bias_ua", "vpreset_hold_ua", "vpreset_released_ua"):
-        if k not in m:
-            print(f"leaf_supply {c}: FAILED: {k} not printed")
-            sys.exit(1)
-        print(f"{c}_{k} = {m[k]:.1f}")
+    for k, x in fig.items():
+        print(f"{c}_{k} = {x:.1f}")
 
 
 if __name__ == "__main__":

@@ -38,7 +38,11 @@ SETTLE_CYCLES = 140      # settling run from loop close; the count completed at 
 CYCLES = 10              # whole-deck cycles
 START_SETTLE = 300e-12   # start error of the settling run (ref leads fb); a smaller one sits inside the window's spread
 START_CYCLES = 20e-12    # start error of the whole-deck cycles
-SIGN_FLOOR = 2e-12       # errors below this are left to the pump's offset and not judged for sign
+SIGN_FLOOR = 2e-12       # errors this close to the pump's no-charge point are not judged for sign
+# The pump may deliver no net charge at an error up to its static offset limit (cp_static_offset, 20 ps), so a
+# cycle's sign is judged from the no-charge point fitted to the ten cycles; a fit with a falling charge or a zero
+# beyond that limit falls back to zero error.
+OFFSET_MAX = 20e-12
 # Tuning curve: the band search's own run at 0.20, 0.35 and 0.50 V, and one run at these offsets from its estimate
 # of the lock voltage, which may fall either side of it, and cover the settling run's reach (+40 mV at tt). At 30 mV
 # spacing d_osc's straight lines stay within 0.04 % of the curve. A search point within SPACING of a new one is
@@ -389,11 +393,13 @@ def cycles_run(d, inc, band, trim, c1, final, delay, vdd):
     quiet = np.append(ref - TREF / 4, ref[-1] + 3 * TREF / 4)
     nodes = {"vcp": w["vcp"], "vctrl": w["vctrl"], c1: w["c1"]}
     charge = np.diff(lm.filter_charge(t, nodes, filter_caps(), quiet))
-    wrong, judged = lm.wrong_signs(err, charge, SIGN_FLOOR)
+    gain, zero = lm.charge_zero(err, charge)
+    ref_zero = zero if gain > 0 and abs(zero) <= OFFSET_MAX else 0.0
+    wrong, judged = lm.wrong_signs(err, charge, SIGN_FLOOR, ref_zero)
     power = lm.average_power(t, w["idd"], vdd, quiet[0], quiet[-1])
     spur, f_out = lm.reference_spur(ck[(ck >= quiet[0]) & (ck < quiet[-1])], FREF)
     latency = np.array([x - ck[ck < x][-1] for x in fb_periods])
-    return dict(err=err, counts=counts, charge=charge, wrong=wrong, judged=judged, power=power, spur=spur,
+    return dict(err=err, counts=counts, charge=charge, wrong=wrong, judged=judged, gain=gain, zero=zero, power=power, spur=spur,
                 f_out=f_out, latency=float(np.mean(latency)), lead=m["t_rephase"] - m["t_lastref"])
 
 
@@ -484,6 +490,8 @@ def main():
     print("cycles_charge_fc = " + " ".join(f"{q * 1e15:.1f}" for q in r["charge"]))
     print("cycles_vco_edges = " + " ".join(str(int(c)) for c in r["counts"]))
     print(f"cycles_lead_before_rephase_ns = {r['lead'] * 1e9:.3f}")
+    print(f"cycles_charge_gain_fc_per_ps = {r['gain'] * 1e3:.3f}")
+    print(f"cycles_charge_zero_ps = {r['zero'] * 1e12:.2f}")
     print(f"cycles_sign_judged = {r['judged']}")
     print(f"loop_counts = {int(np.sum(r['counts'] != N))}")
     print(f"loop_sign = {r['wrong']}")
@@ -493,6 +501,9 @@ def main():
     print(f"spur_dbc = {r['spur']:.1f}")
     print(f"cycles_cpu_min = {(cpu_s() - t2) / 60:.2f}")
     print(f"cpu_min = {(cpu_s() - t0) / 60:.2f}")
+    if not (r["gain"] > 0 and abs(r["zero"]) <= OFFSET_MAX):
+        print(f"# the pump's charge against error has gain {r['gain'] * 1e3:.3f} fC/ps and no-charge point"
+              f" {r['zero'] * 1e12:.1f} ps: signs judged from zero error")
     if r["judged"] < CYCLES // 2:
         failed.append(f"only {r['judged']} of {CYCLES} cycles had an error of {SIGN_FLOOR * 1e12:.0f} ps or more to"
                       " judge the pump's sign")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model benches in Icarus and Verilator: assertion failures, and figures on which the two simulators disagree."""
 import argparse
+import math
 import resource
 import sys
 from pathlib import Path
@@ -24,6 +25,27 @@ def cpu_min():
     return (r.ru_utime + r.ru_stime) / 60
 
 
+def disagreements(figures, ran):
+    """One line for each figure {(case, key): {tool: value}} of a case that every simulator ran, where a simulator
+    did not print it, a value is not a number, or the values differ by more than AGREEMENT of the larger."""
+    out = []
+    for (name, key), by_tool in sorted(figures.items()):
+        tools = ran.get(name, set())
+        if len(tools) < len(TOOLS):
+            continue                     # a case that did not run in one simulator is already a failure
+        missing = sorted(tools - set(by_tool))
+        if missing:
+            out.append(f"# {name} {key}: not printed by {', '.join(missing)}")
+            continue
+        if not all(math.isfinite(v) for v in by_tool.values()):
+            out.append(f"# {name} {key}: not a number: {by_tool}")
+            continue
+        lo, hi = min(by_tool.values()), max(by_tool.values())
+        if abs(hi - lo) > AGREEMENT * max(abs(hi), abs(lo)):
+            out.append(f"# {name} {key}: the simulators differ: {by_tool}")
+    return out
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("params", nargs="?", default=str(ROOT / "model/params_tt.svh"),
@@ -32,7 +54,7 @@ def main():
     a = ap.parse_args()
     work = Path(a.work)
     failures = 0
-    figures = {}
+    figures, ran = {}, {}
     for tool in TOOLS:
         try:
             sim.build(tool, a.params, work / tool)
@@ -47,6 +69,7 @@ def main():
                 print(f"# {tool} {name}: FAILED: {e}")
                 failures += 1
                 continue
+            ran.setdefault(name, set()).add(tool)
             for line in asserts:
                 print(f"# {tool} {name}: {line}")
             failures += int(figs["failures"])
@@ -55,13 +78,9 @@ def main():
                     figures.setdefault((name, key), {})[tool] = value
                     print(f"{tool}_{name}_{key} = {value:g}")
 
-    for (name, key), by_tool in sorted(figures.items()):
-        if len(by_tool) < len(TOOLS):
-            continue
-        lo, hi = min(by_tool.values()), max(by_tool.values())
-        if abs(hi - lo) > AGREEMENT * max(abs(hi), abs(lo)):
-            failures += 1
-            print(f"# {name} {key}: the simulators differ: {by_tool}")
+    for line in disagreements(figures, ran):
+        failures += 1
+        print(line)
     print(f"failures = {failures}")
     print(f"cpu_min = {cpu_min():.2f}")
     sys.exit(0)

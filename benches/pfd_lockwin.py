@@ -85,7 +85,7 @@ def read_bits(r, n, v):
     for k in range(n):
         a, b = r[f"iw{k}"], r[f"sd{k}"]
         for val in (a, b):
-            if 0.1 * v < val < 0.9 * v:
+            if not (val <= 0.1 * v or val >= 0.9 * v):
                 raise ps.SimError(f"cycle {k}: inwin/side not at a logic level ({val:.3f} V)")
         iw.append(a > v / 2)
         sd.append(b > v / 2)
@@ -132,6 +132,8 @@ def sweep_near(includes, d, lo, hi, span):
 def edges(iw, sd):
     """Window edges from the sweep: exactly one 0->1 step on the negative side and one 1->0 on the positive side."""
     ps_ = [round(s * 1e12) for s in SKEWS]
+    if len(iw) != len(ps_) or len(sd) != len(ps_):
+        raise ps.SimError(f"{len(iw)} inwin and {len(sd)} side samples for a sweep of {len(ps_)} skews")
     zero = ps_.index(0)
     if not iw[zero]:
         raise ps.SimError("inwin = 0 at zero skew")
@@ -166,7 +168,29 @@ def offset(includes, d, ncyc=25):
     samples = [t0 + k * TREF + 0.95 * TREF for k in range(2 * ncyc)]
     r = ps.run(deck(includes, ref, fb, samples[-1] + 50e-12, samples), d, "offset")
     iw, _ = read_bits(r, len(samples), ps.vdd())
+    return inwin_share(iw)
+
+
+def inwin_share(iw):
+    """Per cent of the cycles read with inwin = 1."""
+    if not iw:
+        raise ps.SimError("no cycles read in the offset run")
     return 100.0 * sum(iw) / len(iw)
+
+
+def corner_figures(los, his, serrs, deads, off):
+    """The nominal edges (first entry) and their spread over nominal and seeds; side errors summed over the runs."""
+    if not (len(los) == len(his) == len(serrs) == len(deads) >= 1):
+        raise ps.SimError("the nominal and seed runs did not each give both edges, side errors and a dead band")
+    return {"window_lo_ps": los[0], "window_hi_ps": his[0],
+            "window_lo_min_ps": min(los), "window_lo_max_ps": max(los),
+            "window_hi_min_ps": min(his), "window_hi_max_ps": max(his),
+            "side_errors": sum(serrs), "side_deadband_ps": max(deads), "offset_inwin_pct": off}
+
+
+def limits_met(los, his, side_errors):
+    """Every edge of every run within LIM_LO to LIM_HI ps, and no side error."""
+    return all(LIM_LO <= v <= LIM_HI for v in los + his) and side_errors == 0
 
 
 def one_corner(nseeds, span=0, do_offset=True):
@@ -184,16 +208,13 @@ def one_corner(nseeds, span=0, do_offset=True):
               + (f"side dead band {dd} ps" if not span else "side dead band not sampled"))
         los.append(l), his.append(h), serrs.append(e), deads.append(dd)
     off = offset(ps.header() + ps.netlist_includes(), d) if do_offset else float("nan")
-    fig = {"window_lo_ps": lo, "window_hi_ps": hi,
-           "window_lo_min_ps": min(los), "window_lo_max_ps": max(los),
-           "window_hi_min_ps": min(his), "window_hi_max_ps": max(his),
-           "side_errors": sum(serrs), "side_deadband_ps": max(deads), "offset_inwin_pct": off}
+    fig = corner_figures(los, his, serrs, deads, off)
     how = f"seeds over the nominal edges +-{span} ps" if span else "seeds over the full sweep"
     print(f"* pfd_lockwin, corner {c}, nominal (full sweep) and seeds 1-{nseeds} ({how}), sweep cycle {TSW * 1e9:g} ns")
     for k, v in fig.items():
         if v == v:                       # the offset run, when skipped, prints nothing
             print(f"{k} = {v:g}")
-    ok = all(LIM_LO <= v <= LIM_HI for v in los + his) and fig["side_errors"] == 0
+    ok = limits_met(los, his, fig["side_errors"])
     return ok, fig
 
 

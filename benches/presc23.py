@@ -10,6 +10,7 @@ requirement (1.2 x the VCO's highest) and presc23_failures (a grid point at or b
 an fmax below it). Exits non-zero on a failure or a failed simulation. Pre-layout: wires are the 0.15 fF {cwire}.
 usage: CORNER=tt python3 benches/presc23.py
 """
+import math
 import sys
 from pathlib import Path
 
@@ -49,8 +50,21 @@ tran {T / STEPS:.4e} {100e-12 + (START + (JUDGE + 2) * n + 2) * T:.6e} 0 {T / ST
         if "measure" in str(e) and "out of interval" in str(e):
             return False  # too few output edges: the prescaler stopped or divides by more
         raise
-    ts = [r[f"t{k}"] for k in range(k0, k0 + JUDGE + 1)]
-    return all(abs((b - a) / T - n) < 0.25 for a, b in zip(ts, ts[1:]))
+    return periods_hold([r[f"t{k}"] for k in range(k0, k0 + JUDGE + 1)], T, n)
+
+
+def periods_hold(ts, period, ratio):
+    """True when every interval between the output's rising edges ts holds ratio clock periods (within a quarter)."""
+    if len(ts) < 2:
+        raise ps.SimError(f"{len(ts)} output edges: at least two are needed to judge a period")
+    if not all(math.isfinite(t) for t in ts):
+        raise ps.SimError(f"an output edge time is not a number: {ts}")
+    return all(abs((b - a) / period - ratio) < 0.25 for a, b in zip(ts, ts[1:]))
+
+
+def misses(fm, bad, req):
+    """The grid's failures below the requirement, plus one if the fmax found lies below it."""
+    return bad + (fm < req)
 
 
 def fmax(mc, d, req):
@@ -90,7 +104,7 @@ def main():
             print(f"# mc = {mc}: simulation failed: {e}")
             fails += 1
             continue
-        fails += bad + (fm < req)
+        fails += misses(fm, bad, req)
         print(f"presc23_fmax_div{2 + mc}_ghz = {fm / 1e9:.2f}")
     print(f"presc23_required_ghz = {req / 1e9:.2f}")
     print(f"presc23_failures = {fails}")

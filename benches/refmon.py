@@ -17,6 +17,7 @@ Exit 1 when a simulation fails, 2 when a limit is missed.
 usage: benches/refmon.py [--corners tt,ss,...] [--seeds 8]
 """
 import argparse
+import math
 import os
 import random
 import sys
@@ -106,13 +107,35 @@ tran 1p {tstop:.6e} uic
 .end
 """
     r = ps.run(deck, d, "refmon")
-    v = ps.vdd()
+    return stop_figures(r, len(runs), lasts, firsts), ps.vdd()
+
+
+def stop_figures(r, nruns, lasts, firsts):
+    """Fall delays after the last edge of each stop (ns), the slower return (ps) and the lowest running ref_ok."""
+    if not lasts[0] <= r["tfl"] <= firsts[0] or not lasts[1] <= r["tfh"] <= firsts[1]:
+        raise ps.SimError("ref_ok did not fall during a stop")
     fig = {"fall_low": (r["tfl"] - lasts[0]) * 1e9, "fall_high": (r["tfh"] - lasts[1]) * 1e9,
            "rise": max(r["tr0"] - firsts[0], r["tr1"] - firsts[1]) * 1e12,
-           "okrun": min(r[f"okrun{k}"] for k in range(len(runs)))}
-    if r["tfl"] > firsts[0] or r["tfh"] > firsts[1]:
-        raise ps.SimError("ref_ok did not fall during a stop")
-    return fig, v
+           "okrun": min(r[f"okrun{k}"] for k in range(nruns))}
+    if not all(math.isfinite(x) for x in [r["tr0"], r["tr1"]] + [r[f"okrun{k}"] for k in range(nruns)]):
+        raise ps.SimError(f"a refmon measure is not a number: {r}")
+    return fig
+
+
+def corner_figures(allf):
+    """Figures over the nominal run (first entry) and the seeds: the fall delays' extremes, the lowest running level
+    and the slowest return."""
+    if not allf:
+        raise ps.SimError("no refmon run to report")
+    falls = [x for f in allf for x in (f["fall_low"], f["fall_high"])]
+    return {"refok_fall_low_ns": allf[0]["fall_low"], "refok_fall_high_ns": allf[0]["fall_high"],
+            "refok_fall_max_ns": max(falls), "refok_fall_min_ns": min(falls),
+            "refok_min_running_v": min(f["okrun"] for f in allf),
+            "refok_rise_ps": max(f["rise"] for f in allf)}
+
+
+def corner_met(fig, vdd):
+    return fig["refok_fall_max_ns"] <= LIMIT_NS and fig["refok_min_running_v"] > vdd / 2
 
 
 def one_corner(nseeds):
@@ -126,15 +149,11 @@ def one_corner(nseeds):
         print(f"* {c} seed {seed}: fall {f['fall_low']:.3f} / {f['fall_high']:.3f} ns, "
               f"running min {f['okrun']:.3f} V, rise {f['rise']:.1f} ps")
         allf.append(f)
-    falls = [x for f in allf for x in (f["fall_low"], f["fall_high"])]
-    fig = {"refok_fall_low_ns": nom["fall_low"], "refok_fall_high_ns": nom["fall_high"],
-           "refok_fall_max_ns": max(falls), "refok_fall_min_ns": min(falls),
-           "refok_min_running_v": min(f["okrun"] for f in allf),
-           "refok_rise_ps": max(f["rise"] for f in allf)}
+    fig = corner_figures(allf)
     print(f"* refmon, corner {c}, nominal (jitter seed 0) and seeds 1-{nseeds} (jitter and sigma Vth = 8 mV)")
     for k, x in fig.items():
         print(f"{k} = {x:g}")
-    return fig["refok_fall_max_ns"] <= LIMIT_NS and fig["refok_min_running_v"] > v / 2
+    return corner_met(fig, v)
 
 
 def main():

@@ -6,6 +6,7 @@ Each step is a design run of benches/loop.py (settle 4, hold 8 reference cycles)
 (benches/behav). While the VCO is behavioural its codes are the stand-in's own (band 0, trim 4, 0.3119 V for
 4.0 GHz); the last step, the transistor VCO, re-measures them. A step that loses lock is printed as such and the
 ladder goes on; the exit status is non-zero if any step failed to run or lost lock."""
+import math
 import re
 import subprocess
 import sys
@@ -14,6 +15,28 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 ORDER = ["lf", "bias", "refmon", "vpreset", "fcount", "lockwin", "pfd", "cp", "divider", "bypass_mux", "outbuf", "vco"]
 WINDOW_PS = 80.0
+
+
+def step_result(returncode, stdout, stderr):
+    """The figures a loop run printed (design_hold8_ prefix dropped), its lock error in ps, and why the step failed
+    to run (None when it ran): a non-zero exit, no lock error or two of them, or one that is not a finite magnitude."""
+    pairs = [(k.replace("design_hold8_", ""), v) for k, v in re.findall(r"^(\w+) = (\S+)$", stdout, re.M)]
+    figs = dict(pairs)
+    if returncode != 0 or "lock_error_ps" not in figs:
+        return figs, None, stderr.strip().splitlines()[-1] if stderr.strip() else returncode
+    if len({v for k, v in pairs if k == "lock_error_ps"}) > 1:
+        return figs, None, "two different lock_error_ps printed"
+    try:
+        err = float(figs["lock_error_ps"])
+    except ValueError:
+        err = math.nan
+    if not (math.isfinite(err) and err >= 0):
+        return figs, None, f"lock_error_ps = {figs['lock_error_ps']} is not a magnitude"
+    return figs, err, None
+
+
+def held(err):
+    return err <= WINDOW_PS
 
 
 def main():
@@ -27,17 +50,16 @@ def main():
         if "vco" in behav:
             cmd += ["--codes", "0,4,0.3119"]
         p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-        figs = {k.replace("design_hold8_", ""): v for k, v in re.findall(r"^(\w+) = (\S+)$", p.stdout, re.M)}
         label = f"step {k:2d} {'all behavioural' if not swapped else 'swap ' + swapped:18s}"
-        if p.returncode != 0 or "lock_error_ps" not in figs:
+        figs, err, why = step_result(p.returncode, p.stdout, p.stderr)
+        if why is not None:
             bad += 1
-            print(f"{label} RUN FAILED: {p.stderr.strip().splitlines()[-1] if p.stderr.strip() else p.returncode}")
+            print(f"{label} RUN FAILED: {why}")
             continue
-        err = float(figs["lock_error_ps"])
-        held = err <= WINDOW_PS
-        bad += 0 if held else 1
+        locked = held(err)
+        bad += 0 if locked else 1
         print(f"{label} lock_error_ps = {err:7.2f}  f_out_ghz = {figs.get('f_out_ghz')}  "
-              f"power_mw = {figs.get('power_mw')}  {'locked' if held else 'LOST LOCK'}", flush=True)
+              f"power_mw = {figs.get('power_mw')}  {'locked' if locked else 'LOST LOCK'}", flush=True)
     sys.exit(1 if bad else 0)
 
 

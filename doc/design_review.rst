@@ -184,8 +184,9 @@ First loop review (R1 to R16)
      - Plate switches that pass 0.15-0.55 V both ways, the bank re-planned on the true varactor curve, KVCO 0.85 to
        1.20 GHz/V at every lock point.
      - Model bench bandwidth 5.347-10.798 MHz at tt, 5.123-17.092 at ss, 5.349-6.741 at ff, 5.502-13.032 at
-       ss_fastrc, none at ff_slowrc (sign-off run of 04b507d). Attempts 1 and 2 of the repair are on a branch, not
-       merged (*PLEAT design failures*). **Open** (vco_repair).
+       ss_fastrc, none at ff_slowrc (sign-off run of 04b507d). Attempts 1 to 3 of the repair are on branches, not
+       merged. Attempt 3 (vco-repair3) holds KVCO at 0.93-1.10 GHz/V at tt but 0.79 at ss and 1.24 at ff_slowrc
+       (bands bench on that branch) (*PLEAT design failures*). **Open** (vco_repair).
    * - R2
      - ss: band 0 reaches 4.0976 GHz at 0.55 V but 4.002 GHz at 0.50 V, where the search accepts, so a 0.05 %
        slowdown fails N = 16.
@@ -201,20 +202,25 @@ First loop review (R1 to R16)
      - Bias and mirror devices at gm/Id ≤ 10, repeated instances where one dominates, a trim range over corners
        and ±3σ.
      - Bands bench with seeds 1-4, each re-trimmed: residue 10.10 % at ss (every seed on 111), 15.66 % at ff and
-       15.15 % at ff_slowrc (seed 1 on 000), f_low 2.6509 GHz at ff (sign-off run of 04b507d). **Open** (vco_repair).
+       15.15 % at ff_slowrc (seed 1 on 000), f_low 2.6509 GHz at ff (sign-off run of 04b507d). Branch bias-repair
+       (mirrors and trim legs repeated as 1- to 3-fin instances, start-up held off) gives ring σ 4.3 % at tt and
+       trim residue within 3.54 % at all five corners, but regresses jitter (R4 below). **Open** (vco_repair).
    * - R4
      - ff at -40 C: the start-up branch carries 11.3 µA and ib_ring is 31 µA against 18.3 µA at tt.
      - medium
      - Start-up branch at most 1 % of the core current at every corner.
-     - No bench prints the start-up branch current yet (bias_startup prints I_u and the taps). **Open**
-       (vco_repair).
+     - A DC design run reads the kick device's current: 9.9 µA at ff and 12.4 µA at ff_slowrc once running. With
+       Nsn at 16 fins (branch bias-repair) it is about 1 nA at all five corners, but the core's noise then triples
+       the ring's noise power and the model bench's jitter at tt reads 7.99 ps against 4.60. **Open** (vco_repair).
    * - R5
      - The bare ring started from p = n alternating rests in a static state, and every bench hides it with a forced
        .ic.
      - high
      - A start device, or an asymmetry, that makes the static state unstable.
      - Bands bench, ring start from a 1 ns supply ramp with no .ic: 5 / 6 / 0 / 7 / 0 bands stay static at tt / ss /
-       ff / ss_fastrc / ff_slowrc (sign-off run of 04b507d). There is no start device yet. **Open** (vco_repair).
+       ff / ss_fastrc / ff_slowrc (sign-off run of 04b507d). The static state is the common mode of the
+       four-stage ring latched (p = n in each stage). The bank of attempt 3 (vco-repair3) starts in every band at
+       every corner; main has no start device. **Open** (vco_repair).
    * - R6
      - The loop bench started in lock and reported its own pull-in peak (29.7 ps); inwin was saved but never
        judged.

@@ -273,3 +273,174 @@ def test_near_edge_sweep_refuses_an_edge_outside_its_span(monkeypatch):
     fake_sweep(monkeypatch, 95, 75)
     with pytest.raises(ps.SimError):
         pfd_lockwin.sweep_near("", None, 77, 75, 10)
+
+
+# ---- FREQUENCY COUNTER READS AND JUDGEMENT ----
+def levels_of(count, vdd, pre="a"):
+    return {f"{pre}{b}": (vdd if count >> b & 1 else 0.0) for b in range(9)}
+
+
+def test_fcount_count_is_msb_first_and_each_read_kept_apart(monkeypatch):
+    import fcount
+    vdd = ps.vdd()
+    assert fcount.read_count(levels_of(321, vdd), "a", vdd) == (321, [])     # 261 if the bits were reversed
+    fake_run(monkeypatch, fcount, {**levels_of(200, vdd, "a"), **levels_of(201, vdd, "b")})
+    assert fcount.run_f(5e9, None) == ([200, 201], 0)
+    fake_run(monkeypatch, fcount, {**levels_of(201, vdd, "a"), **levels_of(200, vdd, "b")})
+    assert fcount.run_f(5e9, None) == ([201, 200], 0)
+
+
+def test_fcount_refuses_a_missing_or_garbled_bit():
+    import fcount
+    vdd = ps.vdd()
+    r = levels_of(256, vdd)
+    r["a5"] = float("nan")
+    count, undecided = fcount.read_count(r, "a", vdd)
+    assert [b for b, _ in undecided] == [5]
+    del r["a5"]
+    with pytest.raises(KeyError):
+        fcount.read_count(r, "a", vdd)
+
+
+def test_fcount_expected_count_is_half_the_clock_over_the_gate():
+    import fcount
+    assert fcount.expected_count(4.0e9) == pytest.approx(256.0)
+    assert fcount.expected_count(2.5e9) == pytest.approx(160.0)
+
+
+@pytest.mark.parametrize("first,second,misses", [
+    (256, 256, 0), (255, 255, 0), (257, 257, 0),
+    (258, 258, 1), (254, 254, 1),            # off by two on either side
+    (256, 257, 1), (257, 256, 1),            # the count moved between the reads, both orders
+    (258, 254, 2), (512, 512, 1), (128, 128, 1),
+])
+def test_fcount_misses(first, second, misses):
+    import fcount
+    assert fcount.count_misses(first, second, 256.0) == misses
+
+
+# ---- PRESCALER PERIODS AND REQUIREMENT ----
+@pytest.mark.parametrize("edges,ratio,ok", [
+    ([0, 2, 4, 6], 2, True), ([0, 3, 6, 9], 3, True),
+    ([0, 2, 4, 6], 3, False), ([0, 3, 6, 9], 2, False),
+    ([0, 4, 8], 2, False),                   # divides by twice the ratio
+    ([0, 2, 4.2, 6], 2, True), ([0, 2, 4.3, 6.3], 2, False),
+    ([0, 4, 2, 6], 2, False),                # two edges swapped
+])
+def test_presc23_periods_hold(edges, ratio, ok):
+    period = 0.2e-9
+    assert presc23.periods_hold([3e-12 + e * period for e in edges], period, ratio) is ok
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [1e-9, float("nan"), 1.8e-9]])
+def test_presc23_periods_refuse_too_few_or_garbled_edges(edges):
+    with pytest.raises(ps.SimError):
+        presc23.periods_hold(edges, 0.2e-9, 2)
+
+
+def test_presc23_misses_count_an_fmax_below_the_requirement():
+    assert presc23.misses(4.9e9, 0, 5.0e9) == 1
+    assert presc23.misses(5.1e9, 0, 5.0e9) == 0
+    assert presc23.misses(5.1e9, 2, 5.0e9) == 2
+    assert presc23.misses(0.0, 1, 5.0e9) == 2
+
+
+# ---- LOCK WINDOW FIGURES AND LIMITS ----
+def test_read_bits_refuses_a_level_that_is_not_a_number():
+    with pytest.raises(ps.SimError):
+        pfd_lockwin.read_bits({"iw0": float("nan"), "sd0": 0.0}, 1, 0.7)
+
+
+def test_window_edges_refuse_a_sweep_of_the_wrong_length():
+    iw, sd = window(77, 75), [s > 0 for s in SKEWS_PS]
+    with pytest.raises(ps.SimError):
+        pfd_lockwin.edges(iw[1:], sd[1:])
+    with pytest.raises(ps.SimError):
+        pfd_lockwin.edges(iw, sd[:-1])
+
+
+def test_offset_share_of_cycles_in_window():
+    assert pfd_lockwin.inwin_share([True, False, False, False]) == pytest.approx(25.0)
+    assert pfd_lockwin.inwin_share([False] * 49 + [True]) == pytest.approx(2.0)
+    with pytest.raises(ps.SimError):
+        pfd_lockwin.inwin_share([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lockwin_corner_figures_nominal_first_then_extremes(order):
+    los, his = [77, 70, 85], [75, 90, 66]
+    serrs, deads = [0, 2, 1], [4, 0, 6]
+    seeds = lambda x: [x[0]] + x[1:][::order]  # noqa: E731
+    fig = pfd_lockwin.corner_figures(seeds(los), seeds(his), seeds(serrs), seeds(deads), 2.0)
+    assert (fig["window_lo_ps"], fig["window_hi_ps"]) == (77, 75)
+    assert (fig["window_lo_min_ps"], fig["window_lo_max_ps"]) == (70, 85)
+    assert (fig["window_hi_min_ps"], fig["window_hi_max_ps"]) == (66, 90)
+    assert (fig["side_errors"], fig["side_deadband_ps"], fig["offset_inwin_pct"]) == (3, 6, 2.0)
+
+
+def test_lockwin_corner_figures_refuse_a_run_without_an_edge():
+    with pytest.raises(ps.SimError):
+        pfd_lockwin.corner_figures([77, 70], [75], [0, 0], [0, 0], 2.0)
+    with pytest.raises(ps.SimError):
+        pfd_lockwin.corner_figures([], [], [], [], 2.0)
+
+
+@pytest.mark.parametrize("los,his,serr,ok", [
+    ([77, 70], [75, 90], 0, True), ([56, 70], [75, 104], 0, True),
+    ([77, 55.5], [75, 90], 0, False), ([77, 70], [75, 104.5], 0, False),
+    ([55.5, 70], [75, 90], 0, False), ([77, 70], [104.5, 90], 0, False),
+    ([77, 70], [75, 90], 1, False),
+])
+def test_lockwin_limits(los, his, serr, ok):
+    assert pfd_lockwin.limits_met(los, his, serr) is ok
+
+
+# ---- REFERENCE MONITOR FIGURES AND LIMITS ----
+def refmon_measures(lasts, firsts, nruns, rise=(40e-12, 55e-12), okrun=None):
+    r = {"tfl": lasts[0] + 3.4e-9, "tfh": lasts[1] + 3.7e-9, "tr0": firsts[0] + rise[0], "tr1": firsts[1] + rise[1]}
+    r.update({f"okrun{k}": v for k, v in enumerate(okrun or [0.69] * nruns)})
+    return r
+
+
+@pytest.mark.parametrize("rise", [(40e-12, 55e-12), (55e-12, 40e-12)])
+def test_refmon_stop_figures_slower_return_and_lowest_level(rise):
+    _, runs, lasts, firsts, _ = refmon.stimulus(2)
+    for okrun in ([0.69, 0.61, 0.67], [0.61, 0.69, 0.67], [0.69, 0.67, 0.61]):
+        fig = refmon.stop_figures(refmon_measures(lasts, firsts, len(runs), rise, okrun), len(runs), lasts, firsts)
+        assert fig["fall_low"] == pytest.approx(3.4) and fig["fall_high"] == pytest.approx(3.7)
+        assert fig["rise"] == pytest.approx(55.0) and fig["okrun"] == pytest.approx(0.61)
+
+
+def test_refmon_stop_figures_refuse_a_garbled_or_missing_measure():
+    _, runs, lasts, firsts, _ = refmon.stimulus(2)
+    r = refmon_measures(lasts, firsts, len(runs))
+    for key in ("tfl", "tfh", "tr1", "okrun2"):
+        bad = dict(r, **{key: float("nan")})
+        with pytest.raises(ps.SimError):
+            refmon.stop_figures(bad, len(runs), lasts, firsts)
+    del r["okrun2"]
+    with pytest.raises(KeyError):
+        refmon.stop_figures(r, len(runs), lasts, firsts)
+
+
+def refmon_run(fall_low, fall_high, okrun, rise):
+    return {"fall_low": fall_low, "fall_high": fall_high, "okrun": okrun, "rise": rise}
+
+
+def test_refmon_corner_figures_over_nominal_and_seeds():
+    nominal = refmon_run(3.4, 3.7, 0.69, 40.0)
+    seeds = [refmon_run(3.2, 3.9, 0.62, 61.0), refmon_run(3.8, 3.3, 0.66, 48.0)]
+    for allf in ([nominal] + seeds, [nominal] + seeds[::-1]):
+        fig = refmon.corner_figures(allf)
+        assert (fig["refok_fall_low_ns"], fig["refok_fall_high_ns"]) == (3.4, 3.7)
+        assert (fig["refok_fall_max_ns"], fig["refok_fall_min_ns"]) == (3.9, 3.2)
+        assert (fig["refok_min_running_v"], fig["refok_rise_ps"]) == (0.62, 61.0)
+    with pytest.raises(ps.SimError):
+        refmon.corner_figures([])
+
+
+@pytest.mark.parametrize("fall_max,okrun,ok", [
+    (5.2, 0.36, True), (5.25, 0.36, False), (3.4, 0.35, False), (3.4, 0.2, False), (3.4, 0.69, True),
+])
+def test_refmon_limits(fall_max, okrun, ok):
+    assert refmon.corner_met({"refok_fall_max_ns": fall_max, "refok_min_running_v": okrun}, 0.7) is ok

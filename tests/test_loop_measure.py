@@ -177,3 +177,29 @@ def test_step_error_refuses_garbled_responses():
         lm.step_error([1.0, 2.0], [1.0, 2.0], 0.0)
     with pytest.raises(lm.MeasureError):
         lm.step_error([], [], 300.0)
+
+
+def test_charge_zero_finds_the_pump_offset_and_its_gain():
+    e = [21.2e-12, 18.1e-12, 12.0e-12, 6.1e-12, 2.2e-12, 0.6e-12]
+    q = [1.3e-3 * (x - 6e-12) for x in e]
+    gain, zero = lm.charge_zero(e, q)
+    assert gain == pytest.approx(1.3e-3) and zero == pytest.approx(6e-12)
+    gain, zero = lm.charge_zero(e[::-1], q[::-1])
+    assert gain == pytest.approx(1.3e-3) and zero == pytest.approx(6e-12)
+    gain, _ = lm.charge_zero(e, [-x for x in q])          # a pump wired the wrong way round
+    assert gain == pytest.approx(-1.3e-3)
+
+
+def test_charge_zero_fails_on_too_few_flat_or_garbled_cycles():
+    for e, q in (([1e-12, 2e-12], [1e-15, 2e-15]), ([5e-12] * 4, [1e-15, 2e-15, 3e-15, 4e-15]),
+                 ([1e-12, 2e-12, float("nan")], [1e-15, 2e-15, 3e-15]), ([1e-12, 2e-12, 3e-12], [1e-15, 2e-15])):
+        with pytest.raises(lm.MeasureError):
+            lm.charge_zero(e, q)
+
+
+def test_wrong_signs_are_judged_from_the_no_charge_point():
+    e = [21.2e-12, 12.0e-12, 6.1e-12, 2.2e-12, 0.6e-12, 4.2e-12]
+    q = [19.6e-15, 9.2e-15, 1.4e-15, -4.7e-15, -7.2e-15, -1.8e-15]
+    assert lm.wrong_signs(e, q, 2e-12) == (2, 5)                 # from zero error: the offset looks like wrong signs
+    assert lm.wrong_signs(e, q, 2e-12, 6e-12) == (0, 4)          # from the pump's 6 ps no-charge point
+    assert lm.wrong_signs(e, [-x for x in q], 2e-12, 6e-12) == (4, 4)

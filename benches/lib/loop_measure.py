@@ -83,10 +83,24 @@ def filter_charge(t, nodes, caps, t_points):
     return sum(c * (v(a) - v(b)) for a, b, c in caps)
 
 
-def wrong_signs(errors, charges, floor):
-    """Cycles whose pump charge has the wrong sign for their phase error. Errors smaller than floor are not judged
-    (the pump's own offset decides them); returns (wrong, judged)."""
+def charge_zero(errors, charges):
+    """Least-squares line through the cycles' (phase error, pump charge): returns (gain, zero), charge = gain x
+    (error - zero). zero is the error at which the pump delivers no net charge (its static offset)."""
     e, q = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if e.shape != q.shape or len(e) < 3:
+        raise MeasureError(f"{len(e)} phase errors against {len(q)} charges: three cycles or more are needed")
+    if not (np.all(np.isfinite(e)) and np.all(np.isfinite(q))):
+        raise MeasureError("a phase error or charge is not a number")
+    if np.ptp(e) < 1e-12:
+        raise MeasureError("the phase errors span under 1 ps: no gain can be fitted")
+    gain, offset = np.polyfit(e, q, 1)
+    return float(gain), float(-offset / gain) if gain else math.inf
+
+
+def wrong_signs(errors, charges, floor, zero=0.0):
+    """Cycles whose pump charge has the wrong sign for their phase error, the error taken from zero (the pump's
+    no-charge point). Errors within floor of zero are not judged; returns (wrong, judged)."""
+    e, q = np.asarray(errors, dtype=float) - zero, np.asarray(charges, dtype=float)
     if e.shape != q.shape or not len(e):
         raise MeasureError(f"{len(e)} phase errors against {len(q)} charges")
     judged = np.abs(e) >= floor

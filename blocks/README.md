@@ -2,8 +2,11 @@
 
 One leaf a file: `blocks/LEAF.sch`, an xschem schematic of ASAP7 FinFETs (`asap7/nfet.sym`, `asap7/pfet.sym`:
 instance names start with N, attributes `model`, `nfin`, `l`) and ideal R and C (xschem's `res.sym`, `capa.sym`).
-Nets are joined by labels (`lab_pin.sym`) on the pins; ports are `ipin`/`opin`/`iopin`. The reason for each size is a
-text beside its device. No behavioural source sits inside a leaf.
+In a redrawn leaf (ring_stage, pfd) devices are joined by wires in signal-flow order (inputs on the left, outputs on
+the right, vdd at the top, vss at the bottom), with each internal net named on its wire and labels (`lab_pin.sym`)
+only where a net leaves the row; the others still join their devices by labels on the pins. Ports are
+`ipin`/`opin`/`iopin`. The reason for each size is a text beside its device. No behavioural source sits inside a
+leaf.
 
 - Every local net of a leaf carries a wire capacitor `{cwire}` to vss (0.15 fF; `make wires` doubles it).
 - Every ideal resistor is `{R*rspread}`, every ideal capacitor `{C*cspread}` (the corner's passive spread).

@@ -501,3 +501,71 @@ worst seed moved, not the spread. Fix: not kept. The pump keeps 148 transistors 
   (cp_balance) is the first suspect, then the lead-in, which closes with a 1.5-2 % frequency error as well as the
   phase error because the preset drains C1 while the bias starts.
 - Fix: open. The next run saves inwin, side and the phase error every cycle through the pauses.
+
+## bias and ring_trim: the start-up never turned off, and mismatch moved the ring by 9 % (design review R3, R4; attempt 1, branch bias-repair)
+- What failed: a DC design run of the ring's drive chain (bias, ring_trim and one stage's header and footer, tt
+  trim 100) showed the start-up's kick device Nsk still carrying 9.9 µA at ff and 12.4 µA at ff_slowrc once the core
+  ran (st at 0.33 V), against 0.7 µA at tt. The footer current was then 334 µA at ff against 206 µA at tt, and band 4
+  at vmid ran at 3.94 GHz at ff against 3.06 GHz at tt, which put ff and ff_slowrc on trim code 000. Under 8 mV
+  threshold offsets (seeds 1-8, tt, band 4 at 0.35 V, every leaf seeded) the ring's frequency σ was 9.3 %: the bias
+  leaf alone 7.7 %, ring_trim 3.6 %, the ring stages 2.5 %, the bank 0.1 %.
+- Cause: Nsn (4 fins) could not pull st below Nsk's threshold against the always-on pull-up at the fast corners. The
+  mismatch model gives every instance its own 8 mV σ whatever its fins, so one 45-fin diode (Nnd, gm/Id about 25)
+  moves the ring as much as a 1-fin device would, and the core sets its current through a ΔVgs of only about 50 mV.
+- Fix tried (branch bias-repair, 538416a): Nsn at 16 fins holds st under 60 mV, and Nsk carries about 1 nA at all five corners. bias_startup still
+  starts from all nodes at 0 and at vdd at every corner. The core and its mirrors are repeated as 1- and 2-fin
+  instances (Nc1 8, Nc2 16, Npc1 12, Npc2 12, Nor 8), ring_trim's diodes as 15 instances of 3 fins and its legs as
+  1-fin instances, each with the same total fins as before. The base leg is 7 units (was 5), so that tt lands on
+  code 011 with four codes above it for ss and ff_slowrc. Design runs at tt, band 4, code 011: ring σ 4.3 % over
+  seeds 1-8 (bias 3.3 %, ring_trim 3.1 %, stages 2.4 %); band 4 at vmid runs at 2.88 / 3.09 / 3.15 / 3.03 / 2.86 GHz
+  at ss / tt / ff / ss_fastrc / ff_slowrc.
+- Result (bands, five corners, 556ea1d plus this change, nominal and seeds 1-4): trim residue 2.02 / 0.51 / 2.53 /
+  1.01 / 3.54 %, coverage 2.3256 / 2.3538 / 2.3242 / 2.3705 / 2.3059 GHz low and 4.0355 / 4.0793 / 4.0331 / 4.0618 /
+  3.9865 GHz high (tt / ss / ff / ss_fastrc / ff_slowrc). ff_slowrc's seed 4 sits on code 111 at -3.54 %.
+- Still open: σ 4.3 % against 3 %, with the core (Nc1, Npc1, Npc2) the largest share; raising the core's K from 4 to
+  16 cut the bias leaf's DC share only from 9.4 to 7.8 %. The 97 added transistors cost about a quarter more CPU in
+  every deck that holds the bias and the ring (bands 17.4 CPU minutes at tt against 13.8).
+- Regressions, so the change stays on branch bias-repair: the model bench at tt gives jitter 7.99 ps (ring 7.99)
+  against 4.60 ps before, and N = 11 no longer locks at tt (band 5 reaches 2.75 GHz only at 0.186 V, in a gap
+  between bands now that tt trims to code 011). The jitter comes from the start-up fix alone: with Nsn back at 4
+  fins the ring's noise current returns to its old level, and with Nsn at 16 it is 3.1 times the old power from
+  1 to 100 MHz (.noise at one phase of the cycle, tt). The 0.7 µA the start-up leaked at tt had kept the core's
+  noise down. A 10 pF capacitor on vgn brings the noise under the old level above 5 MHz (0.76 times at 10 MHz) but
+  slows the bias beyond the sequencer's 64-cycle settle: 300 ns after a start from 0 V, ib_ring is 12.8 µA at ss
+  against 22.1 µA from the other start (bias_startup). An RC on the mirror gate is worse, because
+  its resistor's noise passes below the pole.
+- Next: the decoupling on vgn with a longer bias settle in the sequencer and a start run that waits for the bias, the trim centre kept where N = 11 locks
+  (or the bank repair's overlap), then the loop, model, cp_pulse and bypass benches at five corners.
+
+## vco: the ring rests in a common-mode latch after a supply ramp (design review R5)
+- What failed: the bands bench's start run (1 ns supply ramp, no .ic) leaves 3 to 5 bands static at every corner;
+  at tt bands 0 to 4 stay static and 5 to 7 start.
+- Cause: in the static state the two nodes of each stage sit together, at 0.129 V in stages 1 and 3 and 0.569 V in
+  stages 2 and 4 (tt, band 0). The crossed wrap inverts the differential signal but not the common mode, so the
+  common mode sees four inversions and latches. A supply ramp keeps p = n, so the differential mode is never
+  excited, and the state is stable against a small differential kick (design review R5).
+- Fix: open. It needs a start device that breaks the symmetry while the ring starts, or a stage whose common-mode
+  gain stays under one in that state.
+
+## vco_osc_port bench: stopped before its first run
+What failed: benches/vco_osc_port.py at tt (working tree on 556ea1d) ended with an AttributeError before any
+simulation. It called bands.bias_lines() and read bands.NODES, which the bands bench no longer has since it writes
+its bias lines into its own deck and starts the ring with benches/lib/vco_tune.py.
+Fix: the bench carries its own bias-leaf lines (the instance and 0.35 V stand-ins of the bands bench) and starts the
+ring with vco_tune.start_ic. f is now computed from the two edge times it reads. Its first figures are from the run
+after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
+
+## vco: third repair of the bank (design review R1, R5; attempt 3, branch vco-repair3, not merged)
+- What failed: attempt 2 cost about 2.4 times main's ring a cycle (MOS coupling capacitors with slow internal nodes,
+  an operating point that needed gmin stepping), and its KVCO followed the MOS capacitance and vdd.
+- Fix tried (vco-repair3, 8c4e320 and 7726ba7): each node drives two slvt varactors through metal finger couplings
+  (ideal C·{cspread}), a low-knee one biased at 0.46 vdd and a high-knee one at its branch enable, whose gain bells
+  add to a curve flat within about 8 % at tt; one plate select for the whole bank (a new bank_bias leaf); 233 bank
+  transistors against 578; trim legs 8 + 3/6/12 units.
+- Result (bands, five corners, seeds 1-4, on that branch): the ring costs 0.7 times main's a cycle (10.2-16.5 CPU
+  minutes a corner); KVCO 0.93-1.10 GHz/V at tt, overlap 30.5 / 40.1 / 15.0 / 34.6 / 23.3 % worst at tt / ss / ff /
+  ss_fastrc / ff_slowrc, and the ring starts from the supply ramp in every band at every corner.
+- Still missed: KVCO 0.79-0.81 GHz/V at ss and ss_fastrc and up to 1.24 at ff and ff_slowrc (every MOS capacitance
+  follows the oxide, which moves the bank's share of the node), overlap at ff and ff_slowrc, and trim residue up to
+  15 % at ff (seed 1 on 000, the start-up leak of the note above) and 5.9 % at tt (weakly inverted trim legs).
+  The loop, model and bypass benches have not run on it.
