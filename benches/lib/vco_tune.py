@@ -28,10 +28,9 @@ def count(f):
 
 def start_ic(inst):
     """.ic lines that start the ring (instance path inst, nodes p1..p4, n1..n4 of blocks/levels/vco.spice) from
-    the forced-latched state of the bands bench: every stage's latch at p = 0.8 vdd, n = 0.2 vdd, which the crossed
-    wrap makes inconsistent at stage 1, so the ring leaves it at once. Held at the rails themselves, the first time
-    point failed ('timestep too small') at ss with some seeds."""
-    return [f".ic v({inst}.p{k})={{0.8*vdd}} v({inst}.n{k})={{0.2*vdd}}" for k in range(1, 5)]
+    the forced-latched state of the bands bench: every stage's latch at p = vdd, n = 0, which the crossed wrap makes
+    inconsistent at stage 1, so the ring leaves it at once."""
+    return [f".ic v({inst}.p{k})={{vdd}} v({inst}.n{k})=0" for k in range(1, 5)]
 
 
 def trim_code(count_of):

@@ -85,11 +85,17 @@ in both modes over the accept window (tools/plot_bands.py from the bands bench's
 
 Where the design stands against its plan (doc/design_review.rst): the bank's NMOS plate switches rectify the ring's
 swing, so KVCO at the lock points spans 0.60-2.35 GHz/V (design review R1) and the bands leave gaps at the accept
-points; the bandwidth and phase margin rows fail at the end N. Mismatch moves the ring about 10 % against a trim on
-its end codes (R3), the ring can rest static after a fast supply ramp (R5), and the pump misses its balance (R8). A
-second repair of the bank (varactor gates coupled from the ring and biased at vdd) meets coverage, overlap and
-flatness at nominal at all five corners and locks in the loop bench at tt, but it is not merged yet
-(doc/failures.md).
+points; the bandwidth and phase margin rows fail at the end N. Mismatch moves the ring about 9 % (σ) against a trim
+on its end codes (R3), the bias start-up never turns off at the fast corners (R4), the ring can rest static after a
+fast supply ramp (R5), and the pump misses its balance (R8). Repairs stand on branches and are not merged
+(doc/failures.md):
+
+- vco-repair3, the bank's third repair (varactors coupled through metal finger capacitors, two knees): the ring
+  costs 0.7 times main's a cycle, KVCO stays in 0.93-1.10 GHz/V at tt and every band starts from a supply ramp, but
+  KVCO falls to 0.79 GHz/V at ss and rises to 1.24 at ff_slowrc.
+- bias-repair, the bias and ring_trim repair (start-up held off, mirrors and trim legs repeated as 1- to 3-fin
+  instances): the ring's σ falls to 4.3 % at tt and trim residue stays within 3.54 % at all five corners, but the
+  core's noise without the start-up's leak raises the model bench's jitter at tt from 4.60 to 7.99 ps.
 
 Every figure above names the run that made it. What is not met or not built yet is listed, each with its reason, in
 `signoff/pending`, which CI prints.
