@@ -96,6 +96,9 @@ fast supply ramp (R5), and the pump misses its balance (R8). Repairs stand on br
 - bias-repair, the bias and ring_trim repair (start-up held off, mirrors and trim legs repeated as 1- to 3-fin
   instances): the ring's σ falls to 4.3 % at tt and trim residue stays within 3.54 % at all five corners, but the
   core's noise without the start-up's leak raises the model bench's jitter at tt from 4.60 to 7.99 ps.
+- combo, the two together with the wider trim legs repeated: trim residue within 3.45 % and a ring that starts in
+  every band at all five corners, but 3.90 GHz at the top at ss and ss_fastrc and 14.6 % overlap at ff (bands
+  design runs); the loop, model and bypass benches have not run on it.
 
 Every figure above names the run that made it. What is not met or not built yet is listed, each with its reason, in
 `signoff/pending`, which CI prints.

@@ -569,3 +569,17 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   follows the oxide, which moves the bank's share of the node), overlap at ff and ff_slowrc, and trim residue up to
   15 % at ff (seed 1 on 000, the start-up leak of the note above) and 5.9 % at tt (weakly inverted trim legs).
   The loop, model and bypass benches have not run on it.
+
+## vco: bank attempt 3 with the bias repair (design runs, branch combo, not merged)
+- What was run: branch combo (6709870) carries attempt 3's bank, the bias leaf of bias-repair (start-up held off,
+  core and mirrors repeated) and attempt 3's wider trim legs repeated as 1- and 3-fin instances, with the ring
+  started from 0.8/0.2 vdd. Bands bench at five corners, nominal and seeds 1-4.
+- Result: trim residue 2.46 / 1.48 / 3.45 / 1.97 / 2.96 % worst at tt / ss / ff / ss_fastrc / ff_slowrc (met
+  everywhere; attempt 3 alone read 14.3-18.7 % at ff_slowrc seeds 1 and 2, its trim legs in weak inversion); no band
+  fails to start at any corner; coverage 2.4016-2.5090 GHz low and 3.9004-4.3257 GHz high; overlap 40.0 % at ss and
+  34.5 % at ss_fastrc.
+- Still missed: coverage_high at ss and ss_fastrc (3.90 GHz) and coverage_low at ss (2.5090 GHz), overlap 14.6 % at ff
+  and 22.3 % at ff_slowrc, KVCO 0.78-1.06 GHz/V at ss and 0.99-1.28 at ff_slowrc (the bank's share of the node follows
+  the oxide), and at tt seed 3's trim run failed at its first time point ('timestep too small' at the output
+  buffer), so tt has no worst figure. The jitter of the bias repair (7.99 ps at tt) is not rerun on this bank, and the
+  loop, model, cp_pulse and bypass benches have not run on it.
