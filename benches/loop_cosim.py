@@ -46,9 +46,11 @@ FIT_CPU = 5.0
 # synchroniser, bias settle 64, park, trim and band taken from the overrides, charge 76). On transistors at the
 # reference rate that would cost over two CPU hours, so the bench clocks the logic from its own 5 GHz source for the
 # first FAST_EDGES edges and hands the clock to the reference while the charge count still runs. Every later edge,
-# the close among them, is a reference edge, and the run fails otherwise. Note that the preset holds vcp at vmid all
-# through these 43 ns and draws C1 down from the lock voltage it starts at (50 mV at tt), so the loop closes with a
-# frequency error as well as the phase error.
+# the close among them, is a reference edge, and the run fails otherwise.
+# The preset holds vcp at vmid all through these 43 ns, and through R1 it drew C1 from the lock voltage down by 56 mV
+# (tt), which R1*C1 (25 cycles) then kept above the lock window for over 40 cycles. C1 is therefore held at the start
+# voltage through a 1 ohm clamp until cp_en rises, so the loop closes from the start voltage as the model does.
+G_HOLD = 1.0
 FAST = 200e-12
 FAST_EDGES = 145
 T_FAST = 0.3e-9           # first edge of the fast clock
@@ -225,10 +227,14 @@ def deck(lib, din, dout, trim, band, vstart, c1, vdd, t_stop):
                  " q1 q0 bp_sel bp_rst_n inwin side ref_ok ack vdd vss pleat_analog")
     lines.append("Cload clk_out 0 20f")
     lines.append(f".ic v(xpa.vctrl)={vstart:.6f} v(xpa.vcp)={vstart:.6f} v(xpa.xlf.{c1})={vstart:.6f}")
+    lines.append(f"Bhold xpa.xlf.{c1} 0 I = {G_HOLD:g} * (v(xpa.xlf.{c1}) - {vstart:.6f})"
+                 f" * max(0, 1 - v(cp_en) / {vdd})")
     lines += vco_tune.start_ic("xpa.xvco")
     vecs = (f"v(ref) v(xpa.fb) v(xpa.ck) v(xpa.vctrl) v(xpa.vcp) v(xpa.xlf.{c1}) v(inwin) v(lock) v(cp_en)"
-            " v(ref_ok) v(fail) v(clk_ref)")
-    names = ["ref", "fb", "ck", "vctrl", "vcp", "c1", "inwin", "lock", "cp_en", "ref_ok", "fail", "clk_ref"]
+            " v(ref_ok) v(fail) v(clk_ref) v(side) v(xpa.up) v(xpa.dn)")
+    names = ["ref", "fb", "ck", "vctrl", "vcp", "c1", "inwin", "lock", "cp_en", "ref_ok", "fail", "clk_ref", "side",
+             "up", "dn"]
+    digital = "d_clk_ref d_inwin d_side d_ref_ok q_cp_en q_lock q_fail"
     lines.append(f".save {vecs}")
 
     # CONTROL
@@ -267,6 +273,9 @@ def deck(lib, din, dout, trim, band, vstart, c1, vdd, t_stop):
               "  let lk = vecmax(v(lock))",
               "  let fl = vecmax(v(fail))",
               "  echo PROGRESS t $&t_now vctrl $&vc_now lock $&lk fail $&fl",
+              # a run stopped early still leaves its waveforms
+              f"  wrdata run.dat {vecs}",
+              f"  eprvcd {digital} > run.vcd",
               "  if locked < 0.5",
               f"    if lk > {half:.4f}",
               f"      meas tran t_lock when v(lock)={half:.4f} rise=1",
@@ -283,7 +292,7 @@ def deck(lib, din, dout, trim, band, vstart, c1, vdd, t_stop):
               "  end",
               "end",
               "echo PROGRESS end $&t_now",
-              f"wrdata run.dat {vecs}", ".endc", ".end"]
+              f"wrdata run.dat {vecs}", f"eprvcd {digital} > run.vcd", ".endc", ".end"]
     return "\n".join(lines) + "\n", names, t_switch
 
 
