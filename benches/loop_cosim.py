@@ -33,6 +33,7 @@ N = 16
 PUMP = N - 10
 START = 300e-12           # phase error at the first comparison after close (reference leads)
 HOLD = 64                 # cycles judged after the lock flag
+LOCK_COUNT = 64           # consecutive in-window cycles the logic counts before its flag
 MAX_CYCLES = 260          # reference cycles after close before the run is given up
 PROGRESS = 10             # reference cycles between progress lines
 EDGE = 20e-12             # reference edge, 0 to 100 %
@@ -47,9 +48,9 @@ FIT_CPU = 5.0
 # reference rate that would cost over two CPU hours, so the bench clocks the logic from its own 5 GHz source for the
 # first FAST_EDGES edges and hands the clock to the reference while the charge count still runs. Every later edge,
 # the close among them, is a reference edge, and the run fails otherwise.
-# The preset holds vcp at vmid all through these 43 ns, and through R1 it drew C1 from the lock voltage down by 56 mV
-# (tt), which R1*C1 (25 cycles) then kept above the lock window for over 40 cycles. C1 is therefore held at the start
-# voltage through a 1 ohm clamp until cp_en rises, so the loop closes from the start voltage as the model does.
+# The preset holds vcp at vmid all through these 43 ns, and through R1 it drew C1 56 mV below the start voltage (tt).
+# The phase error then stood at 240 ps nine cycles after close while R1*C1 (25 cycles) recharged C1. C1 is therefore
+# held at the start voltage through a 1 ohm clamp until cp_en rises, so the loop closes from it as the model does.
 G_HOLD = 1.0
 FAST = 200e-12
 FAST_EDGES = 145
@@ -140,6 +141,68 @@ def lock_figures(ref, err, t_close, t_flag, hold):
         raise lm.MeasureError(f"{len(after)} reference cycles after the lock flag, {hold} needed")
     tail = err[after[:hold]]
     return t_flag - t_close, float(np.max(np.abs(tail))), int(after[0])
+
+
+def sampled_bits(t, v, edges, vdd, before=5e-12):
+    """Logic level of v just before each clock edge, the value a flop on that edge takes; a sample between 30 % and
+    70 % of vdd is an error."""
+    edges = lm._edges(edges, "clock")
+    return lm.logic_levels(np.interp(edges - before, np.asarray(t, float), np.asarray(v, float)), vdd)
+
+
+def synchronised(bits, stages=2):
+    """The bits after a synchroniser of stages flops, edge by edge from reset (every flop starts at 0)."""
+    bits = np.asarray(bits, dtype=int)
+    return np.concatenate([np.zeros(min(stages, len(bits)), dtype=int), bits[:max(len(bits) - stages, 0)]])
+
+
+def in_window_runs(bits):
+    """Consecutive in-window cycles after each edge, as the sequencer's run counter holds them after close."""
+    run, out = 0, []
+    for k, bit in enumerate(bits):
+        if bit not in (0, 1):
+            raise lm.MeasureError(f"inwin[{k}] = {bit!r} is not a logic level")
+        run = run + 1 if bit else 0
+        out.append(run)
+    return np.array(out, dtype=int)
+
+
+_VCD_SCALE = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
+
+
+def vcd_signals(text):
+    """Value changes of every one-bit signal in a VCD text (as ngspice eprvcd writes it): name -> (times, levels),
+    levels 0, 1 or -1 for x and z."""
+    m = re.search(r"\$timescale\s+(\d+)\s*(fs|ps|ns|us|ms|s)\s+\$end", text)
+    if not m:
+        raise lm.MeasureError("VCD: no $timescale")
+    scale = int(m.group(1)) * _VCD_SCALE[m.group(2)]
+    codes = {c: n for c, n in re.findall(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)\s+\$end", text)}
+    if not codes or "$enddefinitions" not in text:
+        raise lm.MeasureError("VCD: no one-bit signals or no end of definitions")
+    changes = {n: ([], []) for n in codes.values()}
+    now = None
+    for tok in text.split("$enddefinitions", 1)[1].split():
+        if tok.startswith("#"):
+            now = int(tok[1:]) * scale
+        elif tok == "$dumpvars":
+            now = 0.0
+        elif tok[0] in "01xzXZ" and tok[1:] in codes:
+            if now is None:
+                raise lm.MeasureError("VCD: a value before the first time")
+            times, levels = changes[codes[tok[1:]]]
+            times.append(now)
+            levels.append(int(tok[0]) if tok[0] in "01" else -1)
+        elif tok != "$end":
+            raise lm.MeasureError(f"VCD: unparsed token {tok!r}")
+    return {n: (np.array(a, dtype=float), np.array(b, dtype=int)) for n, (a, b) in changes.items()}
+
+
+def vcd_levels(signal, times):
+    """Level of a VCD signal just before each of times (its last change strictly earlier); -1 before any change."""
+    at, levels = signal
+    idx = np.searchsorted(at, np.asarray(times, float), side="left") - 1
+    return np.where(idx >= 0, levels[np.clip(idx, 0, None)], -1)
 
 
 # ---- logic build ----
@@ -402,6 +465,38 @@ def analyse(d, names, t_switch, vdd, t_fb1):
             lk = int(np.interp(x, t, w["lock"]) > half)
             f.write(f"{k},{x * 1e9:.4f},{np.interp(x, t, w['vctrl']):.5f},{e * 1e12:.3f},{lk}\n")
     print("response_ps = " + " ".join(f"{e * 1e12:.1f}" for e in err))
+
+    # LOCK WINDOW AS THE LOGIC SEES IT
+    vcd = vcd_signals((d / "run.vcd").read_text())
+    clk = ps.crossings(t, w["clk_ref"], half)
+    clk = clk[(clk > t_close - 2.5 * TREF) & (clk < t[-1] - 0.1e-9)]
+    close_edge = int(np.argmin(np.abs(clk - (t_close - LOGIC_DELAY - LOGIC_EDGE / 2))))
+    lockwin = {b: sampled_bits(t, w[b], clk, vdd) for b in ("inwin", "side")}
+    logic = {b: vcd_levels(vcd[f"d_{b}"], clk - 1e-12) for b in ("inwin", "side")}
+    synced = synchronised(logic["inwin"])
+    runs = np.zeros(len(clk), dtype=int)
+    runs[close_edge + 1:] = in_window_runs(synced[close_edge + 1:])
+    fb_all = ps.crossings(t, w["fb"], half)
+    with open(d / "window.csv", "w") as f:
+        f.write(f"# generated by benches/loop_cosim.py at corner {ps.corner_name()}: every clock edge of the logic"
+                " from two before the close; lockwin's outputs just before the edge, the logic's input bits, the"
+                " synchronised inwin and the in-window run it counts\n")
+        f.write("edge,t_ns,phase_error_ps,vctrl_v,c1_v,inwin_lockwin,side_lockwin,inwin_logic,side_logic,"
+                "inwin_sync,run,lock\n")
+        for k, x in enumerate(clk):
+            near = fb_all[np.argmin(np.abs(fb_all - x))] - x if len(fb_all) else float("nan")
+            f.write(f"{k - close_edge},{x * 1e9:.4f},{near * 1e12:.2f},{np.interp(x, t, w['vctrl']):.5f},"
+                    f"{np.interp(x, t, w['c1']):.5f},{lockwin['inwin'][k]},{lockwin['side'][k]},"
+                    f"{logic['inwin'][k]},{logic['side'][k]},{synced[k]},{runs[k]},"
+                    f"{int(np.interp(x + 0.1e-9, t, w['lock']) > half)}\n")
+    differ = int(np.sum(lockwin["inwin"] != logic["inwin"]) + np.sum(lockwin["side"] != logic["side"]))
+    print(f"window_bits_differ = {differ}   # lockwin's inwin and side against the logic's input bits, every edge")
+    print(f"c1_at_close_v = {np.interp(t_close, t, w['c1']):.4f}")
+    first_in = np.flatnonzero(lockwin["inwin"][close_edge + 1:])
+    print(f"first_inwin_edge = {first_in[0] + 1 if len(first_in) else 'none'}")
+    full = np.flatnonzero(runs >= LOCK_COUNT)
+    print(f"count_complete_edge = {full[0] - close_edge if len(full) else 'none'}   # run of {LOCK_COUNT} synchronised"
+          f" inwin, from the close edge")
 
     after = t > t_close
     if not np.max(w["lock"][after]) > half:

@@ -146,3 +146,70 @@ def test_progress_lines():
     assert "FAIL" in lc.progress_line(line.replace("fail 0.0e+00", "fail 7.0e-01"), 9e-9)
     assert lc.progress_line("PROGRESS t x vctrl", 9e-9) is None
     assert lc.progress_line("Reference value :  1.0e-08", 9e-9) is None
+
+
+# LOCK WINDOW TRACE
+
+def test_sampled_bits_take_the_level_before_each_edge():
+    t = np.linspace(0, 20e-9, 20001)
+    v = np.where((t % 4e-9) < 2e-9, 0.7, 0.0)              # high in the first half of each 4 ns
+    edges = np.array([1e-9, 2e-9, 4e-9, 7e-9])
+    assert list(lc.sampled_bits(t, v, edges, 0.7)) == [1, 1, 0, 0]
+    assert list(lc.sampled_bits(t, 0.7 - v, edges, 0.7)) == [0, 0, 1, 1]
+    with pytest.raises(lm.MeasureError):
+        lc.sampled_bits(t, np.full_like(t, 0.35), edges, 0.7)  # undecided level
+    with pytest.raises(lm.MeasureError):
+        lc.sampled_bits(t, v, edges[::-1], 0.7)                # edges out of order
+
+
+def test_synchronised_delays_by_two_edges_from_reset():
+    assert list(lc.synchronised([1, 0, 1, 1, 0])) == [0, 0, 1, 0, 1]
+    assert list(lc.synchronised([1, 0, 1, 1, 0], stages=1)) == [0, 1, 0, 1, 1]
+    assert list(lc.synchronised([1])) == [0]
+
+
+def test_in_window_runs_count_and_restart():
+    assert list(lc.in_window_runs([1, 1, 0, 1, 1, 1])) == [1, 2, 0, 1, 2, 3]
+    runs = lc.in_window_runs([1] * 70)
+    assert int(np.argmax(runs >= lc.LOCK_COUNT)) == lc.LOCK_COUNT - 1
+    with pytest.raises(lm.MeasureError):
+        lc.in_window_runs([1, 2, 1])
+
+
+VCD = """$date today $end
+$timescale 1 ps $end
+$var wire 1 ! d_inwin $end
+$var wire 1 " q_lock $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+$end
+#1000
+1!
+#2500
+1"
+0!
+#4000
+x!
+"""
+
+
+def test_vcd_signals_known_changes():
+    sig = lc.vcd_signals(VCD)
+    times, levels = sig["d_inwin"]
+    assert list(times) == pytest.approx([0, 1e-9, 2.5e-9, 4e-9])
+    assert list(levels) == [0, 1, 0, -1]
+    assert list(lc.vcd_levels(sig["d_inwin"], [0.5e-9, 1e-9, 1.1e-9, 3e-9, 5e-9])) == [0, 0, 1, 0, -1]
+    assert list(lc.vcd_levels(sig["q_lock"], [2.4e-9, 2.6e-9])) == [0, 1]
+    ns = lc.vcd_signals(VCD.replace("1 ps", "1 ns"))
+    assert ns["d_inwin"][0][1] == pytest.approx(1e-6)
+
+
+def test_vcd_signals_refuse_garbled_text():
+    with pytest.raises(lm.MeasureError):
+        lc.vcd_signals(VCD.replace("$timescale 1 ps $end\n", ""))
+    with pytest.raises(lm.MeasureError):
+        lc.vcd_signals(VCD.replace("#2500\n", "#2500\n7!\n"))
+    with pytest.raises(lm.MeasureError):
+        lc.vcd_signals(VCD.split("$enddefinitions")[0])
