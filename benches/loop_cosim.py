@@ -450,7 +450,8 @@ def analyse(d, names, t_switch, vdd, t_fb1):
     fb = fb[fb > t_close]
     err = lm.phase_errors(ref, fb, TREF / 2)
     ck = ps.crossings(t, w["ck"], half)
-    counts = lm.edges_per_period(ck[ck > t_close], fb)
+    ck = ck[ck > t_close]
+    counts = lm.edges_per_period(ck, fb[fb <= ck[-1]])    # a run stopped early may end inside a feedback period
     print(f"first_fb_after_close_ns = {(t_fb1 - t_close) * 1e9:.3f}")
     print(f"start_error_ps = {err[0] * 1e12:.1f}   # intended {START * 1e12:.0f}")
     print(f"fb_periods_not_{N} = {int(np.sum(counts != N))} of {len(counts)}")
