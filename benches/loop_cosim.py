@@ -513,12 +513,12 @@ def analyse(d, names, t_switch, vdd, t_fb1):
     return ref, err, t_flag
 
 
-def compare(d, trim, band, curve, vstart, err):
+def compare(d, trim, band, curve, latency, vstart, err):
     """step_error_pct: the model (model/step.py) fitted as the loop bench fits it, from the same start error and
     for as many cycles as the run's response."""
     cport = loop.vco_port.port_caps(None, d / "port", cases=[(band, 1)],
                                     vctrls=[round(vstart, 3)])[(band, 1, round(vstart, 3))]
-    fitted = loop.model_fit(d, band, trim, curve, vstart, cport)
+    fitted = loop.model_fit(d, band, trim, curve, vstart, cport, latency)
     model_err, model_done = loop.step.respond(fitted, err[0] * 1e12, len(err), work=d / "model")
     worst, k = lm.step_error(err * 1e12, model_err, err[0] * 1e12)
     print(f"# model: pleat_analog_model.sv in Icarus, fitted as benches/loop.py fits it, from the run's start error")
@@ -550,12 +550,13 @@ def main():
     t0, w0 = cpu_s(), time.time()
 
     # CODES
-    curve = None
+    curve = latency = None
     if a.codes:
         trim, band, vstart = int(a.codes[0]), int(a.codes[1]), a.codes[2]
         print("# codes given on the command line, no fit")
     else:
-        trim, band, curve = loop.fit_vco(d, ps.netlist_includes(), vdd)
+        r = loop.fit_ring(d, ps.netlist_includes(), vdd)
+        trim, band, curve, latency = r["trim"], r["band"], r["curve"], r["latency"]
         vstart = lm.pwl_solve(curve, N * FREF)
         print(f"fit_cpu_min = {(cpu_s() - t0) / 60:.2f}")
     print(f"trim_code = {trim}")
@@ -588,7 +589,7 @@ def main():
         print("# step_error_pct: pending, since codes given on the command line leave no fitted curve for the model")
     else:
         try:
-            compare(d, trim, band, curve, vstart, err)
+            compare(d, trim, band, curve, latency, vstart, err)
         except (loop.sim.ModelSimError, ps.SimError, lm.MeasureError) as e:
             print(f"# step_error_pct: the model comparison failed: {e}")
             t_flag = None
