@@ -501,3 +501,17 @@ worst seed moved, not the spread. Fix: not kept. The pump keeps 148 transistors 
   (cp_balance) is the first suspect, then the lead-in, which closes with a 1.5-2 % frequency error as well as the
   phase error because the preset drains C1 while the bias starts.
 - Fix: open. The next run saves inwin, side and the phase error every cycle through the pauses.
+
+## make loop: no lock flag, because the lead-in drew C1 down
+- What failed: the whole transistor loop with the logic raised no lock flag by cycle 100 at tt and ss (note above).
+- Cause: the bench's lead-in, not the logic. In the 43 ns before close the preset holds vcp at vmid, and through R1
+  it drew C1 from the 0.4587 V start to 0.403 V (tt). Nine cycles after close the phase error still stood at
+  237-239 ps (up 282 ps, dn 39 ps a cycle) while R1*C1, 25 cycles, recharged C1 by about 1 mV a cycle. The logic's
+  side was sound: with inwin held high in a logic-only deck the flag came 64 cycles after close, and in the runs
+  below lockwin's inwin and side equal the logic's input bits at every edge.
+- Fix: the bench holds C1 at the start voltage through a 1 ohm clamp that lets go as cp_en rises, so the loop closes
+  from it as the model does. The runs (tt and ss, 556ea1d's leaves, bench of fbd860a) then flagged lock 70.0 and
+  73.0 cycles after close, lock_error_ps 5.63 and 7.32, in 153 and 152 CPU minutes of simulation. The bench now
+  writes window.csv (per edge: phase error, C1, lockwin's outputs, the logic's bits, the synchronised inwin, the
+  count) and its waveforms at every pause. The model comparison had never run, since it called model_fit without
+  the divider latency; it now passes fit_ring's.
