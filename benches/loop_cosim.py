@@ -33,6 +33,7 @@ N = 16
 PUMP = N - 10
 START = 300e-12           # phase error at the first comparison after close (reference leads)
 HOLD = 64                 # cycles judged after the lock flag
+LOCK_COUNT = 64           # consecutive in-window cycles the logic counts before its flag
 MAX_CYCLES = 260          # reference cycles after close before the run is given up
 PROGRESS = 10             # reference cycles between progress lines
 EDGE = 20e-12             # reference edge, 0 to 100 %
@@ -46,9 +47,11 @@ FIT_CPU = 5.0
 # synchroniser, bias settle 64, park, trim and band taken from the overrides, charge 76). On transistors at the
 # reference rate that would cost over two CPU hours, so the bench clocks the logic from its own 5 GHz source for the
 # first FAST_EDGES edges and hands the clock to the reference while the charge count still runs. Every later edge,
-# the close among them, is a reference edge, and the run fails otherwise. Note that the preset holds vcp at vmid all
-# through these 43 ns and draws C1 down from the lock voltage it starts at (50 mV at tt), so the loop closes with a
-# frequency error as well as the phase error.
+# the close among them, is a reference edge, and the run fails otherwise.
+# The preset holds vcp at vmid all through these 43 ns, and through R1 it drew C1 56 mV below the start voltage (tt).
+# The phase error then stood at 240 ps nine cycles after close while R1*C1 (25 cycles) recharged C1. C1 is therefore
+# held at the start voltage through a 1 ohm clamp until cp_en rises, so the loop closes from it as the model does.
+G_HOLD = 1.0
 FAST = 200e-12
 FAST_EDGES = 145
 T_FAST = 0.3e-9           # first edge of the fast clock
@@ -140,6 +143,68 @@ def lock_figures(ref, err, t_close, t_flag, hold):
     return t_flag - t_close, float(np.max(np.abs(tail))), int(after[0])
 
 
+def sampled_bits(t, v, edges, vdd, before=5e-12):
+    """Logic level of v just before each clock edge, the value a flop on that edge takes; a sample between 30 % and
+    70 % of vdd is an error."""
+    edges = lm._edges(edges, "clock")
+    return lm.logic_levels(np.interp(edges - before, np.asarray(t, float), np.asarray(v, float)), vdd)
+
+
+def synchronised(bits, stages=2):
+    """The bits after a synchroniser of stages flops, edge by edge from reset (every flop starts at 0)."""
+    bits = np.asarray(bits, dtype=int)
+    return np.concatenate([np.zeros(min(stages, len(bits)), dtype=int), bits[:max(len(bits) - stages, 0)]])
+
+
+def in_window_runs(bits):
+    """Consecutive in-window cycles after each edge, as the sequencer's run counter holds them after close."""
+    run, out = 0, []
+    for k, bit in enumerate(bits):
+        if bit not in (0, 1):
+            raise lm.MeasureError(f"inwin[{k}] = {bit!r} is not a logic level")
+        run = run + 1 if bit else 0
+        out.append(run)
+    return np.array(out, dtype=int)
+
+
+_VCD_SCALE = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
+
+
+def vcd_signals(text):
+    """Value changes of every one-bit signal in a VCD text (as ngspice eprvcd writes it): name -> (times, levels),
+    levels 0, 1 or -1 for x and z."""
+    m = re.search(r"\$timescale\s+(\d+)\s*(fs|ps|ns|us|ms|s)\s+\$end", text)
+    if not m:
+        raise lm.MeasureError("VCD: no $timescale")
+    scale = int(m.group(1)) * _VCD_SCALE[m.group(2)]
+    codes = {c: n for c, n in re.findall(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)\s+\$end", text)}
+    if not codes or "$enddefinitions" not in text:
+        raise lm.MeasureError("VCD: no one-bit signals or no end of definitions")
+    changes = {n: ([], []) for n in codes.values()}
+    now = None
+    for tok in text.split("$enddefinitions", 1)[1].split():
+        if tok.startswith("#"):
+            now = int(tok[1:]) * scale
+        elif tok == "$dumpvars":
+            now = 0.0
+        elif tok[0] in "01xzXZ" and tok[1:] in codes:
+            if now is None:
+                raise lm.MeasureError("VCD: a value before the first time")
+            times, levels = changes[codes[tok[1:]]]
+            times.append(now)
+            levels.append(int(tok[0]) if tok[0] in "01" else -1)
+        elif tok != "$end":
+            raise lm.MeasureError(f"VCD: unparsed token {tok!r}")
+    return {n: (np.array(a, dtype=float), np.array(b, dtype=int)) for n, (a, b) in changes.items()}
+
+
+def vcd_levels(signal, times):
+    """Level of a VCD signal just before each of times (its last change strictly earlier); -1 before any change."""
+    at, levels = signal
+    idx = np.searchsorted(at, np.asarray(times, float), side="left") - 1
+    return np.where(idx >= 0, levels[np.clip(idx, 0, None)], -1)
+
+
 # ---- logic build ----
 
 def build_logic(d):
@@ -225,10 +290,14 @@ def deck(lib, din, dout, trim, band, vstart, c1, vdd, t_stop):
                  " q1 q0 bp_sel bp_rst_n inwin side ref_ok ack vdd vss pleat_analog")
     lines.append("Cload clk_out 0 20f")
     lines.append(f".ic v(xpa.vctrl)={vstart:.6f} v(xpa.vcp)={vstart:.6f} v(xpa.xlf.{c1})={vstart:.6f}")
+    lines.append(f"Bhold xpa.xlf.{c1} 0 I = {G_HOLD:g} * (v(xpa.xlf.{c1}) - {vstart:.6f})"
+                 f" * max(0, 1 - v(cp_en) / {vdd})")
     lines += vco_tune.start_ic("xpa.xvco")
     vecs = (f"v(ref) v(xpa.fb) v(xpa.ck) v(xpa.vctrl) v(xpa.vcp) v(xpa.xlf.{c1}) v(inwin) v(lock) v(cp_en)"
-            " v(ref_ok) v(fail) v(clk_ref)")
-    names = ["ref", "fb", "ck", "vctrl", "vcp", "c1", "inwin", "lock", "cp_en", "ref_ok", "fail", "clk_ref"]
+            " v(ref_ok) v(fail) v(clk_ref) v(side) v(xpa.up) v(xpa.dn)")
+    names = ["ref", "fb", "ck", "vctrl", "vcp", "c1", "inwin", "lock", "cp_en", "ref_ok", "fail", "clk_ref", "side",
+             "up", "dn"]
+    digital = "d_clk_ref d_inwin d_side d_ref_ok q_cp_en q_lock q_fail"
     lines.append(f".save {vecs}")
 
     # CONTROL
@@ -267,6 +336,9 @@ def deck(lib, din, dout, trim, band, vstart, c1, vdd, t_stop):
               "  let lk = vecmax(v(lock))",
               "  let fl = vecmax(v(fail))",
               "  echo PROGRESS t $&t_now vctrl $&vc_now lock $&lk fail $&fl",
+              # a run stopped early still leaves its waveforms
+              f"  wrdata run.dat {vecs}",
+              f"  eprvcd {digital} > run.vcd",
               "  if locked < 0.5",
               f"    if lk > {half:.4f}",
               f"      meas tran t_lock when v(lock)={half:.4f} rise=1",
@@ -283,7 +355,7 @@ def deck(lib, din, dout, trim, band, vstart, c1, vdd, t_stop):
               "  end",
               "end",
               "echo PROGRESS end $&t_now",
-              f"wrdata run.dat {vecs}", ".endc", ".end"]
+              f"wrdata run.dat {vecs}", f"eprvcd {digital} > run.vcd", ".endc", ".end"]
     return "\n".join(lines) + "\n", names, t_switch
 
 
@@ -378,7 +450,8 @@ def analyse(d, names, t_switch, vdd, t_fb1):
     fb = fb[fb > t_close]
     err = lm.phase_errors(ref, fb, TREF / 2)
     ck = ps.crossings(t, w["ck"], half)
-    counts = lm.edges_per_period(ck[ck > t_close], fb)
+    ck = ck[ck > t_close]
+    counts = lm.edges_per_period(ck, fb[fb <= ck[-1]])    # a run stopped early may end inside a feedback period
     print(f"first_fb_after_close_ns = {(t_fb1 - t_close) * 1e9:.3f}")
     print(f"start_error_ps = {err[0] * 1e12:.1f}   # intended {START * 1e12:.0f}")
     print(f"fb_periods_not_{N} = {int(np.sum(counts != N))} of {len(counts)}")
@@ -394,6 +467,38 @@ def analyse(d, names, t_switch, vdd, t_fb1):
             f.write(f"{k},{x * 1e9:.4f},{np.interp(x, t, w['vctrl']):.5f},{e * 1e12:.3f},{lk}\n")
     print("response_ps = " + " ".join(f"{e * 1e12:.1f}" for e in err))
 
+    # LOCK WINDOW AS THE LOGIC SEES IT
+    vcd = vcd_signals((d / "run.vcd").read_text())
+    clk = ps.crossings(t, w["clk_ref"], half)
+    clk = clk[(clk > t_close - 2.5 * TREF) & (clk < t[-1] - 0.1e-9)]
+    close_edge = int(np.argmin(np.abs(clk - (t_close - LOGIC_DELAY - LOGIC_EDGE / 2))))
+    lockwin = {b: sampled_bits(t, w[b], clk, vdd) for b in ("inwin", "side")}
+    logic = {b: vcd_levels(vcd[f"d_{b}"], clk - 1e-12) for b in ("inwin", "side")}
+    synced = synchronised(logic["inwin"])
+    runs = np.zeros(len(clk), dtype=int)
+    runs[close_edge + 1:] = in_window_runs(synced[close_edge + 1:])
+    fb_all = ps.crossings(t, w["fb"], half)
+    with open(d / "window.csv", "w") as f:
+        f.write(f"# generated by benches/loop_cosim.py at corner {ps.corner_name()}: every clock edge of the logic"
+                " from two before the close; lockwin's outputs just before the edge, the logic's input bits, the"
+                " synchronised inwin and the in-window run it counts\n")
+        f.write("edge,t_ns,phase_error_ps,vctrl_v,c1_v,inwin_lockwin,side_lockwin,inwin_logic,side_logic,"
+                "inwin_sync,run,lock\n")
+        for k, x in enumerate(clk):
+            near = fb_all[np.argmin(np.abs(fb_all - x))] - x if len(fb_all) else float("nan")
+            f.write(f"{k - close_edge},{x * 1e9:.4f},{near * 1e12:.2f},{np.interp(x, t, w['vctrl']):.5f},"
+                    f"{np.interp(x, t, w['c1']):.5f},{lockwin['inwin'][k]},{lockwin['side'][k]},"
+                    f"{logic['inwin'][k]},{logic['side'][k]},{synced[k]},{runs[k]},"
+                    f"{int(np.interp(x + 0.1e-9, t, w['lock']) > half)}\n")
+    differ = int(np.sum(lockwin["inwin"] != logic["inwin"]) + np.sum(lockwin["side"] != logic["side"]))
+    print(f"window_bits_differ = {differ}   # lockwin's inwin and side against the logic's input bits, every edge")
+    print(f"c1_at_close_v = {np.interp(t_close, t, w['c1']):.4f}")
+    first_in = np.flatnonzero(lockwin["inwin"][close_edge + 1:])
+    print(f"first_inwin_edge = {first_in[0] + 1 if len(first_in) else 'none'}")
+    full = np.flatnonzero(runs >= LOCK_COUNT)
+    print(f"count_complete_edge = {full[0] - close_edge if len(full) else 'none'}   # run of {LOCK_COUNT} synchronised"
+          f" inwin, from the close edge")
+
     after = t > t_close
     if not np.max(w["lock"][after]) > half:
         print(f"lock: no lock flag within {len(ref)} reference cycles of the close")
@@ -408,12 +513,12 @@ def analyse(d, names, t_switch, vdd, t_fb1):
     return ref, err, t_flag
 
 
-def compare(d, trim, band, curve, vstart, err):
+def compare(d, trim, band, curve, latency, vstart, err):
     """step_error_pct: the model (model/step.py) fitted as the loop bench fits it, from the same start error and
     for as many cycles as the run's response."""
     cport = loop.vco_port.port_caps(None, d / "port", cases=[(band, 1)],
                                     vctrls=[round(vstart, 3)])[(band, 1, round(vstart, 3))]
-    fitted = loop.model_fit(d, band, trim, curve, vstart, cport)
+    fitted = loop.model_fit(d, band, trim, curve, vstart, cport, latency)
     model_err, model_done = loop.step.respond(fitted, err[0] * 1e12, len(err), work=d / "model")
     worst, k = lm.step_error(err * 1e12, model_err, err[0] * 1e12)
     print(f"# model: pleat_analog_model.sv in Icarus, fitted as benches/loop.py fits it, from the run's start error")
@@ -445,12 +550,13 @@ def main():
     t0, w0 = cpu_s(), time.time()
 
     # CODES
-    curve = None
+    curve = latency = None
     if a.codes:
         trim, band, vstart = int(a.codes[0]), int(a.codes[1]), a.codes[2]
         print("# codes given on the command line, no fit")
     else:
-        trim, band, curve = loop.fit_vco(d, ps.netlist_includes(), vdd)
+        r = loop.fit_ring(d, ps.netlist_includes(), vdd)
+        trim, band, curve, latency = r["trim"], r["band"], r["curve"], r["latency"]
         vstart = lm.pwl_solve(curve, N * FREF)
         print(f"fit_cpu_min = {(cpu_s() - t0) / 60:.2f}")
     print(f"trim_code = {trim}")
@@ -483,7 +589,7 @@ def main():
         print("# step_error_pct: pending, since codes given on the command line leave no fitted curve for the model")
     else:
         try:
-            compare(d, trim, band, curve, vstart, err)
+            compare(d, trim, band, curve, latency, vstart, err)
         except (loop.sim.ModelSimError, ps.SimError, lm.MeasureError) as e:
             print(f"# step_error_pct: the model comparison failed: {e}")
             t_flag = None

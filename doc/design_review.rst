@@ -235,8 +235,9 @@ First loop review (R1 to R16)
      - Two runs: a settling run with a behavioural VCO and divider fitted at the corner, and ten transistor cycles
        started in lock.
      - Loop bench 17.3-20.4 CPU minutes a corner, CI exit 0, ``make test`` 2504 s of wall time on 8 cores and about
-       289 CPU minutes (sign-off run of 04b507d). ``make loop`` raised no lock flag by cycle 100 at tt and ss
-       (design runs, a37ee22's leaves). **Open**: ff and ff_slowrc over 20 minutes, and ``make loop``.
+       289 CPU minutes (sign-off run of 04b507d). ``make loop`` flags lock 70.0 and 73.0 cycles after close at tt and
+       ss (lock error 5.63 and 7.32 ps, design runs on 556ea1d's leaves), with step_error_pct 18.20 and 29.74 %.
+       **Open**: ff and ff_slowrc over 20 minutes, and ``make loop``'s step error.
    * - R8
      - ss, pump 6: the dn side's charge slope is 1.32-1.40 fC/ps against 0.89-1.02 for up, -6.3 fC at zero skew.
      - high

@@ -73,10 +73,13 @@ CPU minutes a corner in that run (the architecture's budget in brackets): bands 
 loop 17.3-20.4 (20; ff and ff_slowrc are over it), cp_pulse 3.0-3.2 (5), bypass 6.8-7.4 (10), divider 4.6-6.1 (8);
 logic 0.8 and modelsim 0.6.
 
-`make loop` runs the whole transistor loop with the logic in d_cosim (below). Its runs at tt and ss on the leaves of
-a37ee22 closed the loop through the register overrides and settled in frequency within about 20 reference cycles,
-but the logic raised no lock flag in 100 cycles after close at either corner, at about 1 CPU minute a cycle. They
-were stopped there, and the cause is not traced (signoff/pending, doc/failures.md).
+`make loop` runs the whole transistor loop with the logic in d_cosim (below). It holds C1 at the start voltage until
+the logic closes the loop, so the loop closes from it as the model does. Its runs on 556ea1d's leaves (bench of
+fbd860a, design runs, not in CI) flagged lock 70.0 reference cycles after close at tt (lock_error_ps 5.63, codes
+4 / 0 / 0.4600 V) and 73.0 at ss (7.32 ps, codes 7 / 0 / 0.4979 V), with the model's count at 67 and 69 cycles, no
+lock drop and 16 VCO edges in every fb period. step_error_pct against the model reads 18.20 % at tt and 29.74 % at ss,
+because the preset holds vctrl at vmid until close (start errors 342 and 454 ps against 300); this is not traced
+further. Each run took about 153 CPU minutes of simulation.
 
 Plots (each generated, with its generator named on it): `doc/bands_tt.png`, the eight bands' tuning curves at tt
 in both modes over the accept window (tools/plot_bands.py from the bands bench's tt log of the sign-off run of

@@ -583,3 +583,17 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   the oxide), and at tt seed 3's trim run failed at its first time point ('timestep too small' at the output
   buffer), so tt has no worst figure. The jitter of the bias repair (7.99 ps at tt) is not rerun on this bank, and the
   loop, model, cp_pulse and bypass benches have not run on it.
+
+## make loop: no lock flag, because the lead-in drew C1 down
+- What failed: the whole transistor loop with the logic raised no lock flag by cycle 100 at tt and ss (note above).
+- Cause: the bench's lead-in, not the logic. In the 43 ns before close the preset holds vcp at vmid, and through R1
+  it drew C1 from the 0.4587 V start to 0.403 V (tt). Nine cycles after close the phase error still stood at
+  237-239 ps (up 282 ps, dn 39 ps a cycle) while R1*C1, 25 cycles, recharged C1 by about 1 mV a cycle. The logic's
+  side was sound: with inwin held high in a logic-only deck the flag came 64 cycles after close, and in the runs
+  below lockwin's inwin and side equal the logic's input bits at every edge.
+- Fix: the bench holds C1 at the start voltage through a 1 ohm clamp that lets go as cp_en rises, so the loop closes
+  from it as the model does. The runs (tt and ss, 556ea1d's leaves, bench of fbd860a) then flagged lock 70.0 and
+  73.0 cycles after close, lock_error_ps 5.63 and 7.32, in 153 and 152 CPU minutes of simulation. The bench now
+  writes window.csv (per edge: phase error, C1, lockwin's outputs, the logic's bits, the synchronised inwin, the
+  count) and its waveforms at every pause. The model comparison had never run, since it called model_fit without
+  the divider latency; it now passes fit_ring's.
