@@ -34,44 +34,47 @@ from loop close, as a share of the start. Then ten reference cycles of the whole
 settling run's voltages with the reference 20 ps ahead; they give power, spur, the VCO edge count of every fb period
 (loop_counts) and the sign of the pump's charge in every cycle (loop_sign).
 
-Figures of the sign-off run that CI made on a clean clone of commit 04b507d (23 Dec 2026: `.ci/run` with an empty
+Figures of the sign-off run that CI made on a clean clone of commit 2ef961d (23 Dec 2026: `.ci/run` with an empty
 HOME, `make test`, `signoff run -j 10 signoff/pleat.toml`; exit 0, verdict SIGNOFF OPEN, spec 11 of 28 passed, all
-that failed is on the pending list; `make test` took 2504 s of wall time on 8 cores and the benches printed about 289
-CPU minutes in all). Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc.
+that failed is on the pending list; `make test` took 2668 s of wall time on 8 cores and the benches printed about 340
+CPU minutes in all). Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc. The redrawn ring_stage and
+pfd list their devices in a new order, so each seed's threshold draws fall on other devices than in earlier runs, and
+the seeded figures moved with it.
 
 | row (limit) | figure | met |
 |---|---|---|
-| lock_typical / lock: worst phase error over the 64 cycles after the lock count (≤ 80 ps) | 1.18 / 3.68 / 2.96 / 0.92 / 3.59 ps; count completes at cycle 68 / 69 / 68 / 68 / 71 (model 67 / 67 / 67 / 67 / 70) | yes |
-| model_agreement: step_error_pct (≤ 20 %) | 4.86 / 7.65 / 9.06 / 8.66 / 7.77 % | yes |
-| loop_counts, loop_sign (project rows, max 0) | 0 and 0 at every corner | yes |
-| power at 4.0 GHz (≤ 12 mW) | 1.567 / 1.388 / 1.959 / 1.585 / 1.732 mW | yes |
-| spur, stretch (≤ -32 dBc) | -47.7 / -52.6 / -62.7 / -51.9 / -54.2 dBc | yes |
-| coverage_low (≤ 2.5 GHz) at 0.20 V, worst of nominal and seeds 1-4 | 2.3338 / 2.2931 / 2.6509 / 2.3529 / 2.6394 GHz (seed 1 on trim 000 at ff, ff_slowrc) | no |
-| coverage_high (≥ 4.0 GHz) at 0.50 V, worst of nominal and seeds 1-4 | 4.0527 / 3.6752 / 4.0659 / 3.9499 / 4.0366 GHz (seed 3 on trim 111 at ss, ss_fastrc) | no |
-| band_overlap (≥ 30 %) at 0.20 and 0.50 V | -9.8 / -3.9 / -20.5 / -0.6 / -20.6 % (gaps between bands) | no |
-| kvco_flatness (≤ 15 %) | 4.3 / 2.2 / 4.9 / 4.2 / 3.5 % | yes |
-| trim_residue (project row, ≤ 4 %) | 2.02 / 10.10 / 15.66 / 3.54 / 15.15 % | no |
-| start_failures (project row, max 0): bands static after a 1 ns supply ramp | 5 / 6 / 0 / 7 / 0 | no |
-| fallback (stretch, gates nothing) | f_low 2.347-2.444 GHz, f_high 4.002-4.282 GHz, overlap -186 to -149 %, KVCO spread 51-54 % | — |
-| bandwidth_low / bandwidth_high (5.6-10.4 MHz) | least 5.347 / 5.123 / 5.349 / 5.502 MHz, greatest 10.798 / 17.092 / 6.741 / 13.032 MHz; ff_slowrc no value (log 5.021 / 6.009) | no |
-| phase_margin (≥ 50°) | 55.34 / 39.67 / 58.28 / 53.81°; ff_slowrc no value (log 60.73) | no |
-| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.826 / 3.070 / 3.162 / 2.734 µs; relock 0.680 / 0.604 / 0.704 / 0.488 µs; at ff_slowrc N = 16 ends in FAIL, so the model bench gives no value there | no |
-| jitter (≤ 5 ps, 4 ps stretch), an estimate | 4.60 / 4.09 / 4.23 / 2.92 ps; ff_slowrc no value (log 4.16) | no |
-| model_checks (project row, max 0) | 4 at tt (N = 10 locks at vctrl 0.500 V), 0 at ss, ff, ss_fastrc; ff_slowrc no value | no |
-| cp_balance (project row, ≤ 3 %) | 33.26 / 25.14 / 40.67 / 19.51 / 43.29 % | no |
-| cp_static_offset (project row, ≤ 20 ps) | 5.38 / 6.82 / 6.66 / 4.68 / 7.57 ps | yes |
-| bypass_pulse (≥ 90 ps), seed 1 | 122.16 / 122.45 / 121.44 / 122.80 / 121.24 ps | yes |
+| lock_typical / lock: worst phase error over the 64 cycles after the lock count (≤ 80 ps) | 1.19 / 3.68 / 2.93 / 0.92 / 3.52 ps | yes |
+| model_agreement: step_error_pct (≤ 20 %) | 4.95 / 7.65 / 8.81 / 8.64 / 5.34 % | yes |
+| loop_counts, loop_sign (project rows, max 0) | 0 and 0 at every corner (signs judged from the pump's no-charge point, -4.65 to +5.88 ps) | yes |
+| power at 4.0 GHz (≤ 12 mW) | 1.567 mW at tt | yes |
+| spur, stretch (≤ -32 dBc) | -48.0 / -52.4 / -61.9 / -52.2 / -53.7 dBc | yes |
+| coverage_low (≤ 2.5 GHz) at 0.20 V, worst of nominal and seeds 1-4 | 2.3412 / 2.2931 / 2.6878 / 2.3529 / 2.6760 GHz | no |
+| coverage_high (≥ 4.0 GHz) at 0.50 V, worst of nominal and seeds 1-4 | 4.0720 / 3.6357 / 3.9610 / 3.9072 / 4.1545 GHz | no |
+| band_overlap (≥ 30 %) at 0.20 and 0.50 V | -10.8 / -4.7 / -21.1 / -1.1 / -20.8 % (gaps between bands) | no |
+| kvco_flatness (≤ 15 %) | 2.3 / 2.2 / 3.8 / 4.2 / 3.7 % | yes |
+| trim_residue (project row, ≤ 4 %) | 1.52 / 11.11 / 17.17 / 4.55 / 16.67 % | no |
+| start_failures (project row, max 0): bands static after a 1 ns supply ramp | 5 / 7 / 1 / 6 / 0 | no |
+| fallback (stretch, gates nothing) | f_low 2.347-2.444 GHz, f_high 4.002-4.282 GHz, overlap -185 to -149 %, KVCO spread 51-54 % | — |
+| bandwidth_low / bandwidth_high (5.6-10.4 MHz) | least 5.371 / - / 5.517 / 5.546 / 5.002 MHz, greatest 10.967 / - / 6.284 / 13.031 / 7.091 MHz; ss no value (log 5.285 / 17.418) | no |
+| phase_margin (≥ 50°) | 55.07 / - / 58.47 / 53.81 / 59.59°; ss no value (log 38.96) | no |
+| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.814 / - / 3.114 / 2.738 / 3.198 µs; relock 0.684 / - / 0.728 / 0.488 / 0.896 µs; at ss N = 16 gets no lock flag, so the model bench gives no value there | no |
+| jitter (≤ 5 ps, 4 ps stretch), an estimate | 3.96 / - / 3.90 / 2.91 / 3.26 ps; ss no value (log 3.97) | no |
+| model_checks (project row, max 0) | 4 at tt (N = 10 locks at vctrl 0.500 V), 0 at ff, ss_fastrc, ff_slowrc; ss no value | no |
+| cp_balance (project row, ≤ 3 %) | 24.87 / 31.92 / 34.69 / 17.38 / 38.78 % | no |
+| cp_static_offset (project row, ≤ 20 ps) | 2.12 / 9.39 / 5.24 / 3.89 / 5.85 ps | yes |
+| bypass_pulse (≥ 90 ps), seed 1 | 122.09 / 122.59 / 121.44 / 122.74 / 121.52 ps | yes |
 | divider_counts (project row, max 0) | 0 at every corner | yes |
 | logic_bench (0 failures) | 38, every one a lock point of today's VCO | no |
 | model_sims (0 failures) | 0 in Icarus and Verilator | yes |
 | flow rows | not built | no |
 
-The loop bench picks trim / band / lock voltage 100 / 0 / 0.460 V at tt, 111 / 0 / 0.498 V at ss, 000 / 1 / 0.480 V at
+The loop bench picks trim / band / lock voltage 100 / 0 / 0.460 V at tt, 111 / 0 / 0.498 V at ss, 000 / 1 / 0.479 V at
 ff, 110 / 0 / 0.453 V at ss_fastrc and 000 / 1 / 0.498 V at ff_slowrc.
 
-CPU minutes a corner in that run (the architecture's budget in brackets): bands 12.9-15.2 (15), model 8.8-9.6 (10),
-loop 17.3-20.4 (20; ff and ff_slowrc are over it), cp_pulse 3.0-3.2 (5), bypass 6.8-7.4 (10), divider 4.6-6.1 (8);
-logic 0.8 and modelsim 0.6.
+CPU minutes a corner in that run (the architecture's budget in brackets): bands 14.2-16.8 (15), model 9.1-10.3 (10),
+loop 20.8-25.5 (20), cp_pulse 4.3-4.6 (5), bypass 7.5-8.8 (10), divider 5.2-7.7 (8); logic and modelsim under a minute
+each. Every bench took longer than in the run of 04b507d on the same leaves (loop 17.3-20.4 then), so the machine was
+slower, and the loop, bands and model benches are over their budgets at some corners.
 
 `make loop` runs the whole transistor loop with the logic in d_cosim (below). It holds C1 at the start voltage until
 the logic closes the loop, so the loop closes from it as the model does. Its runs on 556ea1d's leaves (bench of
