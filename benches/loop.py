@@ -242,13 +242,6 @@ def fit_ring(d, inc, vdd):
     return dict(trim=trim, band=band, curve=curve, load_ratio=ratio, delay=delay, latency=latency)
 
 
-def fit_vco(d, inc, vdd):
-    """Trim code, band code and the band's tuning curve [(vctrl, f)] under the deck's loads, as fit_ring finds
-    them."""
-    r = fit_ring(d, inc, vdd)
-    return r["trim"], r["band"], r["curve"]
-
-
 def filter_values():
     """The lf leaf at the corner as the model takes it: r1, c1, c2, r3, c3, each capacitance with its wiring."""
     text = next((m.group(1) for m in (re.search(r"(?ims)^\.subckt\s+lf\s+(.*?)^\.ends", p.read_text())
@@ -394,13 +387,14 @@ def cycles_run(d, inc, band, trim, c1, final, delay, vdd):
     nodes = {"vcp": w["vcp"], "vctrl": w["vctrl"], c1: w["c1"]}
     charge = np.diff(lm.filter_charge(t, nodes, filter_caps(), quiet))
     gain, zero = lm.charge_zero(err, charge)
-    ref_zero = zero if gain > 0 and abs(zero) <= OFFSET_MAX else 0.0
-    wrong, judged = lm.wrong_signs(err, charge, SIGN_FLOOR, ref_zero)
+    zero_ok = gain > 0 and abs(zero) <= OFFSET_MAX
+    wrong, judged = lm.wrong_signs(err, charge, SIGN_FLOOR, zero if zero_ok else 0.0)
     power = lm.average_power(t, w["idd"], vdd, quiet[0], quiet[-1])
     spur, f_out = lm.reference_spur(ck[(ck >= quiet[0]) & (ck < quiet[-1])], FREF)
     latency = np.array([x - ck[ck < x][-1] for x in fb_periods])
-    return dict(err=err, counts=counts, charge=charge, wrong=wrong, judged=judged, gain=gain, zero=zero, power=power, spur=spur,
-                f_out=f_out, latency=float(np.mean(latency)), lead=m["t_rephase"] - m["t_lastref"])
+    return dict(err=err, counts=counts, charge=charge, wrong=wrong, judged=judged, gain=gain, zero=zero,
+                zero_ok=zero_ok, power=power, spur=spur, f_out=f_out, latency=float(np.mean(latency)),
+                lead=m["t_rephase"] - m["t_lastref"])
 
 
 def main():
@@ -501,7 +495,7 @@ def main():
     print(f"spur_dbc = {r['spur']:.1f}")
     print(f"cycles_cpu_min = {(cpu_s() - t2) / 60:.2f}")
     print(f"cpu_min = {(cpu_s() - t0) / 60:.2f}")
-    if not (r["gain"] > 0 and abs(r["zero"]) <= OFFSET_MAX):
+    if not r["zero_ok"]:
         print(f"# the pump's charge against error has gain {r['gain'] * 1e3:.3f} fC/ps and no-charge point"
               f" {r['zero'] * 1e12:.1f} ps: signs judged from zero error")
     if r["judged"] < CYCLES // 2:
