@@ -148,7 +148,7 @@ def cosim(rtl, work):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--group", default="all", help="testbench group (all, reset, plan, residue, shift, outofband, "
-                                                   "slow, refloss, writes, late, lol, badwrite)")
+                                                   "slow, refloss, writes, pump, stuckack, late, lol, badwrite)")
     ap.add_argument("--rtl", type=Path, default=ROOT / "rtl")
     ap.add_argument("--no-synth", action="store_true")
     ap.add_argument("--seed", type=int, default=1)

@@ -43,7 +43,7 @@ module pleat_ctrl (
   localparam int SETTLE        = 8;
   localparam int GATE          = 32;
   localparam int READ          = 4;
-  localparam int ACK_WAIT      = 16;      // an ack low shorter than a cycle can be missed: accept ack high after this
+  localparam int ACK_WAIT      = 16;      // for ack to fall after a switch
 
   localparam logic [8:0] TRIM_TARGET = 9'd198;   // band 4 at vmid, 3.099 GHz
 
@@ -72,7 +72,7 @@ module pleat_ctrl (
   logic       enable, shaped_req, bypass, pump_ovr, band_ovr, trim_ovr, restart;
   logic [2:0] pump_val, band_val, trim_val;
   logic [4:0] ndiv;
-  logic       lock_q, fail_q;
+  logic       lock_q, fail_q, mux_fault;
   logic       inwin_s, side_s, ack_s;
   logic [8:0] count_s;
   logic [2:0] band_q;
@@ -103,7 +103,8 @@ module pleat_ctrl (
     .ref_lost  (ref_lost),
     .state     (state),
     .side      (side_s),
-    .inwin     (inwin_s)
+    .inwin     (inwin_s),
+    .fault     (mux_fault)
   );
 
   // SYNCHRONISERS
@@ -178,40 +179,54 @@ module pleat_ctrl (
   assign fc_clr  = fc_clr_q;
 
   // OUTPUT MUX TRACKING
-  // bp_sel moves only once the previous switch has been acknowledged
-  logic sel_want, sel_q, mux_done, ack_low_seen, bp_rst_q;
+  // bp_sel moves only once the previous switch has been acknowledged. The mux holds ack low for at least one and a
+  // half reference periods on every switch, so an ack that never falls within ACK_WAIT cycles belongs to a mux that
+  // did not switch: the mux is then held in reset, which puts the output on the reference, and the error bit is
+  // set until enable is cleared.
+  logic sel_want, sel_q, mux_done, switched, ack_low_seen, bp_rst_q;
   logic [4:0] ack_wait;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       sel_q        <= 1'b0;
       mux_done     <= 1'b0;
+      switched     <= 1'b0;
       ack_low_seen <= 1'b0;
+      mux_fault    <= 1'b0;
       ack_wait     <= '0;
     end else if (!bp_rst_q) begin
       sel_q        <= 1'b0;
       mux_done     <= 1'b0;
+      switched     <= 1'b0;
       ack_low_seen <= 1'b0;
+      mux_fault    <= 1'b0;
       ack_wait     <= '0;
+    end else if (mux_fault) begin
+      sel_q    <= 1'b0;
+      mux_done <= 1'b1;
     end else if (mux_done && sel_q != sel_want) begin
       sel_q        <= sel_want;
       mux_done     <= 1'b0;
+      switched     <= 1'b1;
       ack_low_seen <= 1'b0;
       ack_wait     <= '0;
     end else if (!mux_done && !lost) begin
+      // out of reset no switch is pending, so ack high is enough
       if (ack_wait != 5'(ACK_WAIT))
         ack_wait <= ack_wait + 5'd1;
       if (!ack_s)
         ack_low_seen <= 1'b1;
-      if (ack_s && (ack_low_seen || ack_wait == 5'(ACK_WAIT)))
+      if (ack_s && (ack_low_seen || !switched))
         mux_done <= 1'b1;
+      else if (ack_s && ack_wait == 5'(ACK_WAIT))
+        mux_fault <= 1'b1;
     end
   end
 
   wire parked = !sel_q && mux_done && !sel_want;
 
   assign bp_sel   = sel_q;
-  assign bp_rst_n = bp_rst_q;
+  assign bp_rst_n = bp_rst_q && !mux_fault;
 
   // SEQUENCER
   logic [9:0] timer;
@@ -275,6 +290,7 @@ module pleat_ctrl (
       div_rst_q    <= 1'b1;
       band_q       <= 3'd4;
       trim_q       <= 3'd4;
+      pump_q       <= 3'd6;
       for (int i = 0; i < 8; i++)
         table_q[i] <= '0;
     end else begin
@@ -338,6 +354,7 @@ module pleat_ctrl (
               shaped_q     <= shaped_req;
               p_q          <= ndiv[4:1];
               s_q          <= ndiv[0];
+              pump_q       <= pump_ovr ? pump_val : 3'(ndiv - 5'd10);
               cp_q         <= 1'b0;
               preset_q     <= 1'b1;
               preset_sel_q <= VMID;
@@ -488,12 +505,12 @@ module pleat_ctrl (
 
           S_CLOSE: begin
             if (lost) begin
-              if (locked_once) begin
-                state     <= S_HOLD;
-                div_rst_q <= 1'b1;
-              end else begin
+              if (locked_once)
+                state <= S_HOLD;
+              else
                 state <= S_WAIT;
-              end
+              cp_q      <= 1'b0;
+              div_rst_q <= 1'b1;
             end else if (inwin_s && run == 7'(LOCK_COUNT - 1)) begin
               state       <= S_LOCK;
               lock_q      <= 1'b1;
@@ -521,6 +538,7 @@ module pleat_ctrl (
             if (lost) begin
               state     <= S_HOLD;
               lock_q    <= 1'b0;
+              cp_q      <= 1'b0;
               div_rst_q <= 1'b1;
             end else if (out_sum >= 7'(LOSS_COUNT)) begin
               state  <= S_CLOSE;
@@ -533,11 +551,13 @@ module pleat_ctrl (
             end
           end
 
-          // reference gone after a lock: codes kept, pump off, divider held; relock from the first edges back
+          // reference gone after a lock: codes kept, pump off, divider held. The pump and the divider are released
+          // together on the return, so the detector never pumps a reference edge that has no fb behind it.
           S_HOLD: begin
             lock_q <= 1'b0;
             if (!lost) begin
               state     <= S_CLOSE;
+              cp_q      <= 1'b1;
               div_rst_q <= 1'b0;
               timer     <= '0;
               run       <= '0;
@@ -618,11 +638,9 @@ module pleat_ctrl (
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       band_en <= 7'b0001111;
-      pump_q  <= 3'd6;
     end else begin
       for (int k = 0; k < 7; k++)
         band_en[k] <= band_q > 3'(k);
-      pump_q <= pump_ovr ? pump_val : 3'({p_q, s_q} - 5'd10);
     end
   end
 

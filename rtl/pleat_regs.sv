@@ -31,7 +31,8 @@ module pleat_regs (
   input  logic       ref_lost,
   input  logic [3:0] state,
   input  logic       side,
-  input  logic       inwin
+  input  logic       inwin,
+  input  logic       fault          // output mux switch not acknowledged: holds the error bit set
 );
 
   localparam logic [1:0] ADDR_CTRL = 2'd0;
@@ -79,7 +80,7 @@ module pleat_regs (
           shaped   <= cfg_wdata[1];
           bypass   <= cfg_wdata[2];
           pump_ovr <= cfg_wdata[4];
-          restart  <= cfg_wdata[3] || cfg_wdata[1] != shaped;
+          restart  <= cfg_wdata[3] || cfg_wdata[1] != shaped || cfg_wdata[4] != pump_ovr;
         end else begin
           error <= 1'b1;
         end
@@ -104,16 +105,20 @@ module pleat_regs (
         restart  <= code_change;
       end
 
-      // pump override value; bit 7 clears the error bit
+      // pump override value, restarting when it is in use; bit 7 clears the error bit
       if (we_stat) begin
         if (stat_ok) begin
           pump_val <= cfg_wdata[2:0];
+          restart  <= pump_ovr && cfg_wdata[2:0] != pump_val;
           if (cfg_wdata[7])
             error <= 1'b0;
         end else begin
           error <= 1'b1;
         end
       end
+
+      if (fault)
+        error <= 1'b1;
     end
   end
 

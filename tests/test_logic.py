@@ -1,4 +1,4 @@
-"""The control logic's bench in pieces: lint, the behaviour cases, two planted bugs on copies, a broken input."""
+"""The control logic's bench in pieces: lint, the behaviour cases, planted bugs on copies, a broken input."""
 import importlib.util
 import re
 import shutil
@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/logic.py"
 TOOLS = ("verilator", "iverilog", "vvp", "yosys", "patch")
-BEHAVIOUR = "reset,outofband,slow,refloss,writes,late,lol,badwrite"
+BEHAVIOUR = "reset,outofband,slow,refloss,writes,pump,stuckack,late,lol,badwrite"
 
 spec = importlib.util.spec_from_file_location("logic_bench", BENCH)
 logic = importlib.util.module_from_spec(spec)
@@ -51,11 +51,18 @@ def test_behaviour_cases_pass(tmp_path):
     assert len(behaviour) >= 30
     assert [k for k, v in behaviour.items() if v != "PASS"] == []
     assert verdicts["out of band: band 7 from 2.64 GHz, N=10"] == "PASS"
+    for name in ("pump override while locked", "pump value write while locked, override on",
+                 "stuck ack: switch to the PLL at lock", "stuck ack: switch to the reference on a restart",
+                 "ref loss in LOCK", "ref loss in HOLD"):
+        assert verdicts.get(name) == "PASS", name
 
 
 @pytest.mark.parametrize("bug, group, symptom", [
     ("park", "writes", r"codes moved with the output not parked"),
     ("lock", "refloss", r"lock high with ref_ok low"),
+    ("relock", "refloss", r"CHECK FAIL \[ref loss in LOCK\] pump on while the divider is held"),
+    ("pump", "pump", r"codes moved with the output not parked .* pump 3->5"),
+    ("ack", "stuckack", r"CHECK FAIL \[stuck ack: switch to the PLL at lock\] stuck ack: error bit not set"),
 ])
 def test_planted_bug_is_caught(tmp_path, bug, group, symptom):
     need_tools()

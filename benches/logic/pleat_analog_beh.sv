@@ -36,6 +36,7 @@ module pleat_analog_beh (
   integer ack_cycles;             // mux switch time
   integer miss_period;            // while settled: one out-of-window cycle every miss_period cycles (0: none)
   integer settle_fixed;           // when not negative: cycles from close to the first in-window cycle, fixed
+  logic   ack_stuck;              // the mux ignores bp_sel and its ack stays high
 
   // STATE AND RECORDS
   real    vctrl, vc1, v_lock;
@@ -138,6 +139,7 @@ module pleat_analog_beh (
     ack_cycles      = 3;
     miss_period     = 0;
     settle_fixed    = -1;
+    ack_stuck       = 1'b0;
     vctrl           = V_MID;
     vc1             = V_MID;
     v_lock          = -1.0;
@@ -188,7 +190,7 @@ module pleat_analog_beh (
   end
 
   always @(bp_sel) begin
-    if (bp_rst_n) begin
+    if (bp_rst_n && !ack_stuck) begin
       if (mux_busy)
         error("bp_sel moved while the mux was still switching");
       mux_busy = 1'b1;
@@ -205,24 +207,27 @@ module pleat_analog_beh (
   end
 
   // CODE CHANGES
-  // band, trim, mode, P/S and the preset may move only with the output parked on the reference
+  // band, trim, pump, mode, P/S and the preset may move only with the output parked on the reference
   logic [6:0] band_d;
-  logic [2:0] trim_d;
+  logic [2:0] trim_d, pump_d;
   logic       shaped_d, s_d, preset_en_d;
   logic [3:0] p_d;
   logic [1:0] preset_sel_d;
 
-  always @(band_en or trim or shaped or p or s or preset_sel or preset_en) begin
+  // Judged a moment after the change, because a reset moves the codes and clears the mux in the same time step.
+  always @(band_en or trim or pump or shaped or p or s or preset_sel or preset_en) begin
+    #0.01;
     if (bp_rst_n && (mux_pll || mux_busy || bp_sel)) begin
       park_violations++;
-      error($sformatf("codes moved with the output not parked (mux_pll %0d busy %0d bp_sel %0d): band_en %b->%b trim %0d->%0d shaped %0d->%0d p %0d->%0d s %0d->%0d preset %0d/%0d->%0d/%0d",
-                      mux_pll, mux_busy, bp_sel, band_d, band_en, trim_d, trim, shaped_d, shaped, p_d, p, s_d, s,
-                      preset_en_d, preset_sel_d, preset_en, preset_sel));
+      error($sformatf("codes moved with the output not parked (mux_pll %0d busy %0d bp_sel %0d): band_en %b->%b trim %0d->%0d pump %0d->%0d shaped %0d->%0d p %0d->%0d s %0d->%0d preset %0d/%0d->%0d/%0d",
+                      mux_pll, mux_busy, bp_sel, band_d, band_en, trim_d, trim, pump_d, pump, shaped_d, shaped, p_d, p,
+                      s_d, s, preset_en_d, preset_sel_d, preset_en, preset_sel));
     end
     if (!thermometer(band_en))
       error($sformatf("band_en %b is not a thermometer code", band_en));
     band_d = band_en;
     trim_d = trim;
+    pump_d = pump;
     shaped_d = shaped;
     p_d = p;
     s_d = s;

@@ -47,6 +47,8 @@ module tb_logic;
   logic   lock_d = 1'b0;
   integer ref_trim [17], ref_band [17];
   integer fb_trim, fb_band, fb_fail;
+  integer pump_held = 0;
+  realtime t_pump_on = 0, t_div_on = 0;
 
   always @(posedge clk_ref) begin
     cycle++;
@@ -89,6 +91,19 @@ module tb_logic;
       check(ref_lost === 1'b1, "ref_lost low with ref_ok low");
     end
   end
+
+  // the pump never runs while the divider is held, in any case; on and off together
+  always @(cp_en or div_rst) begin
+    #0.01;
+    if (cp_en === 1'b1 && div_rst === 1'b1) begin
+      pump_held++;
+      if (pump_held <= 3)
+        $display("INFO [%s] pump on while the divider is held (cycle %0d, t %0t ns)", case_name, cycle, $time);
+    end
+  end
+
+  always @(posedge cp_en) t_pump_on = $realtime;
+  always @(negedge div_rst) t_div_on = $realtime;
 
   // no unknown output from reset on
   always @(outs or posedge clk_ref) begin
@@ -169,6 +184,7 @@ module tb_logic;
   task automatic begin_case(input string name, input integer n, input integer map_kind);
     case_name = name;
     case_failures = 0;
+    pump_held = 0;
     cases++;
     ref_run = 1'b1;
     rst_n = 1'b0;
@@ -185,6 +201,7 @@ module tb_logic;
   endtask
 
   task automatic end_case();
+    check(pump_held == 0, $sformatf("pump on while the divider is held, %0d times", pump_held));
     check(analog.errors == 0, $sformatf("%0d errors in the analog side's checks", analog.errors));
     if (analog.errors > 1) begin
       failures += analog.errors - 1;
@@ -330,6 +347,7 @@ module tb_logic;
 
   task automatic ref_loss(input integer st, input string name);
     integer taken, n, trims_before, t_return;
+    realtime t_back;
     logic seen;
     n = st == S_FAIL ? 10 : 13;
     begin_case(name, n, st == S_FAIL ? 1 : 0);
@@ -367,6 +385,7 @@ module tb_logic;
     if (st == S_LOCK || st == S_HOLD) begin
       check(bp_sel === 1'b1 && analog.mux_pll === 1'b1, "output left the PLL during the loss");
       t_return = cycle;
+      t_back = $realtime;
     end
     if (st == S_IDLE)
       wr(2'd0, 8'h03);
@@ -379,6 +398,8 @@ module tb_logic;
             $sformatf("codes trim %0d band %0d, the uninterrupted run gives %0d %0d", trim, analog.band_of(band_en),
                       ref_trim[n], ref_band[n]));
       if (st == S_LOCK || st == S_HOLD) begin
+        check(t_pump_on == t_div_on && t_pump_on > t_back,
+              $sformatf("relock: pump on at %0t ns, divider released at %0t ns", t_pump_on, t_div_on));
         check(trim_entries == trims_before, "a search ran after a loss in lock");
         check(taken <= 375, $sformatf("relock took %0d cycles after the return (1.5 us is 375)", taken));
       end else if (st != S_IDLE && st != S_BIAS) begin
@@ -429,6 +450,86 @@ module tb_logic;
     check(trim == fb_trim && analog.band_of(band_en) == fb_band && fail == fb_fail,
           $sformatf("fallback after the write: trim %0d band %0d fail %0d; a cold start gives %0d %0d %0d", trim,
                     analog.band_of(band_en), fail, fb_trim, fb_band, fb_fail));
+    end_case();
+  endtask
+
+  // pump writes while locked: a change of the pump code in use restarts, and the code moves only in PARK (checked
+  // by the analog side); the value and the enable are written in BIAS, before the first search
+  task automatic pump_write(input string name, input logic [2:0] value_before, input logic override_before,
+                            input logic [1:0] addr, input logic [7:0] data, input integer expect_trims,
+                            input logic [2:0] pump_after);
+    integer taken, trims_before;
+    logic [7:0] v;
+    begin_case(name, 13, 0);
+    wr(2'd3, 8'(value_before));
+    if (override_before)
+      wr(2'd0, 8'h13);
+    run_to_end(3000, taken);
+    check_lock(13, taken, !override_before);
+    if (override_before)
+      check(pump == value_before, $sformatf("pump %0d at the first lock, override %0d", pump, value_before));
+    cycles(100);
+    trims_before = trim_entries;
+    wr(addr, data);
+    if (expect_trims > 0) begin
+      run_until_lock_low(50);
+      run_to_end(4000, taken);
+      check_lock(13, taken, 1'b0);
+    end else begin
+      cycles(300);
+      check(lock === 1'b1 && bp_sel === 1'b1, "lost lock on a pump write that changes no code in use");
+    end
+    check(pump == pump_after, $sformatf("pump %0d after the write, %0d expected", pump, pump_after));
+    rd(2'd1, v);
+    check(v[7:5] == pump_after, $sformatf("pump reads %0d", v[7:5]));
+    check(trim_entries - trims_before == expect_trims, $sformatf("%0d searches, %0d expected",
+                                                                 trim_entries - trims_before, expect_trims));
+    end_case();
+  endtask
+
+  // a mux whose ack never falls: error bit set, mux held in reset with the output on the reference
+  task automatic stuck_ack(input logic at_lock);
+    integer taken, trims_before;
+    logic [7:0] st;
+    begin_case(at_lock ? "stuck ack: switch to the PLL at lock" : "stuck ack: switch to the reference on a restart",
+               13, 0);
+    analog.ack_stuck = at_lock;
+    run_to_end(3000, taken);
+    if (at_lock) begin
+      check(lock === 1'b1, $sformatf("no lock (fail %b, state %0d)", fail, dut.state));
+    end else begin
+      check_lock(13, taken, 1'b1);
+      analog.ack_stuck = 1'b1;
+      trims_before = trim_entries;
+      wr(2'd0, 8'h0B);
+      run_until_lock_low(50);
+      run_to_end(4000, taken);
+      check(lock === 1'b1 && trim_entries == trims_before + 1,
+            $sformatf("no relock after the restart (lock %b, %0d searches)", lock, trim_entries - trims_before));
+    end
+    cycles(30);
+    rd(2'd3, st);
+    check(st[3] === 1'b1, "stuck ack: error bit not set");
+    check(bp_rst_n === 1'b0 && bp_sel === 1'b0 && analog.mux_pll === 1'b0,
+          $sformatf("stuck ack: output not held on the reference (bp_rst_n %b bp_sel %b mux_pll %b)", bp_rst_n, bp_sel,
+                    analog.mux_pll));
+    wr(2'd3, 8'h80);
+    cycles(100);
+    rd(2'd3, st);
+    check(st[3] === 1'b1 && bp_rst_n === 1'b0 && analog.mux_pll === 1'b0 && lock === 1'b1,
+          "stuck ack: the error or the hold on the reference did not last");
+
+    // enable cleared, mux repaired: a cold start onto the PLL
+    analog.ack_stuck = 1'b0;
+    wr(2'd0, 8'h02);
+    cycles(5);
+    wr(2'd0, 8'h03);
+    trims_before = trim_entries;
+    run_to_end(3000, taken);
+    check_lock(13, taken, 1'b1);
+    wr(2'd3, 8'h80);
+    rd(2'd3, st);
+    check(st[3] === 1'b0, "error bit not cleared once the mux switched");
     end_case();
   endtask
 
@@ -630,10 +731,22 @@ module tb_logic;
       write_locked("restart bit while locked", 13, 2'd0, 8'h0B, 1, 13);
       write_locked("band override while locked", 13, 2'd2, 8'h80 | 8'(ref_band[13]), 1, 13);
       write_locked("trim override while locked", 13, 2'd2, 8'h40 | 8'(ref_trim[13] << 3), 1, 13);
-      write_locked("pump override while locked", 13, 2'd0, 8'h13, 0, 13);
       write_locked("bypass while locked", 13, 2'd0, 8'h07, 0, 13);
       cold(13, 0, 1.0, -1, 1'b1, "cold N=13 fallback (reference)");
       mode_write(13);
+    end
+
+    if (want("pump")) begin
+      pump_write("pump value write while locked, override off", 3'd0, 1'b0, 2'd3, 8'h05, 0, 3'd3);
+      pump_write("pump override while locked", 3'd5, 1'b0, 2'd0, 8'h13, 1, 3'd5);
+      pump_write("pump value write while locked, override on", 3'd5, 1'b1, 2'd3, 8'h01, 1, 3'd1);
+      pump_write("pump value rewrite while locked, override on", 3'd5, 1'b1, 2'd3, 8'h05, 0, 3'd5);
+      pump_write("pump override off while locked", 3'd5, 1'b1, 2'd0, 8'h03, 1, 3'd3);
+    end
+
+    if (want("stuckack")) begin
+      stuck_ack(1'b1);
+      stuck_ack(1'b0);
     end
 
     if (want("late")) begin

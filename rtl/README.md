@@ -23,7 +23,7 @@ its own synchroniser asynchronously, so `ref_lost`, `lock` and `cp_en` follow a 
 | fc_q | in | 9 | fcount: VCO/2 counted over the 32-cycle gate, read after the gate closes |
 | inwin, side | in | 1 | lockwin: phase error inside the window; side 1 when the reference leads |
 | ref_ok | in | 1 | refmon: low 1.3 Tref after the last reference edge |
-| ack | in | 1 | bypass_mux: high when the switch asked for by bp_sel is done |
+| ack | in | 1 | bypass_mux: high when the switch asked for by bp_sel is done, low for at least 1.5 reference periods on a switch |
 | bias_en, cp_en, preset_en | out | 1 | bias on; pump on (loop closed); preset holds vcp |
 | preset_sel | out | 2 | 00 vmid, 01 vlo (0.20 V), 10 vhi (0.50 V) |
 | band_en | out | 7 | en7..en1, thermometer: branch k is in when band >= k (band 0 fastest) |
@@ -33,7 +33,7 @@ its own synchroniser asynchronously, so `ref_lost`, `lock` and `cp_en` follow a 
 | p, s | out | 4, 1 | divider N = 2P + S |
 | div_rst | out | 1 | divider held in reset (the prescaler then feeds fcount) |
 | fc_gate, fc_clr | out | 1 | fcount gate and clear |
-| bp_sel, bp_rst_n | out | 1 | output mux: 1 PLL, 0 reference; mux reset |
+| bp_sel, bp_rst_n | out | 1 | output mux: 1 PLL, 0 reference; mux reset (also held low after a switch that was not acknowledged) |
 | lock, ref_lost, fail | out | 1 | status pins |
 
 The cosim wrapper packs the inputs MSB first as `clk_ref rst_n cfg_we cfg_addr cfg_wdata fc_q inwin side ref_ok ack`
@@ -62,14 +62,16 @@ which must be renamed.
 | | | 6 | trim override enable | trim override enable | 0 |
 | | | 7 | band override enable | band override enable | 0 |
 | 3 | pump/status | 2:0 | pump override value | lock, fail, ref_lost | 0 |
-| | | 3 | reserved, must be 0 | error | 0 |
+| | | 3 | reserved, must be 0 | error (refused write, or a mux switch not acknowledged) | 0 |
 | | | 6:4 | reserved, must be 0 | state (bits 2:0) | |
 | | | 7 | 1 clears the error bit | state (bit 3) | |
 
 A refused write leaves the register as it was and sets the error bit. Writes are refused when ndiv is outside 10 to
 16, or when a reserved bit of ctrl or pump/status is set. A write that changes N, the mode, an override enable or an
-override value in use restarts the search, as does the restart bit. The pump override takes effect at once and does
-not restart anything, because the pump current moves no frequency.
+override value in use restarts the search, as does the restart bit. This holds for the pump too, although the pump
+current moves no frequency: a new pump code changes the loop gain by up to 16:10 and its switches kick the pump's
+bias lines, so it is loaded in PARK with the other codes while the output is on the reference. A pump value written
+while the override is off is only stored.
 
 ## Sequencer
 
@@ -77,15 +79,15 @@ not restart anything, because the pump current moves no frequency.
 |---|---|---|
 | IDLE | 0 | enable low: bias off, mux in reset, divider in reset |
 | BIAS | 1 | bias settles for 64 cycles |
-| PARK | 2 | output moved to the reference, waiting for the mux; N, mode and pump are loaded on leaving |
+| PARK | 2 | output moved to the reference, waiting for the mux; N, mode and the pump code are loaded on leaving |
 | TRIM | 3 | band 4 at vmid, binary search over the 3 trim bits against 198 counts, then the nearer of the last two codes |
 | BAND | 4 | binary search at vmid against N x 16 counts, then the nearer of the two bracketing bands |
 | ACCEPT | 5 | counts at 0.20 and 0.50 V must bracket the target, else one band is stepped |
 | CHARGE | 6 | preset back at vmid for 76 cycles so that C1 is charged there (three R1 C1 time constants) |
 | CLOSE | 7 | preset off, pump on, divider released; waits for 64 consecutive in-window cycles |
 | LOCK | 8 | lock high, output on the PLL |
-| HOLD | 9 | reference lost after a lock: codes kept, pump and divider stopped |
-| WAIT | 10 | reference lost before the first lock: the search restarts at trim on its return |
+| HOLD | 9 | reference lost after a lock: codes kept, pump off and divider held |
+| WAIT | 10 | reference lost before the first lock: pump off, divider held; the search restarts at trim on its return |
 | FAIL | 11 | flagged failure: no lock, output on the reference, preset at vmid |
 
 Each count takes 44 cycles: fcount is cleared in the first 4 of 8 settling cycles, the gate is open for 32, and the
@@ -94,11 +96,18 @@ VCO/2 over 32 reference cycles at the exact frequency. Counts already taken are 
 trim search needs 3 or 4 counts and the band search 3 or 4 more before the two accept counts. A cold start takes
 640 to 740 cycles (2.6 to 3.0 us) in the testbench.
 
-The output is moved to the reference before any change of band, trim, preset, P/S or mode. The codes move only in
-PARK, after the mux has acknowledged, and during the searches that follow it, while the output stays on the
-reference. The output returns to the PLL at lock. The mux tracker never moves `bp_sel` while a switch is pending,
-and it accepts `ack` high either after seeing it low or 16 cycles after the request, because an ack pulse shorter
-than a cycle can slip past the synchroniser.
+The output is moved to the reference before any change of band, trim, pump code, preset, P/S or mode. The codes move
+only in PARK, after the mux has acknowledged, and during the searches that follow it, while the output stays on the
+reference. The output returns to the PLL at lock. The mux tracker never moves `bp_sel` while a switch is pending.
+A switch is done when `ack` has been seen low and then high again. The mux stops the old side and starts the new one
+on two falling edges of each clock, so `ack` stays low for at least 1.5 reference periods and the synchroniser always
+sees it. Out of the mux reset no switch is pending, and `ack` high is enough.
+
+A switch whose `ack` has not fallen 16 cycles after the request means a mux that did not switch. The tracker then
+holds the mux in reset (`bp_rst_n` low), which puts the output on the reference, and keeps the error bit set. The
+sequencer goes on as it would in bypass: the searches run, and lock is flagged when the loop locks, with the output
+left on the reference. The fault holds until `enable` is cleared. An `ack` that falls and never rises again is a
+slow mux, and the tracker waits for it.
 
 Band search ends in FAIL only on reach: when band 7 at 0.20 V is still above the target, when band 0 at 0.50 V is
 still below it, or when the accept step would turn back on itself (a gap between two bands).
@@ -114,8 +123,9 @@ still below it, or when the accept step would turn back on itself (a gap between
 
 ### Loss of the reference
 - `ref_lost` rises, and `lock` and `cp_en` fall, as `ref_ok` falls. The divider is held in reset at the same time.
-- After a lock, the codes are kept and the output stays on the PLL. On the return the divider is released on a
-  reference edge two cycles after the first, the pump comes back and the 64-count runs again.
+- After a lock, the codes are kept and the output stays on the PLL. The pump is turned off and the divider is held
+  for the whole loss. On the return both are released on the third reference edge, together, so the pump is never on
+  while the divider is held, and the 64-count runs again.
 - Before the first lock the search restarts at trim on the return, and any count that the loss interrupted is
   discarded. A loss during the bias settle restarts the settle.
 - Note that `ref_lost` reads 1 during reset and for two reference edges after it, until the reference has been seen.
@@ -143,10 +153,20 @@ The testbench cases:
 - the ring 25 % slower after the first lock (N = 12 relocks with the codes of a cold start on the slower ring,
   N = 16 ends in FAIL);
 - a loss of the reference in every sequencer state, each ending with the codes of an uninterrupted run;
-- ndiv, mode, override, restart, pump and bypass writes while locked;
+- ndiv, mode, override, restart and bypass writes while locked;
+- pump writes while locked: the value alone with the override off (no restart), the override on, a new value with
+  the override on, the same value again (no restart), and the override off, each relocking with the pump code
+  expected;
+- a mux whose `ack` never falls, on the switch to the PLL at lock and on the switch to the reference after a
+  restart: the error bit is set and held, the output stays on the reference, and a cold start after `enable` is
+  cleared puts it on the PLL;
 - a lock whose first in-window cycle comes 430 or 470 cycles after close, and the re-search at exactly 512;
 - 3 and 4 out-of-window cycles in 16 while locked, and refused register writes;
 - a reset test that fails on any unknown output from 1 ns after time zero, through a reset while locked.
 
-`tests/test_logic.py` runs the lint, the behaviour cases, and two planted bugs (patches in `tests/cases/`, applied to
-a copy of `rtl/`), which the bench must catch.
+In every case the bench fails a moment at which `cp_en` is high while `div_rst` is, and after a loss of the
+reference in LOCK or HOLD it checks that the pump and the divider were released at the same instant.
+
+`tests/test_logic.py` runs the lint, the behaviour cases, and five planted bugs (patches in `tests/cases/`, applied to
+a copy of `rtl/`), which the bench must catch: codes moved before the mux parks, lock left high with the reference
+gone, the pump left on through HOLD, the pump code loaded at once, and a switch accepted on a timer without its ack.
