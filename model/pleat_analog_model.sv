@@ -240,16 +240,17 @@ module pleat_analog_model (
     side = error_ps > 0.0;
   end
 
-  // BYPASS MUX: the active side stops low, then the other starts after two of its own falling edges
+  // BYPASS MUX: the active side stops low after two of its own falling edges, then the other starts after two of
+  // its own, so ack stays low across at least one reference edge, as the logic requires
   logic want_pll;
   assign want_pll = bp_sel && bp_rst_n;
   always begin : mux
     wait (want_pll != en_pll || (!en_pll && !en_ref));
     if (en_pll) begin
-      @(negedge ck);
+      repeat (2) @(negedge ck);
       en_pll = 0;
     end else if (en_ref) begin
-      @(negedge clk_ref);
+      repeat (2) @(negedge clk_ref);
       en_ref = 0;
     end
     if (want_pll) begin
@@ -267,7 +268,7 @@ module pleat_analog_model (
 
   // ASSERTION: no code change while the output is on the PLL
   int failures = 0;
-  always @(band_en or trim or p or s or shaped or preset_en or preset_sel)
+  always @(band_en or trim or pump or p or s or shaped or preset_en or preset_sel)
     if (en_pll && $realtime > 0) begin
       failures++;
       $display("ASSERT %0t ps: codes changed while the output is on the PLL", $realtime);

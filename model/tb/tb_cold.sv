@@ -7,6 +7,7 @@ module tb_cold;
   localparam real LOSS = 2.0e6;              // ps
   localparam real COLD_LIMIT = 10.0e6;       // ps: a run past this has failed
   localparam real RELOCK_LIMIT = 5.0e6;
+  localparam int  KICK_CYCLES = 8;           // after the return, for the pump's kick
 
   int n = 16;
   int relock = 1;                            // 0: cold start only
@@ -68,8 +69,16 @@ module tb_cold;
     end
   end
 
+  // charge on the filter's capacitors, VCO port included; only the pump changes it while the preset is off
+  function automatic real filter_charge();
+    int slot;
+    slot = (top.shaped ? 8 : 0) + top.analog.band_of(top.band_en);
+    return top.analog.c1 * top.analog.v_c1 + top.analog.c2 * top.analog.vcp
+           + (top.analog.c3 + top.analog.cport[slot]) * top.analog.vctrl;
+  endfunction
+
   task automatic cold_and_relock();
-    real t_lock, t_back, cold_us, relock_us;
+    real t_lock, t_back, cold_us, relock_us, q_back, kick;
     t_lock = $realtime;
     cold_us = (t_lock - t_release_at) * 1e-6;
     $display("cold_start_us = %.4f", cold_us);
@@ -89,6 +98,16 @@ module tb_cold;
       ref_on = 1;
       @(posedge clk_ref);
       t_back = $realtime;
+
+      // the largest charge the pump puts on the filter over the first cycles back, either sign
+      q_back = filter_charge();
+      kick = 0.0;
+      repeat (KICK_CYCLES * 400) begin
+        #(TREF / 400);
+        if (filter_charge() - q_back > kick || filter_charge() - q_back < -kick)
+          kick = filter_charge() - q_back;
+      end
+      $display("relock_kick_pc = %.4f", kick * 1e12);
       #(TREF / 2);
       fork
         begin
