@@ -7,7 +7,6 @@ module tb_cold;
   localparam real LOSS = 2.0e6;              // ps
   localparam real COLD_LIMIT = 10.0e6;       // ps: a run past this has failed
   localparam real RELOCK_LIMIT = 5.0e6;
-  localparam int  KICK_CYCLES = 8;           // after the return, for the pump's kick
 
   int n = 16;
   int relock = 1;                            // 0: cold start only
@@ -78,7 +77,7 @@ module tb_cold;
   endfunction
 
   task automatic cold_and_relock();
-    real t_lock, t_back, cold_us, relock_us, q_back, kick;
+    real t_lock, t_back, cold_us, relock_us, q_back;
     t_lock = $realtime;
     cold_us = (t_lock - t_release_at) * 1e-6;
     $display("cold_start_us = %.4f", cold_us);
@@ -99,15 +98,20 @@ module tb_cold;
       @(posedge clk_ref);
       t_back = $realtime;
 
-      // the largest charge the pump puts on the filter over the first cycles back, either sign
+      // the pump's charge from the return to the end of the detector's first reset with fb in it; 10 ps more, so
+      // that the filter's last step has taken it
       q_back = filter_charge();
-      kick = 0.0;
-      repeat (KICK_CYCLES * 400) begin
-        #(TREF / 400);
-        if (filter_charge() - q_back > kick || filter_charge() - q_back < -kick)
-          kick = filter_charge() - q_back;
-      end
-      $display("relock_kick_pc = %.4f", kick * 1e12);
+      fork
+        begin
+          @(negedge top.div_rst);
+          @(posedge top.analog.fb);
+          wait (!top.analog.up && !top.analog.dn);
+          #10;
+          $display("relock_first_pc = %.4f", (filter_charge() - q_back) * 1e12);
+        end
+        #(RELOCK_LIMIT);
+      join_any
+      disable fork;
       #(TREF / 2);
       fork
         begin
