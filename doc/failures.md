@@ -597,3 +597,37 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   writes window.csv (per edge: phase error, C1, lockwin's outputs, the logic's bits, the synchronised inwin, the
   count) and its waveforms at every pause. The model comparison had never run, since it called model_fit without
   the divider latency; it now passes fit_ring's.
+
+## logic: the pump ran a period ahead of the divider on relock
+- What failed: after a loss of the reference in lock, the pump came back one reference edge before the divider was
+  released. HOLD kept the pump's enable set, so `cp_en` rose with the end of the loss flag while `div_rst` waited
+  for the next edge, and the detector's up side, set by the first edges back, pumped for two periods before the
+  first fb.
+- Cause: HOLD turned the divider off but left the pump enable to the loss flag alone.
+- Fix: HOLD clears the pump enable, and the return releases the pump and the divider on the same edge, the third
+  one back. The logic bench now fails any moment with `cp_en` high while `div_rst` is, in every case, and checks the
+  common release after a loss in LOCK and HOLD. Model bench at tt, before (f334707) and after (65cc3d2) on the same
+  fit: relock 0.684 to 0.660 us at N = 10 and 0.564 to 0.556 us at N = 16, cold start unchanged (2.814 us worst).
+  The pump's charge up to the first detector reset with fb (the model's relock run, same fit, ff59566's testbench)
+  falls from 5.25 to 2.43 pC at N = 10 and from 8.10 to 3.89 pC at N = 16.
+- What remains is one period at Icp, the same as at the first close: the detector is reset only by `ref_ok`, so its
+  up side holds the first edges back until the first fb. Releasing the divider an edge ahead of the pump does not
+  remove it (a scratch run read 0.0 pC to the first reset, but relock 0.664 and 0.564 us), because that first fb
+  then comes before the pump is on and the next reference edge starts a nearly full period.
+
+## logic: a pump write acted at once with the output on the PLL
+- What failed: the pump code followed its override register every cycle, and no pump write restarted anything, so
+  a write while locked stepped the loop gain by up to 16:10 and kicked the pump's bias with the output on the PLL.
+- Fix: the pump code is loaded in PARK with N and the mode. A change of the override enable, or of the value while
+  the override is on, restarts like the other overrides. The logic bench's analog side and the model's assertion on
+  code changes now list the pump.
+
+## logic: a mux that never switched was accepted after 16 cycles
+- What failed: the mux tracker accepted `ack` high 16 cycles after a request even if it had never fallen, so a mux
+  that ignored `bp_sel` looked switched and the codes could move with the output still on the PLL.
+- Cause: the timer stood in for an ack low shorter than a cycle. The circuit's mux never makes one (each side
+  stops and starts on two falling edges of its own clock, so ack stays low for at least 1.5 reference periods), but
+  the model's mux stopped the reference side on one edge and its ack low passed between two reference edges.
+- Fix: an ack that has not fallen 16 cycles after a request sets the error bit and holds the mux in reset, with the
+  output on the reference, until `enable` is cleared. The model's mux stops each side on two falling edges, as the
+  circuit does. Logic bench cases with a stuck ack at lock and after a restart.
