@@ -211,11 +211,12 @@ module pleat_ctrl (
       ack_low_seen <= 1'b0;
       ack_wait     <= '0;
     end else if (!mux_done && !lost) begin
-      // out of reset no switch is pending, so ack high is enough
       if (ack_wait != 5'(ACK_WAIT))
         ack_wait <= ack_wait + 5'd1;
       if (!ack_s)
         ack_low_seen <= 1'b1;
+
+      // out of reset no switch is pending, so ack high is enough
       if (ack_s && (ack_low_seen || !switched))
         mux_done <= 1'b1;
       else if (ack_s && ack_wait == 5'(ACK_WAIT))
@@ -551,8 +552,8 @@ module pleat_ctrl (
             end
           end
 
-          // reference gone after a lock: codes kept, pump off, divider held. The pump and the divider are released
-          // together on the return, so the detector never pumps a reference edge that has no fb behind it.
+          // reference gone after a lock: codes kept, pump off, divider held. Both are released on the same edge
+          // when it returns, so the pump never runs against a held divider.
           S_HOLD: begin
             lock_q <= 1'b0;
             if (!lost) begin
