@@ -125,7 +125,9 @@ still below it, or when the accept step would turn back on itself (a gap between
 - `ref_lost` rises, and `lock` and `cp_en` fall, as `ref_ok` falls. The divider is held in reset at the same time.
 - After a lock, the codes are kept and the output stays on the PLL. The pump is turned off and the divider is held
   for the whole loss. On the return both are released on the third reference edge, together, so the pump is never on
-  while the divider is held, and the 64-count runs again.
+  while the divider is held, and the 64-count runs again. Note that the detector's up side is set by the first
+  edges back and held until the first fb, so the first cycle after the release still pumps for about a period, as
+  at the first close.
 - Before the first lock the search restarts at trim on the return, and any count that the loss interrupted is
   discarded. A loss during the bias settle restarts the settle.
 - Note that `ref_lost` reads 1 during reset and for two reference edges after it, until the reference has been seen.
