@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 
 export CORNER
 
-.PHONY: all loop bands bands-sweep logic model budget flow wires datasheet test netlists bypass swap review blocks plots check-corner
+.PHONY: all loop bands bands-sweep logic model budget flow wires datasheet test netlists bypass review blocks plots check-corner
 
 all: netlists
 
@@ -44,10 +44,6 @@ logic:
 # a corner, so sign-off runs seed 1 alone and this figure is recorded.
 bypass: check-corner netlists
 	$(PYTHON) benches/bypass.py --seeds 1-8
-
-# Behavioural closure first, then each block swapped for its transistors, one at a time (tt).
-swap: netlists
-	$(PYTHON) benches/swap.py
 
 # Design benches for the review's findings (doc/design_review.rst): F3 VCO port and loop arithmetic, F4 lock window,
 # F5 reference monitor, F9 pump compliance, and the second review's case 1 (the divider at every N).

@@ -1,4 +1,4 @@
-"""Known answers for the measurements of vco_osc_port, bias_startup, vpreset_settle, leaf_supply, swap and modelsim."""
+"""Known answers for the measurements of vco_osc_port, bias_startup, vpreset_settle, leaf_supply and modelsim."""
 import sys
 from pathlib import Path
 
@@ -12,7 +12,6 @@ import bias_startup  # noqa: E402
 import leaf_supply  # noqa: E402
 import modelsim  # noqa: E402
 import pleat_spice as ps  # noqa: E402
-import swap  # noqa: E402
 import vco_osc_port  # noqa: E402
 import vpreset_settle  # noqa: E402
 
@@ -205,36 +204,6 @@ def test_supply_deck_prints_each_source_current(monkeypatch):
         assert f"let {name} = -1e6*i({source})" in text     # out of the source, in uA
         assert f"\n{source.capitalize()} vdd_" in text
     assert "print " + " ".join(leaf_supply.SUPPLIES) in text
-
-
-# ---- SWAP LADDER ----
-LOOP_OUT = "# settling run\nsettle_vctrl_start_v = 0.3119\nlock_error_ps = 5.84\npower_mw = 4.210\n"
-
-
-def test_swap_step_reads_the_lock_error():
-    figs, err, why = swap.step_result(0, LOOP_OUT, "")
-    assert (err, why, figs["power_mw"]) == (5.84, None, "4.210")
-    figs, err, why = swap.step_result(0, LOOP_OUT.replace("lock_error_ps", "design_hold8_lock_error_ps"), "")
-    assert (err, why) == (5.84, None)
-
-
-@pytest.mark.parametrize("rc,out,err,why", [
-    (2, LOOP_OUT, "usage: loop.py [-h]\nloop.py: error: unrecognized arguments: --behav", "unrecognized arguments"),
-    (0, LOOP_OUT.replace("lock_error_ps = 5.84\n", ""), "", "0"),
-    (1, "", "", "1"),
-    (0, LOOP_OUT.replace("5.84", "nan"), "", "not a magnitude"),
-    (0, LOOP_OUT.replace("5.84", "5.8.4"), "", "not a magnitude"),
-    (0, LOOP_OUT.replace("5.84", "-5.84"), "", "not a magnitude"),
-    (0, LOOP_OUT + "design_hold8_lock_error_ps = 91.20\n", "", "two different"),
-])
-def test_swap_step_that_did_not_run(rc, out, err, why):
-    _, value, reason = swap.step_result(rc, out, err)
-    assert value is None and why in str(reason)
-
-
-def test_swap_held_within_the_window():
-    assert swap.held(80.0) and swap.held(0.0)
-    assert not swap.held(80.01) and not swap.held(160.0)
 
 
 # ---- MODEL BENCHES IN TWO SIMULATORS ----
