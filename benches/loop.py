@@ -3,9 +3,10 @@
 
 The whole loop on transistors takes over 30 CPU minutes a corner, so two runs serve in its place, each naming its
 figures. The settling run has pfd, cp, lf, lockwin, refmon, bias and vpreset on transistors and the VCO and divider
-behavioural (XSPICE d_osc and d_fdiv), fitted by this bench at this corner. The loop model (model/step.py), fitted
-by this bench too, answers the same start, and step_error_pct compares the two. The ten cycles are the whole deck
-(blocks/levels/pleat_analog.spice) started in lock from the settling run's voltages.
+behavioural (XSPICE d_osc and d_fdiv), fitted by this bench at this corner. Once locked it takes a small reference
+step. The loop model (model/step.py), fitted by this bench too, answers the same start and the same small step, and
+step_error_pct is the worse of the two comparisons. The ten cycles are the whole deck (blocks/levels/pleat_analog.spice)
+started in lock from the settling run's voltages.
 """
 import argparse
 import re
@@ -37,6 +38,12 @@ HOLD = 64                # cycles judged after the count
 SETTLE_CYCLES = 140      # settling run from loop close; the count completed at cycle 68-72 in every CI run
 CYCLES = 10              # whole-deck cycles
 START_SETTLE = 300e-12   # start error of the settling run (ref leads fb); a smaller one sits inside the window's spread
+# Small step: the reference moves 10 ps earlier at comparison SETTLE_CYCLES, after the judged cycles of every run that
+# locks, and the run goes on for SMALL_CYCLES. A 300 ps start drives the pump far beyond the skews of a locked loop,
+# where its charge per ps is not the one near zero (design review S2), so the small step checks the model there.
+SMALL_STEP = 10e-12
+SMALL_CYCLES = 32        # the tt model settles within 10 % of the step in 17 cycles
+SMALL_LEVEL = 8          # cycles before the step whose mean is each response's level
 START_CYCLES = 20e-12    # start error of the whole-deck cycles
 SIGN_FLOOR = 2e-12       # errors this close to the pump's no-charge point are not judged for sign
 # The pump may deliver no net charge at an error up to its static offset limit (cp_static_offset, 20 ps), so a
@@ -111,6 +118,24 @@ def ref_source(vdd, first_rise=None, t_close=1.0):
     return [f"Vref ref_src 0 PULSE({vdd} 0 {td:.6e} {EDGE:.3g} {EDGE:.3g} {TREF / 2 - EDGE:.6e} {TREF:.6e})",
             f"Rref ref_src ref {R_SOURCE:g}",
             f"Vcp_en cp_en 0 PULSE(0 {vdd} {t_close:.6e} {CLOSE_EDGE:.3g} {CLOSE_EDGE:.3g} 1 2)"]
+
+
+def ref_stepped(vdd, first_rise, t_close, t_stop, t_step, step):
+    """Reference and pump enable as ref_source makes them, with every pulse whose rising edge comes at t_step or
+    later moved step earlier. PULSE cannot move its phase, so the reference is written out as PWL."""
+    td = (first_rise - TREF / 2 - EDGE / 2) % TREF
+    points, j = [(0.0, vdd)], 0
+    while td + j * TREF < t_stop:
+        fall = td + j * TREF
+        fall -= step if fall + TREF / 2 + EDGE / 2 > t_step - TREF / 4 else 0.0
+        points += [(fall, vdd), (fall + EDGE, 0.0), (fall + TREF / 2, 0.0), (fall + TREF / 2 + EDGE, vdd)]
+        j += 1
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ps.SimError("the stepped reference's PWL times do not rise")
+    rows = [" ".join(f"{t:.6e} {v:g}" for t, v in points[k:k + 8]) for k in range(0, len(points), 8)]
+    rows[-1] += ")"
+    return ([f"Vref ref_src 0 PWL({rows[0]}"] + [f"+ {r}" for r in rows[1:]]
+            + ref_source(vdd, first_rise, t_close)[1:])
 
 
 def rephase(fb, arm, start, vdd, t_stop, tmax, vecs, out):
@@ -302,10 +327,10 @@ def behavioural_fb_edges(d, curve, latency, vctrl, vdd, t_end):
 
 # ---- settling run ----
 
-def settle_deck(inc, band, trim, curve, latency, cport, vstart, c1, vdd, first_ref, t_close, t_stop):
+def settle_deck(inc, band, trim, curve, latency, cport, vstart, c1, vdd, first_ref, t_close, t_stop, t_step):
     lines = [f"* PLEAT loop settling run: N = {N}, band {band}, trim {trim}, VCO and divider behavioural",
              ps.header(), ps.OPTIONS, inc, f"Vdd vdd 0 {vdd}", "Vss vss 0 0"]
-    lines += control_pins(band, trim, vdd) + ref_source(vdd, first_ref, t_close)
+    lines += control_pins(band, trim, vdd) + ref_stepped(vdd, first_ref, t_close, t_stop, t_step, SMALL_STEP)
     lines += ["xbias bias_en vdd vss iref ib_ring ib_misc vmid vlo vhi bias",
               "* the ring's trim leaf is the bias's real load on ib_ring",
               "xtrim ib_ring trim2 trim1 trim0 vtp vtn vdd vss ring_trim",
@@ -333,14 +358,17 @@ def settling_run(d, inc, band, trim, curve, latency, cport, c1, vdd, vstart):
     # the reference leads them by the start error from the first, and the loop closes after the second
     fb = behavioural_fb_edges(d, curve, latency, vstart, vdd, 4 * TREF)
     fb_close = fb[fb > TREF + 0.5e-9][0]
-    t_stop = fb_close + (SETTLE_CYCLES + 1) * TREF
+    cycles = SETTLE_CYCLES + SMALL_CYCLES
+    t_stop = fb_close + (cycles + 1) * TREF
+    # comparison k is made at the reference edge (k + 1) TREF after the first, which the start error sets
+    t_step = fb_close - START_SETTLE + (SETTLE_CYCLES + 1) * TREF
     deck, names = settle_deck(inc, band, trim, curve, latency, cport, vstart, c1, vdd,
-                              fb_close - START_SETTLE, fb_close + TREF / 4, t_stop)
+                              fb_close - START_SETTLE, fb_close + TREF / 4, t_stop, t_step)
     ps.run(deck, d, "settle")
     t, w = load(d / "settle.dat", names)
     if t[-1] < t_stop * (1 - 1e-6):
         raise ps.SimError(f"settling run ended at {t[-1]:.4e} s, before {t_stop:.4e} s")
-    ref = judged_edges(t, w["ref"], vdd, fb_close + TREF / 2, SETTLE_CYCLES)
+    ref = judged_edges(t, w["ref"], vdd, fb_close + TREF / 2, cycles)
     fbe = ps.crossings(t, w["fb"], vdd / 2)
     err = lm.phase_errors(ref, fbe, TREF / 2)
     if abs(err[0] - START_SETTLE) > 5e-12:
@@ -436,9 +464,9 @@ def main():
     print(f"settle_vctrl_start_v = {vstart:.4f}")
     print(f"settle_start_error_ps = {err[0] * 1e12:.1f}")
     print(f"settle_vctrl_end_v = {final['vctrl']:.4f}")
-    if done is None or done + HOLD >= len(err):
-        failed.append(f"the lock count did not complete with {HOLD} cycles to spare in {SETTLE_CYCLES} cycles:"
-                      " no lock_error_ps")
+    if done is None or done + HOLD >= SETTLE_CYCLES:
+        failed.append(f"the lock count did not complete with {HOLD} cycles to spare before the small step at"
+                      f" cycle {SETTLE_CYCLES + 1}: no lock_error_ps")
     else:
         print(f"settle_lock_count_cycle = {done + 1}")
         tail = err[done + 1:done + 1 + HOLD]
@@ -448,28 +476,51 @@ def main():
     for path in [d / "lock.csv"] + ([Path(a.csv)] if a.csv else []):
         with open(path, "w") as f:
             f.write(f"# generated by benches/loop.py: settling run at corner {ps.corner_name()}, N = {N},"
-                    f" band {band}, trim {trim}, start error {START_SETTLE * 1e12:.0f} ps\n")
+                    f" band {band}, trim {trim}, start error {START_SETTLE * 1e12:.0f} ps,"
+                    f" {SMALL_STEP * 1e12:.0f} ps step at cycle {SETTLE_CYCLES + 1}\n")
             f.write("t_ns,vctrl_v,phase_error_ps,inwin\n")
             for x, e, b in zip(ref, err, inwin):
                 f.write(f"{x * 1e9:.4f},{np.interp(x, t, w['vctrl']):.5f},{e * 1e12:.3f},{b}\n")
 
-    # MODEL FROM THE SAME START
+    # MODEL FROM THE SAME START AND STEP
     # Both responses are indexed from loop close: entry k is the k-th phase comparison with the pump on, the first
-    # being the start error itself. The model closes at its own lock voltage with the reference START_SETTLE ahead.
+    # being the start error itself. The model closes at its own lock voltage with the reference START_SETTLE ahead,
+    # and takes the small step at the same comparison.
     t_model = cpu_s()
     try:
-        model_err, model_done = step.respond(fitted, START_SETTLE * 1e12, len(err), work=d / "model")
+        model_err, model_done = step.respond(fitted, START_SETTLE * 1e12, len(err), work=d / "model",
+                                             step_at=SETTLE_CYCLES, step_ps=SMALL_STEP * 1e12)
     except sim.ModelSimError as e:
         raise ps.SimError(f"model run: {e}")
-    worst, k = lm.step_error(err * 1e12, model_err, START_SETTLE * 1e12)
-    print(f"# model: pleat_analog_model.sv in Icarus, fitted above, from the same {START_SETTLE * 1e12:.0f} ps start")
-    print(f"model_start_error_ps = {model_err[0]:.1f}")
+    run_ps, model_ps = err * 1e12, np.asarray(model_err)
+    large, k_large = lm.step_error(run_ps[:SETTLE_CYCLES], model_ps[:SETTLE_CYCLES], START_SETTLE * 1e12)
+    print(f"# model: pleat_analog_model.sv in Icarus, fitted above, from the same {START_SETTLE * 1e12:.0f} ps start"
+          f" and {SMALL_STEP * 1e12:.0f} ps step")
+    print(f"model_start_error_ps = {model_ps[0]:.1f}")
     print(f"# lock count complete at cycle: run {done + 1 if done is not None else 'none'},"
           f" model {model_done or 'none'}")
     if model_done:
         print(f"model_lock_count_cycle = {model_done}")
-    print(f"step_error_cycle = {k + 1}")
-    print(f"step_error_pct = {100 * worst:.2f}")
+    print(f"step_error_large_cycle = {k_large + 1}")
+    print(f"step_error_large_pct = {100 * large:.2f}")
+
+    print(f"# small step at cycle {SETTLE_CYCLES + 1}: each response from its mean over the {SMALL_LEVEL} cycles"
+          " before it, compared until both stay within 10 % of the step")
+    for name, x in (("settle", run_ps), ("model", model_ps)):
+        level = np.mean(x[SETTLE_CYCLES - SMALL_LEVEL:SETTLE_CYCLES])
+        print(f"{name}_small_level_ps = {level:.2f}")
+        print(f"{name}_small_response_ps = " + " ".join(f"{y:.2f}" for y in x[SETTLE_CYCLES:] - level))
+    try:
+        small, k_small, settled_run, settled_model = lm.small_step_error(run_ps, model_ps, SETTLE_CYCLES,
+                                                                          SMALL_STEP * 1e12, SMALL_LEVEL)
+    except lm.MeasureError as e:
+        failed.append(f"small step: {e}; no step_error_pct")
+    else:
+        print(f"settle_small_settled_cycles = {settled_run}")
+        print(f"model_small_settled_cycles = {settled_model}")
+        print(f"step_error_small_cycle = {k_small + 1}")
+        print(f"step_error_small_pct = {100 * small:.2f}")
+        print(f"step_error_pct = {100 * max(large, small):.2f}")
     if model_done is None:
         failed.append(f"the model's lock count did not complete in {len(err)} cycles")
     print(f"model_cpu_min = {(cpu_s() - t_model) / 60:.2f}")

@@ -47,21 +47,30 @@ def params_text(f):
     return fit.sv_params(p)
 
 
-def respond(fitted, start_ps, cycles, work=None):
+def respond(fitted, start_ps, cycles, work=None, step_at=None, step_ps=0.0):
     """The real-number model (pleat_analog_model.sv, in Icarus) from loop close at the N and codes of `fitted`.
 
     The loop is closed with every filter node at the model's own lock voltage, so it starts at exactly N f_ref,
     and the reference leads fb by start_ps (ps). Returns (errors, count_cycle): errors[k] is the phase error in ps
     of the k-th phase comparison with the pump on (k = 0 is the start error; positive when the reference leads),
     `cycles` of them; count_cycle is the 1-based cycle that completes 64 consecutive in-window cycles, or None.
+    With step_at, the reference moves step_ps earlier (positive: it leads by more, as the start) from comparison
+    step_at on.
     work: build folder (a new temporary one by default). Raises sim.ModelSimError if the model does not run.
     """
+    if step_at is not None and (not 2 <= step_at < cycles or not step_ps):
+        raise ValueError(f"a step of {step_ps} ps at comparison {step_at} of {cycles}")
     work = Path(work or tempfile.mkdtemp(prefix="pleat_step_"))
     work.mkdir(parents=True, exist_ok=True)
     params = work / sim.PARAMS_NAME
     params.write_text(params_text(fitted))
     sim.build("icarus", params, work)
-    errors, figures, _ = sim.run("icarus", work, n=fitted.n, start_ps=start_ps, cycles=cycles)
+    args = dict(n=fitted.n, start_ps=start_ps, cycles=cycles)
+    if step_at is not None:
+        # the testbench moves the reference later by step_ps, from the edge after the one that made comparison
+        # step_cycle, so its first stepped comparison is step_cycle + 1 (0-based)
+        args.update(step_cycle=step_at - 1, step_ps=-step_ps)
+    errors, figures, _ = sim.run("icarus", work, **args)
     if len(errors) < cycles:
         raise sim.ModelSimError(f"the model gave {len(errors)} phase errors, {cycles} asked for")
     count = int(figures["lock_count_cycle"])

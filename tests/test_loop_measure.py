@@ -203,3 +203,92 @@ def test_wrong_signs_are_judged_from_the_no_charge_point():
     assert lm.wrong_signs(e, q, 2e-12) == (2, 5)                 # from zero error: the offset looks like wrong signs
     assert lm.wrong_signs(e, q, 2e-12, 6e-12) == (0, 4)          # from the pump's 6 ps no-charge point
     assert lm.wrong_signs(e, [-x for x in q], 2e-12, 6e-12) == (4, 4)
+
+
+# ---- SMALL STEP ----
+# A step of 10 ps at index 8, after 8 cycles at each response's own level. Model 10 x 0.7^k, run 10 x 0.5^k: the
+# difference peaks at k = 2 (4.90 - 2.50 = 2.40 ps, 24 %); the model leaves the 1 ps band last at k = 6 (1.18 ps),
+# the run at k = 3 (1.25 ps), so they settle at 7 and 4 cycles after the step.
+def small_case(step=10.0, run_level=-0.5, model_level=0.2, after=24):
+    k = np.arange(after)
+    run = np.concatenate([np.full(8, run_level), run_level + step * 0.5 ** k])
+    model = np.concatenate([np.full(8, model_level), model_level + step * 0.7 ** k])
+    return run, model
+
+
+def test_small_step_known_answer():
+    run, model = small_case()
+    worst, k, settled_run, settled_model = lm.small_step_error(run, model, 8, 10.0)
+    assert worst == pytest.approx(0.24) and k == 2
+    assert (settled_run, settled_model) == (4, 7)
+
+
+def test_small_step_both_orders():
+    run, model = small_case()
+    worst, k, settled_run, settled_model = lm.small_step_error(model, run, 8, 10.0)
+    assert (worst, k) == (pytest.approx(0.24), 2)
+    assert (settled_run, settled_model) == (7, 4)
+
+
+def test_small_step_share_of_the_step_and_its_sign():
+    run, model = small_case(step=20.0)
+    assert lm.small_step_error(run, model, 8, 20.0)[0] == pytest.approx(0.24)
+    run, model = small_case(step=-10.0)
+    assert lm.small_step_error(run, model, 8, -10.0)[:2] == (pytest.approx(0.24), 2)
+
+
+def test_small_step_levels_taken_from_the_cycles_before():
+    a = lm.small_step_error(*small_case(run_level=3.0, model_level=-2.0), 8, 10.0)
+    b = lm.small_step_error(*small_case(run_level=0.0, model_level=0.0), 8, 10.0)
+    assert a == pytest.approx(b)
+
+
+def test_small_step_ignores_cycles_after_both_settled():
+    run, model = small_case()
+    run[8 + 20], model[8 + 20] = run[8 + 20] + 0.9, model[8 + 20] - 0.9
+    assert lm.small_step_error(run, model, 8, 10.0)[:2] == (pytest.approx(0.24), 2)
+
+
+def test_small_step_counts_a_late_excursion_as_unsettled_span():
+    run, model = small_case()
+    run[8 + 12] += 1.5                   # the run leaves the band again at k = 12
+    worst, k, settled_run, _ = lm.small_step_error(run, model, 8, 10.0)
+    assert settled_run == 13 and worst == pytest.approx(0.24)
+
+
+@pytest.mark.parametrize("step", [5.0, -10.0, 20.0])
+def test_small_step_misplaced_or_wrong_size_fails(step):
+    run, model = small_case()
+    with pytest.raises(lm.MeasureError):
+        lm.small_step_error(run, model, 8, step)
+
+
+def test_small_step_at_the_wrong_cycle_fails():
+    run, model = small_case()
+    with pytest.raises(lm.MeasureError):
+        lm.small_step_error(run, model, 7, 10.0)
+    with pytest.raises(lm.MeasureError):
+        lm.small_step_error(run, model, 9, 10.0)
+
+
+def test_small_step_still_moving_fails():
+    run, model = small_case()
+    run[-4:] += 2.0
+    with pytest.raises(lm.MeasureError):
+        lm.small_step_error(run, model, 8, 10.0)
+
+
+def test_small_step_refuses_garbled_responses():
+    run, model = small_case()
+    with pytest.raises(lm.MeasureError):
+        lm.small_step_error(run[:-1], model, 8, 10.0)
+    bad = run.copy()
+    bad[12] = float("nan")
+    with pytest.raises(lm.MeasureError):
+        lm.small_step_error(bad, model, 8, 10.0)
+    with pytest.raises(lm.MeasureError):
+        lm.small_step_error(run, model, 8, 0.0)
+    with pytest.raises(lm.MeasureError):
+        lm.small_step_error(run, model, 4, 10.0)
+    with pytest.raises(lm.MeasureError):
+        lm.small_step_error(run[:20], model[:20], 8, 10.0)

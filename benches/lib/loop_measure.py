@@ -185,3 +185,38 @@ def step_error(run, model, start):
     diff = np.abs(r - m)
     k = int(np.argmax(diff))
     return float(diff[k] / start), k
+
+
+def small_step_error(run, model, at, step, before=8, band=0.1):
+    """Difference of two responses to a small phase step made once both have settled: each is taken from its own
+    level before the step (the mean of the `before` cycles ahead of index at), since the two loops settle to
+    different static offsets. The largest difference, cycle by cycle, as a share of the step (1 is 100 %), is taken
+    over the cycles up to the later of the two settling points, after which each stays within band x step of its
+    level. Returns (worst, k, settled_run, settled_model), k and the settling points counted from the step.
+
+    The first cycle of each response must show the step to within a quarter of it (a misplaced or wrongly scaled
+    step is an error), and each must settle with `before` cycles to spare before the end, since a response still
+    moving cannot be judged."""
+    r, m = np.asarray(run, dtype=float), np.asarray(model, dtype=float)
+    if r.ndim != 1 or r.shape != m.shape:
+        raise MeasureError(f"responses of {r.shape} and {m.shape} cycles")
+    if not (np.all(np.isfinite(r)) and np.all(np.isfinite(m))) or not step or not math.isfinite(step):
+        raise MeasureError("a response holds a non-finite value, or the step is zero")
+    if not before <= at <= len(r) - 2 * before:
+        raise MeasureError(f"a step at cycle {at} of {len(r)} leaves under {before} cycles before it or"
+                           f" {2 * before} after it")
+    settled = []
+    for name, x in (("run", r), ("model", m)):
+        y = x[at:] - np.mean(x[at - before:at])
+        if abs(y[0] - step) > abs(step) / 4:
+            raise MeasureError(f"the {name}'s first cycle after the step moved {y[0]:.3g} against {step:.3g}")
+        out = np.flatnonzero(np.abs(y) > band * abs(step))
+        k = int(out[-1]) + 1
+        if k > len(y) - before:
+            raise MeasureError(f"the {name}'s response to the step left its {band:.0%} band at cycle {k} of"
+                               f" {len(y)}: not settled")
+        settled.append((k, y))
+    span = max(settled[0][0], settled[1][0])
+    diff = np.abs(settled[0][1][:span] - settled[1][1][:span])
+    k = int(np.argmax(diff))
+    return float(diff[k] / abs(step)), k, settled[0][0], settled[1][0]
