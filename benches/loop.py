@@ -42,7 +42,9 @@ START_SETTLE = 300e-12   # start error of the settling run (ref leads fb); a sma
 # locks, and the run goes on for SMALL_CYCLES. A 300 ps start drives the pump far beyond the skews of a locked loop,
 # where its charge per ps is not the one near zero (design review S2), so the small step checks the model there.
 SMALL_STEP = 10e-12
-SMALL_CYCLES = 32        # the tt model settles within 10 % of the step in 17 cycles
+# At tt the model's answer came back within 10 % of the step 22 cycles after it (the run's in 8), and each must
+# then stay there SMALL_LEVEL cycles before the end.
+SMALL_CYCLES = 40
 SMALL_LEVEL = 8          # cycles before the step whose mean is each response's level
 START_CYCLES = 20e-12    # start error of the whole-deck cycles
 SIGN_FLOOR = 2e-12       # errors this close to the pump's no-charge point are not judged for sign
