@@ -68,7 +68,8 @@ def respond(fitted, start_ps, cycles, work=None, step_at=None, step_ps=0.0):
     args = dict(n=fitted.n, start_ps=start_ps, cycles=cycles)
     if step_at is not None:
         # the testbench moves the reference later by step_ps, from the edge after the one that made comparison
-        # step_cycle, so its first stepped comparison is step_cycle + 1 (0-based)
+        # step_cycle, so its first stepped comparison is step_cycle + 1 (0-based). It then also holds the step's
+        # -3 dB frequency to lock f3db, which params_text leaves at zero, so its failure count is not read here.
         args.update(step_cycle=step_at - 1, step_ps=-step_ps)
     errors, figures, _ = sim.run("icarus", work, **args)
     if len(errors) < cycles:
