@@ -604,10 +604,11 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   pump's DC currents at the lock voltage, 980 / 987 µA at tt) takes the same step at the same comparison.
 - What failed: step_error_small_pct 49.23 % at tt and 38.73 % at ss against 20 %, while the 300 ps start agrees
   within 4.93 % and 7.65 %. At tt the run takes 2.78 ps off the error in the first cycle after the step and the
-  model 1.22 ps; the run crosses zero by the fourth cycle and is back within 1 ps after 8, the model after 22. The
-  worst cycle is the fifth (run -1.41 ps, model +3.51 ps).
+  model 1.22 ps (ss: 4.03 and 2.37 ps); the run overshoots from the fifth cycle and is back within 1 ps after 8,
+  the model after 22. The worst cycle is the fifth (run -1.41 ps, model +3.51 ps).
 - Cause: near zero skew the pump gives about twice the charge per ps of the mean over ±100 ps that the model takes
-  (design review S2). The first cycle's ratio, 2.3 at tt, matches the settled charge sweep. A 300 ps step spends its
+  (design review S2). The first cycle's ratio of run to model is 2.3 at tt and 1.7 at ss, against 1.9 to 2.2 for
+  the pump's slope within ±5 ps over its slope at 40-100 ps in the settled charge sweep. A 300 ps step spends its
   first cycles at large skews and cannot see it.
 - Fix: not made here. The model's pump must come from the small-signal slope at the lock's own offset, per side, and
   the extra charge near zero must be traced in the pump. model_agreement stays unmet until then.
