@@ -26,7 +26,10 @@ def test_leaf_holds_transistors_and_passives_only(leaf):
     for ln in netlist(leaf):
         if ln.lower().startswith((".subckt", ".ends", ".end")):
             continue
-        assert ln[0].upper() in "NCR", f"{leaf}: not a transistor or ideal passive: {ln}"
+        if ln[0].upper() == "X":
+            assert ln.split()[-1] in LEAVES, f"{leaf}: an instance of something that is not a leaf: {ln}"
+            continue
+        assert ln[0].upper() in "NCR", f"{leaf}: not a transistor, ideal passive or leaf instance: {ln}"
         if ln[0].upper() == "N":
             assert re.search(r"\b[np]mos_(lvt|rvt|slvt|sram)\b", ln), f"{leaf}: not an ASAP7 device: {ln}"
 
@@ -40,6 +43,8 @@ def test_every_local_net_carries_wire_load(leaf):
         tok = ln.split()
         if tok[0][0].upper() == "N":
             nets.update(tok[1:5])
+        elif tok[0][0].upper() == "X":
+            nets.update(tok[1:-1])
         elif tok[0][0].upper() in "CR":
             nets.update(tok[1:3])
             if tok[0][0].upper() == "C" and "{cwire}" in ln:
