@@ -597,3 +597,41 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   writes window.csv (per edge: phase error, C1, lockwin's outputs, the logic's bits, the synchronised inwin, the
   count) and its waveforms at every pause. The model comparison had never run, since it called model_fit without
   the divider latency; it now passes fit_ring's.
+
+## cp: extra charge near zero skew and a drifting dump (design review S1, S2)
+What failed: the pump gave 2.1 fC/ps within 5 ps of zero skew against 1.0 beyond 20 ps (an extra ±10.5 fC), and its
+dump sat up to 200 mV from vcp (seed 3, tt).
+- Cause of the extra charge, traced in design decks (PFD, pump, bias and filter at tt nominal, each skew held three
+  cycles, the last two within 0.5 fC, currents of the up and down switches probed apart): the PFD's 3-fin outputs
+  drove the switch drivers' 32 to 67 fins of gate directly, so up and dn reached the drivers as 0.6 V triangles
+  40 ps wide. The dump switches never turned fully off within the 40 ps base pulse (gud peaked at 0.47 to 0.62 V),
+  so a base pulse delivered 19 to 22 fC instead of about 37, and the share of each pulse that reached vcp grew with
+  its width over the first 10 to 20 ps. The PFD's own up-minus-dn width stays near linear through zero
+  (1.05 ps/ps within 5 ps).
+- Cause of the drift: the unity-gain follower on the dump had 20 uA tails and could carry neither the idle up/down
+  difference nor Icp while one side was steered to vcp.
+- Fix: two inverters on each of up, upb, dn and dnb inside cp (5 fins on the PFD), the up driver's pull-down cut to
+  28 fins and the down driver's pull-up raised to 96, so both sides turn on together, and a dump buffer leaf,
+  cp_dump: a rail-to-rail first stage with each input device in four fingers and long mirror loads, a sink on its
+  output, a fixed 480 uA cascoded source and Miller compensation. Design runs at tt nominal: slope 1.25 fC/ps within
+  5 ps against 0.95 beyond 20 ps, the extra charge near zero about ±1.5 fC; at ss 1.09 against 0.86. The dump holds
+  within 4.3 mV of vcp for skews up to 5 ps at tt, and within 8 mV of it in DC over 0.30 to 0.47 V at tt for nominal
+  and seeds 2, 3 and 5 to 8.
+- Not met: the architecture's 10 % on the extra charge (32 % at tt, 27 % at ss), and the dump's 5 mV at every seed
+  and corner (ss nominal 15 mV low at 0.50 V, seeds up to 25 mV there and 32 mV at 0.20 V). The remaining extra charge
+  sits in the up side's base pulse, which gains about 3 fC at zero skew while the down side's gains 0.7 fC. The
+  buffer's spread is its own input offset (about 8 mV sigma with four fingers a device), and its gain falls at the
+  window's ends at ss.
+- cp_pulse with this pump (signoff sim of 54973ba, design runs), worst of nominal and seeds 1-4: balance 23.46 /
+  26.90 / 32.39 / 8.69 / 36.94 % and static offset 3.59 / 10.40 / 7.72 / 6.20 / 8.97 ps at tt / ss / ff /
+  ss_fastrc / ff_slowrc (24.87 / 31.92 / 34.69 / 17.38 / 38.78 % and 2.12 / 9.39 / 5.24 / 3.89 / 5.85 ps before).
+  The offsets grow because a base pulse now delivers its whole charge, so the seeds' up/down current mismatch
+  (seed 3: 20 % at ff) acts over a 40 ps pulse rather than a 20 ps runt. At tt and ss the bench stopped at seed 4:
+  the PFD came out of its operating point with up held high through its resets for four cycles and vcp went to
+  0.67 V. The PFD has no defined state at the operating point; with its rst held low for the first 0.5 ns the same
+  deck reads seed 4 at 5.64 % and -0.28 ps (tt) and -23.19 % and 7.78 ps (ss).
+- Tried and not kept: stretching each pulse by 20 ps in the first inverter with a 1-fin l=84n device (slope within
+  5 ps 1.16 against 0.97, but the stretch's own mismatch moved seed 3's base charge by 20 fC and its offset to
+  -16 ps); faster turn-off of the switches (base charges 6 fC apart); 5 pF on vbp2 and vbn (the replica loops no
+  longer settled within a cycle); a 240 uA source in the buffer (after the PFD's start-up pulse in cp_pulse's
+  seed 3 the dump fell 300 mV and was still 120 mV below vcp 7 ns later).
