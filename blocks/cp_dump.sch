@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {cp_dump: holds the pump's dump node at vcp. A rail-to-rail first stage (N and P pairs, each input device in four} 0 -900 0 0 0.3 0.3 {}
-T {fingers against the 8 mV per-instance offset) drives the sink Nok; Nos-Nosc source a fixed 8 I_u, so the} 0 -860 0 0 0.3 0.3 {}
-T {buffer sources the idle down excess up to 480 uA and sinks any up excess. Cc splits the poles against Cdump.} 0 -820 0 0 0.3 0.3 {}
+T {cp_dump: holds the pump's dump node at vcp. A rail-to-rail first stage (N and P pairs, each input device in four} 1100 500 0 0 0.2 0.2 {}
+T {fingers against the 8 mV per-instance offset) drives the sink Nok; Nos-Nosc source a fixed 8 I_u, so the} 1100 540 0 0 0.2 0.2 {}
+T {buffer sources the idle down excess up to 480 uA and sinks any up excess. Cc splits the poles against Cdump.} 1100 580 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=vcp}
 C {iopin.sym} -600 -540 0 0 {name=p2 lab=dump}
 C {ipin.sym} -600 -480 0 0 {name=p3 lab=nb}
@@ -14,7 +14,7 @@ C {iopin.sym} -600 -420 0 0 {name=p4 lab=iref}
 C {ipin.sym} -600 -360 0 0 {name=p5 lab=vcasp}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -600 -240 0 0 {name=p7 lab=vss}
-T {N PAIR AND ITS MIRROR} -40 -720 0 0 0.25 0.25 {}
+T {N PAIR AND ITS MIRROR} -450 -60 0 0 0.25 0.25 {}
 C {asap7/pfet.sym} 0 -560 2 1 {name=Nl2a_0 model=pmos_lvt l=126n nfin=6}
 N -20 -560 -40 -560 {lab=a2n}
 N 20 -530 60 -530 {lab=a2n}
@@ -193,7 +193,7 @@ N 90 -590 90 -630 {lab=vdd}
 C {lab_pin.sym} 90 -630 0 1 {name=l25 lab=vdd}
 N 690 -590 690 -630 {lab=vdd}
 C {lab_pin.sym} 690 -630 0 1 {name=l26 lab=vdd}
-T {P PAIR AND ITS MIRROR} -40 520 0 0 0.25 0.25 {}
+T {P PAIR AND ITS MIRROR} -450 900 0 0 0.25 0.25 {}
 C {asap7/pfet.sym} 380 640 2 1 {name=Npt2 model=pmos_lvt l=21n nfin=20}
 N 400 610 400 580 {lab=vdd}
 C {lab_pin.sym} 400 580 0 1 {name=l27 lab=vdd}
@@ -372,7 +372,7 @@ N 90 1620 90 1660 {lab=vss}
 C {lab_pin.sym} 90 1660 0 1 {name=l52 lab=vss}
 N 690 1620 690 1660 {lab=vss}
 C {lab_pin.sym} 690 1660 0 1 {name=l53 lab=vss}
-T {OUTPUT: FIXED SOURCE, SINK ON bo} 1100 -720 0 0 0.25 0.25 {}
+T {OUTPUT: FIXED SOURCE, SINK ON bo} 1100 -450 0 0 0.25 0.25 {}
 C {lab_pin.sym} 720 -260 0 1 {name=l54 lab=bo}
 N 660 -260 720 -260 {lab=bo}
 C {asap7/pfet.sym} 1300 -300 2 1 {name=Nos model=pmos_lvt l=42n nfin=480}

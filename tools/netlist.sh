@@ -29,6 +29,6 @@ m = re.search(r'template="([^"]*)"', t)
 print(" ".join(kv for kv in (m.group(1).split() if m else []) if not kv.startswith("name=")))
 PY
 )
-    [ -n "$params" ] && sed -i "s/^\(\.subckt $leaf .*\)$/\1 $params/" "$out/$leaf.spice"
+    if [ -n "$params" ]; then sed -i "s/^\(\.subckt $leaf .*\)$/\1 $params/" "$out/$leaf.spice"; fi
   fi
 done
