@@ -617,8 +617,11 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   5 ps against 0.95 beyond 20 ps, the extra charge near zero about ±1.5 fC; at ss 1.09 against 0.86. The dump holds
   within 4.3 mV of vcp for skews up to 5 ps at tt, and within 8 mV of it in DC over 0.30 to 0.47 V at tt for nominal
   and seeds 2, 3 and 5 to 8.
-- Not met: the architecture's 10 % on the extra charge (32 % at tt, 27 % at ss), and the dump's 5 mV at every seed
-  and corner (ss nominal 15 mV low at 0.50 V, seeds up to 25 mV there and 32 mV at 0.20 V). The remaining extra charge
+- Not met: the architecture's 10 % on the extra charge, and the dump's 5 mV at every seed and corner. Design decks
+  on 54973ba's leaves, nominal, at each corner's lock voltage: slope within 5 ps against beyond 20 ps 1.25 / 1.09 /
+  1.29 / 1.29 / 1.06 fC/ps against 0.95 / 0.86 / 1.04 / 1.06 / 0.87, an extra 32 / 27 / 25 / 22 / 22 % at tt / ss /
+  ff / ss_fastrc / ff_slowrc. The dump in DC at the lock voltage, nominal and seeds 1-4: within 4.8 / 22.6 / 6.6 /
+  5.1 / 10.8 mV of vcp (at 0.20 V up to 27 mV). The remaining extra charge
   sits in the up side's base pulse, which gains about 3 fC at zero skew while the down side's gains 0.7 fC. The
   buffer's spread is its own input offset (about 8 mV sigma with four fingers a device), and its gain falls at the
   window's ends at ss.
@@ -630,6 +633,10 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   the PFD came out of its operating point with up held high through its resets for four cycles and vcp went to
   0.67 V. The PFD has no defined state at the operating point; with its rst held low for the first 0.5 ns the same
   deck reads seed 4 at 5.64 % and -0.28 ps (tt) and -23.19 % and 7.78 ps (ss).
+- Loop bench at tt on the same leaves (signoff sim, 19.6 CPU minutes): lock_error_ps 0.83, step_error_pct 4.06,
+  power_mw 1.885 (the buffer's 480 uA adds about 0.33 mW), spur_dbc -47.9, loop_counts 0, loop_sign 0.
+- An lvt N pair in the buffer (DC only, not kept for want of a full rerun) brings the ss figure at its lock voltage
+  from 22.6 to about 13 mV and tt's from 4.8 to 6.2 mV.
 - Tried and not kept: stretching each pulse by 20 ps in the first inverter with a 1-fin l=84n device (slope within
   5 ps 1.16 against 0.97, but the stretch's own mismatch moved seed 3's base charge by 20 fC and its offset to
   -16 ps); faster turn-off of the switches (base charges 6 fC apart); 5 pF on vbp2 and vbn (the replica loops no
