@@ -636,7 +636,7 @@ dump sat up to 200 mV from vcp (seed 3, tt).
 - Loop bench at tt on the same leaves (signoff sim, 19.6 CPU minutes): lock_error_ps 0.83, step_error_pct 4.06,
   power_mw 1.885 (the buffer's 480 uA adds about 0.33 mW), spur_dbc -47.9, loop_counts 0, loop_sign 0.
 - An lvt N pair in the buffer (DC only, not kept for want of a full rerun) brings the ss figure at its lock voltage
-  from 22.6 to about 13 mV and tt's from 4.8 to 6.2 mV.
+  from 22.6 to about 13 mV and tt's from 4.8 to about 6 mV.
 - Tried and not kept: stretching each pulse by 20 ps in the first inverter with a 1-fin l=84n device (slope within
   5 ps 1.16 against 0.97, but the stretch's own mismatch moved seed 3's base charge by 20 fC and its offset to
   -16 ps); faster turn-off of the switches (base charges 6 fC apart); 5 pF on vbp2 and vbn (the replica loops no
