@@ -268,14 +268,15 @@ def filter_values():
 
 def model_fit(d, band, trim, curve, vlock, cport, latency):
     """The loop model's fit at this corner (model/step.py's Fitted): the bench's own curve, port and divider
-    latency, the pump's DC up and down currents at the lock voltage (the model bench's pump sweep), the lf leaf, and
-    the model bench's PFD reset and lock window, which no bench measures."""
+    latency, the model bench's pump (each side from the settled charge sweep at the lock voltage, with the extra
+    charge near zero), the lf leaf, and the model bench's PFD reset and lock window, which no bench measures."""
     # 11 points of the sweep: only the lock voltage is read, between two of them
     model_bench.PUMP_SWEEP = (0.15, 0.55, 0.04)
     up, dn = model_bench.measure_pump(d)
+    pump, _ = model_bench.fit_pump(d, up, dn, vlock, PUMP)
     return step.Fitted(corner=ps.corner_name(), n=N, band=band, trim=trim, curve=curve, cport=cport,
-                       i_up=up[PUMP](vlock), i_dn=dn[PUMP](vlock), t_reset=model_bench.T_RESET, div_latency=latency,
-                       filt=filter_values(), window=model_bench.WINDOW)
+                       i_up=pump.i_up[PUMP](vlock), i_dn=pump.i_dn[PUMP](vlock), t_reset=model_bench.T_RESET,
+                       div_latency=latency, filt=filter_values(), window=model_bench.WINDOW, extra=tuple(pump.extra))
 
 
 def behavioural_models(curve, latency, vdd):
@@ -510,6 +511,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ps.SimError, lm.MeasureError, ValueError) as e:
+    except (ps.SimError, lm.MeasureError, ValueError, model_bench.pc.BenchError) as e:
         print(f"loop: {e}", file=sys.stderr)
         sys.exit(1)

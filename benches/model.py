@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import pleat_spice as ps  # noqa: E402
 import vco_tune  # noqa: E402
 import vco_port  # noqa: E402
-import cp_pulse  # noqa: E402
+import pump_charge as pc  # noqa: E402
 import divider as divider_bench  # noqa: E402
 import loop_measure as lm  # noqa: E402
 import numpy as np  # noqa: E402
@@ -47,12 +47,14 @@ SLOW_MARGIN = 0.88      # levels are held for their cycles at 0.88 of the estima
 BAND_RATIO = 0.93       # estimate of a band's frequency against the band above it (design step 215 MHz at 3.1 GHz)
 BAND0_RATIO = 1.3       # estimate of band 0 against band 4
 
-# PUMP CHARGE PER CYCLE
+# PUMP CHARGE PER CYCLE: the settled sweep of the cp_pulse bench at N = 16's code and lock voltage, nominal; the
+# seeds are read near zero only, for their slope at their own offset (offsets 2-9 ps in cp_pulse at every corner)
 PULSE_CODE = 6
-# Zero skew sits between the two that are read: straight from -100 to +100 ps the second cycle still read 12 fC
-# more than after zero skew, from the pump node's swing over the first (tt, design run).
-PULSE_SKEWS_PS = (-100, 0, 100)
-PULSE_HOLD = 2          # cycles a skew is held; the second is read (the first carries the last skew's charge on C2)
+SEEDS = (1, 2, 3, 4)
+SEED_SKEWS_PS = tuple(range(-20, 21, 5))
+# The model's phase step for its -3 dB frequency stays inside the pump's steep region near zero (about +-10 ps),
+# where the loop equations' small-signal gain holds.
+STEP_PS = 2
 
 # COLD START AND RELOCK
 START_PHASES_PS = (0.0, 1000.0, 2000.0, 3000.0)
@@ -94,18 +96,6 @@ def step_error(f_fine, f_coarse, h_fine, h_coarse):
 def at_fine_step(f, h, c, h_fine=ps.TMAX):
     """A frequency run at step h, as the fine step would give it."""
     return f * (1 - c * (f * h_fine) ** 2) / (1 - c * (f * h) ** 2)
-
-
-def pulse_gain(skews, charges):
-    """Mean gain of the pump's two sides (A: charge per second of phase error) from its net charge per reference
-    cycle at skews -x and +x (s, positive when fb is late). The charge at zero skew cancels."""
-    s = [float(x) for x in skews]
-    if len(s) != 2 or len(charges) != 2 or not s[0] < 0 < s[1] or s[0] != -s[1]:
-        raise ValueError(f"the charge per cycle needs skews -x and +x, got {skews}")
-    q_dn, q_up = (float(x) for x in charges)
-    if not (q_up > 0 > q_dn):
-        raise ValueError(f"the charge is {q_dn:.3g} C at -x and {q_up:.3g} C at +x: up and dn swapped?")
-    return (q_up - q_dn) / (2 * s[1])
 
 
 def kick_response(t, p1, t_kick, vdd):
@@ -321,17 +311,19 @@ def measure_pump(d):
     return up, dn
 
 
-def measure_pump_pulse(d, vlock, code):
-    """PFD, pump and bias on transistors into the filter at the lock voltage (the cp_pulse deck): the mean gain
-    from the net charge per reference cycle at skews -100 and +100 ps, and the charges at -100, 0 and +100 ps."""
-    cp_pulse.PUMP, cp_pulse.SKEWS_PS, cp_pulse.SETTLE, cp_pulse.HOLD = code, list(PULSE_SKEWS_PS), 0, PULSE_HOLD
-    (d / "charge.dat").unlink(missing_ok=True)
-    ps.run(cp_pulse.deck(ps.netlist_includes(), ps.header(), vlock, cp_pulse.c1_node()), d, "pump_pulse")
-    data = cp_pulse.load_columns(d / "charge.dat", 2)
-    refs, _ = cp_pulse.edges()
-    read = [refs[k * PULSE_HOLD + PULSE_HOLD - 1] - cp_pulse.WINDOW_LEAD for k in range(len(PULSE_SKEWS_PS))]
-    charges = cp_pulse.cycle_charges(data[:, 0], data[:, 1], read, cp_pulse.TREF)
-    return pulse_gain([PULSE_SKEWS_PS[0] * 1e-12, PULSE_SKEWS_PS[-1] * 1e-12], [charges[0], charges[-1]]), charges
+def measure_pump_sweep(d, vlock, code, seed=0, skews_ps=pc.SKEWS_PS):
+    """PFD, pump and bias on transistors into the filter at vlock (the cp_pulse deck): the settled charge per cycle
+    against skew, as (skews in s, charges in C). An unsettled reading fails."""
+    name = f"pump_sweep_seed{seed}" if seed else "pump_sweep"
+    sweep = pc.run_sweep(d, name, vlock, code, seed, skews_ps)
+    sweep.check_settled()
+    return [x * 1e-12 for x in sweep.skews], [q * 1e-15 for q in sweep.charges]
+
+
+def fit_pump(d, up_dc, dn_dc, vlock, code):
+    """The model's pump (model/fit.py's Pump) from the nominal settled sweep at vlock and code."""
+    skews, charges = measure_pump_sweep(d, vlock, code)
+    return fit.Pump(up_dc, dn_dc, skews, charges, vlock, code, T_RESET), charges
 
 
 def measure_divider_latency(d, n=16):
@@ -435,18 +427,22 @@ def lock_bands(curves, trim, mode):
 # so the sampled loop's closed-loop gain follows G(s) without the exp(-s Tref/2) that the phase margin rows carry as
 # margin: the -3 dB frequency the model's phase step must match is taken without it (synthetic design run, 8 MHz
 # loop: 12.26 MHz in the model, 12.11 MHz without the delay, 13.83 MHz with it).
-def loop_figures(rows, curves, mode, up, dn, cport, corner, latency):
+def loop_figures(rows, curves, mode, pump, cport, corner, latency, gain_scale=1.0):
+    """Loop at every N's lock point: KVCO there, and the pump's small-signal slope at its own offset at the lock
+    voltage and N's code (times gain_scale, a seed's slope against nominal's)."""
     for n, r in rows.items():
         if "error" in r:
             continue
         band, v = r["band"], r["vctrl"]
         kvco = curves[mode][band].slope(v)
-        pump = n - 10
-        icp = (up[pump](v) + dn[pump](v)) / 2
+        code = n - 10
+        offset, gain = pump.lock(code, v)
+        icp = gain * gain_scale
         lp = loop.Loop(icp, kvco, n, loop.Filter.at_corner(corner["rspread"], corner["cspread"],
                                                            cport[mode][band] + corner["cwire"]), latency=latency)
         bw, pm = loop.bandwidth_margin(lp)
-        r.update({"loop": lp, "kvco": kvco, "icp": icp, "mismatch": up[pump](v) / dn[pump](v) - 1,
+        r.update({"loop": lp, "kvco": kvco, "icp": icp, "offset": offset,
+                  "mismatch": pump.i_up[code](v) / pump.i_dn[code](v) - 1,
                   "cport": cport[mode][band], "bw": bw, "pm": pm,
                   "f3db": loop.closed_loop_3db(dataclasses.replace(lp, sampling_delay=False))})
     return rows
@@ -460,19 +456,25 @@ def report(rows, prefix):
         print(f"{prefix}n{n}_band = {r['band']}")
         print(f"{prefix}n{n}_vctrl_v = {r['vctrl']:.4f}")
         print(f"{prefix}n{n}_kvco_ghz_v = {r['kvco'] / 1e9:.3f}")
-        print(f"{prefix}n{n}_icp_ua = {r['icp'] * 1e6:.1f}")
+        print(f"{prefix}n{n}_pump_gain_ua = {r['icp'] * 1e6:.1f}")
+        print(f"{prefix}n{n}_pump_offset_ps = {r['offset'] * 1e12:.2f}")
         print(f"{prefix}n{n}_updown_pct = {100 * r['mismatch']:.2f}")
         print(f"{prefix}n{n}_cport_ff = {r['cport'] * 1e15:.1f}")
         print(f"{prefix}n{n}_bw_mhz = {r['bw'] / 1e6:.3f}")
         print(f"{prefix}n{n}_pm_deg = {r['pm']:.2f}")
-    good = [r for r in rows.values() if "error" not in r]
-    missing = len(rows) - len(good)
-    print(f"{prefix}unlocked_n = {missing}")
-    if good:
-        print(f"{prefix}bw_min_mhz = {min(r['bw'] for r in good) / 1e6:.3f}")
-        print(f"{prefix}bw_max_mhz = {max(r['bw'] for r in good) / 1e6:.3f}")
-        print(f"{prefix}pm_min_deg = {min(r['pm'] for r in good):.2f}")
-    return missing
+    return len(rows) - len([r for r in rows.values() if "error" not in r])
+
+
+def summary(prefix, sets):
+    """Least and greatest bandwidth and least margin over every set of rows {name: rows} (nominal and seeds)."""
+    good = [(name, r) for name, rows in sets.items() for r in rows.values() if "error" not in r]
+    if not good:
+        return
+    for key, pick, unit, scale in (("bw_min_mhz", min, "bw", 1e-6), ("bw_max_mhz", max, "bw", 1e-6),
+                                   ("pm_min_deg", min, "pm", 1.0)):
+        name, r = pick(good, key=lambda x: x[1][unit])
+        print(f"{prefix}{key} = {r[unit] * scale:.3f}")
+        print(f"# {prefix}{key}: {name}, N = {r['loop'].n}")
 
 
 def corner_params(name):
@@ -525,22 +527,40 @@ def main():
     shaped = lock_bands(curves, trim, 1)
     fallback = lock_bands(curves, trim, 0)
 
-    # PUMP: DC shape against vcp, scaled to the mean charge per cycle at N = 16's lock voltage. The two sides'
-    # difference in charge per cycle is the cp_pulse bench's balance row and is left out of the model: with it in,
-    # the model's gain in lock is that of the side its offset puts it on, not the mean the loop equations take.
-    up, dn = measure_pump(d)
-    v_pulse = shaped[16]["vctrl"] if "vctrl" in shaped.get(16, {}) else vco_tune.V_MID
-    gain, charges = measure_pump_pulse(d, v_pulse, PULSE_CODE)
-    k = 2 * gain / (up[PULSE_CODE](v_pulse) + dn[PULSE_CODE](v_pulse))
-    print("# pump charge per cycle at skew -100 / 0 / +100 ps: "
-          + " / ".join(f"{q * 1e15:.2f}" for q in charges) + f" fC, code {PULSE_CODE}, vctrl {v_pulse:.4f} V")
-    print(f"pump_pulse_gain_ua = {gain * 1e6:.1f}")
-    print(f"pump_pulse_to_dc = {k:.4f}")
-    print(f"pump_pulse_zero_skew_fc = {charges[1] * 1e15:.2f}")
+    # PUMP: each side's DC shape against vcp, scaled to its charge per ps beyond 40 ps of skew, and the extra charge
+    # near zero, from the settled sweep at N = 16's lock voltage; the loop's gain is the slope at the lock's offset
+    up_dc, dn_dc = measure_pump(d)
     for c in range(8):
-        print(f"# pump {c}: up {up[c](0.35) * 1e6:.1f} uA, down {dn[c](0.35) * 1e6:.1f} uA DC at 0.35 V")
-    up = {c: up[c].scaled(k) for c in up}
-    dn = {c: dn[c].scaled(k) for c in dn}
+        print(f"# pump {c}: up {up_dc[c](0.35) * 1e6:.1f} uA, down {dn_dc[c](0.35) * 1e6:.1f} uA DC at 0.35 V")
+    v_pulse = shaped[16]["vctrl"] if "vctrl" in shaped.get(16, {}) else vco_tune.V_MID
+    pump, charges = fit_pump(d, up_dc, dn_dc, v_pulse, PULSE_CODE)
+    offset, gain = pump.lock(PULSE_CODE, v_pulse)
+    print(f"# pump sweep, code {PULSE_CODE}, vctrl {v_pulse:.4f} V, charge (fC) at skew (ps): "
+          + ", ".join(f"{s}: {q * 1e15:.2f}" for s, q in zip(pc.SKEWS_PS, charges)))
+    print(f"pump_slope_up_ua = {pump.slope_up * 1e6:.1f}")
+    print(f"pump_slope_dn_ua = {pump.slope_dn * 1e6:.1f}")
+    print(f"pump_up_to_dc = {pump.k_up:.4f}")
+    print(f"pump_dn_to_dc = {pump.k_dn:.4f}")
+    print(f"pump_offset_ps = {offset * 1e12:.2f}")
+    print(f"pump_gain_at_offset_ua = {gain * 1e6:.1f}")
+    print(f"pump_gain_to_slopes = {2 * gain / (pump.slope_up + pump.slope_dn):.3f}")
+    print(f"pump_cpu_min = {cpu_min():.2f}")
+
+    # SEEDS: each seed's slope at its own offset near zero, against nominal's at the same code and voltage
+    seed_scale = {}
+    for seed in SEEDS:
+        try:
+            skews, q = measure_pump_sweep(d, v_pulse, PULSE_CODE, seed, SEED_SKEWS_PS)
+            s_off = pc.zero_skew([x * 1e12 for x in skews], [x * 1e15 for x in q])
+            s_gain = pc.slope_at_zero(skews, q)
+        except (pc.BenchError, ps.SimError) as e:
+            problems.append(f"seed {seed}'s pump sweep: {e}")
+            continue
+        seed_scale[seed] = s_gain / gain
+        print(f"seed{seed}_pump_offset_ps = {s_off:.2f}")
+        print(f"seed{seed}_pump_gain_at_offset_ua = {s_gain * 1e6:.1f}")
+        print(f"seed{seed}_pump_gain_ratio = {seed_scale[seed]:.4f}")
+    print(f"seeds_cpu_min = {cpu_min():.2f}")
 
     # VCO PORT AND DIVIDER
     cport = measure_port(d)
@@ -550,20 +570,31 @@ def main():
     latency = measure_divider_latency(d)
     print(f"divider_latency_ps = {latency * 1e12:.1f}")
 
-    loop_figures(shaped, curves, 1, up, dn, cport, corner, latency)
-    loop_figures(fallback, curves, 0, up, dn, cport, corner, latency)
+    loop_figures(shaped, curves, 1, pump, cport, corner, latency)
+    loop_figures(fallback, curves, 0, pump, cport, corner, latency)
     missing = report(shaped, "")
     report(fallback, "fallback_")
     if missing:
         problems.append(f"{missing} of N = 10 to 16 have no lock point in shaped mode, so no bandwidth or margin "
                         "covers every N")
+    for prefix, mode, rows in (("", 1, shaped), ("fallback_", 0, fallback)):
+        sets = {"nominal": rows}
+        for seed, scale in seed_scale.items():
+            sets[f"seed {seed}"] = loop_figures(lock_bands(curves, trim, mode), curves, mode, pump, cport, corner,
+                                                latency, scale)
+            summary(f"{prefix}seed{seed}_", {f"seed {seed}": sets[f"seed {seed}"]})
+        summary(f"{prefix}nominal_", {"nominal": rows})
+        if len(seed_scale) == len(SEEDS):
+            summary(prefix, sets)
+    if len(seed_scale) != len(SEEDS):
+        problems.append("no bandwidth or margin rows: a seed's pump sweep did not give its slope")
 
     params = {"corner": name, "r1": 830 * corner["rspread"], "c1": 120e-12 * corner["cspread"],
               "c2": 4e-12 * corner["cspread"] + corner["cwire"], "r3": 1.1e3 * corner["rspread"],
               "c3": 0.8e-12 * corner["cspread"] + corner["cwire"], "trim_fit": trim,
               "trim_step": fit.trim_step(trim_runs), "t_reset": T_RESET, "window": WINDOW, "r_preset": R_PRESET,
               "div_latency": latency, "v_mid": vco_tune.V_MID, "v_lo": vco_tune.V_LO, "v_hi": vco_tune.V_HI,
-              "curves": curves, "cport": cport, "i_up": up, "i_dn": dn,
+              "curves": curves, "cport": cport, "i_up": pump.i_up, "i_dn": pump.i_dn, "extra": pump.extra,
               "lock": {n: r for n, r in shaped.items() if "error" not in r}}
     params_file = d / "pleat_model_params.svh"
     params_file.write_text(fit.sv_params(params))
@@ -601,13 +632,14 @@ def main():
     else:
         problems.append("N = 16 has no lock point, so there is no jitter figure")
 
-    # MODEL AGAINST ITS LOOP EQUATIONS: a 20 ps reference step at every N (Verilator)
+    # MODEL AGAINST ITS LOOP EQUATIONS: a small reference step at every N (Verilator)
     f3db_errors = {}
     if params["lock"]:
         try:
             sim.build("verilator", params_file, d / "step")
             for n in sorted(params["lock"]):
-                _, figs, asserts = sim.run("verilator", d / "step", n=n, step_ps=20, step_cycle=150, cycles=500)
+                _, figs, asserts = sim.run("verilator", d / "step", n=n, step_ps=STEP_PS, step_cycle=150,
+                                          cycles=500)
                 for line in asserts:
                     print(f"# step N = {n}: {line}")
                 f3db_errors[n] = f3db_error_pct(figs["step_f3db_mhz"], figs["loop_f3db_mhz"])
@@ -677,7 +709,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ps.SimError, ValueError, cp_pulse.BenchError) as e:
+    except (ps.SimError, ValueError, pc.BenchError) as e:
         print(f"model: FAILED: {e}", file=sys.stderr)
         print(f"cpu_min = {cpu_min():.2f}")
         sys.exit(1)

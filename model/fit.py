@@ -1,4 +1,4 @@
-"""Fits of the block measurements for the loop model: tuning curves, pump current, the parameter file."""
+"""Fits of the block measurements for the loop model: tuning curves, the pump, the parameter file."""
 import math
 
 import numpy as np
@@ -8,6 +8,8 @@ GRID_V0 = 0.10
 GRID_STEP = 0.0125
 GRID_POINTS = 41
 GRID = [GRID_V0 + k * GRID_STEP for k in range(GRID_POINTS)]
+# Largest number of skews in the pump's extra-charge table; pleat_analog_model.sv holds the same number.
+EXTRA_POINTS = 64
 
 
 class Curve:
@@ -81,6 +83,12 @@ def sv_params(p):
         base = code * GRID_POINTS
         out += [f"cp_up[{base + k}] = {p['i_up'][code](v):.6g};" for k, v in enumerate(GRID)]
         out += [f"cp_dn[{base + k}] = {p['i_dn'][code](v):.6g};" for k, v in enumerate(GRID)]
+    extra = p.get("extra", [])
+    if len(extra) > EXTRA_POINTS:
+        raise ValueError(f"{len(extra)} extra-charge points, the model holds {EXTRA_POINTS}")
+    out.append(f"extra_points = {len(extra)};")
+    for k, (skew, t) in enumerate(extra):
+        out.append(f"cp_skew[{k}] = {skew:.6g}; cp_extra[{k}] = {t:.6g};")
     for n, row in sorted(p["lock"].items()):
         out.append(f"lock_band[{n}] = {row['band']}; lock_v[{n}] = {row['vctrl']:.6f}; "
                    f"lock_f3db[{n}] = {row['f3db']:.6g};")
@@ -100,3 +108,61 @@ class Table:
 
     def scaled(self, k):
         return Table(self.v, self.y * k)
+
+
+class Pump:
+    """The pump as the model gives it, fitted per side from a settled charge-per-cycle sweep at one code and
+    vctrl. While a side is on it gives its DC current against vctrl, scaled so that at the fit it equals the side's
+    charge per ps of skew beyond `near`. What the sweep gave on top of that is an extra charge against skew, which
+    the model adds at the end of each PFD reset. It is kept as an equivalent time at the mean of the two sides'
+    currents, so that it follows the pump code and vctrl as the currents do.
+
+    Q(e) = I_up (max(e, 0) + t_reset) - I_dn (max(-e, 0) + t_reset) + x(e) (I_up + I_dn) / 2, e = t_fb - t_ref.
+    """
+
+    def __init__(self, up_dc, dn_dc, skews, charges, v_fit, code_fit, t_reset, near=40e-12):
+        s, q = np.asarray(skews, float), np.asarray(charges, float)
+        if len(s) != len(q) or len(s) < 5 or np.any(np.diff(s) <= 0) or not np.all(np.isfinite(q)):
+            raise ValueError("the pump's sweep needs five or more points in rising skew")
+        if 0.0 not in s:
+            raise ValueError("the pump's sweep has no point at zero skew")
+        slopes = []
+        for side in (s >= near, s <= -near):
+            if np.count_nonzero(side) < 2:
+                raise ValueError(f"fewer than two sweep points beyond +-{near * 1e12:g} ps on one side")
+            slopes.append(float(np.polyfit(s[side], q[side], 1)[0]))
+        if min(slopes) <= 0:
+            raise ValueError(f"a side's charge falls with its skew ({slopes[0]:.3g}, {slopes[1]:.3g} A): "
+                             "up and dn swapped?")
+        self.slope_up, self.slope_dn = slopes
+        self.v_fit, self.code_fit, self.t_reset = v_fit, code_fit, t_reset
+        self.k_up = self.slope_up / up_dc[code_fit](v_fit)
+        self.k_dn = self.slope_dn / dn_dc[code_fit](v_fit)
+        self.i_up = {c: up_dc[c].scaled(self.k_up) for c in up_dc}
+        self.i_dn = {c: dn_dc[c].scaled(self.k_dn) for c in dn_dc}
+        mean = (self.slope_up + self.slope_dn) / 2
+        base = [self._linear(e, self.slope_up, self.slope_dn) for e in s]
+        self.extra = [(float(e), float((y - b) / mean)) for e, y, b in zip(s, q, base)]
+
+    def _linear(self, e, i_up, i_dn):
+        return i_up * (max(e, 0.0) + self.t_reset) - i_dn * (max(-e, 0.0) + self.t_reset)
+
+    def extra_time(self, e):
+        """x(e): straight between the sweep's skews, held beyond its ends."""
+        return float(np.interp(e, [a for a, _ in self.extra], [b for _, b in self.extra]))
+
+    def charge(self, e, code, v):
+        """Net charge (C) of one comparison at skew e (s) with the pump at code and the pump node at v."""
+        i_up, i_dn = self.i_up[code](v), self.i_dn[code](v)
+        return self._linear(e, i_up, i_dn) + self.extra_time(e) * (i_up + i_dn) / 2
+
+    def lock(self, code, v):
+        """(skew at which the charge is zero, slope of the charge there in C/s), both from the sweep's skews: the
+        model's charge is straight between them."""
+        s = [a for a, _ in self.extra]
+        q = [self.charge(e, code, v) for e in s]
+        for k in range(len(s) - 1):
+            if q[k] < 0 <= q[k + 1]:
+                slope = (q[k + 1] - q[k]) / (s[k + 1] - s[k])
+                return s[k] - q[k] / slope, slope
+        raise ValueError(f"the pump's charge at code {code}, {v:.3f} V does not rise through zero over the sweep")

@@ -32,6 +32,7 @@ module pleat_analog_model (
   localparam real   GRID_STEP = 0.0125;
   localparam real   TREF = 4000.0;           // ps
   localparam real   DT = 5.0;                // ps, filter step
+  localparam int    EXTRA_POINTS = 64;       // model/fit.py holds the same
 
   // FITTED PARAMETERS
   int  grid_points;
@@ -43,6 +44,9 @@ module pleat_analog_model (
   real vco_hz [0:16*POINTS-1];               // (mode * 8 + band) * POINTS + k
   real cp_up [0:8*POINTS-1];                 // pump * POINTS + k, A
   real cp_dn [0:8*POINTS-1];
+  int  extra_points = 0;
+  real cp_skew [0:EXTRA_POINTS-1];           // t_fb - t_ref, s, rising
+  real cp_extra [0:EXTRA_POINTS-1];          // extra charge over the mean of the two sides' currents, s
   int  lock_band [10:16];
   real lock_v [10:16];
   real lock_f3db [10:16];
@@ -51,6 +55,8 @@ module pleat_analog_model (
   initial begin
     `include "pleat_model_params.svh"
     if (grid_points != POINTS) $fatal(1, "parameter file: grid of %0d points, the model has %0d", grid_points, POINTS);
+    if (extra_points > EXTRA_POINTS) $fatal(1, "parameter file: %0d extra-charge points, the model holds %0d",
+                                            extra_points, EXTRA_POINTS);
     #1 loaded = 1;
   end
 
@@ -90,7 +96,8 @@ module pleat_analog_model (
     vco_freq = lookup(v, slot * POINTS, 0) * (1.0 + trim_step * ($itor(trim) - trim_fit));
   endfunction
 
-  // PUMP: charge counted between events, Icp times the time each side is on
+  // PUMP: charge counted between events, each side's current times the time it is on, and at the end of each
+  // reset the extra charge that the pump gives at that skew
   task automatic count_pump();
     real dt, i_net;
     dt = $realtime - t_pump;
@@ -100,6 +107,23 @@ module pleat_analog_model (
     q_pump += i_net * dt * 1e-12;
     t_pump = $realtime;
   endtask
+
+  function automatic real extra_charge(input real e);
+    real x, i_mean;
+    int  k;
+    x = 0.0;
+    if (extra_points > 0) begin
+      if (e <= cp_skew[0]) x = cp_extra[0];
+      else if (e >= cp_skew[extra_points - 1]) x = cp_extra[extra_points - 1];
+      else begin
+        k = 0;
+        while (cp_skew[k + 1] < e) k++;
+        x = cp_extra[k] + (cp_extra[k + 1] - cp_extra[k]) * (e - cp_skew[k]) / (cp_skew[k + 1] - cp_skew[k]);
+      end
+    end
+    i_mean = (lookup(vcp, pump * POINTS, 1) + lookup(vcp, pump * POINTS, 2)) / 2.0;
+    extra_charge = x * i_mean;
+  endfunction
 
   // FILTER: R1-C1 and C2 on vcp, R3 on to C3 and the port on vctrl, the preset through its driver
   function automatic real preset_level();
@@ -234,6 +258,7 @@ module pleat_analog_model (
     errors_seen++;
     #(t_reset * 1e12);
     count_pump();
+    if (cp_en) q_pump += extra_charge(error_ps * 1e-12);
     up = 0;
     dn = 0;
     inwin = (error_ps < window * 1e12) && (error_ps > -window * 1e12);

@@ -22,12 +22,13 @@ class Fitted:
     trim: int
     curve: list                 # [(vctrl V, f Hz)] of the band in use, three or more points, rising in vctrl
     cport: float                # VCO tuning port, F
-    i_up: float                 # pump currents at the lock voltage, A
+    i_up: float                 # each side's current while on at the lock voltage, A
     i_dn: float
     t_reset: float              # PFD reset, both pump sides on, s
     div_latency: float          # VCO edge to fb edge, s
     filt: dict                  # lf leaf at the corner: r1, c1, c2, r3, c3 (ohm, F), wiring included
     window: float = 80e-12      # lock window, s
+    extra: tuple = ()           # the pump's extra charge against skew: (s, equivalent time in s), fit.Pump's
 
 
 def params_text(f):
@@ -41,7 +42,7 @@ def params_text(f):
          "div_latency": f.div_latency, "window": f.window, "r_preset": 50.0, "v_mid": 0.35, "v_lo": 0.20, "v_hi": 0.50,
          "curves": {mode: {b: curve for b in range(8)} for mode in (0, 1)},
          "cport": {mode: {b: f.cport for b in range(8)} for mode in (0, 1)},
-         "i_up": {c: up for c in range(8)}, "i_dn": {c: dn for c in range(8)},
+         "i_up": {c: up for c in range(8)}, "i_dn": {c: dn for c in range(8)}, "extra": list(f.extra),
          # lock_f3db is read only by a phase step after lock, which respond() does not make
          "lock": {f.n: {"band": f.band, "vctrl": vlock, "f3db": 0.0}}}
     return fit.sv_params(p)

@@ -8,7 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches/lib"))
-import cp_pulse as cp  # noqa: E402
+import cp_pulse  # noqa: E402
+import pump_charge as cp  # noqa: E402
 
 CASES = ROOT / "tests/cases"
 
@@ -74,9 +75,10 @@ def test_static_offset_of_a_linear_charge(offset):
 
 
 def test_static_offset_is_read_linearly_between_sweep_points():
-    q = pump(cp.SKEWS_PS, up=0.9, down=1.3, offset_ps=4.2)
+    skews = [-150, -100, -10, 10, 100, 150]
+    q = pump(skews, up=0.9, down=1.3, offset_ps=4.2)
     # between -10 ps (-1.3 x 14.2 fC) and +10 ps (0.9 x 5.8 fC)
-    assert cp.zero_skew(cp.SKEWS_PS, q) == pytest.approx(-10 + 20 * 18.46 / (18.46 + 5.22), abs=1e-9)
+    assert cp.zero_skew(skews, q) == pytest.approx(-10 + 20 * 18.46 / (18.46 + 5.22), abs=1e-9)
 
 
 def test_static_offset_is_not_halved_or_doubled():
@@ -93,7 +95,7 @@ def test_a_pump_of_the_wrong_sign_fails():
 def test_a_charge_that_changes_sign_twice_fails():
     q = [-5, 1, -1, 2, 4, 6]
     with pytest.raises(cp.BenchError):
-        cp.zero_skew(cp.SKEWS_PS, q)
+        cp.zero_skew([-150, -100, -10, 10, 100, 150], q)
 
 
 def test_skews_out_of_order_fail():
@@ -103,24 +105,24 @@ def test_skews_out_of_order_fail():
 
 # SLOPES
 def test_slopes_of_each_side():
-    up, down = cp.slopes(cp.SKEWS_PS, pump(cp.SKEWS_PS, up=0.9, down=1.3))
+    up, down = cp.far_slopes(cp.SKEWS_PS, pump(cp.SKEWS_PS, up=0.9, down=1.3))
     assert up == pytest.approx(0.9, abs=1e-9)
     assert down == pytest.approx(1.3, abs=1e-9)
 
 
 def test_slopes_are_not_swapped():
-    up, down = cp.slopes(cp.SKEWS_PS, pump(cp.SKEWS_PS, up=1.3, down=0.9))
+    up, down = cp.far_slopes(cp.SKEWS_PS, pump(cp.SKEWS_PS, up=1.3, down=0.9))
     assert (round(up, 6), round(down, 6)) == (1.3, 0.9)
 
 
 def test_slopes_double_with_the_charge():
-    up, down = cp.slopes(cp.SKEWS_PS, [2 * x for x in pump(cp.SKEWS_PS, up=0.9, down=1.3)])
+    up, down = cp.far_slopes(cp.SKEWS_PS, [2 * x for x in pump(cp.SKEWS_PS, up=0.9, down=1.3)])
     assert (up, down) == (pytest.approx(1.8, abs=1e-9), pytest.approx(2.6, abs=1e-9))
 
 
 def test_a_falling_slope_fails():
     with pytest.raises(cp.BenchError):
-        cp.slopes(cp.SKEWS_PS, [-x for x in pump(cp.SKEWS_PS)])
+        cp.far_slopes(cp.SKEWS_PS, [-x for x in pump(cp.SKEWS_PS)])
 
 
 # BALANCE
@@ -142,6 +144,14 @@ def test_balance_of_a_matched_pump_is_zero():
 def test_balance_needs_its_points():
     with pytest.raises(cp.BenchError):
         cp.balance_pct([-150, 0, 150], [-1, 0, 1])
+
+
+def test_balance_mixes_slopes_and_offset():
+    # unequal slopes that an offset hides: the balance reads near zero while the slopes differ by 10 %
+    q = pump(cp.SKEWS_PS, up=1.0, down=1.1, offset_ps=-4.76)
+    assert abs(cp.balance_pct(cp.SKEWS_PS, q)) < 0.1
+    up, down = cp.far_slopes(cp.SKEWS_PS, q)
+    assert up / down == pytest.approx(1 / 1.1, rel=1e-9)
 
 
 def test_balance_of_an_up_side_twice_the_down_side():
@@ -193,28 +203,174 @@ def test_a_missing_file_fails():
         cp.load_columns(CASES / "cp_no_such_file.dat", 2)
 
 
-# LOCK VOLTAGE
-def test_every_corner_has_its_own_lock_voltage(monkeypatch):
-    monkeypatch.delenv("CP_VCTRL", raising=False)
-    assert cp.vctrl_for("tt")[0] == 0.4425 and cp.vctrl_for("ss")[0] == 0.4965
-    assert len(set(cp.VCTRL_LOCK.values())) == len(cp.VCTRL_LOCK) == 5
+# SMALL-SIGNAL SLOPE AT THE OFFSET
+def steep(skews_ps, near=2.0, far=1.0, width=10.0, offset_ps=0.0):
+    """Charge (fC) of a pump whose slope is `near` fC/ps within +-width ps of offset_ps and `far` beyond, so an
+    extra (near - far) width fC builds up near zero on each side."""
+    out = []
+    for s in np.asarray(skews_ps, float) - offset_ps:
+        inner = max(-width, min(width, s))
+        out.append(near * inner + far * (s - inner))
+    return out
 
 
-def test_a_corner_without_a_lock_voltage_fails(monkeypatch):
-    monkeypatch.delenv("CP_VCTRL", raising=False)
+@pytest.mark.parametrize("offset", [-3.0, 0.0, 2.5])
+def test_slope_at_the_offset_is_the_steep_one(offset):
+    q = steep(cp.SKEWS_PS, near=2.1, far=1.0, offset_ps=offset)
+    assert cp.slope_at_zero(cp.SKEWS_PS, q) == pytest.approx(2.1, rel=1e-9)
+
+
+def test_slope_at_the_offset_of_a_linear_pump_is_its_slope():
+    q = pump(cp.SKEWS_PS, up=0.96, down=0.96, offset_ps=7.0)
+    assert cp.slope_at_zero(cp.SKEWS_PS, q) == pytest.approx(0.96, rel=1e-9)
+
+
+def test_slope_at_the_offset_takes_the_side_it_lies_on():
+    # the sides meet at zero skew; a constant charge moves the zero to +2.5 ps (up side) or -2.5 ps (down side)
+    q = pump(cp.SKEWS_PS, up=0.9, down=1.3)
+    assert cp.slope_at_zero(cp.SKEWS_PS, [x - 2.25 for x in q]) == pytest.approx(0.9)
+    assert cp.slope_at_zero(cp.SKEWS_PS, [x + 3.25 for x in q]) == pytest.approx(1.3)
+
+
+# EXTRA CHARGE NEAR ZERO
+def test_a_linear_pump_has_no_extra_charge():
+    pct, _, fc = cp.extra_charge(cp.SKEWS_PS, pump(cp.SKEWS_PS, up=0.9, down=1.3))
+    assert pct == pytest.approx(0.0, abs=1e-9) and fc == pytest.approx(0.0, abs=1e-9)
+
+
+def test_an_offset_alone_is_not_extra_charge():
+    pct, _, _ = cp.extra_charge(cp.SKEWS_PS, [x + 3.0 for x in pump(cp.SKEWS_PS, up=1.0, down=1.0)])
+    assert pct == pytest.approx(0.0, abs=1e-9)
+
+
+def test_extra_charge_of_a_doubled_slope_near_zero():
+    # slope 2 within +-10 ps, 1 beyond: at 5 ps the charge is 10 fC against 5, 100 % extra; at 20 ps 20 + 10 - 20
+    pct, at, fc = cp.extra_charge(cp.SKEWS_PS, steep(cp.SKEWS_PS, near=2.0, far=1.0))
+    assert pct == pytest.approx(100.0, rel=1e-9) and abs(at) == 5 and fc == pytest.approx(10.0, rel=1e-9)
+
+
+def test_extra_charge_scales_with_the_slope_not_the_current():
+    a = cp.extra_charge(cp.SKEWS_PS, steep(cp.SKEWS_PS, near=1.1, far=1.0))[0]
+    b = cp.extra_charge(cp.SKEWS_PS, [3 * x for x in steep(cp.SKEWS_PS, near=1.1, far=1.0)])[0]
+    assert a == pytest.approx(10.0, rel=1e-9) and b == pytest.approx(a, rel=1e-9)
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_extra_charge_finds_the_worse_side_in_either_order(mirror):
+    # extra on one side only: 4 fC at 5 ps on that side (80 % of 5 fC)
+    q = [1.0 * s + (4.0 if 0 < s <= 20 else 0.0) for s in cp.SKEWS_PS]
+    if mirror:
+        q = [-x for x in reversed(q)]
+    pct, at, fc = cp.extra_charge(cp.SKEWS_PS, q)
+    assert pct == pytest.approx(80.0, rel=1e-9) and at == (-5 if mirror else 5) and fc == pytest.approx(4.0)
+
+
+def test_extra_charge_needs_zero_skew():
+    skews = [x for x in cp.SKEWS_PS if x != 0]
     with pytest.raises(cp.BenchError):
-        cp.vctrl_for("tt_hot")
+        cp.extra_charge(skews, pump(skews))
 
 
-def test_the_lock_voltage_can_be_set(monkeypatch):
-    monkeypatch.setenv("CP_VCTRL", "0.2")
-    assert cp.vctrl_for("tt") == (0.2, "CP_VCTRL")
+def test_extra_charge_needs_points_near_zero():
+    skews = [-150, -100, -40, 0, 40, 100, 150]
+    with pytest.raises(cp.BenchError):
+        cp.extra_charge(skews, pump(skews))
+
+
+# SETTLING
+def test_a_reading_that_moved_more_than_the_limit_is_unsettled():
+    assert cp.unsettled([10.0, 20.0, 30.0], [9.0, 22.5, 28.1]) == [1]
+    assert cp.unsettled([10.0, 20.0], [12.0, 18.0]) == []
+
+
+def test_an_unsettled_sweep_fails():
+    s = cp.Sweep([-100, 0, 100], [-100.0, 0.0, 100.0], [-100.5, 0.0, 97.4], [0.0, 0.0, 0.0])
+    with pytest.raises(cp.BenchError, match="100 ps"):
+        s.check_settled()
+
+
+def test_a_missing_cycle_before_fails():
+    with pytest.raises(cp.BenchError):
+        cp.unsettled([1.0, 2.0], [1.0])
 
 
 # SCHEDULE
+def test_each_side_runs_outwards_from_zero():
+    down, up = cp.sides(cp.SKEWS_PS)
+    assert down[0] == 0 and down[-1] == -150 and up[0] == 5 and up[-1] == 150
+    assert sorted(down + up) == sorted(cp.SKEWS_PS)
+
+
+def test_sweep_has_five_ps_steps_within_forty():
+    near = [s for s in cp.SKEWS_PS if abs(s) <= 40]
+    assert near == list(range(-40, 41, 5)) and min(cp.SKEWS_PS) == -150 and max(cp.SKEWS_PS) == 150
+
+
 def test_every_skew_is_held_and_read_on_its_last_cycle():
-    refs, skews = cp.edges()
-    assert len(refs) == cp.SETTLE + cp.HOLD * len(cp.SKEWS_PS)
-    read = [cp.SETTLE + k * cp.HOLD + cp.HOLD - 1 for k in range(len(cp.SKEWS_PS))]
-    assert [round(skews[i] * 1e12) for i in read] == cp.SKEWS_PS
-    assert np.allclose(np.diff(refs), cp.TREF)
+    run = [0, -5, -10, -100, -150]
+    cycles, read = cp.schedule(run)
+    assert cycles == [0, 0, 0, -5, -5, -10, -10, -100, -100, -100, -150, -150, -150]
+    assert read == [2, 4, 6, 9, 12]
+    assert all(cycles[k] == cycles[k - 1] for k in read)
+
+
+def test_a_skew_twice_fails():
+    with pytest.raises(cp.BenchError):
+        cp.sides([0, 5, 5])
+
+
+def test_both_inputs_clear_the_detector_before_the_first_cycle():
+    for line in cp.deck("", "", 0.35, "nz", 6, [5, 5]).splitlines():
+        if line.startswith(("Vref", "Vfb")):
+            pts = line.split("(")[1].rstrip(")").split()
+            times = [float(t) for t in pts[0::2]]
+            assert times[1] < cp.T_CLEAR < times[2] < times[4] < cp.T0 - cp.EDGE / 2 <= times[5] + 1e-18
+            assert sorted(times) == times
+
+
+def test_the_deck_reads_the_dump_inside_the_pump():
+    text = cp.deck("", "", 0.35, "nz", 6, [0, 0, 5, 5])
+    assert "v(xcp.dump)" in text and ".ic v(vcp)=0.35" in text
+    assert "xcp up upb dn dnb vdd vdd 0 vdd iref cpo vdd 0 cp" in text
+
+
+# FIGURES OF ONE SWEEP
+def test_figures_of_a_known_pump():
+    q = [x - 1.0 for x in steep(cp.SKEWS_PS, near=2.0, far=1.0, offset_ps=0.5)]
+    s = cp.Sweep(cp.SKEWS_PS, q, q, [3.0 if x == 100 else -1.0 for x in cp.SKEWS_PS])
+    f = cp_pulse.figures(s)
+    assert f["slope_ratio"] == pytest.approx(1.0) and f["ratio_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert f["offset_ps"] == pytest.approx(0.5 + 1.0 / 2.0)
+    assert f["slope_at_offset"] == pytest.approx(2.0)
+    assert f["dump_mv"] == 3.0 and f["settle_fc"] == 0.0
+
+
+# WORST VOLTAGE
+LIMITS = {"cp_balance_pct": 3, "static_offset_ps": 20, "slope_ratio_error_pct": 3, "extra_charge_pct": 10,
+          "dump_mv": 5}
+
+
+def row(balance=0.0, offset=0.0, ratio=0.0, extra=0.0, dump=0.0):
+    return {"balance_pct": balance, "offset_ps": offset, "ratio_error_pct": ratio, "extra_pct": extra,
+            "dump_mv": dump}
+
+
+@pytest.mark.parametrize("order", [(0.20, 0.35, 0.50), (0.50, 0.35, 0.20)])
+def test_worst_voltage_in_either_order(order):
+    rows = {0.20: row(balance=2.0, extra=50.0), 0.35: row(dump=-40.0), 0.50: row(balance=-5.0)}
+    v, name, share = cp_pulse.worst_voltage({k: rows[k] for k in order}, LIMITS)
+    assert (v, name) == (0.35, "dump_mv") and share == pytest.approx(8.0)
+
+
+def test_worst_voltage_of_nothing_fails():
+    with pytest.raises(cp.BenchError):
+        cp_pulse.worst_voltage({}, LIMITS)
+
+
+def test_limits_come_from_the_rows():
+    assert cp_pulse.limits() == {**LIMITS}
+
+
+def test_a_missing_row_fails():
+    with pytest.raises(cp.BenchError):
+        cp_pulse.limits(CASES / "cp_rows_missing.toml")

@@ -63,24 +63,29 @@ def test_garbled_step_error_fails(fine, coarse, h_fine, h_coarse):
         bench.step_error(fine, coarse, h_fine, h_coarse)
 
 
-# PUMP GAIN FROM CHARGE PER CYCLE
-def test_pulse_gain_of_an_unequal_pump():
-    # up 0.9 mA, down 1.3 mA, 5 fC net at zero skew: the mean, 1.1 mA
-    q0 = 5e-15
-    charges = [q0 - 1.3e-3 * 100e-12, q0 + 0.9e-3 * 100e-12]
-    assert bench.pulse_gain([-100e-12, 100e-12], charges) == pytest.approx(1.1e-3, rel=1e-9)
-    assert bench.pulse_gain([-50e-12, 50e-12], [-60e-15, 40e-15]) == pytest.approx(1.0e-3, rel=1e-9)
+# ROWS OVER NOMINAL AND SEEDS
+class _Loop:
+    def __init__(self, n):
+        self.n = n
 
 
-def test_swapped_pump_fails():
-    with pytest.raises(ValueError):
-        bench.pulse_gain([-100e-12, 100e-12], [0.9e-3 * 100e-12, -1.3e-3 * 100e-12])
+def rows(bws, pms):
+    return {10 + k: {"bw": bw, "pm": pm, "loop": _Loop(10 + k)} for k, (bw, pm) in enumerate(zip(bws, pms))}
 
 
-@pytest.mark.parametrize("skews", [[-100e-12], [-100e-12, 0.0, 100e-12], [-50e-12, 100e-12], [100e-12, -100e-12]])
-def test_pulse_gain_needs_minus_and_plus(skews):
-    with pytest.raises(ValueError):
-        bench.pulse_gain(skews, [-1e-13, 1e-13, 2e-13][:len(skews)])
+@pytest.mark.parametrize("order", [("nominal", "seed 1"), ("seed 1", "nominal")])
+def test_rows_take_the_worst_of_nominal_and_seeds(order, capsys):
+    sets = {"nominal": rows([8e6, 9e6], [58.0, 55.0]), "seed 1": rows([7e6, 12e6], [60.0, 49.0])}
+    bench.summary("", {k: sets[k] for k in order})
+    out = capsys.readouterr().out
+    assert "bw_min_mhz = 7.000" in out and "bw_max_mhz = 12.000" in out and "pm_min_deg = 49.000" in out
+    assert "# pm_min_deg: seed 1, N = 11" in out
+
+
+def test_rows_skip_a_lock_point_that_is_missing(capsys):
+    sets = {"nominal": {**rows([8e6], [58.0]), 16: {"error": "no band"}}}
+    bench.summary("x_", sets)
+    assert "x_bw_min_mhz = 8.000" in capsys.readouterr().out
 
 
 # RING KICKS

@@ -1,4 +1,4 @@
-"""Fits of model/fit.py: tuning curves, lock voltage, trim step and the parameter file."""
+"""Fits of model/fit.py: tuning curves, lock voltage, trim step, the pump and the parameter file."""
 import math
 import sys
 from pathlib import Path
@@ -100,3 +100,88 @@ def test_table_scaled_to_the_pulse_charge():
     assert pulse(0.35) == pytest.approx(0.87e-3, rel=1e-12)
     assert pulse(0.45) == pytest.approx(0.87 * 0.95e-3, rel=1e-12)
     assert dc(0.35) == pytest.approx(1.0e-3)
+
+
+# PUMP, FITTED PER SIDE FROM A CHARGE SWEEP
+SKEWS = [x * 1e-12 for x in [-150, -100] + list(range(-40, 41, 5)) + [100, 150]]
+T_RESET = 60e-12
+
+
+def dc(up, dn):
+    """DC tables of every code: `up` and `dn` (A) at code 6, in proportion to 10 + code, falling 10 % a volt."""
+    shape = lambda i, c: fit.Table([0.1, 0.6], [i * (10 + c) / 16 * (1 - 0.1 * v) for v in (0.1, 0.6)])
+    return {c: shape(up, c) for c in range(8)}, {c: shape(dn, c) for c in range(8)}
+
+
+def swept(i_up, i_dn, extra=0.0, width=10e-12, offset=0.0):
+    """Charge (C) of a pump with side currents i_up, i_dn (A), the reset's overlap, and `extra` coulombs that
+    build up over the first `width` of skew on each side."""
+    out = []
+    for e in SKEWS:
+        q = i_up * (max(e, 0) + T_RESET) - i_dn * (max(-e, 0) + T_RESET) + offset
+        out.append(q + extra * max(-1.0, min(1.0, e / width)))
+    return out
+
+
+def test_pump_sides_take_their_own_slopes():
+    up, dn = dc(1.0e-3, 1.0e-3)
+    p = fit.Pump(up, dn, SKEWS, swept(0.9e-3, 1.3e-3), 0.35, 6, T_RESET)
+    assert (p.slope_up, p.slope_dn) == (pytest.approx(0.9e-3), pytest.approx(1.3e-3))
+    assert p.i_up[6](0.35) == pytest.approx(0.9e-3) and p.i_dn[6](0.35) == pytest.approx(1.3e-3)
+    assert p.i_up[0](0.35) == pytest.approx(0.9e-3 * 10 / 16)
+
+
+def test_a_linear_pump_has_no_extra_charge_and_its_side_slope_in_lock():
+    up, dn = dc(1.0e-3, 1.0e-3)
+    p = fit.Pump(up, dn, SKEWS, swept(1.0e-3, 1.1e-3), 0.35, 6, T_RESET)
+    assert max(abs(x) for _, x in p.extra) < 1e-18
+    offset, gain = p.lock(6, 0.35)
+    # the down side's 0.1 mA more over the 60 ps reset: zero at +6 ps, on the up side
+    assert offset == pytest.approx(6e-12, rel=1e-6) and gain == pytest.approx(1.0e-3, rel=1e-6)
+
+
+def test_the_extra_charge_sets_the_gain_in_lock():
+    up, dn = dc(1.0e-3, 1.0e-3)
+    p = fit.Pump(up, dn, SKEWS, swept(1.0e-3, 1.0e-3, extra=10e-15), 0.35, 6, T_RESET)
+    offset, gain = p.lock(6, 0.35)
+    assert offset == pytest.approx(0.0, abs=1e-15) and gain == pytest.approx(2.0e-3, rel=1e-6)
+    for e, q in zip(SKEWS, swept(1.0e-3, 1.0e-3, extra=10e-15)):
+        assert p.charge(e, 6, 0.35) == pytest.approx(q, abs=1e-20)
+
+
+def test_the_pump_follows_the_code_and_the_voltage():
+    up, dn = dc(1.0e-3, 1.0e-3)
+    p = fit.Pump(up, dn, SKEWS, swept(1.0e-3, 1.0e-3, extra=10e-15), 0.35, 6, T_RESET)
+    ratio = up[0](0.5) / up[6](0.35)
+    assert p.lock(0, 0.5)[1] == pytest.approx(2.0e-3 * ratio, rel=1e-6)
+    assert p.charge(100e-12, 0, 0.5) == pytest.approx(ratio * swept(1e-3, 1e-3, extra=10e-15)[-2], rel=1e-9)
+
+
+def test_a_swapped_pump_fails():
+    up, dn = dc(1.0e-3, 1.0e-3)
+    with pytest.raises(ValueError):
+        fit.Pump(up, dn, SKEWS, [-q for q in swept(1.0e-3, 1.0e-3)], 0.35, 6, T_RESET)
+
+
+def test_a_sweep_without_zero_or_out_of_order_fails():
+    up, dn = dc(1.0e-3, 1.0e-3)
+    skews = [s for s in SKEWS if s != 0]
+    with pytest.raises(ValueError):
+        fit.Pump(up, dn, skews, swept(1e-3, 1e-3)[:len(skews)], 0.35, 6, T_RESET)
+    with pytest.raises(ValueError):
+        fit.Pump(up, dn, list(reversed(SKEWS)), swept(1e-3, 1e-3), 0.35, 6, T_RESET)
+
+
+def test_parameter_file_carries_the_extra_charge():
+    up, dn = dc(1.0e-3, 1.0e-3)
+    p = fit.Pump(up, dn, SKEWS, swept(1.0e-3, 1.0e-3, extra=10e-15), 0.35, 6, T_RESET)
+    curves = {m: {b: fit.Curve(VOLTS, [parabola(v) for v in VOLTS]) for b in range(8)} for m in (0, 1)}
+    params = {"corner": "tt", "r1": 830, "c1": 120e-12, "c2": 4e-12, "r3": 1100, "c3": 0.8e-12, "trim_fit": 4,
+              "trim_step": 0.036, "t_reset": T_RESET, "window": 80e-12, "r_preset": 50, "div_latency": 95e-12,
+              "v_mid": 0.35, "v_lo": 0.2, "v_hi": 0.5, "curves": curves,
+              "cport": {m: {b: 5e-14 for b in range(8)} for m in (0, 1)}, "i_up": p.i_up, "i_dn": p.i_dn,
+              "extra": p.extra, "lock": {}}
+    text = fit.sv_params(params)
+    assert f"extra_points = {len(SKEWS)};" in text
+    # 10 fC over the 1 mA mean at +40 ps: 10 ps
+    assert "cp_skew[18] = 4e-11; cp_extra[18] = 1e-11;" in text
