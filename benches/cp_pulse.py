@@ -18,7 +18,7 @@ VOLTAGES = (0.20, 0.35, 0.50)
 SEEDS = (1, 2, 3, 4)
 BenchError = pc.BenchError
 
-# Row figures: (name printed, key of a sweep's figures, whether its magnitude is judged)
+# Row figures: (name printed, key of a sweep's figures); each row judges the largest magnitude
 ROWS = (("cp_balance_pct", "balance_pct"), ("static_offset_ps", "offset_ps"),
         ("slope_ratio_error_pct", "ratio_error_pct"), ("extra_charge_pct", "extra_pct"), ("dump_mv", "dump_mv"))
 
@@ -55,7 +55,6 @@ def worst_voltage(by_voltage, maxima):
 
 
 def report(tag, f):
-    print(f"# {tag}: charge (fC) at skew (ps) " + ", ".join(f"{s}: {q:.2f}" for s, q in zip(f["skews"], f["charges"])))
     print(f"{tag}_slope_up_fc_per_ps = {f['slope_up']:.4f}")
     print(f"{tag}_slope_dn_fc_per_ps = {f['slope_dn']:.4f}")
     print(f"{tag}_slope_ratio = {f['slope_ratio']:.4f}")
@@ -63,6 +62,7 @@ def report(tag, f):
     print(f"{tag}_slope_at_offset_fc_per_ps = {f['slope_at_offset']:.4f}")
     print(f"{tag}_extra_charge_pct = {f['extra_pct']:.1f}")
     print(f"{tag}_extra_charge_fc = {f['extra_fc']:.2f}")
+    print(f"{tag}_extra_charge_at_ps = {f['extra_at_ps']:.0f}")
     print(f"{tag}_dump_mv = {f['dump_mv']:.1f}")
     print(f"{tag}_balance_pct = {f['balance_pct']:.2f}")
     print(f"{tag}_settle_fc = {f['settle_fc']:.3f}")
@@ -74,16 +74,18 @@ def cpu_min():
 
 
 def measure(tag, vctrl, seed, problems):
-    """One sweep's figures, or None with the reason in problems when a reading did not settle."""
+    """One sweep's figures, or None with the reason in problems when a reading did not settle or a figure could
+    not be read."""
     s = pc.run_sweep(ps.workdir("cp_pulse"), tag, vctrl, PUMP, seed)
+    print(f"# {tag}: charge (fC) at skew (ps), and on the cycle before: "
+          + ", ".join(f"{x}: {q:.2f} / {b:.2f}" for x, q, b in zip(s.skews, s.charges, s.before)))
     try:
         s.check_settled()
+        f = figures(s)
     except BenchError as e:
         problems.append(f"{tag}: {e}")
         print(f"# {tag}: {e}")
         return None
-    f = figures(s)
-    f.update(skews=s.skews, charges=s.charges)
     report(tag, f)
     print(f"# {tag}: cpu {cpu_min():.2f} min", flush=True)
     return f
@@ -105,11 +107,10 @@ def main():
         f = measure(tag, v, 0, problems)
         if f:
             nominal[v] = swept[tag] = f
-    if len(nominal) != len(VOLTAGES):
-        raise BenchError("; ".join(problems))
     v_worst, row, share = worst_voltage(nominal, maxima)
     print(f"seed_vctrl_v = {v_worst:.2f}")
-    print(f"# seeds at {v_worst:.2f} V, where nominal's {row} is {100 * share:.0f} % of its limit")
+    print(f"# seeds at {v_worst:.2f} V, where nominal's {row} is {100 * share:.0f} % of its limit"
+          + ("" if len(nominal) == len(VOLTAGES) else " (of the settled nominal sweeps)"))
     for seed in seeds:
         f = measure(f"seed{seed}", v_worst, seed, problems)
         if f:

@@ -47,11 +47,12 @@ SLOW_MARGIN = 0.88      # levels are held for their cycles at 0.88 of the estima
 BAND_RATIO = 0.93       # estimate of a band's frequency against the band above it (design step 215 MHz at 3.1 GHz)
 BAND0_RATIO = 1.3       # estimate of band 0 against band 4
 
-# PUMP CHARGE PER CYCLE: the settled sweep of the cp_pulse bench at N = 16's code and lock voltage, nominal; the
-# seeds are read near zero only, for their slope at their own offset (offsets 2-9 ps in cp_pulse at every corner)
+# PUMP CHARGE PER CYCLE: the settled sweep of the cp_pulse bench at N = 16's code and lock voltage, nominal. The
+# seeds are read within +-15 ps only, for their slope at their own offset; a seed whose offset lies beyond that
+# leaves the bandwidth and margin rows without a figure.
 PULSE_CODE = 6
 SEEDS = (1, 2, 3, 4)
-SEED_SKEWS_PS = tuple(range(-20, 21, 5))
+SEED_SKEWS_PS = tuple(range(-15, 16, 5))
 # The model's phase step for its -3 dB frequency stays inside the pump's steep region near zero (about +-10 ps),
 # where the loop equations' small-signal gain holds.
 STEP_PS = 2

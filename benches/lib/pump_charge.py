@@ -16,12 +16,14 @@ T_CLEAR = 0.1e-9
 T_CLEAR_HIGH = 0.4e-9
 WINDOW_LEAD = 1e-9               # a cycle's window starts this long before its reference edge
 I_U = 60e-6
-# Largest step 3 ps, against the project's 2 ps, to save a third of the CPU time. Trap lost its step ('trouble with
-# node ref', 40 to 120 ps after a reference edge) at 6 ps and above at tt, also with 1 or 10 fF on ref and under gear,
-# and at 4 ps at ff.
-TSTEP = 3e-12
+# Time step: trtol 1 with a 10 ps limit, against the default trtol 7 with a 3 ps limit. Trap lost its step at 6 ps
+# and above under trtol 7 ('trouble with node ref', 40 to 120 ps after a reference edge, tt), and at 4 ps at ff.
+# With trtol 1 the error control keeps the steps short around the edges and long between them, so a cycle takes half
+# the timepoints. Against a 1.5 ps limit, twelve cycles read within 1.0 fC at tt and 0.6 fC at ss (the 3 ps limit:
+# within 1.4 fC at tt); ff ran at 8 ps.
+TSTEP, TMAX = 3e-12, 10e-12
 # KLU: the same charges within 0.1 fC as the default solver in a third less CPU time (tt, twelve cycles).
-SOLVER = ".option klu"
+SOLVER = ".option klu trtol=1"
 # The lock window's input load on up and on dn, as charge per volt of a full swing at tt (0.26 fF at ss, 0.35 at ff).
 # The leaf itself would add 106 transistors, a third of the deck's CPU time.
 LOCKWIN_LOAD = 0.3e-15
@@ -250,7 +252,7 @@ def deck(includes, header, vctrl, c1, code, cycles_ps):
         f".save {vecs}",
         ".control",
         "set wr_singlescale",
-        f"tran {TSTEP:.3g} {t_stop:.6e} 0 {TSTEP:.3g}",
+        f"tran {TSTEP:.3g} {t_stop:.6e} 0 {TMAX:.3g}",
         f"wrdata charge.dat {vecs}",
         ".endc", ".end"]) + "\n"
 
@@ -283,12 +285,14 @@ class Sweep:
 
 
 def run_sweep(d, name, vctrl, code, seed=0, skews_ps=SKEWS_PS, header=None):
-    """Both sides' transients in folder d/name: nominal devices, or every transistor offset by the seed's draw."""
+    """The sweep's transients in folder d/name: nominal devices, or every transistor offset by the seed's draw. A
+    sweep that stays within +-NEAR_PS is one rising run, since its steps are all small."""
     d = Path(d) / name
     d.mkdir(parents=True, exist_ok=True)
     inc = ps.mismatched_includes(d, seed) if seed else ps.netlist_includes()
     rows = []
-    for side, run_ps in zip(("down", "up"), sides(skews_ps)):
+    runs = sides(skews_ps) if max(abs(x) for x in skews_ps) > NEAR_PS else ([], sorted(skews_ps))
+    for side, run_ps in zip(("down", "up"), runs):
         if not run_ps:
             continue
         (d / "charge.dat").unlink(missing_ok=True)
