@@ -37,6 +37,7 @@ def limits(path=ROOT / "signoff/pleat.toml"):
 def figures(sweep):
     f = sweep.figures()
     f["ratio_error_pct"] = 100 * (f["slope_ratio"] - 1)
+    f["reruns"] = sweep.reruns
     return f
 
 
@@ -66,6 +67,7 @@ def report(tag, f):
     print(f"{tag}_dump_mv = {f['dump_mv']:.1f}")
     print(f"{tag}_balance_pct = {f['balance_pct']:.2f}")
     print(f"{tag}_settle_fc = {f['settle_fc']:.3f}")
+    print(f"{tag}_reruns = {f['reruns']}")
 
 
 def cpu_min():

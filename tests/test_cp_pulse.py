@@ -374,3 +374,33 @@ def test_limits_come_from_the_rows():
 def test_a_missing_row_fails():
     with pytest.raises(cp.BenchError):
         cp_pulse.limits(CASES / "cp_rows_missing.toml")
+
+
+def test_a_skew_held_longer_gets_its_extra_cycles():
+    cycles, read = cp.schedule([0, -5, -10], {-5: 2})
+    assert cycles == [0, 0, 0, -5, -5, -5, -5, -10, -10] and read == [2, 6, 8]
+
+
+def test_an_unsettled_run_is_run_again_with_that_skew_held_longer(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(d, side, inc, header, vctrl, code, run_ps, longer):
+        calls.append(dict(longer))
+        # -100 ps moves 3 fC until it is held a cycle longer
+        return [(s, float(s), float(s) + (3.0 if s == -100 and not longer else 0.0), 0.0) for s in run_ps]
+
+    monkeypatch.setattr(cp, "_run", fake)
+    monkeypatch.setattr(cp.ps, "netlist_includes", lambda: "")
+    sweep = cp.run_sweep(tmp_path, "x", 0.35, 6)
+    assert calls == [{}, {-100: 1}, {}] and sweep.reruns == 1
+    sweep.check_settled()
+
+
+def test_a_reading_that_never_settles_still_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(cp, "_run", lambda d, side, inc, h, v, c, run_ps, longer:
+                        [(s, float(s), float(s) + (3.0 if s == 150 else 0.0), 0.0) for s in run_ps])
+    monkeypatch.setattr(cp.ps, "netlist_includes", lambda: "")
+    sweep = cp.run_sweep(tmp_path, "x", 0.35, 6)
+    assert sweep.reruns == cp.RERUNS
+    with pytest.raises(cp.BenchError, match="150 ps"):
+        sweep.check_settled()

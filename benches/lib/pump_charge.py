@@ -16,12 +16,12 @@ T_CLEAR = 0.1e-9
 T_CLEAR_HIGH = 0.4e-9
 WINDOW_LEAD = 1e-9               # a cycle's window starts this long before its reference edge
 I_U = 60e-6
-# Time step: trtol 1 with a 10 ps limit, against the default trtol 7 with a 3 ps limit. Trap lost its step at 6 ps
+# Time step: trtol 1 with a 15 ps limit, against the default trtol 7 with a 3 ps limit. Trap lost its step at 6 ps
 # and above under trtol 7 ('trouble with node ref', 40 to 120 ps after a reference edge, tt), and at 4 ps at ff.
-# With trtol 1 the error control keeps the steps short around the edges and long between them, so a cycle takes half
-# the timepoints. Against a 1.5 ps limit, twelve cycles read within 1.0 fC at tt and 0.6 fC at ss (the 3 ps limit:
-# within 1.4 fC at tt); ff ran at 8 ps.
-TSTEP, TMAX = 3e-12, 10e-12
+# With trtol 1 the error control keeps the steps short around the edges and long between them, so a cycle takes
+# under half the timepoints. Against a 1.5 ps limit, twelve cycles read within 0.8 fC at tt and 0.35 fC at ff once
+# settled (the 3 ps limit: within 1.4 fC at tt); ss ran at 10 ps, within 0.6 fC.
+TSTEP, TMAX = 3e-12, 15e-12
 # KLU: the same charges within 0.1 fC as the default solver in a third less CPU time (tt, twelve cycles).
 SOLVER = ".option klu trtol=1"
 # The lock window's input load on up and on dn, as charge per volt of a full swing at tt (0.26 fF at ss, 0.35 at ff).
@@ -43,6 +43,10 @@ FAR_PS = (100, 150)
 SKEWS_PS = ([-x for x in reversed(FAR_PS)] + list(range(-NEAR_PS, NEAR_PS + 1, NEAR_STEP_PS)) + list(FAR_PS))
 BIG_STEP_PS = 50
 HOLD, HOLD_LONG = 2, 3
+# A run whose reading moved more than SETTLE_FC is run again with that skew held a cycle longer, up to RERUNS times
+# (the dump drifts for several cycles after a large step while it is not held: seed 1 at tt, 0.50 V, moved 1.95 fC
+# on the third cycle at -150 ps).
+RERUNS = 2
 BALANCE_AT = 100
 # Extra charge near zero: the charge of each skew s within +-EXTRA_PS (s != 0) against a pump linear through zero,
 # Q(0) + k s, k the side's slope beyond +-NEAR_PS, as a share of k |s| (Icp in pulses times the skew).
@@ -61,13 +65,14 @@ def sides(skews_ps):
     return [x for x in reversed(s) if x <= 0], [x for x in s if x > 0]
 
 
-def schedule(run_ps):
+def schedule(run_ps, longer=None):
     """(skew of every cycle in ps, index of each skew's read cycle) for one run. Every skew is held HOLD cycles,
-    HOLD_LONG the first and after a step of BIG_STEP_PS or more, and read on its last."""
+    HOLD_LONG the first and after a step of BIG_STEP_PS or more, plus longer[skew] if given, and read on its last."""
     cycles, read = [], []
+    longer = longer or {}
     for k, s in enumerate(run_ps):
         long = k == 0 or abs(s - run_ps[k - 1]) >= BIG_STEP_PS
-        cycles += [s] * (HOLD_LONG if long else HOLD)
+        cycles += [s] * ((HOLD_LONG if long else HOLD) + longer.get(s, 0))
         read.append(len(cycles) - 1)
     return cycles, read
 
@@ -261,8 +266,9 @@ class Sweep:
     """One settled sweep: charges (fC) read on each skew's last cycle, the cycle before each, and the dump's
     distance from vcp (mV, mean over each read cycle)."""
 
-    def __init__(self, skews, charges, before, dump_mv):
+    def __init__(self, skews, charges, before, dump_mv, reruns=0):
         self.skews, self.charges, self.before, self.dump_mv = list(skews), list(charges), list(before), list(dump_mv)
+        self.reruns = reruns
 
     def check_settled(self):
         bad = unsettled(self.charges, self.before)
@@ -290,19 +296,31 @@ def run_sweep(d, name, vctrl, code, seed=0, skews_ps=SKEWS_PS, header=None):
     d = Path(d) / name
     d.mkdir(parents=True, exist_ok=True)
     inc = ps.mismatched_includes(d, seed) if seed else ps.netlist_includes()
-    rows = []
+    rows, reruns = [], 0
     runs = sides(skews_ps) if max(abs(x) for x in skews_ps) > NEAR_PS else ([], sorted(skews_ps))
     for side, run_ps in zip(("down", "up"), runs):
-        if not run_ps:
-            continue
-        (d / "charge.dat").unlink(missing_ok=True)
-        cycles, read = schedule(run_ps)
-        ps.run(deck(inc, header or ps.header_noseed(), vctrl, c1_node(), code, cycles), d, side)
-        data = load_columns(d / "charge.dat", 4)
-        starts = [T0 + k * TREF - WINDOW_LEAD for k in range(len(cycles))]
-        t = data[:, 0]
-        q = [x * 1e15 for x in cycle_charges(t, data[:, 1], starts, TREF)]
-        dump = [x / TREF * 1e3 for x in cycle_charges(t, data[:, 2] - data[:, 3], starts, TREF)]
-        rows += [(s, q[k], q[k - 1], dump[k]) for s, k in zip(run_ps, read)]
+        longer = {}
+        for attempt in range(RERUNS + 1):
+            got = _run(d, side, inc, header, vctrl, code, run_ps, longer)
+            late = [s for s, q, b, _ in got if not abs(q - b) <= SETTLE_FC]
+            if not late or attempt == RERUNS:
+                break
+            reruns += 1
+            for s in late:
+                longer[s] = longer.get(s, 0) + 1
+        rows += got
     rows.sort()
-    return Sweep(*zip(*rows))
+    return Sweep(*zip(*rows), reruns=reruns)
+
+
+def _run(d, side, inc, header, vctrl, code, run_ps, longer):
+    """One transient: (skew, charge read, charge of the cycle before, dump's distance) for each skew of run_ps."""
+    (d / "charge.dat").unlink(missing_ok=True)
+    cycles, read = schedule(run_ps, longer)
+    ps.run(deck(inc, header or ps.header_noseed(), vctrl, c1_node(), code, cycles), d, side)
+    data = load_columns(d / "charge.dat", 4)
+    starts = [T0 + k * TREF - WINDOW_LEAD for k in range(len(cycles))]
+    t = data[:, 0]
+    q = [x * 1e15 for x in cycle_charges(t, data[:, 1], starts, TREF)]
+    dump = [x / TREF * 1e3 for x in cycle_charges(t, data[:, 2] - data[:, 3], starts, TREF)]
+    return [(s, q[k], q[k - 1], dump[k]) for s, k in zip(run_ps, read)]
