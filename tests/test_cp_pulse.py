@@ -404,3 +404,12 @@ def test_a_reading_that_never_settles_still_fails(monkeypatch, tmp_path):
     assert sweep.reruns == cp.RERUNS
     with pytest.raises(cp.BenchError, match="150 ps"):
         sweep.check_settled()
+
+
+def test_a_sweep_near_zero_is_one_rising_run(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(cp, "_run", lambda d, side, inc, h, v, c, run_ps, longer:
+                        runs.append(list(run_ps)) or [(s, float(s), float(s), 0.0) for s in run_ps])
+    monkeypatch.setattr(cp.ps, "netlist_includes", lambda: "")
+    sweep = cp.run_sweep(tmp_path, "x", 0.35, 6, skews_ps=range(-15, 16, 5))
+    assert runs == [[-15, -10, -5, 0, 5, 10, 15]] and sweep.skews == [-15, -10, -5, 0, 5, 10, 15]

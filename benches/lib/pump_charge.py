@@ -299,6 +299,8 @@ def run_sweep(d, name, vctrl, code, seed=0, skews_ps=SKEWS_PS, header=None):
     rows, reruns = [], 0
     runs = sides(skews_ps) if max(abs(x) for x in skews_ps) > NEAR_PS else ([], sorted(skews_ps))
     for side, run_ps in zip(("down", "up"), runs):
+        if not run_ps:
+            continue
         longer = {}
         for attempt in range(RERUNS + 1):
             got = _run(d, side, inc, header, vctrl, code, run_ps, longer)

@@ -597,3 +597,30 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   writes window.csv (per edge: phase error, C1, lockwin's outputs, the logic's bits, the synchronised inwin, the
   count) and its waveforms at every pause. The model comparison had never run, since it called model_fit without
   the divider latency; it now passes fit_ring's.
+
+## cp_pulse: stale lock voltages, unsettled readings and a balance that mixed terms (design review S5)
+- What failed: the bench judged the pump at lock voltages held from an old loop run (tt 0.4425 V against the loop
+  bench's 0.460 V), read each skew on its second cycle without judging whether it had settled, and its one balance
+  figure (net charge of +100 and -100 ps) read 2.65 % at tt while the two sides' slopes differed by 6.7 %.
+- Cause: a figure copied between benches goes stale when the VCO changes, and the balance adds the static offset's
+  charge to the slope difference, so the two can cancel.
+- Fix: the sweep (benches/lib/pump_charge.py) runs nominal at 0.20, 0.35 and 0.50 V, and seeds 1-4 at the voltage
+  where nominal comes nearest a limit, over -150 to +150 ps with 5 ps steps within 40 ps of zero. A reading must
+  lie within 2 fC of the cycle before it at the same skew, and a run that misses is run again with that skew held
+  longer. The slope ratio, the static offset, the extra charge near zero and the dump's distance from vcp are
+  printed beside the balance for every sweep, each with its own row.
+- Two faults of the sweep itself were met on the way. Started at -150 ps in one run, the first reading still moved
+  2.04 fC on its third cycle (tt, 0.20 V), because the dump drifts from its idle level for several cycles, so each
+  side is now its own run outwards from zero skew. Seed 3 came out of the operating point with dn on and took
+  718 fC in its first cycle, so both inputs now rise together before the first cycle to clear the detector.
+- The seven sweeps at the old 3 ps step took about 15 CPU minutes a corner on this machine. Trap with trtol 1 and a
+  15 ps limit reads within 0.8 fC of a 1.5 ps run and ran the bench in 8.1 CPU minutes at tt (commit 94f6b9a).
+
+## model: the loop gain was the pump's mean charge of +-100 ps (design review S2)
+- What failed: near lock the pump gives about 2.1 fC per ps of skew, twice its 1.0 beyond 20 ps, while the model
+  scaled both sides to the mean charge of -100 and +100 ps. Its BW and PM rows were those of half the loop gain.
+- Fix: the model's pump is fitted per side from the settled sweep at N = 16's lock voltage. Each side's DC shape is
+  scaled to its own slope beyond 40 ps, and what the sweep gives beyond the two straight sides is a table of extra
+  charge against skew, which the real-number model adds at the end of each PFD reset. The loop equations take the
+  model's own slope at its own offset at every lock point, and seeds 1-4 enter through their slope at their offset
+  against nominal's. The loop bench's model fit takes the same pump.

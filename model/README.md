@@ -5,9 +5,11 @@ transistors through the corner's header and the leaf netlists:
 
 - the ring trim by the sequencer's counting rule, then every band's tuning curve after trim (shaped at 0.20, 0.275,
   0.35, 0.425 and 0.50 V; fallback at 0.20, 0.35 and 0.50 V);
-- the pump's up and down currents at every code against the pump-node voltage (cp and bias, DC sweep), scaled to
-  the mean charge per reference cycle that PFD, pump and bias give at N = 16's lock voltage (the cp_pulse deck,
-  skews of -100 and +100 ps);
+- the pump's up and down currents at every code against the pump-node voltage (cp and bias, DC sweep), each side
+  scaled to its own charge per ps of skew beyond 40 ps in a settled charge-per-cycle sweep of PFD, pump and bias at
+  N = 16's lock voltage (the cp_pulse sweep: -150 to +150 ps, 5 ps steps within 40 ps of zero); what the sweep gives
+  beyond the two straight sides is kept as the pump's extra charge against skew;
+- the same sweep within 15 ps of zero for seeds 1 to 4, for each seed's slope at its own offset;
 - the bank's capacitance on vctrl at 0.35 V for every band in shaped mode and bands 0 and 7 in fallback,
   averaged over the ring's swing;
 - the transistor divider's latency, from the clock edge before each fb edge to it (N = 16 at 4.0 GHz);
@@ -15,9 +17,10 @@ transistors through the corner's header and the leaf netlists:
   device noise at N = 16's lock point, for the jitter estimate.
 
 From these it takes the lock point of every N = 10 to 16 (the band the search rule chooses, and the vctrl where
-f = N × 250 MHz) and prints the bandwidth and phase margin there, in both modes. It then runs the fitted model
-alone with a 20 ps reference step at every N and holds its closed-loop -3 dB frequency to within 10 % of the loop
-equations'. Last, it closes the logic (`rtl/pleat_ctrl.sv`) around the model in Verilator: a cold start at every
+f = N × 250 MHz) and prints the bandwidth and phase margin there, in both modes, with the pump's small-signal slope
+at its own offset as the loop gain: nominal, and each seed with its slope against nominal's. The rows take the worst
+of nominal and seeds. It then runs the fitted model alone with a 2 ps reference step at every N, inside the pump's
+steep region near zero, and holds its closed-loop -3 dB frequency to within 10 % of the loop equations'. Last, it closes the logic (`rtl/pleat_ctrl.sv`) around the model in Verilator: a cold start at every
 N with the divider's first release held back by 0, 1, 2 and 3 ns (four phases across a reference period),
 and a relock after a 2 us loss of reference at N = 10 and 16. The cold-start figure is the worst of these runs;
 any run that ends without a lock flag, fails a check or starts a second search leaves the bench without it.
@@ -53,7 +56,9 @@ The model is event driven with a 5 ps filter step (`timescale 1ps/1fs`):
   step for codes other than the fitted one.
 - The tri-state PFD sets up on a reference edge and down on a fb edge, and resets both a fixed time after both are
   set. The pump's charge is counted between these events as the fitted up or down current at the pump node's
-  voltage times the time each side is on, and enters the filter as its mean current over the step.
+  voltage times the time each side is on. At the end of each reset the extra charge at that comparison's skew is
+  added (a table against skew, held as an equivalent time at the mean of the two sides' currents). The charge
+  enters the filter as its mean current over the step.
 - The filter's three node equations (C1, the pump node and vctrl with the port) are stepped by Heun's method. The
   preset drives the pump node through a fixed resistance.
 - The divider counts N = 2P + S VCO cycles a fb period, loads P and S at its terminal count and gives its fb edge
@@ -80,11 +85,11 @@ the bench are stated in it: the PFD reset time (60 ps), the window (80 ps) and t
   The model delivers its charge at the PFD's edges and R1-C2 (3.3 ns) spreads it over about a reference period, so
   the sampled loop's closed-loop gain follows G(s) itself. The phase margin rows keep exp(-s Tref/2) as margin.
 - The port capacitance is taken at 0.35 V for every lock voltage.
-- The pump's tables keep the DC sweep's shape against vcp and its up/down balance, scaled to the mean charge per
-  cycle at one code and voltage (code 6 at N = 16's lock point) for every code. The two sides' difference in charge
-  per cycle (21 to 39 % in the cp_pulse bench) is not in the model. With each side scaled to its own charge, the
-  model locks on the side its offset puts it on and takes that side's gain, not the mean the loop equations take:
-  its -3 dB frequency came out 11 to 16 % below theirs (model bench, tt, design run on a37ee22 and working tree).
+- The pump is fitted at one code and voltage (code 6 at N = 16's lock point). Other codes and voltages follow the
+  DC sweep's shape for each side, and the extra charge follows the mean of the two sides' currents. The loop
+  equations take the model's own slope at its own offset at each lock point, so the two agree near lock.
+- Seeds enter only the bandwidth and margin rows, through their slope at their own offset; the SystemVerilog model
+  runs the nominal fit.
 - The jitter estimate holds the ring (its sensitivity to charge at one node from kicks in one transient, and the
   node's noise current from `.noise` at eight bias points of the cycle, counted for all eight nodes), the pump and
   bias, the filter resistors and the stated reference floor (-150 dBc/Hz at 250 MHz). The divider and the PFD are
