@@ -11,10 +11,11 @@ sys.path.insert(0, str(ROOT / "model"))
 import sim  # noqa: E402
 
 TOOLS = ("icarus", "verilator")
-# phase steps at both ends of the divide range, and the settling run of the loop bench (300 ps at loop close)
+# phase steps at both ends of the divide range, and the settling run of the loop bench (300 ps at loop close). The
+# steps stay inside the pump's steep region near zero (about +-10 ps), where the loop equations' gain holds.
 CASES = {
-    "step16": {"n": 16, "step_ps": 20, "step_cycle": 150, "cycles": 500},
-    "step10": {"n": 10, "step_ps": 20, "step_cycle": 150, "cycles": 500},
+    "step16": {"n": 16, "step_ps": 2, "step_cycle": 150, "cycles": 500},
+    "step10": {"n": 10, "step_ps": 2, "step_cycle": 150, "cycles": 500},
     "settle16": {"n": 16, "start_ps": 300, "cycles": 300},
 }
 AGREEMENT = 0.01
