@@ -624,3 +624,8 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   charge against skew, which the real-number model adds at the end of each PFD reset. The loop equations take the
   model's own slope at its own offset at every lock point, and seeds 1-4 enter through their slope at their offset
   against nominal's. The loop bench's model fit takes the same pump.
+- Result (model bench, design runs of 2224840): at tt the nominal pump gives 2.08 fC/ps at its -0.28 ps offset, 2.13
+  times its two sides' slopes, and N = 16 reads 19.15 MHz and 39.99 deg (an independent loop calculation in the
+  review gave 19.3 MHz and 40 deg); over N and seeds 5.22 to 23.13 MHz and 32.31 deg, seed 2's pump at half of
+  nominal's slope and seed 1's at 1.26 times. The model's 2 ps step agrees with the loop equations within 5.61 % at
+  tt. At ss it reads 13.54 % at N = 13 (7.4 % with a 0.5 ps step), which is not traced yet.
