@@ -614,7 +614,16 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   side is now its own run outwards from zero skew. Seed 3 came out of the operating point with dn on and took
   718 fC in its first cycle, so both inputs now rise together before the first cycle to clear the detector.
 - The seven sweeps at the old 3 ps step took about 15 CPU minutes a corner on this machine. Trap with trtol 1 and a
-  15 ps limit reads within 0.8 fC of a 1.5 ps run and ran the bench in 8.1 CPU minutes at tt (commit 94f6b9a).
+  15 ps limit reads within 0.8 fC of a 1.5 ps run and ran the bench in 7.0 to 9.0 CPU minutes a corner. KLU's
+  operating point failed for ff seed 1 at 0.20 V, where the default solver's converged, so such a run is repeated
+  under the default solver.
+- Result (cp_pulse, signoff sim, bench code of 94f6b9a at tt and ss, 3c8934c at ff, ss_fastrc and ff_slowrc), worst
+  of nominal at three voltages and seeds 1-4, tt / ss / ff / ss_fastrc / ff_slowrc: balance 14.09 / 28.83 / 40.59 /
+  28.50 / 42.70 %, static offset 1.46 / 6.65 / 4.97 / 5.70 / 5.01 ps, slope ratio off by 16.23 / 33.21 / 32.86 /
+  37.17 / 37.66 %, extra charge near zero 164 / 166 / 178 / 162 / 148 %, dump 77.8 / 84.0 / 390.7 / 79.9 /
+  288.0 mV from vcp. Only the static offset is met. Nominal alone already misses the extra charge (73-146 %) and
+  the dump (13-58 mV) at every corner, and at ss and ss_fastrc its up side is 28 and 33 % weaker than its down side
+  at 0.50 V (headroom, design review F9).
 
 ## model: the loop gain was the pump's mean charge of +-100 ps (design review S2)
 - What failed: near lock the pump gives about 2.1 fC per ps of skew, twice its 1.0 beyond 20 ps, while the model
