@@ -622,8 +622,8 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   28.50 / 42.70 %, static offset 1.46 / 6.65 / 4.97 / 5.70 / 5.01 ps, slope ratio off by 16.23 / 33.21 / 32.86 /
   37.17 / 37.66 %, extra charge near zero 164 / 166 / 178 / 162 / 148 %, dump 77.8 / 84.0 / 390.7 / 79.9 /
   288.0 mV from vcp. Only the static offset is met. Nominal alone already misses the extra charge (73-146 %) and
-  the dump (27.7 to 57.6 mV at its worst voltage) at every corner, and at ss and ss_fastrc its up side is 28 and 33 % weaker than its down side
-  at 0.50 V (headroom, design review F9).
+  the dump (27.7 to 57.6 mV at its worst voltage) at every corner, and at ss and ss_fastrc its up side is 28 and
+  33 % weaker than its down side at 0.50 V (headroom, design review F9).
 
 ## model: the loop gain was the pump's mean charge of +-100 ps (design review S2)
 - What failed: near lock the pump gives about 2.1 fC per ps of skew, twice its 1.0 beyond 20 ps, while the model
