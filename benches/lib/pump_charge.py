@@ -20,7 +20,7 @@ I_U = 60e-6
 # and above under trtol 7 ('trouble with node ref', 40 to 120 ps after a reference edge, tt), and at 4 ps at ff.
 # With trtol 1 the error control keeps the steps short around the edges and long between them, so a cycle takes
 # under half the timepoints. Against a 1.5 ps limit, twelve cycles read within 0.8 fC at tt and 0.35 fC at ff once
-# settled (the 3 ps limit: within 1.4 fC at tt); ss ran at 10 ps, within 0.6 fC.
+# settled (the 3 ps limit: within 1.4 fC at tt), and the bench ran at all five corners.
 TSTEP, TMAX = 3e-12, 15e-12
 # KLU: the same charges within 0.1 fC as the default solver in a third less CPU time (tt, twelve cycles). Its
 # operating point failed at ff, seed 1, 0.20 V ('singular matrix' in gmin and source stepping) where the default
@@ -36,9 +36,9 @@ DUMP_NODE = "dump"
 # SKEWS (skew = t_fb - t_ref, ps: a late fb charges the filter)
 # A reading is settled when it lies within SETTLE_FC of the cycle before it at the same skew, so every skew is held
 # two cycles or more. A step of 50 ps or more moves the next cycle's charge by up to 12 fC (the charge left on C2),
-# so the skew after it is held three, and so is a run's first skew. Each side is its own transient, run outwards from the operating point, which
-# is the pump idle at zero skew: started at -150 ps, the first reading still moved 2.04 fC on its third cycle (tt,
-# 0.20 V, the dump drifting from its idle level).
+# so the skew after it is held three, and so is a run's first skew. Each side is its own transient, run outwards
+# from the operating point, which is the pump idle at zero skew: started at -150 ps, the first reading still moved
+# 2.04 fC on its third cycle (tt, 0.20 V, the dump drifting from its idle level).
 SETTLE_FC = 2.0
 NEAR_PS = 40                     # 5 ps steps within +-NEAR_PS
 NEAR_STEP_PS = 5
