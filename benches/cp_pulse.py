@@ -55,6 +55,17 @@ def worst_voltage(by_voltage, maxima):
     return best
 
 
+def worst_rows(swept):
+    """{row name: (figure of largest magnitude with its sign, the sweep it came from)} over {tag: figures}."""
+    if not swept:
+        raise BenchError("no sweep")
+    out = {}
+    for name, key in ROWS:
+        tag = max(swept, key=lambda t: abs(swept[t][key]))
+        out[name] = (swept[tag][key], tag)
+    return out
+
+
 def report(tag, f):
     print(f"{tag}_slope_up_fc_per_ps = {f['slope_up']:.4f}")
     print(f"{tag}_slope_dn_fc_per_ps = {f['slope_dn']:.4f}")
@@ -119,10 +130,9 @@ def main():
             swept[f"seed{seed}"] = f
     if problems:
         raise BenchError("; ".join(problems))
-    for name, key in ROWS:
-        tag = max(swept, key=lambda t: abs(swept[t][key]))
-        print(f"{name} = {abs(swept[tag][key]):.2f}")
-        print(f"# {name}: worst {swept[tag][key]:+.2f} at {tag}")
+    for name, (value, tag) in worst_rows(swept).items():
+        print(f"{name} = {abs(value):.2f}")
+        print(f"# {name}: worst {value:+.2f} at {tag}")
     print(f"cpu_min = {cpu_min():.2f}")
     return 0
 

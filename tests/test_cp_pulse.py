@@ -233,6 +233,8 @@ def test_slope_at_the_offset_takes_the_side_it_lies_on():
 
 
 # EXTRA CHARGE NEAR ZERO
+# e(s) = Q(s) - Q(0) - k s for every skew 0 < |s| <= 20 ps, k the slope of s's side beyond 40 ps (Icp in pulses);
+# the figure is the largest 100 |e(s)| / (k |s|), which the architecture holds to 10 % of Icp times the skew.
 def test_a_linear_pump_has_no_extra_charge():
     pct, _, fc = cp.extra_charge(cp.SKEWS_PS, pump(cp.SKEWS_PS, up=0.9, down=1.3))
     assert pct == pytest.approx(0.0, abs=1e-9) and fc == pytest.approx(0.0, abs=1e-9)
@@ -440,3 +442,16 @@ def test_a_run_that_fails_under_both_solvers_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(cp, "c1_node", lambda: "nz")
     with pytest.raises(cp.ps.SimError):
         cp._run(tmp_path, "up", "", "", 0.35, 6, [5, 10], {})
+
+
+@pytest.mark.parametrize("order", [("seed1", "seed2"), ("seed2", "seed1")])
+def test_rows_take_the_largest_magnitude_with_its_sign_in_either_order(order):
+    sweeps = {"seed1": row(balance=2.0, offset=-7.0, dump=3.0), "seed2": row(balance=-4.0, offset=5.0, dump=-3.5)}
+    rows = cp_pulse.worst_rows({k: sweeps[k] for k in order})
+    assert rows["cp_balance_pct"] == (-4.0, "seed2") and rows["static_offset_ps"] == (-7.0, "seed1")
+    assert rows["dump_mv"] == (-3.5, "seed2")
+
+
+def test_rows_of_no_sweep_fail():
+    with pytest.raises(cp.BenchError):
+        cp_pulse.worst_rows({})
