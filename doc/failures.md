@@ -691,3 +691,44 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   -16 ps); faster turn-off of the switches (base charges 6 fC apart); 5 pF on vbp2 and vbn (the replica loops no
   longer settled within a cycle); a 240 uA source in the buffer (after the PFD's start-up pulse in cp_pulse's
   seed 3 the dump fell 300 mV and was still 120 mV below vcp 7 ns later).
+
+## cp_pulse: stale lock voltages, unsettled readings and a balance that mixed terms (design review S5)
+- What failed: the bench judged the pump at lock voltages held from an old loop run (tt 0.4425 V against the loop
+  bench's 0.460 V), read each skew on its second cycle without judging whether it had settled, and its one balance
+  figure (net charge of +100 and -100 ps) read 2.65 % at tt while the two sides' slopes differed by 6.7 %.
+- Cause: a figure copied between benches goes stale when the VCO changes, and the balance adds the static offset's
+  charge to the slope difference, so the two can cancel.
+- Fix: the sweep (benches/lib/pump_charge.py) runs nominal at 0.20, 0.35 and 0.50 V, and seeds 1-4 at the voltage
+  where nominal comes nearest a limit, over -150 to +150 ps with 5 ps steps within 40 ps of zero. A reading must
+  lie within 2 fC of the cycle before it at the same skew, and a run that misses is run again with that skew held
+  longer. The slope ratio, the static offset, the extra charge near zero and the dump's distance from vcp are
+  printed beside the balance for every sweep, each with its own row.
+- Two faults of the sweep itself were met on the way. Started at -150 ps in one run, the first reading still moved
+  2.04 fC on its third cycle (tt, 0.20 V), because the dump drifts from its idle level for several cycles, so each
+  side is now its own run outwards from zero skew. Seed 3 came out of the operating point with dn on and took
+  718 fC in its first cycle, so both inputs now rise together before the first cycle to clear the detector.
+- The seven sweeps at the old 3 ps step took about 15 CPU minutes a corner on this machine. Trap with trtol 1 and a
+  15 ps limit reads within 0.8 fC of a 1.5 ps run and ran the bench in 7.0 to 9.0 CPU minutes a corner. KLU's
+  operating point failed for ff seed 1 at 0.20 V, where the default solver's converged, so such a run is repeated
+  under the default solver.
+- Result (cp_pulse, signoff sim, bench code of 94f6b9a at tt and ss, 3c8934c at ff, ss_fastrc and ff_slowrc), worst
+  of nominal at three voltages and seeds 1-4, tt / ss / ff / ss_fastrc / ff_slowrc: balance 14.09 / 28.83 / 40.59 /
+  28.50 / 42.70 %, static offset 1.46 / 6.65 / 4.97 / 5.70 / 5.01 ps, slope ratio off by 16.23 / 33.21 / 32.86 /
+  37.17 / 37.66 %, extra charge near zero 164 / 166 / 178 / 162 / 148 %, dump 77.8 / 84.0 / 390.7 / 79.9 /
+  288.0 mV from vcp. Only the static offset is met. Nominal alone already misses the extra charge (73-146 %) and
+  the dump (27.7 to 57.6 mV at its worst voltage) at every corner, and at ss and ss_fastrc its up side is 28 and
+  33 % weaker than its down side at 0.50 V (headroom, design review F9).
+
+## model: the loop gain was the pump's mean charge of +-100 ps (design review S2)
+- What failed: near lock the pump gives about 2.1 fC per ps of skew, twice its 1.0 beyond 20 ps, while the model
+  scaled both sides to the mean charge of -100 and +100 ps. Its BW and PM rows were those of half the loop gain.
+- Fix: the model's pump is fitted per side from the settled sweep at N = 16's lock voltage. Each side's DC shape is
+  scaled to its own slope beyond 40 ps, and what the sweep gives beyond the two straight sides is a table of extra
+  charge against skew, which the real-number model adds at the end of each PFD reset. The loop equations take the
+  model's own slope at its own offset at every lock point, and seeds 1-4 enter through their slope at their offset
+  against nominal's. The loop bench's model fit takes the same pump.
+- Result (model bench, design runs of 2224840): at tt the nominal pump gives 2.08 fC/ps at its -0.28 ps offset, 2.13
+  times its two sides' slopes, and N = 16 reads 19.15 MHz and 39.99 deg (an independent loop calculation in the
+  review gave 19.3 MHz and 40 deg); over N and seeds 5.22 to 23.13 MHz and 32.31 deg, seed 2's pump at half of
+  nominal's slope and seed 1's at 1.26 times. The model's 2 ps step agrees with the loop equations within 5.61 % at
+  tt. At ss it reads 13.54 % at N = 13 (7.4 % with a 0.5 ps step), which is not traced yet.
