@@ -8,7 +8,8 @@ T {PLEAT bias: constant-gm (beta-multiplier) core with start-up, the pump refere
 T {Taps vhi / vmid / vlo: a ratio of ideal resistors from vdd (5/7, 1/2, 2/7 of vdd: 0.50 / 0.35 / 0.20 V at 0.7 V);} 0 -320 0 0 0.3 0.3 {}
 T {they track vdd. V_ref = vlo, forced across R_ref = 4 R1 (same ideal kind as the filter's R1) by a PMOS-input OTA:} 0 -280 0 0 0.3 0.3 {}
 T {I_u = vlo / R_ref = 60 uA at 0.7 V, so Icp R1 = (10 + pump) vlo / 4 follows vdd only (+-5 %).} 0 -240 0 0 0.3 0.3 {}
-T {The core (20 uA) biases the OTA and sinks ib_ring and ib_misc (20 uA each). en low: all off, taps at 0.} 0 -200 0 0 0.3 0.3 {}
+T {The core (20 uA) biases the OTA and sinks ib_misc. ib_ring is a copy of I_u (60 uA) made by Nrr and R_rr at vr's} 0 -200 0 0 0.3 0.3 {}
+T {level, so the ring's current follows vdd and R only, not the core's mu R^2. en low: all off, taps at 0.} 0 -200 0 0 0.3 0.3 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=en}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vdd}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=vss}
@@ -64,12 +65,12 @@ C {lab_pin.sym} 1760 160 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 1800 190 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1800 160 0 1 {name=l30 lab=vdd}
 T {weak pull-up, ~1 uA} 1920 150 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 100 320 0 0 {name=Nsn model=nmos_lvt l=21n nfin=4}
+C {asap7/nfet.sym} 100 320 0 0 {name=Nsn model=nmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 120 290 0 1 {name=l31 lab=st}
 C {lab_pin.sym} 80 320 0 0 {name=l32 lab=vgn}
 C {lab_pin.sym} 120 350 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 120 320 0 1 {name=l34 lab=vss}
-T {core running: st low} 240 310 0 0 0.15 0.15 {}
+T {core running: st under 60 mV, so Nsk is off at every corner} 240 310 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 660 320 0 0 {name=Nsk model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 680 290 0 1 {name=l35 lab=vgp}
 C {lab_pin.sym} 640 320 0 0 {name=l36 lab=st}
@@ -94,37 +95,37 @@ C {lab_pin.sym} 80 480 0 0 {name=l48 lab=enb}
 C {lab_pin.sym} 120 510 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 120 480 0 1 {name=l50 lab=vss}
 T {en low: no kick} 240 470 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 660 480 0 0 {name=Nor model=nmos_lvt l=42n nfin=8}
+C {asap7/nfet.sym} 660 480 0 0 {name=Nrr[1:8] model=nmos_slvt l=21n nfin=8}
 C {lab_pin.sym} 680 450 0 1 {name=l51 lab=ib_ring}
-C {lab_pin.sym} 640 480 0 0 {name=l52 lab=vgn}
-C {lab_pin.sym} 680 510 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 640 480 0 0 {name=l52 lab=o}
+C {lab_pin.sym} 680 510 0 1 {name=l53 lab=vr2}
 C {lab_pin.sym} 680 480 0 1 {name=l54 lab=vss}
-T {sinks 20 uA (ring reference)} 800 470 0 0 0.15 0.15 {}
+T {replica of Nvi: vr2 = vr, so ib_ring = vlo / R_rr = I_u (the ring's reference)} 800 470 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 1220 480 0 0 {name=Nom model=nmos_lvt l=42n nfin=8}
 C {lab_pin.sym} 1240 450 0 1 {name=l55 lab=ib_misc}
 C {lab_pin.sym} 1200 480 0 0 {name=l56 lab=vgn}
 C {lab_pin.sym} 1240 510 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1240 480 0 1 {name=l58 lab=vss}
 T {sinks 20 uA (spare)} 1360 470 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1780 480 0 0 {name=Nsd model=pmos_lvt l=21n nfin=16}
+C {asap7/pfet.sym} 1780 480 0 0 {name=Nsd model=pmos_lvt l=21n nfin=32}
 C {lab_pin.sym} 1800 450 0 1 {name=l59 lab=dt}
 C {lab_pin.sym} 1760 480 0 0 {name=l60 lab=enb}
 C {lab_pin.sym} 1800 510 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1800 480 0 1 {name=l62 lab=vdd}
-T {divider switch, < 0.5 % drop} 1920 470 0 0 0.15 0.15 {}
-C {res.sym} 100 640 0 0 {name=Rt1 value="\{20k*rspread\}" m=1}
+T {divider switch, < 0.7 % drop at the taps' 20 uA} 1920 470 0 0 0.15 0.15 {}
+C {res.sym} 100 640 0 0 {name=Rt1 value="\{10k*rspread\}" m=1}
 C {lab_pin.sym} 100 610 0 1 {name=l63 lab=dt}
 C {lab_pin.sym} 100 670 0 1 {name=l64 lab=vhi}
 T {vdd - vhi = 2/7} 240 630 0 0 0.15 0.15 {}
-C {res.sym} 660 640 0 0 {name=Rt2 value="\{15k*rspread\}" m=1}
+C {res.sym} 660 640 0 0 {name=Rt2 value="\{7.5k*rspread\}" m=1}
 C {lab_pin.sym} 660 610 0 1 {name=l65 lab=vhi}
 C {lab_pin.sym} 660 670 0 1 {name=l66 lab=vmid}
 T {vhi - vmid = 1.5/7} 800 630 0 0 0.15 0.15 {}
-C {res.sym} 1220 640 0 0 {name=Rt3 value="\{15k*rspread\}" m=1}
+C {res.sym} 1220 640 0 0 {name=Rt3 value="\{7.5k*rspread\}" m=1}
 C {lab_pin.sym} 1220 610 0 1 {name=l67 lab=vmid}
 C {lab_pin.sym} 1220 670 0 1 {name=l68 lab=vlo}
 T {vmid - vlo = 1.5/7} 1360 630 0 0 0.15 0.15 {}
-C {res.sym} 1780 640 0 0 {name=Rt4 value="\{20k*rspread\}" m=1}
+C {res.sym} 1780 640 0 0 {name=Rt4 value="\{10k*rspread\}" m=1}
 C {lab_pin.sym} 1780 610 0 1 {name=l69 lab=vlo}
 C {lab_pin.sym} 1780 670 0 1 {name=l70 lab=vss}
 T {vlo = 2/7 vdd} 1920 630 0 0 0.15 0.15 {}
@@ -134,7 +135,7 @@ C {lab_pin.sym} 80 800 0 0 {name=l72 lab=vgp}
 C {lab_pin.sym} 120 830 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 120 800 0 1 {name=l74 lab=vdd}
 T {10 uA follower load} 240 790 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 660 800 0 0 {name=Nf1 model=pmos_lvt l=42n nfin=8}
+C {asap7/pfet.sym} 660 800 0 0 {name=Nf1[1:4] model=pmos_lvt l=42n nfin=2}
 C {lab_pin.sym} 680 770 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 640 800 0 0 {name=l76 lab=vlo}
 C {lab_pin.sym} 680 830 0 1 {name=l77 lab=f1}
@@ -146,19 +147,19 @@ C {lab_pin.sym} 1200 800 0 0 {name=l80 lab=vgp}
 C {lab_pin.sym} 1240 830 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1240 800 0 1 {name=l82 lab=vdd}
 T {10 uA, matched} 1360 790 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1780 800 0 0 {name=Nf2 model=pmos_lvt l=42n nfin=8}
+C {asap7/pfet.sym} 1780 800 0 0 {name=Nf2[1:4] model=pmos_lvt l=42n nfin=2}
 C {lab_pin.sym} 1800 770 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1760 800 0 0 {name=l84 lab=vr}
 C {lab_pin.sym} 1800 830 0 1 {name=l85 lab=f2}
 C {lab_pin.sym} 1800 800 0 1 {name=l86 lab=vdd}
 T {follower: f2 = vr + Vsg} 1920 790 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 100 960 0 0 {name=Na model=nmos_lvt l=42n nfin=8}
+C {asap7/nfet.sym} 100 960 0 0 {name=Na[1:4] model=nmos_lvt l=42n nfin=2}
 C {lab_pin.sym} 120 930 0 1 {name=l87 lab=a}
 C {lab_pin.sym} 80 960 0 0 {name=l88 lab=f1}
 C {lab_pin.sym} 120 990 0 1 {name=l89 lab=t}
 C {lab_pin.sym} 120 960 0 1 {name=l90 lab=vss}
-T {NMOS pair, mirror side (non-inverting)} 240 950 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 660 960 0 0 {name=Nb model=nmos_lvt l=42n nfin=8}
+T {NMOS pair, mirror side (non-inverting); the OTA's devices are four copies each, since its offset moves vr} 240 950 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 660 960 0 0 {name=Nb[1:4] model=nmos_lvt l=42n nfin=2}
 C {lab_pin.sym} 680 930 0 1 {name=l91 lab=o}
 C {lab_pin.sym} 640 960 0 0 {name=l92 lab=f2}
 C {lab_pin.sym} 680 990 0 1 {name=l93 lab=t}
@@ -170,29 +171,29 @@ C {lab_pin.sym} 1200 960 0 0 {name=l96 lab=vgn}
 C {lab_pin.sym} 1240 990 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 1240 960 0 1 {name=l98 lab=vss}
 T {20 uA tail from the core} 1360 950 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1780 960 0 0 {name=Nla model=pmos_lvt l=42n nfin=8}
+C {asap7/pfet.sym} 1780 960 0 0 {name=Nla[1:4] model=pmos_lvt l=42n nfin=2}
 C {lab_pin.sym} 1800 930 0 1 {name=l99 lab=a}
 C {lab_pin.sym} 1760 960 0 0 {name=l100 lab=a}
 C {lab_pin.sym} 1800 990 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 1800 960 0 1 {name=l102 lab=vdd}
 T {mirror} 1920 950 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 100 1120 0 0 {name=Nlb model=pmos_lvt l=42n nfin=8}
+C {asap7/pfet.sym} 100 1120 0 0 {name=Nlb[1:4] model=pmos_lvt l=42n nfin=2}
 C {lab_pin.sym} 120 1090 0 1 {name=l103 lab=o}
 C {lab_pin.sym} 80 1120 0 0 {name=l104 lab=a}
 C {lab_pin.sym} 120 1150 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 120 1120 0 1 {name=l106 lab=vdd}
 T {mirror out} 240 1110 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 660 1120 0 0 {name=Nvi model=nmos_slvt l=21n nfin=64}
+C {asap7/nfet.sym} 660 1120 0 0 {name=Nvi[1:8] model=nmos_slvt l=21n nfin=8}
 C {lab_pin.sym} 680 1090 0 1 {name=l107 lab=iref}
 C {lab_pin.sym} 640 1120 0 0 {name=l108 lab=o}
 C {lab_pin.sym} 680 1150 0 1 {name=l109 lab=vr}
 C {lab_pin.sym} 680 1120 0 1 {name=l110 lab=vss}
-T {sinks I_u from the pump's iref; low Vgs leaves it 0.2 V of Vds} 800 1110 0 0 0.15 0.15 {}
+T {sinks I_u from the pump's iref; low Vgs leaves it 0.2 V of Vds; eight copies, as Nrr} 800 1110 0 0 0.15 0.15 {}
 C {res.sym} 1220 1120 0 0 {name=Rref value="\{3320*rspread\}" m=1}
 C {lab_pin.sym} 1220 1090 0 1 {name=l111 lab=vr}
 C {lab_pin.sym} 1220 1150 0 1 {name=l112 lab=vss}
-T {R_ref = 4 R1: I_u = vlo / R_ref = 60 uA} 1360 1110 0 0 0.15 0.15 {}
-C {capa.sym} 1780 1120 0 0 {name=Co value="\{0.5p*cspread\}" m=1}
+T {R_ref = 4 R1: I_u = vlo / R_ref = 60 uA; Co filters the taps' and the OTA's noise on o; 5 pF would slew past the 64-cycle settle} 1360 1110 0 0 0.15 0.15 {}
+C {capa.sym} 1780 1120 0 0 {name=Co value="\{2p*cspread\}" m=1}
 C {lab_pin.sym} 1780 1090 0 1 {name=l113 lab=o}
 C {lab_pin.sym} 1780 1150 0 1 {name=l114 lab=vss}
 T {dominant pole of the V/I loop} 1920 1110 0 0 0.15 0.15 {}
@@ -278,3 +279,11 @@ C {capa.sym} 1780 1920 0 0 {name=Cw_iref value="\{cwire\}" m=1}
 C {lab_pin.sym} 1780 1890 0 1 {name=l155 lab=iref}
 C {lab_pin.sym} 1780 1950 0 1 {name=l156 lab=vss}
 T {wire load of the net} 1920 1910 0 0 0.15 0.15 {}
+C {res.sym} 100 2080 0 0 {name=Rrr value="\{3320*rspread\}" m=1}
+C {lab_pin.sym} 100 2050 0 1 {name=l157 lab=vr2}
+C {lab_pin.sym} 100 2110 0 1 {name=l158 lab=vss}
+T {R_rr = R_ref: the ring's reference carries I_u, so Rrr's noise is a third of its share at 20 uA} 240 2070 0 0 0.15 0.15 {}
+C {capa.sym} 660 2080 0 0 {name=Cw_vr2 value="\{cwire\}" m=1}
+C {lab_pin.sym} 660 2050 0 1 {name=l159 lab=vr2}
+C {lab_pin.sym} 660 2110 0 1 {name=l160 lab=vss}
+T {wire load of the net} 800 2070 0 0 0.15 0.15 {}

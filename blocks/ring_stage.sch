@@ -77,8 +77,8 @@ C {iopin.sym} 40 -340 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 40 640 0 1 {name=p2 lab=vss}
 C {lab_wire.sym} 500 -140 0 0 {name=l1 sig_type=std_logic lab=vdp}
 C {lab_wire.sym} 500 440 0 0 {name=l2 sig_type=std_logic lab=vsn}
-C {asap7/pfet.sym} 760 -240 2 1 {name=Nph model=pmos_slvt l=21n nfin=56}
-C {asap7/nfet.sym} 760 540 0 0 {name=Nnf model=nmos_slvt l=21n nfin=45}
+C {asap7/pfet.sym} 760 -240 2 1 {name=Nph[1:4] model=pmos_lvt l=42n nfin=54}
+C {asap7/nfet.sym} 760 540 0 0 {name=Nnf[1:4] model=nmos_lvt l=42n nfin=55}
 C {asap7/pfet.sym} 300 0 2 1 {name=Npa model=pmos_lvt l=21n nfin=20}
 C {asap7/nfet.sym} 300 240 0 0 {name=Nna model=nmos_lvt l=21n nfin=14}
 C {lab_pin.sym} 410 0 0 1 {name=l3 sig_type=std_logic lab=vdd}
@@ -99,9 +99,9 @@ C {lab_wire.sym} 470 140 0 0 {name=l11 sig_type=std_logic lab=outn}
 C {capa.sym} 1400 500 0 0 {name=Cw_vsn value="\{cwire\}" m=1}
 C {capa.sym} 160 -80 0 0 {name=Cw_vdp value="\{cwire\}" m=1}
 C {lab_pin.sym} 160 -30 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {header: mirror of ring_trim's vtp diode (45 fins, l=42n);} 795 -200 0 0 0.15 0.15 {}
-T {starves the stage moderately} 795 -188 0 0 0.15 0.15 {}
-T {footer: mirror of ring_trim's vtn diode, as the header} 795 585 0 0 0.15 0.15 {}
+T {header: four copies mirror ring_trim's vtp diodes (lvt, l=42n, the same} 795 -200 0 0 0.15 0.15 {}
+T {flavour and length, so the ratio holds over corners); four halve the offset} 795 -188 0 0 0.15 0.15 {}
+T {footer: four copies mirror ring_trim's vtn diodes, as the header} 795 585 0 0 0.15 0.15 {}
 T {pair: with the starving, f = 4.26 GHz at ~13 fF a node (band} 335 45 0 0 0.15 0.15 {}
 T {0 top, mid trim)} 335 57 0 0 0.15 0.15 {}
 T {pair: n:p = 14:20 balances rise and fall (duty)} 335 285 0 0 0.15 0.15 {}

@@ -71,7 +71,7 @@ def test_port_deck_counts_the_cycles_it_divides_by(monkeypatch):
 # ---- BIAS START-UP ----
 def bias_measures(**over):
     m = {"i_u": -60.2e-6, "i_ring": -20.1e-6, "i_misc": -19.9e-6, "vmid": 0.35, "vlo": 0.188, "vhi": 0.512,
-         "i_vdd": -141e-6}
+         "i_vdd": -141e-6, "i_kick": 0.4e-9, "i_core": 17.0e-6}
     m.update(over)
     return m
 
@@ -81,6 +81,21 @@ def test_bias_start_figures_currents_out_of_their_sources():
     assert fig["i_u_ua"] == pytest.approx(60.2) and fig["i_ring_ua"] == pytest.approx(20.1)
     assert fig["i_misc_ua"] == pytest.approx(19.9) and fig["i_supply_ua"] == pytest.approx(141.0)
     assert (fig["vmid"], fig["vlo"], fig["vhi"]) == (0.35, 0.188, 0.512)
+    assert fig["i_kick_na"] == pytest.approx(0.4) and fig["i_core_ua"] == pytest.approx(17.0)
+    assert fig["kick_pct"] == pytest.approx(100 * 0.4e-9 / 17.0e-6)
+
+
+def test_bias_kick_share_against_the_core():
+    assert bias_startup.start_figures(bias_measures(i_kick=0.34e-6))["kick_pct"] == pytest.approx(2.0)
+    with pytest.raises(ps.SimError):
+        bias_startup.start_figures(bias_measures(i_core=0.0))
+    with pytest.raises(ps.SimError):
+        bias_startup.start_figures(bias_measures(i_kick=NAN))
+
+
+@pytest.mark.parametrize("pct,ok", [(0.0, True), (0.99, True), (1.0, True), (1.01, False), (12.4, False), (NAN, False)])
+def test_bias_kick_off(pct, ok):
+    assert bias_startup.kick_off(pct) is ok
 
 
 def test_bias_start_figures_refuse_a_garbled_or_missing_measure():
