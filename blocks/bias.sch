@@ -95,7 +95,7 @@ C {lab_pin.sym} 80 480 0 0 {name=l48 lab=enb}
 C {lab_pin.sym} 120 510 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 120 480 0 1 {name=l50 lab=vss}
 T {en low: no kick} 240 470 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 660 480 0 0 {name=Nrr[1:8] model=nmos_slvt l=21n nfin=8}
+C {asap7/nfet.sym} 660 480 0 0 {name=Nrr[1:8] model=nmos_slvt l=21n nfin=16}
 C {lab_pin.sym} 680 450 0 1 {name=l51 lab=ib_ring}
 C {lab_pin.sym} 640 480 0 0 {name=l52 lab=o}
 C {lab_pin.sym} 680 510 0 1 {name=l53 lab=vr2}
@@ -279,7 +279,7 @@ C {capa.sym} 1780 1920 0 0 {name=Cw_iref value="\{cwire\}" m=1}
 C {lab_pin.sym} 1780 1890 0 1 {name=l155 lab=iref}
 C {lab_pin.sym} 1780 1950 0 1 {name=l156 lab=vss}
 T {wire load of the net} 1920 1910 0 0 0.15 0.15 {}
-C {res.sym} 100 2080 0 0 {name=Rrr value="\{3320*rspread\}" m=1}
+C {res.sym} 100 2080 0 0 {name=Rrr value="\{1660*rspread\}" m=1}
 C {lab_pin.sym} 100 2050 0 1 {name=l157 lab=vr2}
 C {lab_pin.sym} 100 2110 0 1 {name=l158 lab=vss}
 T {R_rr = R_ref: the ring's reference carries I_u, so Rrr's noise is a third of its share at 20 uA} 240 2070 0 0 0.15 0.15 {}

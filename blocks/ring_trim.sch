@@ -82,23 +82,23 @@ N 1280 -120 1280 -40 {lab=vtp}
 N 1280 -40 1320 -40 {lab=vtp}
 N 1320 40 1700 40 {lab=vtp}
 N 1280 180 1700 180 {lab=vtn}
-C {asap7/pfet.sym} 100 -120 2 1 {name=Npd[1:5] model=pmos_lvt l=42n nfin=3}
-C {asap7/pfet.sym} 300 -120 2 1 {name=Npm0[1:9] model=pmos_lvt l=42n nfin=1}
-C {asap7/pfet.sym} 500 -120 2 1 {name=Npm1 model=pmos_lvt l=42n nfin=1}
-C {asap7/nfet.sym} 500 100 0 0 {name=Nsw0 model=nmos_slvt l=21n nfin=2}
+C {asap7/pfet.sym} 100 -120 2 1 {name=Npd[1:5] model=pmos_lvt l=42n nfin=6}
+C {asap7/pfet.sym} 300 -120 2 1 {name=Npm0[1:9] model=pmos_lvt l=42n nfin=2}
+C {asap7/pfet.sym} 500 -120 2 1 {name=Npm1 model=pmos_lvt l=42n nfin=2}
+C {asap7/nfet.sym} 500 100 0 0 {name=Nsw0 model=nmos_slvt l=21n nfin=4}
 C {capa.sym} 600 70 0 0 {name=Cw_l0 value="\{cwire\}" m=1}
 C {lab_wire.sym} 560 40 0 0 {name=l1 sig_type=std_logic lab=l0}
-C {asap7/pfet.sym} 700 -120 2 1 {name=Npm2[1:2] model=pmos_lvt l=42n nfin=1}
-C {asap7/nfet.sym} 700 100 0 0 {name=Nsw1 model=nmos_slvt l=21n nfin=4}
+C {asap7/pfet.sym} 700 -120 2 1 {name=Npm2[1:2] model=pmos_lvt l=42n nfin=2}
+C {asap7/nfet.sym} 700 100 0 0 {name=Nsw1 model=nmos_slvt l=21n nfin=8}
 C {capa.sym} 800 70 0 0 {name=Cw_l1 value="\{cwire\}" m=1}
 C {lab_wire.sym} 760 40 0 0 {name=l2 sig_type=std_logic lab=l1}
-C {asap7/pfet.sym} 900 -120 2 1 {name=Npm3[1:4] model=pmos_lvt l=42n nfin=1}
-C {asap7/nfet.sym} 900 100 0 0 {name=Nsw2 model=nmos_slvt l=21n nfin=8}
+C {asap7/pfet.sym} 900 -120 2 1 {name=Npm3[1:4] model=pmos_lvt l=42n nfin=2}
+C {asap7/nfet.sym} 900 100 0 0 {name=Nsw2 model=nmos_slvt l=21n nfin=16}
 C {capa.sym} 1000 70 0 0 {name=Cw_l2 value="\{cwire\}" m=1}
 C {lab_wire.sym} 960 40 0 0 {name=l3 sig_type=std_logic lab=l2}
-C {asap7/nfet.sym} 1100 280 0 0 {name=Nnd[1:9] model=nmos_lvt l=42n nfin=5}
-C {asap7/nfet.sym} 1300 280 0 0 {name=Nnm[1:9] model=nmos_lvt l=42n nfin=5}
-C {asap7/pfet.sym} 1300 -120 2 1 {name=Npd2[1:9] model=pmos_lvt l=42n nfin=5}
+C {asap7/nfet.sym} 1100 280 0 0 {name=Nnd[1:9] model=nmos_lvt l=42n nfin=10}
+C {asap7/nfet.sym} 1300 280 0 0 {name=Nnm[1:9] model=nmos_lvt l=42n nfin=10}
+C {asap7/pfet.sym} 1300 -120 2 1 {name=Npd2[1:9] model=pmos_lvt l=42n nfin=10}
 T {reference diode: five copies take Iring = 60 uA (4 uA a fin)} 170 -80 0 0 0.15 0.15 {}
 T {base leg: nine 1-fin copies, 9 units} 370 -80 0 0 0.15 0.15 {}
 T {trim0 leg: 1 unit} 570 -80 0 0 0.15 0.15 {}
