@@ -8,7 +8,7 @@ T {PLEAT bias: constant-gm (beta-multiplier) core with start-up, the pump refere
 T {Taps vhi / vmid / vlo: a ratio of ideal resistors from vdd (5/7, 1/2, 2/7 of vdd: 0.50 / 0.35 / 0.20 V at 0.7 V);} 0 -320 0 0 0.3 0.3 {}
 T {they track vdd. V_ref = vlo, forced across R_ref = 4 R1 (same ideal kind as the filter's R1) by a PMOS-input OTA:} 0 -280 0 0 0.3 0.3 {}
 T {I_u = vlo / R_ref = 60 uA at 0.7 V, so Icp R1 = (10 + pump) vlo / 4 follows vdd only (+-5 %).} 0 -240 0 0 0.3 0.3 {}
-T {The core (20 uA) biases the OTA and sinks ib_misc. ib_ring is a copy of I_u (60 uA) made by Nrr and R_rr at vr's} 0 -200 0 0 0.3 0.3 {}
+T {The core (20 uA) biases the OTA and sinks ib_misc. ib_ring is 2 I_u (120 uA), made by Nrr and R_rr at vr's} 0 -200 0 0 0.3 0.3 {}
 T {level, so the ring's current follows vdd and R only, not the core's mu R^2. en low: all off, taps at 0.} 0 -200 0 0 0.3 0.3 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=en}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vdd}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 680 450 0 1 {name=l51 lab=ib_ring}
 C {lab_pin.sym} 640 480 0 0 {name=l52 lab=o}
 C {lab_pin.sym} 680 510 0 1 {name=l53 lab=vr2}
 C {lab_pin.sym} 680 480 0 1 {name=l54 lab=vss}
-T {replica of Nvi: vr2 = vr, so ib_ring = vlo / R_rr = I_u (the ring's reference)} 800 470 0 0 0.15 0.15 {}
+T {twice Nvi: vr2 = vr, so ib_ring = vlo / R_rr = 2 I_u (the ring's reference)} 800 470 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 1220 480 0 0 {name=Nom model=nmos_lvt l=42n nfin=8}
 C {lab_pin.sym} 1240 450 0 1 {name=l55 lab=ib_misc}
 C {lab_pin.sym} 1200 480 0 0 {name=l56 lab=vgn}
@@ -282,7 +282,7 @@ T {wire load of the net} 1920 1910 0 0 0.15 0.15 {}
 C {res.sym} 100 2080 0 0 {name=Rrr value="\{1660*rspread\}" m=1}
 C {lab_pin.sym} 100 2050 0 1 {name=l157 lab=vr2}
 C {lab_pin.sym} 100 2110 0 1 {name=l158 lab=vss}
-T {R_rr = R_ref: the ring's reference carries I_u, so Rrr's noise is a third of its share at 20 uA} 240 2070 0 0 0.15 0.15 {}
+T {R_rr = R_ref / 2: at 120 uA its noise is a sixth of its share at 20 uA} 240 2070 0 0 0.15 0.15 {}
 C {capa.sym} 660 2080 0 0 {name=Cw_vr2 value="\{cwire\}" m=1}
 C {lab_pin.sym} 660 2050 0 1 {name=l159 lab=vr2}
 C {lab_pin.sym} 660 2110 0 1 {name=l160 lab=vss}

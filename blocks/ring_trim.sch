@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {PLEAT ring_trim: the ring's starving bias with a 3-bit trim (trim2..0, MSB first; a higher code runs faster).} 0 -560 0 0 0.3 0.3 {}
-T {The bias sinks Iring = 60 uA from ib (a copy of I_u). Pmos legs mirror it into the vtn diodes: 9 units base plus} 0 -520 0 0 0.3 0.3 {}
-T {1, 2 and 4 units (trim0..2) of 4 uA, so 36 to 64 uA at tt; the ring's f moves about 5 to 7 % a code. Every} 0 -480 0 0 0.3 0.3 {}
+T {The bias sinks Iring = 2 I_u = 120 uA from ib. Pmos legs mirror it into the vtn diodes: 9 units base plus} 0 -520 0 0 0.3 0.3 {}
+T {1, 2 and 4 units (trim0..2) of 8 uA, so 72 to 128 uA at tt; the ring's f moves about 5 to 7 % a code. Every} 0 -480 0 0 0.3 0.3 {}
 T {corner lands on codes 010 to 101 (band 4 at vmid), which leaves about two codes each way for mismatch.} 0 -440 0 0 0.3 0.3 {}
 T {Every device is lvt at l = 42n, the flavour and length of the stage's header and footer, and is repeated} 0 -400 0 0 0.3 0.3 {}
 T {as small instances, since mismatch draws one offset an instance whatever its fins.} 0 -360 0 0 0.3 0.3 {}
@@ -99,8 +99,8 @@ C {lab_wire.sym} 960 40 0 0 {name=l3 sig_type=std_logic lab=l2}
 C {asap7/nfet.sym} 1100 280 0 0 {name=Nnd[1:9] model=nmos_lvt l=42n nfin=10}
 C {asap7/nfet.sym} 1300 280 0 0 {name=Nnm[1:9] model=nmos_lvt l=42n nfin=10}
 C {asap7/pfet.sym} 1300 -120 2 1 {name=Npd2[1:9] model=pmos_lvt l=42n nfin=10}
-T {reference diode: five copies take Iring = 60 uA (4 uA a fin)} 170 -80 0 0 0.15 0.15 {}
-T {base leg: nine 1-fin copies, 9 units} 370 -80 0 0 0.15 0.15 {}
+T {reference diode: five copies take Iring = 120 uA (4 uA a fin)} 170 -80 0 0 0.15 0.15 {}
+T {base leg: nine 2-fin copies, 9 units} 370 -80 0 0 0.15 0.15 {}
 T {trim0 leg: 1 unit} 570 -80 0 0 0.15 0.15 {}
 T {switch: drop under 30 mV} 570 140 0 0 0.15 0.15 {}
 T {trim1 leg: 2 units} 770 -80 0 0 0.15 0.15 {}
@@ -108,6 +108,6 @@ T {switch} 770 140 0 0 0.15 0.15 {}
 T {trim2 leg: 4 units} 970 -80 0 0 0.15 0.15 {}
 T {switch} 970 140 0 0 0.15 0.15 {}
 T {wire load} 620 60 0 0 0.15 0.15 {}
-T {vtn diode: nine 5-fin copies (offset / 3)} 1170 320 0 0 0.15 0.15 {}
+T {vtn diode: nine copies (offset / 3); the headers and footers copy it about 2:1 so that its noise is not amplified much} 1170 320 0 0 0.15 0.15 {}
 T {mirror into the vtp diode, 1:1} 1370 320 0 0 0.15 0.15 {}
 T {vtp diode, as Nnd} 1370 -80 0 0 0.15 0.15 {}

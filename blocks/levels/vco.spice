@@ -1,7 +1,7 @@
 * PLEAT vco: four-stage differential ring with its shaped band bank, 3-bit trim and output buffer (instances only).
 * Ports: vctrl (0.15-0.55 V, f rises with it), vfix (fallback plate bias = vmid), en1..en7 (thermometer: band b =
 * branches 1..b in), shaped (high: in-branches' plates on vctrl; low: on vfix, fallback), trim2..0 (MSB first, higher =
-* faster), ib (the bias sinks Iring = I_u = 60 uA from this pin), ck/ckb (rail to rail from ring_buf), vdd, vss.
+* faster), ib (the bias sinks Iring = 2 I_u = 120 uA from this pin), ck/ckb (rail to rail from ring_buf), vdd, vss.
 * 511 transistors: 4 ring_stage x 16, ring_trim 51, ring_buf 12, 64 vbranch x 6.
 *
 * Ring: stage k drives nodes pk/nk; the wrap p4/n4 -> stage 1 is crossed (the odd inversion). ring_buf on p4/n4.

@@ -2,11 +2,12 @@
 
 One leaf a file: `blocks/LEAF.sch`, an xschem schematic of ASAP7 FinFETs (`asap7/nfet.sym`, `asap7/pfet.sym`:
 instance names start with N, attributes `model`, `nfin`, `l`) and ideal R and C (xschem's `res.sym`, `capa.sym`).
-In a redrawn leaf (ring_stage, pfd) devices are joined by wires in signal-flow order (inputs on the left, outputs on
+In a redrawn leaf (ring_stage, ring_trim, pfd) devices are joined by wires in signal-flow order (inputs on the left, outputs on
 the right, vdd at the top, vss at the bottom), with each internal net named on its wire and labels (`lab_pin.sym`)
 only where a net leaves the row; the others still join their devices by labels on the pins. Ports are
 `ipin`/`opin`/`iopin`. The reason for each size is a text beside its device. No behavioural source sits inside a
-leaf.
+leaf. A device repeated as equal small instances (against mismatch) is one symbol with a vector name, `Nnd[1:9]`,
+which xschem netlists as `Nnd[1]` to `Nnd[9]`; no subcircuit carries m=.
 
 - Every local net of a leaf carries a wire capacitor `{cwire}` to vss (0.15 fF; `make wires` doubles it).
 - Every ideal resistor is `{R*rspread}`, every ideal capacitor `{C*cspread}` (the corner's passive spread).
@@ -35,6 +36,6 @@ xschem with its wires in signal-flow order.
 | presc23 | ck mc out vdd vss |
 | swallow | pin p3 p2 p1 p0 s rst fb mc vdd vss |
 | fcount | ck gate clr q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss |
-| bias | en vdd vss iref ib_ring ib_misc vmid vlo vhi (iref: the bias sinks I_u from the pump's iref pin; ib_ring, ib_misc: the bias sinks the ring's and the spare reference current from those pins) |
+| bias | en vdd vss iref ib_ring ib_misc vmid vlo vhi (iref: the bias sinks I_u from the pump's iref pin; ib_ring: the bias sinks the ring's reference, 2 I_u, from it; ib_misc: the spare 20 uA from the core) |
 | bypass_mux | ck_pll ck_ref sel rst_n out ack vdd vss |
 | outbuf | in out vdd vss |
