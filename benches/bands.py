@@ -208,7 +208,7 @@ class Ring(vco_tune.Tuner):
                  + (", supply ramp" if ramp else ""),
                  self.header, ps.OPTIONS, self.inc,
                  f"Vdd vdd 0 {vdd}", "Vss vss 0 0",
-                 "xbias vdd vdd vss iref ib vmisc vfix vlo vhi bias",
+                 "xbias vdd vdd vss iref ib vmisc vfix vlo vhi bias", vco_tune.bias_nodeset("xbias", "ib"),
                  "* the pump's reference and the spare output sink into 0.35 V stand-ins",
                  f"Viref iref vss {stand_in}", f"Vmisc vmisc vss {stand_in}",
                  f"Vctrl vctrl vss pwl({' '.join(pwl)})",

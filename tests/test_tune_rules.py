@@ -86,3 +86,14 @@ def test_count_doubles_with_frequency():
     for f in (1.25e9, 1.6e9, 2.0e9):
         assert vco_tune.count(2 * f) == 2 * vco_tune.count(f)
     assert vco_tune.count(3.099e9) == 198 and vco_tune.count(3.0999e9) == 198 and vco_tune.count(3.094e9) == 198
+
+
+def test_bias_nodeset_names_nodes_of_the_bias_leaf():
+    line = vco_tune.bias_nodeset("xbias", "ib_ring")
+    assert line.startswith(".nodeset ")
+    leaf = (ROOT / "build/netlists/bias.spice").read_text()
+    nets = {t for ln in leaf.splitlines() if ln[:1] in "NRC" for t in ln.split()[1:5]}
+    import re
+    named = re.findall(r"v\(xbias\.(\w+)\)", line)
+    assert named and set(named) <= nets
+    assert "v(ib_ring)=" in line

@@ -33,6 +33,15 @@ def start_ic(inst):
     return [f".ic v({inst}.p{k})={{vdd}} v({inst}.n{k})=0" for k in range(1, 5)]
 
 
+def bias_nodeset(inst, ib):
+    """.nodeset near the running bias (instance inst, the ring's reference net ib), for the operating point of a ring
+    deck. At ss, seed 2 (bands, band 4, trim 100) ngspice's gmin stepping otherwise reported an operating point with
+    1.1e20 A in the supply, and the first time point failed ('timestep too small ... xvco.xb5p1.bp'); spice3 gmin and
+    source stepping failed outright on three other decks."""
+    return (f".nodeset v({inst}.vgn)={{0.43*vdd}} v({inst}.vgp)={{0.5*vdd}} v({inst}.o)={{0.64*vdd}} v({inst}.st)=0 "
+            f"v({inst}.vr)={{2/7*vdd}} v({inst}.vr2)={{2/7*vdd}} v({ib})={{0.5*vdd}}")
+
+
 def trim_code(count_of):
     """The sequencer's trim rule on count_of(code): binary over the 3 bits (keep a bit while the count is not above
     the target), then the nearer of the result and the code above it, by count; ties keep the lower code."""
@@ -66,7 +75,7 @@ class Tuner:
         tb = [(trim >> 2) & 1, (trim >> 1) & 1, trim & 1]
         lines = [f"* ring tuning: band {band} trim {trim} shaped {shaped}", self.header, ps.OPTIONS, self.inc,
                  "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vben ben 0 {vdd}",
-                 "xbias ben vdd vss iref ib_ring ib_misc vmid vlo vhi bias",
+                 "xbias ben vdd vss iref ib_ring ib_misc vmid vlo vhi bias", bias_nodeset("xbias", "ib_ring"),
                  "* the pump's reference and the spare output sink into diode-like 0.35 V loads",
                  "Viref iref 0 0.35", "Vmisc ib_misc 0 0.35",
                  f"Vctrl vctrl 0 PWL({' '.join(pwl)})"]

@@ -597,3 +597,28 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   writes window.csv (per edge: phase error, C1, lockwin's outputs, the logic's bits, the synchronised inwin, the
   count) and its waveforms at every pause. The model comparison had never run, since it called model_fit without
   the divider latency; it now passes fit_ring's.
+
+## bias and ring_trim: the repair rebuilt on today's bank, and the ring reference it needed (design review R3, R4, S7, S8)
+- What was run: the bias repair of the note above (Nsn at 16 fins, core and mirrors as 1- and 2-fin copies, base leg
+  7 units) rebuilt on today's bank, with the stage's header and footer made lvt at l = 42n like ring_trim's diodes
+  (S8). Design runs, band 4 at 0.35 V: codes 000 / 111 ran 2.31 / 3.71 GHz at tt, 2.78 / 3.71 at ss, 1.76 / 3.07
+  at ff, and ff_slowrc at code 000 fell below 0.85 of its plan. A .noise of one footer copy's current fed by the
+  chain (tt, code 100) gave 3.5 times main's relative noise from 10 to 100 MHz (3798 against 1073 ppm rms).
+- Cause: with the mirrors matched, the ring's current follows the constant-gm core, which scales as 1/(mu R^2):
+  16.98 / 21.08 / 14.56 / 27.03 / 11.26 uA at tt / ss / ff / ss_fastrc / ff_slowrc, so cold ff is the slowest
+  corner. The slvt header over an lvt diode (S8) had been offsetting this slope, and overdid it. The noise is the
+  core's: without the start-up's leak nothing damps its own loop.
+- Fix: the ring's reference is no longer the core. A copy of Nvi (Nrr) with its own R_ref/2 sits at vr's level, so
+  ib_ring = 2 vlo / R_ref = 2 I_u, which follows vdd and R only. The OTA that sets vr is built of four copies of each
+  device, because its offset moves vr and with it the ring, and Co (2 pF) filters the taps' and the OTA's noise.
+  ring_trim runs at twice the current (72 to 128 uA), so its diodes' noise is mirrored about 2:1 into the stages.
+  Band 4 at 0.35 V and code 100 then spans 2.79 to 3.26 GHz over the five corners (E3 below: 1.16 to 1; main 1.41).
+- On the way: with Co at 5 pF the OTA slewed, and I_u from a start at 0 V was 1.06 % short of its final value
+  250-300 ns after enable (ff_slowrc), past the sequencer's 64-cycle settle; at 2 pF it settles within 0.01 %. With
+  ring_trim at 60 uA (design E3, Co 5 pF) the model bench at tt gave jitter 4.70 ps (ring 4.69), and a .noise at
+  the cycle's bias points put about 60 % of the ring's noise current at 10 MHz in ring_trim's diodes (Nnd, Nnm,
+  Npd2) and base leg; at twice the current the same bench gave 3.42 ps.
+- A bands run at ss (seed 2, band 4, trim 100) stopped at its first time point ('timestep too small ...
+  xvco.xb5p1.bp'): ngspice's dynamic gmin stepping had reported an operating point with 1.1e20 A in the supply.
+  Fix: the bands bench's ring decks take spice3 gmin stepping then source stepping (gminsteps=20); the same deck then
+  ran (3.133 GHz).
