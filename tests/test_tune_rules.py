@@ -1,4 +1,5 @@
 """The logic's counting rules as the benches apply them (benches/lib/vco_tune.py), on synthetic ring speeds."""
+import re
 import sys
 from pathlib import Path
 
@@ -93,7 +94,6 @@ def test_bias_nodeset_names_nodes_of_the_bias_leaf():
     assert line.startswith(".nodeset ")
     leaf = (ROOT / "build/netlists/bias.spice").read_text()
     nets = {t for ln in leaf.splitlines() if ln[:1] in "NRC" for t in ln.split()[1:5]}
-    import re
     named = re.findall(r"v\(xbias\.(\w+)\)", line)
     assert named and set(named) <= nets
     assert "v(ib_ring)=" in line

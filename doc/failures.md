@@ -612,7 +612,8 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   ib_ring = 2 vlo / R_ref = 2 I_u, which follows vdd and R only. The OTA that sets vr is built of four copies of each
   device, because its offset moves vr and with it the ring, and Co (2 pF) filters the taps' and the OTA's noise.
   ring_trim runs at twice the current (72 to 128 uA), so its diodes' noise is mirrored about 2:1 into the stages.
-  Band 4 at 0.35 V and code 100 then spans 2.79 to 3.26 GHz over the five corners (E3 below: 1.16 to 1; main 1.41).
+  Band 4 at 0.35 V and code 100 then runs 3.41 / 3.15 / 3.46 / 3.38 / 2.98 GHz at the five corners (bands
+  bench, design runs), 1.16 to 1, where the note above gives 1.41 for the old chain.
 - On the way: with Co at 5 pF the OTA slewed, and I_u from a start at 0 V was 1.06 % short of its final value
   250-300 ns after enable (ff_slowrc), past the sequencer's 64-cycle settle; at 2 pF it settles within 0.01 %. With
   ring_trim at 60 uA (design E3, Co 5 pF) the model bench at tt gave jitter 4.70 ps (ring 4.69), and a .noise at
@@ -622,3 +623,16 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   xvco.xb5p1.bp'): ngspice's dynamic gmin stepping had reported an operating point with 1.1e20 A in the supply.
   Fix: the bands bench's ring decks take spice3 gmin stepping then source stepping (gminsteps=20); the same deck then
   ran (3.133 GHz).
+- Still open after the repair (bands and model benches at five corners, design runs on this branch):
+  - Every band rests static in the bands bench's start run at every corner (8 of 8; 5 / 7 / 1 / 6 / 0 before). The
+    ring's reference now waits for the OTA: from a start at 0 V, ib_ring reaches half its value 29 ns and 90 % 53 ns
+    after enable (tt), while the start run ends about 4 ns after its 1 ns supply ramp, with under 2 % of the current
+    flowing. Held for 250 cycles instead of 12, band 0 at tt started (168 edges, 713 mV swing). The start run needs
+    to last until the bias has settled (about 16 CPU minutes more a corner) before it can judge R5 on this ring.
+  - At ff_slowrc the trim lands on code 101 (+2.02 %), and N = 13 (3.25 GHz) falls in the gap between band 4's top
+    (3.2440 GHz at 0.50 V) and band 3's bottom (3.2705 GHz at 0.20 V), so the model bench finds no lock point there
+    and gives no cold-start, relock or jitter figure at ff_slowrc. The gaps between bands are the bank's (design
+    review R1); which N falls in one moves with each corner's trim residue.
+  - At ss the model's fcount reads 202 and 194 counts at codes 100 and 011 against the target 198, a tie that the
+    logic's rule settles on 011; band 0 then reaches 255 counts at 0.50 V against 256, and N = 16 ends in FAIL, as it
+    did before the repair for another reason (band 0 at the accept point).
