@@ -97,3 +97,11 @@ def test_bias_nodeset_names_nodes_of_the_bias_leaf():
     named = re.findall(r"v\(xbias\.(\w+)\)", line)
     assert named and set(named) <= nets
     assert "v(ib_ring)=" in line
+
+
+def test_start_state_holds_the_ring_latched_and_the_buffer_agreeing():
+    lines = vco_tune.start_ic("xvco")
+    assert ".ic v(xvco.p4)={vdd} v(xvco.n4)=0" in lines
+    assert ".nodeset v(xvco.xbuf.a)=0 v(xvco.xbuf.b)={vdd}" in lines
+    leaf = (ROOT / "build/netlists/ring_buf.spice").read_text()
+    assert re.search(r"^N\S* a inp ", leaf, re.M) and re.search(r"^N\S* b inn ", leaf, re.M)

@@ -29,8 +29,11 @@ def count(f):
 def start_ic(inst):
     """.ic lines that start the ring (instance path inst, nodes p1..p4, n1..n4 of blocks/levels/vco.spice) from
     the forced-latched state of the bands bench: every stage's latch at p = vdd, n = 0, which the crossed wrap makes
-    inconsistent at stage 1, so the ring leaves it at once."""
-    return [f".ic v({inst}.p{k})={{vdd}} v({inst}.n{k})=0" for k in range(1, 5)]
+    inconsistent at stage 1, so the ring leaves it at once. The output buffer's latch gets a nodeset that agrees
+    with p4 = vdd: without it ngspice's operating point for tt, seed 3 (bands, band 7, trim 010) put its node a at
+    -6e16 V, and the first time point failed."""
+    return ([f".ic v({inst}.p{k})={{vdd}} v({inst}.n{k})=0" for k in range(1, 5)]
+            + [f".nodeset v({inst}.xbuf.a)=0 v({inst}.xbuf.b)={{vdd}}"])
 
 
 def bias_nodeset(inst, ib):

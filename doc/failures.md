@@ -627,8 +627,9 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   - Every band rests static in the bands bench's start run at every corner (8 of 8; 5 / 7 / 1 / 6 / 0 before). The
     ring's reference now waits for the OTA: from a start at 0 V, ib_ring reaches half its value 29 ns and 90 % 53 ns
     after enable (tt), while the start run ends about 4 ns after its 1 ns supply ramp, with under 2 % of the current
-    flowing. Held for 250 cycles instead of 12, band 0 at tt started (168 edges, 713 mV swing). The start run needs
-    to last until the bias has settled (about 16 CPU minutes more a corner) before it can judge R5 on this ring.
+    flowing. Held for 250 cycles instead of 12, bands 0 and 7 at tt started (168 and 169 edges, 713 and 711 mV
+    swing; band 7's run took 3.4 CPU minutes). The start run needs to last until the bias has settled, about 20 CPU
+    minutes more a corner for the eight bands, before it can judge R5 on this ring.
   - At ff_slowrc the trim lands on code 101 (+2.02 %), and N = 13 (3.25 GHz) falls in the gap between band 4's top
     (3.2440 GHz at 0.50 V) and band 3's bottom (3.2705 GHz at 0.20 V), so the model bench finds no lock point there
     and gives no cold-start, relock or jitter figure at ff_slowrc. The gaps between bands are the bank's (design
