@@ -621,8 +621,10 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   Npd2) and base leg; at twice the current the same bench gave 3.42 ps.
 - A bands run at ss (seed 2, band 4, trim 100) stopped at its first time point ('timestep too small ...
   xvco.xb5p1.bp'): ngspice's dynamic gmin stepping had reported an operating point with 1.1e20 A in the supply.
-  Fix: the bands bench's ring decks take spice3 gmin stepping then source stepping (gminsteps=20); the same deck then
-  ran (3.133 GHz).
+  spice3 gmin stepping then source stepping (gminsteps=20) ran that deck but failed the operating point outright on
+  three others at ss. Fix: a nodeset near the running bias in every ring deck; the failing deck then ran (3.133 GHz)
+  and the three others as before. At tt, seed 3 (band 7, trim 010) then failed the same way at the output buffer
+  (its node a at -6e16 V), and a nodeset on the buffer's latch that agrees with the forced ring state fixed it.
 - Still open after the repair (bands and model benches at five corners, design runs on this branch):
   - Every band rests static in the bands bench's start run at every corner (8 of 8; 5 / 7 / 1 / 6 / 0 before). The
     ring's reference now waits for the OTA: from a start at 0 V, ib_ring reaches half its value 29 ns and 90 % 53 ns
