@@ -639,3 +639,8 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   - At ss the model's fcount reads 202 and 194 counts at codes 100 and 011 against the target 198, a tie that the
     logic's rule settles on 011; band 0 then reaches 255 counts at 0.50 V against 256, and N = 16 ends in FAIL, as it
     did before the repair for another reason (band 0 at the accept point).
+  - cp_pulse at ss (design run on this branch) stops at seed 4 with a negative down slope (up 0.626, down -3.89
+    fC/ps at 0.4965 V), where the sign-off run of 2ef961d gave 31.92 % balance and 9.39 ps offset; nominal and seeds
+    1-3 read 4.78 / 4.88 / 3.08 / 14.46 ps offset. The bias now holds more instances, and the seeded offsets are
+    drawn in netlist order, so every pump device of a seed draws anew; not traced further. At tt the bench gives
+    cp_balance 38.54 % and cp_static_offset 9.94 ps (24.87 % and 2.12 ps before).
