@@ -1,4 +1,5 @@
 """The logic's counting rules as the benches apply them (benches/lib/vco_tune.py), on synthetic ring speeds."""
+import re
 import sys
 from pathlib import Path
 
@@ -86,3 +87,21 @@ def test_count_doubles_with_frequency():
     for f in (1.25e9, 1.6e9, 2.0e9):
         assert vco_tune.count(2 * f) == 2 * vco_tune.count(f)
     assert vco_tune.count(3.099e9) == 198 and vco_tune.count(3.0999e9) == 198 and vco_tune.count(3.094e9) == 198
+
+
+def test_bias_nodeset_names_nodes_of_the_bias_leaf():
+    line = vco_tune.bias_nodeset("xbias", "ib_ring")
+    assert line.startswith(".nodeset ")
+    leaf = (ROOT / "build/netlists/bias.spice").read_text()
+    nets = {t for ln in leaf.splitlines() if ln[:1] in "NRC" for t in ln.split()[1:5]}
+    named = re.findall(r"v\(xbias\.(\w+)\)", line)
+    assert named and set(named) <= nets
+    assert "v(ib_ring)=" in line
+
+
+def test_start_state_holds_the_ring_latched_and_the_buffer_agreeing():
+    lines = vco_tune.start_ic("xvco")
+    assert ".ic v(xvco.p4)={vdd} v(xvco.n4)=0" in lines
+    assert ".nodeset v(xvco.xbuf.a)=0 v(xvco.xbuf.b)={vdd}" in lines
+    leaf = (ROOT / "build/netlists/ring_buf.spice").read_text()
+    assert re.search(r"^N\S* a inp ", leaf, re.M) and re.search(r"^N\S* b inn ", leaf, re.M)

@@ -29,8 +29,20 @@ def count(f):
 def start_ic(inst):
     """.ic lines that start the ring (instance path inst, nodes p1..p4, n1..n4 of blocks/levels/vco.spice) from
     the forced-latched state of the bands bench: every stage's latch at p = vdd, n = 0, which the crossed wrap makes
-    inconsistent at stage 1, so the ring leaves it at once."""
-    return [f".ic v({inst}.p{k})={{vdd}} v({inst}.n{k})=0" for k in range(1, 5)]
+    inconsistent at stage 1, so the ring leaves it at once. The output buffer's latch gets a nodeset that agrees
+    with p4 = vdd: without it ngspice's operating point for tt, seed 3 (bands, band 7, trim 010) put its node a at
+    -6e16 V, and the first time point failed."""
+    return ([f".ic v({inst}.p{k})={{vdd}} v({inst}.n{k})=0" for k in range(1, 5)]
+            + [f".nodeset v({inst}.xbuf.a)=0 v({inst}.xbuf.b)={{vdd}}"])
+
+
+def bias_nodeset(inst, ib):
+    """.nodeset near the running bias (instance inst, the ring's reference net ib), for the operating point of a ring
+    deck. At ss, seed 2 (bands, band 4, trim 100) ngspice's gmin stepping otherwise reported an operating point with
+    1.1e20 A in the supply, and the first time point failed ('timestep too small ... xvco.xb5p1.bp'); spice3 gmin and
+    source stepping failed outright on three other decks."""
+    return (f".nodeset v({inst}.vgn)={{0.43*vdd}} v({inst}.vgp)={{0.5*vdd}} v({inst}.o)={{0.64*vdd}} v({inst}.st)=0 "
+            f"v({inst}.vr)={{2/7*vdd}} v({inst}.vr2)={{2/7*vdd}} v({ib})={{0.5*vdd}}")
 
 
 def trim_code(count_of):
@@ -66,7 +78,7 @@ class Tuner:
         tb = [(trim >> 2) & 1, (trim >> 1) & 1, trim & 1]
         lines = [f"* ring tuning: band {band} trim {trim} shaped {shaped}", self.header, ps.OPTIONS, self.inc,
                  "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vben ben 0 {vdd}",
-                 "xbias ben vdd vss iref ib_ring ib_misc vmid vlo vhi bias",
+                 "xbias ben vdd vss iref ib_ring ib_misc vmid vlo vhi bias", bias_nodeset("xbias", "ib_ring"),
                  "* the pump's reference and the spare output sink into diode-like 0.35 V loads",
                  "Viref iref 0 0.35", "Vmisc ib_misc 0 0.35",
                  f"Vctrl vctrl 0 PWL({' '.join(pwl)})"]

@@ -732,3 +732,50 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   review gave 19.3 MHz and 40 deg); over N and seeds 5.22 to 23.13 MHz and 32.31 deg, seed 2's pump at half of
   nominal's slope and seed 1's at 1.26 times. The model's 2 ps step agrees with the loop equations within 5.61 % at
   tt. At ss it reads 13.54 % at N = 13 (7.4 % with a 0.5 ps step), which is not traced yet.
+
+## bias and ring_trim: the repair rebuilt on today's bank, and the ring reference it needed (design review R3, R4, S7, S8)
+- What was run: the bias repair of the note above (Nsn at 16 fins, core and mirrors as 1- and 2-fin copies, base leg
+  7 units) rebuilt on today's bank, with the stage's header and footer made lvt at l = 42n like ring_trim's diodes
+  (S8). Design runs, band 4 at 0.35 V: codes 000 / 111 ran 2.31 / 3.71 GHz at tt, 2.78 / 3.71 at ss, 1.76 / 3.07
+  at ff, and ff_slowrc at code 000 fell below 0.85 of its plan. A .noise of one footer copy's current fed by the
+  chain (tt, code 100) gave 3.5 times main's relative noise from 10 to 100 MHz (3798 against 1073 ppm rms).
+- Cause: with the mirrors matched, the ring's current follows the constant-gm core, which scales as 1/(mu R^2):
+  16.98 / 21.08 / 14.56 / 27.03 / 11.26 uA at tt / ss / ff / ss_fastrc / ff_slowrc, so cold ff is the slowest
+  corner. The slvt header over an lvt diode (S8) had been offsetting this slope, and overdid it. The noise is the
+  core's: without the start-up's leak nothing damps its own loop.
+- Fix: the ring's reference is no longer the core. A copy of Nvi (Nrr) with its own R_ref/2 sits at vr's level, so
+  ib_ring = 2 vlo / R_ref = 2 I_u, which follows vdd and R only. The OTA that sets vr is built of four copies of each
+  device, because its offset moves vr and with it the ring, and Co (2 pF) filters the taps' and the OTA's noise.
+  ring_trim runs at twice the current (72 to 128 uA), so its diodes' noise is mirrored about 2:1 into the stages.
+  Band 4 at 0.35 V and code 100 then runs 3.41 / 3.15 / 3.46 / 3.38 / 2.98 GHz at the five corners (bands
+  bench, design runs), 1.16 to 1, where the note above gives 1.41 for the old chain.
+- On the way: with Co at 5 pF the OTA slewed, and I_u from a start at 0 V was 1.06 % short of its final value
+  250-300 ns after enable (ff_slowrc), past the sequencer's 64-cycle settle; at 2 pF it settles within 0.01 %. With
+  ring_trim at 60 uA (design E3, Co 5 pF) the model bench at tt gave jitter 4.70 ps (ring 4.69), and a .noise at
+  the cycle's bias points put about 60 % of the ring's noise current at 10 MHz in ring_trim's diodes (Nnd, Nnm,
+  Npd2) and base leg; at twice the current the same bench gave 3.42 ps.
+- A bands run at ss (seed 2, band 4, trim 100) stopped at its first time point ('timestep too small ...
+  xvco.xb5p1.bp'): ngspice's dynamic gmin stepping had reported an operating point with 1.1e20 A in the supply.
+  spice3 gmin stepping then source stepping (gminsteps=20) ran that deck but failed the operating point outright on
+  three others at ss. Fix: a nodeset near the running bias in every ring deck; the failing deck then ran (3.133 GHz)
+  and the three others as before. At tt, seed 3 (band 7, trim 010) then failed the same way at the output buffer
+  (its node a at -6e16 V), and a nodeset on the buffer's latch that agrees with the forced ring state fixed it.
+- Still open after the repair (bands and model benches at five corners, design runs on this branch):
+  - Every band rests static in the bands bench's start run at every corner (8 of 8; 5 / 7 / 1 / 6 / 0 before). The
+    ring's reference now waits for the OTA: from a start at 0 V, ib_ring reaches half its value 29 ns and 90 % 53 ns
+    after enable (tt), while the start run ends about 4 ns after its 1 ns supply ramp, with under 2 % of the current
+    flowing. Held for 250 cycles instead of 12, bands 0 and 7 at tt started (168 and 169 edges, 713 and 711 mV
+    swing; band 7's run took 3.4 CPU minutes). The start run needs to last until the bias has settled, about 20 CPU
+    minutes more a corner for the eight bands, before it can judge R5 on this ring.
+  - At ff_slowrc the trim lands on code 101 (+2.02 %), and N = 13 (3.25 GHz) falls in the gap between band 4's top
+    (3.2440 GHz at 0.50 V) and band 3's bottom (3.2705 GHz at 0.20 V), so the model bench finds no lock point there
+    and gives no cold-start, relock or jitter figure at ff_slowrc. The gaps between bands are the bank's (design
+    review R1); which N falls in one moves with each corner's trim residue.
+  - At ss the model's fcount reads 202 and 194 counts at codes 100 and 011 against the target 198, a tie that the
+    logic's rule settles on 011; band 0 then reaches 255 counts at 0.50 V against 256, and N = 16 ends in FAIL, as it
+    did before the repair for another reason (band 0 at the accept point).
+  - cp_pulse at ss (design run on this branch) stops at seed 4 with a negative down slope (up 0.626, down -3.89
+    fC/ps at 0.4965 V), where the sign-off run of 2ef961d gave 31.92 % balance and 9.39 ps offset; nominal and seeds
+    1-3 read 4.78 / 4.88 / 3.08 / 14.46 ps offset. The bias now holds more instances, and the seeded offsets are
+    drawn in netlist order, so every pump device of a seed draws anew; not traced further. At tt the bench gives
+    cp_balance 38.54 % and cp_static_offset 9.94 ps (24.87 % and 2.12 ps before).
