@@ -57,6 +57,7 @@ review: check-corner netlists
 # The blocks' own design benches at one corner (each prints its figures; see doc/design_review.rst).
 blocks: check-corner netlists
 	$(PYTHON) benches/bias_startup.py
+	$(PYTHON) benches/drive_chain.py
 	$(PYTHON) benches/vpreset_settle.py
 	$(PYTHON) benches/cp_pulse.py
 	$(PYTHON) benches/leaf_supply.py

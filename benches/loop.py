@@ -43,8 +43,9 @@ START_SETTLE = 300e-12   # start error of the settling run (ref leads fb); a sma
 # where its charge per ps is not the one near zero (design review S2), so the small step checks the model there.
 SMALL_STEP = 10e-12
 # At tt the model's answer came back within 10 % of the step 22 cycles after it (the run's in 8), and each must
-# then stay there SMALL_LEVEL cycles before the end.
-SMALL_CYCLES = 40
+# then stay there SMALL_LEVEL cycles before the end. At ss_fastrc both undershoot by 20 % and were still 10.6 % off
+# after 40 cycles (the filter's zero at a fifth of the bandwidth), so the run goes on for 64.
+SMALL_CYCLES = 64
 SMALL_LEVEL = 8          # cycles before the step whose mean is each response's level
 START_CYCLES = 20e-12    # start error of the whole-deck cycles
 SIGN_FLOOR = 2e-12       # errors this close to the pump's no-charge point are not judged for sign

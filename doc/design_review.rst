@@ -2,11 +2,12 @@
 PLEAT design review table
 =========================
 
-PLEAT was reviewed three times. The plan was reviewed before any circuit was drawn (findings F1 to F11), then read
+PLEAT was reviewed four times. The plan was reviewed before any circuit was drawn (findings F1 to F11), then read
 again against the specification with the blocks that existed run where they could be (cases 1 to 3). The first
-loop that locked on transistors was reviewed as a whole (R1 to R16). The findings and their failing cases are set
-out in *PLEAT design review of the plan*: F1 to F11 in its opening part, R1 to R16 in the section *Review of the
-first loop (R1 to R16)*. The plan itself is *PLEAT architecture*, whose section *Budgets* holds the CPU budget a
+loop that locked on transistors was reviewed as a whole (R1 to R16), and so were the leaves, benches, logic and
+model once every corner was in sign-off (S1 to S8). The findings and their failing cases are set out in *PLEAT
+design review of the plan*: F1 to F11 in its opening part, R1 to R16 in the section *Review of the first loop (R1
+to R16)*, S1 to S8 in the section *Review of the logic, model and corners (S1 to S8)*. The plan itself is *PLEAT architecture*, whose section *Budgets* holds the CPU budget a
 bench and corner.
 
 We keep one row for each finding and case below. Each row gives the failing case in a line, its severity, the fix
@@ -309,3 +310,95 @@ First loop review (R1 to R16)
      - Start at 300 ps or more, judge the 64 cycles after the count, print the count's cycle beside the model's.
      - Settling run count against the model's at cycle 68/67, 69/67, 68/67, 68/67 and 71/70, step_error_pct
        4.86-9.06 % against 20 % (sign-off run of 04b507d). Closed.
+
+Review of the logic, model and corners (S1 to S8)
+=================================================
+
+"Design run of 7476441" is a ``signoff sim`` of one bench at one corner on the pump, bench and model of that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - S1
+     - cp, seed 3, tt: the dump sat at 0.239 V against vcp at 0.4425 V, because the 20 µA followers could carry
+       neither the idle up/down difference nor Icp, so every pulse ran on other currents than the idle ones.
+     - high
+     - A dump buffer leaf (cp_dump), two stages, that sources up to 480 µA and sinks the idle difference and Icp.
+     - cp_pulse prints the dump's distance from vcp per level and seed (row cp_dump, 5 mV). Design runs of
+       7476441: 16.98 mV at tt (seed 1), 31.06 mV at ss (seed 3), against 78-84 mV on the old pump with the same
+       bench. **Open**: the buffer's own offset and its gain at 0.50 V at ss.
+   * - S2
+     - Near zero skew the pump gave 2.1 fC/ps against 1.0 beyond 20 ps (tt, nominal), while the model took the mean
+       gain of ±100 ps. With the true gain N = 16 at tt reads 19 MHz and 40°.
+     - high
+     - Cause traced: the PFD's 3-fin outputs drove 32-67 fins of driver gate, so up and dn reached the drivers as
+       40 ps triangles and the dump switches never turned fully off inside a base pulse. Inverters on up, upb, dn
+       and dnb now drive the switches. The model's pump is fitted per side from the settled sweep, with its slope at
+       the lock's own offset, and bandwidth and margin are taken over nominal and seeds 1-4. The loop bench's
+       settling run takes a 10 ps step after lock and compares it with the model's answer.
+     - cp_pulse row cp_extra_charge (10 % of Icp·skew): nominal 19.8-39.1 % at tt, worst of seeds 57.17 % (tt) and
+       64.93 % (ss), design runs of 7476441, against 73-146 % nominal on the old pump. Model bench at tt (design run
+       of 7476441): pump gain at the offset 1.31 times its far slopes, bandwidth 4.08-14.96 MHz and margin 47.99°
+       over N and seeds (nominal 52.55°). model_agreement's small step: 49.23 % at tt and 38.73 % at ss on the old
+       pump and model (loop bench, design runs of 9b3a1ac). **Open**.
+   * - S3
+     - A pump override acted at once with the output on the PLL, stepping the loop gain by up to 16:10 while
+       locked, and the model's assertion on code changes did not list the pump.
+     - medium
+     - The pump code is loaded in PARK. A change of the override enable, or of its value while enabled, restarts
+       the search like the other overrides. The model's assertion lists the pump.
+     - Logic bench: five pump cases and a planted patch that loads the pump every cycle, caught
+       (``tests/test_logic.py``). Closed.
+   * - S4
+     - On relock the pump ran a reference period before the divider was released, about 4 pC at N = 16.
+     - medium
+     - The pump is off in HOLD, and the pump and the divider are released on the same reference edge.
+     - Logic bench checks in every case that cp_en is never high while div_rst is, with a planted patch caught.
+       Model bench at tt: relock 0.684 to 0.660 µs at N = 10 and 0.564 to 0.556 µs at N = 16, the pump's charge
+       up to the first detector reset 8.10 to 3.89 pC at N = 16 (design runs of f334707 and 65cc3d2). One period of
+       up remains on the first cycle, because the detector is released by ref_ok alone. Closed in the logic.
+   * - S5
+     - cp_pulse read the lock voltage of an old run, printed an unsettled first-cycle change that nothing judged,
+       and mixed the slope difference into its balance.
+     - medium
+     - cp_pulse judges the pump at 0.20, 0.35 and 0.50 V at nominal and seeds 1-4 at the level nearest a limit,
+       skews in 5 ps steps within ±40 ps, each reading held until it lies within 2 fC of the cycle before (a
+       reading that does not settle fails), and prints the slope ratio, static offset, extra charge and dump
+       distance beside the balance.
+     - Known-answer tests in ``tests/test_cp_pulse.py``. Design runs of 7476441: 10.09 CPU minutes at tt and 9.00
+       at ss against a budget of 10. Closed, with the budget spent.
+   * - S6
+     - The logic bench's case "plan bands, N = 16, shift -4 %" locks at 0.490 V, outside F1's 0.23-0.47 V, on the
+       plan's own straight bands.
+     - medium
+     - None in the logic. The band plan's next revision must centre the locks (residue within ±2 %, or a fourth trim
+       bit).
+     - Logic bench: a listed miss among its 38 failures (design run of b0f6aeb). **Open**.
+   * - S7
+     - The VCO and bias repairs stood on branches outside the project's history, and the design that CI signed was
+       the one whose faults R1 to R5 describe.
+     - high
+     - The drive chain and bias repair is on main, rebuilt from its failure notes and changed where the notes'
+       design failed: the ring's reference is 2·I_u from the pump reference (V/R) instead of the constant-gm core,
+       the start-up is held off once the core runs, ring_trim runs at twice the current with its diodes, legs and
+       the reference's amplifier repeated as small instances. The bank's third repair (R1) was not rebuilt.
+     - Bands design runs of a5c4dec and cf2c1c0: trim residue 2.02-3.03 %, coverage 2.3264-2.402 GHz low and
+       4.0043-4.0847 GHz high at all five corners; overlap -18.7 to 3.1 %; start_failures 8 at every corner,
+       because the start run ends 4 ns after its ramp while the ring's reference needs 53 ns to reach 90 %. Model
+       bench: jitter 3.42 ps at tt; at ff_slowrc N = 13 falls in a gap between bands 4 and 3. **Open**: the bank
+       (R1) and the start check (R5).
+   * - S8
+     - The stage's header and footer (slvt, 21 nm) mirrored ring_trim's lvt 42 nm diodes, carrying 2.30 / 3.02 /
+       3.88 times the diode's current at ss / tt / ff.
+     - medium
+     - Header and footer of the diodes' flavour and length (lvt, 42 nm), four copies each, and the trim's range
+       re-set (base 9 units, legs of 1, 2 and 4).
+     - ``benches/drive_chain.py`` (DC, five corners, design run on the leaves of 6e134c2): each
+       mirror's ratio within 5.44 % of its tt value (header -5.44 %, footer -2.38 %, legs -1.27 %, vtp +0.76 %).
+       Closed.

@@ -30,7 +30,12 @@ capacitance and the transistor divider's latency. It starts at N = 16 with the r
 reference cycles; lock_error_ps is the worst error over the 64 cycles after the lock count (64 consecutive in-window
 cycles) completes. The same start is run on the real-number model with the bench's own fit (pump currents at the
 lock voltage, filter, window), and step_error_pct is the largest difference of the two responses, cycle by cycle
-from loop close, as a share of the start. Then ten reference cycles of the whole transistor deck start from the
+from loop close, as a share of the start. Once locked (reference cycle 141, after the judged cycles) the reference
+moves 10 ps earlier and the model takes the same step; each answer is taken from its mean over the 8 cycles before
+the step and compared cycle by cycle, as a share of 10 ps, until both stay within 10 % of the step. step_error_pct is
+the worse of the two comparisons. Both runs use the same fitted VCO and divider, so step_error_pct judges the pump,
+detector and filter; the pump of the model is fitted per side from the settled charge sweep of cp_pulse, with its
+slope at the lock's own offset. Then ten reference cycles of the whole transistor deck start from the
 settling run's voltages with the reference 20 ps ahead; they give power, spur, the VCO edge count of every fb period
 (loop_counts) and the sign of the pump's charge in every cycle (loop_sign).
 
@@ -131,7 +136,7 @@ Other targets: `make bands` (tuning curves, both modes, seeds 1-4), `make bands-
 and level, about 47 CPU minutes), `make logic` (lint, synthesis, d_cosim check and the logic's testbench), `make
 model` (the loop model fitted at the corner, about 9 CPU minutes, then its benches in Icarus and Verilator), `make
 budget` (the jitter estimate by source), `make bypass` (the full bypass sweep, seeds 1-8, about 60 CPU minutes),
-`make swap`, `make review`, `make blocks`, `make plots`. `make flow`, `wires` and `datasheet` are not built yet and
+`make review`, `make blocks`, `make plots`. `make flow`, `wires` and `datasheet` are not built yet and
 say so. The sign-off loop bench alone is `python3 benches/loop.py` (about 20 CPU minutes a corner).
 
 ## Layout of the repository
@@ -141,7 +146,7 @@ say so. The sign-off loop bench alone is `python3 benches/loop.py` (about 20 CPU
   real-number SystemVerilog model of the analog side and the jitter estimate (`model/README.md`).
 - `benches/` — the sign-off benches (`loop.py`, `bands.py`, `model.py`, `cp_pulse.py`, `bypass.py`, `divider.py`,
   `logic.py`, `modelsim.py`), the whole loop with the logic (`loop_cosim.py`), the design benches of the findings,
-  the bench runner `benches/lib/`, and the behavioural stand-ins `benches/behav/` used only by the swap ladder.
+  and the bench runner `benches/lib/` (with the pump charge sweep that cp_pulse, model and loop share).
 - `signoff/` — `pleat.toml` (benches, cells), the locked `pleat.limits.toml`, and `pending`.
 - `doc/` — `design_review.rst` (the review table: F1 to F11, cases 1 to 3, R1 to R16), `failures.md`, plots.
 - `tests/` — the project's own tests; `tests/cases/` holds the inputs it writes.
