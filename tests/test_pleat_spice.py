@@ -1,5 +1,6 @@
 """Known answers for the bench runner's measurements (benches/lib/pleat_spice.py): crossings, netlist values and
 the measures read from an ngspice run."""
+import subprocess
 import sys
 from pathlib import Path
 
@@ -112,3 +113,30 @@ def test_mismatch_reaches_every_transistor_and_nothing_else(tmp_path, monkeypatc
     assert [ln.split()[0] for ln in marked] == ["N1", "Nx2"]
     assert all(ln.endswith("delvtrand={agauss(0,0.008,1)}") for ln in marked)
     assert f'.include "{out / "mm_leaf.spice"}"' in lines
+
+
+def test_a_run_without_operating_point_is_run_again_without_the_buffer_nodeset(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_ngspice(args, cwd, **kwargs):
+        text = (Path(cwd) / args[-1]).read_text()
+        decks.append(text)
+        if "xbuf.a" in text:
+            out = 'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "xvco.xb1p1.bp"\n'
+            return subprocess.CompletedProcess(args, 1, out, "")
+        return subprocess.CompletedProcess(args, 0, "f = 3.5e9\nPLEAT_END\n", "")
+
+    monkeypatch.setattr(ps.subprocess, "run", fake_ngspice)
+    deck = ("* ring\n.nodeset v(xvco.xbuf.a)=0 v(xvco.xbuf.b)={vdd}\n.control\ntran 1p 1n\n.endc\n.end\n")
+    assert ps.run(deck, tmp_path, "ring") == {"f": 3.5e9}
+    assert len(decks) == 2 and "xbuf" not in decks[1]
+
+
+def test_a_run_without_operating_point_and_no_buffer_nodeset_fails(tmp_path, monkeypatch):
+    def fake_ngspice(args, cwd, **kwargs):
+        out = 'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "xbias.enb"\n'
+        return subprocess.CompletedProcess(args, 1, out, "")
+
+    monkeypatch.setattr(ps.subprocess, "run", fake_ngspice)
+    with pytest.raises(ps.SimError):
+        ps.run("* ring\n.control\ntran 1p 1n\n.endc\n.end\n", tmp_path, "ring")

@@ -148,6 +148,7 @@ def workdir(name):
 
 _FATAL = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no convergence|"
                     r"cannot|unknown|could not|fatal|doAnalyses: ).*$")
+_BUFFER_NODESET = re.compile(r"(?im)^\.nodeset v\(\S*xbuf\.a\)=.*\n")
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
@@ -183,6 +184,12 @@ def run(deck, d, name="run", timeout=None, expect_failed=(), pauses=0):
     bad = [ln for j, ln in enumerate(lines) if j not in excused and _FATAL.fullmatch(ln)
            and "warning" not in ln.lower() and "model issue" not in ln.lower()]
     if p.returncode != 0 or bad:
+        # The nodeset on the ring buffer's latch lets some ring decks find their operating point (tt, seed 3, band
+        # 7) and stops others (ss, fallback band 0, trim 100: 'initial timepoint ... xvco.xb1p1.bp'), so a deck
+        # that fails at its first time point is run once more without it.
+        if any("initial timepoint" in ln for ln in bad) and _BUFFER_NODESET.search(deck):
+            print(f"# {name}: no operating point with the buffer's nodeset, run again without it")
+            return run(_BUFFER_NODESET.sub("", deck), d, name, timeout, expect_failed, pauses)
         raise SimError(f"{d}/{name}.log: ngspice failed (exit {p.returncode}): {bad[:3]}")
     if ".control" in text and "PLEAT_END" not in log:
         raise SimError(f"{d}/{name}.log: the run stopped before its end")

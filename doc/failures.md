@@ -317,7 +317,7 @@ whose rule passes on the plan's straight bands except N = 16 at -4 %. It belongs
   250 MHz). Fix: a cut (seeds 1-2) for sign-off, the full sweep as `make bypass`.
 
 ## vco: first repair of the plate switches and the bank (design review R1; attempt 1, not merged)
-What failed: on branch vco-repair (04ce4e2) the plate switches became transmission gates on a plate shared by each
+What failed: on branch vco-repair (a branch that was not kept) the plate switches became transmission gates on a plate shared by each
 stage's two nodes (plate within 0.12 mV of vctrl or vfix at tt, ss and ff), and the bank was re-planned, but the
 bands bench at the accept points gave overlap 22.7 % (tt), 0 % (ss), 29.0 % (ff), coverage_high 3.664 GHz at ss, and
 KVCO 0.30-0.58 (ss), 0.69-1.09 (tt), 0.95-1.56 GHz/V (ff). Cause: with the plate truly at vctrl no flavour of the
@@ -482,7 +482,7 @@ worst seed moved, not the spread. Fix: not kept. The pump keeps 148 transistors 
 - Fix tried: each varactor gate is coupled from its node through an slvt MOS capacitor and biased at vdd through a
   large resistor, so it swings about ±0.3 V around vdd - vctrl; sram and slvt varactors in parallel spread the knee
   (*Challenges and Design Considerations for Integrated VCOs in Wireless Communications*, Issue #4). The ring_trim
-  control leg of attempt 1 is removed. Branch vco-repair, 696eeff.
+  control leg of attempt 1 is removed. Branch vco-repair, not kept.
 - Result (bands bench before seeds were added, shaped, nominal): coverage 2.308-2.465 / 4.023-4.533 GHz at 0.20 /
   0.50 V, overlap 33.9-35.6 %, flatness 1.9-7.7 % at all five corners; plate within 0.13 mV of vctrl at tt; bands 0
   and 7 start from a supply ramp at tt.
@@ -512,7 +512,7 @@ worst seed moved, not the spread. Fix: not kept. The pump keeps 148 transistors 
 - Cause: Nsn (4 fins) could not pull st below Nsk's threshold against the always-on pull-up at the fast corners. The
   mismatch model gives every instance its own 8 mV σ whatever its fins, so one 45-fin diode (Nnd, gm/Id about 25)
   moves the ring as much as a 1-fin device would, and the core sets its current through a ΔVgs of only about 50 mV.
-- Fix tried (branch bias-repair, 538416a): Nsn at 16 fins holds st under 60 mV, and Nsk carries about 1 nA at all five corners. bias_startup still
+- Fix tried (branch bias-repair, not kept): Nsn at 16 fins holds st under 60 mV, and Nsk carries about 1 nA at all five corners. bias_startup still
   starts from all nodes at 0 and at vdd at every corner. The core and its mirrors are repeated as 1- and 2-fin
   instances (Nc1 8, Nc2 16, Npc1 12, Npc2 12, Nor 8), ring_trim's diodes as 15 instances of 3 fins and its legs as
   1-fin instances, each with the same total fins as before. The base leg is 7 units (was 5), so that tt lands on
@@ -558,7 +558,7 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
 ## vco: third repair of the bank (design review R1, R5; attempt 3, branch vco-repair3, not merged)
 - What failed: attempt 2 cost about 2.4 times main's ring a cycle (MOS coupling capacitors with slow internal nodes,
   an operating point that needed gmin stepping), and its KVCO followed the MOS capacitance and vdd.
-- Fix tried (vco-repair3, 8c4e320 and 7726ba7): each node drives two slvt varactors through metal finger couplings
+- Fix tried (branch vco-repair3, not kept): each node drives two slvt varactors through metal finger couplings
   (ideal C·{cspread}), a low-knee one biased at 0.46 vdd and a high-knee one at its branch enable, whose gain bells
   add to a curve flat within about 8 % at tt; one plate select for the whole bank (a new bank_bias leaf); 233 bank
   transistors against 578; trim legs 8 + 3/6/12 units.
@@ -571,7 +571,7 @@ after the fix (band 0 shaped at tt: 4.0547 GHz, 641.7 uA, 50.0 fF).
   The loop, model and bypass benches have not run on it.
 
 ## vco: bank attempt 3 with the bias repair (design runs, branch combo, not merged)
-- What was run: branch combo (6709870) carries attempt 3's bank, the bias leaf of bias-repair (start-up held off,
+- What was run: branch combo (not kept) carries attempt 3's bank, the bias leaf of bias-repair (start-up held off,
   core and mirrors repeated) and attempt 3's wider trim legs repeated as 1- and 3-fin instances, with the ring
   started from 0.8/0.2 vdd. Bands bench at five corners, nominal and seeds 1-4.
 - Result: trim residue 2.46 / 1.48 / 3.45 / 1.97 / 2.96 % worst at tt / ss / ff / ss_fastrc / ff_slowrc (met
