@@ -39,77 +39,73 @@ slope at the lock's own offset. Then ten reference cycles of the whole transisto
 settling run's voltages with the reference 20 ps ahead; they give power, spur, the VCO edge count of every fb period
 (loop_counts) and the sign of the pump's charge in every cycle (loop_sign).
 
-Figures of the sign-off run that CI made on a clean clone of commit 2ef961d (23 Dec 2026: `.ci/run` with an empty
-HOME, `make test`, `signoff run -j 10 signoff/pleat.toml`; exit 0, verdict SIGNOFF OPEN, spec 11 of 28 passed, all
-that failed is on the pending list; `make test` took 2668 s of wall time on 8 cores and the benches printed about 340
-CPU minutes in all). Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc. The redrawn ring_stage and
-pfd list their devices in a new order, so each seed's threshold draws fall on other devices than in earlier runs, and
-the seeded figures moved with it.
+Figures of the clean-clone run of commit 4c0d651 (23 Dec 2026: `.ci/run` with an empty HOME, 8 cores, started
+15:55 UTC), where a bench of it had finished when this was written; its loop, bypass, cp_pulse and divider benches
+had not, so their rows give design runs (`signoff sim`, one bench at one corner) and name them. Corners are given in
+the order tt / ss / ff / ss_fastrc / ff_slowrc. "Old" is the sign-off run of 2ef961d, before the pump, bias and
+drive-chain repairs.
 
-| row (limit) | figure | met |
-|---|---|---|
-| lock_typical / lock: worst phase error over the 64 cycles after the lock count (≤ 80 ps) | 1.19 / 3.68 / 2.93 / 0.92 / 3.52 ps | yes |
-| model_agreement: step_error_pct (≤ 20 %) | 4.95 / 7.65 / 8.81 / 8.64 / 5.34 % | yes |
-| loop_counts, loop_sign (project rows, max 0) | 0 and 0 at every corner (signs judged from the pump's no-charge point, -4.65 to +5.88 ps) | yes |
-| power at 4.0 GHz (≤ 12 mW) | 1.567 mW at tt | yes |
-| spur, stretch (≤ -32 dBc) | -48.0 / -52.4 / -61.9 / -52.2 / -53.7 dBc | yes |
-| coverage_low (≤ 2.5 GHz) at 0.20 V, worst of nominal and seeds 1-4 | 2.3412 / 2.2931 / 2.6878 / 2.3529 / 2.6760 GHz | no |
-| coverage_high (≥ 4.0 GHz) at 0.50 V, worst of nominal and seeds 1-4 | 4.0720 / 3.6357 / 3.9610 / 3.9072 / 4.1545 GHz | no |
-| band_overlap (≥ 30 %) at 0.20 and 0.50 V | -10.8 / -4.7 / -21.1 / -1.1 / -20.8 % (gaps between bands) | no |
-| kvco_flatness (≤ 15 %) | 2.3 / 2.2 / 3.8 / 4.2 / 3.7 % | yes |
-| trim_residue (project row, ≤ 4 %) | 1.52 / 11.11 / 17.17 / 4.55 / 16.67 % | no |
-| start_failures (project row, max 0): bands static after a 1 ns supply ramp | 5 / 7 / 1 / 6 / 0 | no |
-| fallback (stretch, gates nothing) | f_low 2.347-2.444 GHz, f_high 4.002-4.282 GHz, overlap -185 to -149 %, KVCO spread 51-54 % | — |
-| bandwidth_low / bandwidth_high (5.6-10.4 MHz) | least 5.371 / - / 5.517 / 5.546 / 5.002 MHz, greatest 10.967 / - / 6.284 / 13.031 / 7.091 MHz; ss no value (log 5.285 / 17.418) | no |
-| phase_margin (≥ 50°) | 55.07 / - / 58.47 / 53.81 / 59.59°; ss no value (log 38.96) | no |
-| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.814 / - / 3.114 / 2.738 / 3.198 µs; relock 0.684 / - / 0.728 / 0.488 / 0.896 µs; at ss N = 16 gets no lock flag, so the model bench gives no value there | no |
-| jitter (≤ 5 ps, 4 ps stretch), an estimate | 3.96 / - / 3.90 / 2.91 / 3.26 ps; ss no value (log 3.97) | no |
-| model_checks (project row, max 0) | 4 at tt (N = 10 locks at vctrl 0.500 V), 0 at ff, ss_fastrc, ff_slowrc; ss no value | no |
-| cp_balance (project row, ≤ 3 %) | 24.87 / 31.92 / 34.69 / 17.38 / 38.78 % | no |
-| cp_static_offset (project row, ≤ 20 ps) | 2.12 / 9.39 / 5.24 / 3.89 / 5.85 ps | yes |
-| bypass_pulse (≥ 90 ps), seed 1 | 122.09 / 122.59 / 121.44 / 122.74 / 121.52 ps | yes |
-| divider_counts (project row, max 0) | 0 at every corner | yes |
-| logic_bench (0 failures) | 38, every one a lock point of today's VCO | no |
-| model_sims (0 failures) | 0 in Icarus and Verilator | yes |
-| flow rows | not built | no |
+| row (limit) | figure | met | old |
+|---|---|---|---|
+| coverage_low (≤ 2.5 GHz) at 0.20 V, worst of nominal and seeds 1-4 | 2.3837 / 2.3863 / 2.3360 / 2.4020 / 2.3266 GHz | yes | ff, ff_slowrc missed |
+| coverage_high (≥ 4.0 GHz) at 0.50 V, same | 4.0847 / 4.0209 / 4.0272 / 4.0043 / 4.0701 GHz | yes | ss, ff, ss_fastrc missed |
+| band_overlap (≥ 30 %) at 0.20 and 0.50 V | -6.3 / 2.6 / -18.5 / 3.1 / -19.8 % | no | -21.1 to -1.1 % |
+| kvco_flatness (≤ 15 %) | 4.6 / 5.4 / 5.4 / 5.4 / 6.2 % | yes | 2.2-4.2 % |
+| trim_residue (project row, ≤ 4 %) | 2.53 / 2.53 / 3.03 / 2.53 / 2.02 % | yes | 1.52-17.17 % |
+| start_failures (project row, max 0) | 8 at every corner | no | 5 / 7 / 1 / 6 / 0 |
+| fallback (stretch, gates nothing) | f_low 2.3115-2.4381, f_high 4.0556-4.2088 GHz, overlap -168 to -144 %, KVCO spread 49-53 % | — | — |
+| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | least 4.179 / 5.077 / 3.805 / 5.030 / 2.663, greatest 12.603 / 11.627 / 8.822 / 11.708 / 9.876 MHz | no | 5.002-13.031, no ss figure |
+| phase_margin (≥ 50°), same | 52.30 / 51.32 / 54.46 / 55.47 / 54.97° | yes | 38.96° at ss (log) |
+| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.806 / 2.810 / - / 2.798 / - µs; relock 0.556 / 0.560 / - / 0.524 / - µs; ff and ff_slowrc still running when written | tt, ss, ss_fastrc | no ss figure |
+| jitter (≤ 5 ps, 4 ps stretch), an estimate | 3.32 / 3.09 / - / 3.17 / 3.07 ps | so far | 2.91-3.96, no ss figure |
+| model_checks (project row, max 0) | 0 at tt, ss, ss_fastrc | so far | 4 at tt |
+| lock, lock_typical (≤ 80 ps) | design runs: 0.84 ps at tt (7476441), 5.03 ps at ss_fastrc (2366358) | yes | 0.92-3.68 ps |
+| model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | design run of 7476441 at tt: 8.47 % (large 2.85 %); ss_fastrc gave no small-step figure at 40 cycles after the step (now 64) | tt | 4.95-8.81 % (large step only) |
+| power at 4.0 GHz (≤ 12 mW) | design run of 2366358 at ss_fastrc 2.034 mW; 1.885 mW at tt on the pump alone (7476441) | yes | 1.567 mW |
+| spur, stretch (≤ -32 dBc) | design runs: -48.0 dBc at tt, -51.0 at ss_fastrc | yes | -61.9 to -48.0 dBc |
+| cp_balance (project row, ≤ 3 %) | design runs of 2366358: 40.17 / 54.88 / 35.64 / 49.92 / 35.55 % | no | 17.38-38.78 % |
+| cp_static_offset (project row, ≤ 20 ps) | same runs: 11.60 / 13.33 / 9.60 / 10.68 / 9.60 ps | yes | 2.12-9.39 ps |
+| cp_slope_ratio, cp_extra_charge, cp_dump (project rows: 3 %, 10 %, 5 mV) | same runs: 13.4-35.6 %, 26.6-64.4 %, 21.8-31.9 mV | no | new rows |
+| logic_bench (0 failures) | 38 of 398 cases, every one a lock point of today's VCO (design run of b0f6aeb) | no | 38 of 392 |
+| model_sims (0 failures) | 0 (design run of ff59566) | yes | 0 |
+| divider_counts (project row, max 0) | not rerun (the divider is unchanged) | — | 0 |
+| bypass_pulse (≥ 90 ps), seed 1 | design run at tt on the repaired drive chain: 124.77 ps | yes | 121.44-122.74 ps |
+| flow rows | not built | no | — |
 
-The loop bench picks trim / band / lock voltage 100 / 0 / 0.460 V at tt, 111 / 0 / 0.498 V at ss, 000 / 1 / 0.479 V at
-ff, 110 / 0 / 0.453 V at ss_fastrc and 000 / 1 / 0.498 V at ff_slowrc.
+In that run the bands bench took 19.7-23.0 CPU minutes a corner and the model bench 17.3-18.5, with ten benches
+sharing eight cores, against budgets of 14 and 10; cp_pulse took 8.7-11.7 in its design runs (budget 10) and the loop
+bench 18.3-21.5 (budget 20).
 
-CPU minutes a corner in that run (the architecture's budget in brackets): bands 14.2-16.8 (15), model 9.1-10.3 (10),
-loop 20.8-25.5 (20), cp_pulse 4.3-4.6 (5), bypass 7.5-8.8 (10), divider 5.2-7.7 (8); logic and modelsim under a minute
-each. Every bench took longer than in the run of 04b507d on the same leaves (loop 17.3-20.4 then), so the machine was
-slower, and the loop, bands and model benches are over their budgets at some corners.
+What changed, and why rows moved (doc/failures.md, doc/design_review.rst):
 
-`make loop` runs the whole transistor loop with the logic in d_cosim (below). It holds C1 at the start voltage until
-the logic closes the loop, so the loop closes from it as the model does. Its runs on 556ea1d's leaves (bench of
-fbd860a, design runs, not in CI) flagged lock 70.0 reference cycles after close at tt (lock_error_ps 5.63, codes
-4 / 0 / 0.4600 V) and 73.0 at ss (7.32 ps, codes 7 / 0 / 0.4979 V), with the model's count at 67 and 69 cycles, no
-lock drop and 16 VCO edges in every fb period. step_error_pct against the model reads 18.20 % at tt and 29.74 % at ss,
-because the preset holds vctrl at vmid until close (start errors 342 and 454 ps against 300); this is not traced
-further. Each run took about 153 CPU minutes of simulation.
+- The ring's drive chain and bias (design review R3, R4, S7, S8). The stage's header and footer now match
+  ring_trim's diodes in flavour and length, the ring's reference is 2·I_u from the pump reference instead of the
+  constant-gm core, the start-up is held off, and the trim runs at twice the current with repeated devices. Trim
+  residue and coverage are met at every corner. The reference needs 53 ns to settle, so the bands bench's start run
+  (4 ns after its ramp) sees every band static, and start_failures reads 8 until that run waits for the bias.
+- The pump (S1, S2). Inverters on up, upb, dn and dnb turn the steering switches fully, which removed most of the
+  extra charge near zero skew, and a dump buffer leaf (cp_dump) replaces the 20 µA followers. The balance rows read
+  worse than before because the bias leaf's added devices redraw every seeded offset of the pump.
+- The model's pump is fitted per side from cp_pulse's settled sweep, with its slope at the lock's own offset, and
+  bandwidth and margin are taken over nominal and seeds 1-4. The loop bench adds the 10 ps step after lock.
+- The logic (S3, S4): pump writes restart through PARK, the pump and divider are released on the same edge after a
+  reference loss, and a mux switch without an ack sets the error bit and holds the output on the reference.
+
+`make loop` runs the whole transistor loop with the logic in d_cosim (below). Its last runs were on 556ea1d's leaves
+(bench of fbd860a, design runs, not in CI): lock 70.0 reference cycles after close at tt (lock_error_ps 5.63) and
+73.0 at ss (7.32 ps), step_error_pct 18.20 and 29.74 % because the preset holds vctrl at vmid until close. It has not
+been run on the repaired pump, bias and logic; each run takes about 153 CPU minutes.
 
 Plots (each generated, with its generator named on it): `doc/bands_tt.png`, the eight bands' tuning curves at tt
 in both modes over the accept window (tools/plot_bands.py from the bands bench's tt log of the sign-off run of
-04b507d); `doc/lock_tt.png`, vctrl and the phase error of the settling run at tt from the 300 ps start
-(tools/plot_lock.py from the lock.csv of a design run of the earlier 200-cycle loop bench on c821c71's leaves).
+04b507d, before the drive-chain repair); `doc/lock_tt.png`, vctrl and the phase error of the settling run at tt from
+the 300 ps start (tools/plot_lock.py from the lock.csv of a design run of the earlier 200-cycle loop bench on
+c821c71's leaves).
 
-Where the design stands against its plan (doc/design_review.rst): the bank's NMOS plate switches rectify the ring's
-swing, so KVCO at the lock points spans 0.60-2.35 GHz/V (design review R1) and the bands leave gaps at the accept
-points; the bandwidth and phase margin rows fail at the end N. Mismatch moves the ring about 9 % (σ) against a trim
-on its end codes (R3), the bias start-up never turns off at the fast corners (R4), the ring can rest static after a
-fast supply ramp (R5), and the pump misses its balance (R8). Repairs stand on branches and are not merged
-(doc/failures.md):
-
-- vco-repair3, the bank's third repair (varactors coupled through metal finger capacitors, two knees): the ring
-  costs 0.7 times main's a cycle, KVCO stays in 0.93-1.10 GHz/V at tt and every band starts from a supply ramp, but
-  KVCO falls to 0.79 GHz/V at ss and rises to 1.24 at ff_slowrc.
-- bias-repair, the bias and ring_trim repair (start-up held off, mirrors and trim legs repeated as 1- to 3-fin
-  instances): the ring's σ falls to 4.3 % at tt and trim residue stays within 3.54 % at all five corners, but the
-  core's noise without the start-up's leak raises the model bench's jitter at tt from 4.60 to 7.99 ps.
-- combo, the two together with the wider trim legs repeated: trim residue within 3.45 % and a ring that starts in
-  every band at all five corners, but 3.90 GHz at the top at ss and ss_fastrc and 14.6 % overlap at ff (bands
-  design runs); the loop, model and bypass benches have not run on it.
+Where the design stands against its plan: the bank's NMOS plate switches still rectify the ring's swing (design
+review R1), so the bands leave gaps at the accept points and the bandwidth rows fail at the end N. The bank's third
+repair (varactors coupled through metal finger capacitors) is recorded in doc/failures.md as design runs on a branch
+that was not kept, and is not rebuilt on main. The pump misses its balance, slope ratio, extra-charge and dump rows.
 
 Every figure above names the run that made it. What is not met or not built yet is listed, each with its reason, in
 `signoff/pending`, which CI prints.

@@ -779,3 +779,14 @@ dump sat up to 200 mV from vcp (seed 3, tt).
     1-3 read 4.78 / 4.88 / 3.08 / 14.46 ps offset. The bias now holds more instances, and the seeded offsets are
     drawn in netlist order, so every pump device of a seed draws anew; not traced further. At tt the bench gives
     cp_balance 38.54 % and cp_static_offset 9.94 ps (24.87 % and 2.12 ps before).
+
+## Ring decks: no operating point at ss with the output buffer's nodeset
+- What failed: in the clean-clone CI run of 1bbcd6a the bands bench at ss stopped at its nominal fallback run of band
+  0, trim 100 ('timestep too small; initial timepoint: trouble with node xvco.xb1p1.bp'), so no bands row had a
+  figure at ss. The model bench stopped the same way in tuning runs at ss ('xbias.enb') and ss_fastrc
+  ('xvco.xb2p1.bp').
+- Cause: the nodeset on the output buffer's latch that tt, seed 3 (band 7) needs to find its operating point stops
+  these decks from finding theirs. Each deck, cut to 0.1 ns, ran through once that nodeset was removed (and the model
+  decks also with the bias nodeset added).
+- Fix: pleat_spice.run runs a deck that fails at its first time point once more without the buffer's nodeset, and
+  says so in the bench's output. A deck that fails both ways still fails the bench.
