@@ -40,9 +40,9 @@ settling run's voltages with the reference 20 ps ahead; they give power, spur, t
 (loop_counts) and the sign of the pump's charge in every cycle (loop_sign).
 
 Figures of the clean-clone run of commit 4c0d651 (23 Dec 2026: `.ci/run` with an empty HOME, 8 cores, started
-15:55 UTC), where a bench of it had finished when this was written; its loop, bypass, cp_pulse and divider benches
-had not, so their rows give design runs (`signoff sim`, one bench at one corner) and name them. Corners are given in
-the order tt / ss / ff / ss_fastrc / ff_slowrc. "Old" is the sign-off run of 2ef961d, before the pump, bias and
+15:55 UTC), where a bench of it had finished when this was written. Its loop, cp_pulse and divider benches had not
+all finished, so where that run has no figure yet a row gives design runs (`signoff sim`, one bench at one corner)
+and names them. Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc. "Old" is the sign-off run of 2ef961d, before the pump, bias and
 drive-chain repairs.
 
 | row (limit) | figure | met | old |
@@ -56,11 +56,11 @@ drive-chain repairs.
 | fallback (stretch, gates nothing) | f_low 2.3115-2.4381, f_high 4.0556-4.2088 GHz, overlap -168 to -144 %, KVCO spread 49-53 % | — | — |
 | bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | least 4.179 / 5.077 / 3.805 / 5.030 / 2.663, greatest 12.603 / 11.627 / 8.822 / 11.708 / 9.876 MHz | no | 5.002-13.031, no ss figure |
 | phase_margin (≥ 50°), same | 52.30 / 51.32 / 54.46 / 55.47 / 54.97° | yes | 38.96° at ss (log) |
-| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.806 / 2.810 / - / 2.798 / - µs; relock 0.556 / 0.560 / - / 0.524 / - µs; ff and ff_slowrc still running when written | tt, ss, ss_fastrc | no ss figure |
+| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.806 / 2.810 / - / 2.798 / - µs; relock 0.556 / 0.560 / - / 0.524 / - µs; at ff and ff_slowrc the bench's log ends after the fit (probably its 25-minute limit, now 50) | tt, ss, ss_fastrc | no ss figure |
 | jitter (≤ 5 ps, 4 ps stretch), an estimate | 3.32 / 3.09 / - / 3.17 / 3.07 ps | so far | 2.91-3.96, no ss figure |
 | model_checks (project row, max 0) | 0 at tt, ss, ss_fastrc | so far | 4 at tt |
-| lock, lock_typical (≤ 80 ps) | design runs: 0.84 ps at tt (7476441), 5.03 ps at ss_fastrc (2366358) | yes | 0.92-3.68 ps |
-| model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | design run of 7476441 at tt: 8.47 % (large 2.85 %); ss_fastrc gave no small-step figure at 40 cycles after the step (now 64) | tt | 4.95-8.81 % (large step only) |
+| lock, lock_typical (≤ 80 ps) | 3.65 ps at ss in that run; design runs: 0.84 ps at tt (7476441), 5.03 ps at ss_fastrc (2366358) | yes | 0.92-3.68 ps |
+| model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | 3.43 % at ss in that run (large 2.14 %); design run of 7476441 at tt: 8.47 % (large 2.85 %); ss_fastrc gave no small-step figure at 40 cycles after the step (now 64) | tt | 4.95-8.81 % (large step only) |
 | power at 4.0 GHz (≤ 12 mW) | design run of 2366358 at ss_fastrc 2.034 mW; 1.885 mW at tt on the pump alone (7476441) | yes | 1.567 mW |
 | spur, stretch (≤ -32 dBc) | design runs: -48.0 dBc at tt, -51.0 at ss_fastrc | yes | -61.9 to -48.0 dBc |
 | cp_balance (project row, ≤ 3 %) | design runs of 2366358: 40.17 / 54.88 / 35.64 / 49.92 / 35.55 % | no | 17.38-38.78 % |
@@ -68,8 +68,8 @@ drive-chain repairs.
 | cp_slope_ratio, cp_extra_charge, cp_dump (project rows: 3 %, 10 %, 5 mV) | same runs: 13.4-35.6 %, 26.6-64.4 %, 21.8-31.9 mV | no | new rows |
 | logic_bench (0 failures) | 38 of 398 cases, every one a lock point of today's VCO (design run of b0f6aeb) | no | 38 of 392 |
 | model_sims (0 failures) | 0 (design run of ff59566) | yes | 0 |
-| divider_counts (project row, max 0) | not rerun (the divider is unchanged) | — | 0 |
-| bypass_pulse (≥ 90 ps), seed 1 | design run at tt on the repaired drive chain: 124.77 ps | yes | 121.44-122.74 ps |
+| divider_counts (project row, max 0) | 0 at tt, ss and ss_fastrc in that run | yes | 0 |
+| bypass_pulse (≥ 90 ps), seed 1 | 124.77 / 124.65 / 124.57 / 124.62 / 124.55 ps | yes | 121.44-122.74 ps |
 | flow rows | not built | no | — |
 
 In that run the bands bench took 19.7-23.0 CPU minutes a corner and the model bench 17.3-18.5, with ten benches
