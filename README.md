@@ -59,8 +59,8 @@ drive-chain repairs.
 | cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.806 / 2.810 / - / 2.798 / - µs; relock 0.556 / 0.560 / - / 0.524 / - µs; at ff and ff_slowrc the bench's log ends after the fit (probably its 25-minute limit, now 50) | tt, ss, ss_fastrc | no ss figure |
 | jitter (≤ 5 ps, 4 ps stretch), an estimate | 3.32 / 3.09 / - / 3.17 / 3.07 ps | so far | 2.91-3.96, no ss figure |
 | model_checks (project row, max 0) | 0 at tt, ss, ss_fastrc | so far | 4 at tt |
-| lock, lock_typical (≤ 80 ps) | 3.65 ps at ss in that run; design runs: 0.84 ps at tt (7476441), 5.03 ps at ss_fastrc (2366358) | yes | 0.92-3.68 ps |
-| model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | 3.43 % at ss in that run (large 2.14 %); design run of 7476441 at tt: 8.47 % (large 2.85 %); ss_fastrc gave no small-step figure at 40 cycles after the step (now 64) | tt | 4.95-8.81 % (large step only) |
+| lock, lock_typical (≤ 80 ps) | 0.91 / 3.65 / 3.49 / 5.03 / 9.20 ps (settling runs of that run) | yes | 0.92-3.68 ps |
+| model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | 11.06 / 3.43 / 6.38 / 3.63 / 0.74 % (small step 6.83 / 3.43 / 6.38 / 3.63 / 0.68 %) | yes | 4.95-8.81 % (large step only) |
 | power at 4.0 GHz (≤ 12 mW) | design run of 2366358 at ss_fastrc 2.034 mW; 1.885 mW at tt on the pump alone (7476441) | yes | 1.567 mW |
 | spur, stretch (≤ -32 dBc) | design runs: -48.0 dBc at tt, -51.0 at ss_fastrc | yes | -61.9 to -48.0 dBc |
 | cp_balance (project row, ≤ 3 %) | design runs of 2366358: 40.17 / 54.88 / 35.64 / 49.92 / 35.55 % | no | 17.38-38.78 % |
