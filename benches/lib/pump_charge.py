@@ -185,7 +185,8 @@ def extra_charge(skews, charges, near=NEAR_PS, within=EXTRA_PS):
         rows.append((100 * abs(e) / (k * abs(x)), float(x), abs(float(e))))
     if not any(x > 0 for _, x, _ in rows) or not any(x < 0 for _, x, _ in rows):
         raise BenchError(f"no sweep point within +-{within} ps on one side of zero")
-    pct, at, _ = max(rows)
+    # equal shares (to 1e-9 %) go to the skew nearest zero: a slope fit's last bit must not pick the skew
+    pct, at, _ = max(rows, key=lambda r: (round(r[0], 9), -abs(r[1])))
     return pct, at, max(r[2] for r in rows)
 
 

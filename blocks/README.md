@@ -27,7 +27,7 @@ xschem with its wires in signal-flow order.
 | lockwin | up dn ref inwin side vdd vss |
 | refmon | ref ref_ok vdd vss |
 | cp | up upb dn dnb pump2 pump1 pump0 en iref vcp vdd vss (Icp = I_u·(10 + pump); en high: pump on) |
-| cp_dump | vcp dump nb iref vcasp vdd vss (inside cp: holds dump at vcp; sources up to 8 I_u, sinks the rest) |
+| cp_dump | vcp dump nb iref vcasp vdd vss (inside cp: holds dump at vcp; sources a fixed 16 I_u, sinks the rest) |
 | lf | vcp vctrl vss |
 | vpreset | vcp vmid vlo vhi sel1 sel0 en vdd vss |
 | ring_stage | inp inn outp outn vtp vtn vdd vss |

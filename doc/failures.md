@@ -790,3 +790,48 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   decks also with the bias nodeset added).
 - Fix: pleat_spice.run runs a deck that fails at its first time point once more without the buffer's nodeset, and
   says so in the bench's output. A deck that fails both ways still fails the bench.
+
+## cp_dump: the dump 22 to 32 mV from vcp (design review S1), and the balance read again
+- What failed: cp_pulse read the dump 21.8 to 31.9 mV from vcp at the five corners (design runs of 2366358), and at
+  tt on b80d429 100.3 mV (seed 4, which sat 42 to 57 mV above vcp over its up side's skews).
+- Cause, read apart in DC decks of the pump and bias (inputs idle, vcp held at 0.20 to 0.50 V, nominal and seeds
+  1-4, the seeds drawn in the bench's instance order) and in the bench's own cycles. Both parts are present:
+  - Gain and headroom. Nominal alone sat -19.0 and -15.3 mV from vcp at 0.20 and 0.50 V at ss (-2.3 mV at 0.40 V).
+    The sink's gate bo rested at 0.29 to 0.33 V, so at 0.50 V the N pair's output device had 0.08 V across it, and
+    at 0.20 V the N pair's tail had 16 mV, which left the P pair alone. The loop's gain fell to about 3 there (8 mV
+    on Nok's threshold moved dump 2.0 mV at 0.20 V and 2.7 mV at 0.50 V, ss).
+  - Offset. A threshold step on each device group gives about 5.5 mV sigma at 0.35 V, shared nearly evenly by the
+    two input pairs and their mirror loads (four instances each), so the seeds spread +-15 mV about nominal.
+  - The fixed 480 uA source could not supply Icp during an up pulse: at 0.50 V (tt) the dump fell 47 and 67 mV in
+    +100 and +150 ps pulses, which set nominal's -16.6 mV at +150 ps.
+- Fix (blocks/cp_dump.sch, the same ports): every input and load device as eight instances (inputs 1 fin, loads
+  l=126n), the sink halved against the source so bo rests near 0.39 V at ss, where both pairs' output devices stay
+  saturated, a fixed source of 16 I_u (960 uA) so that the buffer carries Icp in an up pulse, Cc 0.25 pF and
+  Cdump 8 pF. The leaf holds 69 transistors against 37, and the buffer draws 480 uA more (about 0.34 mW at tt).
+  In the DC decks nominal now sits within 2.7 mV of vcp over 0.20 to 0.50 V at ss.
+- Tried and not kept: a symmetric rail-to-rail amplifier with each pair folded through current mirrors and cascoded
+  outputs (more gain, but three mirrors in the signal path at weak inversion gave +-20 to 60 mV over seeds), slvt
+  or 252n mirror loads in it (the N pair's drain fell out of saturation), doubled tails (nominal +13 mV at tt), and
+  Cdump 20 pF (no better than 8 pF at ss).
+- Result (cp_pulse, design runs of b80d429 with this change), worst of nominal at three voltages and seeds 1-4 at
+  0.50 V, tt / ss / ff / ss_fastrc / ff_slowrc: dump 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV (22.36 / 31.94 /
+  21.80 / 24.49 / 25.13 before), balance 39.40 / 53.50 / 35.40 / 48.41 / 35.65 %, slope ratio off by
+  12.77 / 32.42 / 17.38 / 35.32 / 22.35 %, extra charge 46.30 / 63.34 / 33.51 / 61.03 / 22.52 %,
+  static offset 11.65 / 12.86 / 9.60 / 9.75 / 8.69 ps, CPU 14.56 / 12.48 / 17.62 / 12.95 /
+  14.23 minutes. Nominal's dump reads -1.7 / 0.5 / 2.1 mV at 0.20 / 0.35 / 0.50 V at tt and 2.7 / 1.8 /
+  4.5 mV at ss.
+- Not met: the 5 mV. What is left is the buffer's own offset (eight instances a device still leave about 3.8 mV
+  sigma at 0.35 V) and its gain at the window's ends: at ss_fastrc, where I_u and the sink's current are about 10 %
+  higher, nominal sits 9.3 mV from vcp at 0.20 V and 10.7 mV at 0.50 V. Halving the offset again would take four
+  times the instances (about 260 transistors in the leaf), and the bench is already over its 10 CPU minutes a
+  corner.
+- The balance read again: with the dump held within 7 to 16 mV, the balance rows hardly moved. Nominal balances
+  within 1.6 % (tt) and 3.2 % (ss) at 0.20 and 0.35 V, but at 0.50 V the up side's slope is 25 % below the down
+  side's at ss (0.667 against 0.885 fC/ps) and 6 % at tt. That is the up side's headroom at 0.665 V (design review
+  F9): its source and switch share 0.165 V. The worst seed is seed 3 at every corner, whose up and down currents
+  differ by mismatch in the pump itself. The dump was not the cause of either. The extra charge near zero (the up
+  side's base pulse) and the slope ratio were not worked on.
+- The CPU time rose from 11.55 to 14.56 minutes at tt (both runs beside one other of ours), more than the 32 added
+  transistors explain, while each sweep kept the same number of time points. It was not traced further.
+- On the way, tests/test_cp_pulse.py's doubled-slope case failed on b80d429 itself: its shares at 5 and 10 ps are
+  both 100 %, and the larger skew won the tie. The extra charge now gives equal shares to the skew nearest zero.
