@@ -25,24 +25,32 @@ SEED_LEVELS = [V_LO, V_HI]
 TRIM_TARGET = vco_tune.count(vco_tune.F_TRIM)
 
 # RUN LENGTHS
-START = 2         # cycles from the forced-latched state before the first level
+START = 5         # cycles from the forced-latched state before the first level
+# The bank's gate nets start from the forced state about 0.35 V off their running average and settle with
+# Rg*Cc = 0.5 ns (0.6 ns at ss), so the first level waits five cycles.
 HOLD = 6          # cycles a level
 SETTLE = 1.5      # cycles at the start of a level left out of its frequency (a step settles within one)
 LEAST_EDGES = 4   # rising edges a level must show
 # The window of HOLD - SETTLE cycles must hold LEAST_EDGES edges at the slowest expected frequency: with 4.5 cycles
 # and 4 edges it always does, so too few edges means the ring is slower than 0.85 of its plan or has stopped.
 STEPS = 50        # trap steps a cycle of the fastest expected frequency
-# A 1 ns supply ramp is kept for the start run because it lands today's ring in its stable static state (design review
-# R5) at tt, which 2 and 5 ns ramps miss in band 0: a ring that starts only on some ramps has no start device.
+# A 1 ns supply ramp is kept for the start run because it landed the first ring in its stable static state (design
+# review R5) at tt, which 2 and 5 ns ramps missed in band 0: a ring that starts only on some ramps has no start device.
 RAMP = 1e-9       # supply ramp of the start run
-START_RUN = 12    # cycles after the ramp in the start run; the last half must oscillate
+# The start run lasts until the bias has settled: the ring's reference reaches 90 % about 53 ns after the ramp (tt),
+# so the run holds 16 reference cycles (64 ns) and the last 4 must oscillate. A shorter run judged the ring while
+# under 2 % of its current flowed.
+T_REF = 4e-9      # reference period
+START_RUN = 16    # reference cycles after the ramp in the start run
+START_JUDGED = 4  # its last reference cycles, which must oscillate
 SWING = 0.6       # least swing of ck, as a share of vdd, for a started ring
+DECK_CPU = 600    # seconds a deck may run (the longest, a start run, takes about three minutes)
 
 # Plan table of blocks/levels/vco.spice (tt, after trim): band tops at 0.55 V and bottoms at 0.15 V. A level's length
 # is counted at its frequency on the straight line between them and the step at the band's top, both scaled by the
 # ring's own trim run, with these margins.
-F_TOP = [4.230, 4.015, 3.800, 3.585, 3.370, 3.155, 2.940, 2.725]
-F_BOT = [3.810, 3.595, 3.380, 3.165, 2.950, 2.735, 2.520, 2.305]
+F_TOP = [4.270, 4.020, 3.780, 3.545, 3.320, 3.115, 2.920, 2.730]
+F_BOT = [3.760, 3.525, 3.300, 3.085, 2.875, 2.685, 2.505, 2.330]
 SLOW, FAST = 0.85, 1.15
 SLOW_UNTRIMMED, FAST_UNTRIMMED = 0.7, 1.35
 
@@ -208,7 +216,8 @@ class Ring(vco_tune.Tuner):
                  + (", supply ramp" if ramp else ""),
                  self.header, ps.OPTIONS, self.inc,
                  f"Vdd vdd 0 {vdd}", "Vss vss 0 0",
-                 "xbias vdd vdd vss iref ib vmisc vfix vlo vhi bias", vco_tune.bias_nodeset("xbias", "ib"),
+                 "xbias vdd vdd vss iref ibias vmisc vfix vlo vhi bias", vco_tune.bias_nodeset("xbias", "ib"),
+                 "Vib ibias ib 0",
                  "* the pump's reference and the spare output sink into 0.35 V stand-ins",
                  f"Viref iref vss {stand_in}", f"Vmisc vmisc vss {stand_in}",
                  f"Vctrl vctrl vss pwl({' '.join(pwl)})",
@@ -216,17 +225,28 @@ class Ring(vco_tune.Tuner):
                  "* the clock's loads: prescaler input and bypass mux",
                  "Cck ck vss 3f", "Cckb ckb vss 3f"]
         if not ramp:
-            lines += vco_tune.start_ic("xvco")
-        lines += [".save v(ck)", ".control", "set wr_singlescale",
-                  f"tran {tstep:.4g} {t_stop:.6g} 0 {tstep:.4g}", "wrdata ck.dat v(ck)", ".endc", ".end"]
+            lines += vco_tune.start_ic("xvco", band)
+        vecs = "v(ck) i(Vib)" if ramp else "v(ck)"
+        lines += [f".save {vecs}", ".control", "set wr_singlescale",
+                  f"tran {tstep:.4g} {t_stop:.6g} 0 {tstep:.4g}", f"wrdata ck.dat {vecs}", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def wave(self, name, text):
+    def wave(self, name, text, columns=2):
         (self.d / "ck.dat").unlink(missing_ok=True)
-        ps.run(text, self.d, name)
-        t, v = check_wave(*np.loadtxt(self.d / "ck.dat", ndmin=2).T[:2])
+        # A few ring decks of the bank (about one in twelve in the design runs, at random bands and corners) crawl at
+        # many Newton iterations a step from the same operating point; the same deck with reltol 4e-3 runs in its
+        # usual time. Such a deck is stopped after DECK_CPU seconds and run once more that way, and says so.
+        try:
+            ps.run(text, self.d, name, timeout=DECK_CPU)
+        except ps.SimError as e:
+            if "ran out of time" not in str(e):
+                raise
+            print(f"# {self.tag} {name}: stopped after {DECK_CPU} s, run again at reltol 4e-3")
+            ps.run(text.replace(ps.OPTIONS, ps.OPTIONS + ".option reltol=4e-3\n"), self.d, name, timeout=DECK_CPU)
+        data = np.loadtxt(self.d / "ck.dat", ndmin=2).T
+        t, v = check_wave(*data[:2])
         self.timepoints += len(t)
-        return t, v
+        return (t, v) + tuple(data[2:columns])
 
     def freqs(self, band, trim, levels, shaped=1):
         key_ = (band, trim, tuple(levels), shaped)
@@ -254,12 +274,21 @@ class Ring(vco_tune.Tuner):
         return out
 
     def start(self, band, trim):
-        """The ring from a supply ramp with no .ic, vctrl rising with the supply to vmid, shaped."""
-        slow, fast = self.expected(band, V_MID)
-        t_stop = RAMP + START_RUN / slow
+        """The ring from a supply ramp with no .ic, vctrl rising with the supply to vmid, shaped, held until the bias
+        has settled. Returns (started, rising edges, swing in V, ring reference at the judged window's start as a
+        share of its value at the end)."""
+        fast = self.expected(band, V_MID)[1]
+        t_stop = RAMP + START_RUN * T_REF
+        t_judged = t_stop - START_JUDGED * T_REF
         pwl = ["0 0", f"{RAMP:.4g} {V_MID}", f"{t_stop:.6g} {V_MID}"]
-        t, v = self.wave(f"start_b{band}", self.deck(band, trim, 1, pwl, t_stop, 1 / (fast * STEPS), ramp=True))
-        return ring_started(t, v, self.vdd, t_stop - START_RUN / 2 / slow)
+        t, v, i = self.wave(f"start_b{band}", self.deck(band, trim, 1, pwl, t_stop, 1 / (fast * STEPS), ramp=True),
+                            columns=3)
+        ok, n, sw = ring_started(t, v, self.vdd, t_judged)
+        i_end = abs(np.mean(i[t >= t_stop - 1e-9]))
+        if not i_end > 0:
+            raise ps.SimError(f"{self.tag} start_b{band}: no ring reference current at the end of the start run")
+        settled = 100 * abs(np.interp(t_judged, t, i)) / i_end
+        return ok, n, sw, settled
 
 
 def cpu_min():
@@ -321,6 +350,10 @@ def report_curves(curves, pre, band_pre, sfx, out, per_band):
     out(f"{pre}overlap_min_pct", min(ovl), 1)
     gains = [gains_at(curves[b], V_MID) for b in range(8)]
     if None in gains:
+        gains = None
+    elif not sum(gains) > 0:
+        # in fallback every plate sits on vfix, so the bands hardly tune and the spread has no mean to refer to
+        print(f"* {pre}kvco_spread_pct: no figure, the mean gain at vmid is {sum(gains) / 8e9:.4f} GHz/V")
         gains = None
     else:
         out(f"{pre}kvco_spread_pct", kvco_spread_pct(gains), 1)
@@ -389,20 +422,22 @@ def main():
     out("nominal_cpu_min", cpu_min(), 2)
 
     # START FROM A SUPPLY RAMP
-    starts = 0
+    starts, start_cpu = 0, None
     if shaped_on and "nominal" in rows and not fails:
         cpu0 = cpu_min()
         try:
             for b in range(8):
-                ok, n, sw = nominal.start(b, code)
+                ok, n, sw, settled = nominal.start(b, code)
                 starts += not ok
                 out(f"start_band{b}", int(ok), 0)
                 out(f"start_band{b}_edges", n, 0)
                 out(f"start_band{b}_swing_mv", sw * 1e3, 0)
+                out(f"start_band{b}_ib_settled_pct", settled, 1)
             out("start_failures", starts, 0)
         except ps.SimError as e:
             fails.append(f"start: {e}")
-        out("start_cpu_min", cpu_min() - cpu0, 2)
+        start_cpu = cpu_min() - cpu0
+        out("start_cpu_min", start_cpu, 2)
 
     # SEEDS: SHAPED, EACH RE-TRIMMED
     if shaped_on:
@@ -431,6 +466,8 @@ def main():
               "the full sweep)")
         out("trim_residue_pct", worst["residue"], 2)
     out("bands_cpu_min", cpu_min(), 2)
+    if start_cpu is not None and cpu_min() > 0:
+        out("start_cpu_share_pct", 100 * start_cpu / cpu_min(), 1)
     out("bands_wall_min", (time.time() - t_wall) / 60, 2)
     for f in fails:
         print("FAIL", f)

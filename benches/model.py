@@ -187,7 +187,7 @@ class Ring:
         self.runs += 1
         while True:
             lines = [f"* ring tuning: band {band} trim {trim} shaped {shaped}"]
-            lines += vco_lines(band, trim, f"PWL({' '.join(pwl)})", shaped) + vco_tune.start_ic("xvco")
+            lines += vco_lines(band, trim, f"PWL({' '.join(pwl)})", shaped) + vco_tune.start_ic("xvco", band)
             lines += [".save v(ck)", ".control", "set wr_singlescale",
                       f"tran {h:.4g} {ends[-1] + 10e-12:.5e} 0 {h:.4g}", "wrdata ring.dat v(ck)", ".endc", ".end"]
             try:

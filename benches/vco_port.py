@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """vco_port (design-review F3): the VCO's tuning-port capacitance, then the loop's bandwidth and phase margin.
 
-Port: only the band bank's vbranch leaves touch vctrl (blocks/levels/vco.spice), so the deck holds the 64 vbranch
-instances of that file as they are, with the eight ring nodes held by one DC source (the bank does not oscillate)
-and an .ac source of 1 V at 100 MHz on vctrl: C = Im(I) / (2 pi f). The ring nodes swing rail to rail, so the port
+Port: only the band bank's plate select (bank_bias) touches vctrl (blocks/levels/vco.spice), so the deck holds it and
+the 64 bank_cell instances of that file as they are, with the eight ring nodes held by one DC source (the bank does
+not oscillate) and an .ac source of 1 V at 100 MHz on vctrl: C = Im(I) / (2 pi f). The ring nodes swing rail to rail, so the port
 figure is the mean over node voltages 0, vdd/4, vdd/2, 3vdd/4, vdd (the swing's time average taken as uniform: an
 approximation); vctrl at 0.35 V (env VCO_PORT_VCTRL for more); bands 0 and 7, shaped and fallback (vfix = vdd/2); at every corner.
 
@@ -30,32 +30,36 @@ CASES = [(0, 1), (0, 0), (7, 1), (7, 0)]  # (band, shaped)
 
 
 def bank_lines():
+    """The bank's instances in vco.spice: the plate select and the 64 cells."""
     text = (ps.ROOT / "blocks/levels/vco.spice").read_text()
-    lines = [ln for ln in text.splitlines() if re.match(r"(?i)^x\S+\s.*\bvbranch\b", ln)]
-    if len(lines) != 64:
-        raise ps.SimError(f"vco.spice: expected 64 vbranch instances on vctrl, found {len(lines)}")
-    return lines
+    select = [ln for ln in text.splitlines() if re.match(r"(?i)^x\S+\s.*\bbank_bias\b", ln)]
+    cells = [ln for ln in text.splitlines() if re.match(r"(?i)^x\S+\s.*\bbank_cell\b", ln)]
+    if len(select) != 1 or len(cells) != 64:
+        raise ps.SimError(f"vco.spice: expected one bank_bias and 64 bank_cell instances, found {len(select)} and "
+                          f"{len(cells)}")
+    return select + cells
 
 
 def deck(cases=CASES, vctrls=VCTRL):
     out = [ps.header(), ps.netlist_includes(), "Vdd vdd 0 {vdd}", "Vfx vfix 0 {vdd/2}", "Vnd rn 0 0",
            "Vvc vcdc 0 0.35",
-           "* out branches leave plates floating behind off switches: a 1e10 ohm shunt on every node gives the op a",
-           "* DC path (0.1 nS, below the devices' leakage; 0.1 % of the wire capacitor's admittance at 100 MHz)",
+           "* a 1e10 ohm shunt on every node gives the op a DC path for the varactor plates (0.1 nS, below the",
+           "* devices' leakage; 0.1 % of the wire capacitor's admittance at 100 MHz)",
            ".option rshunt=1e10"]
     for band, sh in cases:
         tag = f"b{band}{'s' if sh else 'f'}"
         out.append(f"Vc{tag} vc{tag} vcdc dc 0 ac 1")
         for ln in bank_lines():
             tok = ln.split()
-            name, pins, rest = tok[0], tok[1:8], tok[8:]
-            node, _, _, en, shaped, vdd_, vss_ = pins
-            node = "rn"  # every ring node held by the one DC source
+            name = tok[0]
+            if tok[-1] == "bank_bias":
+                out.append(f"{name}_{tag} {'vdd' if sh else '0'} vc{tag} vfix bp_{tag} vdd 0 bank_bias")
+                continue
+            node, _, en, _ = tok[1:5]
             if en.startswith("en"):
                 en = "vdd" if int(en[2:]) <= band else "0"
-            shaped = ("vdd" if sh else "0") if shaped == "shaped" else shaped
-            vss_ = "0" if vss_ == "vss" else vss_
-            out.append(" ".join([f"{name}_{tag}", node, f"vc{tag}", "vfix", en, shaped, vdd_, vss_] + rest))
+            # every ring node held by the one DC source
+            out.append(" ".join([f"{name}_{tag}", "rn", f"bp_{tag}", en, "0"] + tok[5:]))
     out.append(".control")
     k = 0
     for vc in vctrls:
@@ -79,8 +83,8 @@ def port_caps(corner, d=None, cases=CASES, vctrls=VCTRL):
         os.environ["CORNER"] = corner
         d = ps.ROOT / "build/work/cp" / f"vco_port_{corner}"
     d.mkdir(parents=True, exist_ok=True)
-    # with the out branches' plates floating behind off switches the Newton op fails and ngspice finds the op by its
-    # transient op; that is accepted only where every such failure is followed by a successful transient op
+    # where the Newton op fails ngspice finds the op by its transient op; that is accepted only where every such
+    # failure is followed by a successful transient op
     stepping = ("gmin stepping failed", "source stepping failed")
     m = ps.run(deck(cases, vctrls), d, "vco_port", expect_failed=stepping)
     log = (d / "vco_port.log").read_text()

@@ -7,8 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = sorted(p.stem for p in (ROOT / "blocks").glob("*.sch"))
-EXPECTED = {"pfd", "lockwin", "refmon", "cp", "lf", "vpreset", "ring_stage", "vbranch", "ring_trim", "ring_buf",
-            "presc23", "swallow", "fcount", "bias", "bypass_mux", "outbuf"}
+EXPECTED = {"pfd", "lockwin", "refmon", "cp", "lf", "vpreset", "ring_stage", "bank_cell", "bank_bias", "ring_trim",
+            "ring_buf", "presc23", "swallow", "fcount", "bias", "bypass_mux", "outbuf"}
 
 
 def netlist(leaf):

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Netlist xschem leaf schematics to SPICE subcircuits (build/netlists/LEAF.spice), in batch mode.
 # xschem 3.4.7 leaves a top schematic's parameters off its .subckt line: where the leaf has a symbol whose
-# template names parameters (vbranch: nfv nff), they are added to that line here, with their defaults.
+# template names parameters (bank_cell: ns nr nf), they are added to that line here, with their defaults.
 # usage: tools/netlist.sh OUTDIR LEAF.sch...
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)

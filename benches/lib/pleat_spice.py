@@ -66,9 +66,9 @@ OPTIONS = ".option rshunt=1e9 chgtol=1e-18 reltol=5e-3 abstol=1e-8 vntol=1e-3\n"
 # Largest time step: 2 ps (125 a cycle at 4 GHz). It is the limit that sets the timepoints (an 11 ns run of the whole
 # loop deck at tt: 5708 timepoints, 1.9 ps apart on average), so it sets the loop bench's CPU time; it is not raised
 # to save time. Tried on 22 Dec (loop bench, design runs): at 3 ps the ss re-measure lost its step at a tuning run's
-# initial timepoint ('trouble with node xvco.xb1p1.bp') and ff_slowrc's re-measure found no band bracketing 4.0 GHz;
-# at 4 ps the ring of the whole deck (tt) stopped oscillating 6.5 ns into the run with no error printed (known-traps:
-# ASAP7 may need 1 ps or less).
+# initial timepoint ('trouble with node xvco.xb1p1.bp', a plate of the bank then) and ff_slowrc's re-measure found no
+# band bracketing 4.0 GHz; at 4 ps the ring of the whole deck (tt) stopped oscillating 6.5 ns into the run with no
+# error printed (known-traps: ASAP7 may need 1 ps or less).
 TMAX = 2e-12
 
 
@@ -185,8 +185,8 @@ def run(deck, d, name="run", timeout=None, expect_failed=(), pauses=0):
            and "warning" not in ln.lower() and "model issue" not in ln.lower()]
     if p.returncode != 0 or bad:
         # The nodeset on the ring buffer's latch lets some ring decks find their operating point (tt, seed 3, band
-        # 7) and stops others (ss, fallback band 0, trim 100: 'initial timepoint ... xvco.xb1p1.bp'), so a deck
-        # that fails at its first time point is run once more without it.
+        # 7) and stopped others (ss, fallback band 0, trim 100, on the bank of switched plates: 'initial timepoint
+        # ... xvco.xb1p1.bp'), so a deck that fails at its first time point is run once more without it.
         if any("initial timepoint" in ln for ln in bad) and _BUFFER_NODESET.search(deck):
             print(f"# {name}: no operating point with the buffer's nodeset, run again without it")
             return run(_BUFFER_NODESET.sub("", deck), d, name, timeout, expect_failed, pauses)

@@ -26,21 +26,30 @@ def count(f):
     return math.floor(f / 2 * GATE)
 
 
-def start_ic(inst):
+def start_ic(inst, band=None):
     """.ic lines that start the ring (instance path inst, nodes p1..p4, n1..n4 of blocks/levels/vco.spice) from
     the forced-latched state of the bands bench: every stage's latch at p = vdd, n = 0, which the crossed wrap makes
     inconsistent at stage 1, so the ring leaves it at once. The output buffer's latch gets a nodeset that agrees
     with p4 = vdd: without it ngspice's operating point for tt, seed 3 (bands, band 7, trim 010) put its node a at
-    -6e16 V, and the first time point failed."""
-    return ([f".ic v({inst}.p{k})={{vdd}} v({inst}.n{k})=0" for k in range(1, 5)]
-            + [f".nodeset v({inst}.xbuf.a)=0 v({inst}.xbuf.b)={{vdd}}"])
+    -6e16 V, and the first time point failed.
+    With band given, every bank cell's gate net (cell xc<branch><p|n><stage>) starts at its running average plus
+    the node's distance from mid-swing (en + 0.35 V on p, en - 0.35 V on n), so that the gates need not settle
+    through Rg*Cc after the ring leaves the forced state."""
+    lines = ([f".ic v({inst}.p{k})={{vdd}} v({inst}.n{k})=0" for k in range(1, 5)]
+             + [f".nodeset v({inst}.xbuf.a)=0 v({inst}.xbuf.b)={{vdd}}"])
+    if band is not None:
+        for branch in range(8):
+            en = "vdd" if branch <= band else "0"
+            lines.append(".ic " + " ".join(f"v({inst}.xc{branch}{side}{k}.g)={{{en}{sign}0.35}}"
+                                           for side, sign in (("p", "+"), ("n", "-")) for k in range(1, 5)))
+    return lines
 
 
 def bias_nodeset(inst, ib):
     """.nodeset near the running bias (instance inst, the ring's reference net ib), for the operating point of a ring
     deck. At ss, seed 2 (bands, band 4, trim 100) ngspice's gmin stepping otherwise reported an operating point with
-    1.1e20 A in the supply, and the first time point failed ('timestep too small ... xvco.xb5p1.bp'); spice3 gmin and
-    source stepping failed outright on three other decks."""
+    1.1e20 A in the supply, and the first time point failed ('timestep too small ... xvco.xb5p1.bp', a plate of the
+    bank of switched plates); spice3 gmin and source stepping failed outright on three other decks."""
     return (f".nodeset v({inst}.vgn)={{0.43*vdd}} v({inst}.vgp)={{0.5*vdd}} v({inst}.o)={{0.64*vdd}} v({inst}.st)=0 "
             f"v({inst}.vr)={{2/7*vdd}} v({inst}.vr2)={{2/7*vdd}} v({ib})={{0.5*vdd}}")
 
@@ -90,7 +99,7 @@ class Tuner:
         # both outputs loaded alike (an unloaded ckb edge lost ngspice its step at ff)
         lines.append("Cck ck 0 1f")
         lines.append("Cckb ckb 0 1f")
-        lines += start_ic("xvco") if self.ring_ic else []
+        lines += start_ic("xvco", band) if self.ring_ic else []
         vecs = "v(ck)"   # kept and written alike, as in the loop bench's deck
         lines += [f".save {vecs}", ".control", "set wr_singlescale",
                   f"tran {ps.TMAX:.3g} {t + 50e-12:.4e} 0 {ps.TMAX:.3g}", f"wrdata tune.dat {vecs}", ".endc", ".end"]

@@ -2,8 +2,9 @@
 
 PLEAT is a clock-generator IP for a system-on-chip on ASAP7: an integer-N charge-pump PLL that multiplies a
 250 MHz reference to 2.5 to 4.0 GHz in 250 MHz steps (N = 10 to 16) from 0.7 V ±5%, -40 to 125 C. Its four-stage
-differential ring VCO carries a shaped band bank: seven switched MOS-varactor branches at every ring node, each sized
-from its own Cmin and Cmax by the four-step procedure of *A 90nm, Low Power VCO with Reduced KVCO and Sub-band
+differential ring VCO carries a shaped band bank: a base cell and seven switched cells at every ring node, each a pair
+of MOS varactors and a fixed MOS capacitor coupled to the node through a metal finger capacitor, each sized from its
+own Cmin and Cmax by the four-step procedure of *A 90nm, Low Power VCO with Reduced KVCO and Sub-band
 Spacing Variation* (section IV-A), so that gain and band spacing stay flat over eight bands. It is a pre-layout
 design on the kit's predictive models; the limits of its specification are the locked
 `signoff/pleat.limits.toml`.
@@ -102,10 +103,10 @@ in both modes over the accept window (tools/plot_bands.py from the bands bench's
 the 300 ps start (tools/plot_lock.py from the lock.csv of a design run of the earlier 200-cycle loop bench on
 c821c71's leaves).
 
-Where the design stands against its plan: the bank's NMOS plate switches still rectify the ring's swing (design
-review R1), so the bands leave gaps at the accept points and the bandwidth rows fail at the end N. The bank's third
-repair (varactors coupled through metal finger capacitors) is recorded in doc/failures.md as design runs on a branch
-that was not kept, and is not rebuilt on main. The pump misses its balance, slope ratio, extra-charge and dump rows.
+Where the design stands against its plan: the bank is rebuilt from its third repair (design review R1), with no
+switch on the ring's nodes. In the bands design runs of b80d429 with this change the bands overlap by 48-52 % at the
+accept points, but KVCO at vmid is 1.4 to 2.2 GHz/V against the 0.85-1.20 budget (doc/failures.md), and the
+results table above still gives the old bank's figures until the other benches have run on the new one. The pump misses its balance, slope ratio, extra-charge and dump rows.
 
 Every figure above names the run that made it. What is not met or not built yet is listed, each with its reason, in
 `signoff/pending`, which CI prints.

@@ -12,7 +12,7 @@ which xschem netlists as `Nnd[1]` to `Nnd[9]`; no subcircuit carries m=.
 - Every local net of a leaf carries a wire capacitor `{cwire}` to vss (0.15 fF; `make wires` doubles it).
 - Every ideal resistor is `{R*rspread}`, every ideal capacitor `{C*cspread}` (the corner's passive spread).
 - Supplies are `vdd` and `vss`; logic levels are the rails. Buses are spelled bit by bit, MSB first: `pump2 pump1 pump0`.
-- A leaf with parameters (vbranch: `nfv nff`) has a symbol `LEAF.sym` whose template gives their defaults.
+- A leaf with parameters (bank_cell: `ns nr nf`) has a symbol `LEAF.sym` whose template gives their defaults.
 - The SPICE levels above the leaves (`blocks/levels/*.spice`: vco, divider, pleat_analog) are hand-written
   subcircuits of leaf instances only.
 
@@ -31,7 +31,8 @@ xschem with its wires in signal-flow order.
 | lf | vcp vctrl vss |
 | vpreset | vcp vmid vlo vhi sel1 sel0 en vdd vss |
 | ring_stage | inp inn outp outn vtp vtn vdd vss |
-| vbranch | node vctrl vfix en shaped vdd vss (params nfv nff) |
+| bank_cell | node bp en vss (params ns nr nf: slvt and sram varactor fins, fixed-capacitor fins; in while en is high) |
+| bank_bias | shaped vctrl vfix bp vdd vss (bp, the bank's plate net: on vctrl while shaped is high, else on vfix) |
 | ring_trim | ib trim2 trim1 trim0 vtp vtn vdd vss |
 | ring_buf | inp inn out outb vdd vss |
 | presc23 | ck mc out vdd vss |

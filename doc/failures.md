@@ -790,3 +790,40 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   decks also with the bias nodeset added).
 - Fix: pleat_spice.run runs a deck that fails at its first time point once more without the buffer's nodeset, and
   says so in the bench's output. A deck that fails both ways still fails the bench.
+
+## vco: bank attempt 3 rebuilt on main's drive chain (design review R1, R5, S7)
+- What was built: the bank of attempt 3 on the repaired bias and ring_trim, as two new leaves. bank_cell couples a
+  ring node through a metal finger capacitor Cc (8 times the cell's MOS capacitance) to a gate net g held at en
+  through Rg (Rg·Cc = 0.5 ns); on g sit an slvt and an sram varactor with their plates on the bank's plate net bp and a
+  fixed rvt capacitor with its plate on vss. A cell out has its gate at 0 V, so all three sit depleted, and nothing
+  switches the node. bank_bias puts bp on vctrl (shaped) or vfix (fallback) through transmission gates. The bank has
+  198 transistors against 384, the VCO 325 against 511. The sram varactor takes the low knee that attempt 3 got from
+  a gate biased at 0.46 vdd (*Challenges and Design Considerations for Integrated VCOs in Wireless Communications*,
+  Issue #4), and vbranch is removed. ring_trim is main's.
+- On the way (scratch ring runs of the whole bank at tt, ss and ff, trim 100): with an ideal 11 fF on every node
+  beside a test cell, the gain went 0.79 / 1 / 1.32 over ss / tt / ff, the share that follows the oxide of attempt 3.
+  With the node loaded by MOS capacitance alone and Cc large against it, band 4 at 0.35 V ran 2.54 / 2.72 / 2.78 GHz
+  at one code (1.09 from ss to ff against 1.48 for an ideal load), and the gain ratio fell to about 0.84 / 1 / 1.08.
+  About one ring deck in twelve crawled at several times its usual CPU a step from its operating point (random band
+  and corner); the bench now stops a deck after 600 s and runs it once more at reltol 4e-3, and says so.
+- Start run (R5): it now holds 16 reference cycles (64 ns) after the 1 ns ramp, past the 53 ns the ring's reference
+  needs to reach 90 %, and judges the last 4 cycles; it prints the reference's share of its final value at the
+  judged window and the start run's share of the bench's CPU.
+- Result (bands, design runs of b80d429 with this change, nominal, shaped, after the trim rule; tt / ss / ff /
+  ss_fastrc / ff_slowrc): trim codes 010 / 011 / 011 / 001 / 101 with residue -1.52 / -0.51 / 3.03 / 1.01 / -2.53 %;
+  coverage 2.2720 / 2.3614 / 2.3242 / 2.3704 / 2.2106 GHz at 0.20 V and 4.2788 / 4.0988 / 4.7176 / 4.2272 / 4.4511
+  GHz at 0.50 V; least overlap 50.5 / 50.4 / 48.6 / 51.9 / 48.2 %; KVCO spread at vmid 11.5 / 5.9 / 17.2 / 5.9 /
+  17.2 %. KVCO over the bands at 0.20 / 0.35 / 0.50 V: tt 0.98-1.20 / 1.49-1.84 / 1.39-1.55, ss 0.97-1.06 /
+  1.41-1.55 / 0.94-1.25, ff 0.97-1.31 / 1.57-2.23 / 1.65-2.15, ss_fastrc 1.04-1.19 / 1.52-1.67 / 1.21-1.35,
+  ff_slowrc 0.92-1.25 / 1.46-2.07 / 1.56-1.87 GHz/V.
+- Still missed: KVCO is 1.3 to 1.9 times the 0.85-1.20 GHz/V budget at vmid, and the flatness row at ff and
+  ff_slowrc (17.2 %). The last sizing step raised the tuning fins by a quarter because the scratch runs (levels of
+  2.5 ns after a 2.5 ns lead-in) read the spans a fifth short; the bench (levels of six cycles) then read gains about
+  1.6 times the scratch runs' at tt, so overlap came out near 50 % where 35 % was planned. The cause of that
+  difference is not traced; the next step is a bank with about 0.65 of these tuning fins and the fixed fins raised
+  to hold the steps, then the gain budget and the model bench. The curve is bell-shaped (vmid about 1.5 times 0.20 V).
+  In fallback every plate sits on vfix, so the bands hardly tune (overlap -1655 to -338 %, stretch rows, gating
+  nothing); the base cells on vctrl would keep a fallback span. The first run of the bench stopped on the fallback's
+  KVCO spread (no positive mean), which the bench now reports without a figure. The seeds, the start runs and the
+  CPU of the second run are in the report of this change, not here; the loop, model, cp_pulse and bypass benches
+  have not run on this bank.
