@@ -824,6 +824,9 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   to hold the steps, then the gain budget and the model bench. The curve is bell-shaped (vmid about 1.5 times 0.20 V).
   In fallback every plate sits on vfix, so the bands hardly tune (overlap -1655 to -338 %, stretch rows, gating
   nothing); the base cells on vctrl would keep a fallback span. The first run of the bench stopped on the fallback's
-  KVCO spread (no positive mean), which the bench now reports without a figure. The seeds, the start runs and the
-  CPU of the second run are in the report of this change, not here; the loop, model, cp_pulse and bypass benches
-  have not run on this bank.
+  KVCO spread (no positive mean), which the bench now reports without a figure. In the second run the ring started
+  from the supply ramp in all 8 bands at ss and ss_fastrc (start_failures 0, start run 9.73 and 9.05 CPU minutes),
+  and in every band run by then at tt, ff and ff_slowrc (bands 0-6); the reference stood at 90 % (tt), 91 % (ss),
+  90 % (ff), 97 % (ss_fastrc) and 64 % (ff_slowrc) of its final value when the judged window began, so at ff_slowrc
+  the run is still short of the bias's settling. The nominal part took 7.0-10.5 CPU minutes a corner. The seeds had
+  not finished when this was written; the loop, model, cp_pulse and bypass benches have not run on this bank.
