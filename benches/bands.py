@@ -44,7 +44,6 @@ T_REF = 4e-9      # reference period
 START_RUN = 16    # reference cycles after the ramp in the start run
 START_JUDGED = 4  # its last reference cycles, which must oscillate
 SWING = 0.6       # least swing of ck, as a share of vdd, for a started ring
-DECK_CPU = 600    # seconds a deck may run (the longest, a start run, takes about three minutes)
 
 # Plan table of blocks/levels/vco.spice (tt, after trim): band tops at 0.55 V and bottoms at 0.15 V. A level's length
 # is counted at its frequency on the straight line between them and the step at the band's top, both scaled by the
@@ -233,16 +232,7 @@ class Ring(vco_tune.Tuner):
 
     def wave(self, name, text, columns=2):
         (self.d / "ck.dat").unlink(missing_ok=True)
-        # A few ring decks of the bank (about one in twelve in the design runs, at random bands and corners) crawl at
-        # many Newton iterations a step from the same operating point; the same deck with reltol 4e-3 runs in its
-        # usual time. Such a deck is stopped after DECK_CPU seconds and run once more that way, and says so.
-        try:
-            ps.run(text, self.d, name, timeout=DECK_CPU)
-        except ps.SimError as e:
-            if "ran out of time" not in str(e):
-                raise
-            print(f"# {self.tag} {name}: stopped after {DECK_CPU} s, run again at reltol 4e-3")
-            ps.run(text.replace(ps.OPTIONS, ps.OPTIONS + ".option reltol=4e-3\n"), self.d, name, timeout=DECK_CPU)
+        ps.run(text, self.d, name)
         data = np.loadtxt(self.d / "ck.dat", ndmin=2).T
         t, v = check_wave(*data[:2])
         self.timepoints += len(t)
