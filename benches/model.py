@@ -94,6 +94,14 @@ def step_error(f_fine, f_coarse, h_fine, h_coarse):
     return (r - 1) / (r * b - a)
 
 
+def step_plan(f_fine, f_coarse, h_fine, h_coarse):
+    """(c, step of every later ring run): c of the trap's error from one point at two steps, with the later runs at
+    the coarse step; or, where the coarse step runs fast by under 1 %, c = 0 and every later run at the fine step."""
+    if 0 < h_fine < h_coarse and f_fine > 0 and 1 / 1.01 < f_fine / f_coarse < 1.0:
+        return 0.0, h_fine
+    return step_error(f_fine, f_coarse, h_fine, h_coarse), None
+
+
 def at_fine_step(f, h, c, h_fine=ps.TMAX):
     """A frequency run at step h, as the fine step would give it."""
     return f * (1 - c * (f * h_fine) ** 2) / (1 - c * (f * h) ** 2)
@@ -169,7 +177,7 @@ class Ring:
     cycle, taken to the project's 2 ps step by the step error measured at one point."""
 
     def __init__(self, d):
-        self.d, self.runs, self.c, self.cache = d, 0, None, {}
+        self.d, self.runs, self.c, self.cache, self.step = d, 0, None, {}, None
 
     def run(self, band, trim, shaped, levels, f_est, step=None):
         """(frequencies at the levels as run, the step used)."""
@@ -182,7 +190,7 @@ class Ring:
         pwl = [f"0 {levels[0]}"]
         for k in range(1, len(levels)):
             pwl += [f"{starts[k]:.5e} {levels[k - 1]}", f"{starts[k] + ramp:.5e} {levels[k]}"]
-        h = step or min(STEP_LIMIT, SLOW_MARGIN / (STEPS_A_CYCLE * f_est))
+        h = step or self.step or min(STEP_LIMIT, SLOW_MARGIN / (STEPS_A_CYCLE * f_est))
         name = f"ring_{band}_{trim}_{shaped}_{self.runs}"
         self.runs += 1
         while True:
@@ -208,7 +216,11 @@ class Ring:
     def calibrate(self, band, trim, f_est):
         fine, _ = self.run(band, trim, 1, (vco_tune.V_MID,), f_est, step=ps.TMAX)
         coarse, h = self.run(band, trim, 1, (vco_tune.V_MID,), f_est)
-        self.c = step_error(fine[0], coarse[0], ps.TMAX, h) if h > ps.TMAX else 0.0
+        # On the rebuilt bank the coarse step ran 0.001 and 0.061 % fast of the fine one at ss and ss_fastrc, against
+        # the trap's law, so such a corner runs every ring deck at the fine step.
+        self.c, self.step = step_plan(fine[0], coarse[0], ps.TMAX, h) if h > ps.TMAX else (0.0, None)
+        if self.step:
+            print(f"# the coarse step runs fast of the fine one: every ring run at {self.step * 1e12:g} ps")
         self.cache[(band, trim, 1, (vco_tune.V_MID,))] = fine
         return fine[0], coarse[0], h
 

@@ -52,6 +52,16 @@ def test_coarse_runs_taken_to_the_fine_step():
     assert bench.at_fine_step(3e9, 2e-12, c, 2e-12) == 3e9
 
 
+def test_a_coarse_step_that_runs_fast_sends_every_run_to_the_fine_step():
+    assert bench.step_plan(3.0e9, 3.0018e9, 2e-12, 5e-12) == (0.0, 2e-12)
+    c, step = bench.step_plan(ring_at(3e9, 2e-12), ring_at(3e9, 5e-12), 2e-12, 5e-12)
+    assert c == pytest.approx(5.0, rel=2e-3) and step is None
+    with pytest.raises(ValueError):
+        bench.step_plan(3.0e9, 3.1e9, 2e-12, 5e-12)      # 3 % fast: garbled, not a step error
+    with pytest.raises(ValueError):
+        bench.step_plan(3.0e9, 2.9e9, 2e-12, 5e-12)      # over 1 % slow
+
+
 @pytest.mark.parametrize("fine,coarse,h_fine,h_coarse", [
     (3.0e9, 3.003e9, 2e-12, 5e-12),      # coarse faster than fine
     (3.0e9, 2.9e9, 2e-12, 5e-12),        # over 1 % apart

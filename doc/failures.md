@@ -893,3 +893,11 @@ dump sat up to 200 mV from vcp (seed 3, tt).
 - Still missed: the flatness row at ff (16.4 %), where the top bands' gain at vmid is 1.4 times band 7's, and KVCO at
   vmid above 1.20 GHz/V in every band at tt and ff: the curve stays a bell (vmid about 1.5 times 0.20 V). Coverage at
   ss keeps only 74 MHz above 4.0 GHz at nominal.
+
+## model bench: the coarse step ran fast of the fine one on the rebuilt bank
+- What failed: in the clean-clone run of 7e72430 the model bench stopped at ss and ss_fastrc before any tuning curve
+  ("the coarse step runs -0.001 % fast of the fine one, not 0 to 1 % slow"; -0.061 % at ss_fastrc).
+- Cause: the bench takes the trap's frequency error as c·(f h)², measured at one point run at 2 ps and at the coarse
+  step, and that law needs the coarse run to be slow. On the rebuilt bank it was not at those two corners.
+- Fix: where the coarse step runs fast by under 1 %, the corner runs every ring deck at the fine 2 ps step with no
+  correction, and says so; a coarse run more than 1 % off either way still fails the bench.
