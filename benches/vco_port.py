@@ -85,11 +85,16 @@ def port_caps(corner, d=None, cases=CASES, vctrls=VCTRL):
     d.mkdir(parents=True, exist_ok=True)
     # where the Newton op fails ngspice finds the op by its transient op; that is accepted only where every such
     # failure is followed by a successful transient op
+    # One deck a case: the ten banks of the model bench in one deck found no operating point by Newton, gmin or
+    # source stepping at ss (design run), and its transient op ran for over half an hour; one bank alone takes a second.
     stepping = ("gmin stepping failed", "source stepping failed")
-    m = ps.run(deck(cases, vctrls), d, "vco_port", expect_failed=stepping)
-    log = (d / "vco_port.log").read_text()
-    if log.count("source stepping failed") != log.count("Transient op finished successfully"):
-        raise ps.SimError(f"vco_port {ps.corner_name()}: an operating point was not found")
+    m = {}
+    for band, sh in cases:
+        name = f"vco_port_b{band}{'s' if sh else 'f'}"
+        m.update(ps.run(deck([(band, sh)], vctrls), d, name, expect_failed=stepping))
+        log = (d / f"{name}.log").read_text()
+        if log.count("source stepping failed") != log.count("Transient op finished successfully"):
+            raise ps.SimError(f"vco_port {ps.corner_name()}: an operating point was not found ({name})")
     res = {}
     k = 0
     for vc in vctrls:

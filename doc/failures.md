@@ -901,3 +901,11 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   step, and that law needs the coarse run to be slow. On the rebuilt bank it was not at those two corners.
 - Fix: where the coarse step runs fast by under 1 %, the corner runs every ring deck at the fine 2 ps step with no
   correction, and says so; a coarse run more than 1 % off either way still fails the bench.
+
+## model bench: the VCO port deck ran for over half an hour on the rebuilt bank
+- What failed: in the clean-clone run of 7e72430 and in the design runs of 345691b at ss and ss_fastrc, the model
+  bench's port deck (ten copies of the bank, one a case, in one deck) ran 27 CPU minutes and more without an end.
+- Cause: its operating point was not found by Newton, gmin or source stepping (singular matrix at the fixed
+  capacitors' internal nodes and the bank's gate nets), so ngspice fell back to its transient op.
+- Fix: one deck a case. A single bank finds its operating point at once, and the ten decks take 7 s in all at ss:
+  61 to 71 fF on vctrl over the shaped bands, 0.17 fF in fallback.
