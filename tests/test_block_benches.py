@@ -239,7 +239,8 @@ def test_port_capacitance_is_the_mean_over_the_swing(monkeypatch, tmp_path):
     per_level = [1e-15, 2e-15, 3e-15, 4e-15, 5e-15]
 
     def measures(deck):
-        (tmp_path / "vco_port.log").write_text("")
+        for tag in ("b0s", "b0f", "b7s", "b7f"):
+            (tmp_path / f"vco_port_{tag}.log").write_text("")
         return {f"c_{tag}_{k}": per_level[k] * (2 if tag == "b7s" else 1)
                 for tag in ("b0s", "b0f", "b7s", "b7f") for k in range(len(vco_port.LEVELS))}
     fake_run(monkeypatch, vco_port, measures)
@@ -250,7 +251,8 @@ def test_port_capacitance_is_the_mean_over_the_swing(monkeypatch, tmp_path):
 
 def test_port_capacitance_refuses_a_missing_measure(monkeypatch, tmp_path):
     def measures(deck):
-        (tmp_path / "vco_port.log").write_text("")
+        for tag in ("b0s", "b0f", "b7s", "b7f"):
+            (tmp_path / f"vco_port_{tag}.log").write_text("")
         return {"c_b0s_0": 1e-15}
     fake_run(monkeypatch, vco_port, measures)
     with pytest.raises(ps.SimError):
