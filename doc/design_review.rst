@@ -185,9 +185,13 @@ First loop review (R1 to R16)
      - Plate switches that pass 0.15-0.55 V both ways, the bank re-planned on the true varactor curve, KVCO 0.85 to
        1.20 GHz/V at every lock point.
      - Model bench bandwidth 5.347-10.798 MHz at tt, 5.123-17.092 at ss, 5.349-6.741 at ff, 5.502-13.032 at
-       ss_fastrc, none at ff_slowrc (sign-off run of 04b507d). Attempts 1 to 3 of the repair are on branches, not
-       merged. Attempt 3 (vco-repair3) holds KVCO at 0.93-1.10 GHz/V at tt but 0.79 at ss and 1.24 at ff_slowrc
-       (bands bench on that branch) (*PLEAT design failures*). **Open** (vco_repair).
+       ss_fastrc, none at ff_slowrc (sign-off run of 04b507d). The bank is now attempt 3 rebuilt on main (bank_cell,
+       bank_bias: varactors behind metal finger capacitors, gates held at the branch enable, one plate select by
+       transmission gates), so no switch sits on a ring node. Bands bench in the clean-clone run of 7e72430: overlap
+       37.9 / 38.1 / 35.1 / 40.8 / 34.1 % at the five corners against -19.8 to 3.1 % before, coverage and trim
+       residue met, KVCO spread at vmid 16.4 % at ff and 15.5 % at ff_slowrc against 15 %; KVCO at vmid 1.16-1.71
+       GHz/V in the design runs, a bell about 1.5 times its value at 0.20 V (*PLEAT design failures*). Model bench
+       (design runs of 95314bf): bandwidth 5.528-14.045 MHz, margin 49.13° at ff_slowrc. **Open** (bank_repair).
    * - R2
      - ss: band 0 reaches 4.0976 GHz at 0.55 V but 4.002 GHz at 0.50 V, where the search accepts, so a 0.05 %
        slowdown fails N = 16.
@@ -220,8 +224,9 @@ First loop review (R1 to R16)
      - A start device, or an asymmetry, that makes the static state unstable.
      - Bands bench, ring start from a 1 ns supply ramp with no .ic: 5 / 6 / 0 / 7 / 0 bands stay static at tt / ss /
        ff / ss_fastrc / ff_slowrc (sign-off run of 04b507d). The static state is the common mode of the
-       four-stage ring latched (p = n in each stage). The bank of attempt 3 (vco-repair3) starts in every band at
-       every corner; main has no start device. **Open** (vco_repair).
+       four-stage ring latched (p = n in each stage). The start run now lasts 64 ns after the ramp, past the 53 ns
+       that the ring's reference needs. On the rebuilt bank every band starts at every corner (start_failures 0 at
+       all five corners, clean-clone run of 7e72430) with no start device. **Closed** by that run.
    * - R6
      - The loop bench started in lock and reported its own pull-in peak (29.7 ps); inwin was saved but never
        judged.
@@ -332,7 +337,9 @@ Review of the logic, model and corners (S1 to S8)
      - A dump buffer leaf (cp_dump), two stages, that sources up to 480 µA and sinks the idle difference and Icp.
      - cp_pulse prints the dump's distance from vcp per level and seed (row cp_dump, 5 mV). Design runs of
        7476441: 16.98 mV at tt (seed 1), 31.06 mV at ss (seed 3), against 78-84 mV on the old pump with the same
-       bench. **Open**: the buffer's own offset and its gain at 0.50 V at ss.
+       bench. With every device of the buffer as eight instances, its output device held in saturation and a
+       16 I_u source (c1c06ed): 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV at the five corners (design runs of b80d429
+       with that change). **Open**: the buffer's own offset (about 3.8 mV σ) and its gain at the window's ends.
    * - S2
      - Near zero skew the pump gave 2.1 fC/ps against 1.0 beyond 20 ps (tt, nominal), while the model took the mean
        gain of ±100 ps. With the true gain N = 16 at tt reads 19 MHz and 40°.
@@ -387,12 +394,15 @@ Review of the logic, model and corners (S1 to S8)
      - The drive chain and bias repair is on main, rebuilt from its failure notes and changed where the notes'
        design failed: the ring's reference is 2·I_u from the pump reference (V/R) instead of the constant-gm core,
        the start-up is held off once the core runs, ring_trim runs at twice the current with its diodes, legs and
-       the reference's amplifier repeated as small instances. The bank's third repair (R1) was not rebuilt.
+       the reference's amplifier repeated as small instances. The bank's third repair (R1) is rebuilt on main
+       from its notes (bank_cell, bank_bias), its varactor pairs at 0.8 of the first rebuild's.
      - Bands design runs of a5c4dec and cf2c1c0: trim residue 2.02-3.03 %, coverage 2.3264-2.402 GHz low and
        4.0043-4.0847 GHz high at all five corners; overlap -18.7 to 3.1 %; start_failures 8 at every corner,
        because the start run ends 4 ns after its ramp while the ring's reference needs 53 ns to reach 90 %. Model
-       bench: jitter 3.42 ps at tt; at ff_slowrc N = 13 falls in a gap between bands 4 and 3. **Open**: the bank
-       (R1) and the start check (R5).
+       bench: jitter 3.42 ps at tt; at ff_slowrc N = 13 falls in a gap between bands 4 and 3. On the rebuilt bank
+       (clean-clone run of 7e72430): overlap 34.1-40.8 % and start_failures 0 at every corner; model bench jitter
+       2.39-3.26 ps where it ran (design runs of 95314bf).
+       **Open**: the bank's gain (R1) and the model bench on it.
    * - S8
      - The stage's header and footer (slvt, 21 nm) mirrored ring_trim's lvt 42 nm diodes, carrying 2.30 / 3.02 /
        3.88 times the diode's current at ss / tt / ff.

@@ -40,57 +40,66 @@ slope at the lock's own offset. Then ten reference cycles of the whole transisto
 settling run's voltages with the reference 20 ps ahead; they give power, spur, the VCO edge count of every fb period
 (loop_counts) and the sign of the pump's charge in every cycle (loop_sign).
 
-Figures of the clean-clone run of commit 4c0d651 (23 Dec 2026: `.ci/run` with an empty HOME, 8 cores, started
-15:55 UTC), where a bench of it had finished when this was written. Its loop, cp_pulse and divider benches had not
-all finished, so where that run has no figure yet a row gives design runs (`signoff sim`, one bench at one corner)
-and names them. Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc. "Old" is the sign-off run of 2ef961d, before the pump, bias and
-drive-chain repairs.
+Figures of the clean-clone run of commit 7e72430 (23 Dec 2026: `.ci/run` with an empty HOME, 8 cores, started
+21:35 UTC), where a bench of it had finished when this was written (23:06 UTC); a "-" is a corner whose bench had
+not finished. That run's model bench gave no figure on the rebuilt bank: it stopped at ss and ss_fastrc on its step
+check and was stopped at tt, ff and ff_slowrc after its VCO port deck had run 27 CPU minutes without an end; both are
+fixed in 345691b and 2ed63d5, and the model rows below are design runs of 95314bf (`signoff sim`, one bench
+at one corner). At ss_fastrc that bench stopped on its own check (the model's -3 dB frequency at N = 12 10.97 % off
+the loop equations', against 10 %), so it has no model figure there. Corners are given in the order
+tt / ss / ff / ss_fastrc / ff_slowrc. "Old" is the clean-clone run of 4c0d651 on the bank of
+switched plates (for the pump rows, design runs of 2366358). "Yes, where run" is met at every corner with a figure.
 
 | row (limit) | figure | met | old |
 |---|---|---|---|
-| coverage_low (≤ 2.5 GHz) at 0.20 V, worst of nominal and seeds 1-4 | 2.3837 / 2.3863 / 2.3360 / 2.4020 / 2.3266 GHz | yes | ff, ff_slowrc missed |
-| coverage_high (≥ 4.0 GHz) at 0.50 V, same | 4.0847 / 4.0209 / 4.0272 / 4.0043 / 4.0701 GHz | yes | ss, ff, ss_fastrc missed |
-| band_overlap (≥ 30 %) at 0.20 and 0.50 V | -6.3 / 2.6 / -18.5 / 3.1 / -19.8 % | no | -21.1 to -1.1 % |
-| kvco_flatness (≤ 15 %) | 4.6 / 5.4 / 5.4 / 5.4 / 6.2 % | yes | 2.2-4.2 % |
-| trim_residue (project row, ≤ 4 %) | 2.53 / 2.53 / 3.03 / 2.53 / 2.02 % | yes | 1.52-17.17 % |
-| start_failures (project row, max 0) | 8 at every corner | no | 5 / 7 / 1 / 6 / 0 |
-| fallback (stretch, gates nothing) | f_low 2.3115-2.4381, f_high 4.0556-4.2088 GHz, overlap -168 to -144 %, KVCO spread 49-53 % | — | — |
-| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | least 4.179 / 5.077 / 3.805 / 5.030 / 2.663, greatest 12.603 / 11.627 / 8.822 / 11.708 / 9.876 MHz | no | 5.002-13.031, no ss figure |
-| phase_margin (≥ 50°), same | 52.30 / 51.32 / 54.46 / 55.47 / 54.97° | yes | 38.96° at ss (log) |
-| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.806 / 2.810 / - / 2.798 / - µs; relock 0.556 / 0.560 / - / 0.524 / - µs; at ff and ff_slowrc the bench's log ends after the fit (probably its 25-minute limit, now 50) | tt, ss, ss_fastrc | no ss figure |
-| jitter (≤ 5 ps, 4 ps stretch), an estimate | 3.32 / 3.09 / - / 3.17 / 3.07 ps | so far | 2.91-3.96, no ss figure |
-| model_checks (project row, max 0) | 0 at tt, ss, ss_fastrc | so far | 4 at tt |
-| lock, lock_typical (≤ 80 ps) | 0.91 / 3.65 / 3.49 / 5.03 / 9.20 ps (settling runs of that run) | yes | 0.92-3.68 ps |
-| model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | 11.06 / 3.43 / 6.38 / 3.63 / 0.74 % (small step 6.83 / 3.43 / 6.38 / 3.63 / 0.68 %) | yes | 4.95-8.81 % (large step only) |
-| power at 4.0 GHz (≤ 12 mW) | design run of 2366358 at ss_fastrc 2.034 mW; 1.885 mW at tt on the pump alone (7476441) | yes | 1.567 mW |
-| spur, stretch (≤ -32 dBc) | design runs: -48.0 dBc at tt, -51.0 at ss_fastrc | yes | -61.9 to -48.0 dBc |
-| cp_balance (project row, ≤ 3 %) | design runs of 2366358: 40.17 / 54.88 / 35.64 / 49.92 / 35.55 % | no | 17.38-38.78 % |
-| cp_static_offset (project row, ≤ 20 ps) | same runs: 11.60 / 13.33 / 9.60 / 10.68 / 9.60 ps | yes | 2.12-9.39 ps |
-| cp_slope_ratio, cp_extra_charge, cp_dump (project rows: 3 %, 10 %, 5 mV) | same runs: 13.4-35.6 %, 26.6-64.4 %, 21.8-31.9 mV | no | new rows |
-| logic_bench (0 failures) | 38 of 398 cases, every one a lock point of today's VCO (design run of b0f6aeb) | no | 38 of 392 |
-| model_sims (0 failures) | 0 (design run of ff59566) | yes | 0 |
-| divider_counts (project row, max 0) | 0 at tt, ss and ss_fastrc in that run | yes | 0 |
-| bypass_pulse (≥ 90 ps), seed 1 | 124.77 / 124.65 / 124.57 / 124.62 / 124.55 ps | yes | 121.44-122.74 ps |
+| coverage_low (≤ 2.5 GHz) at 0.20 V, worst of nominal and seeds 1-4 | 2.4028 / 2.4706 / 2.3461 / 2.4876 / 2.3337 GHz | yes, where run | 2.3266-2.4020 |
+| coverage_high (≥ 4.0 GHz) at 0.50 V, same | 4.1601 / 4.0316 / 4.3749 / 4.0396 / 4.3365 GHz | yes, where run | 4.0043-4.0847 |
+| band_overlap (≥ 30 %) at 0.20 and 0.50 V | 37.9 / 38.1 / 35.1 / 40.8 / 34.1 % | yes, where run | -19.8 to 3.1 % |
+| kvco_flatness (≤ 15 %) | 10.7 / 5.4 / 16.4 / 5.9 / 15.5 % | no (ff, ff_slowrc) | 4.6-6.2 % |
+| trim_residue (project row, ≤ 4 %) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % | yes, where run | 2.02-3.03 % |
+| start_failures (project row, max 0), 64 ns start run | 0 / 0 / 0 / 0 / 0 | yes | 8 at every corner (4 ns run) |
+| fallback (stretch, gates nothing) | f_low 2.4125 / 2.5042 / 2.3545 / 2.4246 / 2.4019, f_high 3.9008 / 3.8160 / 4.0783 / 3.7795 / 4.1071 GHz, overlap -433.7 / -1115.6 / -1393.5 / -1848.8 / -2103.9 % | — | — |
+| lock, lock_typical (≤ 80 ps) | 1.98 / 4.04 / - / 3.20 / - ps (settling runs) | yes, where run | 0.91-9.20 ps |
+| model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | 1.60 / 1.06 / - / 3.53 / - % (small step 1.60 / 0.96 / - / 3.53 / - %) | yes, where run | 0.74-11.06 % |
+| power at 4.0 GHz (≤ 12 mW) | 2.537 / 2.069 / - / - / - mW | yes, where run | 1.885 mW tt (design run) |
+| spur, stretch (≤ -32 dBc) | -57.1 / -45.8 / - / - / - dBc | yes, where run | -48.0 / -51.0 dBc (design runs) |
+| loop_counts, loop_sign (project rows, max 0) | 0 / 0 / - / - / -; 0 / 0 / - / - / - | yes, where run | 0 |
+| bypass_pulse (≥ 90 ps), seed 1 | 123.15 / 123.83 / 122.46 / - / 124.25 ps | yes, where run | 124.55-124.77 ps |
+| divider_counts (project row, max 0) | - / - / - / - / - | yes, where run | 0 |
+| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | design runs of 95314bf: least 7.767 / 8.133 / 5.922 / - / 5.528, greatest 12.875 / 11.561 / 14.045 / - / 12.643 MHz | no | least 2.663-5.077, greatest 8.822-12.603 MHz |
+| phase_margin (≥ 50°), same | same runs: 51.66 / 51.43 / 52.20 / - / 49.13° | no (ff_slowrc) | 51.32-55.47° |
+| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | same runs: 2.834 / 2.938 / 2.782 / - / 2.874 µs; relock 0.532 / 0.684 / 0.512 / - / 0.556 µs | yes, where run | 2.798-2.810 µs, 0.524-0.560 µs (three corners) |
+| jitter (≤ 5 ps, 4 ps stretch), an estimate | same runs: 2.81 / 2.39 / 3.26 / - / 3.07 ps | yes, where run | 3.07-3.32 ps (four corners) |
+| model_checks (project row, max 0) | same runs: 0 / 0 / 0 / - / 0 | yes, where run | 0 (three corners) |
+| cp_balance (project row, ≤ 3 %) | design runs of b80d429 with the dump buffer of c1c06ed: 39.40 / 53.50 / 35.40 / 48.41 / 35.65 % | no | 35.55-54.88 % |
+| cp_static_offset (project row, ≤ 20 ps) | same runs: 11.65 / 12.86 / 9.60 / 9.75 / 8.69 ps | yes | 9.60-13.33 ps |
+| cp_slope_ratio, cp_extra_charge (project rows: 3 %, 10 %) | same runs: 12.77-35.32 %, 22.52-63.34 % | no | 13.4-35.6 %, 26.6-64.4 % |
+| cp_dump (project row, 5 mV) | same runs: 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV | no | 21.80-31.94 mV |
+| logic_bench (0 failures) | 38 of 398 cases, every one a lock point of the VCO (that run) | no | 38 |
+| model_sims (0 failures) | 0 (that run) | yes | 0 |
 | flow rows | not built | no | — |
 
-In that run the bands bench took 19.7-23.0 CPU minutes a corner and the model bench 17.3-18.5, with ten benches
-sharing eight cores, against budgets of 14 and 10; cp_pulse took 8.7-11.7 in its design runs (budget 10) and the loop
-bench 18.3-21.5 (budget 20).
+CPU minutes a corner in that run, with ten benches sharing eight cores (budgets in brackets): bands 50.04 / 27.58 / 26.90 / 39.74 / 25.51 (14); loop 33.68 / 31.39 / - / - / - (20); bypass 10.59 / 10.55 / 10.32 / - / 9.87 (8); cp_pulse - / - / - / - / - (10); divider - / - / - / - / - (6). The bands bench's start run
+alone took 8.2-23.6 of them.
 
 What changed, and why rows moved (doc/failures.md, doc/design_review.rst):
 
-- The ring's drive chain and bias (design review R3, R4, S7, S8). The stage's header and footer now match
-  ring_trim's diodes in flavour and length, the ring's reference is 2·I_u from the pump reference instead of the
-  constant-gm core, the start-up is held off, and the trim runs at twice the current with repeated devices. Trim
-  residue and coverage are met at every corner. The reference needs 53 ns to settle, so the bands bench's start run
-  (4 ns after its ramp) sees every band static, and start_failures reads 8 until that run waits for the bias.
-- The pump (S1, S2). Inverters on up, upb, dn and dnb turn the steering switches fully, which removed most of the
-  extra charge near zero skew, and a dump buffer leaf (cp_dump) replaces the 20 µA followers. The balance rows read
-  worse than before because the bias leaf's added devices redraw every seeded offset of the pump.
-- The model's pump is fitted per side from cp_pulse's settled sweep, with its slope at the lock's own offset, and
-  bandwidth and margin are taken over nominal and seeds 1-4. The loop bench adds the 10 ps step after lock.
-- The logic (S3, S4): pump writes restart through PARK, the pump and divider are released on the same edge after a
-  reference loss, and a mux switch without an ack sets the error bit and holds the output on the reference.
+- The band bank (design review R1, R5, S7) is bank attempt 3 rebuilt on main from its notes. Each ring node drives
+  a base cell and seven switched cells, each an slvt and an sram varactor and a fixed MOS capacitor behind a metal
+  finger capacitor, with their gates held at the branch enable through a resistor; one plate select (bank_bias)
+  puts every varactor plate on vctrl or vfix through transmission gates. No switch sits on a ring node, so nothing
+  rectifies the swing, and the bands now overlap at the accept points. The gain curve is a bell (vmid about 1.5
+  times 0.20 V), so KVCO flatness misses at ff and ff_slowrc, and in fallback the bands hardly tune because every
+  plate sits on vfix.
+- The bands bench's start run lasts 64 ns after the supply ramp, past the 53 ns that the ring's reference needs to
+  settle, and every band starts at every corner without a start device.
+- The pump's dump buffer (S1) has every device as eight instances, its output device held in saturation and a
+  16 I_u source, which holds the dump within 7.3-15.9 mV of vcp against 21.8-31.9 mV before. The balance rows
+  hardly moved, so the dump was not their cause.
+- The model bench runs every ring deck at the fine step where the coarse step runs fast (ss and ss_fastrc on the
+  new bank), and takes the VCO port one bank a deck, since ten banks in one deck found no operating point.
+- Carried from the previous landing: the drive chain and bias (R3, R4, S8), the pump's input buffers and the model's
+  pump fitted per side (S2), the 10 ps step after lock, and the logic's S3, S4 and stuck-ack repairs.
 
 `make loop` runs the whole transistor loop with the logic in d_cosim (below). Its last runs were on 556ea1d's leaves
 (bench of fbd860a, design runs, not in CI): lock 70.0 reference cycles after close at tt (lock_error_ps 5.63) and
@@ -98,17 +107,16 @@ What changed, and why rows moved (doc/failures.md, doc/design_review.rst):
 been run on the repaired pump, bias and logic; each run takes about 153 CPU minutes.
 
 Plots (each generated, with its generator named on it): `doc/bands_tt.png`, the eight bands' tuning curves at tt
-in both modes over the accept window (tools/plot_bands.py from the bands bench's tt log of the sign-off run of
-04b507d, before the drive-chain repair); `doc/lock_tt.png`, vctrl and the phase error of the settling run at tt from
+in both modes over the accept window (tools/plot_bands.py from the bands bench's tt log of the clean-clone run
+of 7e72430, the rebuilt bank); `doc/lock_tt.png`, vctrl and the phase error of the settling run at tt from
 the 300 ps start (tools/plot_lock.py from the lock.csv of a design run of the earlier 200-cycle loop bench on
 c821c71's leaves).
 
 Where the design stands against its plan: the bank is rebuilt from its third repair (design review R1), with no
-switch on the ring's nodes, and its varactor pairs set to 0.8 of the first rebuild's. In the bands design runs of
-b80d429 with it (nominal, tt, ss and ff) the bands overlap by 36.6-38.8 % at the accept points, but KVCO at vmid is
-1.16 to 1.71 GHz/V against the 0.85-1.20 budget, because the gain curve is a bell (doc/failures.md). The results
-table above gives the old bank's figures until a sign-off run has measured the new one. The pump misses its
-balance, slope ratio, extra-charge and dump rows.
+switch on the ring's nodes, and the bands now cover 2.5-4.0 GHz with 34-41 % overlap at the accept points at every
+corner. Its gain curve is a bell (KVCO at vmid 1.16-1.71 GHz/V against the 0.85-1.20 budget), which puts the
+greatest bandwidth at 11.6-14.0 MHz and the margin at ff_slowrc just under 50°. The pump misses its balance, slope
+ratio, extra-charge and dump rows.
 
 Every figure above names the run that made it. What is not met or not built yet is listed, each with its reason, in
 `signoff/pending`, which CI prints.
