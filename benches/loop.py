@@ -223,7 +223,9 @@ def loaded_deck(inc, band, trim, levels, hold, vdd):
               "xmux ck ref bp_sel bp_rst_n ckmux ack vdd vss bypass_mux",
               "xoutbuf ckmux clk_out vdd vss outbuf",
               "Cload clk_out 0 20f"]
-    lines += vco_tune.start_ic("xvco")
+    # the bank's gate nets start at their running level: from the operating point alone the loaded ring at
+    # ff_slowrc (band 0) lost its step at 1.65 ns (clean-clone run of 7e72430)
+    lines += vco_tune.start_ic("xvco", band)
     lines += [".save v(ck) v(fb)", ".control", "set wr_singlescale",
               f"tran {ps.TMAX:.3g} {t + 50e-12:.4e} 0 {ps.TMAX:.3g}", "wrdata loaded.dat v(ck) v(fb)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -394,7 +396,7 @@ def cycles_deck(inc, band, trim, c1, v, vdd, t_stop):
                  " q1 q0 bp_sel bp_rst_n inwin side ref_ok ack vdd vss pleat_analog")
     lines.append("Cload clk_out 0 20f")
     lines.append(f".ic v(xpa.vctrl)={v['vctrl']:.6f} v(xpa.vcp)={v['vcp']:.6f} v(xpa.xlf.{c1})={v['c1']:.6f}")
-    lines += vco_tune.start_ic("xpa.xvco")
+    lines += vco_tune.start_ic("xpa.xvco", band)
     # only what is written is kept (a whole-deck run that stores every node takes gigabytes)
     vecs = f"v(ref) v(xpa.fb) v(xpa.ck) v(xpa.vctrl) v(xpa.vcp) v(xpa.xlf.{c1}) i(Vdd)"
     lines.append(f".save {vecs}")

@@ -909,3 +909,11 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   capacitors' internal nodes and the bank's gate nets), so ngspice fell back to its transient op.
 - Fix: one deck a case. A single bank finds its operating point at once, and the ten decks take 7 s in all at ss:
   61 to 71 fF on vctrl over the shaped bands, 0.17 fF in fallback.
+
+## loop bench: the loaded ring lost its step at ff_slowrc on the rebuilt bank
+- What failed: in the clean-clone run of 7e72430 the loop bench stopped at ff_slowrc in its loaded-ring run (band 0,
+  trim 101, 0.25 V): 'timestep too small' at 1.65 ns, trouble with node xbias.enb.
+- Cause: the deck started the ring from its forced state with the bank's gate nets at their operating point, which
+  lies 0.35 V from their running level; the same deck with the gate nets started at that level (vco_tune.start_ic
+  with the band) ran through, and one with the bias nodeset added instead failed the same way.
+- Fix: the loaded-ring and whole-deck runs of the loop bench pass the band to start_ic.
