@@ -41,12 +41,13 @@ settling run's voltages with the reference 20 ps ahead; they give power, spur, t
 (loop_counts) and the sign of the pump's charge in every cycle (loop_sign).
 
 Figures of the clean-clone run of commit 7e72430 (23 Dec 2026: `.ci/run` with an empty HOME, 8 cores, started
-21:35 UTC), where a bench of it had finished when this was written (23:06 UTC); a "-" is a corner whose bench had
+21:35 UTC), where a bench of it had finished when this was written (23:10 UTC); a "-" is a corner whose bench had
 not finished. That run's model bench gave no figure on the rebuilt bank: it stopped at ss and ss_fastrc on its step
 check and was stopped at tt, ff and ff_slowrc after its VCO port deck had run 27 CPU minutes without an end; both are
 fixed in 345691b and 2ed63d5, and the model rows below are design runs of 95314bf (`signoff sim`, one bench
 at one corner). At ss_fastrc that bench stopped on its own check (the model's -3 dB frequency at N = 12 10.97 % off
-the loop equations', against 10 %), so it has no model figure there. Corners are given in the order
+the loop equations', against 10 %), so it has no model figure there. The loop bench of that run stopped at ff_slowrc ('timestep too small' in its
+loaded-ring run), fixed in acdc24e. Corners are given in the order
 tt / ss / ff / ss_fastrc / ff_slowrc. "Old" is the clean-clone run of 4c0d651 on the bank of
 switched plates (for the pump rows, design runs of 2366358). "Yes, where run" is met at every corner with a figure.
 
