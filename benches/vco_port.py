@@ -55,7 +55,7 @@ def deck(cases=CASES, vctrls=VCTRL):
             if tok[-1] == "bank_bias":
                 out.append(f"{name}_{tag} {'vdd' if sh else '0'} vc{tag} vfix bp_{tag} vdd 0 bank_bias")
                 continue
-            node, _, en, _ = tok[1:5]
+            en = tok[3]
             if en.startswith("en"):
                 en = "vdd" if int(en[2:]) <= band else "0"
             # every ring node held by the one DC source
