@@ -200,8 +200,8 @@ def judged_edges(t, v, vdd, after, count):
 
 def loaded_deck(inc, band, trim, levels, hold, vdd):
     """The ring at fixed codes and stepped control levels, with the loads the whole deck puts on it: the divider
-    (released at T_RELEASE, as there), the counter, the bypass mux with the output buffer and its 20 fF, and the
-    dummy on ckb."""
+    (released at T_RELEASE, as there) with the PFD's input inverter on fb, the counter, the bypass mux with the
+    output buffer and its 20 fF, and the dummy on ckb."""
     pwl, t = [], 0.0
     for v in levels:
         pwl += [f"{t + (20e-12 if t else 0):.4e} {v:.4f}", f"{t + hold:.4e} {v:.4f}"]
@@ -222,9 +222,15 @@ def loaded_deck(inc, band, trim, levels, hold, vdd):
               "xfcount pout fc_gate fc_clr q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss fcount",
               "xmux ck ref bp_sel bp_rst_n ckmux ack vdd vss bypass_mux",
               "xoutbuf ckmux clk_out vdd vss outbuf",
-              "Cload clk_out 0 20f"]
+              "Cload clk_out 0 20f",
+              "* fb drives the PFD's input inverter there (blocks/pfd.sch, NVp and NVn); unloaded, fb has only the",
+              "* divider's drains, and at ff the run lost its step at 1.55 ns with fb at 15 V (clean-clone run of 914ea14)",
+              "Nfb_loadp fbl fb vdd vdd pmos_lvt l=21n nfin=2",
+              "Nfb_loadn fbl fb vss vss nmos_lvt l=21n nfin=2",
+              "Cw_fbl fbl vss {cwire}"]
     # the bank's gate nets start at their running level: from the operating point alone the loaded ring at
-    # ff_slowrc (band 0) lost its step at 1.65 ns (clean-clone run of 7e72430)
+    # ff_slowrc (band 0) lost its step at 1.65 ns (clean-clone run of 7e72430), with the same message as the
+    # unloaded fb gave at ff in the clean-clone run of 914ea14 (that cause at ff_slowrc not traced)
     lines += vco_tune.start_ic("xvco", band)
     lines += [".save v(ck) v(fb)", ".control", "set wr_singlescale",
               f"tran {ps.TMAX:.3g} {t + 50e-12:.4e} 0 {ps.TMAX:.3g}", "wrdata loaded.dat v(ck) v(fb)", ".endc", ".end"]

@@ -917,3 +917,15 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   lies 0.35 V from their running level; the same deck with the gate nets started at that level (vco_tune.start_ic
   with the band) ran through, and one with the bias nodeset added instead failed the same way.
 - Fix: the loaded-ring and whole-deck runs of the loop bench pass the band to start_ic.
+
+## loop bench: the loaded ring lost its step at ff, with fb driving nothing
+- What failed: in the clean-clone run of 914ea14 the loop bench stopped at ff in its loaded-ring run (band 0, trim
+  010, 0.2639 V): 'timestep too small' at 1.547 ns, named at xbias.enb, the message that ff_slowrc had given in the
+  clean-clone run of 7e72430. The same deck run by hand gave the same stop in 22 s.
+- Cause: the node at fault was fb, not the bias. Saved with the divider's nodes, fb rose to 15 V and fbqb to 6.2 V at
+  the last time point: the loaded deck left the divider's output with only its own drains on it, while the whole
+  deck (blocks/levels/pleat_analog.spice) has the PFD's input inverter there. The start of the bank's gate nets
+  (the fix of 7e72430's stop) had only moved the stop from ff_slowrc to ff.
+- Fix: the loaded deck loads fb with a copy of the PFD's input inverter (NVp, NVn of blocks/pfd.sch, 2 fins each,
+  with its wire); the same deck with that load ran through to 3.55 ns. fb's own net at the level above the leaves
+  still has no wire load, which is for `make wires` to weigh.
