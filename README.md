@@ -40,48 +40,50 @@ slope at the lock's own offset. Then ten reference cycles of the whole transisto
 settling run's voltages with the reference 20 ps ahead; they give power, spur, the VCO edge count of every fb period
 (loop_counts) and the sign of the pump's charge in every cycle (loop_sign).
 
-Figures of the clean-clone run of commit 7e72430 (23 Dec 2026: `.ci/run` with an empty HOME, 8 cores, started
-21:35 UTC), where a bench of it had finished when this was written (23:10 UTC); a "-" is a corner whose bench had
-not finished. That run's model bench gave no figure on the rebuilt bank: it stopped at ss and ss_fastrc on its step
-check and was stopped at tt, ff and ff_slowrc after its VCO port deck had run 27 CPU minutes without an end; both are
-fixed in 345691b and 2ed63d5, and the model rows below are design runs of 95314bf (`signoff sim`, one bench
-at one corner). At ss_fastrc that bench stopped on its own check (the model's -3 dB frequency at N = 12 10.97 % off
-the loop equations', against 10 %), so it has no model figure there. The loop bench of that run stopped at ff_slowrc ('timestep too small' in its
-loaded-ring run), fixed in acdc24e. Corners are given in the order
-tt / ss / ff / ss_fastrc / ff_slowrc. "Old" is the clean-clone run of 4c0d651 on the bank of
-switched plates (for the pump rows, design runs of 2366358). "Yes, where run" is met at every corner with a figure.
+Figures of the clean-clone run of commit 914ea14 (`.ci/run` with an empty HOME, 8 cores, shared/ beside it, started
+23 Dec 2026 23:14 UTC): it ended SIGNOFF OPEN, exit 0, after 4647 s, its benches taking 488.6 CPU minutes in all.
+Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc. A figure marked * is not from that run: the
+loop bench stopped at ff in its loaded-ring run (fb drove nothing there, doc/failures.md), and ae589df's fix was run
+at ff as a design run (`signoff sim signoff/pleat.toml loop --corner ff`). At ss_fastrc the model bench printed
+every figure and then stopped on its own check, the model's -3 dB frequency at N = 12 being 11.0 % off the loop
+equations' (against 10 %), so signoff takes none of its rows there (†). "Old" is the clean-clone run of 4c0d651 on
+the bank of switched plates (for the pump rows, design runs of 2366358).
 
 | row (limit) | figure | met | old |
 |---|---|---|---|
-| coverage_low (≤ 2.5 GHz) at 0.20 V, worst of nominal and seeds 1-4 | 2.4028 / 2.4706 / 2.3461 / 2.4876 / 2.3337 GHz | yes, where run | 2.3266-2.4020 |
-| coverage_high (≥ 4.0 GHz) at 0.50 V, same | 4.1601 / 4.0316 / 4.3749 / 4.0396 / 4.3365 GHz | yes, where run | 4.0043-4.0847 |
-| band_overlap (≥ 30 %) at 0.20 and 0.50 V | 37.9 / 38.1 / 35.1 / 40.8 / 34.1 % | yes, where run | -19.8 to 3.1 % |
+| coverage_low (≤ 2.5 GHz) at 0.20 V, worst of nominal and seeds 1-4 | 2.4028 / 2.4706 / 2.3461 / 2.4876 / 2.3337 GHz | yes | 2.3266-2.4020 |
+| coverage_high (≥ 4.0 GHz) at 0.50 V, same | 4.1601 / 4.0316 / 4.3749 / 4.0396 / 4.3365 GHz | yes | 4.0043-4.0847 |
+| band_overlap (≥ 30 %) at 0.20 and 0.50 V | 37.9 / 38.1 / 35.1 / 40.8 / 34.1 % | yes | -19.8 to 3.1 % |
 | kvco_flatness (≤ 15 %) | 10.7 / 5.4 / 16.4 / 5.9 / 15.5 % | no (ff, ff_slowrc) | 4.6-6.2 % |
-| trim_residue (project row, ≤ 4 %) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % | yes, where run | 2.02-3.03 % |
+| trim_residue (project row, ≤ 4 %) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % | yes | 2.02-3.03 % |
 | start_failures (project row, max 0), 64 ns start run | 0 / 0 / 0 / 0 / 0 | yes | 8 at every corner (4 ns run) |
 | fallback (stretch, gates nothing) | f_low 2.4125 / 2.5042 / 2.3545 / 2.4246 / 2.4019, f_high 3.9008 / 3.8160 / 4.0783 / 3.7795 / 4.1071 GHz, overlap -433.7 / -1115.6 / -1393.5 / -1848.8 / -2103.9 % | — | — |
-| lock, lock_typical (≤ 80 ps) | 1.98 / 4.04 / - / 3.20 / - ps (settling runs) | yes, where run | 0.91-9.20 ps |
-| model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | 1.60 / 1.06 / - / 3.53 / - % (small step 1.60 / 0.96 / - / 3.53 / - %) | yes, where run | 0.74-11.06 % |
-| power at 4.0 GHz (≤ 12 mW) | 2.537 / 2.069 / - / - / - mW | yes, where run | 1.885 mW tt (design run) |
-| spur, stretch (≤ -32 dBc) | -57.1 / -45.8 / - / - / - dBc | yes, where run | -48.0 / -51.0 dBc (design runs) |
-| loop_counts, loop_sign (project rows, max 0) | 0 / 0 / - / - / -; 0 / 0 / - / - / - | yes, where run | 0 |
-| bypass_pulse (≥ 90 ps), seed 1 | 123.15 / 123.83 / 122.46 / - / 124.25 ps | yes, where run | 124.55-124.77 ps |
-| divider_counts (project row, max 0) | - / - / - / - / - | yes, where run | 0 |
-| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | design runs of 95314bf: least 7.767 / 8.133 / 5.922 / - / 5.528, greatest 12.875 / 11.561 / 14.045 / - / 12.643 MHz | no | least 2.663-5.077, greatest 8.822-12.603 MHz |
-| phase_margin (≥ 50°), same | same runs: 51.66 / 51.43 / 52.20 / - / 49.13° | no (ff_slowrc) | 51.32-55.47° |
-| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | same runs: 2.834 / 2.938 / 2.782 / - / 2.874 µs; relock 0.532 / 0.684 / 0.512 / - / 0.556 µs | yes, where run | 2.798-2.810 µs, 0.524-0.560 µs (three corners) |
-| jitter (≤ 5 ps, 4 ps stretch), an estimate | same runs: 2.81 / 2.39 / 3.26 / - / 3.07 ps | yes, where run | 3.07-3.32 ps (four corners) |
-| model_checks (project row, max 0) | same runs: 0 / 0 / 0 / - / 0 | yes, where run | 0 (three corners) |
-| cp_balance (project row, ≤ 3 %) | design runs of b80d429 with the dump buffer of c1c06ed: 39.40 / 53.50 / 35.40 / 48.41 / 35.65 % | no | 35.55-54.88 % |
-| cp_static_offset (project row, ≤ 20 ps) | same runs: 11.65 / 12.86 / 9.60 / 9.75 / 8.69 ps | yes | 9.60-13.33 ps |
-| cp_slope_ratio, cp_extra_charge (project rows: 3 %, 10 %) | same runs: 12.77-35.32 %, 22.52-63.34 % | no | 13.4-35.6 %, 26.6-64.4 % |
-| cp_dump (project row, 5 mV) | same runs: 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV | no | 21.80-31.94 mV |
-| logic_bench (0 failures) | 38 of 398 cases, every one a lock point of the VCO (that run) | no | 38 |
-| model_sims (0 failures) | 0 (that run) | yes | 0 |
+| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | least 7.767 / 8.133 / 5.922 / 8.512 / 5.528, greatest 12.875 / 11.561 / 14.045 / 12.495 / 12.643 MHz | no | least 2.663-5.077, greatest 8.822-12.603 MHz |
+| phase_margin (≥ 50°), same | 51.663 / 51.432 / 52.199 / 54.413 / 49.131° | no (ff_slowrc) | 51.32-55.47° |
+| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.8340 / 2.9380 / 2.7820 / 3.0580 / 2.8740 µs; relock 0.5320 / 0.6840 / 0.5120 / 0.6080 / 0.5560 µs | yes (†) | 2.798-2.810 µs, 0.524-0.560 µs (three corners) |
+| jitter (≤ 5 ps, 4 ps stretch), an estimate | 2.8097 / 2.3903 / 3.2588 / 2.7055 / 3.0748 ps | yes (†) | 3.07-3.32 ps (four corners) |
+| model_checks (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes (†) | 0 (three corners) |
+| lock, lock_typical (≤ 80 ps) | 1.99 / 3.83 / 4.19* / 3.22 / 7.57 ps (settling runs) | yes | 0.91-9.20 ps |
+| model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | 2.14 / 3.99 / 2.17* / 2.76 / 3.49 % (small step 2.10 / 3.99 / 2.17* / 2.76 / 3.49 %) | yes | 0.74-11.06 % |
+| power at 4.0 GHz (≤ 12 mW, at tt) | 2.554 / 2.098 / 3.134* / 2.295 / 2.730 mW | yes | 1.885 mW tt (design run) |
+| spur, stretch (≤ -32 dBc) | -47.8 / -49.6 / -44.3* / -50.8 / -48.0 dBc | yes | -48.0 / -51.0 dBc (design runs) |
+| loop_counts, loop_sign (project rows, max 0) | 0 / 0 / 0* / 0 / 0; 0 / 0 / 0* / 0 / 0 | yes | 0 |
+| cp_balance (project row, ≤ 3 %) | 39.40 / 53.50 / 35.40 / 48.41 / 35.65 % | no | 35.55-54.88 % |
+| cp_static_offset (project row, ≤ 20 ps) | 11.65 / 12.86 / 9.60 / 9.75 / 8.69 ps | yes | 9.60-13.33 ps |
+| cp_slope_ratio (project row, 3 %) | 12.77 / 32.42 / 17.38 / 35.32 / 22.35 % | no | 13.4-35.6 % |
+| cp_extra_charge (project row, 10 %) | 46.30 / 63.34 / 33.51 / 61.03 / 22.52 % | no | 26.6-64.4 % |
+| cp_dump (project row, 5 mV) | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV | no | 21.80-31.94 mV |
+| bypass_pulse (≥ 90 ps), seed 1 | 123.15 / 123.83 / 122.46 / 122.63 / 124.25 ps | yes | 124.55-124.77 ps |
+| divider_counts (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 0 |
+| logic_bench (0 failures) | 38 of 398 cases, every one a lock point of the VCO | no | 38 |
+| model_sims (0 failures) | 0 | yes | 0 |
 | flow rows | not built | no | — |
 
-CPU minutes a corner in that run, with ten benches sharing eight cores (budgets in brackets): bands 50.04 / 27.58 / 26.90 / 39.74 / 25.51 (14); loop 33.68 / 31.39 / - / - / - (20); bypass 10.59 / 10.55 / 10.32 / - / 9.87 (8); cp_pulse - / - / - / - / - (10); divider - / - / - / - / - (6). The bands bench's start run
-alone took 8.2-23.6 of them.
+CPU minutes a corner in that run, with ten benches sharing eight cores (budgets in brackets): bands 42.46 / 26.24 /
+25.61 / 34.64 / 24.83 (14), of which the start run 18.78 / 9.50 / 9.38 / 13.98 / 8.84; model 17.98 / 18.06 / 17.06 /
+15.88 / 20.47 (10); loop 27.42 / 25.49 / 31.47* / 28.91 / 30.09 (20); cp_pulse 13.61 / 11.75 / 15.62 / 11.71 / 15.54 (10);
+bypass 7.23 / 7.27 / 7.22 / 7.35 / 7.07 (8); divider 5.21 / 4.61 / 6.17 / 4.63 / 6.99 (6); logic 0.86 and modelsim
+0.57 (20 with the flow). The whole is over the architecture's 360 CPU minutes (signoff/pending, ci_cpu).
 
 What changed, and why rows moved (doc/failures.md, doc/design_review.rst):
 
@@ -99,6 +101,8 @@ What changed, and why rows moved (doc/failures.md, doc/design_review.rst):
   hardly moved, so the dump was not their cause.
 - The model bench runs every ring deck at the fine step where the coarse step runs fast (ss and ss_fastrc on the
   new bank), and takes the VCO port one bank a deck, since ten banks in one deck found no operating point.
+- The loop bench's loaded-ring deck loads fb with the PFD's input inverter, as the whole deck does: with fb driving
+  nothing the run lost its step at ff (and, probably the same way, at ff_slowrc in an earlier run).
 - Carried from the previous landing: the drive chain and bias (R3, R4, S8), the pump's input buffers and the model's
   pump fitted per side (S2), the 10 ps step after lock, and the logic's S3, S4 and stuck-ack repairs.
 
@@ -142,10 +146,11 @@ failed is on the pending list, and is not a sign-off.
 
 Other targets: `make bands` (tuning curves, both modes, seeds 1-4), `make bands-sweep` (seeds 1-8 on every band
 and level, about 47 CPU minutes), `make logic` (lint, synthesis, d_cosim check and the logic's testbench), `make
-model` (the loop model fitted at the corner, about 9 CPU minutes, then its benches in Icarus and Verilator), `make
+model` (the loop model fitted at the corner, 16-20 CPU minutes, then its benches in Icarus and Verilator), `make
 budget` (the jitter estimate by source), `make bypass` (the full bypass sweep, seeds 1-8, about 60 CPU minutes),
 `make review`, `make blocks`, `make plots`. `make flow`, `wires` and `datasheet` are not built yet and
-say so. The sign-off loop bench alone is `python3 benches/loop.py` (about 20 CPU minutes a corner).
+say so. The sign-off loop bench alone is `python3 benches/loop.py` (25-31 CPU minutes a corner in the clean-clone run
+of 914ea14).
 
 ## Layout of the repository
 - `blocks/` — one xschem leaf a file (`blocks/README.md`: conventions and ports), ASAP7 device symbols in
