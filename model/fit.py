@@ -13,33 +13,51 @@ EXTRA_POINTS = 64
 
 
 class Curve:
-    """A measured tuning curve f(v): quadratic through the three nearest points, straight beyond the ends."""
+    """A measured tuning curve f(v): between two inner points, the blend of the quadratics through the three points
+    centred on each, weighted by the distance from them (parabolic blending); the single quadratic next to either
+    end; straight beyond the ends. Value and slope are continuous. Taking only the quadratic centred nearest, as
+    before, left steps in value and slope half-way between points: the model's 10 mV table put the step at 0.3125 V
+    into one cell, and at ss_fastrc the loop's -3 dB frequency at N = 12 (vctrl 0.3197 V) read 11.0 % above the
+    loop equations' (clean-clone run of 914ea14)."""
 
     def __init__(self, volts, freqs):
         v, f = np.asarray(volts, float), np.asarray(freqs, float)
         if len(v) < 3 or len(v) != len(f) or not np.all(np.isfinite(f)) or np.any(np.diff(v) <= 0):
             raise ValueError(f"a tuning curve needs three or more points in rising vctrl, got {volts} / {freqs}")
         self.v, self.f = v, f
+        # quadratic centred on each inner point k = 1 .. len - 2, through points k - 1, k, k + 1
+        self.quads = [np.polyfit(v[k - 1:k + 2], f[k - 1:k + 2], 2) for k in range(1, len(v) - 1)]
 
-    def _three(self, x):
-        k = int(np.argmin(np.abs(self.v[1:-1] - x)))
-        return self.v[k:k + 3], self.f[k:k + 3]
-
-    def _quad(self, x):
-        xs, ys = self._three(x)
-        return np.polyfit(xs, ys, 2)
+    def _pieces(self, x):
+        """[(weight, quadratic)] at x inside the points."""
+        inner = len(self.v) - 2
+        k = int(np.searchsorted(self.v, x, side="right")) - 1      # x lies in [v[k], v[k + 1]]
+        k = min(max(k, 0), len(self.v) - 2)
+        if k == 0:
+            return [(1.0, self.quads[0])]
+        if k >= inner:
+            return [(1.0, self.quads[-1])]
+        t = (x - self.v[k]) / (self.v[k + 1] - self.v[k])
+        return [(1.0 - t, self.quads[k - 1]), (t, self.quads[k])]
 
     def __call__(self, x):
         if x < self.v[0]:
             return float(self.f[0] + self.slope(self.v[0]) * (x - self.v[0]))
         if x > self.v[-1]:
             return float(self.f[-1] + self.slope(self.v[-1]) * (x - self.v[-1]))
-        return float(np.polyval(self._quad(x), x))
+        return float(sum(w * np.polyval(q, x) for w, q in self._pieces(x)))
 
     def slope(self, x):
         """df/dv in Hz/V."""
         x = min(max(x, self.v[0]), self.v[-1])
-        return float(np.polyval(np.polyder(self._quad(x)), x))
+        pieces = self._pieces(x)
+        d = sum(w * np.polyval(np.polyder(q), x) for w, q in pieces)
+        if len(pieces) == 2:
+            k = int(np.searchsorted(self.v, x, side="right")) - 1
+            k = min(max(k, 0), len(self.v) - 2)
+            h = self.v[k + 1] - self.v[k]
+            d += (np.polyval(pieces[1][1], x) - np.polyval(pieces[0][1], x)) / h
+        return float(d)
 
     def solve(self, f, lo=0.15, hi=0.55):
         """The vctrl at which the curve gives f, by bisection inside [lo, hi] (the tuning range by default)."""

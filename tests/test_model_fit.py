@@ -79,12 +79,25 @@ def test_parameter_file_lists_every_table_entry():
     assert "div_latency = 9.5e-11;" in text
 
 
-def test_slope_uses_the_three_points_centred_nearest():
-    # straight at 0.6 GHz/V up to 0.425 V, then steep: at 0.36 V the slope is that of the straight part
+def test_slope_is_straight_where_both_quadratics_are():
+    # straight at 0.6 GHz/V up to 0.425 V, then steep: between 0.275 and 0.35 V both blended quadratics are straight
     fs = [3.0e9 + 0.6e9 * (v - 0.20) for v in VOLTS[:4]] + [3.0e9 + 0.6e9 * 0.225 + 1.5e9 * 0.075]
     c = fit.Curve(VOLTS, fs)
-    assert c.slope(0.36) == pytest.approx(0.6e9, rel=1e-6)
+    assert c.slope(0.30) == pytest.approx(0.6e9, rel=1e-6)
     assert c.slope(0.49) > 0.6e9
+
+
+def test_curve_and_slope_are_continuous_between_points():
+    # the quadratic centred nearest alone stepped half-way between points (0.3125 V here); the blend does not
+    fs = [3.0e9 + 0.6e9 * (v - 0.20) for v in VOLTS[:4]] + [3.0e9 + 0.6e9 * 0.225 + 1.5e9 * 0.075]
+    c = fit.Curve(VOLTS, fs)
+    for x in (0.275, 0.3125, 0.35, 0.3875, 0.425):
+        assert c(x + 1e-7) == pytest.approx(c(x - 1e-7), abs=1e3)
+        assert c.slope(x + 1e-7) == pytest.approx(c.slope(x - 1e-7), rel=1e-4)
+    for x in (0.24, 0.3125, 0.3875, 0.46):
+        numeric = (c(x + 1e-5) - c(x - 1e-5)) / 2e-5
+        assert c.slope(x) == pytest.approx(numeric, rel=1e-4)
+    assert [c(v) for v in VOLTS] == pytest.approx(fs, rel=1e-12)
 
 
 def test_lock_just_below_the_accept_point_is_found():
