@@ -929,3 +929,16 @@ dump sat up to 200 mV from vcp (seed 3, tt).
 - Fix: the loaded deck loads fb with a copy of the PFD's input inverter (NVp, NVn of blocks/pfd.sch, 2 fins each,
   with its wire); the same deck with that load ran through to 3.55 ns. fb's own net at the level above the leaves
   still has no wire load, which is for `make wires` to weigh.
+
+## model bench: the -3 dB check stopped ss_fastrc at N = 12
+- What failed: in the clean-clone run of 914ea14 (and the design runs of 95314bf) the model bench at ss_fastrc
+  stopped on its own check: the model's -3 dB frequency at N = 12 read 18.690 MHz against the loop equations'
+  16.842 MHz (11.0 %, against 10 %); the six other N agreed within 2.5 %.
+- Cause: not the pump. Rerun by hand in Verilator from that run's parameter file, the model at N = 12 read 18.2-19.8
+  MHz at steps of 0.5 to 4 ps and -2 ps, so the error did not depend on the step. The tuning curve took the quadratic
+  through the three points centred nearest, which steps in value and slope half-way between measured levels
+  (0.3125 V between 0.275 and 0.35 V). The model's 10 mV table held that step inside its cell 0.31-0.32 V, and
+  N = 12 locked in band 4 at 0.3197 V, so the model's gain there was the step's chord, not the curve's slope.
+- Fix: model/fit.py's Curve blends the two quadratics of the neighbouring inner points by distance (parabolic
+  blending), so value and slope are continuous; the ends keep their single quadratic. Both the model's table and the
+  loop equations' slope come from it.
