@@ -191,7 +191,7 @@ First loop review (R1 to R16)
        37.9 / 38.1 / 35.1 / 40.8 / 34.1 % at the five corners against -19.8 to 3.1 % before, coverage and trim
        residue met, KVCO spread at vmid 16.4 % at ff and 15.5 % at ff_slowrc against 15 %; KVCO at vmid 1.16-1.71
        GHz/V in the design runs, a bell about 1.5 times its value at 0.20 V (*PLEAT design failures*). Model bench
-       (clean-clone run of 914ea14, the same figures): bandwidth 5.528-14.045 MHz, margin 49.13° at ff_slowrc.
+       (design runs of d09644e, five corners): bandwidth 5.528-14.141 MHz, margin 48.57° at ff_slowrc.
        **Open** (bank_repair).
    * - R2
      - ss: band 0 reaches 4.0976 GHz at 0.55 V but 4.002 GHz at 0.50 V, where the search accepts, so a 0.05 %
@@ -402,8 +402,8 @@ Review of the logic, model and corners (S1 to S8)
        because the start run ends 4 ns after its ramp while the ring's reference needs 53 ns to reach 90 %. Model
        bench: jitter 3.42 ps at tt; at ff_slowrc N = 13 falls in a gap between bands 4 and 3. On the rebuilt bank
        (clean-clone runs of 7e72430 and 914ea14): overlap 34.1-40.8 % and start_failures 0 at every corner; model
-       bench jitter 2.39-3.26 ps at every corner (914ea14; at ss_fastrc the bench stopped on its -3 dB check after
-       printing it). **Open**: the bank's gain (R1) and the model's -3 dB check at ss_fastrc, N = 12.
+       bench jitter 2.39-3.26 ps at every corner (design runs of d09644e, whose continuous tuning curve passes the
+       model's -3 dB check at ss_fastrc, where 914ea14 had stopped). **Open**: the bank's gain (R1).
    * - S8
      - The stage's header and footer (slvt, 21 nm) mirrored ring_trim's lvt 42 nm diodes, carrying 2.30 / 3.02 /
        3.88 times the diode's current at ss / tt / ff.

@@ -42,12 +42,18 @@ settling run's voltages with the reference 20 ps ahead; they give power, spur, t
 
 Figures of the clean-clone run of commit 914ea14 (`.ci/run` with an empty HOME, 8 cores, shared/ beside it, started
 23 Dec 2026 23:14 UTC): it ended SIGNOFF OPEN, exit 0, after 4647 s, its benches taking 488.6 CPU minutes in all.
-Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc. A figure marked * is not from that run: the
-loop bench stopped at ff in its loaded-ring run (fb drove nothing there, doc/failures.md), and ae589df's fix was run
-at ff as a design run (`signoff sim signoff/pleat.toml loop --corner ff`). At ss_fastrc the model bench printed
-every figure and then stopped on its own check, the model's -3 dB frequency at N = 12 being 11.0 % off the loop
-equations' (against 10 %), so signoff takes none of its rows there (†). "Old" is the clean-clone run of 4c0d651 on
-the bank of switched plates (for the pump rows, design runs of 2366358).
+Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc. Two kinds of figure are not from that run:
+- (‡) the model rows are design runs of d09644e (`signoff sim signoff/pleat.toml model --corner C`, the five corners).
+  That commit makes the model's tuning curve continuous: in the clean-clone run the bench had stopped at ss_fastrc on
+  its own check, the model's -3 dB frequency at N = 12 being 11.0 % off the loop equations' (now 2.15-3.09 % at
+  every corner; doc/failures.md). The clean-clone run's model figures where it gave them: bandwidth least 7.767 /
+  8.133 / 5.922 / - / 5.528, greatest 12.875 / 11.561 / 14.045 / - / 12.643 MHz, margin 51.663 / 51.432 / 52.199 /
+  - / 49.131°, jitter 2.81 / 2.39 / 3.26 / - / 3.07 ps.
+- (*) the loop bench stopped at ff in that run's loaded-ring deck (fb drove nothing there), and ae589df's fix was run
+  at ff as a design run. A design run of d09644e at tt gave lock_error_ps 1.97, step_error_pct 2.27, power 2.554 mW,
+  spur -48.3 dBc, counts and sign 0.
+
+"Old" is the clean-clone run of 4c0d651 on the bank of switched plates (for the pump rows, design runs of 2366358).
 
 | row (limit) | figure | met | old |
 |---|---|---|---|
@@ -58,11 +64,11 @@ the bank of switched plates (for the pump rows, design runs of 2366358).
 | trim_residue (project row, ≤ 4 %) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % | yes | 2.02-3.03 % |
 | start_failures (project row, max 0), 64 ns start run | 0 / 0 / 0 / 0 / 0 | yes | 8 at every corner (4 ns run) |
 | fallback (stretch, gates nothing) | f_low 2.4125 / 2.5042 / 2.3545 / 2.4246 / 2.4019, f_high 3.9008 / 3.8160 / 4.0783 / 3.7795 / 4.1071 GHz, overlap -433.7 / -1115.6 / -1393.5 / -1848.8 / -2103.9 % | — | — |
-| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | least 7.767 / 8.133 / 5.922 / 8.512 / 5.528, greatest 12.875 / 11.561 / 14.045 / 12.495 / 12.643 MHz | no | least 2.663-5.077, greatest 8.822-12.603 MHz |
-| phase_margin (≥ 50°), same | 51.663 / 51.432 / 52.199 / 54.413 / 49.131° | no (ff_slowrc) | 51.32-55.47° |
-| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.8340 / 2.9380 / 2.7820 / 3.0580 / 2.8740 µs; relock 0.5320 / 0.6840 / 0.5120 / 0.6080 / 0.5560 µs | yes (†) | 2.798-2.810 µs, 0.524-0.560 µs (three corners) |
-| jitter (≤ 5 ps, 4 ps stretch), an estimate | 2.8097 / 2.3903 / 3.2588 / 2.7055 / 3.0748 ps | yes (†) | 3.07-3.32 ps (four corners) |
-| model_checks (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes (†) | 0 (three corners) |
+| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | design runs of d09644e (‡): least 7.683 / 8.133 / 5.966 / 8.512 / 5.528, greatest 12.776 / 11.904 / 14.141 / 12.813 / 12.905 MHz | no | least 2.663-5.077, greatest 8.822-12.603 MHz |
+| phase_margin (≥ 50°), same | same runs (‡): 51.840 / 50.714 / 52.056 / 53.971 / 48.569° | no (ff_slowrc) | 51.32-55.47° |
+| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | same runs (‡): 2.8340 / 2.9380 / 2.7820 / 3.0580 / 2.8740 µs; relock 0.5360 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs | yes | 2.798-2.810 µs, 0.524-0.560 µs (three corners) |
+| jitter (≤ 5 ps, 4 ps stretch), an estimate | same runs (‡): 2.8301 / 2.3903 / 3.2588 / 2.7055 / 3.0748 ps | yes | 3.07-3.32 ps (four corners) |
+| model_checks (project row, max 0) | same runs (‡): 0 / 0 / 0 / 0 / 0 | yes | 0 (three corners) |
 | lock, lock_typical (≤ 80 ps) | 1.99 / 3.83 / 4.19* / 3.22 / 7.57 ps (settling runs) | yes | 0.91-9.20 ps |
 | model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | 2.14 / 3.99 / 2.17* / 2.76 / 3.49 % (small step 2.10 / 3.99 / 2.17* / 2.76 / 3.49 %) | yes | 0.74-11.06 % |
 | power at 4.0 GHz (≤ 12 mW, at tt) | 2.554 / 2.098 / 3.134* / 2.295 / 2.730 mW | yes | 1.885 mW tt (design run) |
@@ -81,9 +87,9 @@ the bank of switched plates (for the pump rows, design runs of 2366358).
 
 CPU minutes a corner in that run, with ten benches sharing eight cores (budgets in brackets): bands 42.46 / 26.24 /
 25.61 / 34.64 / 24.83 (14), of which the start run 18.78 / 9.50 / 9.38 / 13.98 / 8.84; model 17.98 / 18.06 / 17.06 /
-15.88 / 20.47 (10); loop 27.42 / 25.49 / 31.47* / 28.91 / 30.09 (20); cp_pulse 13.61 / 11.75 / 15.62 / 11.71 / 15.54 (10);
-bypass 7.23 / 7.27 / 7.22 / 7.35 / 7.07 (8); divider 5.21 / 4.61 / 6.17 / 4.63 / 6.99 (6); logic 0.86 and modelsim
-0.57 (20 with the flow). The whole is over the architecture's 360 CPU minutes (signoff/pending, ci_cpu).
+15.88 / 20.47 (10); loop 27.42 / 25.49 / 31.47* / 28.91 / 30.09 (20); cp_pulse 13.61 / 11.75 / 15.62 / 11.71 / 15.54
+(10); bypass 7.23 / 7.27 / 7.22 / 7.35 / 7.07 (8); divider 5.21 / 4.61 / 6.17 / 4.63 / 6.99 (6); logic 0.86 and
+modelsim 0.57 (20 with the flow). The whole is over the architecture's 360 CPU minutes (signoff/pending, ci_cpu).
 
 What changed, and why rows moved (doc/failures.md, doc/design_review.rst):
 
@@ -103,6 +109,9 @@ What changed, and why rows moved (doc/failures.md, doc/design_review.rst):
   new bank), and takes the VCO port one bank a deck, since ten banks in one deck found no operating point.
 - The loop bench's loaded-ring deck loads fb with the PFD's input inverter, as the whole deck does: with fb driving
   nothing the run lost its step at ff (and, probably the same way, at ff_slowrc in an earlier run).
+- The model's tuning curve blends the quadratics of neighbouring measured points, so its value and slope are
+  continuous; the nearest quadratic alone stepped half-way between points, and a lock point near such a step read a
+  wrong gain (ss_fastrc, N = 12). The margin at ff_slowrc now reads 48.57° against 49.13° before.
 - Carried from the previous landing: the drive chain and bias (R3, R4, S8), the pump's input buffers and the model's
   pump fitted per side (S2), the 10 ps step after lock, and the logic's S3, S4 and stuck-ack repairs.
 
@@ -120,7 +129,7 @@ c821c71's leaves).
 Where the design stands against its plan: the bank is rebuilt from its third repair (design review R1), with no
 switch on the ring's nodes, and the bands now cover 2.5-4.0 GHz with 34-41 % overlap at the accept points at every
 corner. Its gain curve is a bell (KVCO at vmid 1.16-1.71 GHz/V against the 0.85-1.20 budget), which puts the
-greatest bandwidth at 11.6-14.0 MHz and the margin at ff_slowrc just under 50°. The pump misses its balance, slope
+greatest bandwidth at 11.9-14.1 MHz and the margin at ff_slowrc under 50° (48.57°). The pump misses its balance, slope
 ratio, extra-charge and dump rows.
 
 Every figure above names the run that made it. What is not met or not built yet is listed, each with its reason, in
