@@ -292,7 +292,7 @@ def deck(lib, din, dout, trim, band, vstart, c1, vdd, t_stop):
     lines.append(f".ic v(xpa.vctrl)={vstart:.6f} v(xpa.vcp)={vstart:.6f} v(xpa.xlf.{c1})={vstart:.6f}")
     lines.append(f"Bhold xpa.xlf.{c1} 0 I = {G_HOLD:g} * (v(xpa.xlf.{c1}) - {vstart:.6f})"
                  f" * max(0, 1 - v(cp_en) / {vdd})")
-    lines += vco_tune.start_ic("xpa.xvco")
+    lines += vco_tune.start_ic("xpa.xvco", band)
     vecs = (f"v(ref) v(xpa.fb) v(xpa.ck) v(xpa.vctrl) v(xpa.vcp) v(xpa.xlf.{c1}) v(inwin) v(lock) v(cp_en)"
             " v(ref_ok) v(fail) v(clk_ref) v(side) v(xpa.up) v(xpa.dn)")
     names = ["ref", "fb", "ck", "vctrl", "vcp", "c1", "inwin", "lock", "cp_en", "ref_ok", "fail", "clk_ref", "side",
@@ -449,8 +449,9 @@ def analyse(d, names, t_switch, vdd, t_fb1):
     ref = ref[(ref > t_fb1 + TREF / 2) & (ref < t[-1] - TREF / 2)]
     fb = fb[fb > t_close]
     err = lm.phase_errors(ref, fb, TREF / 2)
+    # every VCO edge, those before the close too: fb is retimed from ck, so the first fb edge after the close can
+    # follow the last ck edge before it (tt on 247ef1d's leaves: ck at 43.030 ns, close at 43.041, fb at 43.090)
     ck = ps.crossings(t, w["ck"], half)
-    ck = ck[ck > t_close]
     counts = lm.edges_per_period(ck, fb[fb <= ck[-1]])    # a run stopped early may end inside a feedback period
     print(f"first_fb_after_close_ns = {(t_fb1 - t_close) * 1e9:.3f}")
     print(f"start_error_ps = {err[0] * 1e12:.1f}   # intended {START * 1e12:.0f}")
