@@ -115,10 +115,13 @@ What changed, and why rows moved (doc/failures.md, doc/design_review.rst):
 - Carried from the previous landing: the drive chain and bias (R3, R4, S8), the pump's input buffers and the model's
   pump fitted per side (S2), the 10 ps step after lock, and the logic's S3, S4 and stuck-ack repairs.
 
-`make loop` runs the whole transistor loop with the logic in d_cosim (below). Its last runs were on 556ea1d's leaves
-(bench of fbd860a, design runs, not in CI): lock 70.0 reference cycles after close at tt (lock_error_ps 5.63) and
-73.0 at ss (7.32 ps), step_error_pct 18.20 and 29.74 % because the preset holds vctrl at vmid until close. It has not
-been run on the repaired pump, bias and logic; each run takes about 153 CPU minutes.
+`make loop` runs the whole transistor loop with the logic in d_cosim (below). Its last run, at tt on 536dac2 (design
+run, not in CI; 158.8 CPU minutes of simulation, its edge count fixed in that commit and applied to the same run with
+`--analyse`), locked 99.9 reference cycles after the close with lock_error_ps 9.23; every one of its 165 fb periods
+held 16 VCO edges, and lockwin's bits equalled the logic's at every edge. Its start was 761 ps rather than 300 ps:
+the logic now releases the divider on the close edge (S4), so the first fb edge came 0.05 ns after the close and the
+next 4.46 ns later, while the bench places the reference edge one period after the first. The model, started from the
+same 761 ps, differs from it by step_error_pct 77.98 %, which is not traced (signoff/pending, make_loop_cosim).
 
 Plots (each generated, with its generator named on it): `doc/bands_tt.png`, the eight bands' tuning curves at tt
 in both modes over the accept window (tools/plot_bands.py from the bands bench's tt log of the clean-clone run

@@ -942,3 +942,13 @@ dump sat up to 200 mV from vcp (seed 3, tt).
 - Fix: model/fit.py's Curve blends the two quadratics of the neighbouring inner points by distance (parabolic
   blending), so value and slope are continuous; the ends keep their single quadratic. Both the model's table and the
   loop equations' slope come from it.
+
+## make loop: the edge count stopped on a fb edge just after the close
+- What failed: `make loop` at tt (the loop_cosim.py of 536dac2 before its edge-count fix) simulated 165 reference
+  cycles after the close and then stopped in its analysis: "the VCO edges do not cover the feedback periods".
+- Cause: the bench kept only the VCO edges after the close, but fb is retimed from ck, and the first fb edge after
+  the close (43.090 ns) followed the last ck edge before it (43.030 ns; close at 43.041 ns).
+- Fix: the count takes every VCO edge. With `--analyse` on the same run: 165 fb periods, each of 16 edges.
+- Still open: that run's start was 761 ps, not 300 ps, because the divider is released on the close edge (S4) and its
+  first period after the release was 4.46 ns, while the bench places the reference edge one period after the first
+  fb edge; its model comparison read 77.98 %.
