@@ -29,35 +29,28 @@ class Curve:
         self.quads = [np.polyfit(v[k - 1:k + 2], f[k - 1:k + 2], 2) for k in range(1, len(v) - 1)]
 
     def _pieces(self, x):
-        """[(weight, quadratic)] at x inside the points."""
-        inner = len(self.v) - 2
+        """[(weight, its derivative in x, quadratic)] at x inside the points."""
         k = int(np.searchsorted(self.v, x, side="right")) - 1      # x lies in [v[k], v[k + 1]]
         k = min(max(k, 0), len(self.v) - 2)
         if k == 0:
-            return [(1.0, self.quads[0])]
-        if k >= inner:
-            return [(1.0, self.quads[-1])]
-        t = (x - self.v[k]) / (self.v[k + 1] - self.v[k])
-        return [(1.0 - t, self.quads[k - 1]), (t, self.quads[k])]
+            return [(1.0, 0.0, self.quads[0])]
+        if k >= len(self.quads):
+            return [(1.0, 0.0, self.quads[-1])]
+        h = self.v[k + 1] - self.v[k]
+        t = (x - self.v[k]) / h
+        return [(1.0 - t, -1.0 / h, self.quads[k - 1]), (t, 1.0 / h, self.quads[k])]
 
     def __call__(self, x):
         if x < self.v[0]:
             return float(self.f[0] + self.slope(self.v[0]) * (x - self.v[0]))
         if x > self.v[-1]:
             return float(self.f[-1] + self.slope(self.v[-1]) * (x - self.v[-1]))
-        return float(sum(w * np.polyval(q, x) for w, q in self._pieces(x)))
+        return float(sum(w * np.polyval(q, x) for w, _, q in self._pieces(x)))
 
     def slope(self, x):
         """df/dv in Hz/V."""
         x = min(max(x, self.v[0]), self.v[-1])
-        pieces = self._pieces(x)
-        d = sum(w * np.polyval(np.polyder(q), x) for w, q in pieces)
-        if len(pieces) == 2:
-            k = int(np.searchsorted(self.v, x, side="right")) - 1
-            k = min(max(k, 0), len(self.v) - 2)
-            h = self.v[k + 1] - self.v[k]
-            d += (np.polyval(pieces[1][1], x) - np.polyval(pieces[0][1], x)) / h
-        return float(d)
+        return float(sum(w * np.polyval(np.polyder(q), x) + dw * np.polyval(q, x) for w, dw, q in self._pieces(x)))
 
     def solve(self, f, lo=0.15, hi=0.55):
         """The vctrl at which the curve gives f, by bisection inside [lo, hi] (the tuning range by default)."""
