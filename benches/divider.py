@@ -25,7 +25,8 @@ SWITCH_SKEW = 30e-12  # P/S bits cross one after another, p3 first
 
 # chgtol below the default for the prescaler's dynamic nodes. The other tolerances stay at their defaults because
 # the node xpresc.a1 lost the time step with reltol 5e-3 (ff) and with abstol 1e-8 and vntol 1e-3 (tt).
-OPTIONS = ".option chgtol=1e-17\n"
+# The solver is KLU, as in every transient of the project (benches/lib/pleat_spice.py).
+OPTIONS = ".option chgtol=1e-17\n" + ps.KLU
 
 
 class CountError(ValueError):

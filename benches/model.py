@@ -159,10 +159,10 @@ def worst_cold_start(runs):
 
 
 # RING
-def vco_lines(band, trim, vctrl_source, shaped=1):
+def vco_lines(band, trim, vctrl_source, shaped=1, options=ps.OPTIONS):
     """The ring with its bias at fixed codes, vctrl driven by vctrl_source (a value or a PWL)."""
     en = [1 if band >= k else 0 for k in range(1, 8)]
-    lines = [ps.header(), ps.OPTIONS, ps.netlist_includes(), "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vben ben 0 {vdd}",
+    lines = [ps.header(), options, ps.netlist_includes(), "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vben ben 0 {vdd}",
              "xbias ben vdd vss iref ib_ring ib_misc vmid vlo vhi bias", "Viref iref 0 0.35",
              "Vmisc ib_misc 0 0.35", f"Vctrl vctrl 0 {vctrl_source}", f"Vshaped shaped 0 {{{shaped}*vdd}}"]
     lines += [f"Ven{k + 1} en{k + 1} 0 {{{en[k]}*vdd}}" for k in range(7)]
@@ -395,7 +395,8 @@ def measure_ring_noise(d, band, trim, vctrl, wave, points=8):
     for j in range(points):
         xi = j / points
         k = int(np.argmin(np.abs(x - xi)))
-        lines = [f"* ring noise at phase {xi:.3f}"] + vco_lines(band, trim, f"{vctrl:.5f}")
+        lines = [f"* ring noise at phase {xi:.3f}"] + vco_lines(band, trim, f"{vctrl:.5f}",
+                                                             options=ps.NOISE_OPTIONS)
         for n in RING_NODES:
             v = wave[n][k]
             if n == "p1":

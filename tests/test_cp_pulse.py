@@ -417,24 +417,7 @@ def test_a_sweep_near_zero_is_one_rising_run(monkeypatch, tmp_path):
     assert runs == [[-15, -10, -5, 0, 5, 10, 15]] and sweep.skews == [-15, -10, -5, 0, 5, 10, 15]
 
 
-def test_a_run_that_fails_under_klu_is_run_again_under_the_default_solver(monkeypatch, tmp_path):
-    decks = []
-
-    def fake_run(text, d, name):
-        decks.append(text)
-        if cp.SOLVER in text:
-            raise cp.ps.SimError("Transient op failed")
-
-    monkeypatch.setattr(cp.ps, "run", fake_run)
-    monkeypatch.setattr(cp, "c1_node", lambda: "nz")
-    monkeypatch.setattr(cp, "load_columns", lambda path, n: np.array(
-        [[k * 1e-10, 0.0, 0.35, 0.35] for k in range(300)]))
-    rows = cp._run(tmp_path, "up", "", "", 0.35, 6, [5, 10], {})
-    assert len(decks) == 2 and cp.SOLVER_FALLBACK in decks[1] and "klu" not in decks[1]
-    assert [r[0] for r in rows] == [5, 10]
-
-
-def test_a_run_that_fails_under_both_solvers_fails(monkeypatch, tmp_path):
+def test_a_run_that_fails_fails(monkeypatch, tmp_path):
     def fail(text, d, name):
         raise cp.ps.SimError("Transient op failed")
 

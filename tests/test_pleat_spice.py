@@ -140,3 +140,44 @@ def test_a_run_without_operating_point_and_no_buffer_nodeset_fails(tmp_path, mon
     monkeypatch.setattr(ps.subprocess, "run", fake_ngspice)
     with pytest.raises(ps.SimError):
         ps.run("* ring\n.control\ntran 1p 1n\n.endc\n.end\n", tmp_path, "ring")
+
+
+def test_a_run_that_fails_under_klu_is_run_again_under_the_default_solver(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_ngspice(args, cwd, **kwargs):
+        text = (Path(cwd) / args[-1]).read_text()
+        decks.append(text)
+        if ".option klu" in text:
+            return subprocess.CompletedProcess(args, 1, "doAnalyses: TRAN:  Transient op failed\n", "")
+        return subprocess.CompletedProcess(args, 0, "q = 2.5\nPLEAT_END\n", "")
+
+    monkeypatch.setattr(ps.subprocess, "run", fake_ngspice)
+    deck = "* pump\n" + ps.OPTIONS + ".control\ntran 1p 1n\n.endc\n.end\n"
+    assert ps.run(deck, tmp_path, "pump") == {"q": 2.5}
+    assert len(decks) == 2 and "klu" in decks[0] and "klu" not in decks[1]
+    assert ps.TOLERANCES.strip() in decks[1]
+
+
+def test_a_run_that_fails_under_both_solvers_fails(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_ngspice(args, cwd, **kwargs):
+        calls.append(args)
+        return subprocess.CompletedProcess(args, 1, "doAnalyses: TRAN:  Transient op failed\n", "")
+
+    monkeypatch.setattr(ps.subprocess, "run", fake_ngspice)
+    with pytest.raises(ps.SimError):
+        ps.run("* pump\n" + ps.OPTIONS + ".control\ntran 1p 1n\n.endc\n.end\n", tmp_path, "pump")
+    assert len(calls) == 2
+
+
+def test_a_noise_analysis_under_klu_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(ps.subprocess, "run", lambda *a, **k: pytest.fail("ngspice must not be started"))
+    deck = "* ring\n" + ps.OPTIONS + ".control\nnoise v(out) Vin dec 5 1e4 1e9\n.endc\n.end\n"
+    with pytest.raises(ps.SimError, match="KLU"):
+        ps.run(deck, tmp_path, "noise")
+
+
+def test_noise_options_hold_no_klu():
+    assert "klu" not in ps.NOISE_OPTIONS and "klu" in ps.OPTIONS

@@ -62,7 +62,16 @@ def header(overrides=None):
 # reltol 5e-3, abstol 10 nA, vntol 1 mV: measured on the ring (band 0, tt) reltol 5e-3 runs 1.6 times faster than
 # 1e-3 and moves the frequency by 0.01%; on the whole loop deck (tt, 5 ns) abstol and vntol save another 30%, and the
 # VCO's edges move by at most 0.25 ps against reltol 5e-3 alone. 10 nA against a 600 uA pump is 0.07 ps of offset.
-OPTIONS = ".option rshunt=1e9 chgtol=1e-18 reltol=5e-3 abstol=1e-8 vntol=1e-3\n"
+TOLERANCES = ".option rshunt=1e9 chgtol=1e-18 reltol=5e-3 abstol=1e-8 vntol=1e-3\n"
+# Solver: KLU for every transient. The ring's BSIM-CMG devices each bring internal nodes, and with the default sparse
+# solver the factorisation outweighed the device evaluation: the bands bench's start run of band 0 (tt, 64 ns,
+# 16229 timepoints) spent 95.5 s factoring and 80.6 s loading of 184.6 s, and 68.6 s in all under KLU, with the same
+# 61 edges and 711 mV of swing in its judged window. KLU breaks .noise (known-traps), so noise decks take
+# NOISE_OPTIONS and run() refuses KLU beside a noise analysis; a run that fails under KLU is run once more under the
+# default solver (cp_pulse met one such operating point, ff, seed 1, 0.20 V).
+KLU = ".option klu\n"
+OPTIONS = TOLERANCES + KLU
+NOISE_OPTIONS = TOLERANCES
 # Largest time step: 2 ps (125 a cycle at 4 GHz). It is the limit that sets the timepoints (an 11 ns run of the whole
 # loop deck at tt: 5708 timepoints, 1.9 ps apart on average), so it sets the loop bench's CPU time; it is not raised
 # to save time. Tried on 22 Dec (loop bench, design runs): at 3 ps the ss re-measure lost its step at a tuning run's
@@ -149,6 +158,8 @@ def workdir(name):
 _FATAL = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no convergence|"
                     r"cannot|unknown|could not|fatal|doAnalyses: ).*$")
 _BUFFER_NODESET = re.compile(r"(?im)^\.nodeset v\(\S*xbuf\.a\)=.*\n")
+_KLU_LINE = re.compile(r"(?im)^\.option\s+klu\s*\n")
+_NOISE = re.compile(r"(?im)^\s*\.?noise\s")
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
@@ -159,6 +170,8 @@ def run(deck, d, name="run", timeout=None, expect_failed=(), pauses=0):
     pauses: the number of 'stop when' breakpoints the deck sets; exactly that many pause lines are accepted.
     """
     d = Path(d)
+    if _KLU_LINE.search(deck) and _NOISE.search(deck):
+        raise SimError(f"{d}/{name}: a noise analysis under KLU (KLU breaks .noise): give the deck NOISE_OPTIONS")
     (d / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n")
     text = deck.rstrip() + "\n"
     if ".control" in text:
@@ -184,6 +197,10 @@ def run(deck, d, name="run", timeout=None, expect_failed=(), pauses=0):
     bad = [ln for j, ln in enumerate(lines) if j not in excused and _FATAL.fullmatch(ln)
            and "warning" not in ln.lower() and "model issue" not in ln.lower()]
     if p.returncode != 0 or bad:
+        if _KLU_LINE.search(text):
+            print(f"# {name}: failed under KLU ({'; '.join(bad[:1]) or f'exit {p.returncode}'}), "
+                  "run again under the default solver", flush=True)
+            return run(_KLU_LINE.sub("", deck), d, name, timeout, expect_failed, pauses)
         # The nodeset on the ring buffer's latch lets some ring decks find their operating point (tt, seed 3, band
         # 7) and stopped others (ss, fallback band 0, trim 100, on the bank of switched plates: 'initial timepoint
         # ... xvco.xb1p1.bp'), so a deck that fails at its first time point is run once more without it.

@@ -22,11 +22,10 @@ I_U = 60e-6
 # under half the timepoints. Against a 1.5 ps limit, twelve cycles read within 0.8 fC at tt and 0.35 fC at ff once
 # settled (the 3 ps limit: within 1.4 fC at tt), and the bench ran at all five corners.
 TSTEP, TMAX = 3e-12, 15e-12
-# KLU: the same charges within 0.1 fC as the default solver in a third less CPU time (tt, twelve cycles). Its
-# operating point failed at ff, seed 1, 0.20 V ('singular matrix' in gmin and source stepping) where the default
-# solver's converged, so a run that fails under KLU is run again under the default solver.
-SOLVER = ".option klu trtol=1"
-SOLVER_FALLBACK = ".option trtol=1"
+# KLU (in ps.OPTIONS): the same charges within 0.1 fC as the default solver in a third less CPU time (tt, twelve
+# cycles). Its operating point failed at ff, seed 1, 0.20 V ('singular matrix' in gmin and source stepping) where the
+# default solver's converged; ps.run runs such a deck again under the default solver.
+SOLVER = ".option trtol=1"
 # The lock window's input load on up and on dn, as charge per volt of a full swing at tt (0.26 fF at ss, 0.35 at ff).
 # The leaf itself would add 106 transistors, a third of the deck's CPU time.
 LOCKWIN_LOAD = 0.3e-15
@@ -324,11 +323,7 @@ def _run(d, side, inc, header, vctrl, code, run_ps, longer):
     (d / "charge.dat").unlink(missing_ok=True)
     cycles, read = schedule(run_ps, longer)
     text = deck(inc, header or ps.header_noseed(), vctrl, c1_node(), code, cycles)
-    try:
-        ps.run(text, d, side)
-    except ps.SimError as e:
-        print(f"# {d.name} {side}: {str(e)[:160]}; run again under the default solver", flush=True)
-        ps.run(text.replace(SOLVER, SOLVER_FALLBACK, 1), d, side)
+    ps.run(text, d, side)
     data = load_columns(d / "charge.dat", 4)
     starts = [T0 + k * TREF - WINDOW_LEAD for k in range(len(cycles))]
     t = data[:, 0]
