@@ -952,3 +952,41 @@ dump sat up to 200 mV from vcp (seed 3, tt).
 - Still open: that run's start was 761 ps, not 300 ps, because the divider is released on the close edge (S4) and its
   first period after the release was 4.46 ns, while the bench places the reference edge one period after the first
   fb edge; its model comparison read 77.98 %.
+
+## CI over its 360 CPU minutes: the sparse solver's factorisation on the ring decks
+- What failed: the clean-clone run of 914ea14 took 488.6 CPU minutes in its benches (loop at ff stopped early), against
+  the architecture's 360; bands 24.8-42.5 a corner against 14, model 15.9-20.5 against 10, loop 25.5-30.1 against 20,
+  cp_pulse 11.7-15.6 against 10.
+- Cause (one deck read with `rusage all`): the bands bench's start run of band 0 at tt (64 ns, 16229 timepoints, VCO
+  and bias, 383 BSIM-CMG devices, each with its internal nodes) spent 95.5 s factoring the matrix and 80.6 s loading
+  it, of 184.6 s. The default sparse solver's factorisation outweighed the device evaluation.
+- Fix: every transient runs under KLU (benches/lib/pleat_spice.py; noise decks keep the default solver, which
+  known-traps asks, and a deck that fails under KLU runs once more under the default solver). The same deck took
+  68.6 s, with the same 61 edges and 711 mV of swing in its judged window. Design runs of 6666eba (signoff sim, one
+  bench at one corner, up to seven at once):
+  - bands at tt 17.75 CPU minutes (42.46 in the clean-clone run of 914ea14): nominal 4.06 (14.02), start 8.43
+    (18.78), seeds 1.16-1.46 each (1.57-3.92). At ss the start run took 9.05 (9.50): there the sparse solver had
+    factored cheaply, so KLU gains little, and the start run (64 ns a band, waiting for the bias) stays about 9
+    CPU minutes a corner.
+  - model at tt 10.67 (17.98), at ff_slowrc 11.21 (20.47); loop at tt 23.82 (27.42: fit 4.90, settling run 10.26,
+    whole-deck cycles 8.60).
+  - The loop's settling run at ff_slowrc, by hand: 822 s under KLU, 898 s without, the same 104.5 thousand timepoints
+    (the bench's own run of it took 15.00 CPU minutes with five other runs on the machine, 12.32 in the clean-clone
+    run of 914ea14: this machine's CPU time moves by a fifth with its load).
+  - No gain on load-bound decks, so those figures stand as they were: divider 5.46 at tt (5.21), bypass 7.84 (7.23);
+    by hand, a divider deck took 46.7 s under KLU and 45.0 s without, and a bypass deck 94.5 s and 92.4 s.
+- The figures move only within the measurement's own scatter. Nominal band frequencies at tt are within 0.065 %
+  of the clean-clone run of 914ea14 (median 0.01 %), and the trim code, coverage and overlap are the same. Gains read
+  from 50 mV differences move by up to 3 %: kvco_spread 10.7 to 10.2 % at tt. Loop at tt: lock 1.97 ps (1.99),
+  step_error 2.05 % (2.14), power 2.554 mW and spur -47.8 dBc as before. Model at ff_slowrc: bw 5.448-12.357 MHz
+  (5.528-12.905 in the design run of d09644e), pm 49.740 deg (48.569).
+- Tried and not kept (cp_pulse deck at 0.35 V, tt, up side):
+  - chgtol 1e-17: 15 % fewer timepoints, but every cycle's charge moved by +0.04 to +0.48 fC, close to the extra
+    charge row's 0.48 fC at a 5 ps skew.
+  - A largest step of 30 or 60 ps: 23 % and 34 % fewer timepoints, but no CPU time saved (55.2 and 53.1 s against
+    55.9 s), and charges moved by up to 0.36 fC.
+  The loop's settling run is bound the same way: of the 311 timepoints of one cycle (400-404 ns, tt), 193 fall in
+  the 250 ps from a rising reference edge and 78 in the 150 ps around a falling one, while the detector and the
+  pump switch; chgtol 1e-17 cut its timepoints by a fifth, with the pump's charges moved as above.
+- Still open: the bands start run (bias settling), the loop's settling run and whole-deck cycles, and the pump sweeps
+  are bound by device loading, so the benches stay over their budgets at some corners (signoff/pending).
