@@ -988,5 +988,11 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   The loop's settling run is bound the same way: of the 311 timepoints of one cycle (400-404 ns, tt), 193 fall in
   the 250 ps from a rising reference edge and 78 in the 150 ps around a falling one, while the detector and the
   pump switch; chgtol 1e-17 cut its timepoints by a fifth, with the pump's charges moved as above.
+- What sets the start run's 64 ns (bias alone by hand, tt, 1 ns supply ramp, ib_ring into 0.35 V): the core (vgn,
+  vgp) settles within 2 ns, but the amplifier's output o slews at 8.5 mV/ns into Co (2 pF), about 17 uA, so the ring
+  reference reaches 90 % at 51.7 ns. With the amplifier's tail Nt at 16 or 32 fins (8 now) it reached 90 % at 31.8 or
+  21.2 ns, and the ring reference moved by +0.3 % or -2.0 % (t at 0.135 V: Nt near the edge of saturation). Not
+  changed here: it touches every bench through the bias, and it would shorten only the start run, by about 2 to 4 CPU
+  minutes a corner.
 - Still open: the bands start run (bias settling), the loop's settling run and whole-deck cycles, and the pump sweeps
   are bound by device loading, so the benches stay over their budgets at some corners (signoff/pending).
