@@ -299,8 +299,12 @@ First loop review (R1 to R16)
      - Fallback at nominal only, seeds on the judging levels, a CPU budget a bench and corner, full sweeps as make
        targets.
      - CPU minutes a corner (budget) in the sign-off run of 04b507d: bands 12.9-15.2 (15), loop 17.3-20.4 (20),
-       model 8.8-9.6 (10), cp_pulse about 3 (5), bypass 6.8-7.4 (10), divider 4.6-6.1 (8). **Open**: bands and loop
-       are over at ff and ff_slowrc.
+       model 8.8-9.6 (10), cp_pulse about 3 (5), bypass 6.8-7.4 (10), divider 4.6-6.1 (8). On the repaired bank,
+       pump and bias, the clean-clone run of 914ea14 took 488.6 CPU minutes in all. Every transient now runs under
+       KLU (the sparse solver's factorisation outweighed the device evaluation on the ring decks); in the clean-clone
+       run of 4ed3ea0: bands 21.2-21.9 (14), model 11.9-14.4 (10), loop 26.7-35.5 (20), cp_pulse 14.4-19.6 (10),
+       bypass 9.1-9.5 (8), divider 5.7-7.8 (6), 490.7 in all against 360, the decks that KLU leaves alike taking
+       about a fifth more than in 914ea14's run. **Open** (signoff/pending, ci_cpu and the bench rows).
    * - R15
      - Closing 0.10 V from the lock point gives 52-61 same-side cycles outside 56 ps, so a same-side trigger
        re-runs a healthy pull-in and ends in FAIL.

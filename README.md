@@ -40,80 +40,70 @@ slope at the lock's own offset. Then ten reference cycles of the whole transisto
 settling run's voltages with the reference 20 ps ahead; they give power, spur, the VCO edge count of every fb period
 (loop_counts) and the sign of the pump's charge in every cycle (loop_sign).
 
-Figures of the clean-clone run of commit 914ea14 (`.ci/run` with an empty HOME, 8 cores, shared/ beside it, started
-23 Dec 2026 23:14 UTC): it ended SIGNOFF OPEN, exit 0, after 4647 s, its benches taking 488.6 CPU minutes in all.
-Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc. Two kinds of figure are not from that run:
-- (‡) the model rows are design runs of d09644e (`signoff sim signoff/pleat.toml model --corner C`, the five corners).
-  That commit makes the model's tuning curve continuous: in the clean-clone run the bench had stopped at ss_fastrc on
-  its own check, the model's -3 dB frequency at N = 12 being 11.0 % off the loop equations' (now 2.15-3.09 % at
-  every corner; doc/failures.md). The clean-clone run's model figures where it gave them: bandwidth least 7.767 /
-  8.133 / 5.922 / - / 5.528, greatest 12.875 / 11.561 / 14.045 / - / 12.643 MHz, margin 51.663 / 51.432 / 52.199 /
-  - / 49.131°, jitter 2.81 / 2.39 / 3.26 / - / 3.07 ps.
-- (*) the loop bench stopped at ff in that run's loaded-ring deck (fb drove nothing there), and ae589df's fix was run
-  at ff as a design run. A design run of d09644e at tt gave lock_error_ps 1.97, step_error_pct 2.27, power 2.554 mW,
-  spur -48.3 dBc, counts and sign 0.
+Figures of the clean-clone run of commit 4ed3ea0 (`.ci/run` with an empty HOME, 8 cores, shared/ beside it, started
+24 Dec 2026 04:55 UTC): it ended SIGNOFF OPEN, exit 0, after 4130 s in `make test` (68.8 minutes in all), its
+benches taking 490.7 CPU minutes. Every figure in the "figure" column is from that run; corners are given in the
+order tt / ss / ff / ss_fastrc / ff_slowrc. The last column is the previous clean-clone run, of 914ea14, where the
+model bench had stopped at ss_fastrc and the loop bench at ff, so some of its rows are design runs: (‡) the model rows
+at the five corners, design runs of d09644e; (§) the loop at ff, a design run of ae589df.
 
-"Old" is the clean-clone run of 4c0d651 on the bank of switched plates (for the pump rows, design runs of 2366358).
-
-| row (limit) | figure | met | old |
+| row (limit) | figure | met | 914ea14 |
 |---|---|---|---|
-| coverage_low (≤ 2.5 GHz) at 0.20 V, worst of nominal and seeds 1-4 | 2.4028 / 2.4706 / 2.3461 / 2.4876 / 2.3337 GHz | yes | 2.3266-2.4020 |
-| coverage_high (≥ 4.0 GHz) at 0.50 V, same | 4.1601 / 4.0316 / 4.3749 / 4.0396 / 4.3365 GHz | yes | 4.0043-4.0847 |
-| band_overlap (≥ 30 %) at 0.20 and 0.50 V | 37.9 / 38.1 / 35.1 / 40.8 / 34.1 % | yes | -19.8 to 3.1 % |
-| kvco_flatness (≤ 15 %) | 10.7 / 5.4 / 16.4 / 5.9 / 15.5 % | no (ff, ff_slowrc) | 4.6-6.2 % |
-| trim_residue (project row, ≤ 4 %) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % | yes | 2.02-3.03 % |
-| start_failures (project row, max 0), 64 ns start run | 0 / 0 / 0 / 0 / 0 | yes | 8 at every corner (4 ns run) |
-| fallback (stretch, gates nothing) | f_low 2.4125 / 2.5042 / 2.3545 / 2.4246 / 2.4019, f_high 3.9008 / 3.8160 / 4.0783 / 3.7795 / 4.1071 GHz, overlap -433.7 / -1115.6 / -1393.5 / -1848.8 / -2103.9 % | — | — |
-| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | design runs of d09644e (‡): least 7.683 / 8.133 / 5.966 / 8.512 / 5.528, greatest 12.776 / 11.904 / 14.141 / 12.813 / 12.905 MHz | no | least 2.663-5.077, greatest 8.822-12.603 MHz |
-| phase_margin (≥ 50°), same | same runs (‡): 51.840 / 50.714 / 52.056 / 53.971 / 48.569° | no (ff_slowrc) | 51.32-55.47° |
-| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | same runs (‡): 2.8340 / 2.9380 / 2.7820 / 3.0580 / 2.8740 µs; relock 0.5360 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs | yes | 2.798-2.810 µs, 0.524-0.560 µs (three corners) |
-| jitter (≤ 5 ps, 4 ps stretch), an estimate | same runs (‡): 2.8301 / 2.3903 / 3.2588 / 2.7055 / 3.0748 ps | yes | 3.07-3.32 ps (four corners) |
-| model_checks (project row, max 0) | same runs (‡): 0 / 0 / 0 / 0 / 0 | yes | 0 (three corners) |
-| lock, lock_typical (≤ 80 ps) | 1.99 / 3.83 / 4.19* / 3.22 / 7.57 ps (settling runs) | yes | 0.91-9.20 ps |
-| model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | 2.14 / 3.99 / 2.17* / 2.76 / 3.49 % (small step 2.10 / 3.99 / 2.17* / 2.76 / 3.49 %) | yes | 0.74-11.06 % |
-| power at 4.0 GHz (≤ 12 mW, at tt) | 2.554 / 2.098 / 3.134* / 2.295 / 2.730 mW | yes | 1.885 mW tt (design run) |
-| spur, stretch (≤ -32 dBc) | -47.8 / -49.6 / -44.3* / -50.8 / -48.0 dBc | yes | -48.0 / -51.0 dBc (design runs) |
-| loop_counts, loop_sign (project rows, max 0) | 0 / 0 / 0* / 0 / 0; 0 / 0 / 0* / 0 / 0 | yes | 0 |
-| cp_balance (project row, ≤ 3 %) | 39.40 / 53.50 / 35.40 / 48.41 / 35.65 % | no | 35.55-54.88 % |
-| cp_static_offset (project row, ≤ 20 ps) | 11.65 / 12.86 / 9.60 / 9.75 / 8.69 ps | yes | 9.60-13.33 ps |
-| cp_slope_ratio (project row, 3 %) | 12.77 / 32.42 / 17.38 / 35.32 / 22.35 % | no | 13.4-35.6 % |
-| cp_extra_charge (project row, 10 %) | 46.30 / 63.34 / 33.51 / 61.03 / 22.52 % | no | 26.6-64.4 % |
-| cp_dump (project row, 5 mV) | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV | no | 21.80-31.94 mV |
-| bypass_pulse (≥ 90 ps), seed 1 | 123.15 / 123.83 / 122.46 / 122.63 / 124.25 ps | yes | 124.55-124.77 ps |
-| divider_counts (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 0 |
-| logic_bench (0 failures) | 38 of 398 cases, every one a lock point of the VCO | no | 38 |
+| coverage_low (≤ 2.5 GHz) at 0.20 V, worst of nominal and seeds 1-4 | 2.4034 / 2.4706 / 2.3458 / 2.4876 / 2.3336 GHz | yes | 2.4028 / 2.4706 / 2.3461 / 2.4876 / 2.3337 GHz |
+| coverage_high (≥ 4.0 GHz) at 0.50 V, same | 4.1601 / 4.0316 / 4.3748 / 4.0396 / 4.3364 GHz | yes | 4.1601 / 4.0316 / 4.3749 / 4.0396 / 4.3365 GHz |
+| band_overlap (≥ 30 %) at 0.20 and 0.50 V | 37.9 / 38.1 / 35.3 / 40.8 / 33.6 % | yes | 37.9 / 38.1 / 35.1 / 40.8 / 34.1 % |
+| kvco_flatness (≤ 15 %) | 10.2 / 5.4 / 17.6 / 5.9 / 15.4 % | no (ff, ff_slowrc) | 10.7 / 5.4 / 16.4 / 5.9 / 15.5 % |
+| trim_residue (project row, ≤ 4 %) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % | yes | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % |
+| start_failures (project row, max 0), 64 ns start run | 0 / 0 / 0 / 0 / 0 | yes | 0 / 0 / 0 / 0 / 0 |
+| fallback (stretch, gates nothing) | f_low 2.4112 / 2.5043 / 2.3550 / 2.4246 / 2.4018, f_high 3.9007 / 3.8160 / 4.0821 / 3.7795 / 4.1079 GHz, overlap -422.2 / -1115.8 / -1672.8 / -1848.3 / -1910.7 % | — | f_low 2.4125 / 2.5042 / 2.3545 / 2.4246 / 2.4019, f_high 3.9008 / 3.8160 / 4.0783 / 3.7795 / 4.1071 GHz, overlap -433.7 / -1115.6 / -1393.5 / -1848.8 / -2103.9 % |
+| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | least 7.676 / 8.105 / 6.700 / 8.543 / 5.448, greatest 13.101 / 11.884 / 14.454 / 12.472 / 12.357 MHz | no | (‡) least 7.683 / 8.133 / 5.966 / 8.512 / 5.528, greatest 12.776 / 11.904 / 14.141 / 12.813 / 12.905 MHz |
+| phase_margin (≥ 50°), same | 51.258 / 50.756 / 51.581 / 54.443 / 49.740° | no (ff_slowrc) | (‡) 51.840 / 50.714 / 52.056 / 53.971 / 48.569° |
+| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.8380 / 2.9380 / 2.7820 / 3.0580 / 2.8820 µs; relock 0.5440 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs | yes | (‡) 2.8340 / 2.9380 / 2.7820 / 3.0580 / 2.8740 µs; relock 0.5360 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs |
+| jitter (≤ 5 ps, 4 ps stretch), an estimate | 2.7442 / 2.3928 / 2.4120 / 2.7218 / 3.2223 ps | yes | (‡) 2.8301 / 2.3903 / 3.2588 / 2.7055 / 3.0748 ps |
+| model_checks (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | (‡) 0 / 0 / 0 / 0 / 0 |
+| lock, lock_typical (≤ 80 ps) | 1.97 / 3.84 / 4.16 / 3.23 / 7.55 ps (settling runs) | yes | 1.99 / 3.83 / 4.19 (§) / 3.22 / 7.57 ps (settling runs) |
+| model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | 2.05 / 2.78 / 2.01 / 2.43 / 3.50 % (small step 1.24 / 2.78 / 2.01 / 2.43 / 3.50 %) | yes | 2.14 / 3.99 / 2.17 (§) / 2.76 / 3.49 % (small step 2.10 / 3.99 / 2.17 (§) / 2.76 / 3.49 %) |
+| power at 4.0 GHz (≤ 12 mW, at tt) | 2.554 / 2.098 / 3.134 / 2.294 / 2.729 mW | yes | 2.554 / 2.098 / 3.134 (§) / 2.295 / 2.730 mW |
+| spur, stretch (≤ -32 dBc) | -47.8 / -49.7 / -44.3 / -53.8 / -48.0 dBc | yes | -47.8 / -49.6 / -44.3 (§) / -50.8 / -48.0 dBc |
+| loop_counts, loop_sign (project rows, max 0) | 0 / 0 / 0 / 0 / 0; 0 / 0 / 0 / 0 / 0 | yes | 0 / 0 / 0 (§) / 0 / 0; 0 / 0 / 0 (§) / 0 / 0 |
+| cp_balance (project row, ≤ 3 %) | 39.40 / 53.50 / 35.40 / 48.41 / 35.65 % | no | 39.40 / 53.50 / 35.40 / 48.41 / 35.65 % |
+| cp_static_offset (project row, ≤ 20 ps) | 11.65 / 12.86 / 9.60 / 9.75 / 8.69 ps | yes | 11.65 / 12.86 / 9.60 / 9.75 / 8.69 ps |
+| cp_slope_ratio (project row, 3 %) | 12.77 / 32.42 / 17.38 / 35.32 / 22.35 % | no | 12.77 / 32.42 / 17.38 / 35.32 / 22.35 % |
+| cp_extra_charge (project row, 10 %) | 46.30 / 63.34 / 33.51 / 61.03 / 22.52 % | no | 46.30 / 63.34 / 33.51 / 61.03 / 22.52 % |
+| cp_dump (project row, 5 mV) | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV | no | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV |
+| bypass_pulse (≥ 90 ps), seed 1 | 123.17 / 123.83 / 122.54 / 122.63 / 124.34 ps | yes | 123.15 / 123.83 / 122.46 / 122.63 / 124.25 ps |
+| divider_counts (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 0 / 0 / 0 / 0 / 0 |
+| logic_bench (0 failures) | 38 of 398 cases, every one a lock point of the VCO | no | 38 of 398 cases, every one a lock point of the VCO |
 | model_sims (0 failures) | 0 | yes | 0 |
-| flow rows | not built | no | — |
+| flow rows | not built | no | not built |
 
-CPU minutes a corner in that run, with ten benches sharing eight cores (budgets in brackets): bands 42.46 / 26.24 /
-25.61 / 34.64 / 24.83 (14), of which the start run 18.78 / 9.50 / 9.38 / 13.98 / 8.84; model 17.98 / 18.06 / 17.06 /
-15.88 / 20.47 (10); loop 27.42 / 25.49 / 31.47* / 28.91 / 30.09 (20); cp_pulse 13.61 / 11.75 / 15.62 / 11.71 / 15.54
-(10); bypass 7.23 / 7.27 / 7.22 / 7.35 / 7.07 (8); divider 5.21 / 4.61 / 6.17 / 4.63 / 6.99 (6); logic 0.86 and
-modelsim 0.57 (20 with the flow). The whole is over the architecture's 360 CPU minutes (signoff/pending, ci_cpu).
+CPU minutes a corner in that run, with ten benches sharing eight cores (budgets in brackets): bands 21.67 / 21.17 /
+21.87 / 21.48 / 21.67 (14), of which the start run 10.20 / 10.33 / 9.69 / 10.35 / 9.62; model 12.04 / 11.86 / 14.39 /
+12.19 / 12.88 (10); loop 30.68 / 26.65 / 34.90 / 26.71 / 35.49 (20); cp_pulse 16.41 / 14.36 / 19.60 / 14.58 / 18.90
+(10); bypass 9.32 / 9.18 / 9.19 / 9.45 / 9.11 (8); divider 6.46 / 5.65 / 7.77 / 5.66 / 7.60 (6); logic 1.07 and
+modelsim 0.72 (20 with the flow). The whole, 490.7, is over the architecture's 360 (signoff/pending, ci_cpu). Against
+914ea14's run, the benches whose ring decks KLU speeds up fell (bands 153.8 to 107.9, model 89.5 to 63.4 CPU minutes
+over five corners), while those whose decks are bound by device loading, or already ran under KLU, took about a
+fifth more than there: cp_pulse 68.2 to 83.9, with decks unchanged and the same figures to the last digit; bypass
+36.1 to 46.3 and divider 27.6 to 33.1. The machine's CPU time moves with its load.
 
-What changed, and why rows moved (doc/failures.md, doc/design_review.rst):
+What changed since 914ea14's run, and why rows moved (doc/failures.md, doc/design_review.rst):
 
-- The band bank (design review R1, R5, S7) is bank attempt 3 rebuilt on main from its notes. Each ring node drives
-  a base cell and seven switched cells, each an slvt and an sram varactor and a fixed MOS capacitor behind a metal
-  finger capacitor, with their gates held at the branch enable through a resistor; one plate select (bank_bias)
-  puts every varactor plate on vctrl or vfix through transmission gates. No switch sits on a ring node, so nothing
-  rectifies the swing, and the bands now overlap at the accept points. The gain curve is a bell (vmid about 1.5
-  times 0.20 V), so KVCO flatness misses at ff and ff_slowrc, and in fallback the bands hardly tune because every
-  plate sits on vfix.
-- The bands bench's start run lasts 64 ns after the supply ramp, past the 53 ns that the ring's reference needs to
-  settle, and every band starts at every corner without a start device.
-- The pump's dump buffer (S1) has every device as eight instances, its output device held in saturation and a
-  16 I_u source, which holds the dump within 7.3-15.9 mV of vcp against 21.8-31.9 mV before. The balance rows
-  hardly moved, so the dump was not their cause.
-- The model bench runs every ring deck at the fine step where the coarse step runs fast (ss and ss_fastrc on the
-  new bank), and takes the VCO port one bank a deck, since ten banks in one deck found no operating point.
-- The loop bench's loaded-ring deck loads fb with the PFD's input inverter, as the whole deck does: with fb driving
-  nothing the run lost its step at ff (and, probably the same way, at ff_slowrc in an earlier run).
+- Every transient runs under KLU (benches/lib/pleat_spice.py). On the ring decks the default solver spent more time
+  factoring the matrix than evaluating the devices; the bands start deck of band 0 at tt fell from 184.6 to 68.6 CPU
+  s. Noise decks keep the default solver (KLU breaks .noise), and a deck that fails under KLU runs once more under the
+  default solver. The figures move only within the measurement's own scatter: frequencies within 0.07 %, but gains
+  read from 50 mV differences by a few %, which moves kvco_flatness (16.4 to 17.6 % at ff), the bandwidths and the
+  margins (49.74° at ff_slowrc against 48.57° in the design run of d09644e).
 - The model's tuning curve blends the quadratics of neighbouring measured points, so its value and slope are
-  continuous; the nearest quadratic alone stepped half-way between points, and a lock point near such a step read a
-  wrong gain (ss_fastrc, N = 12). The margin at ff_slowrc now reads 48.57° against 49.13° before.
-- Carried from the previous landing: the drive chain and bias (R3, R4, S8), the pump's input buffers and the model's
-  pump fitted per side (S2), the 10 ps step after lock, and the logic's S3, S4 and stuck-ack repairs.
+  continuous (d09644e); the nearest quadratic alone stepped half-way between points, and the model bench stopped at
+  ss_fastrc on its own -3 dB check.
+- The loop bench's loaded-ring deck loads fb with the PFD's input inverter, as the whole deck does (ae589df); with fb
+  driving nothing the run lost its step at ff.
+- Carried from earlier landings: bank attempt 3 rebuilt on main (R1, R5, S7), whose gain curve is a bell, so KVCO
+  flatness misses at ff and ff_slowrc; the pump's dump buffer (S1), which holds the dump within 7.3-15.9 mV of vcp,
+  while the balance rows hardly moved; the drive chain and bias (R3, R4, S8); the pump's input buffers and the model's
+  pump fitted per side (S2); the 10 ps step after lock; and the logic's S3, S4 and stuck-ack repairs.
 
 `make loop` runs the whole transistor loop with the logic in d_cosim (below). Its last run, at tt on 536dac2 (design
 run, not in CI; 158.8 CPU minutes of simulation, its edge count fixed in that commit and applied to the same run with
@@ -158,11 +148,11 @@ failed is on the pending list, and is not a sign-off.
 
 Other targets: `make bands` (tuning curves, both modes, seeds 1-4), `make bands-sweep` (seeds 1-8 on every band
 and level, about 47 CPU minutes), `make logic` (lint, synthesis, d_cosim check and the logic's testbench), `make
-model` (the loop model fitted at the corner, 16-20 CPU minutes, then its benches in Icarus and Verilator), `make
+model` (the loop model fitted at the corner, 12-14 CPU minutes in the clean-clone run of 4ed3ea0, then its benches in Icarus and Verilator), `make
 budget` (the jitter estimate by source), `make bypass` (the full bypass sweep, seeds 1-8, about 60 CPU minutes),
 `make review`, `make blocks`, `make plots`. `make flow`, `wires` and `datasheet` are not built yet and
-say so. The sign-off loop bench alone is `python3 benches/loop.py` (25-31 CPU minutes a corner in the clean-clone run
-of 914ea14).
+say so. The sign-off loop bench alone is `python3 benches/loop.py` (27-35 CPU minutes a corner in the clean-clone run
+of 4ed3ea0).
 
 ## Layout of the repository
 - `blocks/` — one xschem leaf a file (`blocks/README.md`: conventions and ports), ASAP7 device symbols in

@@ -988,6 +988,11 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   The loop's settling run is bound the same way: of the 311 timepoints of one cycle (400-404 ns, tt), 193 fall in
   the 250 ps from a rising reference edge and 78 in the 150 ps around a falling one, while the detector and the
   pump switch; chgtol 1e-17 cut its timepoints by a fifth, with the pump's charges moved as above.
+- Clean-clone run of 4ed3ea0 (CI as run here, ten benches on eight cores): bands 21.17-21.87 CPU minutes a corner
+  (24.83-42.46 in that of 914ea14), model 11.86-14.39 (15.88-20.47); 490.7 in all. The benches that KLU leaves alike
+  took about a fifth more than in 914ea14's run: cp_pulse 14.36-19.60 (11.71-15.62) with unchanged decks and the
+  same figures to the last digit, bypass 9.11-9.45 (7.07-7.35), divider 5.65-7.77 (4.61-6.99). So this machine's
+  CPU time moves by a fifth with its load, and the total stays over 360.
 - What sets the start run's 64 ns (bias alone by hand, tt, 1 ns supply ramp, ib_ring into 0.35 V): the core (vgn,
   vgp) settles within 2 ns, but the amplifier's output o slews at 8.5 mV/ns into Co (2 pF), about 17 uA, so the ring
   reference reaches 90 % at 51.7 ns. With the amplifier's tail Nt at 16 or 32 fins (8 now) it reached 90 % at 31.8 or
