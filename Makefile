@@ -85,8 +85,15 @@ budget: check-corner netlists
 	  || [ -f build/work/$(CORNER)/model/lock.json ]
 	$(PYTHON) model/jitter.py build/work/$(CORNER)/model/lock.json
 
-flow wires datasheet:
+flow datasheet:
 	@echo "make $@: not built yet; its rows are listed in signoff/pending" >&2; exit 1
+
+# Every bench with transistor corners at cwire = 0.30 fF, beside a sign-off run at 0.15 fF (BASELINE, named in the
+# table as BASELINE_NAME); writes doc/wires.md. It takes about as long as CI's sign-off run.
+BASELINE ?= build/signoff/pleat
+BASELINE_NAME ?= sign-off run in $(BASELINE)
+wires: netlists
+	$(PYTHON) tools/wires.py --baseline $(BASELINE) --baseline-name "$(BASELINE_NAME)"
 
 # -j 10: the ten bench runs (bands and loop at five corners) start together on 8 cores, so that the loop runs, the
 # longest, do not wait for a core.
