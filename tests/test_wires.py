@@ -80,3 +80,14 @@ def test_side_by_side_marks_a_figure_a_run_did_not_print(tmp_path):
     lines = wires.side_by_side(["n10_bw_mhz", "n11_bw_mhz"], tmp_path / "a", tmp_path / "b", "model", ["tt"])
     assert lines[2] == "| n10_bw_mhz | 10.9 / 10.1 |"
     assert lines[3] == "| n11_bw_mhz | missing / 12 |"
+
+
+def test_a_corner_is_found_under_the_suffix_of_signoff_at():
+    cs = ["tt", "ss", "ss_fastrc"]
+    assert wires.corner_of("ss_fastrc_cwire_3e-16", cs) == "ss_fastrc"
+    assert wires.corner_of("ss_cwire_3e-16", cs) == "ss"
+    assert wires.corner_of("tt", cs) == "tt"
+    assert wires.corner_of("ff_cwire_3e-16", cs) is None
+    assert wires.by_corner({"tt_cwire_3e-16": 1.0, "ss_fastrc_cwire_3e-16": 2.0}, cs) == {"tt": 1.0, "ss_fastrc": 2.0}
+    with pytest.raises(wires.WiresError):
+        wires.by_corner({"tt": 1.0, "tt_cwire_3e-16": 2.0}, cs)

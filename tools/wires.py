@@ -68,6 +68,26 @@ def read_values(path):
     return out
 
 
+def corner_of(where, corners):
+    """The corner a run's 'where' names: the corner itself, or the corner with signoff's --at suffix (for example
+    tt_cwire_3e-16); the longest match, since ss is also the start of ss_fastrc. None for another corner."""
+    hits = [c for c in corners if where == c or any(where.startswith(c + sep) for sep in ("_", " ", ","))]
+    return max(hits, key=len) if hits else None
+
+
+def by_corner(values, corners):
+    """{where: value} -> {corner: value}; two entries for one corner are an error."""
+    out = {}
+    for where, v in values.items():
+        c = corner_of(where, corners)
+        if c is None:
+            continue
+        if c in out:
+            raise WiresError(f"two figures for corner {c}: {where} and another")
+        out[c] = v
+    return out
+
+
 def worst(row, by_corner, corners):
     """(value, corner) of the worst figure over the corners, or None when none was printed."""
     got = [(by_corner[c], c) for c in corners if c in by_corner]
@@ -108,8 +128,8 @@ def row_table(rows, base, wire, corners):
     missing = []
     for r in rows:
         cs = [c for c in corners if not r["corners"] or c in r["corners"]]
-        b = worst(r, base.get(r["name"], {}), cs)
-        w = worst(r, wire.get(r["name"], {}), cs)
+        b = worst(r, by_corner(base.get(r["name"], {}), corners), cs)
+        w = worst(r, by_corner(wire.get(r["name"], {}), corners), cs)
         if w is None and b is not None:
             missing.append(r["name"])
         moved = "-"
@@ -125,18 +145,20 @@ def row_table(rows, base, wire, corners):
 _FIG = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)", re.M)
 
 
-def log_figures(run_dir, bench, corner):
-    path = Path(run_dir) / "spec" / bench / corner / "command.log"
-    if not path.exists():
+def log_figures(run_dir, bench, corner, corners):
+    """Figures a bench printed at a corner (its folder is the corner, or the corner with signoff's --at suffix)."""
+    folder = Path(run_dir) / "spec" / bench
+    dirs = [d for d in folder.iterdir() if d.is_dir() and corner_of(d.name, corners) == corner] if folder.exists() else []
+    if len(dirs) != 1 or not (dirs[0] / "command.log").exists():
         return {}
-    return {m.group(1): float(m.group(2)) for m in _FIG.finditer(path.read_text())}
+    return {m.group(1): float(m.group(2)) for m in _FIG.finditer((dirs[0] / "command.log").read_text())}
 
 
 def side_by_side(names, base_run, wire_run, bench, corners):
     """Markdown lines: one figure a line, both loads at every corner."""
     head = "| figure | " + " | ".join(f"{c} 0.15 / 0.30" for c in corners) + " |"
     lines = [head, "|---|" + "---|" * len(corners)]
-    figs = {c: (log_figures(base_run, bench, c), log_figures(wire_run, bench, c)) for c in corners}
+    figs = {c: (log_figures(base_run, bench, c, corners), log_figures(wire_run, bench, c, corners)) for c in corners}
     for n in names:
         cells = [f"{fmt(figs[c][0].get(n))} / {fmt(figs[c][1].get(n))}" for c in corners]
         lines.append(f"| {n} | " + " | ".join(cells) + " |")
