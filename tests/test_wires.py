@@ -39,10 +39,21 @@ def test_the_table_gives_the_move_of_the_margin_and_counts_a_lost_figure():
     wire = {"lock": {"tt": 30.0, "ss": 48.0}, "pm": {"tt": 52.0}}
     lines, missing = wires.row_table(rows, base, wire, ["tt", "ss"])
     assert missing == ["gone"]
-    assert lines[2] == "| lock | ≤ 80 ps | 40 (ss) | 48 (ss) | -10.00 |"
-    assert lines[3] == "| pm | ≥ 50 deg | 55 (tt) | 52 (tt) | -6.00 |"
-    assert lines[4] == "| gone | ≤ 1 ps | 0.5 (tt) | missing | - |"
-    assert lines[5] == "| never (stretch) | no limit | missing | missing | - |"
+    assert lines[2] == "| lock | ≤ 80 ps | 40 (ss) | 48 (ss) | -10.00 | - |"
+    assert lines[3] == "| pm | ≥ 50 deg | 55 (tt) | 52 (tt) | -6.00 | - |"
+    assert lines[4] == "| gone | ≤ 1 ps | 0.5 (tt) | missing | - | tt |"
+    assert lines[5] == "| never (stretch) | no limit | missing | missing | - | - |"
+
+
+def test_a_figure_signoff_did_not_take_is_read_from_the_bench_log_and_marked(tmp_path):
+    d = tmp_path / "spec" / "loop" / "ss_cwire_3e-16"
+    d.mkdir(parents=True)
+    (d / "command.log").write_text("lock_error_ps = 6.5\n")
+    r = dict(row("lock", max=80), bench="loop", figure="lock_error_ps")
+    lines, missing = wires.row_table([r], {"lock": {"tt": 2.0, "ss": 4.0}}, {"lock": {"tt_cwire_3e-16": 3.0}},
+                                     ["tt", "ss"], None, tmp_path)
+    assert missing == []
+    assert lines[2] == "| lock | ≤ 80 ps | 4 (ss) | 6.5 (ss, log) | -3.12 | - |"
 
 
 def test_a_row_of_one_corner_is_judged_there_only():
