@@ -45,37 +45,43 @@ Figures of the clean-clone run of commit 4ed3ea0 (`.ci/run` with an empty HOME, 
 benches taking 490.7 CPU minutes. Every figure in the "figure" column is from that run; corners are given in the
 order tt / ss / ff / ss_fastrc / ff_slowrc. The last column is the previous clean-clone run, of 914ea14, where the
 model bench had stopped at ss_fastrc and the loop bench at ff, so some of its rows are design runs: (‡) the model rows
-at the five corners, design runs of d09644e; (§) the loop at ff, a design run of ae589df.
+at the five corners, design runs of d09644e; (§) the loop at ff, a design run of ae589df. The "0.30 fF" column is
+`make wires` on 95ca8cd (the same benches, every local wire load doubled, all five corners; doc/wires.md): the worst
+figure and its corner, "log" where the bench failed at another corner so signoff took no figure and the bench's own
+printed figure is shown, and the corners where it stopped before printing one. At 0.30 fF band 0's top falls under
+4.0 GHz at ss and ss_fastrc, so the loop bench at ss finds no band for N = 16; the model bench finds seed 3's pump
+charge never changing sign at tt and ss; and the divider loses a period at the overspeed at ss and ss_fastrc. These
+are listed in signoff/pending (wires_ rows) and not mended yet.
 
-| row (limit) | figure | met | 914ea14 |
-|---|---|---|---|
-| coverage_low (≤ 2.5 GHz) at 0.20 V, worst of nominal and seeds 1-4 | 2.4034 / 2.4706 / 2.3458 / 2.4876 / 2.3336 GHz | yes | 2.4028 / 2.4706 / 2.3461 / 2.4876 / 2.3337 GHz |
-| coverage_high (≥ 4.0 GHz) at 0.50 V, same | 4.1601 / 4.0316 / 4.3748 / 4.0396 / 4.3364 GHz | yes | 4.1601 / 4.0316 / 4.3749 / 4.0396 / 4.3365 GHz |
-| band_overlap (≥ 30 %) at 0.20 and 0.50 V | 37.9 / 38.1 / 35.3 / 40.8 / 33.6 % | yes | 37.9 / 38.1 / 35.1 / 40.8 / 34.1 % |
-| kvco_flatness (≤ 15 %) | 10.2 / 5.4 / 17.6 / 5.9 / 15.4 % | no (ff, ff_slowrc) | 10.7 / 5.4 / 16.4 / 5.9 / 15.5 % |
-| trim_residue (project row, ≤ 4 %) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % | yes | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % |
-| start_failures (project row, max 0), 64 ns start run | 0 / 0 / 0 / 0 / 0 | yes | 0 / 0 / 0 / 0 / 0 |
-| fallback (stretch, gates nothing) | f_low 2.4112 / 2.5043 / 2.3550 / 2.4246 / 2.4018, f_high 3.9007 / 3.8160 / 4.0821 / 3.7795 / 4.1079 GHz, overlap -422.2 / -1115.8 / -1672.8 / -1848.3 / -1910.7 % | — | f_low 2.4125 / 2.5042 / 2.3545 / 2.4246 / 2.4019, f_high 3.9008 / 3.8160 / 4.0783 / 3.7795 / 4.1071 GHz, overlap -433.7 / -1115.6 / -1393.5 / -1848.8 / -2103.9 % |
-| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | least 7.676 / 8.105 / 6.700 / 8.543 / 5.448, greatest 13.101 / 11.884 / 14.454 / 12.472 / 12.357 MHz | no | (‡) least 7.683 / 8.133 / 5.966 / 8.512 / 5.528, greatest 12.776 / 11.904 / 14.141 / 12.813 / 12.905 MHz |
-| phase_margin (≥ 50°), same | 51.258 / 50.756 / 51.581 / 54.443 / 49.740° | no (ff_slowrc) | (‡) 51.840 / 50.714 / 52.056 / 53.971 / 48.569° |
-| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.8380 / 2.9380 / 2.7820 / 3.0580 / 2.8820 µs; relock 0.5440 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs | yes | (‡) 2.8340 / 2.9380 / 2.7820 / 3.0580 / 2.8740 µs; relock 0.5360 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs |
-| jitter (≤ 5 ps, 4 ps stretch), an estimate | 2.7442 / 2.3928 / 2.4120 / 2.7218 / 3.2223 ps | yes | (‡) 2.8301 / 2.3903 / 3.2588 / 2.7055 / 3.0748 ps |
-| model_checks (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | (‡) 0 / 0 / 0 / 0 / 0 |
-| lock, lock_typical (≤ 80 ps) | 1.97 / 3.84 / 4.16 / 3.23 / 7.55 ps (settling runs) | yes | 1.99 / 3.83 / 4.19 (§) / 3.22 / 7.57 ps (settling runs) |
-| model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | 2.05 / 2.78 / 2.01 / 2.43 / 3.50 % (small step 1.24 / 2.78 / 2.01 / 2.43 / 3.50 %) | yes | 2.14 / 3.99 / 2.17 (§) / 2.76 / 3.49 % (small step 2.10 / 3.99 / 2.17 (§) / 2.76 / 3.49 %) |
-| power at 4.0 GHz (≤ 12 mW, at tt) | 2.554 / 2.098 / 3.134 / 2.294 / 2.729 mW | yes | 2.554 / 2.098 / 3.134 (§) / 2.295 / 2.730 mW |
-| spur, stretch (≤ -32 dBc) | -47.8 / -49.7 / -44.3 / -53.8 / -48.0 dBc | yes | -47.8 / -49.6 / -44.3 (§) / -50.8 / -48.0 dBc |
-| loop_counts, loop_sign (project rows, max 0) | 0 / 0 / 0 / 0 / 0; 0 / 0 / 0 / 0 / 0 | yes | 0 / 0 / 0 (§) / 0 / 0; 0 / 0 / 0 (§) / 0 / 0 |
-| cp_balance (project row, ≤ 3 %) | 39.40 / 53.50 / 35.40 / 48.41 / 35.65 % | no | 39.40 / 53.50 / 35.40 / 48.41 / 35.65 % |
-| cp_static_offset (project row, ≤ 20 ps) | 11.65 / 12.86 / 9.60 / 9.75 / 8.69 ps | yes | 11.65 / 12.86 / 9.60 / 9.75 / 8.69 ps |
-| cp_slope_ratio (project row, 3 %) | 12.77 / 32.42 / 17.38 / 35.32 / 22.35 % | no | 12.77 / 32.42 / 17.38 / 35.32 / 22.35 % |
-| cp_extra_charge (project row, 10 %) | 46.30 / 63.34 / 33.51 / 61.03 / 22.52 % | no | 46.30 / 63.34 / 33.51 / 61.03 / 22.52 % |
-| cp_dump (project row, 5 mV) | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV | no | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV |
-| bypass_pulse (≥ 90 ps), seed 1 | 123.17 / 123.83 / 122.54 / 122.63 / 124.34 ps | yes | 123.15 / 123.83 / 122.46 / 122.63 / 124.25 ps |
-| divider_counts (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 0 / 0 / 0 / 0 / 0 |
-| logic_bench (0 failures) | 38 of 398 cases, every one a lock point of the VCO | no | 38 of 398 cases, every one a lock point of the VCO |
-| model_sims (0 failures) | 0 | yes | 0 |
-| flow rows | not built | no | not built |
+| row (limit) | figure | met | 0.30 fF, worst (corner) | 914ea14 |
+|---|---|---|---|---|
+| coverage_low (≤ 2.5 GHz) at 0.20 V, worst of nominal and seeds 1-4 | 2.4034 / 2.4706 / 2.3458 / 2.4876 / 2.3336 GHz | yes | 2.484 (ss) | 2.4028 / 2.4706 / 2.3461 / 2.4876 / 2.3337 GHz |
+| coverage_high (≥ 4.0 GHz) at 0.50 V, same | 4.1601 / 4.0316 / 4.3748 / 4.0396 / 4.3364 GHz | yes | 3.958 (ss_fastrc) | 4.1601 / 4.0316 / 4.3749 / 4.0396 / 4.3365 GHz |
+| band_overlap (≥ 30 %) at 0.20 and 0.50 V | 37.9 / 38.1 / 35.3 / 40.8 / 33.6 % | yes | 33.8 (ff_slowrc) | 37.9 / 38.1 / 35.1 / 40.8 / 34.1 % |
+| kvco_flatness (≤ 15 %) | 10.2 / 5.4 / 17.6 / 5.9 / 15.4 % | no (ff, ff_slowrc) | 14.2 (ff) | 10.7 / 5.4 / 16.4 / 5.9 / 15.5 % |
+| trim_residue (project row, ≤ 4 %) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % | yes | 2.53 (tt) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % |
+| start_failures (project row, max 0), 64 ns start run | 0 / 0 / 0 / 0 / 0 | yes | 0 (tt) | 0 / 0 / 0 / 0 / 0 |
+| fallback (stretch, gates nothing) | f_low 2.4112 / 2.5043 / 2.3550 / 2.4246 / 2.4018, f_high 3.9007 / 3.8160 / 4.0821 / 3.7795 / 4.1079 GHz, overlap -422.2 / -1115.8 / -1672.8 / -1848.3 / -1910.7 % | — | f_low 2.536 (ss), f_high 4.112 (ff) | f_low 2.4125 / 2.5042 / 2.3545 / 2.4246 / 2.4019, f_high 3.9008 / 3.8160 / 4.0783 / 3.7795 / 4.1071 GHz, overlap -433.7 / -1115.6 / -1393.5 / -1848.8 / -2103.9 % |
+| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | least 7.676 / 8.105 / 6.700 / 8.543 / 5.448, greatest 13.101 / 11.884 / 14.454 / 12.472 / 12.357 MHz | no | least 4.954 (ff_slowrc, log), greatest 12.94 (ff, log); none at tt, ss | (‡) least 7.683 / 8.133 / 5.966 / 8.512 / 5.528, greatest 12.776 / 11.904 / 14.141 / 12.813 / 12.905 MHz |
+| phase_margin (≥ 50°), same | 51.258 / 50.756 / 51.581 / 54.443 / 49.740° | no (ff_slowrc) | 53.22 (ff_slowrc, log); none at tt, ss | (‡) 51.840 / 50.714 / 52.056 / 53.971 / 48.569° |
+| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.8380 / 2.9380 / 2.7820 / 3.0580 / 2.8820 µs; relock 0.5440 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs | yes | cold_start 2.882 (ff_slowrc, log); none at ss; relock 0.564 (tt, log); none at ss | (‡) 2.8340 / 2.9380 / 2.7820 / 3.0580 / 2.8740 µs; relock 0.5360 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs |
+| jitter (≤ 5 ps, 4 ps stretch), an estimate | 2.7442 / 2.3928 / 2.4120 / 2.7218 / 3.2223 ps | yes | 2.88 (ff_slowrc, log); none at ss | (‡) 2.8301 / 2.3903 / 3.2588 / 2.7055 / 3.0748 ps |
+| model_checks (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 0 (tt, log) | (‡) 0 / 0 / 0 / 0 / 0 |
+| lock, lock_typical (≤ 80 ps) | 1.97 / 3.84 / 4.16 / 3.23 / 7.55 ps (settling runs) | yes | 6.99 (ff_slowrc, log); none at ss | 1.99 / 3.83 / 4.19 (§) / 3.22 / 7.57 ps (settling runs) |
+| model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | 2.05 / 2.78 / 2.01 / 2.43 / 3.50 % (small step 1.24 / 2.78 / 2.01 / 2.43 / 3.50 %) | yes | 4.12 (ff_slowrc, log); none at ss | 2.14 / 3.99 / 2.17 (§) / 2.76 / 3.49 % (small step 2.10 / 3.99 / 2.17 (§) / 2.76 / 3.49 %) |
+| power at 4.0 GHz (≤ 12 mW, at tt) | 2.554 / 2.098 / 3.134 / 2.294 / 2.729 mW | yes | 2.583 (tt, log) | 2.554 / 2.098 / 3.134 (§) / 2.295 / 2.730 mW |
+| spur, stretch (≤ -32 dBc) | -47.8 / -49.7 / -44.3 / -53.8 / -48.0 dBc | yes | -44.2 (ff, log); none at ss | -47.8 / -49.6 / -44.3 (§) / -50.8 / -48.0 dBc |
+| loop_counts, loop_sign (project rows, max 0) | 0 / 0 / 0 / 0 / 0; 0 / 0 / 0 / 0 / 0 | yes | loop_counts 0 (tt, log); none at ss; loop_sign 0 (tt, log); none at ss | 0 / 0 / 0 (§) / 0 / 0; 0 / 0 / 0 (§) / 0 / 0 |
+| cp_balance (project row, ≤ 3 %) | 39.40 / 53.50 / 35.40 / 48.41 / 35.65 % | no | 62.72 (ss) | 39.40 / 53.50 / 35.40 / 48.41 / 35.65 % |
+| cp_static_offset (project row, ≤ 20 ps) | 11.65 / 12.86 / 9.60 / 9.75 / 8.69 ps | yes | 18.02 (ss) | 11.65 / 12.86 / 9.60 / 9.75 / 8.69 ps |
+| cp_slope_ratio (project row, 3 %) | 12.77 / 32.42 / 17.38 / 35.32 / 22.35 % | no | 35.26 (ss_fastrc) | 12.77 / 32.42 / 17.38 / 35.32 / 22.35 % |
+| cp_extra_charge (project row, 10 %) | 46.30 / 63.34 / 33.51 / 61.03 / 22.52 % | no | 47.8 (ss_fastrc) | 46.30 / 63.34 / 33.51 / 61.03 / 22.52 % |
+| cp_dump (project row, 5 mV) | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV | no | 16.49 (ss_fastrc) | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV |
+| bypass_pulse (≥ 90 ps), seed 1 | 123.17 / 123.83 / 122.54 / 122.63 / 124.34 ps | yes | 122.7 (ff) | 123.15 / 123.83 / 122.46 / 122.63 / 124.25 ps |
+| divider_counts (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 7 (ss_fastrc, log) | 0 / 0 / 0 / 0 / 0 |
+| logic_bench (0 failures) | 38 of 398 cases, every one a lock point of the VCO | no | no wire load (no corners) | 38 of 398 cases, every one a lock point of the VCO |
+| model_sims (0 failures) | 0 | yes | no wire load (no corners) | 0 |
+| flow rows | not built | no | — | not built |
 
 CPU minutes a corner in that run, with ten benches sharing eight cores (budgets in brackets): bands 21.67 / 21.17 /
 21.87 / 21.48 / 21.67 (14), of which the start run 10.20 / 10.33 / 9.69 / 10.35 / 9.62; model 12.04 / 11.86 / 14.39 /
@@ -150,8 +156,9 @@ Other targets: `make bands` (tuning curves, both modes, seeds 1-4), `make bands-
 and level, about 47 CPU minutes), `make logic` (lint, synthesis, d_cosim check and the logic's testbench), `make
 model` (the loop model fitted at the corner, 12-14 CPU minutes in the clean-clone run of 4ed3ea0, then its benches in Icarus and Verilator), `make
 budget` (the jitter estimate by source), `make bypass` (the full bypass sweep, seeds 1-8, about 60 CPU minutes),
-`make review`, `make blocks`, `make plots`. `make flow`, `wires` and `datasheet` are not built yet and
-say so. The sign-off loop bench alone is `python3 benches/loop.py` (27-35 CPU minutes a corner in the clean-clone run
+`make review`, `make blocks`, `make plots`, `make wires` (every bench with transistor corners at a doubled wire
+load beside a sign-off run, BASELINE=build/signoff/pleat by default; over an hour on eight cores; writes
+doc/wires.md). `make flow` and `datasheet` are not built yet and say so. The sign-off loop bench alone is `python3 benches/loop.py` (27-35 CPU minutes a corner in the clean-clone run
 of 4ed3ea0).
 
 ## Layout of the repository

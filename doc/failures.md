@@ -1001,3 +1001,17 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   minutes a corner.
 - Still open: the bands start run (bias settling), the loop's settling run and whole-deck cycles, and the pump sweeps
   are bound by device loading, so the benches stay over their budgets at some corners (signoff/pending).
+
+## make wires: four rows lost at twice the wire load (first run, not mended yet)
+- What failed (`make wires` on 95ca8cd, every bench at cwire = 0.30 fF and all five corners, doc/wires.md, beside
+  the clean-clone run of 4ed3ea0 at 0.15 fF):
+  - coverage_high: band 0's top at 0.50 V 3.9674 GHz at ss and 3.9584 at ss_fastrc (4.0316 and 4.0396 before);
+  - the loop bench at ss: "no band reaches 4.000 GHz (band 0: 3.693-3.993 GHz)", so none of its rows there;
+  - the model bench at tt and ss: seed 3's pump charge never changes sign over its sweep (-32.6 to -0.698 fC at tt),
+    so no bandwidth or margin rows there, and at ss N = 16 has no lock point;
+  - divider_counts 7 at ss and ss_fastrc: at the 5.5 GHz overspeed every N shows one fb period where two are judged.
+- Cause: the doubled load slows the ring by about 1.6-2 % at the slow corners, where it had under 1 % of reach
+  above 4.0 GHz; the pump's offset grows (cp_pulse static offset 12.99-18.02 ps against 8.69-12.86); the divider's
+  lost period at overspeed is not traced.
+- Fix: none yet. Each is a pending row (wires_coverage_high, wires_loop_ss, wires_model_pump, wires_divider_counts)
+  with no recorded attempt. The gain rows moved the other way: kvco_flatness at ff reads 14.2 % against 17.6.
