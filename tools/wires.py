@@ -16,6 +16,7 @@ usage: tools/wires.py --baseline build/signoff/pleat --baseline-name "clean-clon
 import argparse
 import csv
 import datetime
+import functools
 import re
 import subprocess
 import sys
@@ -88,9 +89,9 @@ def by_corner(values, corners):
     return out
 
 
-def worst(row, by_corner, corners):
+def worst(row, values, corners):
     """(value, corner) of the worst figure over the corners, or None when none was printed."""
-    got = [(by_corner[c], c) for c in corners if c in by_corner]
+    got = [(values[c], c) for c in corners if c in values]
     if not got:
         return None
     if row["min"] is not None:
@@ -128,7 +129,7 @@ def with_logs(row, values, run_dir, corners):
     if run_dir is not None:
         for c in corners:
             if c not in got:
-                v = log_figures(run_dir, row["bench"], c, corners).get(row["figure"])
+                v = log_figures(Path(run_dir), row["bench"], c, tuple(corners)).get(row["figure"])
                 if v is not None:
                     got[c] = (v, True)
     return got
@@ -166,6 +167,7 @@ def row_table(rows, base, wire, corners, base_run=None, wire_run=None):
 _FIG = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)", re.M)
 
 
+@functools.lru_cache(maxsize=None)
 def log_figures(run_dir, bench, corner, corners):
     """Figures a bench printed at a corner (its folder is the corner, or the corner with signoff's --at suffix)."""
     folder = Path(run_dir) / "spec" / bench
@@ -179,7 +181,8 @@ def side_by_side(names, base_run, wire_run, bench, corners):
     """Markdown lines: one figure a line, both loads at every corner."""
     head = "| figure | " + " | ".join(f"{c} 0.15 / 0.30" for c in corners) + " |"
     lines = [head, "|---|" + "---|" * len(corners)]
-    figs = {c: (log_figures(base_run, bench, c, corners), log_figures(wire_run, bench, c, corners)) for c in corners}
+    cs = tuple(corners)
+    figs = {c: (log_figures(Path(base_run), bench, c, cs), log_figures(Path(wire_run), bench, c, cs)) for c in corners}
     for n in names:
         cells = [f"{fmt(figs[c][0].get(n))} / {fmt(figs[c][1].get(n))}" for c in corners]
         lines.append(f"| {n} | " + " | ".join(cells) + " |")
