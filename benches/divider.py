@@ -14,7 +14,8 @@ import vco_tune  # noqa: E402
 
 F_OVER = vco_tune.F_OVERSPEED  # 1.2 x the VCO's highest frequency at the corner
 TR = 25e-12          # clock edge, 0-100 % (20 ps 10-90 %)
-T_START = 100e-12    # first clock edge; the supply ramps in the first 50 ps
+RAMP = 50e-12        # supply and pin ramp
+T_START = 100e-12    # first clock edge
 RST_CYCLES = 10      # ck cycles at 2.5 GHz with rst high (the first pout period is start-up)
 START = 0            # fb periods left out after rst falls (none: the first period after reset is judged too)
 PERIODS = 2          # fb periods judged in each segment, every one of them
@@ -74,6 +75,13 @@ def period_counts(mids, rises, what="fb"):
     if rises and (rises[0] < mids[0] or rises[-1] > mids[-1] + (mids[-1] - mids[-2] if len(mids) > 1 else 0)):
         raise CountError(f"{what}: an edge lies outside the clock")
     return [(edges_in(mids, a, b), a, b) for a, b in zip(rises, rises[1:])]
+
+
+def reset_hold(fb_peak, vdd):
+    """fb must stay low while rst is high, from the end of the supply ramp. Returns the failures (0 or 1)."""
+    if not (isinstance(fb_peak, (int, float)) and math.isfinite(fb_peak)):
+        raise CountError(f"fb peak under reset: {fb_peak}")
+    return int(fb_peak >= vdd / 2)
 
 
 def reset_counts(mids, pout, t_rst):
@@ -162,8 +170,8 @@ def segments_for(n, fover):
 
 def run_deck(n, segments, d, name):
     """rst high for RST_CYCLES of the first segment's clock, then the segments. Returns the pout and fb rises, the
-    clock's mid-rise times and segments, the time rst falls and the average vdd current over the 4.0 GHz
-    segment's second N cycles."""
+    clock's mid-rise times and segments, the time rst falls, the peak of fb under reset and the average vdd current
+    over the 4.0 GHz segment's second N cycles."""
     vdd = ps.vdd()
     p_word, s_bit = n // 2, n % 2
     bits = [(p_word >> b) & 1 for b in (3, 2, 1, 0)]
@@ -174,22 +182,26 @@ def run_deck(n, segments, d, name):
     step = 1 / max(f for f, _ in segments) / STEPS
     src = "\n".join(f"+ {a:.6e} {b:.4f}" for a, b in pts)
     meas = [f"meas tran tp{k} when v(pout)={vdd / 2} rise={k}" for k in range(1, npout + 1)]
-    meas += [f"meas tran tf{k} when v(fb)={vdd / 2} rise={k}" for k in range(1, nfb + 1)]
+    # Count fb rises from the fall of rst. During the supply ramp fb follows the rail through its output inverter
+    # (0.35 V at ss with 0.30 fF wires), and counted from t = 0 that pulse took one of the fixed number of rises.
+    # fb under reset after the ramp is judged on its own (fbrst).
+    meas += [f"meas tran tf{k} when v(fb)={vdd / 2} rise={k} td={t_rst:.6e}" for k in range(1, nfb + 1)]
+    meas += [f"meas tran fbrst max v(fb) from={RAMP:.4e} to={t_rst:.6e}"]
     freqs = [f for f, _ in segments]
     t4 = T_START + segments[0][1] / segments[0][0]
     meas += [f"meas tran idiv avg i(vdd) from={t4 + n / 4.0e9:.6e} to={t4 + 2 * n / 4.0e9:.6e}"]
     deck = ps.header() + OPTIONS + ps.netlist_includes() + f"""
 * divider bench, N = {n} (P = {p_word}, S = {s_bit}), {' then '.join(f'{f / 1e9:.1f} GHz' for f in freqs)}
-vdd vdd 0 pwl(0 0 50p {vdd})
+vdd vdd 0 pwl(0 0 {RAMP:.4e} {vdd})
 vss vss 0 0
 vck ck 0 pwl
 {src}
 vrst rst 0 pwl(0 {vdd} {t_rst:.6e} {vdd} {t_rst + 20e-12:.6e} 0)
-vp3 p3 0 pwl(0 0 50p {bits[0] * vdd})
-vp2 p2 0 pwl(0 0 50p {bits[1] * vdd})
-vp1 p1 0 pwl(0 0 50p {bits[2] * vdd})
-vp0 p0 0 pwl(0 0 50p {bits[3] * vdd})
-vs s 0 pwl(0 0 50p {s_bit * vdd})
+vp3 p3 0 pwl(0 0 {RAMP:.4e} {bits[0] * vdd})
+vp2 p2 0 pwl(0 0 {RAMP:.4e} {bits[1] * vdd})
+vp1 p1 0 pwl(0 0 {RAMP:.4e} {bits[2] * vdd})
+vp0 p0 0 pwl(0 0 {RAMP:.4e} {bits[3] * vdd})
+vs s 0 pwl(0 0 {RAMP:.4e} {s_bit * vdd})
 xdiv ck p3 p2 p1 p0 s rst fb pout vdd vss divider
 * pout's other load: the frequency counter's ck input, 0.50 fF (its input charge over a rising edge at tt)
 cfc pout 0 0.5f
@@ -200,7 +212,7 @@ tran {step:.4e} {tend:.6e} 0 {step:.4e}
     r = ps.run(deck, d, name)
     pout = [r[f"tp{k}"] for k in range(1, npout + 1)]
     fb = [r[f"tf{k}"] for k in range(1, nfb + 1)]
-    return pout, fb, mids, seg_of, t_rst, r.get("idiv")
+    return pout, fb, mids, seg_of, t_rst, r.get("fbrst"), r.get("idiv")
 
 
 def run_switch(d, seq=SWITCH_SEQUENCE, f=4.0e9, per=3, skew=SWITCH_SKEW):
@@ -218,7 +230,7 @@ def run_switch(d, seq=SWITCH_SEQUENCE, f=4.0e9, per=3, skew=SWITCH_SKEW):
         return [(n // 2 >> b) & 1 for b in (3, 2, 1, 0)] + [n % 2]
     srcs = []
     for i, name in enumerate(["p3", "p2", "p1", "p0", "s"]):
-        pw = [(0.0, 0.0), (50e-12, word(seq[0])[i] * vdd)]
+        pw = [(0.0, 0.0), (RAMP, word(seq[0])[i] * vdd)]
         for k, ts in enumerate(t_changes):
             tt = ts + i * skew
             pw += [(tt, word(seq[k])[i] * vdd), (tt + 20e-12, word(seq[k + 1])[i] * vdd)]
@@ -226,7 +238,7 @@ def run_switch(d, seq=SWITCH_SEQUENCE, f=4.0e9, per=3, skew=SWITCH_SKEW):
     src = "\n".join(f"+ {a:.6e} {b:.4f}" for a, b in pts)
     deck = ps.header() + OPTIONS + ps.netlist_includes() + f"""
 * divider bench: P and S written while running, N = {' -> '.join(map(str, seq))} at {f / 1e9:.1f} GHz
-vdd vdd 0 pwl(0 0 50p {vdd})
+vdd vdd 0 pwl(0 0 {RAMP:.4e} {vdd})
 vss vss 0 0
 vck ck 0 pwl
 {src}
@@ -257,8 +269,9 @@ def main():
     for n in ns:
         segments = segments_for(n, fover)
         try:
-            pout, fb, mids, seg_of, t_rst, idiv = run_deck(n, segments, d, f"n{n}")
+            pout, fb, mids, seg_of, t_rst, fb_peak, idiv = run_deck(n, segments, d, f"n{n}")
             reset, bad_reset = reset_counts(mids, pout, t_rst)
+            bad_reset += reset_hold(fb_peak, ps.vdd())
             by_segment, bad = segment_counts(mids, seg_of, fb, t_rst, n)
             power = supply_power(idiv, ps.vdd())
         except (ps.SimError, CountError) as e:
@@ -268,7 +281,7 @@ def main():
             continue
         for si, counts in by_segment.items():
             print(f"# N = {n} ({segments[si][0] / 1e9:.1f} GHz): counts {' '.join(map(str, counts)) or 'none'}")
-        print(f"# N = {n} (rst high): pout periods {' '.join(map(str, reset))}")
+        print(f"# N = {n} (rst high): pout periods {' '.join(map(str, reset))}, fb peak {fb_peak * 1e3:.0f} mV")
         print(f"div_n{n}_bad = {bad + bad_reset}")
         if n == 16:
             print(f"div_idd_4g_n16_ua = {-idiv * 1e6:.2f}")

@@ -221,3 +221,10 @@ def test_supply_power_sign_and_size():
         dv.supply_power(None, 0.7)
     with pytest.raises(dv.CountError):
         dv.supply_power(float("nan"), 0.7)
+
+
+def test_reset_hold_fails_fb_at_half_the_supply():
+    assert dv.reset_hold(0.007, 0.665) == 0
+    assert dv.reset_hold(0.3325, 0.665) == 1
+    with pytest.raises(dv.CountError):
+        dv.reset_hold(None, 0.665)

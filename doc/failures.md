@@ -1015,3 +1015,18 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   lost period at overspeed is not traced.
 - Fix: none yet. Each is a pending row (wires_coverage_high, wires_loop_ss, wires_model_pump, wires_divider_counts)
   with no recorded attempt. The gain rows moved the other way: kvco_flatness at ff reads 14.2 % against 17.6.
+
+## divider bench: a power-up pulse on fb taken as the first fb edge at 0.30 fF (ss, ss_fastrc)
+- What failed: `make wires` on 95ca8cd gave divider_failures 7 at ss and ss_fastrc with cwire = 0.30 fF (0 at
+  0.15 fF). Every N showed two fb periods at 2.5 and 4.0 GHz and only one at the 5.5 GHz overspeed.
+- Cause: the bench, not the divider. Reproduced at ss, N = 10 (benches/divider.py 10, CORNER=ss,
+  SIGNOFF_CWIRE=0.30e-15, on e50cc7c). The divider counted every period. The fb waveform shows all six periods after
+  rst falls, the overspeed's second one included (19.46 to 21.28 ns, 10 cycles at 5.5 GHz). The deck measured a fixed
+  seven fb rises counted from t = 0, and with rst high fb follows the 50 ps supply ramp through its output inverter,
+  whose input (fbqb) lags the rail. fb peaked at 0.350 V at 30 ps (vdd then 0.40 V) against the 0.3325 V threshold,
+  and at 0.283 V with 0.15 fF, so only the doubled load made the pulse an edge. The bench skips rises under reset, so
+  six rises were left after the fall of rst and the last period (the overspeed's second) was never measured.
+- Fix: the deck counts fb rises from the fall of rst (td), as segment_counts already judged and as the model bench's
+  latency run reads fb. A rise of fb under reset is judged on its own. fb's peak from the end of the ramp to the fall
+  of rst must stay under vdd/2 (7 mV at ss, 0.30 fF). The presc23 and swallow circuits are unchanged. The prescaler
+  did not need a fix, so none of the three attempts for it was used.
