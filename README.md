@@ -50,8 +50,9 @@ at the five corners, design runs of d09644e; (§) the loop at ff, a design run o
 figure and its corner, "log" where the bench failed at another corner so signoff took no figure and the bench's own
 printed figure is shown, and the corners where it stopped before printing one. At 0.30 fF band 0's top falls under
 4.0 GHz at ss and ss_fastrc, so the loop bench at ss finds no band for N = 16; the model bench finds seed 3's pump
-charge never changing sign at tt and ss; and the divider loses a period at the overspeed at ss and ss_fastrc. These
-are listed in signoff/pending (wires_ rows) and not mended yet.
+charge never changing sign at tt and ss. These are listed in signoff/pending (wires_ rows) and not mended yet. The
+divider's 7 at ss and ss_fastrc was the bench, which took fb's power-up pulse for its first edge. The divider counted
+every period, and the bench of 949ef89 reads 0 at both corners at 0.30 fF (design runs, doc/failures.md).
 
 | row (limit) | figure | met | 0.30 fF, worst (corner) | 914ea14 |
 |---|---|---|---|---|

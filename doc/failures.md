@@ -1030,3 +1030,9 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   latency run reads fb. A rise of fb under reset is judged on its own. fb's peak from the end of the ramp to the fall
   of rst must stay under vdd/2 (7 mV at ss, 0.30 fF). The presc23 and swallow circuits are unchanged. The prescaler
   did not need a fix, so none of the three attempts for it was used.
+- Runs of 949ef89 (`signoff sim ... divider`, design runs): divider_failures 0 at ss and ss_fastrc with 0.30 fF
+  (5.75 and 5.77 CPU minutes), and 0 at all five corners with 0.15 fF (tt / ss / ff / ss_fastrc / ff_slowrc
+  7.68 / 6.37 / 7.34 / 5.58 / 7.09 CPU minutes on a loaded machine). fb's peak under reset after the ramp is 3-7 mV.
+- Margin (design probe at ss, 0.30 fF, the bench's deck with a faster third segment): N = 11 and 15 count right at
+  9 GHz. At 11 and 13 GHz the steady period still holds 11, and the period across the change of clock reads 12
+  because fb's latency (about 94 ps after its clock edge) is then longer than a clock period.
