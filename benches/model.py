@@ -48,8 +48,8 @@ BAND_RATIO = 0.93       # estimate of a band's frequency against the band above 
 BAND0_RATIO = 1.3       # estimate of band 0 against band 4
 
 # PUMP CHARGE PER CYCLE: the settled sweep of the cp_pulse bench at N = 16's code and lock voltage, nominal. The
-# seeds are read within +-15 ps only, for their slope at their own offset; a seed whose offset lies beyond that
-# leaves the bandwidth and margin rows without a figure.
+# seeds are read within +-15 ps for their slope at their own offset, and a seed whose charge keeps one sign there
+# is swept again over a wider range in 5 ps steps up to +-40 ps (pump_charge.widened).
 PULSE_CODE = 6
 SEEDS = (1, 2, 3, 4)
 SEED_SKEWS_PS = tuple(range(-15, 16, 5))
@@ -324,11 +324,15 @@ def measure_pump(d):
     return up, dn
 
 
-def measure_pump_sweep(d, vlock, code, seed=0, skews_ps=pc.SKEWS_PS):
+def measure_pump_sweep(d, vlock, code, seed=0, skews_ps=pc.SKEWS_PS, to_zero=False):
     """PFD, pump and bias on transistors into the filter at vlock (the cp_pulse deck): the settled charge per cycle
-    against skew, as (skews in s, charges in C). An unsettled reading fails."""
+    against skew, as (skews in s, charges in C), widened until the charge changes sign if to_zero. An
+    unsettled reading fails."""
     name = f"pump_sweep_seed{seed}" if seed else "pump_sweep"
-    sweep = pc.run_sweep(d, name, vlock, code, seed, skews_ps)
+    if to_zero:
+        sweep = pc.run_sweep_to_zero(d, name, vlock, code, seed, skews_ps)
+    else:
+        sweep = pc.run_sweep(d, name, vlock, code, seed, skews_ps)
     sweep.check_settled()
     return [x * 1e-12 for x in sweep.skews], [q * 1e-15 for q in sweep.charges]
 
@@ -564,7 +568,9 @@ def main():
     seed_scale = {}
     for seed in SEEDS:
         try:
-            skews, q = measure_pump_sweep(d, v_pulse, PULSE_CODE, seed, SEED_SKEWS_PS)
+            skews, q = measure_pump_sweep(d, v_pulse, PULSE_CODE, seed, SEED_SKEWS_PS, to_zero=True)
+            print(f"# seed {seed} pump sweep, charge (fC) at skew (ps): "
+                  + ", ".join(f"{x * 1e12:.0f}: {c * 1e15:.2f}" for x, c in zip(skews, q)))
             s_off = pc.zero_skew([x * 1e12 for x in skews], [x * 1e15 for x in q])
             s_gain = pc.slope_at_zero(skews, q)
         except (pc.BenchError, ps.SimError) as e:

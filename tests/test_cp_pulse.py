@@ -438,3 +438,94 @@ def test_rows_take_the_largest_magnitude_with_its_sign_in_either_order(order):
 def test_rows_of_no_sweep_fail():
     with pytest.raises(cp.BenchError):
         cp_pulse.worst_rows({})
+
+
+# SWEEP WIDENED TO THE ZERO
+NEAR = list(range(-15, 16, 5))
+
+
+def test_a_sweep_that_changes_sign_is_not_widened():
+    assert cp.widened(NEAR, pump(NEAR, offset_ps=12.0)) is None
+
+
+def test_a_negative_sweep_is_widened_upwards():
+    assert cp.widened(NEAR, pump(NEAR, offset_ps=17.0)) == NEAR + [20, 25, 30]
+
+
+def test_a_positive_sweep_is_widened_downwards():
+    assert cp.widened(NEAR, pump(NEAR, offset_ps=-16.0)) == [-30, -25, -20] + NEAR
+
+
+def test_a_zero_charge_at_the_end_is_not_a_sign_change():
+    assert cp.widened(NEAR, pump(NEAR, offset_ps=15.0)) == NEAR + [20, 25, 30]
+
+
+def test_the_widening_stops_at_its_limit():
+    assert cp.widened([-15, 20, 30, 35], [-9, -6, -3, -1]) == [-15, 20, 30, 35, 40]
+
+
+def test_a_sweep_at_its_limit_with_one_sign_fails():
+    with pytest.raises(cp.BenchError, match="within"):
+        cp.widened([-15, 20, 40], [-9, -6, -1])
+
+
+def test_a_falling_charge_is_left_to_the_zero():
+    assert cp.widened(NEAR, [-x for x in pump(NEAR)]) is None
+
+
+def test_garbled_skews_fail():
+    with pytest.raises(cp.BenchError):
+        cp.widened([0, 5, 5], [-3, -2, -1])
+
+
+def _fake_pump(offset_ps, runs):
+    def fake(d, side, inc, header, vctrl, code, run_ps, longer):
+        runs.append((Path(d).name, list(run_ps)))
+        return [(s, q, q, 0.0) for s, q in zip(run_ps, pump(run_ps, 1.0, 1.0, offset_ps))]
+    return fake
+
+
+def test_a_sweep_is_widened_until_it_finds_the_zero(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(cp, "_run", _fake_pump(27.0, runs))
+    monkeypatch.setattr(cp.ps, "netlist_includes", lambda: "")
+    sweep = cp.run_sweep_to_zero(tmp_path, "x", 0.35, 6, skews_ps=NEAR)
+    assert runs == [("x", NEAR), ("x_wide1", NEAR + [20, 25, 30])]
+    assert sweep.skews == NEAR + [20, 25, 30]
+    assert cp.zero_skew(sweep.skews, sweep.charges) == pytest.approx(27.0, abs=1e-9)
+
+
+def test_a_sweep_widened_downwards_is_still_one_rising_run(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(cp, "_run", _fake_pump(-18.0, runs))
+    monkeypatch.setattr(cp.ps, "netlist_includes", lambda: "")
+    sweep = cp.run_sweep_to_zero(tmp_path, "x", 0.35, 6, skews_ps=NEAR)
+    assert runs == [("x", NEAR), ("x_wide1", [-30, -25, -20] + NEAR)]
+    assert cp.zero_skew(sweep.skews, sweep.charges) == pytest.approx(-18.0, abs=1e-9)
+
+
+def test_a_sweep_that_finds_its_zero_runs_once(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(cp, "_run", _fake_pump(-3.0, runs))
+    monkeypatch.setattr(cp.ps, "netlist_includes", lambda: "")
+    sweep = cp.run_sweep_to_zero(tmp_path, "x", 0.35, 6, skews_ps=NEAR)
+    assert runs == [("x", NEAR)] and sweep.skews == NEAR
+
+
+def test_a_zero_beyond_the_limit_fails_after_a_bounded_count_of_runs(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(cp, "_run", _fake_pump(-60.0, runs))
+    monkeypatch.setattr(cp.ps, "netlist_includes", lambda: "")
+    with pytest.raises(cp.BenchError, match="does not change sign within"):
+        cp.run_sweep_to_zero(tmp_path, "x", 0.35, 6, skews_ps=NEAR)
+    assert [r[0] for r in runs] == ["x", "x_wide1", "x_wide2"] and runs[-1][1] == list(range(-40, 16, 5))
+
+
+def test_an_unsettled_widened_sweep_fails(monkeypatch, tmp_path):
+    def fake(d, side, inc, header, vctrl, code, run_ps, longer):
+        return [(s, q, q + (3.0 if s == 20 else 0.0), 0.0) for s, q in zip(run_ps, pump(run_ps, offset_ps=17.0))]
+
+    monkeypatch.setattr(cp, "_run", fake)
+    monkeypatch.setattr(cp.ps, "netlist_includes", lambda: "")
+    with pytest.raises(cp.BenchError, match="20 ps"):
+        cp.run_sweep_to_zero(tmp_path, "x", 0.35, 6, skews_ps=NEAR)

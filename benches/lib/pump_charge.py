@@ -50,6 +50,14 @@ HOLD, HOLD_LONG = 2, 3
 # on the third cycle at -150 ps).
 RERUNS = 2
 BALANCE_AT = 100
+# A sweep near zero whose charge keeps one sign is run again, EXTEND_COUNT skews of EXTEND_STEP_PS wider on that
+# side, up to +-EXTEND_LIMIT_PS (seed 3 at tt and cwire 0.30 fF read -32.6 to -0.70 fC over +-15 ps). The whole
+# sweep is run again rather than its new skews alone, because C1 keeps a run's net charge: swept up from -15 ps,
+# seed 3 reached 20 ps with vcp 2.2 mV lower than a run started there, and read 0.8 fC less (0.6 at 25 and 30 ps).
+# Joined across two runs, the chord through its zero came out a fifth steep.
+EXTEND_STEP_PS = 5
+EXTEND_COUNT = 3
+EXTEND_LIMIT_PS = NEAR_PS
 # Extra charge near zero: the charge of each skew s within +-EXTRA_PS (s != 0) against a pump linear through zero,
 # Q(0) + k s, k the side's slope beyond +-NEAR_PS, as a share of k |s| (Icp in pulses times the skew).
 EXTRA_PS = 20
@@ -302,20 +310,56 @@ def run_sweep(d, name, vctrl, code, seed=0, skews_ps=SKEWS_PS, header=None):
     rows, reruns = [], 0
     runs = sides(skews_ps) if max(abs(x) for x in skews_ps) > NEAR_PS else ([], sorted(skews_ps))
     for side, run_ps in zip(("down", "up"), runs):
-        if not run_ps:
-            continue
-        longer = {}
-        for attempt in range(RERUNS + 1):
-            got = _run(d, side, inc, header, vctrl, code, run_ps, longer)
-            late = [s for s, q, b, _ in got if not abs(q - b) <= SETTLE_FC]
-            if not late or attempt == RERUNS:
-                break
-            reruns += 1
-            for s in late:
-                longer[s] = longer.get(s, 0) + 1
-        rows += got
+        if run_ps:
+            got, again = _settled_run(d, side, inc, header, vctrl, code, run_ps)
+            rows += got
+            reruns += again
     rows.sort()
     return Sweep(*zip(*rows), reruns=reruns)
+
+
+def widened(skews, charges, step=EXTEND_STEP_PS, limit=EXTEND_LIMIT_PS, count=EXTEND_COUNT):
+    """The skews of the next sweep while the charge is negative at both ends of this one (widened upwards) or
+    positive at both (downwards): these and up to count more, step apart outwards from its end and within +-limit.
+    None once the charge rises through zero over the sweep, or falls (zero_skew rejects that). A sweep that has
+    reached +-limit with one sign fails."""
+    s, q = _sweep_arrays(skews, charges)
+    if q[0] < 0 < q[-1] or (q[0] >= 0 and q[-1] <= 0):
+        return None
+    sign = 1 if q[-1] <= 0 else -1
+    end = int(round(s[-1] if sign > 0 else s[0]))
+    more = [end + sign * step * k for k in range(1, count + 1) if abs(end + sign * step * k) <= limit]
+    if not more:
+        raise BenchError(f"the net charge does not change sign within +-{limit} ps ({q[0]:.3g} fC at {s[0]:g} ps "
+                         f".. {q[-1]:.3g} fC at {s[-1]:g} ps)")
+    return sorted([int(round(x)) for x in s] + more)
+
+
+def run_sweep_to_zero(d, name, vctrl, code, seed=0, skews_ps=SKEWS_PS, header=None):
+    """run_sweep, run again over a widened sweep (widened) while its charge keeps one sign, until it changes sign.
+    Each sweep is its own run in its own folder, so the two readings that bracket the zero share one run's history.
+    Every reading must be settled."""
+    sweep = run_sweep(d, name, vctrl, code, seed, skews_ps, header)
+    sweep.check_settled()
+    k = 0
+    while (wide := widened(sweep.skews, sweep.charges)) is not None:
+        k += 1
+        sweep = run_sweep(d, f"{name}_wide{k}", vctrl, code, seed, wide, header)
+        sweep.check_settled()
+    return sweep
+
+
+def _settled_run(d, side, inc, header, vctrl, code, run_ps):
+    """One run of run_ps in the order given, run again with every unsettled skew held a cycle longer, up to RERUNS
+    times. Returns its rows and the number of reruns."""
+    longer = {}
+    for attempt in range(RERUNS + 1):
+        got = _run(d, side, inc, header, vctrl, code, run_ps, longer)
+        late = [s for s, q, b, _ in got if not abs(q - b) <= SETTLE_FC]
+        if not late or attempt == RERUNS:
+            return got, attempt
+        for s in late:
+            longer[s] = longer.get(s, 0) + 1
 
 
 def _run(d, side, inc, header, vctrl, code, run_ps, longer):
