@@ -1015,3 +1015,24 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   lost period at overspeed is not traced.
 - Fix: none yet. Each is a pending row (wires_coverage_high, wires_loop_ss, wires_model_pump, wires_divider_counts)
   with no recorded attempt. The gain rows moved the other way: kvco_flatness at ff reads 14.2 % against 17.6.
+
+## model: seed 3's pump sweep never changed sign at cwire 0.30 fF
+- What failed: `make wires` on 95ca8cd found the model bench at tt and ss without bandwidth and margin rows, because
+  seed 3's pump sweep read -32.6 to -0.70 fC over its +-15 ps. Reproduced at tt on e50cc7c (design run, 0.30 fF).
+- Cause: the bench, not the pump. The seeds were swept over +-15 ps only, and seed 3's offset at N = 16's lock
+  voltage lies just beyond it (15.73 ps at 0.3676 V at tt, 15.46 ps at ss). At 0.15 fF the lock voltage is 0.3339 V
+  and seed 3's offset 11.10 ps, inside the sweep. The offset stays within cp_static_offset's 20 ps, but with little
+  margin.
+- Attempt 1 (not kept): only the new skews (20, 25 and 30 ps) were swept, in a run of their own started from the idle
+  pump. They read 0.6 to 0.8 fC above the same skews swept up from -15 ps in one run, so the chord across the join
+  gave seed 3 a gain ratio of 1.000 against 0.871 from one run. C1 holds a run's net charge, and the run from
+  -15 ps reached 20 ps with vcp 2.2 mV lower.
+- Fix: a seed whose charge keeps one sign over +-15 ps is swept again as one rising run, 15 ps wider on that side.
+  This repeats while the sign is unchanged, up to +-40 ps, and the bench fails beyond that
+  (pump_charge.widened, run_sweep_to_zero).
+- Result (model bench, design runs of 2a450c4). At tt and 0.30 fF seed 3 reads 4.09 fC at 20 ps, with offset
+  15.73 ps and gain ratio 0.871. The rows read bandwidth 6.885 to 11.966 MHz and margin 53.215 deg, jitter 2.6626 ps,
+  cold start 2.862 us and relock 0.564 us, in 11.82 CPU minutes (the wider sweep costs about 1.1). At ss and
+  0.30 fF seed 3 reads offset 15.46 ps and ratio 0.849, and N = 10 to 15 give 6.282 to 10.822 MHz and 52.848 deg.
+  The bench still fails there, because N = 16 has no lock point. At tt and 0.15 fF no seed is widened, and every
+  figure equals the clean-clone run of 4ed3ea0: 7.676 to 13.101 MHz, 51.258 deg, jitter 2.7442 ps, 10.52 CPU minutes.
