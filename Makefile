@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 
 export CORNER
 
-.PHONY: all loop bands bands-sweep logic model budget flow wires datasheet test netlists bypass review blocks plots check-corner
+.PHONY: all loop bands bands-sweep logic model budget flow wires crossings datasheet test netlists bypass review blocks plots check-corner
 
 all: netlists
 
@@ -94,6 +94,13 @@ BASELINE ?= build/signoff/pleat
 BASELINE_NAME ?= sign-off run in $(BASELINE)
 wires: netlists
 	$(PYTHON) tools/wires.py --baseline $(BASELINE) --baseline-name "$(BASELINE_NAME)"
+
+# Each block's shortest bench once at the crossings of the specification's ranges (ss at 0.665 V and -40 C, ff at
+# 0.665 V and 125 C, ss at 0.735 V and 125 C) and at ss and ff beside them, three runs at a time; writes
+# doc/crossings.md. Not in CI.
+CROSSINGS_JOBS ?= 3
+crossings: netlists
+	$(PYTHON) tools/crossings.py -j $(CROSSINGS_JOBS)
 
 # -j 10: the ten bench runs (bands and loop at five corners) start together on 8 cores, so that the loop runs, the
 # longest, do not wait for a core.

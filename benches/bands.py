@@ -371,13 +371,43 @@ def worst_rows(runs):
 
 
 MODES = {"both": (True, False), "shaped": (True,), "fallback": (False,)}
+END_BANDS = (0, 7)
+
+
+def ends_only(out):
+    """Bands 0 and 7 alone, nominal and shaped, at the accept points after the trim rule: the two ends of the
+    coverage in one trim and two ring runs. Returns the failures."""
+    ring = Ring("nominal")
+    try:
+        code, _ = trim(ring, out)
+        curves = {b: dict(zip((V_LO, V_HI), ring.freqs(b, code, [V_LO, V_HI]))) for b in END_BANDS}
+    except ps.SimError as e:
+        return [f"nominal: {e}"]
+    for b, c in curves.items():
+        for v in (V_LO, V_HI):
+            out(f"band{b}_f_{key(v)}_ghz", c[v] / 1e9, 4)
+        out(f"band{b}_span_mhz", span(c, V_LO, V_HI) / 1e6, 1)
+    out("nominal_f_low_ghz", freq(curves[7], V_LO) / 1e9, 4)
+    out("nominal_f_high_ghz", freq(curves[0], V_HI) / 1e9, 4)
+    return []
 
 
 def main():
     ap = argparse.ArgumentParser(description="Bands bench: the VCO's eight bands at one corner after the logic's trim")
     ap.add_argument("--seeds", type=ps.seed_list, default=None, help="mismatch seeds in shaped mode (default 1-4)")
     ap.add_argument("--full", action="store_true", help="seeds 1-8 (unless --seeds), every band and level")
+    ap.add_argument("--ends", action="store_true",
+                    help="bands 0 and 7 only, nominal, shaped, at 0.20 and 0.50 V after the trim rule (make crossings)")
     args = ap.parse_args()
+    if args.ends:
+        print(f"* bands bench at {ps.corner_name()}, bands 0 and 7 at {V_LO} and {V_HI} V after the trim rule; "
+              f"trim target {TRIM_TARGET} counts")
+        fails = ends_only(lambda name, value, digits: print(f"{name} = {value:.{digits}f}"))
+        print(f"bands_cpu_min = {cpu_min():.2f}")
+        for f in fails:
+            print("FAIL", f)
+        print(f"bands_failures = {len(fails)}")
+        sys.exit(1 if fails else 0)
     mode = os.environ.get("MODE", "both")
     if mode not in MODES:
         sys.exit(f"bands: MODE must be shaped, fallback or both, not '{mode}'")

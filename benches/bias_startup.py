@@ -92,7 +92,7 @@ def main():
         os.environ["CORNER"] = c
         got = {}
         for start in ("zero", "vdd"):
-            d = ps.ROOT / "build/work/cp" / f"bias_startup_{c}_{start}"
+            d = Path(os.environ.get("SIGNOFF_DIR") or ps.ROOT / "build/work/cp") / f"bias_startup_{c}_{start}"
             d.mkdir(parents=True, exist_ok=True)
             try:
                 m = start_figures(ps.run(deck(start), d, "bias"))

@@ -62,6 +62,45 @@ def test_value_refuses_what_it_cannot_read(text):
         ps.value(text)
 
 
+# ---- CORNER HEADER ----
+def _clear_signoff(monkeypatch):
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_CWIRE", "SIGNOFF_RSPREAD",
+              "SIGNOFF_CSPREAD"):
+        monkeypatch.delenv(k, raising=False)
+
+
+def test_header_takes_the_table_at_a_corner(monkeypatch):
+    _clear_signoff(monkeypatch)
+    monkeypatch.setenv("CORNER", "ss")
+    h = ps.header().splitlines()
+    assert h[0] == "* ss"
+    assert ".temp 125" in h and ".param vdd=0.665" in h and ".param rspread=1.1" in h
+    assert ps.vdd() == pytest.approx(0.665)
+
+
+def test_header_honours_temp_and_vdd_as_signoff_sets_them(monkeypatch):
+    _clear_signoff(monkeypatch)
+    monkeypatch.setenv("CORNER", "ss")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.735")
+    h = ps.header().splitlines()
+    # the lines signoff's own header holds for `signoff sim ... --corner ss --at temp=-40 --at vdd=0.735`
+    assert h[0] == "* ss temp=-40.0 vdd=0.735"
+    assert h[1].endswith("asap7/models/ngspice/7nm_SS.pm")
+    assert ".temp -40" in h and ".param vdd=0.735" in h and ".param cspread=1.1" in h
+    assert ".temp 125" not in h and ".param vdd=0.665" not in h
+    assert ps.vdd() == pytest.approx(0.735)
+    assert ".temp -40" in ps.header({"cwire": 0.3e-15}).splitlines()
+
+
+def test_header_refuses_a_supply_that_is_no_number(monkeypatch):
+    _clear_signoff(monkeypatch)
+    monkeypatch.setenv("CORNER", "ff")
+    monkeypatch.setenv("SIGNOFF_VDD", "low")
+    with pytest.raises(ValueError):
+        ps.header()
+
+
 # ---- MEASURES OF A RUN ----
 DIVIDER = """* resistor divider
 v1 a 0 0.7

@@ -46,9 +46,15 @@ def header(overrides=None):
         if k.startswith("SIGNOFF_") and k[8:].lower() in params:
             params[k[8:].lower()] = float(v)
     params.update(overrides)
+    # signoff's --at temp=..,vdd=.. reaches a command as SIGNOFF_TEMP and SIGNOFF_VDD; make crossings sets them too
+    temp = float(os.environ.get("SIGNOFF_TEMP") or c["temp"])
+    vdd = float(os.environ.get("SIGNOFF_VDD") or c["vdd"])
+    title = f"* {name}"
+    if os.environ.get("SIGNOFF_TEMP") or os.environ.get("SIGNOFF_VDD"):
+        title += f" temp={temp} vdd={vdd}"
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    lines = [f"* {name}", f".include {pdk}/asap7/models/ngspice/{MODELS[c['process']]}",
-             f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    lines = [title, f".include {pdk}/asap7/models/ngspice/{MODELS[c['process']]}",
+             f".temp {temp:g}", f".param vdd={vdd:g}"]
     lines += [f".param {k}={v}" for k, v in params.items()]
     return "\n".join(lines) + "\n"
 
