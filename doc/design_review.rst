@@ -417,3 +417,37 @@ Review of the logic, model and corners (S1 to S8)
      - ``benches/drive_chain.py`` (DC, five corners, design run on the leaves of 6e134c2): each
        mirror's ratio within 5.44 % of its tt value (header -5.44 %, footer -2.38 %, legs -1.27 %, vtp +0.76 %).
        Closed.
+
+Crossings (C1 to C2)
+====================
+
+``make crossings`` ran each block's shortest bench at slow and cold (ss, 0.665 V, -40 C), fast and hot at low
+supply (ff, 0.665 V, 125 C) and slow and hot at high supply (ss, 0.735 V, 125 C), and at ss and ff beside them, on
+d6b4e99 (doc/crossings.md). Only the pump missed rows there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - C1
+     - cp at 0.50 V, nominal: the dump sits 20.3 mV from vcp slow and cold and 24.8 mV fast and hot at low supply,
+       against 4.5 mV at ss and 2.5 mV at ff, and the balance reads 11.6 and 33.8 %.
+     - medium
+     - None yet. The cause is not traced (the dump buffer's headroom at 0.165 V below the supply is the first
+       suspect). The rows cp_dump and cp_balance already fail at every sign-off corner (S1).
+     - cp_pulse at nominal in ``make crossings`` on d6b4e99: dump 20.32 / 24.77 / 6.60 mV at the three crossings.
+       **Open**.
+   * - C2
+     - The divider's overspeed is taken from the process corner's table (5.5 GHz for ss, 7.2 GHz for ff), while
+       the ring runs faster when cold.
+     - low
+     - None needed. The VCO's top (band 0, trim 111, vctrl at vdd) is 4.405 / 5.246 / 4.439 GHz at the three
+       crossings against 4.305 GHz at ss, so 1.2 times it (5.29 / 6.30 / 5.33 GHz) stays under the overspeed used.
+     - Design runs of the ring at d6b4e99 (vco_tune.Tuner, one run a crossing); divider_failures 0 at every
+       crossing in ``make crossings``. ``signoff sim`` of the divider at ss with ``--at temp=-40 --at vdd=0.665``
+       on e50cc7c gave the same figures as the direct run (0 failures, 13.76 µW). Closed.

@@ -158,7 +158,7 @@ model` (the loop model fitted at the corner, 12-14 CPU minutes in the clean-clon
 budget` (the jitter estimate by source), `make bypass` (the full bypass sweep, seeds 1-8, about 60 CPU minutes),
 `make review`, `make blocks`, `make plots`, `make wires` (every bench with transistor corners at a doubled wire
 load beside a sign-off run, BASELINE=build/signoff/pleat by default; over an hour on eight cores; writes
-doc/wires.md). `make flow` and `datasheet` are not built yet and say so. The sign-off loop bench alone is `python3 benches/loop.py` (27-35 CPU minutes a corner in the clean-clone run
+doc/wires.md), `make crossings` (each block's shortest bench at ss cold, ff hot at 0.665 V and ss hot at 0.735 V, beside ss and ff, three runs at a time, about 65 minutes; writes doc/crossings.md). `make flow` and `datasheet` are not built yet and say so. The sign-off loop bench alone is `python3 benches/loop.py` (27-35 CPU minutes a corner in the clean-clone run
 of 4ed3ea0).
 
 ## Layout of the repository

@@ -1015,3 +1015,15 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   lost period at overspeed is not traced.
 - Fix: none yet. Each is a pending row (wires_coverage_high, wires_loop_ss, wires_model_pump, wires_divider_counts)
   with no recorded attempt. The gain rows moved the other way: kvco_flatness at ff reads 14.2 % against 17.6.
+
+## make crossings: the pump's dump at 0.50 V when the supply is low (first run, not mended)
+- What failed (`make crossings` on d6b4e99, doc/crossings.md, cp_pulse at nominal only): the dump sits 20.3 mV from
+  vcp at 0.50 V slow and cold (ss, 0.665 V, -40 C) and 24.8 mV fast and hot at low supply (ff, 0.665 V, 125 C),
+  against 5 mV, where the same bench reads 4.5 mV at ss and 2.5 mV at ff. Slow and hot at high supply (ss, 0.735 V,
+  125 C) reads 6.6 mV. At 0.20 and 0.35 V the dump stays within 4.9 mV at every crossing. The balance at 0.50 V
+  follows it (11.6 / 33.8 / 13.1 % against 29.6 % at ss and 2.0 % at ff).
+- Cause: not traced. The misses sit at the top of the window with 0.165 V left to the supply, so the dump buffer's
+  output stage running out of headroom there is the first suspect.
+- Fix: none yet. cp_dump and cp_balance already fail at every sign-off corner (signoff/pending), so no new row is
+  judged by sign-off. Every other block met its limits at the three crossings (bypass, pfd with lockwin, divider at
+  the process corner's overspeed, bands 0 and 7 after trim, refmon, bias start-up).
