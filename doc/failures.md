@@ -1057,3 +1057,15 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   0.30 fF seed 3 reads offset 15.46 ps and ratio 0.849, and N = 10 to 15 give 6.282 to 10.822 MHz and 52.848 deg.
   The bench still fails there, because N = 16 has no lock point. At tt and 0.15 fF no seed is widened, and every
   figure equals the clean-clone run of 4ed3ea0: 7.676 to 13.101 MHz, 51.258 deg, jitter 2.7442 ps, 10.52 CPU minutes.
+
+## make crossings: the pump's dump at 0.50 V when the supply is low (first run, not mended)
+- What failed (`make crossings` on d6b4e99, doc/crossings.md, cp_pulse at nominal only): the dump sits 20.3 mV from
+  vcp at 0.50 V slow and cold (ss, 0.665 V, -40 C) and 24.8 mV fast and hot at low supply (ff, 0.665 V, 125 C),
+  against 5 mV, where the same bench reads 4.5 mV at ss and 2.5 mV at ff. Slow and hot at high supply (ss, 0.735 V,
+  125 C) reads 6.6 mV. At 0.20 and 0.35 V the dump stays within 4.9 mV at every crossing. The balance at 0.50 V
+  follows it (11.6 / 33.8 / 13.1 % against 29.6 % at ss and 2.0 % at ff).
+- Cause: not traced. The misses sit at the top of the window with 0.165 V left to the supply, so the dump buffer's
+  output stage running out of headroom there is the first suspect.
+- Fix: none yet. cp_dump and cp_balance already fail at every sign-off corner (signoff/pending), so no new row is
+  judged by sign-off. Every other block met its limits at the three crossings (bypass, pfd with lockwin, divider at
+  the process corner's overspeed, bands 0 and 7 after trim, refmon, bias start-up).
