@@ -1015,3 +1015,42 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   lost period at overspeed is not traced.
 - Fix: none yet. Each is a pending row (wires_coverage_high, wires_loop_ss, wires_model_pump, wires_divider_counts)
   with no recorded attempt. The gain rows moved the other way: kvco_flatness at ff reads 14.2 % against 17.6.
+
+## vco: band 0's top under 4.0 GHz at ss with twice the wire load (wires_coverage_high; three attempts)
+- What failed: `make wires` (95ca8cd) read coverage_high 3.9674 GHz at ss and 3.9584 at ss_fastrc at cwire =
+  0.30 fF (note above). Short decks of the bands bench's nominal part (trim rule, then band 0 at 0.40-0.50 V and
+  band 7 at 0.20-0.30 V) on e50cc7c at ss read band 0's top 4.0734 GHz at 0.15 fF and 3.9925 at 0.30 fF, band 7's
+  bottom 2.434 and 2.473 GHz, so the reach f(band 0, 0.50 V) / f(band 7, 0.20 V) fell from 1.674 to 1.615. The
+  trim moved from 011 to 101 with it: the ring at one code ran about 5 % slow.
+- Cause: the C that every band carries. Every bank cell's gate net g carries the wire load, and a node has eight of
+  them (the base and seven branches, in or out), so the doubled load adds about 1.2 fF a node to every band. Band 0
+  also carries the seven out cells (about 5 fF, mostly the out state of 222 fixed fins at 16 mfF each) and the
+  base's 69 fixed fins. C added to every band lowers the reach, and the bench's seeds and trim steps take about
+  2.5 % more from it (4.0316 / 2.4706 = 1.632 worst at ss, 0.15 fF, against 1.674 nominal). At the top, band 0's
+  varactors are nearly spent at ss (KVCO 0.6-0.7 GHz/V at 0.50 V against 1.24 at vmid): the slvt part depletes
+  once vdd - vctrl nears its threshold, which is highest at ss. Band 7's bottom is set by the in state of every
+  pair and fixed fin at 0.20 V. Moving 13 base pairs from slvt to sram (ns 30, nr 56) gained only 0.6 % of reach
+  (1.624 at ss, 0.30 fF), with the top gain lower still, so the lever is the fixed C.
+- Attempt 1 (base fixed fins 69 to 40, short decks): reach at ss, 0.30 fF 1.676 (band 0's top 4.105 GHz, band 7's
+  bottom 2.450, trim 011), but at ff, 0.15 fF the gain spread at vmid rose from 16.5 to 21.8 % (band 0 2.00 GHz/V,
+  band 7 1.32). A cut of the C common to all bands raises band 0's gain against band 7's by about the square of
+  the reach. Not kept.
+- Attempt 2 (the cut, with more pairs in the lower branches to hold the spread; sized in three short-deck steps):
+  adding 1/1/1/1/2/2/0 pairs to branches 1-7 (base nf 33) gave a spread of 18.9 % at ff; 0/3/2/2/4/3/3 (nf 26)
+  gave 16.0 % but overlap12 34.9 % at ff (36.8 before), since band 2's step grows where its pairs still add C at
+  0.50 V; 0/1/2/2/4/3/3 (nf 28, the cut also covering the 37 mfF each added pair holds while out) was run in the
+  bands bench (working tree of e50cc7c). ss at 0.30 fF: coverage 2.3973 / 4.0572 GHz, overlap 38.3 %, spread
+  3.7 %, trim residue 1.01 %, start_failures 0. ff at 0.15 fF: coverage 2.3307 / 4.6886 GHz, overlap 36.1 %
+  (35.3 before), spread 17.6 % (17.6), but trim_residue 6.06 % (2.02): the faster ring put ff's nominal on 001 and
+  seed 4 on 000 at +6.06 %, with no lower code left. Not kept.
+- Attempt 3 (attempt 2's bank, and ring_trim's vtn and vtp diodes and their mirror at eleven copies instead of
+  nine, so that every code runs the ring about 18 % less current and the corners land on the codes they had):
+  bands bench on the working tree of e50cc7c, ss at 0.30 fF: coverage 2.3841 / 4.0419 GHz, overlap 37.4 %,
+  spread 3.7 %, trim residue 1.52 % (nominal on 101), start_failures 0. ff at 0.15 fF: coverage 2.1903 / 4.6129
+  GHz, overlap 37.0 %, trim residue 2.53 % (codes 010 to 101), start_failures 0, but spread 17.9 % against 17.6:
+  the less starved ring moves the bell, and band 0's gain at vmid stays the highest. Not merged: the spread at ff
+  is worse, and tt, ss, ss_fastrc and ff_slowrc at 0.15 fF and ss_fastrc at 0.30 fF were not run. Its sizes are
+  kept on branch ring-attempt3 (not for merging).
+- Still open: wires_coverage_high. Next: the same cut with band 7's and band 6's pairs raised a step further
+  against the spread at ff, then the bands bench at all five corners at 0.15 fF and ss_fastrc at 0.30 fF, and the
+  model and loop benches (the added pairs put about 9 % more C on vctrl in band 7).
