@@ -5,7 +5,8 @@ PLEAT design review table
 PLEAT was reviewed four times. The plan was reviewed before any circuit was drawn (findings F1 to F11), then read
 again against the specification with the blocks that existed run where they could be (cases 1 to 3). The first
 loop that locked on transistors was reviewed as a whole (R1 to R16), and so were the leaves, benches, logic and
-model once every corner was in sign-off (S1 to S8). The findings and their failing cases are set out in *PLEAT
+model once every corner was in sign-off (S1 to S8). The doubled wire load (W1 to W4) and the crossings (C1 and C2) are
+rows of their runs, not of a review. The findings and their failing cases are set out in *PLEAT
 design review of the plan*: F1 to F11 in its opening part, R1 to R16 in the section *Review of the first loop (R1
 to R16)*, S1 to S8 in the section *Review of the logic, model and corners (S1 to S8)*. The plan itself is *PLEAT architecture*, whose section *Budgets* holds the CPU budget a
 bench and corner.
@@ -417,6 +418,56 @@ Review of the logic, model and corners (S1 to S8)
      - ``benches/drive_chain.py`` (DC, five corners, design run on the leaves of 6e134c2): each
        mirror's ratio within 5.44 % of its tt value (header -5.44 %, footer -2.38 %, legs -1.27 %, vtp +0.76 %).
        Closed.
+
+Doubled wire load (W1 to W4)
+============================
+
+``make wires`` reran every bench with transistor corners at cwire = 0.30 fF, twice the estimate that every local
+net carries, on 95ca8cd at all five corners, beside the clean-clone run of 4ed3ea0 (doc/wires.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - W1
+     - Band 0's top at 0.50 V falls to 3.9674 GHz at ss and 3.9584 GHz at ss_fastrc (coverage_high, 4.0). The eight
+       bank gate nets on each ring node add about 1.2 fF to every band, so the reach f(band 0, 0.50 V) / f(band 7,
+       0.20 V) falls from 1.674 to 1.615 at ss (nominal), and band 0's varactors are nearly spent at the top at ss.
+     - high
+     - None kept. Three recorded attempts (doc/failures.md) cut the base's fixed fins and added pairs to the lower
+       branches, the third also with a stronger trim mirror. It read 4.0419 GHz at ss and 0.30 fF, but kvco_flatness
+       at ff and 0.15 fF rose from 17.6 to 17.9 %, so it was not kept. The bank's gain bell (R1) stands behind both.
+     - Bands bench in ``make wires`` on 95ca8cd, and the attempts' bands bench runs on working trees of e50cc7c.
+       **Open** (pending row wires_coverage_high).
+   * - W2
+     - The loop bench at ss finds no band reaching 4.0 GHz and stops, and the model bench has no lock point at
+       N = 16 at ss, so there is no jitter, cold-start or relock figure there.
+     - high
+     - The cause is W1's.
+     - Loop and model benches in ``make wires`` on 95ca8cd, and a model design run of 2a450c4 at ss and 0.30 fF
+       (N = 10 to 15 at 6.282-10.822 MHz and 52.848 deg). **Open** (pending rows wires_loop_ss and
+       wires_model_pump).
+   * - W3
+     - The model bench found seed 3's pump charge keeping one sign over its ±15 ps sweep at tt and ss, so it gave no
+       bandwidth or margin rows. Seed 3's zero lies at 15.73 ps at tt (0.3676 V, N = 16's lock voltage).
+     - medium
+     - A sweep that keeps one sign is run again as one rising run, 15 ps wider on that side, up to ±40 ps, beyond
+       which the bench fails. The pump was not changed, and the offset is within cp_static_offset's 20 ps.
+     - Known-answer tests in ``tests/test_cp_pulse.py``. Model bench design runs of 2a450c4: tt at 0.30 fF
+       6.885-11.966 MHz and 53.215 deg, tt at 0.15 fF equal to the clean-clone run of 4ed3ea0. Closed in the bench.
+   * - W4
+     - The divider bench read divider_failures 7 at ss and ss_fastrc. It took a 0.350 V pulse on fb during the
+       supply ramp for fb's first edge and so measured one rise too few. The divider counted every period.
+     - medium
+     - fb's rises are counted from the fall of rst, and fb under reset is judged on its own (its peak after the
+       ramp under vdd/2).
+     - ``tests/test_divider.py``. Divider design runs of 949ef89: 0 at ss and ss_fastrc at 0.30 fF and at all five
+       corners at 0.15 fF. Closed.
 
 Crossings (C1 to C2)
 ====================

@@ -49,10 +49,14 @@ at the five corners, design runs of d09644e; (§) the loop at ff, a design run o
 `make wires` on 95ca8cd (the same benches, every local wire load doubled, all five corners; doc/wires.md): the worst
 figure and its corner, "log" where the bench failed at another corner so signoff took no figure and the bench's own
 printed figure is shown, and the corners where it stopped before printing one. At 0.30 fF band 0's top falls under
-4.0 GHz at ss and ss_fastrc, so the loop bench at ss finds no band for N = 16; the model bench finds seed 3's pump
-charge never changing sign at tt and ss. These are listed in signoff/pending (wires_ rows) and not mended yet. The
-divider's 7 at ss and ss_fastrc was the bench, which took fb's power-up pulse for its first edge. The divider counted
-every period, and the bench of 949ef89 reads 0 at both corners at 0.30 fF (design runs, doc/failures.md).
+4.0 GHz at ss and ss_fastrc, so the loop bench at ss finds no band for N = 16. Three recorded attempts on the bank
+did not mend it without a worse row at 0.15 fF, so it stays in signoff/pending (wires_ rows, design review W1 and
+W2). Two misses of that run were the benches' own. The model bench swept seed 3's pump over ±15 ps, short of its
+zero at 15.7 ps, and now widens the sweep until the sign changes (tt at 0.30 fF: 6.885-11.966 MHz and 53.215 deg,
+design run of 2a450c4). The divider bench took fb's power-up pulse for its first edge, while the divider counted every
+period, and the bench of 949ef89 reads 0 at ss and ss_fastrc at 0.30 fF (design runs). doc/failures.md holds the
+runs. The crossings of supply and temperature are in doc/crossings.md (`make crossings` on d6b4e99), where only the
+pump misses rows, as it does at every corner.
 
 | row (limit) | figure | met | 0.30 fF, worst (corner) | 914ea14 |
 |---|---|---|---|---|

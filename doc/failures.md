@@ -1103,8 +1103,8 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   spread 3.7 %, trim residue 1.52 % (nominal on 101), start_failures 0. ff at 0.15 fF: coverage 2.1903 / 4.6129
   GHz, overlap 37.0 %, trim residue 2.53 % (codes 010 to 101), start_failures 0, but spread 17.9 % against 17.6:
   the less starved ring moves the bell, and band 0's gain at vmid stays the highest. Not merged: the spread at ff
-  is worse, and tt, ss, ss_fastrc and ff_slowrc at 0.15 fF and ss_fastrc at 0.30 fF were not run. Its sizes are
-  kept on branch ring-attempt3 (not for merging).
+  is worse, and tt, ss, ss_fastrc and ff_slowrc at 0.15 fF and ss_fastrc at 0.30 fF were not run. Its sizes were
+  not kept (base nf 28, branches 1-7 at 4/7/8/8/10/10/11 pairs, ring_trim's diodes and mirror at eleven copies).
 - Still open: wires_coverage_high. Next: the same cut with band 7's and band 6's pairs raised a step further
   against the spread at ff, then the bands bench at all five corners at 0.15 fF and ss_fastrc at 0.30 fF, and the
   model and loop benches (the added pairs put about 9 % more C on vctrl in band 7).
