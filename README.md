@@ -42,7 +42,9 @@ settling run's voltages with the reference 20 ps ahead; they give power, spur, t
 
 Figures of the clean-clone run of commit 4ed3ea0 (`.ci/run` with an empty HOME, 8 cores, shared/ beside it, started
 24 Dec 2026 04:55 UTC): it ended SIGNOFF OPEN, exit 0, after 4130 s in `make test` (68.8 minutes in all), its
-benches taking 490.7 CPU minutes. Every figure in the "figure" column is from that run; corners are given in the
+benches taking 490.7 CPU minutes. The clean-clone run of cbb27c0 (started 24 Dec 2026 10:47 UTC, SIGNOFF OPEN, exit
+0, 3460 s in `make test`, 413.7 CPU minutes) gave every figure of that column again, to the last digit. Every figure
+in the "figure" column is from the run of 4ed3ea0; corners are given in the
 order tt / ss / ff / ss_fastrc / ff_slowrc. The last column is the previous clean-clone run, of 914ea14, where the
 model bench had stopped at ss_fastrc and the loop bench at ff, so some of its rows are design runs: (‡) the model rows
 at the five corners, design runs of d09644e; (§) the loop at ff, a design run of ae589df. The "0.30 fF" column is
@@ -67,8 +69,8 @@ pump misses rows, as it does at every corner.
 | trim_residue (project row, ≤ 4 %) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % | yes | 2.53 (tt) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % |
 | start_failures (project row, max 0), 64 ns start run | 0 / 0 / 0 / 0 / 0 | yes | 0 (tt) | 0 / 0 / 0 / 0 / 0 |
 | fallback (stretch, gates nothing) | f_low 2.4112 / 2.5043 / 2.3550 / 2.4246 / 2.4018, f_high 3.9007 / 3.8160 / 4.0821 / 3.7795 / 4.1079 GHz, overlap -422.2 / -1115.8 / -1672.8 / -1848.3 / -1910.7 % | — | f_low 2.536 (ss), f_high 4.112 (ff) | f_low 2.4125 / 2.5042 / 2.3545 / 2.4246 / 2.4019, f_high 3.9008 / 3.8160 / 4.0783 / 3.7795 / 4.1071 GHz, overlap -433.7 / -1115.6 / -1393.5 / -1848.8 / -2103.9 % |
-| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | least 7.676 / 8.105 / 6.700 / 8.543 / 5.448, greatest 13.101 / 11.884 / 14.454 / 12.472 / 12.357 MHz | no | least 4.954 (ff_slowrc, log), greatest 12.94 (ff, log); none at tt, ss | (‡) least 7.683 / 8.133 / 5.966 / 8.512 / 5.528, greatest 12.776 / 11.904 / 14.141 / 12.813 / 12.905 MHz |
-| phase_margin (≥ 50°), same | 51.258 / 50.756 / 51.581 / 54.443 / 49.740° | no (ff_slowrc) | 53.22 (ff_slowrc, log); none at tt, ss | (‡) 51.840 / 50.714 / 52.056 / 53.971 / 48.569° |
+| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | least 7.676 / 8.105 / 6.700 / 8.543 / 5.448, greatest 13.101 / 11.884 / 14.454 / 12.472 / 12.357 MHz | no | least 4.954 (ff_slowrc, log), greatest 12.94 (ff, log); none at tt, ss; tt 6.885-11.966 with the widened sweep of 2a450c4 (design run) | (‡) least 7.683 / 8.133 / 5.966 / 8.512 / 5.528, greatest 12.776 / 11.904 / 14.141 / 12.813 / 12.905 MHz |
+| phase_margin (≥ 50°), same | 51.258 / 50.756 / 51.581 / 54.443 / 49.740° | no (ff_slowrc) | 53.22 (ff_slowrc, log); none at tt, ss; tt 53.215 with 2a450c4 (design run) | (‡) 51.840 / 50.714 / 52.056 / 53.971 / 48.569° |
 | cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.8380 / 2.9380 / 2.7820 / 3.0580 / 2.8820 µs; relock 0.5440 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs | yes | cold_start 2.882 (ff_slowrc, log); none at ss; relock 0.564 (tt, log); none at ss | (‡) 2.8340 / 2.9380 / 2.7820 / 3.0580 / 2.8740 µs; relock 0.5360 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs |
 | jitter (≤ 5 ps, 4 ps stretch), an estimate | 2.7442 / 2.3928 / 2.4120 / 2.7218 / 3.2223 ps | yes | 2.88 (ff_slowrc, log); none at ss | (‡) 2.8301 / 2.3903 / 3.2588 / 2.7055 / 3.0748 ps |
 | model_checks (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 0 (tt, log) | (‡) 0 / 0 / 0 / 0 / 0 |
@@ -83,7 +85,7 @@ pump misses rows, as it does at every corner.
 | cp_extra_charge (project row, 10 %) | 46.30 / 63.34 / 33.51 / 61.03 / 22.52 % | no | 47.8 (ss_fastrc) | 46.30 / 63.34 / 33.51 / 61.03 / 22.52 % |
 | cp_dump (project row, 5 mV) | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV | no | 16.49 (ss_fastrc) | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV |
 | bypass_pulse (≥ 90 ps), seed 1 | 123.17 / 123.83 / 122.54 / 122.63 / 124.34 ps | yes | 122.7 (ff) | 123.15 / 123.83 / 122.46 / 122.63 / 124.25 ps |
-| divider_counts (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 7 (ss_fastrc, log) | 0 / 0 / 0 / 0 / 0 |
+| divider_counts (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 7 (ss_fastrc, log); the bench's fault: 0 at ss and ss_fastrc with the bench of 949ef89 (design runs) | 0 / 0 / 0 / 0 / 0 |
 | logic_bench (0 failures) | 38 of 398 cases, every one a lock point of the VCO | no | no wire load (no corners) | 38 of 398 cases, every one a lock point of the VCO |
 | model_sims (0 failures) | 0 | yes | no wire load (no corners) | 0 |
 | flow rows | not built | no | — | not built |
