@@ -29,6 +29,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches/lib"))
 sys.path.insert(0, str(ROOT / "benches"))
+import pleat_spice as ps  # noqa: E402
 import vco_tune  # noqa: E402
 
 # CROSSINGS AND CORNERS
@@ -208,12 +209,7 @@ def cell(value, verdict):
 
 
 def run_vdd(where):
-    return CROSSINGS[where][1] if where in CROSSINGS else float(corner_table()[where]["vdd"])
-
-
-def corner_table():
-    lim = tomllib.loads((ROOT / "signoff/pleat.limits.toml").read_text())
-    return {c["name"]: c for c in lim["corner"]}
+    return CROSSINGS[where][1] if where in CROSSINGS else float(ps.corners()[where]["vdd"])
 
 
 def figure_table(blks, results, columns):
@@ -344,7 +340,7 @@ def document(blks, results, columns, meta):
             p, v, t, what = CROSSINGS[c]
             cols.append(f"| {c} | {what} | {p} | {v:g} | {t:g} |")
         else:
-            ct = corner_table()[c]
+            ct = ps.corners()[c]
             cols.append(f"| {c} | sign-off corner | {ct['process']} | {ct['vdd']:g} | {ct['temp']:g} |")
     runs = ["| crossing | block | exit | CPU min | wall min |", "|---|---|---|---|---|"]
     for c in columns:
