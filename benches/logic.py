@@ -97,7 +97,7 @@ def simulate(rtl, work, group, seed):
     if rc is None:
         print(f"vvp: {out}")
         return fails + 1, {}, ["simulation did not finish"]
-    done = re.search(r"^TB DONE cases=(\d+) checks=(\d+) failures=(\d+)", out, re.M)
+    done = re.search(r"^TB DONE cases=(\d+) checks=(\d+) failures=(\d+) map_failures=(\d+)$", out, re.M)
     check_lines = re.findall(r"^CHECK FAIL .*$", out, re.M)
     analog_lines = re.findall(r"^ANALOG ERROR .*$", out, re.M)
     failed = re.findall(r"^CASE FAIL (.*) \(cycle", out, re.M)
@@ -106,8 +106,8 @@ def simulate(rtl, work, group, seed):
     if not done or rc != 0:
         print(f"vvp: exit {rc}, {'no' if not done else 'a'} closing line; the run is a failure")
         return fails + max(1, len(check_lines)), {}, failed + ["simulation aborted"]
-    cases, checks, tb_fails = (int(x) for x in done.groups())
-    return fails + max(tb_fails, len(check_lines)), {"cases": cases, "checks": checks}, failed
+    cases, checks, tb_fails, map_fails = (int(x) for x in done.groups())
+    return fails + max(tb_fails, len(check_lines)), {"cases": cases, "checks": checks, "map_failures": map_fails}, failed
 
 
 def cosim(rtl, work):
@@ -160,6 +160,7 @@ def main():
     t0 = time.time()
     failures = 0
     crashed = False
+    summary = {}
     missing = [f for f in RTL + [COSIM] if not (a.rtl / f).exists()]
     missing += [f for f in TB + COSIM_FILES if not (ROOT / "benches/logic" / f).exists()]
     if missing or not MAP.exists():
@@ -191,6 +192,8 @@ def main():
     cpu = (ru.ru_utime + ru.ru_stime + resource.getrusage(resource.RUSAGE_SELF).ru_utime) / 60
     print(f"wall_s = {time.time() - t0:.1f}")
     print(f"failures = {failures}")
+    # the band map's misses are the VCO's; what is left judges the logic alone
+    print(f"logic_failures = {failures - summary.get('map_failures', 0) if not crashed else failures}")
     print(f"cpu_min = {cpu:.2f}")
     return 2 if crashed else 0
 

@@ -32,6 +32,12 @@ def bench(*args, work):
     return p, int(failures.group(1))
 
 
+def figure(p, name):
+    found = re.search(rf"^{name} = (\d+)$", p.stdout, re.M)
+    assert found, p.stdout[-2000:]
+    return int(found.group(1))
+
+
 def cases(log):
     return dict((name, verdict) for verdict, name in re.findall(r"^CASE (PASS|FAIL) (.*) \(cycle", log, re.M))
 
@@ -93,5 +99,37 @@ def test_garbled_map_fails(tmp_path):
                    + [str(ROOT / "rtl" / f) for f in logic.RTL] + [str(tb / f) for f in logic.TB], check=True)
     out = subprocess.run(["vvp", "-n", str(work / "tb.vvp"), "+group=none", f"+map={garbled}"],
                          capture_output=True, text=True, timeout=120).stdout
-    done = re.search(r"^TB DONE .*failures=(\d+)", out, re.M)
+    done = re.search(r"^TB DONE .*? failures=(\d+)", out, re.M)
     assert done and int(done.group(1)) > 0
+
+
+def test_band_map_misses_counted_apart(tmp_path):
+    # The committed map leaves N = 16 out of band 0's reach at a held trim below nominal, and some lock points outside
+    # 0.23-0.47 V: each such check fails, in the total and as the map's, never as the logic's.
+    need_tools()
+    p, failures = bench("--group", "residue", work=tmp_path)
+    log = (tmp_path / "tb_logic.log").read_text()
+    assert failures > 0
+    assert figure(p, "map_failures") == failures
+    assert figure(p, "logic_failures") == 0
+    assert re.search(r"CHECK FAIL \[residue N=16 .*\] band map: ended in FAIL, N = 16 out of reach", log)
+    assert re.search(r"CHECK FAIL \[.*\] band map: lock voltage .* outside 0.23-0.47 V", log)
+
+
+def test_lock_count_fault_is_a_logic_failure(tmp_path):
+    # the [[fault]] patch of the sign-off configuration, applied here to a copy of rtl/
+    need_tools()
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    patch = ROOT / "tests/faults/lock_count_32.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    p, failures = bench("--rtl", str(copy / "rtl"), "--group", "late", work=tmp_path / "work")
+    assert figure(p, "logic_failures") > 0
+    clean, _ = bench("--group", "late", work=tmp_path / "clean")
+    assert figure(clean, "logic_failures") == 0
+
+
+def test_aborted_run_counts_every_failure_as_the_logic(tmp_path):
+    p, failures = bench("--rtl", str(tmp_path / "nowhere"), work=tmp_path)
+    assert figure(p, "logic_failures") == failures >= 1

@@ -38,6 +38,7 @@ module tb_logic;
 
   // BOOKKEEPING
   integer failures = 0, checks = 0, case_failures = 0, cases = 0, cycle = 0;
+  integer map_failures = 0;                   // checks that judge the band map, not the logic
   integer trim_entries = 0, close_cycle = 0, trim_entry_cycle = 0, max_cycles_case = 0;
   string  case_name, group;
   real    base_map [8][9];
@@ -69,6 +70,21 @@ module tb_logic;
       $display("CHECK FAIL [%s] %s (cycle %0d, t %0t ns)", case_name, msg, cycle, $time);
     end
   endtask
+
+  // A lock point outside the window, or a target that the map cannot reach at the trim in use, is the VCO's miss:
+  // the logic did what its rules say, so these are counted apart as well as in the total.
+  task automatic check_map(input logic ok, input string msg);
+    if (ok !== 1'b1)
+      map_failures++;
+    check(ok, {"band map: ", msg});
+  endtask
+
+  // the accept points bracket the target in no band at the trim and mode in use
+  function automatic logic out_of_reach(input integer n);
+    real target;
+    target = n * 250.0;
+    return analog.ring_mhz(7, trim, shaped, 0.20) > target || analog.ring_mhz(0, trim, shaped, 0.50) < target;
+  endfunction
 
   // lock rises only on a loop that has settled; lock and fail never together
   always @(posedge lock) begin
@@ -143,7 +159,7 @@ module tb_logic;
     fd = $fopen(path, "r");
     if (fd == 0) begin
       $display("CHECK FAIL [setup] cannot open band map %s", path);
-      $display("TB DONE cases=0 checks=1 failures=1");
+      $display("TB DONE cases=0 checks=1 failures=1 map_failures=0");
       $finish;
     end
     while (!$feof(fd)) begin
@@ -163,7 +179,7 @@ module tb_logic;
     $fclose(fd);
     if (rows != 8) begin
       $display("CHECK FAIL [setup] band map %s: 8 rows of a band and 9 frequencies expected, in band order", path);
-      $display("TB DONE cases=0 checks=1 failures=1");
+      $display("TB DONE cases=0 checks=1 failures=1 map_failures=0");
       $finish;
     end
   endtask
@@ -239,9 +255,12 @@ module tb_logic;
   // the checks of a good lock at N
   task automatic check_lock(input integer n, input integer taken, input logic pump_free);
     check(taken >= 0, $sformatf("no lock or fail within the limit (state %0d)", dut.state));
-    check(lock === 1'b1, $sformatf("ended without lock (fail %b, state %0d)", fail, dut.state));
+    if (lock !== 1'b1 && fail === 1'b1 && out_of_reach(n))
+      check_map(1'b0, $sformatf("ended in FAIL, N = %0d out of reach at trim %0d", n, trim));
+    else
+      check(lock === 1'b1, $sformatf("ended without lock (fail %b, state %0d)", fail, dut.state));
     if (lock === 1'b1) begin
-      check(analog.v_lock >= 0.23 && analog.v_lock <= 0.47,
+      check_map(analog.v_lock >= 0.23 && analog.v_lock <= 0.47,
             $sformatf("lock voltage %.3f V outside 0.23-0.47 V (band %0d trim %0d)", analog.v_lock,
                       analog.band_of(band_en), trim));
       check(2 * p + s == n && p >= 5 && p <= 8, $sformatf("divider P %0d S %0d for N %0d", p, s, n));
@@ -759,7 +778,7 @@ module tb_logic;
     if (want("badwrite")) bad_writes();
 
     check(xviolations == 0, $sformatf("%0d unknown outputs over the run", xviolations));
-    $display("TB DONE cases=%0d checks=%0d failures=%0d", cases, checks, failures);
+    $display("TB DONE cases=%0d checks=%0d failures=%0d map_failures=%0d", cases, checks, failures, map_failures);
     $finish;
   end
 
