@@ -85,7 +85,7 @@ budget: check-corner netlists
 	  || [ -f build/work/$(CORNER)/model/lock.json ]
 	$(PYTHON) model/jitter.py build/work/$(CORNER)/model/lock.json
 
-flow datasheet:
+flow:
 	@echo "make $@: not built yet; its rows are listed in signoff/pending" >&2; exit 1
 
 # Every bench with transistor corners at cwire = 0.30 fF, beside a sign-off run at 0.15 fF (BASELINE, named in the
@@ -109,3 +109,10 @@ test: netlists
 	signoff run -j 10 signoff/pleat.toml
 	@echo "--- signoff/pending (open items, each with its reason) ---"
 	@cat signoff/pending
+
+# The datasheet from a sign-off run's figures (DATASHEET_RUN, named in it as RUN_NAME) and the recorded targets'
+# documents; writes doc/datasheet.md. It fails rather than write a datasheet with a hole.
+DATASHEET_RUN ?= build/signoff/pleat
+RUN_NAME ?= sign-off run in $(DATASHEET_RUN)
+datasheet:
+	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) --run-name "$(RUN_NAME)"

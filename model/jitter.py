@@ -79,13 +79,33 @@ def jitter_ps(psd, f, f_out):
     return math.sqrt(np.trapezoid(psd, f)) / (2 * math.pi * f_out) * 1e12
 
 
-def budget(lp, temp_c, pump_psd_at, f_out, vco_psd_at=None):
+def spectra(lp, temp_c, pump_psd_at, vco_psd_at=None):
+    """(f, {source: one-sided output phase PSD}) over the integration band."""
     f = frequencies()
     vco = None if vco_psd_at is None else vco_psd_at(f)
-    psd = output_phase_psd(lp, temp_c, np.array([pump_psd_at(x) for x in f]), f, vco)
+    return f, output_phase_psd(lp, temp_c, np.array([pump_psd_at(x) for x in f]), f, vco)
+
+
+def budget(lp, temp_c, pump_psd_at, f_out, vco_psd_at=None):
+    f, psd = spectra(lp, temp_c, pump_psd_at, vco_psd_at)
     terms = {name: jitter_ps(p, f, f_out) for name, p in psd.items()}
     total = math.sqrt(sum(t * t for t in terms.values()))
     return terms, total
+
+
+def load(path):
+    """The loop and its noise sources from the model bench's lock.json: a dict of loop, temp_c, pump_at (A^2/Hz at
+    f), ring_at (rad^2/Hz over an array of f), f_out, n and corner. ValueError when it cannot be read."""
+    try:
+        data = json.loads(open(path).read())
+        lp = loop.Loop(data["icp"], data["kvco"], data["n"], loop.Filter(**data["filter"]), latency=data["latency"])
+        fs, psd = np.array(data["pump_noise_f"]), np.array(data["pump_noise_a2_hz"])
+        rf, rpsd = np.array(data["ring_f"]), np.array(data["ring_rad2_hz"])
+        return dict(loop=lp, temp_c=data["temp_c"], n=data["n"], corner=data["corner"], f_out=data["n"] * loop.FREF,
+                    pump_at=lambda x: float(np.interp(math.log(x), np.log(fs), psd)),
+                    ring_at=lambda x: np.interp(x, rf, rpsd))
+    except (OSError, KeyError, ValueError, TypeError) as e:
+        raise ValueError(f"cannot read {path}: {e}")
 
 
 def main():
@@ -93,18 +113,12 @@ def main():
         print(__doc__.strip(), file=sys.stderr)
         sys.exit(2)
     try:
-        data = json.loads(open(sys.argv[1]).read())
-        fl = data["filter"]
-        lp = loop.Loop(data["icp"], data["kvco"], data["n"], loop.Filter(**fl), latency=data["latency"])
-        fs, psd = np.array(data["pump_noise_f"]), np.array(data["pump_noise_a2_hz"])
-        temp = data["temp_c"]
-        rf, rpsd = np.array(data["ring_f"]), np.array(data["ring_rad2_hz"])
-    except (OSError, KeyError, ValueError, TypeError) as e:
-        print(f"jitter: FAILED: cannot read {sys.argv[1]}: {e}", file=sys.stderr)
+        run = load(sys.argv[1])
+    except ValueError as e:
+        print(f"jitter: FAILED: {e}", file=sys.stderr)
         sys.exit(1)
-    terms, total = budget(lp, temp, lambda x: float(np.interp(math.log(x), np.log(fs), psd)), data["n"] * loop.FREF,
-                          lambda x: np.interp(x, rf, rpsd))
-    print(f"# jitter estimate, corner {data['corner']}, N = {data['n']}, 20 kHz to 100 MHz")
+    terms, total = budget(run["loop"], run["temp_c"], run["pump_at"], run["f_out"], run["ring_at"])
+    print(f"# jitter estimate, corner {run['corner']}, N = {run['n']}, 20 kHz to 100 MHz")
     for name, value in terms.items():
         print(f"jitter_{name}_ps = {value:.4f}")
         print(f"jitter_{name}_share_pct = {100 * value * value / (total * total):.1f}")

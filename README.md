@@ -130,7 +130,9 @@ Plots (each generated, with its generator named on it): `doc/bands_tt.png`, the 
 in both modes over the accept window (tools/plot_bands.py from the bands bench's tt log of the clean-clone run
 of 7e72430, the rebuilt bank); `doc/lock_tt.png`, vctrl and the phase error of the settling run at tt from
 the 300 ps start (tools/plot_lock.py from the lock.csv of a design run of the earlier 200-cycle loop bench on
-c821c71's leaves).
+c821c71's leaves); `doc/phase_noise_tt.png`, the output phase noise at 4.0 GHz by source as the jitter estimate
+integrates it (tools/plot_noise.py from the lock.json of `make budget` at tt on 9ee4ee2, a design run of the model
+bench, 7.67 CPU minutes; jitter_ps 2.7442, as in the clean-clone run of 4ed3ea0).
 
 Where the design stands against its plan: the bank is rebuilt from its third repair (design review R1), with no
 switch on the ring's nodes, and the bands now cover 2.5-4.0 GHz with 34-41 % overlap at the accept points at every
@@ -165,7 +167,7 @@ model` (the loop model fitted at the corner, 12-14 CPU minutes in the clean-clon
 budget` (the jitter estimate by source), `make bypass` (the full bypass sweep, seeds 1-8, about 60 CPU minutes),
 `make review`, `make blocks`, `make plots`, `make wires` (every bench with transistor corners at a doubled wire
 load beside a sign-off run, BASELINE=build/signoff/pleat by default; over an hour on eight cores; writes
-doc/wires.md), `make crossings` (each block's shortest bench at ss cold, ff hot at 0.665 V and ss hot at 0.735 V, beside ss and ff, three runs at a time, about 65 minutes; writes doc/crossings.md). `make flow` and `datasheet` are not built yet and say so. The sign-off loop bench alone is `python3 benches/loop.py` (27-35 CPU minutes a corner in the clean-clone run
+doc/wires.md), `make crossings` (each block's shortest bench at ss cold, ff hot at 0.665 V and ss hot at 0.735 V, beside ss and ff, three runs at a time, about 65 minutes; writes doc/crossings.md). `make datasheet` writes doc/datasheet.md from the last sign-off run (DATASHEET_RUN=build/signoff/pleat, named in it as RUN_NAME) and the documents of `make wires`, `make crossings` and `make loop`; a missing or garbled input stops it. `make flow` is not built yet and says so. The sign-off loop bench alone is `python3 benches/loop.py` (27-35 CPU minutes a corner in the clean-clone run
 of 4ed3ea0).
 
 ## Layout of the repository
@@ -179,4 +181,4 @@ of 4ed3ea0).
 - `signoff/` — `pleat.toml` (benches, cells), the locked `pleat.limits.toml`, and `pending`.
 - `doc/` — `design_review.rst` (the review table: F1 to F11, cases 1 to 3, R1 to R16), `failures.md`, plots.
 - `tests/` — the project's own tests; `tests/cases/` holds the inputs it writes.
-- `tools/` — netlisting and plot generators.
+- `tools/` — netlisting, plot generators and the datasheet's generator (`datasheet.py`).
