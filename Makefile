@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 
 export CORNER
 
-.PHONY: all loop bands bands-sweep logic model budget flow wires crossings datasheet test netlists bypass review blocks plots check-corner
+.PHONY: all loop bands bands-sweep logic model budget flow layout-plot wires crossings datasheet test netlists bypass review blocks plots check-corner
 
 all: netlists
 
@@ -85,7 +85,16 @@ budget: check-corner netlists
 	  || [ -f build/work/$(CORNER)/model/lock.json ]
 	$(PYTHON) model/jitter.py build/work/$(CORNER)/model/lock.json
 
-flow datasheet:
+# The logic through the stock OpenROAD-flow-scripts ASAP7 flow at 250 MHz (flow/), timed at the slow and fast library
+# corners one at a time, checked and its power read at typical; about 11 CPU minutes on two threads.
+flow:
+	$(PYTHON) benches/flow.py
+
+# Picture of the routed logic from the flow's GDS in build/flow (doc/logic_layout.png).
+layout-plot:
+	$(PYTHON) tools/plot_layout.py
+
+datasheet:
 	@echo "make $@: not built yet; its rows are listed in signoff/pending" >&2; exit 1
 
 # Every bench with transistor corners at cwire = 0.30 fF, beside a sign-off run at 0.15 fF (BASELINE, named in the

@@ -1,0 +1,8 @@
+# REPAIR ON THE BUILT TREE
+set ::clock_tree_built 1
+read_sdc $::env(PLEAT_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
+estimate_parasitics -placement
