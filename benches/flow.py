@@ -24,7 +24,8 @@ RESULTS = WORK / "results/asap7/pleat_ctrl/base"
 REPORTS = WORK / "reports/asap7/pleat_ctrl/base"
 FLOW_TIMEOUT = 3600
 STA_TIMEOUT = 600
-CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
+# The platform's own lists, not the design's SLOW_LIB_FILES and FAST_LIB_FILES, so that a slip there shows here
+CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
 
 # Stated switching activity in lock: every data input toggles once in ten reference cycles and the timer carries
 # that through the logic, while clk_ref toggles every cycle. In lock most registers hold, so this bounds the figure.

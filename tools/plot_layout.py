@@ -55,7 +55,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--gds", type=Path, default=GDS)
     ap.add_argument("--out", type=Path, default=OUT)
-    ap.add_argument("--pixels", type=int, default=900)
+    ap.add_argument("--pixels", type=int, default=700)
     args = ap.parse_args()
     if not args.gds.is_file():
         print(f"plot_layout: no GDS at {args.gds} (run make flow first)", file=sys.stderr)
@@ -71,7 +71,7 @@ def main():
         render(args.gds, raw, args.pixels)
         image = plt.imread(raw)
 
-    fig, ax = plt.subplots(figsize=(6.4, 7.0), dpi=150)
+    fig, ax = plt.subplots(figsize=(6.0, 6.6), dpi=110)
     ax.imshow(image)
     ax.set_axis_off()
     ax.set_title("pleat_ctrl routed on ASAP7, 250 MHz (M1-M5 and vias)", fontsize=10)

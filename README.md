@@ -165,7 +165,7 @@ model` (the loop model fitted at the corner, 12-14 CPU minutes in the clean-clon
 budget` (the jitter estimate by source), `make bypass` (the full bypass sweep, seeds 1-8, about 60 CPU minutes),
 `make review`, `make blocks`, `make plots`, `make wires` (every bench with transistor corners at a doubled wire
 load beside a sign-off run, BASELINE=build/signoff/pleat by default; over an hour on eight cores; writes
-doc/wires.md), `make crossings` (each block's shortest bench at ss cold, ff hot at 0.665 V and ss hot at 0.735 V, beside ss and ff, three runs at a time, about 65 minutes; writes doc/crossings.md). `make flow` and `datasheet` are not built yet and say so. The sign-off loop bench alone is `python3 benches/loop.py` (27-35 CPU minutes a corner in the clean-clone run
+doc/wires.md), `make crossings` (each block's shortest bench at ss cold, ff hot at 0.665 V and ss hot at 0.735 V, beside ss and ff, three runs at a time, about 65 minutes; writes doc/crossings.md). `make flow` (the logic through the stock OpenROAD-flow-scripts ASAP7 flow at 250 MHz and its bench, about 9 CPU minutes on two threads; flow/README.md), `make layout-plot` (doc/logic_layout.png from the flow's GDS). `make datasheet` is not built yet and says so. The sign-off loop bench alone is `python3 benches/loop.py` (27-35 CPU minutes a corner in the clean-clone run
 of 4ed3ea0).
 
 ## Layout of the repository
@@ -176,7 +176,8 @@ of 4ed3ea0).
 - `benches/` — the sign-off benches (`loop.py`, `bands.py`, `model.py`, `cp_pulse.py`, `bypass.py`, `divider.py`,
   `logic.py`, `modelsim.py`), the whole loop with the logic (`loop_cosim.py`), the design benches of the findings,
   and the bench runner `benches/lib/` (with the pump charge sweep that cp_pulse, model and loop share).
-- `signoff/` — `pleat.toml` (benches, cells), the locked `pleat.limits.toml`, and `pending`.
+- `flow/` — the logic's ORFS configuration, SDC and post-tree repair (`flow/README.md`); the flow writes to `build/flow`.
+- `signoff/` — `pleat.toml` (benches, cells, faults), the locked `pleat.limits.toml`, and `pending`.
 - `doc/` — `design_review.rst` (the review table: F1 to F11, cases 1 to 3, R1 to R16), `failures.md`, plots.
 - `tests/` — the project's own tests; `tests/cases/` holds the inputs it writes.
 - `tools/` — netlisting and plot generators.

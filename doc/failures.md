@@ -1108,3 +1108,17 @@ dump sat up to 200 mV from vcp (seed 3, tt).
 - Still open: wires_coverage_high. Next: the same cut with band 7's and band 6's pairs raised a step further
   against the spread at ff, then the bands bench at all five corners at 0.15 fF and ss_fastrc at 0.30 fF, and the
   model and loop benches (the added pairs put about 9 % more C on vctrl in band 7).
+
+## flow: eleven clock leaf buffers over the SDC's fanout limit
+The first routed layout of the logic (flow bench, design run on 9ee4ee2 with flow/ added) met both slacks but
+reported 11 fanout violations, every one a leaf buffer of clk_ref driving 17 to 21 flip-flops against the SDC's
+set_max_fanout of 16. Cause: the tree builder clusters sinks to its own default size and does not read the SDC's
+fanout limit. Fix: CTS_CLUSTER_SIZE = 12 in flow/config.mk; the next run had no fanout violation and the same
+slacks within 10 ps.
+
+## flow bench: OpenROAD crashed in sta::max_fanout_violation_count
+The bench's first timing session counted electrical violations with sta::max_slew_violation_count and its
+fanout and capacitance companions, as ORFS's metrics script does. In a session that reads the final database, the
+SDC and the SPEF, the fanout count ended openroad with a segmentation fault in CheckFanouts::check. Fix: the bench
+counts the (VIOLATED) rows of report_check_types -violators instead, and reads the full report first to show that
+each of the three checks ran.
