@@ -88,13 +88,13 @@ pump misses rows, as it does at every corner.
 | divider_counts (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 7 (ss_fastrc, log); the bench's fault: 0 at ss and ss_fastrc with the bench of 949ef89 (design runs) | 0 / 0 / 0 / 0 / 0 |
 | logic_bench (0 failures) | 38 of 398 cases, every one a lock point of the VCO | no | no wire load (no corners) | 38 of 398 cases, every one a lock point of the VCO |
 | model_sims (0 failures) | 0 | yes | no wire load (no corners) | 0 |
-| flow rows | not built | no | — | not built |
+| flow_setup_slack, flow_hold_slack (≥ 0 ns), flow_violations (max 0), logic_power (stretch) | worst of slow and fast: setup 0.395 ns, hold 0.0286 ns, 0 violations, 0.389 mW at typical (design run of 735893e, flow/README.md) | yes | no wire load (no corners) | not built |
 
 CPU minutes a corner in that run, with ten benches sharing eight cores (budgets in brackets): bands 21.67 / 21.17 /
 21.87 / 21.48 / 21.67 (14), of which the start run 10.20 / 10.33 / 9.69 / 10.35 / 9.62; model 12.04 / 11.86 / 14.39 /
 12.19 / 12.88 (10); loop 30.68 / 26.65 / 34.90 / 26.71 / 35.49 (20); cp_pulse 16.41 / 14.36 / 19.60 / 14.58 / 18.90
 (10); bypass 9.32 / 9.18 / 9.19 / 9.45 / 9.11 (8); divider 6.46 / 5.65 / 7.77 / 5.66 / 7.60 (6); logic 1.07 and
-modelsim 0.72 (20 with the flow). The whole, 490.7, is over the architecture's 360 (signoff/pending, ci_cpu). Against
+modelsim 0.72 (20 with the flow, which took 7.26 CPU minutes in its design run of 735893e). The whole, 490.7, is over the architecture's 360 (signoff/pending, ci_cpu). Against
 914ea14's run, the benches whose ring decks KLU speeds up fell (bands 153.8 to 107.9, model 89.5 to 63.4 CPU minutes
 over five corners), while those whose decks are bound by device loading, or already ran under KLU, took about a
 fifth more than there: cp_pulse 68.2 to 83.9, with decks unchanged and the same figures to the last digit; bypass

@@ -48,15 +48,27 @@ or summary line stops it with a non-zero exit. Power is read at the typical libr
 data input toggles once in ten reference cycles and the timer propagates that through the logic, while clk_ref
 switches every cycle. In lock almost every register holds, so the figure bounds the logic's power there.
 
+Figures of the design run `signoff sim signoff/pleat.toml flow` on 735893e (7.26 CPU minutes, the flow on two
+threads): 261 flip-flops and 2838 cells in 689 um² of core at 46 % utilisation, with 204 hold buffers (203 placed on
+the built tree, 1 after global routing).
+
 | figure | slow | fast | printed |
 |---|---|---|---|
-| setup slack | RESULT | RESULT | setup_slack_ns |
-| hold slack | RESULT | RESULT | hold_slack_ns |
-| slew / capacitance / fanout violations | RESULT | RESULT | violations (with DRC and antenna) |
-| routing DRC, antenna | | | RESULT |
-| power at typical | | | power_mw |
+| setup slack (ns) | 0.395 | 0.583 | setup_slack_ns = 0.395 |
+| hold slack (ns) | 0.055 | 0.029 | hold_slack_ns = 0.0286 |
+| slew / capacitance / fanout violations | 0 / 0 / 0 | 0 / 0 / 0 | |
+| routing DRC, antenna | | | 0, 0 (violations = 0) |
+| power at typical (mW) | | | power_mw = 0.389 |
+
+The worst setup path at both corners is the combinational register read from cfg_addr to cfg_rdata, which has 800
+ps between its input and output budgets. The worst hold path is a register to register path at fast (regs.bypass to
+sel_want).
+
+`make layout-plot` draws `doc/logic_layout.png` from the GDS of the last flow run.
 
 ## Layout fault
 
 `tests/faults/sdc_max_delay_ns.patch` gives the analog inputs' bound in ns (`set_max_delay 1.0`) where the SDC is in
-ps. The flow then routes with a 1 ps bound that no path can meet, and flow_setup_slack fails.
+ps. The flow then routes with a 1 ps bound that no path can meet and finishes without an error. In a copy of
+57ff1d5's tree with 735893e's bench and the patch applied, the flow bench printed setup_slack_ns = -0.0556 (slow; -0.026 at fast) against
+0.395 unpatched, with hold at 0.0288 ns, no violation and 0.389 mW (9.3 CPU minutes).
