@@ -81,7 +81,7 @@ def main():
     except ValueError:
         pass
     fig.text(0.5, 0.02, f"made by tools/plot_layout.py from {source} of the flow bench on {commit()}",
-             ha="center", fontsize=7)
+             ha="center", fontsize=6)
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     args.out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(args.out)
