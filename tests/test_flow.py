@@ -1,5 +1,8 @@
 """The flow bench's readers: known answers, the worse corner in both orders, and broken reports that must fail."""
 import importlib.util
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -102,3 +105,15 @@ def test_power_garbled_fails():
         flow.parse_power(text)
     with pytest.raises(flow.FlowError):
         flow.parse_power(case("flow_sta_clean.log"))
+
+
+# ---- BENCH ----
+
+def test_bench_without_a_layout_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    shutil.copy(ROOT / "benches/flow.py", tmp_path / "benches/flow.py")
+    p = subprocess.run([sys.executable, "benches/flow.py", "--reuse"], cwd=tmp_path, capture_output=True, text=True,
+                       timeout=60)
+    assert p.returncode != 0
+    assert "left no" in p.stderr
+    assert "setup_slack_ns" not in p.stdout
