@@ -72,3 +72,5 @@ sel_want).
 ps. The flow then routes with a 1 ps bound that no path can meet and finishes without an error. In a copy of
 57ff1d5's tree with 735893e's bench and the patch applied, the flow bench printed setup_slack_ns = -0.0556 (slow; -0.026 at fast) against
 0.395 unpatched, with hold at 0.0288 ns, no violation and 0.389 mW (9.3 CPU minutes).
+`signoff run -j 1 signoff/pleat.toml --only faults` on 4e6c603 planted it in its own copy and passed the fault
+(setup_slack_ns 0.3950 clean, -0.0556 planted; 686 s for both flow runs in turn).
