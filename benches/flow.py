@@ -186,6 +186,13 @@ def session(corner, libs, power=False):
                WORK / f"sta_{corner}.log", STA_TIMEOUT)
 
 
+def commit():
+    """The project's commit, marked when the tree differs from it; 'unknown' outside git."""
+    p = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT, capture_output=True,
+                       text=True)
+    return p.stdout.strip() if p.returncode == 0 and p.stdout.strip() else "unknown"
+
+
 # ---- BENCH ----
 
 def main():
@@ -197,6 +204,7 @@ def main():
         if not args.reuse:
             shutil.rmtree(ROOT / WORK, ignore_errors=True)
             (ROOT / WORK).mkdir(parents=True)
+            (ROOT / WORK / "commit.txt").write_text(commit() + "\n")
             orfs(log=WORK / "flow.log")
         for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
             if not (ROOT / RESULTS / name).is_file():

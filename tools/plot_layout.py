@@ -5,7 +5,6 @@ usage: python3 tools/plot_layout.py [--gds FILE] [--out PNG]
 """
 import argparse
 import os
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -19,9 +18,10 @@ COLOURS = {"M1": 0xc8c8c8, "M2": 0x3060d0, "M3": 0xd03030, "M4": 0x20a040, "M5":
            "V1": 0x202020, "V2": 0x202020, "V3": 0x202020, "V4": 0x202020}
 
 
-def commit():
-    p = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return p.stdout.strip() if p.returncode == 0 else "unknown"
+def flow_commit(gds):
+    """The commit the flow bench wrote beside its results, which sit three levels under WORK_HOME's results/."""
+    note = gds.resolve().parents[4] / "commit.txt" if len(gds.resolve().parents) > 4 else None
+    return note.read_text().strip() if note and note.is_file() else "an unrecorded commit"
 
 
 def render(gds, png, pixels):
@@ -80,11 +80,16 @@ def main():
         source = source.relative_to(ROOT)
     except ValueError:
         pass
-    fig.text(0.5, 0.02, f"made by tools/plot_layout.py from {source} of the flow bench on {commit()}",
+    fig.text(0.5, 0.02, f"made by tools/plot_layout.py from {source} of the flow bench on {flow_commit(args.gds)}",
              ha="center", fontsize=6)
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     args.out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(args.out)
+
+    # A palette of 64 colours keeps the committed file small
+    from PIL import Image
+
+    Image.open(args.out).convert("RGB").quantize(64).save(args.out, optimize=True)
     print(f"wrote {args.out}")
     return 0
 
