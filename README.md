@@ -88,13 +88,13 @@ pump misses rows, as it does at every corner.
 | divider_counts (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 7 (ss_fastrc, log); the bench's fault: 0 at ss and ss_fastrc with the bench of 949ef89 (design runs) | 0 / 0 / 0 / 0 / 0 |
 | logic_bench (0 failures) | 38 of 398 cases, every one a lock point of the VCO | no | no wire load (no corners) | 38 of 398 cases, every one a lock point of the VCO |
 | model_sims (0 failures) | 0 | yes | no wire load (no corners) | 0 |
-| flow rows | not built | no | — | not built |
+| flow_setup_slack, flow_hold_slack (≥ 0 ns), flow_violations (max 0), logic_power (stretch) | worst of slow and fast: setup 0.395 ns, hold 0.0286 ns, 0 violations, 0.389 mW at typical (design run of 735893e, flow/README.md) | yes | no wire load (no corners) | not built |
 
 CPU minutes a corner in that run, with ten benches sharing eight cores (budgets in brackets): bands 21.67 / 21.17 /
 21.87 / 21.48 / 21.67 (14), of which the start run 10.20 / 10.33 / 9.69 / 10.35 / 9.62; model 12.04 / 11.86 / 14.39 /
 12.19 / 12.88 (10); loop 30.68 / 26.65 / 34.90 / 26.71 / 35.49 (20); cp_pulse 16.41 / 14.36 / 19.60 / 14.58 / 18.90
 (10); bypass 9.32 / 9.18 / 9.19 / 9.45 / 9.11 (8); divider 6.46 / 5.65 / 7.77 / 5.66 / 7.60 (6); logic 1.07 and
-modelsim 0.72 (20 with the flow). The whole, 490.7, is over the architecture's 360 (signoff/pending, ci_cpu). Against
+modelsim 0.72 (20 with the flow, which took 7.26 CPU minutes in its design run of 735893e). The whole, 490.7, is over the architecture's 360 (signoff/pending, ci_cpu). Against
 914ea14's run, the benches whose ring decks KLU speeds up fell (bands 153.8 to 107.9, model 89.5 to 63.4 CPU minutes
 over five corners), while those whose decks are bound by device loading, or already ran under KLU, took about a
 fifth more than there: cp_pulse 68.2 to 83.9, with decks unchanged and the same figures to the last digit; bypass
@@ -167,7 +167,7 @@ model` (the loop model fitted at the corner, 12-14 CPU minutes in the clean-clon
 budget` (the jitter estimate by source), `make bypass` (the full bypass sweep, seeds 1-8, about 60 CPU minutes),
 `make review`, `make blocks`, `make plots`, `make wires` (every bench with transistor corners at a doubled wire
 load beside a sign-off run, BASELINE=build/signoff/pleat by default; over an hour on eight cores; writes
-doc/wires.md), `make crossings` (each block's shortest bench at ss cold, ff hot at 0.665 V and ss hot at 0.735 V, beside ss and ff, three runs at a time, about 65 minutes; writes doc/crossings.md). `make datasheet` writes doc/datasheet.md from the last sign-off run (DATASHEET_RUN=build/signoff/pleat, named in it as RUN_NAME) and the documents of `make wires`, `make crossings` and `make loop`; a missing or garbled input stops it. `make flow` is not built yet and says so. The sign-off loop bench alone is `python3 benches/loop.py` (27-35 CPU minutes a corner in the clean-clone run
+doc/wires.md), `make crossings` (each block's shortest bench at ss cold, ff hot at 0.665 V and ss hot at 0.735 V, beside ss and ff, three runs at a time, about 65 minutes; writes doc/crossings.md). `make flow` (the logic through the stock OpenROAD-flow-scripts ASAP7 flow at 250 MHz and its bench, about 9 CPU minutes on two threads; flow/README.md), `make layout-plot` (doc/logic_layout.png from the flow's GDS). `make datasheet` writes doc/datasheet.md from the last sign-off run (DATASHEET_RUN=build/signoff/pleat, named in it as RUN_NAME) and the documents of `make wires`, `make crossings` and `make loop`; a missing or garbled input stops it. The sign-off loop bench alone is `python3 benches/loop.py` (27-35 CPU minutes a corner in the clean-clone run
 of 4ed3ea0).
 
 ## Layout of the repository
@@ -178,7 +178,8 @@ of 4ed3ea0).
 - `benches/` — the sign-off benches (`loop.py`, `bands.py`, `model.py`, `cp_pulse.py`, `bypass.py`, `divider.py`,
   `logic.py`, `modelsim.py`), the whole loop with the logic (`loop_cosim.py`), the design benches of the findings,
   and the bench runner `benches/lib/` (with the pump charge sweep that cp_pulse, model and loop share).
-- `signoff/` — `pleat.toml` (benches, cells), the locked `pleat.limits.toml`, and `pending`.
+- `flow/` — the logic's ORFS configuration, SDC and post-tree repair (`flow/README.md`); the flow writes to `build/flow`.
+- `signoff/` — `pleat.toml` (benches, cells, faults), the locked `pleat.limits.toml`, and `pending`.
 - `doc/` — `design_review.rst` (the review table: F1 to F11, cases 1 to 3, R1 to R16), `failures.md`, plots.
 - `tests/` — the project's own tests; `tests/cases/` holds the inputs it writes.
 - `tools/` — netlisting, plot generators and the datasheet's generator (`datasheet.py`).
