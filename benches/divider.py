@@ -178,14 +178,14 @@ def run_deck(n, segments, d, name):
     pts, mids, seg_of, tend = clock(segments, vdd)
     t_rst = T_START + (RST_CYCLES - 0.5) / segments[0][0]  # rst falls mid-cycle
     npout = RST_CYCLES // 2 - 1
-    nfb = START + PERIODS * len(segments) + 1
     step = 1 / max(f for f, _ in segments) / STEPS
     src = "\n".join(f"+ {a:.6e} {b:.4f}" for a, b in pts)
     meas = [f"meas tran tp{k} when v(pout)={vdd / 2} rise={k}" for k in range(1, npout + 1)]
-    # Count fb rises from the fall of rst. During the supply ramp fb follows the rail through its output inverter
-    # (0.35 V at ss with 0.30 fF wires), and counted from t = 0 that pulse took one of the fixed number of rises.
-    # fb under reset after the ramp is judged on its own (fbrst).
-    meas += [f"meas tran tf{k} when v(fb)={vdd / 2} rise={k} td={t_rst:.6e}" for k in range(1, nfb + 1)]
+    # fb's rises are read from its waveform, not measured one by one: a divider that stalls or divides by more
+    # than N gives fewer rises, which the counts must show rather than a failed measure. Only rises after rst
+    # falls are counted, because during the supply ramp fb follows the rail through its output inverter (0.35 V
+    # at ss with 0.30 fF wires). fb under reset after the ramp is judged on its own (fbrst).
+    meas += [f"wrdata {name}_fb.txt v(fb)"]
     meas += [f"meas tran fbrst max v(fb) from={RAMP:.4e} to={t_rst:.6e}"]
     freqs = [f for f, _ in segments]
     t4 = T_START + segments[0][1] / segments[0][0]
@@ -211,7 +211,7 @@ tran {step:.4e} {tend:.6e} 0 {step:.4e}
 """ + "\n".join(meas) + "\n.endc\n.end\n"
     r = ps.run(deck, d, name)
     pout = [r[f"tp{k}"] for k in range(1, npout + 1)]
-    fb = [r[f"tf{k}"] for k in range(1, nfb + 1)]
+    fb = [t for t in rises(Path(d) / f"{name}_fb.txt", vdd / 2) if t > t_rst]
     return pout, fb, mids, seg_of, t_rst, r.get("fbrst"), r.get("idiv")
 
 
@@ -264,7 +264,7 @@ def main():
     corner = ps.corner_name()
     fover = F_OVER[corner]
     ns = [int(x) for x in sys.argv[1:]] or list(range(10, 17))
-    failures = 0
+    failures, broken = 0, 0
     d = ps.workdir("divider")
     for n in ns:
         segments = segments_for(n, fover)
@@ -278,6 +278,7 @@ def main():
             print(f"# N = {n}: no count: {e}")
             print(f"div_n{n}_bad = 1")
             failures += 1
+            broken += 1
             continue
         for si, counts in by_segment.items():
             print(f"# N = {n} ({segments[si][0] / 1e9:.1f} GHz): counts {' '.join(map(str, counts)) or 'none'}")
@@ -295,11 +296,14 @@ def main():
         except (ps.SimError, CountError) as e:
             print(f"# P/S write run: no count: {e}")
             bad = 1
+            broken += 1
         print(f"div_switch_bad = {bad}")
         failures += bad
     print(f"divider_failures = {failures}")
     print(f"cpu_min = {cpu_min():.2f}")
-    return 1 if failures else 0
+    # A wrong count is a figure for the row to judge, so the bench still completes; only a deck that did not run
+    # or could not be counted makes it fail.
+    return 1 if broken else 0
 
 
 if __name__ == "__main__":

@@ -278,30 +278,6 @@ def fit_ring(d, inc, vdd):
     return dict(trim=trim, band=band, curve=curve, load_ratio=ratio, delay=delay, latency=latency)
 
 
-def filter_values():
-    """The lf leaf at the corner as the model takes it: r1, c1, c2, r3, c3, each capacitance with its wiring."""
-    text = next((m.group(1) for m in (re.search(r"(?ims)^\.subckt\s+lf\s+(.*?)^\.ends", p.read_text())
-                                      for p in ps._netlist_files()) if m), None)
-    if text is None:
-        raise ps.SimError("no lf subcircuit among the netlists")
-    caps = {"vcp": 0.0, "vctrl": 0.0}
-    res = {}
-    for ln in text.splitlines():
-        tok = ln.split()
-        if tok and tok[0][0].upper() in "RC":
-            a, b = ("0" if x == "vss" else x for x in tok[1:3])
-            if tok[0][0].upper() == "C":
-                node = a if b == "0" else b
-                caps[node] = caps.get(node, 0.0) + ps.value(tok[3])
-            else:
-                res[frozenset((a, b))] = ps.value(tok[3])
-    r3 = res.pop(frozenset(("vcp", "vctrl")), None)
-    zero = [n for n in caps if n not in ("vcp", "vctrl")]
-    if r3 is None or len(zero) != 1 or frozenset(("vcp", zero[0])) not in res:
-        raise ps.SimError("the lf leaf is not R1-C1 and C2 on vcp, R3 to C3 on vctrl")
-    return dict(r1=res[frozenset(("vcp", zero[0]))], c1=caps[zero[0]], c2=caps["vcp"], r3=r3, c3=caps["vctrl"])
-
-
 def model_fit(d, band, trim, curve, vlock, cport, latency):
     """The loop model's fit at this corner (model/step.py's Fitted): the bench's own curve, port and divider
     latency, the model bench's pump (each side from the settled charge sweep at the lock voltage, with the extra
@@ -312,7 +288,8 @@ def model_fit(d, band, trim, curve, vlock, cport, latency):
     pump, _ = model_bench.fit_pump(d, up, dn, vlock, PUMP)
     return step.Fitted(corner=ps.corner_name(), n=N, band=band, trim=trim, curve=curve, cport=cport,
                        i_up=pump.i_up[PUMP](vlock), i_dn=pump.i_dn[PUMP](vlock), t_reset=model_bench.T_RESET,
-                       div_latency=latency, filt=filter_values(), window=model_bench.WINDOW, extra=tuple(pump.extra))
+                       div_latency=latency, filt=model_bench.filter_values(), window=model_bench.WINDOW,
+                       extra=tuple(pump.extra))
 
 
 def behavioural_models(curve, latency, vdd):

@@ -4,6 +4,7 @@ import dataclasses
 import json
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -427,6 +428,31 @@ def measure_port(d):
             0: {band: ends[0] + (ends[1] - ends[0]) * band / 7 for band in range(8)}}
 
 
+# FILTER
+def filter_values():
+    """The lf leaf at the corner as the model takes it: r1, c1, c2, r3, c3, each capacitance with its wiring."""
+    text = next((m.group(1) for m in (re.search(r"(?ims)^\.subckt\s+lf\s+(.*?)^\.ends", p.read_text())
+                                      for p in ps._netlist_files()) if m), None)
+    if text is None:
+        raise ps.SimError("no lf subcircuit among the netlists")
+    caps = {"vcp": 0.0, "vctrl": 0.0}
+    res = {}
+    for ln in text.splitlines():
+        tok = ln.split()
+        if tok and tok[0][0].upper() in "RC":
+            a, b = ("0" if x == "vss" else x for x in tok[1:3])
+            if tok[0][0].upper() == "C":
+                node = a if b == "0" else b
+                caps[node] = caps.get(node, 0.0) + ps.value(tok[3])
+            else:
+                res[frozenset((a, b))] = ps.value(tok[3])
+    r3 = res.pop(frozenset(("vcp", "vctrl")), None)
+    zero = [n for n in caps if n not in ("vcp", "vctrl")]
+    if r3 is None or len(zero) != 1 or frozenset(("vcp", zero[0])) not in res:
+        raise ps.SimError("the lf leaf is not R1-C1 and C2 on vcp, R3 to C3 on vctrl")
+    return dict(r1=res[frozenset(("vcp", zero[0]))], c1=caps[zero[0]], c2=caps["vcp"], r3=r3, c3=caps["vctrl"])
+
+
 # LOOP AT EVERY N
 def lock_bands(curves, trim, mode):
     """The band the sequencer's rule picks for each N and the vctrl at which that band gives N x 250 MHz."""
@@ -445,9 +471,9 @@ def lock_bands(curves, trim, mode):
 # so the sampled loop's closed-loop gain follows G(s) without the exp(-s Tref/2) that the phase margin rows carry as
 # margin: the -3 dB frequency the model's phase step must match is taken without it (synthetic design run, 8 MHz
 # loop: 12.26 MHz in the model, 12.11 MHz without the delay, 13.83 MHz with it).
-def loop_figures(rows, curves, mode, pump, cport, corner, latency, gain_scale=1.0):
+def loop_figures(rows, curves, mode, pump, cport, filt, latency, gain_scale=1.0):
     """Loop at every N's lock point: KVCO there, and the pump's small-signal slope at its own offset at the lock
-    voltage and N's code (times gain_scale, a seed's slope against nominal's)."""
+    voltage and N's code (times gain_scale, a seed's slope against nominal's). filt: the lf leaf's values."""
     for n, r in rows.items():
         if "error" in r:
             continue
@@ -456,8 +482,7 @@ def loop_figures(rows, curves, mode, pump, cport, corner, latency, gain_scale=1.
         code = n - 10
         offset, gain = pump.lock(code, v)
         icp = gain * gain_scale
-        lp = loop.Loop(icp, kvco, n, loop.Filter.at_corner(corner["rspread"], corner["cspread"],
-                                                           cport[mode][band] + corner["cwire"]), latency=latency)
+        lp = loop.Loop(icp, kvco, n, loop.Filter(**filt, cport=cport[mode][band]), latency=latency)
         bw, pm = loop.bandwidth_margin(lp)
         r.update({"loop": lp, "kvco": kvco, "icp": icp, "offset": offset,
                   "mismatch": pump.i_up[code](v) / pump.i_dn[code](v) - 1,
@@ -590,8 +615,10 @@ def main():
     latency = measure_divider_latency(d)
     print(f"divider_latency_ps = {latency * 1e12:.1f}")
 
-    loop_figures(shaped, curves, 1, pump, cport, corner, latency)
-    loop_figures(fallback, curves, 0, pump, cport, corner, latency)
+    filt = filter_values()
+    print("# filter: " + ", ".join(f"{k} {v:.4g}" for k, v in filt.items()))
+    loop_figures(shaped, curves, 1, pump, cport, filt, latency)
+    loop_figures(fallback, curves, 0, pump, cport, filt, latency)
     missing = report(shaped, "")
     report(fallback, "fallback_")
     if missing:
@@ -600,7 +627,7 @@ def main():
     for prefix, mode, rows in (("", 1, shaped), ("fallback_", 0, fallback)):
         sets = {"nominal": rows}
         for seed, scale in seed_scale.items():
-            sets[f"seed {seed}"] = loop_figures(lock_bands(curves, trim, mode), curves, mode, pump, cport, corner,
+            sets[f"seed {seed}"] = loop_figures(lock_bands(curves, trim, mode), curves, mode, pump, cport, filt,
                                                 latency, scale)
             summary(f"{prefix}seed{seed}_", {f"seed {seed}": sets[f"seed {seed}"]})
         summary(f"{prefix}nominal_", {"nominal": rows})
@@ -609,9 +636,7 @@ def main():
     if len(seed_scale) != len(SEEDS):
         problems.append("no bandwidth or margin rows: a seed's pump sweep did not give its slope")
 
-    params = {"corner": name, "r1": 830 * corner["rspread"], "c1": 120e-12 * corner["cspread"],
-              "c2": 4e-12 * corner["cspread"] + corner["cwire"], "r3": 1.1e3 * corner["rspread"],
-              "c3": 0.8e-12 * corner["cspread"] + corner["cwire"], "trim_fit": trim,
+    params = {"corner": name, **filt, "trim_fit": trim,
               "trim_step": fit.trim_step(trim_runs), "t_reset": T_RESET, "window": WINDOW, "r_preset": R_PRESET,
               "div_latency": latency, "v_mid": vco_tune.V_MID, "v_lo": vco_tune.V_LO, "v_hi": vco_tune.V_HI,
               "curves": curves, "cport": cport, "i_up": pump.i_up, "i_dn": pump.i_dn, "extra": pump.extra,

@@ -228,3 +228,51 @@ def test_reset_hold_fails_fb_at_half_the_supply():
     assert dv.reset_hold(0.3325, 0.665) == 1
     with pytest.raises(dv.CountError):
         dv.reset_hold(None, 0.665)
+
+
+# ---- BENCH EXIT ----
+def fake_deck(stalled=(), broken=()):
+    """run_deck's results for a divider that works, except at the N in stalled (one fb rise after rst falls) and
+    the N in broken (the deck does not run)."""
+    def run_deck(n, segments, d, name):
+        if n in broken:
+            raise dv.ps.SimError(f"{name}: ngspice stopped")
+        pts, mids, seg_of, _ = dv.clock(segments, VDD)
+        t_rst = dv.T_START + (dv.RST_CYCLES - 0.5) / segments[0][0]
+        pout = [m + 20e-12 for m in mids[::2]]
+        fb = ideal_divider(mids, t_rst, n)
+        return pout, fb[:1] if n in stalled else fb, mids, seg_of, t_rst, 0.01, -28.8e-6
+    return run_deck
+
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(sys, "argv", ["divider.py"])
+    monkeypatch.setattr(dv.ps, "workdir", lambda name: tmp_path)
+    monkeypatch.setattr(dv, "run_switch", lambda d: ([13, 16, 10, 11], 0))
+
+    def run(**kw):
+        monkeypatch.setattr(dv, "run_deck", fake_deck(**kw))
+        code = dv.main()
+        figures = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines() if not ln.startswith("#"))
+        return code, figures
+    return run
+
+
+def test_bench_completes_on_a_working_divider(bench):
+    code, figures = bench()
+    assert code == 0 and figures["divider_failures"] == "0"
+
+
+def test_bench_counts_a_stalled_divider_and_completes(bench):
+    code, figures = bench(stalled=(10, 11))
+    assert code == 0
+    assert figures["div_n10_bad"] == "3" and figures["div_n12_bad"] == "0"
+    assert figures["divider_failures"] == "6"
+
+
+def test_bench_fails_when_a_deck_does_not_run(bench):
+    code, figures = bench(broken=(12,))
+    assert code == 1 and figures["div_n12_bad"] == "1"

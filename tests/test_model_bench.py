@@ -178,3 +178,42 @@ def test_failed_checks_do_not_hide_a_lock_time():
 def test_no_cold_start_runs_fail():
     with pytest.raises(ValueError):
         bench.worst_cold_start({})
+
+
+# FILTER FROM THE LF LEAF
+LF = """.subckt lf vcp vctrl vss
+R1 vcp nz 830
+C1 nz vss 120p
+C2 vcp vss 4p
+R3 vcp vctrl 1.1k
+C3 vctrl vss 0.8p
+Cw_vcp vcp vss 0.15f
+.ends
+"""
+
+
+def leaf(monkeypatch, tmp_path, text):
+    path = tmp_path / "lf.spice"
+    path.write_text(text)
+    monkeypatch.setattr(bench.ps, "_netlist_files", lambda: [path])
+
+
+def test_filter_values_of_the_leaf(monkeypatch, tmp_path):
+    leaf(monkeypatch, tmp_path, LF)
+    got = bench.filter_values()
+    assert got == pytest.approx(dict(r1=830, c1=120e-12, c2=4.00015e-12, r3=1100, c3=0.8e-12), rel=1e-12)
+
+
+def test_filter_values_follow_the_nodes_not_the_names(monkeypatch, tmp_path):
+    swapped = LF.replace("R1 vcp nz 830", "R1 vcp nz 83").replace("R3 vcp vctrl 1.1k", "R3 vcp vctrl 11k")
+    leaf(monkeypatch, tmp_path, swapped.replace("C1 nz vss 120p", "C1 vss nz 12p"))
+    got = bench.filter_values()
+    assert (got["r1"], got["r3"], got["c1"]) == pytest.approx((83, 11e3, 12e-12), rel=1e-12)
+
+
+@pytest.mark.parametrize("text", [LF.replace("R3 vcp vctrl 1.1k\n", ""), LF.replace("lf", "lpf", 1),
+                                  LF.replace("830", "830q")])
+def test_filter_values_refuse_a_leaf_that_is_not_the_filter(monkeypatch, tmp_path, text):
+    leaf(monkeypatch, tmp_path, text)
+    with pytest.raises(bench.ps.SimError):
+        bench.filter_values()
