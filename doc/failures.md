@@ -1108,3 +1108,40 @@ dump sat up to 200 mV from vcp (seed 3, tt).
 - Still open: wires_coverage_high. Next: the same cut with band 7's and band 6's pairs raised a step further
   against the spread at ff, then the bands bench at all five corners at 0.15 fF and ss_fastrc at 0.30 fF, and the
   model and loop benches (the added pairs put about 9 % more C on vctrl in band 7).
+
+## model bench: the filter came from constants, not from the lf leaf
+- What failed: R1 in lf.sch typed 83 ohm instead of 830 could move no row of the model bench. benches/model.py wrote
+  830 ohm, 120 pF, 4 pF, 1.1 kohm and 0.8 pF into the loop equations and the model's parameter file as constants,
+  while the loop bench already read them from the leaf. The jitter, relock and margin rows judged a filter that
+  the netlist might not hold.
+- Cause: the bench, not the filter. The values were copied from the plan when the bench was written.
+- Fix: `filter_values` (moved from benches/loop.py into benches/model.py, and used by both) reads R1, C1, C2, R3
+  and C3 from the lf leaf at the corner, with the wire capacitor of each node. The loop equations now carry the
+  wire load on C2 and C3 as the parameter file did; before, the vctrl wire was added to the port term and C2 had
+  none.
+- Result (model bench at tt, design runs of 7abe65f's tree): the clean leaf gives every row as before (bandwidth
+  7.676 to 13.101 MHz, margin 51.258 deg, cold start 2.838 us, relock 0.544 us, jitter 2.7442 ps, 7.07 CPU
+  minutes). With R1 at 83 ohm the bench completes with jitter 7.9182 ps, relock 1.712 us (N = 10), margin
+  8.213 deg (11.00 at N = 16), bandwidth 3.565 to 4.871 MHz, cold start 3.946 us and f3db_error_pct 4.05, in
+  7.42 CPU minutes. This is the lf_r1_decade fault of signoff/pleat.toml.
+- Other slips weighed for that fault, by arithmetic and model runs alone (Verilator on the tt parameter file, no
+  transistor run): the pump's gain scaled from 0.2 to 3 moves relock only between 0.38 and 0.84 us and cold start
+  between 2.61 and 3.14 us (N = 10 and 16, start 0 ps), because both are mostly the sequencer's fixed counts. A
+  close that takes over 512 reference cycles (2.048 us) parks and searches again, which leaves the bench without a
+  cold-start figure, so a slow lock can add no more than that to the cold start. The pump's reference a decade off stops the bench at its DC check (pump current
+  within 0.5 to 2 times I_u (10 + code)), which is an error. Jitter is the ring's (2.72 of 2.74 ps at tt) and
+  needs the loop's bandwidth cut about four times to pass 5 ps (the pump's gain at 0.2 gives 3.09 MHz and 5.01 ps
+  by the loop equations). Moving p1's base bank cell onto p2 (a transistor
+  run of the model bench at tt) gave only 3.5419 ps.
+
+## divider bench: a divider that stops was an error, not a count
+- What failed: with the swallow counter's bit 2 loading p1 (the swallow_load_bit fault), P = 5 loads as 1 and the
+  divider gives no fb period at N = 10 and 11. The deck measured a fixed number of fb rises with .meas lines, so
+  the missing rises failed their measures, the bench took N = 10 and 11 as decks that did not run, and it exited
+  1. signoff then read no divider_failures figure (design run at tt: "the command of bench divider exited with
+  1"). The bench also exited 1 whenever divider_failures was above 0.
+- Fix: fb's rises are read from its waveform (wrdata) and counted from the fall of rst, and segment_counts already
+  counts a segment with too few periods as failures. The bench exits 1 only when a deck does not run or cannot be
+  counted, and a wrong count is printed for the row to judge.
+- Result (divider bench at tt, design runs of 7abe65f's tree): with the fault, divider_failures 7 (3 at N = 10,
+  3 at N = 11, 1 in the P/S write run) in 3.94 CPU minutes.

@@ -13,6 +13,7 @@ transistors through the corner's header and the leaf netlists:
 - the bank's capacitance on vctrl at 0.35 V for every band in shaped mode and bands 0 and 7 in fallback,
   averaged over the ring's swing;
 - the transistor divider's latency, from the clock edge before each fb edge to it (N = 16 at 4.0 GHz);
+- the filter's R1, C1, C2, R3 and C3 as the lf leaf gives them at the corner, wiring included;
 - the pump's output noise with both sides on (cp and bias, `.noise`), and the ring's impulse sensitivity and
   device noise at N = 16's lock point, for the jitter estimate.
 
