@@ -1143,5 +1143,5 @@ dump sat up to 200 mV from vcp (seed 3, tt).
 - Fix: fb's rises are read from its waveform (wrdata) and counted from the fall of rst, and segment_counts already
   counts a segment with too few periods as failures. The bench exits 1 only when a deck does not run or cannot be
   counted, and a wrong count is printed for the row to judge.
-- Result (divider bench at tt, design runs of 7abe65f's tree): with the fault, divider_failures 7 (3 at N = 10,
-  3 at N = 11, 1 in the P/S write run) in 3.94 CPU minutes.
+- Result (divider bench at tt, design runs of 7abe65f's tree): divider_failures 0 on the clean tree and 7 with the
+  fault (3 at N = 10, 3 at N = 11, 1 in the P/S write run), each in 3.94 CPU minutes.
