@@ -143,6 +143,24 @@ ratio, extra-charge and dump rows.
 Every figure above names the run that made it. What is not met or not built yet is listed, each with its reason, in
 `signoff/pending`, which CI prints.
 
+## Planted faults
+
+Four `[[fault]]` entries in `signoff/pleat.toml` are slips that a designer could make. Each is a patch under
+`tests/faults/` that sign-off applies to a copy of the project, and each must turn a met row into a missed one. None
+is a switch in the product.
+
+| fault | slip | row that catches it | figure with the fault (design run) |
+|---|---|---|---|
+| lf_r1_decade | the loop filter's R1 typed 83 Ω instead of 830 Ω | jitter (model) | 7.9182 ps at tt against 5 (model bench, tree of 7abe65f) |
+| swallow_load_bit | the swallow counter's bit 2 loads P's bit 1, so P = 5 loads as 1 | divider_counts | 7 at tt (divider bench, tree of 7abe65f) |
+| lock_count_32 | lock flagged after 32 consecutive in-window cycles instead of 64 | logic_checks | 3 (logic bench, 490f1c4) |
+| sdc_max_delay_ns | the analog inputs' bound written as 1.0 (ns) in the SDC, which is in ps | flow_setup_slack | -0.0556 ns at slow (flow bench, 4e6c603) |
+
+The logic bench counts apart the checks that judge the band map (a lock point outside 0.23-0.47 V, or a target out
+of the map's reach at the trim in use, where the logic ends in FAIL as it should). logic_bench holds every check and
+stays in signoff/pending with the VCO's misses. The project row logic_checks holds the rest, and so judges the logic
+alone.
+
 ## The two commands
 
 On a fresh machine of this project's kind (ngspice 45, xschem, the ASAP7 kit under `$PDK_ROOT` and `signoff` on
