@@ -1123,7 +1123,14 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   7.676 to 13.101 MHz, margin 51.258 deg, cold start 2.838 us, relock 0.544 us, jitter 2.7442 ps, 7.07 CPU
   minutes). With R1 at 83 ohm the bench completes with jitter 7.9182 ps, relock 1.712 us (N = 10), margin
   8.213 deg (11.00 at N = 16), bandwidth 3.565 to 4.871 MHz, cold start 3.946 us and f3db_error_pct 4.05, in
-  7.42 CPU minutes. This is the lf_r1_decade fault of signoff/pleat.toml.
+  7.42 CPU minutes. At ff_slowrc the same slip stopped the bench: f3db_error_pct 11.70 against its 10 %, with
+  n16 margin 11.73 deg. A row fault needs the bench to complete at every corner, so R1 was not kept as the fault.
+- The fault kept is C2 typed 40 pF instead of 4 pF (lf_c2_decade). It was screened with the model alone on the
+  clean ff_slowrc parameter file (jitter 6.05 ps, worst f3db error 7.41 %), then run (model bench at ff_slowrc,
+  design runs of 0ccec32's tree): clean jitter 3.2223 ps, n16 bandwidth 10.956 MHz and margin 52.70 deg; with
+  the fault jitter 6.0431 ps, n16 6.196 MHz and 20.86 deg, f3db_error_pct 5.32, cold start 2.938 us, relock
+  0.644 us, model_checks 0, in 7.60 CPU minutes. The other slips screened the same way at ff_slowrc: C1 at 12 pF
+  (jitter 5.23 ps), C3 at 8 pF (5.02), R3 at 11 kohm (4.64) and R1 at 380 or 308 ohm (4.08, 4.47).
 - Other slips weighed for that fault, by arithmetic and model runs alone (Verilator on the tt parameter file, no
   transistor run): the pump's gain scaled from 0.2 to 3 moves relock only between 0.38 and 0.84 us and cold start
   between 2.61 and 3.14 us (N = 10 and 16, start 0 ps), because both are mostly the sequencer's fixed counts. A
