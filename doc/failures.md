@@ -1129,7 +1129,8 @@ dump sat up to 200 mV from vcp (seed 3, tt).
   clean ff_slowrc parameter file (jitter 6.05 ps, worst f3db error 7.41 %), then run (model bench at ff_slowrc,
   design runs of 0ccec32's tree): clean jitter 3.2223 ps, n16 bandwidth 10.956 MHz and margin 52.70 deg; with
   the fault jitter 6.0431 ps, n16 6.196 MHz and 20.86 deg, f3db_error_pct 5.32, cold start 2.938 us, relock
-  0.644 us, model_checks 0, in 7.60 CPU minutes. The other slips screened the same way at ff_slowrc: C1 at 12 pF
+  0.644 us, model_checks 0, in 7.60 CPU minutes. At tt with the fault: jitter 5.1562 ps (2.7442 clean), n16
+  7.334 MHz and 20.42 deg, f3db_error_pct 4.22, cold start 2.846 us, relock 0.572 us, 8.58 CPU minutes. The other slips screened the same way at ff_slowrc: C1 at 12 pF
   (jitter 5.23 ps), C3 at 8 pF (5.02), R3 at 11 kohm (4.64) and R1 at 380 or 308 ohm (4.08, 4.47).
 - Other slips weighed for that fault, by arithmetic and model runs alone (Verilator on the tt parameter file, no
   transistor run): the pump's gain scaled from 0.2 to 3 moves relock only between 0.38 and 0.84 us and cold start
