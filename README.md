@@ -151,8 +151,8 @@ is a switch in the product.
 
 | fault | slip | row that catches it | figure with the fault (design run) |
 |---|---|---|---|
-| lf_c2_decade | the loop filter's C2 typed 40 pF instead of 4 pF | jitter (model) | 5.1562 ps at tt and 6.0431 ps at ff_slowrc against 5 (model bench, trees of 0ccec32 and b8acac2) |
-| swallow_load_bit | the swallow counter's bit 2 loads P's bit 1, so P = 5 loads as 1 | divider_counts | 7 at tt (divider bench, tree of 7abe65f) |
+| lf_c2_decade | the loop filter's C2 typed 40 pF instead of 4 pF | jitter (model) | 5.1562 ps at tt and 6.0431 ps at ff_slowrc against 5; met at ss, ff and ss_fastrc (4.4478, 4.2429, 4.5546 ps), where the bench ran to its end (model bench, trees of 0ccec32, b8acac2 and b01e4c2) |
+| swallow_load_bit | the swallow counter's bit 2 loads P's bit 1, so P = 5 loads as 1 | divider_counts | 7 at tt and at ff (divider bench, trees of 7abe65f and b01e4c2) |
 | lock_count_32 | lock flagged after 32 consecutive in-window cycles instead of 64 | logic_checks | 3 (logic bench, 490f1c4) |
 | sdc_max_delay_ns | the analog inputs' bound written as 1.0 (ns) in the SDC, which is in ps | flow_setup_slack | -0.0556 ns at slow (flow bench, 4e6c603) |
 
