@@ -463,7 +463,9 @@ def write(args):
             "- Shaped (ctrl bit 1 set, the reset state): the bank's varactor plates follow vctrl, so every band "
             "tunes with nearly the same gain.",
             "- Fallback (ctrl bit 1 clear): the plates sit on a fixed bias and the switched cells only step the band. "
-            "Its rows are stretch rows and gate nothing.",
+            "Its rows are stretch rows and gate nothing."
+            + (" In this build the fallback bands hardly tune with vctrl, so the loop has no lock point in fallback "
+               "(signoff/pending, fallback_mode)." if "fallback_mode" in pending else ""),
             "- Bypass (ctrl bit 2 set): the output is held on the reference. The mux also moves the output to the "
             "reference before any change of band, trim, pump code, preset, P/S or mode, and back to the PLL at lock.",
             "- Overrides (band/trim register, pump/status register): the band, trim and pump code are taken from the "

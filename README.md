@@ -40,25 +40,27 @@ slope at the lock's own offset. Then ten reference cycles of the whole transisto
 settling run's voltages with the reference 20 ps ahead; they give power, spur, the VCO edge count of every fb period
 (loop_counts) and the sign of the pump's charge in every cycle (loop_sign).
 
-Figures of the clean-clone run of commit 4ed3ea0 (`.ci/run` with an empty HOME, 8 cores, shared/ beside it, started
-24 Dec 2026 04:55 UTC): it ended SIGNOFF OPEN, exit 0, after 4130 s in `make test` (68.8 minutes in all), its
-benches taking 490.7 CPU minutes. The clean-clone run of cbb27c0 (started 24 Dec 2026 10:47 UTC, SIGNOFF OPEN, exit
-0, 3460 s in `make test`, 413.7 CPU minutes) gave every figure of that column again, to the last digit. Every figure
-in the "figure" column is from the run of 4ed3ea0; corners are given in the
-order tt / ss / ff / ss_fastrc / ff_slowrc. The last column is the previous clean-clone run, of 914ea14, where the
-model bench had stopped at ss_fastrc and the loop bench at ff, so some of its rows are design runs: (‡) the model rows
-at the five corners, design runs of d09644e; (§) the loop at ff, a design run of ae589df. The "0.30 fF" column is
-`make wires` on 95ca8cd (the same benches, every local wire load doubled, all five corners; doc/wires.md): the worst
-figure and its corner, "log" where the bench failed at another corner so signoff took no figure and the bench's own
-printed figure is shown, and the corners where it stopped before printing one. At 0.30 fF band 0's top falls under
-4.0 GHz at ss and ss_fastrc, so the loop bench at ss finds no band for N = 16. Three recorded attempts on the bank
-did not mend it without a worse row at 0.15 fF, so it stays in signoff/pending (wires_ rows, design review W1 and
-W2). Two misses of that run were the benches' own. The model bench swept seed 3's pump over ±15 ps, short of its
-zero at 15.7 ps, and now widens the sweep until the sign changes (tt at 0.30 fF: 6.885-11.966 MHz and 53.215 deg,
-design run of 2a450c4). The divider bench took fb's power-up pulse for its first edge, while the divider counted every
-period, and the bench of 949ef89 reads 0 at ss and ss_fastrc at 0.30 fF (design runs). doc/failures.md holds the
-runs. The crossings of supply and temperature are in doc/crossings.md (`make crossings` on d6b4e99), where only the
-pump misses rows, as it does at every corner.
+Figures of the clean-clone run of commit 03d40d5 (`.ci/run` with an empty HOME, 8 cores, shared/ beside it, started 25
+Dec 2026 00:22 UTC): it ended SIGNOFF OPEN, exit 0, after 4292 s in `make test` (spec 2888 s, faults 1367 s), its
+benches taking 344.6 CPU minutes and the four planted faults 67.0 more, 411.5 in all. Every figure in the "figure"
+column is from that run, and each is the figure of the clean-clone run of 4ed3ea0 (24 Dec 2026 04:55 UTC, 490.7 CPU
+minutes) to the last digit, as were those of cbb27c0's run (24 Dec 2026 10:47 UTC, 413.7 CPU minutes); the flow rows
+are new in it. doc/datasheet.md is `make datasheet` on the run of 03d40d5, built in that clone with the
+tools/datasheet.py of the commit that adds it (its note that fallback does not tune, hence 'with changes' in its first
+line), and gives the same figures. Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc. The last
+column is the earlier clean-clone run of 914ea14, where the model bench had stopped at ss_fastrc and the loop bench at
+ff, so some of its rows are design runs: (‡) the model rows at the five corners, design runs of d09644e; (§) the loop
+at ff, a design run of ae589df. The "0.30 fF" column is `make wires` on 95ca8cd (the same benches, every local wire
+load doubled, all five corners; doc/wires.md): the worst figure and its corner, "log" where the bench failed at
+another corner so signoff took no figure and the bench's own printed figure is shown, and the corners where it stopped
+before printing one. At 0.30 fF band 0's top falls under 4.0 GHz at ss and ss_fastrc, so the loop bench at ss finds no
+band for N = 16. Three recorded attempts on the bank did not mend it without a worse row at 0.15 fF, so it stays in
+signoff/pending (wires_ rows, design review W1 and W2). Two misses of that run were the benches' own. The model bench
+swept seed 3's pump over ±15 ps, short of its zero at 15.7 ps, and now widens the sweep until the sign changes (tt at
+0.30 fF: 6.885-11.966 MHz and 53.215 deg, design run of 2a450c4). The divider bench took fb's power-up pulse for its
+first edge, while the divider counted every period, and the bench of 949ef89 reads 0 at ss and ss_fastrc at 0.30 fF
+(design runs). doc/failures.md holds the runs. The crossings of supply and temperature are in doc/crossings.md (`make
+crossings` on d6b4e99), where only the pump misses rows, as it does at every corner.
 
 | row (limit) | figure | met | 0.30 fF, worst (corner) | 914ea14 |
 |---|---|---|---|---|
@@ -68,7 +70,7 @@ pump misses rows, as it does at every corner.
 | kvco_flatness (≤ 15 %) | 10.2 / 5.4 / 17.6 / 5.9 / 15.4 % | no (ff, ff_slowrc) | 14.2 (ff) | 10.7 / 5.4 / 16.4 / 5.9 / 15.5 % |
 | trim_residue (project row, ≤ 4 %) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % | yes | 2.53 (tt) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % |
 | start_failures (project row, max 0), 64 ns start run | 0 / 0 / 0 / 0 / 0 | yes | 0 (tt) | 0 / 0 / 0 / 0 / 0 |
-| fallback (stretch, gates nothing) | f_low 2.4112 / 2.5043 / 2.3550 / 2.4246 / 2.4018, f_high 3.9007 / 3.8160 / 4.0821 / 3.7795 / 4.1079 GHz, overlap -422.2 / -1115.8 / -1672.8 / -1848.3 / -1910.7 % | — | f_low 2.536 (ss), f_high 4.112 (ff) | f_low 2.4125 / 2.5042 / 2.3545 / 2.4246 / 2.4019, f_high 3.9008 / 3.8160 / 4.0783 / 3.7795 / 4.1071 GHz, overlap -433.7 / -1115.6 / -1393.5 / -1848.8 / -2103.9 % |
+| fallback (stretch, gates nothing) | f_low 2.4112 / 2.5043 / 2.3550 / 2.4246 / 2.4018, f_high 3.9007 / 3.8160 / 4.0821 / 3.7795 / 4.1079 GHz, overlap -422.2 / -1115.8 / -1672.8 / -1848.3 / -1910.7 %; kvco flatness, bandwidths and margin not measured: the fallback bands hardly tune, so no N has a lock point (signoff/pending, fallback_mode) | — | f_low 2.536 (ss), f_high 4.112 (ff) | f_low 2.4125 / 2.5042 / 2.3545 / 2.4246 / 2.4019, f_high 3.9008 / 3.8160 / 4.0783 / 3.7795 / 4.1071 GHz, overlap -433.7 / -1115.6 / -1393.5 / -1848.8 / -2103.9 % |
 | bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | least 7.676 / 8.105 / 6.700 / 8.543 / 5.448, greatest 13.101 / 11.884 / 14.454 / 12.472 / 12.357 MHz | no | least 4.954 (ff_slowrc, log), greatest 12.94 (ff, log); none at tt, ss; tt 6.885-11.966 with the widened sweep of 2a450c4 (design run) | (‡) least 7.683 / 8.133 / 5.966 / 8.512 / 5.528, greatest 12.776 / 11.904 / 14.141 / 12.813 / 12.905 MHz |
 | phase_margin (≥ 50°), same | 51.258 / 50.756 / 51.581 / 54.443 / 49.740° | no (ff_slowrc) | 53.22 (ff_slowrc, log); none at tt, ss; tt 53.215 with 2a450c4 (design run) | (‡) 51.840 / 50.714 / 52.056 / 53.971 / 48.569° |
 | cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.8380 / 2.9380 / 2.7820 / 3.0580 / 2.8820 µs; relock 0.5440 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs | yes | cold_start 2.882 (ff_slowrc, log); none at ss; relock 0.564 (tt, log); none at ss | (‡) 2.8340 / 2.9380 / 2.7820 / 3.0580 / 2.8740 µs; relock 0.5360 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs |
@@ -88,13 +90,17 @@ pump misses rows, as it does at every corner.
 | divider_counts (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 7 (ss_fastrc, log); the bench's fault: 0 at ss and ss_fastrc with the bench of 949ef89 (design runs) | 0 / 0 / 0 / 0 / 0 |
 | logic_bench (0 failures) | 38 of 398 cases, every one a lock point of the VCO | no | no wire load (no corners) | 38 of 398 cases, every one a lock point of the VCO |
 | model_sims (0 failures) | 0 | yes | no wire load (no corners) | 0 |
-| flow_setup_slack, flow_hold_slack (≥ 0 ns), flow_violations (max 0), logic_power (stretch) | worst of slow and fast: setup 0.395 ns, hold 0.0286 ns, 0 violations, 0.389 mW at typical (design run of 735893e, flow/README.md) | yes | no wire load (no corners) | not built |
+| flow_setup_slack, flow_hold_slack (≥ 0 ns), flow_violations (max 0), logic_power (stretch) | worst of slow and fast: setup 0.395 ns, hold 0.0286 ns, 0 violations, 0.389 mW at typical (the same in the design run of 735893e, flow/README.md) | yes | no wire load (no corners) | not built |
 
-CPU minutes a corner in that run, with ten benches sharing eight cores (budgets in brackets): bands 21.67 / 21.17 /
-21.87 / 21.48 / 21.67 (14), of which the start run 10.20 / 10.33 / 9.69 / 10.35 / 9.62; model 12.04 / 11.86 / 14.39 /
-12.19 / 12.88 (10); loop 30.68 / 26.65 / 34.90 / 26.71 / 35.49 (20); cp_pulse 16.41 / 14.36 / 19.60 / 14.58 / 18.90
-(10); bypass 9.32 / 9.18 / 9.19 / 9.45 / 9.11 (8); divider 6.46 / 5.65 / 7.77 / 5.66 / 7.60 (6); logic 1.07 and
-modelsim 0.72 (20 with the flow, which took 7.26 CPU minutes in its design run of 735893e). The whole, 490.7, is over the architecture's 360 (signoff/pending, ci_cpu). Against
+CPU minutes a corner in the run of 03d40d5, with ten benches sharing eight cores (budgets in brackets): bands 15.03 /
+14.54 / 15.04 / 14.81 / 14.70 (14), of which the start run 7.01 / 7.05 / 6.68 / 6.94 / 6.42; model 8.30 / 8.28 / 10.23
+/ 8.48 / 8.93 (10); loop 21.80 / 18.72 / 24.77 / 18.69 / 24.80 (20); cp_pulse 11.05 / 9.67 / 12.40 / 9.57 / 12.25
+(10); bypass 5.83 / 5.81 / 5.79 / 5.94 / 5.78 (8); divider 4.66 / 4.12 / 5.40 / 4.09 / 5.11 (6); logic 0.77, modelsim
+0.48 and flow 8.71 (20 for the three). The faults rerun their rows: lf_c2_decade the model bench at five corners
+(38.17), swallow_load_bit the divider bench at five (20.07), sdc_max_delay_ns the flow (8.20) and lock_count_32 the
+logic bench (0.53). The whole, 411.5, is over the architecture's 360, and on a machine of two cores it would take
+about 206 minutes against CI's 120 (signoff/pending, ci_cpu). The same decks took 490.7 CPU minutes without the faults
+in the run of 4ed3ea0: the machine's CPU time moves with its load by up to a half. In that run, against
 914ea14's run, the benches whose ring decks KLU speeds up fell (bands 153.8 to 107.9, model 89.5 to 63.4 CPU minutes
 over five corners), while those whose decks are bound by device loading, or already ran under KLU, took about a
 fifth more than there: cp_pulse 68.2 to 83.9, with decks unchanged and the same figures to the last digit; bypass
@@ -149,12 +155,12 @@ Four `[[fault]]` entries in `signoff/pleat.toml` are slips that a designer could
 `tests/faults/` that sign-off applies to a copy of the project, and each must turn a met row into a missed one. None
 is a switch in the product.
 
-| fault | slip | row that catches it | figure with the fault (design run) |
+| fault | slip | row that catches it | figure with the fault |
 |---|---|---|---|
-| lf_c2_decade | the loop filter's C2 typed 40 pF instead of 4 pF | jitter (model) | 5.1562 ps at tt and 6.0431 ps at ff_slowrc against 5; met at ss, ff and ss_fastrc (4.4478, 4.2429, 4.5546 ps), where the bench ran to its end (model bench, trees of 0ccec32, b8acac2 and b01e4c2) |
-| swallow_load_bit | the swallow counter's bit 2 loads P's bit 1, so P = 5 loads as 1 | divider_counts | 7 at tt and at ff (divider bench, trees of 7abe65f and b01e4c2) |
-| lock_count_32 | lock flagged after 32 consecutive in-window cycles instead of 64 | logic_checks | 3 (logic bench, 490f1c4) |
-| sdc_max_delay_ns | the analog inputs' bound written as 1.0 (ns) in the SDC, which is in ps | flow_setup_slack | -0.0556 ns at slow (flow bench, 4e6c603) |
+| lf_c2_decade | the loop filter's C2 typed 40 pF instead of 4 pF | jitter (model) | caught in the clean-clone run of 03d40d5: 6.0431 ps at ff_slowrc against 5, 4.2429-6.0431 over the five corners, 2 outside (5.1562 ps at tt; met at ss, ff and ss_fastrc: 4.4478, 4.2429, 4.5546 ps in design runs of b01e4c2, where the bench ran to its end) |
+| swallow_load_bit | the swallow counter's bit 2 loads P's bit 1, so P = 5 loads as 1 | divider_counts | caught in the clean-clone run of 03d40d5: 7 at every corner |
+| lock_count_32 | lock flagged after 32 consecutive in-window cycles instead of 64 | logic_checks | caught in the clean-clone run of 03d40d5: 3 |
+| sdc_max_delay_ns | the analog inputs' bound written as 1.0 (ns) in the SDC, which is in ps | flow_setup_slack | caught in the clean-clone run of 03d40d5: -0.0556 ns (worst of slow and fast) |
 
 The logic bench counts apart the checks that judge the band map (a lock point outside 0.23-0.47 V, or a target out
 of the map's reach at the trim in use, where the logic ends in FAIL as it should). logic_bench holds every check and
