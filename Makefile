@@ -1,20 +1,21 @@
 # PLEAT make targets. `make loop` (CORNER=tt by default) is the main job; `make test` is the test command.
 CORNER ?= tt
 MODE ?= both
-CORNERS := tt ss ff ss_fastrc ff_slowrc
+ALL_CORNERS := tt ss ff ss_fastrc ff_slowrc
+CORNERS ?= $(ALL_CORNERS)
 PYTHON ?= python3
 LEAVES := $(sort $(basename $(notdir $(wildcard blocks/*.sch))))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 
 export CORNER
 
-.PHONY: all loop bands bands-sweep logic model budget flow layout-plot wires crossings datasheet test netlists bypass review blocks plots check-corner
+.PHONY: all loop bands bands-sweep bank-cell logic model budget flow layout-plot wires crossings datasheet test netlists bypass review blocks plots check-corner
 
 all: netlists
 
 check-corner:
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
-	  *) echo "make: no corner '$(CORNER)': the corners are $(CORNERS)" >&2; exit 2;; esac
+	@case " $(ALL_CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "make: no corner '$(CORNER)': the corners are $(ALL_CORNERS)" >&2; exit 2;; esac
 
 netlists: $(NETLISTS)
 
@@ -35,6 +36,21 @@ bands: check-corner netlists
 # The full seed sweep of the bands bench: seeds 1-8, every band and level; recorded, not in sign-off.
 bands-sweep: check-corner netlists
 	MODE=$(MODE) $(PYTHON) benches/bands.py --full
+
+# One bank cell's large-signal capacitance at its node over plate levels 0.15 to 0.55 V, in (shaped and fallback) and
+# out, and each varactor flavour per fin: a design bench for the bank's plates (design review T2), not in sign-off.
+# The corners of CORNERS run one after another, each in build/bank_cell/<corner>; BRANCH sets the cell's sizes
+# (0 for the base). A corner that fails is reported and the next is run, and make then fails.
+BRANCH ?= 7
+bank-cell: netlists
+	@echo "make bank-cell: branch $(BRANCH) cell at $(words $(CORNERS)) corners ($(CORNERS)), one after another;" \
+	  "about 0.2 CPU minutes a corner, 1 in all"
+	@failed=""; n=0; for c in $(CORNERS); do n=$$((n + 1)); \
+	  echo "--- bank-cell $$n of $(words $(CORNERS)): $$c"; \
+	  CORNER=$$c $(PYTHON) benches/bank_cell_cv.py --branch $(BRANCH) || failed="$$failed $$c"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make bank-cell: FAILED at$$failed" >&2; exit 1; fi; \
+	echo "make bank-cell: $$n corners done"
 
 # The control logic: lint, synthesis, the d_cosim run and the self-checking testbench.
 logic:
