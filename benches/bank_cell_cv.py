@@ -220,6 +220,8 @@ def deck(corner, sizes, leaf, states=STATES, flavours=FLAVOURS):
     for k, v in enumerate(LEVELS):
         end = starts[k + 1] if k + 1 < len(LEVELS) else stop
         pwl += [f"{starts[k] + (20e-12 if k else 0):.6g} {v}", f"{end:.6g} {v}"]
+    if REFERENCE not in states:
+        raise ps.SimError(f"the state table has no {REFERENCE}, whose gate the flavours copy and the ratios divide by")
     ports = cell_ports(leaf)
     params = " ".join(f"{k}={v}" for k, v in sizes.items())
     lines = [f"* bank_cell C(V): {params}, {F_DRIVE / 1e9:g} GHz drive of {amplitude * 1e3:.1f} mV about "

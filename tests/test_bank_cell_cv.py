@@ -160,13 +160,16 @@ def test_deck_ties_each_state_and_flavour_as_the_tables_say(monkeypatch):
 
 def test_deck_takes_a_level_in_volts_and_refuses_an_untied_port(monkeypatch):
     no_kit(monkeypatch)
-    states = {"off": {"bp": 0.2, "en": "vss", "vss": "vss"}}
+    states = {"in_shaped": bc.STATES["in_shaped"], "off": {"bp": 0.2, "en": "vss", "vss": "vss"}}
     text, _ = bc.deck("tt", {"ns": 8, "nr": 8, "nf": 40}, LEAF, states=states, flavours={})
     assert "Voff_bp off_bp 0 0.2" in text and "x_off n_off off_bp vss vss bank_cell" in text
+    with pytest.raises(ps.SimError, match="no in_shaped"):
+        bc.deck("tt", {"ns": 8, "nr": 8, "nf": 40}, LEAF, states={"off": states["off"]})
     with pytest.raises(ps.SimError, match="ties"):
-        bc.deck("tt", {"ns": 8, "nr": 8, "nf": 40}, LEAF, states={"x": {"bp": "vctrl", "vss": "vss"}})
+        bc.deck("tt", {"ns": 8, "nr": 8, "nf": 40}, LEAF, states={"in_shaped": {"bp": "vctrl", "vss": "vss"}})
     with pytest.raises(ps.SimError, match="none of"):
-        bc.deck("tt", {"ns": 8, "nr": 8, "nf": 40}, LEAF, states={"x": {"bp": "vplate", "en": "vdd", "vss": "vss"}})
+        bc.deck("tt", {"ns": 8, "nr": 8, "nf": 40}, LEAF,
+                states={"in_shaped": {"bp": "vplate", "en": "vdd", "vss": "vss"}})
 
 
 def test_cell_sizes_from_the_vco_level():
