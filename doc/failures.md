@@ -1167,3 +1167,37 @@ each of the three checks ran.
   counted, and a wrong count is printed for the row to judge.
 - Result (divider bench at tt, design runs of 7abe65f's tree): divider_failures 0 on the clean tree and 7 with the
   fault (3 at N = 10, 3 at N = 11, 1 in the P/S write run), each in 3.94 CPU minutes.
+
+## bank_cell: out cells tune backwards above 0.45 V, and fallback has no cell that tunes (design review T2)
+- Run: `make bank-cell` (benches/bank_cell_cv.py) on d1afc13, the cell of branch 7 (ns 8, nr 8, nf 40, from
+  blocks/levels/vco.spice) at the five corners, and the base cell (43 / 43 / 69) with `BRANCH=0` on the same commit.
+  The node is driven by a 4 GHz sine with the half swing and mean of ring node p1 in band 0 (285 mV about 348 mV at
+  tt), read from the bands bench's band 0 deck of each corner run again with the ring nodes saved. The plate sits on
+  an ideal source at each level. Each corner took 0.15 to 0.17 CPU minutes.
+- What failed: above about 0.45 V an out cell's C rises with vctrl while an in cell's falls. Over 0.45-0.50 V the
+  out cell's dC/dV is 11.2 to 23.7 % of the in cell's magnitude, and over 0.50-0.55 V 51.5 to 83.6 %, against the
+  10 % required. Below 0.45 V it stays within 3.5 %. A switched-in cell in fallback is flat, as it should be
+  (at most 0.02 aF/V). But bank_bias moves the one plate net bp, which carries the base cells too, to vfix, so in
+  fallback no cell of the bank has its plate on vctrl. The base cell is flat there as well (7807 aF at every level at
+  tt, against -4151 to -5925 aF/V in shaped), which is why the fallback bands do not tune.
+
+| corner | out_to_in_dcdv_pct | fallback_dcdv_pct | in C at 0.20 / 0.35 / 0.50 V (aF) | out / in dC/dV, 0.50-0.55 V (aF/V) |
+|---|---|---|---|---|
+| tt | 59.0 | 0.0 | 3324.54 / 3177.07 / 3026.74 | +439.9 / -745.3 |
+| ss | 83.6 | 0.0 | 2839.68 / 2716.21 / 2594.92 | +481.9 / -576.5 |
+| ff | 51.5 | 0.0 | 3990.81 / 3815.84 / 3626.00 | +520.0 / -1010.0 |
+| ss_fastrc | 65.3 | 0.0 | 2842.30 / 2722.58 / 2604.54 | +359.7 / -550.9 |
+| ff_slowrc | 59.9 | 0.0 | 4064.31 / 3878.97 / 3681.37 | +641.9 / -1072.1 |
+
+- Cause: the out cell's gate rests at 0 V through Rg and rides 432 to 616 mV peak to peak, while its varactors'
+  plate follows vctrl on bp. Above about 0.45 V the gate-to-plate voltage's negative peaks pass -0.7 V, where the
+  sram varactor enters accumulation. One sram fin reads 20 aF at -0.6 V, 81 aF at -0.8 V and 175 aF at -0.9 V
+  (small signal, tt), while an slvt fin holds 22.6 aF down to -0.8 V. Scratch runs of the same deck at tt and ss put
+  all of it in the sram varactor: an out cell of 8 sram fins and 1 slvt fin gives +438 / +481 aF/V over 0.50-0.55 V,
+  one of 8 slvt fins and 1 sram fin +56 / +61 aF/V, the one sram fin's share.
+- Band 0 holds seven out branches with 43 slvt and 43 sram fins in all, as many as the base. The base cell's own out
+  state reads 56.9 % (tt) and 81.3 % (ss) of its in state's dC/dV over 0.50-0.55 V, so the out branches take
+  roughly half of band 0's gain at its top at tt and four fifths at ss. This is an estimate, since the branches'
+  coupling capacitors differ from the base's.
+- Fix: the per-branch plate nets of issue 18, not yet built. The base's plate stays on vctrl in every mode, and
+  each branch's plate goes to vctrl, vfix or an off level. The bench's state table takes the new cell by editing it.
