@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 
 export CORNER
 
-.PHONY: all loop bands bands-sweep logic model budget flow layout-plot wires crossings datasheet test netlists bypass review blocks plots check-corner
+.PHONY: all loop bands bands-sweep bank-table bank-procedure logic model budget flow layout-plot wires crossings datasheet test netlists bypass review blocks plots check-corner
 
 all: netlists
 
@@ -35,6 +35,17 @@ bands: check-corner netlists
 # The full seed sweep of the bands bench: seeds 1-8, every band and level; recorded, not in sign-off.
 bands-sweep: check-corner netlists
 	MODE=$(MODE) $(PYTHON) benches/bands.py --full
+
+# Step 0 of the bank's sizing: the ring with its base cells alone and an ideal C on every node, f at 0.20, 0.35 and
+# 0.50 V over C (build/bank_table/$(CORNER)/f_of_c.json), then today's eight bands at the same trim and run lengths.
+# One ngspice run at a time.
+bank-table: check-corner netlists
+	@echo "make bank-table: about 6 CPU minutes at $(CORNER), 12 ring runs then 9 of today's bands, one at a time"
+	$(PYTHON) benches/bank_table.py --today
+
+# The bank's target table by the four-step procedure on that step-0 table (model/bank_procedure.py).
+bank-procedure: check-corner
+	$(PYTHON) model/bank_procedure.py build/bank_table/$(CORNER)/f_of_c.json
 
 # The control logic: lint, synthesis, the d_cosim run and the self-checking testbench.
 logic:
