@@ -40,7 +40,7 @@ bands-sweep: check-corner netlists
 # 0.50 V over C (build/bank_table/$(CORNER)/f_of_c.json), then today's eight bands at the same trim and run lengths.
 # One ngspice run at a time.
 bank-table: check-corner netlists
-	@echo "make bank-table: about 6 CPU minutes at $(CORNER), 12 ring runs then 9 of today's bands, one at a time"
+	@echo "make bank-table: about 2 CPU minutes at $(CORNER), 12 ring runs then 9 of today's bands, one at a time"
 	$(PYTHON) benches/bank_table.py --today
 
 # The bank's target table by the four-step procedure on that step-0 table (model/bank_procedure.py).

@@ -191,7 +191,7 @@ def main():
     ring = BaseRing(sizes[0])
     print(f"* bank table at {corner}: base cell ns={sizes[0][0]} nr={sizes[0][1]} nf={sizes[0][2]} on vctrl, "
           f"trim {TRIM:03b}, {args.points} values of C a node, levels {LEVELS} V; "
-          f"about {0.35 * (args.points + 2):.0f} CPU minutes", flush=True)
+          f"{args.points + 2} ring runs of about 0.1 CPU minutes", flush=True)
 
     def show(i, total, c, fs, steps, kind):
         print(f"* run {i}/{total} ({kind}): C = {c * 1e15:6.3f} fF  " + "  ".join(f"{fs[v] / 1e9:.4f}" for v in LEVELS)
