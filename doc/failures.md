@@ -1167,3 +1167,27 @@ each of the three checks ran.
   counted, and a wrong count is printed for the row to judge.
 - Result (divider bench at tt, design runs of 7abe65f's tree): divider_failures 0 on the clean tree and 7 with the
   fault (3 at N = 10, 3 at N = 11, 1 in the P/S write run), each in 3.94 CPU minutes.
+
+## vco: the bank's pairs were a uniform scaling, not the four-step procedure (design review T1)
+- What failed: today's branches (pairs 4 / 6 / 6 / 6 / 6 / 7 / 8 with fixed fins 26 / 26 / 29 / 32 / 33 / 36 / 40,
+  base 43 pairs and 69 fixed fins) do not follow the procedure's table. Run: bench bank_table (`make bank-table`),
+  tt, commit da82a7c, trim 100, read by model/bank_procedure.py (table in model/README.md). At trim 100 the spans
+  over 0.20-0.50 V taper from 429.5 MHz (band 0) to 365.4 MHz (band 7) where the target is 323.3 MHz in every band.
+  Read in the step-0 table, each branch switches in with a near-constant dC_max/dC_min of 1.16 to 1.23, while equal
+  gain asks for a ratio rising from 1.174 (branch 1) to 1.275 (branch 7). Branch 7 carries 0.321 fF of tuning C
+  (dC_max - dC_min) against the 0.512 fF it needs, and branch 1 carries 0.152 fF against 0.156. Band 0's row asks for
+  0.27 fF less C at 0.20 V than at 0.50 V, since the base cell alone tunes 372 MHz at band 0's load (7.161 fF in the
+  table), so the base has too many pairs for an equal-gain band 0. The ring also runs about 10 % fast at trim 100
+  (band 0 reaches 4.6257 GHz at 0.50 V against the target's 4.1961, and its C there is 5.430 fF against 6.987), which
+  is why the trim rule leaves mid trim at tt.
+- The 1.6 times disagreement of the first pass's units does not show here. Each branch's step, read in ring runs of
+  the bands bench's length, is 1 to 8 % above the first pass's units (76 and 36 aF a pair at 0.20 and 0.50 V, 29 aF a
+  fixed fin), and its tuning reads 37.8 to 42.3 aF a pair against the first pass's 40. The units at the accept points
+  were therefore about right. T1's 1.6 times, between the scratch runs' gains and the bench's gains at vmid, is not in
+  the unit capacitances read at 0.20 and 0.50 V and stays untraced. The bench's levels are settled: one point
+  (7.161 fF) run with 24-cycle levels read within 0.07 % of the 6-cycle levels.
+- Cause: the first pass was sized on a planned taper of spans (384 to 300 MHz), and its pairs were then scaled by
+  1.25 and by 0.8 alike to chase gains read on runs of other lengths. No branch was re-derived from its own Cmin and
+  Cmax.
+- Fix: issue 18's rebuild, not yet built. The base is re-sized first (its tuning held to 323 MHz at band 0's load), step
+  0 is run again on that base, then each branch is sized from its own row, with fins from the one-cell figures.
