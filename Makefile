@@ -9,7 +9,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 
 export CORNER
 
-.PHONY: all loop bands bands-sweep bank-cell logic model budget flow layout-plot wires crossings datasheet test netlists bypass review blocks plots check-corner
+.PHONY: all loop bands bands-sweep bank-cell bank-table bank-procedure logic model budget flow layout-plot wires crossings datasheet test netlists bypass review blocks plots check-corner
 
 all: netlists
 
@@ -51,6 +51,17 @@ bank-cell: netlists
 	done; \
 	if [ -n "$$failed" ]; then echo "make bank-cell: FAILED at$$failed" >&2; exit 1; fi; \
 	echo "make bank-cell: $$n corners done"
+
+# Step 0 of the bank's sizing: the ring with its base cells alone and an ideal C on every node, f at 0.20, 0.35 and
+# 0.50 V over C (build/bank_table/$(CORNER)/f_of_c.json), then today's eight bands at the same trim and run lengths.
+# One ngspice run at a time.
+bank-table: check-corner netlists
+	@echo "make bank-table: about 2 CPU minutes at $(CORNER), 12 ring runs then 9 of today's bands, one at a time"
+	$(PYTHON) benches/bank_table.py --today
+
+# The bank's target table by the four-step procedure on that step-0 table (model/bank_procedure.py).
+bank-procedure: check-corner
+	$(PYTHON) model/bank_procedure.py build/bank_table/$(CORNER)/f_of_c.json
 
 # The control logic: lint, synthesis, the d_cosim run and the self-checking testbench.
 logic:
