@@ -192,6 +192,9 @@ budget` (the jitter estimate by source), `make bypass` (the full bypass sweep, s
 `make bank-cell` (one bank cell's large-signal C at its node over plate levels 0.15-0.55 V, in, fallback and out,
 and per-fin figures of each flavour, at the corners of CORNERS one after another, about 0.2 CPU minutes a corner;
 BRANCH=7 by default, 0 for the base; build/bank_cell/<corner>/cell_cv.json),
+`make bank-table` (step 0 of the bank's sizing at CORNER: the ring with its base cells and an ideal C on every
+node, f at 0.20, 0.35 and 0.50 V, then today's eight bands; about 2 CPU minutes), `make bank-procedure` (the
+four-step procedure's target table from that step 0, with fins where the one-cell bench's file is there),
 `make review`, `make blocks`, `make plots`, `make wires` (every bench with transistor corners at a doubled wire
 load beside a sign-off run, BASELINE=build/signoff/pleat by default; over an hour on eight cores; writes
 doc/wires.md), `make crossings` (each block's shortest bench at ss cold, ff hot at 0.665 V and ss hot at 0.735 V, beside ss and ff, three runs at a time, about 65 minutes; writes doc/crossings.md). `make flow` (the logic through the stock OpenROAD-flow-scripts ASAP7 flow at 250 MHz and its bench, about 9 CPU minutes on two threads; flow/README.md), `make layout-plot` (doc/logic_layout.png from the flow's GDS). `make datasheet` writes doc/datasheet.md from the last sign-off run (DATASHEET_RUN=build/signoff/pleat, named in it as RUN_NAME) and the documents of `make wires`, `make crossings` and `make loop`; a missing or garbled input stops it. The sign-off loop bench alone is `python3 benches/loop.py` (27-35 CPU minutes a corner in the clean-clone run
