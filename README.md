@@ -146,6 +146,12 @@ corner. Its gain curve is a bell (KVCO at vmid 1.16-1.71 GHz/V against the 0.85-
 greatest bandwidth at 11.9-14.1 MHz and the margin at ff_slowrc under 50° (48.57°). The pump misses its balance, slope
 ratio, extra-charge and dump rows.
 
+The release check, `signoff run signoff/pleat.toml --release` on a clean clone of 20403ee (started 25 Dec 2026 01:37
+UTC, 8 cores, with design runs of one ngspice thread each beside it, after `make netlists`), ended SIGNOFF FAIL, exit
+1: spec failed on the nine open rows (23 of 32 items passed, 2873 s), faults passed 4 of 4 (1371 s), and every figure
+equalled that of the run of 03d40d5. Under --release an open item fails, so the verdict stays FAIL until every binding
+row is met or marked out of reach in the locked limits.
+
 Every figure above names the run that made it. What is not met or not built yet is listed, each with its reason, in
 `signoff/pending`, which CI prints.
 
