@@ -154,8 +154,9 @@ def test_first_pass_units():
 def test_coupling_reads_the_cell_schematic():
     text = (ROOT / "blocks/bank_cell.sch").read_text()
     expression = bp.coupling_expression(text)
-    assert bp.coupling(expression, 8, 8, 40) == pytest.approx(8 * (16 * 50e-18 + 40 * 56e-18))
-    assert bp.coupling(expression, 8, 8, 40, cspread=1.1) == pytest.approx(1.1 * 8 * (16 * 50e-18 + 40 * 56e-18))
+    assert bp.coupling(expression, 8, 8, 40) == pytest.approx(8 * (16 * 50e-18 + 40 * 56e-18), rel=1e-9, abs=0)
+    assert bp.coupling(expression, 8, 8, 40, cspread=1.1) == pytest.approx(1.1 * 8 * (16 * 50e-18 + 40 * 56e-18),
+                                                                          rel=1e-9, abs=0)
 
 
 def test_coupling_refuses_other_names():

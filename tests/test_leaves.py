@@ -14,7 +14,8 @@ EXPECTED = {"pfd", "lockwin", "refmon", "cp", "lf", "vpreset", "ring_stage", "ba
 def netlist(leaf):
     p = ROOT / "build/netlists" / f"{leaf}.spice"
     assert p.exists(), f"{p} is missing: run 'make netlists'"
-    return [ln for ln in p.read_text().splitlines() if ln and not ln.startswith("*")]
+    text = p.read_text().replace("\n+", " ")   # xschem wraps a long .subckt line
+    return [ln for ln in text.splitlines() if ln and not ln.startswith("*")]
 
 
 def test_every_leaf_of_the_architecture_is_drawn():
