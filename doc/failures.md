@@ -1225,3 +1225,10 @@ each of the three checks ran.
   Cmax.
 - Fix: issue 18's rebuild, not yet built. The base is re-sized first (its tuning held to 323 MHz at band 0's load), step
   0 is run again on that base, then each branch is sized from its own row, with fins from the one-cell figures.
+
+## tests: known answers in seconds, farads and coulombs passed at any value
+- What failed: pytest.approx allows 1e-12 absolute by default, so a known answer such as 30 aF, 84 ps or 2 pC
+  passed whatever the function returned. It was found when a coupling test of the bank procedure kept passing after
+  the cell's coupling had halved (design run on the unmerged branch bankplate).
+- Fix: tests/conftest.py makes the default relative (1e-6, no absolute term) for every test, unless a test names its
+  own abs. All 771 tests pass under it on 098f5aa, so none of the project's known answers was wrong.
