@@ -1232,3 +1232,20 @@ each of the three checks ran.
   the cell's coupling had halved (design run on the unmerged branch bankplate).
 - Fix: tests/conftest.py makes the default relative (1e-6, no absolute term) for every test, unless a test names its
   own abs. All 771 tests pass under it on 098f5aa, so none of the project's known answers was wrong.
+
+## vco: a bank with branch plates, tried at the cell and in one bands run (design runs of the branch bankplate, not kept on main)
+- Design: two gate nets a cell (slvt fins on gh at 0.66 V, sram fins on gl at 0.42 V, from an sram and slvt diode
+  replica, each coupled at 4 times its MOS capacitance), the fixed fins' plate on vss when in and on vdd when out,
+  the base's plates on vctrl in every mode, and bank_bias with a mode net on vctrl or vfix and a transmission gate a
+  branch (44 transistors; the VCO 363). On one gate net the best of 36 mixes of slvt, lvt, rvt and sram stayed a
+  bell, 24 % about its mean, because the four knees lie within 0.22 V of each other.
+- At the cell (one-cell bench, branch 7's fins, five corners): an out cell's dC/dV 0.1 % of an in cell's, the in
+  cell in fallback flat within 0.1-0.9 %, the in cell's dC/dV at 0.20 / 0.35 / 0.50 V within 3.1-12.4 % of its mean,
+  plates within 0.15 mV of vctrl or vfix.
+- What failed: with today's pairs kept, the bands bench at tt read coverage 2.5784-3.8119 GHz and overlap -2.1 %,
+  since the cell tunes about half as much a pair (-471 against -921 aF/V); kvco_flatness 6 %, trim residue 2.53 %,
+  start failures 0. Fallback tuned forward in every band (spans 90-185 MHz). The replica's vgh follows the supply at
+  0.72-0.75 V/V, because it must sit 40 mV under vdd, and the base cells through the select did not settle in the
+  one-cell bench (vgh drifts 0.5 mV).
+- Fix: not done. Step 0 and the procedure on this cell, with model/bank_procedure.py taught the two gate nets (pairs
+  about twice today's), a stiffer vgh, and a gate bias that does not follow the supply.
