@@ -1199,7 +1199,7 @@ each of the three checks ran.
   state reads 56.9 % (tt) and 81.3 % (ss) of its in state's dC/dV over 0.50-0.55 V, so the out branches take
   roughly half of band 0's gain at its top at tt and four fifths at ss. This is an estimate, since the branches'
   coupling capacitors differ from the base's.
-- Fix: the per-branch plate nets of issue 18, not yet built. The base's plate stays on vctrl in every mode, and
+- Fix: a plate net for each branch (design review T2), not yet built. The base's plate stays on vctrl in every mode, and
   each branch's plate goes to vctrl, vfix or an off level. The bench's state table takes the new cell by editing it.
 
 ## vco: the bank's pairs were a uniform scaling, not the four-step procedure (design review T1)
@@ -1223,7 +1223,7 @@ each of the three checks ran.
 - Cause: the first pass was sized on a planned taper of spans (384 to 300 MHz), and its pairs were then scaled by
   1.25 and by 0.8 alike to chase gains read on runs of other lengths. No branch was re-derived from its own Cmin and
   Cmax.
-- Fix: issue 18's rebuild, not yet built. The base is re-sized first (its tuning held to 323 MHz at band 0's load), step
+- Fix: the bank rebuilt by the procedure (design review T1), not yet built. The base is re-sized first (its tuning held to 323 MHz at band 0's load), step
   0 is run again on that base, then each branch is sized from its own row, with fins from the one-cell figures.
 
 ## tests: known answers in seconds, farads and coulombs passed at any value
