@@ -2,7 +2,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -281,11 +280,6 @@ class Ring(vco_tune.Tuner):
         return ok, n, sw, settled
 
 
-def cpu_min():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (r.ru_utime + r.ru_stime) / 60
-
-
 def trim(ring, out):
     """The logic's trim rule on the ring; prints the counts it read, the code and its residue."""
     pre = f"seed{ring.seed}_" if ring.seed else ""
@@ -403,7 +397,7 @@ def main():
         print(f"* bands bench at {ps.corner_name()}, bands 0 and 7 at {V_LO} and {V_HI} V after the trim rule; "
               f"trim target {TRIM_TARGET} counts")
         fails = ends_only(lambda name, value, digits: print(f"{name} = {value:.{digits}f}"))
-        print(f"bands_cpu_min = {cpu_min():.2f}")
+        print(f"bands_cpu_min = {ps.cpu_min():.2f}")
         for f in fails:
             print("FAIL", f)
         print(f"bands_failures = {len(fails)}")
@@ -439,12 +433,12 @@ def main():
                 rows["nominal"].update(low=lo, high=hi, overlap=ovl, gains=gains)
     except ps.SimError as e:
         fails.append(f"nominal: {e}")
-    out("nominal_cpu_min", cpu_min(), 2)
+    out("nominal_cpu_min", ps.cpu_min(), 2)
 
     # START FROM A SUPPLY RAMP
     starts, start_cpu = 0, None
     if shaped_on and "nominal" in rows and not fails:
-        cpu0 = cpu_min()
+        cpu0 = ps.cpu_min()
         try:
             for b in range(8):
                 ok, n, sw, settled = nominal.start(b, code)
@@ -456,13 +450,13 @@ def main():
             out("start_failures", starts, 0)
         except ps.SimError as e:
             fails.append(f"start: {e}")
-        start_cpu = cpu_min() - cpu0
+        start_cpu = ps.cpu_min() - cpu0
         out("start_cpu_min", start_cpu, 2)
 
     # SEEDS: SHAPED, EACH RE-TRIMMED
     if shaped_on:
         for seed in seeds:
-            cpu0 = cpu_min()
+            cpu0 = ps.cpu_min()
             ring = Ring(f"seed{seed}", seed)
             pre = f"seed{seed}_"
             try:
@@ -472,7 +466,7 @@ def main():
                 rows[f"seed{seed}"] = {"residue": sres, "low": lo, "high": hi, "overlap": ovl, "gains": gains}
             except ps.SimError as e:
                 fails.append(f"seed {seed}: {e}")
-            out(f"{pre}cpu_min", cpu_min() - cpu0, 2)
+            out(f"{pre}cpu_min", ps.cpu_min() - cpu0, 2)
 
     # ROWS: WORST OVER NOMINAL AND SEEDS
     complete = not fails and all(k in rows for k in ["nominal"] + [f"seed{s}" for s in seeds if shaped_on])
@@ -485,9 +479,9 @@ def main():
         print(f"* kvco_spread_pct over {worst['spread_runs']} of {len(rows)} runs (seeds run 0.30 and 0.40 V only in "
               "the full sweep)")
         out("trim_residue_pct", worst["residue"], 2)
-    out("bands_cpu_min", cpu_min(), 2)
-    if start_cpu is not None and cpu_min() > 0:
-        out("start_cpu_share_pct", 100 * start_cpu / cpu_min(), 1)
+    out("bands_cpu_min", ps.cpu_min(), 2)
+    if start_cpu is not None and ps.cpu_min() > 0:
+        out("start_cpu_share_pct", 100 * start_cpu / ps.cpu_min(), 1)
     out("bands_wall_min", (time.time() - t_wall) / 60, 2)
     for f in fails:
         print("FAIL", f)

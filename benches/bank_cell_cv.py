@@ -2,7 +2,6 @@
 import argparse
 import json
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -255,11 +254,6 @@ def deck(corner, sizes, leaf, states=STATES, flavours=FLAVOURS):
 
 # BENCH
 
-def cpu_min():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (r.ru_utime + r.ru_stime) / 60
-
-
 def commit():
     p = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ps.ROOT, capture_output=True,
                        text=True)
@@ -315,7 +309,7 @@ def main():
     if data.shape[1] != len(columns) + 1 or data[-1, 0] < level_windows()[2] * (1 - 1e-9):
         raise ps.SimError(f"{d}/cell_cv.dat: {data.shape[1]} columns to {data[-1, 0] * 1e9:.3f} ns, "
                           f"{len(columns) + 1} to {level_windows()[2] * 1e9:.3f} ns expected")
-    print(f"# ngspice done, {len(data)} time points, cpu {cpu_min():.2f} min", flush=True)
+    print(f"# ngspice done, {len(data)} time points, cpu {ps.cpu_min():.2f} min", flush=True)
     caps, per_fin, gate = measure(data, columns, sizes)
 
     af = 1e18
@@ -348,7 +342,7 @@ def main():
               "cc_af": round(r["cc"] * af, 2)}
     (d / "cell_cv.json").write_text(json.dumps(result, indent=1) + "\n")
     print(f"# figures in {(d / 'cell_cv.json').relative_to(ps.ROOT)}")
-    print(f"cpu_min = {cpu_min():.2f}")
+    print(f"cpu_min = {ps.cpu_min():.2f}")
     return 0
 
 
@@ -357,5 +351,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (ps.SimError, ValueError) as e:
         print(f"FAIL: {e}")
-        print(f"cpu_min = {cpu_min():.2f}")
+        print(f"cpu_min = {ps.cpu_min():.2f}")
         sys.exit(2)

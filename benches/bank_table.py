@@ -195,7 +195,7 @@ def main():
 
     def show(i, total, c, fs, steps, kind):
         print(f"* run {i}/{total} ({kind}): C = {c * 1e15:6.3f} fF  " + "  ".join(f"{fs[v] / 1e9:.4f}" for v in LEVELS)
-              + f" GHz  ({steps} points, {bands.cpu_min():.2f} CPU min so far)", flush=True)
+              + f" GHz  ({steps} points, {ps.cpu_min():.2f} CPU min so far)", flush=True)
 
     # PROBES, THEN THE TABLE'S TOP
     total = args.points + 2
@@ -224,13 +224,13 @@ def main():
               "bank_today": {str(b): dict(zip(("ns", "nr", "nf"), s)) for b, s in sizes.items()},
               "lengths": {"start_cycles": bands.START, "hold_cycles": bands.HOLD, "settle_cycles": bands.SETTLE,
                           "steps_a_cycle": bands.STEPS, "clock_load": CLOCK_LOAD}}
-    result["step0_cpu_min"] = round(bands.cpu_min(), 2)
+    result["step0_cpu_min"] = round(ps.cpu_min(), 2)
 
     # TODAY'S BANK
     if args.today:
         print("\n* today's bank at the same trim and lengths (f at 0.20 / 0.35 / 0.50 V)", flush=True)
         result["today"] = today(print)
-    result["cpu_min"] = round(bands.cpu_min(), 2)
+    result["cpu_min"] = round(ps.cpu_min(), 2)
     result["wall_min"] = round((time.time() - t_wall) / 60, 2)
     (folder / "f_of_c.json").write_text(json.dumps(result, indent=1) + "\n")
     print(f"\nbank_table_cpu_min = {result['cpu_min']:.2f}")

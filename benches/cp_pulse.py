@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """cp_pulse: charge per reference cycle against phase skew, PFD + pump + bias on transistors, over the lock window."""
 import os
-import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -81,11 +80,6 @@ def report(tag, f):
     print(f"{tag}_reruns = {f['reruns']}")
 
 
-def cpu_min():
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (ru.ru_utime + ru.ru_stime) / 60
-
-
 def measure(tag, vctrl, seed, problems):
     """One sweep's figures, or None with the reason in problems when a reading did not settle or a figure could
     not be read."""
@@ -100,7 +94,7 @@ def measure(tag, vctrl, seed, problems):
         print(f"# {tag}: {e}")
         return None
     report(tag, f)
-    print(f"# {tag}: cpu {cpu_min():.2f} min", flush=True)
+    print(f"# {tag}: cpu {ps.cpu_min():.2f} min", flush=True)
     return f
 
 
@@ -133,7 +127,7 @@ def main():
     for name, (value, tag) in worst_rows(swept).items():
         print(f"{name} = {abs(value):.2f}")
         print(f"# {name}: worst {value:+.2f} at {tag}")
-    print(f"cpu_min = {cpu_min():.2f}")
+    print(f"cpu_min = {ps.cpu_min():.2f}")
     return 0
 
 
@@ -142,5 +136,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (ps.SimError, BenchError) as e:
         print(f"FAIL: {e}")
-        print(f"cpu_min = {cpu_min():.2f}")
+        print(f"cpu_min = {ps.cpu_min():.2f}")
         sys.exit(2)

@@ -4,7 +4,6 @@
 usage: CORNER=tt python3 benches/divider.py [N ...]   (with N given, the P/S write run is left out)
 """
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -156,11 +155,6 @@ def supply_power(i_vdd, vdd):
     return -i_vdd * vdd
 
 
-def cpu_min():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (r.ru_utime + r.ru_stime) / 60
-
-
 # ---- DECKS ----
 
 def segments_for(n, fover):
@@ -300,7 +294,7 @@ def main():
         print(f"div_switch_bad = {bad}")
         failures += bad
     print(f"divider_failures = {failures}")
-    print(f"cpu_min = {cpu_min():.2f}")
+    print(f"cpu_min = {ps.cpu_min():.2f}")
     # A wrong count is a figure for the row to judge, so the bench still completes; only a deck that did not run
     # or could not be counted makes it fail.
     return 1 if broken else 0

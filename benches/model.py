@@ -5,7 +5,6 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -62,11 +61,6 @@ STEP_PS = 2
 START_PHASES_PS = (0.0, 1000.0, 2000.0, 3000.0)
 RELOCK_NS = (10, 16)
 F3DB_TOLERANCE_PCT = 10.0
-
-
-def cpu_min():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (r.ru_utime + r.ru_stime) / 60
 
 
 # MEASUREMENTS
@@ -564,7 +558,7 @@ def main():
             c = curves[mode][band]
             print(f"# {'shaped' if mode else 'fallback'} band {band}: "
                   + " ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in zip(c.v, c.f)))
-    print(f"tuning_cpu_min = {cpu_min():.2f}")
+    print(f"tuning_cpu_min = {ps.cpu_min():.2f}")
 
     # LOCK POINTS
     shaped = lock_bands(curves, trim, 1)
@@ -587,7 +581,7 @@ def main():
     print(f"pump_offset_ps = {offset * 1e12:.2f}")
     print(f"pump_gain_at_offset_ua = {gain * 1e6:.1f}")
     print(f"pump_gain_to_slopes = {2 * gain / (pump.slope_up + pump.slope_dn):.3f}")
-    print(f"pump_cpu_min = {cpu_min():.2f}")
+    print(f"pump_cpu_min = {ps.cpu_min():.2f}")
 
     # SEEDS: each seed's slope at its own offset near zero, against nominal's at the same code and voltage
     seed_scale = {}
@@ -605,7 +599,7 @@ def main():
         print(f"seed{seed}_pump_offset_ps = {s_off:.2f}")
         print(f"seed{seed}_pump_gain_at_offset_ua = {s_gain * 1e6:.1f}")
         print(f"seed{seed}_pump_gain_ratio = {seed_scale[seed]:.4f}")
-    print(f"seeds_cpu_min = {cpu_min():.2f}")
+    print(f"seeds_cpu_min = {ps.cpu_min():.2f}")
 
     # VCO PORT AND DIVIDER
     cport = measure_port(d)
@@ -744,7 +738,7 @@ def main():
         print(f"relock_us = {max(relock.values()):.4f}")
     else:
         problems.append("no relock figure at N = " + ", ".join(str(n) for n in RELOCK_NS if n not in relock))
-    print(f"cpu_min = {cpu_min():.2f}")
+    print(f"cpu_min = {ps.cpu_min():.2f}")
     for text in problems:
         print(f"model: {text}", file=sys.stderr)
     if problems:
@@ -756,5 +750,5 @@ if __name__ == "__main__":
         main()
     except (ps.SimError, ValueError, pc.BenchError) as e:
         print(f"model: FAILED: {e}", file=sys.stderr)
-        print(f"cpu_min = {cpu_min():.2f}")
+        print(f"cpu_min = {ps.cpu_min():.2f}")
         sys.exit(1)

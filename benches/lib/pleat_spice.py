@@ -7,6 +7,7 @@ Every run is single-threaded (one ngspice thread a run) and any error, abort or 
 import argparse
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -152,6 +153,12 @@ def netlist_includes():
         out += [f'.include "{p}"' for p in nl]
     out += [f'.include "{p}"' for p in sorted((ROOT / "blocks/levels").glob("*.spice"))]
     return "\n".join(out) + "\n"
+
+
+def cpu_min():
+    """CPU minutes of the ngspice runs (the children) so far."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (r.ru_utime + r.ru_stime) / 60
 
 
 def workdir(name):
