@@ -53,22 +53,7 @@ SLOW, FAST = 0.85, 1.15
 SLOW_UNTRIMMED, FAST_UNTRIMMED = 0.7, 1.35
 
 
-def key(v):
-    return ("%.2f" % v).replace(".", "p")
-
-
 # MEASUREMENTS
-
-def check_wave(t, v):
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 3:
-        raise ValueError("waveform: time and value must be equal one-dimensional arrays of three points or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("waveform: a sample is not a finite number")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("waveform: time does not rise")
-    return t, v
-
 
 def level_frequency(edges, t0, t1, least=LEAST_EDGES):
     """Frequency from the rising edges inside [t0, t1]."""
@@ -86,7 +71,7 @@ def level_frequency(edges, t0, t1, least=LEAST_EDGES):
 def ring_started(t, v, vdd, t0, least=LEAST_EDGES, swing=SWING):
     """Whether the clock oscillates after t0: at least `least` rising crossings of vdd/2 and a swing of swing*vdd.
     Returns (started, rising edges, swing in V)."""
-    t, v = check_wave(t, v)
+    t, v = ps.check_wave(t, v)
     if not vdd > 0:
         raise ValueError("vdd must be positive")
     sel = t >= t0
@@ -233,7 +218,7 @@ class Ring(vco_tune.Tuner):
         (self.d / "ck.dat").unlink(missing_ok=True)
         ps.run(text, self.d, name)
         data = np.loadtxt(self.d / "ck.dat", ndmin=2).T
-        t, v = check_wave(*data[:2])
+        t, v = ps.check_wave(*data[:2])
         self.timepoints += len(t)
         return (t, v) + tuple(data[2:columns])
 
@@ -320,12 +305,12 @@ def report_curves(curves, pre, band_pre, sfx, out, per_band):
     if per_band:
         for b, c in curves.items():
             for v in sorted(c):
-                out(f"{band_pre}band{b}{sfx}_f_{key(v)}_ghz", c[v] / 1e9, 4)
+                out(f"{band_pre}band{b}{sfx}_f_{ps.level_key(v)}_ghz", c[v] / 1e9, 4)
             out(f"{band_pre}band{b}{sfx}_span_mhz", span(c, V_LO, V_HI) / 1e6, 1)
             for v in KVCO_AT:
                 k = gains_at(c, v)
                 if k is not None:
-                    out(f"{band_pre}band{b}{sfx}_kvco_{key(v)}_ghz_per_v", k / 1e9, 4)
+                    out(f"{band_pre}band{b}{sfx}_kvco_{ps.level_key(v)}_ghz_per_v", k / 1e9, 4)
         for b in range(7):
             out(f"{band_pre}overlap{b}{b + 1}{sfx}_pct", ovl[b], 1)
             out(f"{band_pre}step{b}{b + 1}{sfx}_mhz", (curves[b][V_HI] - curves[b + 1][V_HI]) / 1e6, 1)
@@ -345,8 +330,8 @@ def report_curves(curves, pre, band_pre, sfx, out, per_band):
     low_end = [c[V_MIN] for c in curves.values() if V_MIN in c]
     high_end = [c[V_MAX] for c in curves.values() if V_MAX in c]
     if low_end and high_end:
-        out(f"{pre}f_low_{key(V_MIN)}_ghz", min(low_end) / 1e9, 4)
-        out(f"{pre}f_high_{key(V_MAX)}_ghz", max(high_end) / 1e9, 4)
+        out(f"{pre}f_low_{ps.level_key(V_MIN)}_ghz", min(low_end) / 1e9, 4)
+        out(f"{pre}f_high_{ps.level_key(V_MAX)}_ghz", max(high_end) / 1e9, 4)
     return lo, hi, min(ovl), gains
 
 
@@ -379,7 +364,7 @@ def ends_only(out):
         return [f"nominal: {e}"]
     for b, c in curves.items():
         for v in (V_LO, V_HI):
-            out(f"band{b}_f_{key(v)}_ghz", c[v] / 1e9, 4)
+            out(f"band{b}_f_{ps.level_key(v)}_ghz", c[v] / 1e9, 4)
         out(f"band{b}_span_mhz", span(c, V_LO, V_HI) / 1e6, 1)
     out("nominal_f_low_ghz", freq(curves[7], V_LO) / 1e9, 4)
     out("nominal_f_high_ghz", freq(curves[0], V_HI) / 1e9, 4)

@@ -69,27 +69,11 @@ SETTLED = 1e-4
 OPTIONS = ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-18\n"
 
 
-def key(v):
-    return f"{v:.2f}".replace(".", "p")
-
-
 # MEASUREMENTS
-
-def check_wave(t, *xs):
-    t = np.asarray(t, float)
-    xs = [np.asarray(x, float) for x in xs]
-    if t.ndim != 1 or len(t) < 3 or any(x.shape != t.shape for x in xs):
-        raise ValueError("waveform: time and values must be equal one-dimensional arrays of three points or more")
-    if not all(np.all(np.isfinite(a)) for a in [t] + xs):
-        raise ValueError("waveform: a sample is not a finite number")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("waveform: time does not rise")
-    return [t] + xs
-
 
 def window(t, x, f, t0, cycles):
     """The samples of x over whole cycles of f from t0, the window's ends interpolated."""
-    t, x = check_wave(t, x)
+    t, x = ps.check_wave(t, x)
     if not (f > 0 and cycles >= 1 and int(cycles) == cycles):
         raise ValueError("window: f must be positive and the window a whole number of cycles")
     t1 = t0 + cycles / f
@@ -316,16 +300,16 @@ def main():
     slopes = {s: dcdv(LEVELS, caps[s]) for s in caps}
     for s in STATES:
         for v, c in zip(LEVELS, caps[s]):
-            print(f"{s}_c_{key(v)}_af = {c * af:.2f}")
+            print(f"{s}_c_{ps.level_key(v)}_af = {c * af:.2f}")
         for v0, v1, g in zip(LEVELS, LEVELS[1:], slopes[s]):
-            print(f"{s}_dcdv_{key(v0)}_{key(v1)}_af_per_v = {g * af:.1f}")
-        print(f"{s}_gate_mean_{key(VFIX)}_mv = {gate[s][0] * 1e3:.1f}")
-        print(f"{s}_gate_pp_{key(VFIX)}_mv = {gate[s][1] * 1e3:.1f}")
+            print(f"{s}_dcdv_{ps.level_key(v0)}_{ps.level_key(v1)}_af_per_v = {g * af:.1f}")
+        print(f"{s}_gate_mean_{ps.level_key(VFIX)}_mv = {gate[s][0] * 1e3:.1f}")
+        print(f"{s}_gate_pp_{ps.level_key(VFIX)}_mv = {gate[s][1] * 1e3:.1f}")
     for name, values in per_fin.items():
         for v, c in zip(LEVELS, values):
-            print(f"per_fin_{name}_{key(v)}_af = {c * af:.3f}")
+            print(f"per_fin_{name}_{ps.level_key(v)}_af = {c * af:.3f}")
     for v in IN_C_AT:
-        print(f"in_c_{key(v)}_af = {caps[REFERENCE][LEVELS.index(v)] * af:.2f}")
+        print(f"in_c_{ps.level_key(v)}_af = {caps[REFERENCE][LEVELS.index(v)] * af:.2f}")
     print("# required of the bank (architecture): an out cell's |dC/dV| within 10 % of an in cell's, and a switched-in "
           "cell in fallback flat as vctrl moves")
     for name, s in RATIOS.items():

@@ -145,7 +145,7 @@ class BaseRing:
         name = f"c{c * 1e15:06.3f}".replace(".", "p")
         (self.d / "ck.dat").unlink(missing_ok=True)
         ps.run(self.deck(c, pwl, starts[-1], 1 / (fast * bands.STEPS)), self.d, name)
-        t, v = bands.check_wave(*np.loadtxt(self.d / "ck.dat", ndmin=2).T[:2])
+        t, v = ps.check_wave(*np.loadtxt(self.d / "ck.dat", ndmin=2).T[:2])
         edges = ps.crossings(t, v, self.vdd / 2)
         out = {}
         for i, lv in enumerate(LEVELS):

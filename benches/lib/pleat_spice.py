@@ -98,6 +98,24 @@ def crossings(t, v, level, rising=True):
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
+def level_key(v):
+    """A level in a figure's name: 0.35 -> 0p35."""
+    return f"{v:.2f}".replace(".", "p")
+
+
+def check_wave(t, *xs):
+    """Time and the values sampled on it as float arrays, refused unless equal, finite and rising in time."""
+    t = np.asarray(t, float)
+    xs = [np.asarray(x, float) for x in xs]
+    if t.ndim != 1 or len(t) < 3 or any(x.shape != t.shape for x in xs):
+        raise ValueError("waveform: time and values must be equal one-dimensional arrays of three points or more")
+    if not all(np.all(np.isfinite(a)) for a in [t] + xs):
+        raise ValueError("waveform: a sample is not a finite number")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("waveform: time does not rise")
+    return [t] + xs
+
+
 def seed_list(text):
     """Mismatch seeds from a command line: 1-4, 1,3 or 1,3-4."""
     out = []
