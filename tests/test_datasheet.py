@@ -109,24 +109,17 @@ def test_a_missing_input_fails(run, tmp_path, capsys, name):
     assert "FAILED" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("old, new", [("kvco_flatness,ff,17.6", "kvco_flatness,ff,seventeen"),
-                                      ("kvco_flatness,ff,17.6", "kvco_flatness,fff,17.6"),
-                                      ("power,tt,2.554,mW,configured\n", ""),
-                                      ("coverage_high,ss,4.0316", "coverage_high,ss,4.0416")])
-def test_garbled_values_fail(run, tmp_path, old, new):
-    path = run / "spec/values.csv"
-    assert old in path.read_text()
-    path.write_text(path.read_text().replace(old, new))
-    status, out = make(run, tmp_path)
-    assert status == 1 and not out.exists()
-
-
-@pytest.mark.parametrize("old, new", [("| 17.6 | % | ff |", "| 17.6 | % | tt |"),
-                                      ("| ff | 5.4 | 17.6 | missed |", "| ff | 5.4 | 17.6 | met |"),
-                                      ("| Highest frequency reached |", "| Highest frequency |"),
-                                      ("| 2.554 | mW | tt | 2.554 | 2.554 | met |", "| 2.554 | mW | tt | met |")])
-def test_garbled_table_fails(run, tmp_path, old, new):
-    path = run / "spec/table.md"
+@pytest.mark.parametrize("name, old, new", [
+    ("spec/values.csv", "kvco_flatness,ff,17.6", "kvco_flatness,ff,seventeen"),
+    ("spec/values.csv", "kvco_flatness,ff,17.6", "kvco_flatness,fff,17.6"),
+    ("spec/values.csv", "power,tt,2.554,mW,configured\n", ""),
+    ("spec/values.csv", "coverage_high,ss,4.0316", "coverage_high,ss,4.0416"),
+    ("spec/table.md", "| 17.6 | % | ff |", "| 17.6 | % | tt |"),
+    ("spec/table.md", "| ff | 5.4 | 17.6 | missed |", "| ff | 5.4 | 17.6 | met |"),
+    ("spec/table.md", "| Highest frequency reached |", "| Highest frequency |"),
+    ("spec/table.md", "| 2.554 | mW | tt | 2.554 | 2.554 | met |", "| 2.554 | mW | tt | met |")])
+def test_garbled_run_fails(run, tmp_path, name, old, new):
+    path = run / name
     assert old in path.read_text()
     path.write_text(path.read_text().replace(old, new))
     status, out = make(run, tmp_path)
