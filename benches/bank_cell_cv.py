@@ -2,7 +2,6 @@
 import argparse
 import json
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -238,12 +237,6 @@ def deck(corner, sizes, leaf, states=STATES, flavours=FLAVOURS):
 
 # BENCH
 
-def commit():
-    p = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ps.ROOT, capture_output=True,
-                       text=True)
-    return p.stdout.strip() if p.returncode == 0 and p.stdout.strip() else "unknown"
-
-
 def measure(data, columns, sizes, states=STATES, flavours=FLAVOURS):
     """C of every state at every level, and each flavour's C per fin, in F."""
     col = {name: data[:, k + 1] for k, name in enumerate(columns)}
@@ -277,7 +270,7 @@ def main():
     base = ps.ROOT / "build/bank_cell" / ("" if args.branch == BRANCH else f"branch{args.branch}")
     d = base / corner
     d.mkdir(parents=True, exist_ok=True)
-    rev = commit()
+    rev = ps.commit()
     amplitude, common = SWING[corner]
     print(f"# bank_cell_cv (benches/bank_cell_cv.py), corner {corner}, commit {rev}, "
           f"{'base' if args.branch == 0 else f'branch {args.branch}'} cell {sizes}, folder {d.relative_to(ps.ROOT)}")

@@ -2,7 +2,6 @@
 import argparse
 import json
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -66,12 +65,6 @@ def c_for(points, f, level=0.50):
 
 def grid(c_top, points=POINTS):
     return [round(float(c), 18) for c in np.linspace(0, c_top, points)]
-
-
-def commit():
-    p = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ps.ROOT, capture_output=True,
-                       text=True)
-    return p.stdout.strip() if p.returncode == 0 and p.stdout.strip() else "unknown"
 
 
 # RING RUNS
@@ -217,7 +210,7 @@ def main():
     print("\n  C fF    f 0.20 V   f 0.35 V   f 0.50 V  (GHz)")
     for c in table:
         print(f"{c * 1e15:7.3f}  " + "  ".join(f"{points[c][v] / 1e9:9.4f}" for v in LEVELS))
-    result = {"bench": "bank_table", "corner": corner, "commit": commit(), "trim": f"{TRIM:03b}",
+    result = {"bench": "bank_table", "corner": corner, "commit": ps.commit(), "trim": f"{TRIM:03b}",
               "levels_v": list(LEVELS), "c_ff": [c * 1e15 for c in table],
               "f_ghz": {f"{v:.2f}": [points[c][v] / 1e9 for c in table] for v in LEVELS},
               "base_cell": dict(zip(("ns", "nr", "nf"), sizes[0])),

@@ -179,6 +179,13 @@ def cpu_min():
     return (r.ru_utime + r.ru_stime) / 60
 
 
+def commit():
+    """The tree's commit for a design bench's record, with -dirty when it has changes."""
+    p = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT, capture_output=True,
+                       text=True)
+    return p.stdout.strip() if p.returncode == 0 and p.stdout.strip() else "unknown"
+
+
 def workdir(name):
     base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/work" / corner_name())
     d = base / name
