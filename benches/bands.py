@@ -154,6 +154,18 @@ def kvco_spread_pct(gains):
     return 100 * max(abs(k - mean) for k in gains) / mean
 
 
+def half_range_pct(values):
+    """Half the range of the values over their mid-range, in %: the +-figure of Table I of 'A 90nm, Low Power VCO
+    with Reduced KVCO and Sub-band Spacing Variation' (section VI), for KVCO at vmid and for the steps between bands."""
+    values = [float(x) for x in values]
+    if len(values) < 2 or not all(math.isfinite(x) for x in values):
+        raise ValueError("two finite values or more needed")
+    top, bottom = max(values), min(values)
+    if not bottom > 0:
+        raise ValueError("the values must be positive: f must rise with vctrl and fall with the band")
+    return 100 * (top - bottom) / (top + bottom)
+
+
 def residue_pct(count, target=TRIM_TARGET):
     if not target > 0:
         raise ValueError("the trim target must be positive")
@@ -326,6 +338,12 @@ def report_curves(curves, pre, band_pre, sfx, out, per_band):
         gains = None
     else:
         out(f"{pre}kvco_spread_pct", kvco_spread_pct(gains), 1)
+        out(f"{pre}table1_kvco_pm_pct", half_range_pct(gains), 1)
+    steps = [curves[b][V_HI] - curves[b + 1][V_HI] for b in range(7)]
+    if all(s > 0 for s in steps):
+        out(f"{pre}table1_step_pm_pct", half_range_pct(steps), 1)
+    else:
+        print(f"* {pre}table1_step_pm_pct: no figure, a band's top at {V_HI} V is not below the band above's")
     # the reading at 0.15 and 0.55 V, for comparison with the accept points
     low_end = [c[V_MIN] for c in curves.values() if V_MIN in c]
     high_end = [c[V_MAX] for c in curves.values() if V_MAX in c]

@@ -219,6 +219,26 @@ def test_kvco_spread_fails_on_a_wrong_sign_or_garbled_gains():
             bands.kvco_spread_pct(bad)
 
 
+def test_table1_half_range():
+    assert bands.half_range_pct([1.22, 1.48, 1.30]) == pytest.approx(100 * 0.26 / 2.70)
+    assert bands.half_range_pct([196e6, 254e6]) == pytest.approx(100 * 58 / 450)
+    assert bands.half_range_pct([3.0, 3.0, 3.0]) == pytest.approx(0.0, abs=1e-12)
+    for bad in ([1.0], [], [1.0, float("nan")], [1.0, -0.5], [0.0, 1.0]):
+        with pytest.raises(ValueError):
+            bands.half_range_pct(bad)
+
+
+def test_report_curves_prints_the_table1_figures():
+    tops = [4.2e9, 3.95e9, 3.7e9, 3.45e9, 3.2e9, 2.95e9, 2.7e9, 2.4e9]
+    curves = {b: straight(top - 0.33e9 * (1 + 0.02 * b), top) for b, top in enumerate(tops)}
+    printed = {}
+    bands.report_curves(curves, "nominal_", "", "", lambda name, value, digits: printed.update({name: value}),
+                        per_band=False)
+    gains = [0.33e9 * (1 + 0.02 * b) / 0.3 for b in range(8)]
+    assert printed["nominal_table1_kvco_pm_pct"] == pytest.approx(bands.half_range_pct(gains))
+    assert printed["nominal_table1_step_pm_pct"] == pytest.approx(100 * 0.05 / 0.55)
+
+
 # TRIM RESIDUE AND THE WORST OVER RUNS
 
 def test_residue_against_the_target():
