@@ -23,44 +23,14 @@ design on the kit's predictive models; the limits of its specification are the l
 
 ## Results
 
-The loop is judged in two runs, because the whole transistor loop costs over 30 CPU minutes a corner. The settling
-run has the PFD, pump, filter, lock window, reference monitor, bias and preset on transistors, and the VCO and
-divider as XSPICE models (d_osc, d_fdiv) fitted by the bench at the corner: the chosen band's tuning curve at four
-levels around the lock estimate, scaled by one run that carries the deck's own loads on the ring, the VCO port's
-capacitance and the transistor divider's latency. It starts at N = 16 with the reference 300 ps ahead and runs 140
-reference cycles; lock_error_ps is the worst error over the 64 cycles after the lock count (64 consecutive in-window
-cycles) completes. The same start is run on the real-number model with the bench's own fit (pump currents at the
-lock voltage, filter, window), and step_error_pct is the largest difference of the two responses, cycle by cycle
-from loop close, as a share of the start. Once locked (reference cycle 141, after the judged cycles) the reference
-moves 10 ps earlier and the model takes the same step; each answer is taken from its mean over the 8 cycles before
-the step and compared cycle by cycle, as a share of 10 ps, until both stay within 10 % of the step. step_error_pct is
-the worse of the two comparisons. Both runs use the same fitted VCO and divider, so step_error_pct judges the pump,
-detector and filter; the pump of the model is fitted per side from the settled charge sweep of cp_pulse, with its
-slope at the lock's own offset. Then ten reference cycles of the whole transistor deck start from the
-settling run's voltages with the reference 20 ps ahead; they give power, spur, the VCO edge count of every fb period
-(loop_counts) and the sign of the pump's charge in every cycle (loop_sign).
-
-Figures of the clean-clone run of commit 03d40d5 (`.ci/run` with an empty HOME, 8 cores, shared/ beside it, started 25
-Dec 2026 00:22 UTC): it ended SIGNOFF OPEN, exit 0, after 4292 s in `make test` (spec 2888 s, faults 1367 s), its
-benches taking 344.6 CPU minutes and the four planted faults 67.0 more, 411.5 in all. Every figure in the "figure"
-column is from that run, and each is the figure of the clean-clone run of 4ed3ea0 (24 Dec 2026 04:55 UTC, 490.7 CPU
-minutes) to the last digit, as were those of cbb27c0's run (24 Dec 2026 10:47 UTC, 413.7 CPU minutes); the flow rows
-are new in it. doc/datasheet.md is `make datasheet` on the run of 03d40d5, built in that clone with the
-tools/datasheet.py of the commit that adds it (its note that fallback does not tune, hence 'with changes' in its first
-line), and gives the same figures. Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc. The last
-column is the earlier clean-clone run of 914ea14, where the model bench had stopped at ss_fastrc and the loop bench at
-ff, so some of its rows are design runs: (‡) the model rows at the five corners, design runs of d09644e; (§) the loop
-at ff, a design run of ae589df. The "0.30 fF" column is `make wires` on 95ca8cd (the same benches, every local wire
-load doubled, all five corners; doc/wires.md): the worst figure and its corner, "log" where the bench failed at
-another corner so signoff took no figure and the bench's own printed figure is shown, and the corners where it stopped
-before printing one. At 0.30 fF band 0's top falls under 4.0 GHz at ss and ss_fastrc, so the loop bench at ss finds no
-band for N = 16. Three recorded attempts on the bank did not mend it without a worse row at 0.15 fF, so it stays in
-signoff/pending (wires_ rows, design review W1 and W2). Two misses of that run were the benches' own. The model bench
-swept seed 3's pump over ±15 ps, short of its zero at 15.7 ps, and now widens the sweep until the sign changes (tt at
-0.30 fF: 6.885-11.966 MHz and 53.215 deg, design run of 2a450c4). The divider bench took fb's power-up pulse for its
-first edge, while the divider counted every period, and the bench of 949ef89 reads 0 at ss and ss_fastrc at 0.30 fF
-(design runs). doc/failures.md holds the runs. The crossings of supply and temperature are in doc/crossings.md (`make
-crossings` on d6b4e99), where only the pump misses rows, as it does at every corner.
+The figures are those of the clean-clone run of commit 03d40d5, made by `.ci/run` with an empty HOME on 8 cores with
+shared/ beside it (started 25 Dec 2026 00:22 UTC), which ended SIGNOFF OPEN, exit 0, after 4292 s in `make test` and
+411.5 CPU minutes. Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc. The "0.30 fF" column is `make
+wires` on 95ca8cd (the same benches with every local wire load doubled, doc/wires.md): the worst figure and its
+corner, "log" where the bench failed at another corner so signoff took no figure and the bench's own printed figure is
+shown, and the corners where it stopped before printing one. The last column is the earlier clean-clone run of
+914ea14, where the model bench had stopped at ss_fastrc and the loop bench at ff, so (‡) marks the model rows from
+design runs of d09644e and (§) the loop at ff from a design run of ae589df.
 
 | row (limit) | figure | met | 0.30 fF, worst (corner) | 914ea14 |
 |---|---|---|---|---|
@@ -92,68 +62,25 @@ crossings` on d6b4e99), where only the pump misses rows, as it does at every cor
 | model_sims (0 failures) | 0 | yes | no wire load (no corners) | 0 |
 | flow_setup_slack, flow_hold_slack (≥ 0 ns), flow_violations (max 0), logic_power (stretch) | worst of slow and fast: setup 0.395 ns, hold 0.0286 ns, 0 violations, 0.389 mW at typical (the same in the design run of 735893e, flow/README.md) | yes | no wire load (no corners) | not built |
 
-CPU minutes a corner in the run of 03d40d5, with ten benches sharing eight cores (budgets in brackets): bands 15.03 /
-14.54 / 15.04 / 14.81 / 14.70 (14), of which the start run 7.01 / 7.05 / 6.68 / 6.94 / 6.42; model 8.30 / 8.28 / 10.23
-/ 8.48 / 8.93 (10); loop 21.80 / 18.72 / 24.77 / 18.69 / 24.80 (20); cp_pulse 11.05 / 9.67 / 12.40 / 9.57 / 12.25
-(10); bypass 5.83 / 5.81 / 5.79 / 5.94 / 5.78 (8); divider 4.66 / 4.12 / 5.40 / 4.09 / 5.11 (6); logic 0.77, modelsim
-0.48 and flow 8.71 (20 for the three). The faults rerun their rows: lf_c2_decade the model bench at five corners
-(38.17), swallow_load_bit the divider bench at five (20.07), sdc_max_delay_ns the flow (8.20) and lock_count_32 the
-logic bench (0.53). The whole, 411.5, is over the architecture's 360, and on a machine of two cores it would take
-about 206 minutes against CI's 120 (signoff/pending, ci_cpu). The same decks took 490.7 CPU minutes without the faults
-in the run of 4ed3ea0: the machine's CPU time moves with its load by up to a half. In that run, against
-914ea14's run, the benches whose ring decks KLU speeds up fell (bands 153.8 to 107.9, model 89.5 to 63.4 CPU minutes
-over five corners), while those whose decks are bound by device loading, or already ran under KLU, took about a
-fifth more than there: cp_pulse 68.2 to 83.9, with decks unchanged and the same figures to the last digit; bypass
-36.1 to 46.3 and divider 27.6 to 33.1. The machine's CPU time moves with its load.
+What is open: the bank's gain curve is a bell (KVCO at vmid 1.16-1.71 GHz/V against the 0.85-1.20 budget, design
+review R1), so kvco_flatness misses at ff and ff_slowrc, the bandwidth leaves its 5.6-10.4 MHz window, the margin at
+ff_slowrc is under 50° and the logic bench's band-map checks fail, and the fallback bands hardly tune (T2). The pump
+misses its balance, slope ratio, extra-charge and dump rows (S1, S2, F9), also at the crossings of supply and
+temperature, where every other block meets its rows (doc/crossings.md, `make crossings` on d6b4e99). At twice the wire
+load band 0's top falls under 4.0 GHz at ss and ss_fastrc (W1, W2), and the run's 411.5 CPU minutes exceed the
+architecture's 360. Each open item is listed with its reason in `signoff/pending`, which CI prints. The run therefore
+ends SIGNOFF OPEN, and `signoff run --release`, under which an open item fails, ends SIGNOFF FAIL (doc/failures.md
+holds the runs).
 
-What changed since 914ea14's run, and why rows moved (doc/failures.md, doc/design_review.rst):
+## Plots
 
-- Every transient runs under KLU (benches/lib/pleat_spice.py). On the ring decks the default solver spent more time
-  factoring the matrix than evaluating the devices; the bands start deck of band 0 at tt fell from 184.6 to 68.6 CPU
-  s. Noise decks keep the default solver (KLU breaks .noise), and a deck that fails under KLU runs once more under the
-  default solver. The figures move only within the measurement's own scatter: frequencies within 0.07 %, but gains
-  read from 50 mV differences by a few %, which moves kvco_flatness (16.4 to 17.6 % at ff), the bandwidths and the
-  margins (49.74° at ff_slowrc against 48.57° in the design run of d09644e).
-- The model's tuning curve blends the quadratics of neighbouring measured points, so its value and slope are
-  continuous (d09644e); the nearest quadratic alone stepped half-way between points, and the model bench stopped at
-  ss_fastrc on its own -3 dB check.
-- The loop bench's loaded-ring deck loads fb with the PFD's input inverter, as the whole deck does (ae589df); with fb
-  driving nothing the run lost its step at ff.
-- Carried from earlier landings: bank attempt 3 rebuilt on main (R1, R5, S7), whose gain curve is a bell, so KVCO
-  flatness misses at ff and ff_slowrc; the pump's dump buffer (S1), which holds the dump within 7.3-15.9 mV of vcp,
-  while the balance rows hardly moved; the drive chain and bias (R3, R4, S8); the pump's input buffers and the model's
-  pump fitted per side (S2); the 10 ps step after lock; and the logic's S3, S4 and stuck-ack repairs.
+Each plot is generated, with its generator named on it.
 
-`make loop` runs the whole transistor loop with the logic in d_cosim (below). Its last run, at tt on 536dac2 (design
-run, not in CI; 158.8 CPU minutes of simulation, its edge count fixed in that commit and applied to the same run with
-`--analyse`), locked 99.9 reference cycles after the close with lock_error_ps 9.23; every one of its 165 fb periods
-held 16 VCO edges, and lockwin's bits equalled the logic's at every edge. Its start was 761 ps rather than 300 ps:
-the logic now releases the divider on the close edge (S4), so the first fb edge came 0.05 ns after the close and the
-next 4.46 ns later, while the bench places the reference edge one period after the first. The model, started from the
-same 761 ps, differs from it by step_error_pct 77.98 %, which is not traced (signoff/pending, make_loop_cosim).
-
-Plots (each generated, with its generator named on it): `doc/bands_tt.png`, the eight bands' tuning curves at tt
-in both modes over the accept window (tools/plot_bands.py from the bands bench's tt log of the clean-clone run
-of 7e72430, the rebuilt bank); `doc/lock_tt.png`, vctrl and the phase error of the settling run at tt from
-the 300 ps start (tools/plot_lock.py from the lock.csv of a design run of the earlier 200-cycle loop bench on
-c821c71's leaves); `doc/phase_noise_tt.png`, the output phase noise at 4.0 GHz by source as the jitter estimate
-integrates it (tools/plot_noise.py from the lock.json of `make budget` at tt on 9ee4ee2, a design run of the model
-bench, 7.67 CPU minutes; jitter_ps 2.7442, as in the clean-clone run of 4ed3ea0).
-
-Where the design stands against its plan: the bank is rebuilt from its third repair (design review R1), with no
-switch on the ring's nodes, and the bands now cover 2.5-4.0 GHz with 34-41 % overlap at the accept points at every
-corner. Its gain curve is a bell (KVCO at vmid 1.16-1.71 GHz/V against the 0.85-1.20 budget), which puts the
-greatest bandwidth at 11.9-14.1 MHz and the margin at ff_slowrc under 50° (48.57°). The pump misses its balance, slope
-ratio, extra-charge and dump rows.
-
-The release check, `signoff run signoff/pleat.toml --release` on a clean clone of 20403ee (started 25 Dec 2026 01:37
-UTC, 8 cores, with design runs of one ngspice thread each beside it, after `make netlists`), ended SIGNOFF FAIL, exit
-1: spec failed on the nine open rows (23 of 32 items passed, 2873 s), faults passed 4 of 4 (1371 s), and every figure
-equalled that of the run of 03d40d5. Under --release an open item fails, so the verdict stays FAIL until every binding
-row is met or marked out of reach in the locked limits.
-
-Every figure above names the run that made it. What is not met or not built yet is listed, each with its reason, in
-`signoff/pending`, which CI prints.
+| plot | what it shows | made from |
+|---|---|---|
+| `doc/bands_tt.png` | the eight bands' tuning curves at tt in both modes over the accept window | tools/plot_bands.py, from the bands bench's tt log of the clean-clone run of 7e72430 (the rebuilt bank) |
+| `doc/lock_tt.png` | vctrl and the phase error of the settling run at tt from the 300 ps start | tools/plot_lock.py, from the lock.csv of a design run of the earlier 200-cycle loop bench on c821c71's leaves |
+| `doc/phase_noise_tt.png` | the output phase noise at 4.0 GHz by source, as the jitter estimate integrates it | tools/plot_noise.py, from the lock.json of `make budget` at tt on 9ee4ee2 (a design run of the model bench, 7.67 CPU minutes, jitter_ps 2.7442) |
 
 ## Planted faults
 
@@ -187,6 +114,11 @@ PATH), these do all the set-up themselves:
 - `make test` — the tests: the project's own (`pytest`), then `signoff run -j 10 signoff/pleat.toml`, then the
   pending list. `.ci/run` installs what these use (Python packages) and calls `make test`.
 
+`make loop` runs the whole transistor loop with the logic in d_cosim. Its last run, at tt on 536dac2 (design run, not
+in CI, 158.8 CPU minutes of simulation), locked 99.9 reference cycles after the close with lock_error_ps 9.23, and
+every one of its 165 fb periods held 16 VCO edges. The model, started from the same 761 ps, differs from it by
+step_error_pct 77.98 %, which is not traced (signoff/pending, make_loop_cosim).
+
 `signoff` is a tool this project needs: it is the project's sign-off, and it is not part of this repository. Only a
 last line of **SIGNOFF PASS** from `signoff run signoff/pleat.toml` is signed off; SIGNOFF OPEN means that all that
 failed is on the pending list, and is not a sign-off.
@@ -203,7 +135,8 @@ node, f at 0.20, 0.35 and 0.50 V, then today's eight bands; about 2 CPU minutes)
 four-step procedure's target table from that step 0, with fins where the one-cell bench's file is there),
 `make review`, `make blocks`, `make plots`, `make wires` (every bench with transistor corners at a doubled wire
 load beside a sign-off run, BASELINE=build/signoff/pleat by default; over an hour on eight cores; writes
-doc/wires.md), `make crossings` (each block's shortest bench at ss cold, ff hot at 0.665 V and ss hot at 0.735 V, beside ss and ff, three runs at a time, about 65 minutes; writes doc/crossings.md). `make flow` (the logic through the stock OpenROAD-flow-scripts ASAP7 flow at 250 MHz and its bench, about 9 CPU minutes on two threads; flow/README.md), `make layout-plot` (doc/logic_layout.png from the flow's GDS). `make datasheet` writes doc/datasheet.md from the last sign-off run (DATASHEET_RUN=build/signoff/pleat, named in it as RUN_NAME) and the documents of `make wires`, `make crossings` and `make loop`; a missing or garbled input stops it. The sign-off loop bench alone is `python3 benches/loop.py` (27-35 CPU minutes a corner in the clean-clone run
+doc/wires.md), `make crossings` (each block's shortest bench at ss cold, ff hot at 0.665 V and ss hot at 0.735 V, beside ss and ff, three runs at a time, about 65 minutes; writes doc/crossings.md). `make flow` (the logic through the stock OpenROAD-flow-scripts ASAP7 flow at 250 MHz and its bench, about 9 CPU minutes on two threads; flow/README.md), `make layout-plot` (doc/logic_layout.png from the flow's GDS). `make datasheet` writes doc/datasheet.md from the last sign-off run (DATASHEET_RUN=build/signoff/pleat, named in it as RUN_NAME) and the documents of `make wires`, `make crossings` and `make loop`; a missing or garbled input stops it. doc/datasheet.md is its output for the run of 03d40d5, made in that clone with the
+tools/datasheet.py of the commit that added it, hence 'with changes' in its first line. The sign-off loop bench alone is `python3 benches/loop.py` (27-35 CPU minutes a corner in the clean-clone run
 of 4ed3ea0).
 
 ## Layout of the repository
