@@ -2,20 +2,22 @@
 PLEAT design review table
 =========================
 
-PLEAT was reviewed four times. The plan was reviewed before any circuit was drawn (findings F1 to F11), then read
+PLEAT was reviewed five times. The plan was reviewed before any circuit was drawn (findings F1 to F11), then read
 again against the specification with the blocks that existed run where they could be (cases 1 to 3). The first
 loop that locked on transistors was reviewed as a whole (R1 to R16), and so were the leaves, benches, logic and
-model once every corner was in sign-off (S1 to S8). The doubled wire load (W1 to W4) and the crossings (C1 and C2) are
+model once every corner was in sign-off (S1 to S8), and the rebuilt bank, the pump and the loop's gain once the
+bank, bias and pump repairs were on main (T1 to T7). The doubled wire load (W1 to W4) and the crossings (C1 and C2) are
 rows of their runs, not of a review. The findings and their failing cases are set out in *PLEAT
 design review of the plan*: F1 to F11 in its opening part, R1 to R16 in the section *Review of the first loop (R1
-to R16)*, S1 to S8 in the section *Review of the logic, model and corners (S1 to S8)*. The plan itself is *PLEAT architecture*, whose section *Budgets* holds the CPU budget a
+to R16)*, S1 to S8 in the section *Review of the logic, model and corners (S1 to S8)*, T1 to T7 in the section *Review of
+the rebuilt bank, the pump and the loop's gain (T1 to T7)*. The plan itself is *PLEAT architecture*, whose section *Budgets* holds the CPU budget a
 bench and corner.
 
 We keep one row for each finding and case below. Each row gives the failing case in a line, its severity, the fix
 (or why there is none yet) and the test or run that covers it with its status on main. Every figure names its run.
-"Sign-off run of 04b507d" is the CI run on a clean clone of that commit that the README's *Results* section
-reports (exit 0, SIGNOFF OPEN, 11 of 28 rows met). Every bench of the specification ran in it at all five corners,
-the model bench too, so no row waits on a bench in rework any more. "Design run" is a bench run outside sign-off, on
+"Sign-off run of X" is the CI run on a clean clone of commit X. The rows of F, R and S cite the sign-off run of
+04b507d (exit 0, SIGNOFF OPEN, 11 of 28 rows met), the first in which every bench of the specification ran at all
+five corners. README's *Results* section gives the later clean-clone run of 03d40d5. "Design run" is a bench run outside sign-off, on
 the leaves of the commit named. A row is closed only where a run shows it closed in full.
 
 Severity is one of three:
@@ -418,6 +420,75 @@ Review of the logic, model and corners (S1 to S8)
      - ``benches/drive_chain.py`` (DC, five corners, design run on the leaves of 6e134c2): each
        mirror's ratio within 5.44 % of its tt value (header -5.44 %, footer -2.38 %, legs -1.27 %, vtp +0.76 %).
        Closed.
+
+Review of the rebuilt bank, the pump and the loop's gain (T1 to T7)
+===================================================================
+
+This review read main after the bank rebuild, the bias repair and the pump's dump buffer (its own clean-clone run of
+9ee4ee2). Work on a branch that is not kept on main is called so, and none of its figures closes a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - T1
+     - The bank's spans taper from 384 MHz (band 0) to 300 MHz (band 7) by plan, and the pairs are a uniform
+       scaling of a first pass, so band 0's gain over band 7's grows with the square of the tuning ratio: 1.09 /
+       1.21 / 1.39 at ss / tt / ff.
+     - high
+     - Every branch sized by the four-step procedure from its own Cmin and Cmax for equal gain at tt, on the cell
+       of T2 (``make bank-table``, ``make bank-procedure``). Built on a branch not kept on main: at tt every bands
+       row met (kvco_flatness 1.1 %, spans 324.2-325.5 MHz), but its ring's trim ran out of range at ss, ss_fastrc
+       and ff and its overlap at ff was 23.5 %, so it is not merged yet.
+     - Bands bench, kvco_flatness 10.2 / 5.4 / 17.6 / 5.9 / 15.4 % at tt / ss / ff / ss_fastrc / ff_slowrc on main
+       (clean-clone run of 03d40d5). **Open**.
+   * - T2
+     - One plate net carries every cell, the base's too: the gate's swing merges the two flavours' knees into a
+       bell, out cells tune backwards above 0.45 V, and in fallback every band's span is negative.
+     - high
+     - Each branch its own plate (vctrl, vfix or its off level), the base's plate on vctrl in every mode, the gates
+       on replica levels, each flavour behind its own coupling. Built on the same branch: one cell's out state
+       tunes 0.1 % of an in cell, and fallback tunes in every band (320 MHz in band 0 to 135 MHz in band 7 at tt).
+     - ``make bank-cell`` (one cell at five corners, a design bench) and the bands bench's fallback figures. On
+       main the fallback still does not tune (pending row fallback_mode). **Open**.
+   * - T3
+     - The pump's worst seeds differ by about 29 % over the reset overlap, its slope near zero is 1.09-1.32 times
+       its large-skew slope, F9 is still present, and only code 6 is judged.
+     - high
+     - Not started.
+     - cp_pulse rows cp_balance, cp_slope_ratio, cp_extra_charge, cp_dump (clean-clone run of 03d40d5, pending).
+       **Open**.
+   * - T4
+     - The loop is centred 40 % high (nominal at tt 10.80-13.10 MHz) and spreads 2.6:1 over corners and seeds, and
+       the model bench judges every seed at the nominal VCO's lock points.
+     - high
+     - I_u re-set from the gain measured on the landed bank and pump. On branches not kept on main: the model bench
+       draws each seed once for ring and pump, re-trims it and judges it at its own lock points, and prints the I_u
+       that centres nominal at tt on 8 MHz; the pump's reference takes V_ref from two gate flavours, so I_u·R1
+       stays within 3.7 % of tt's in DC at every corner. They wait for the bank, since the re-set follows it.
+     - Model bench rows bandwidth_low, bandwidth_high and phase_margin (clean-clone run of 03d40d5, pending).
+       **Open**.
+   * - T5
+     - A mux switch whose ack never rises leaves the sequencer in PARK with no error, and a clear of the error bit
+       also writes the pump code.
+     - high
+     - Not started.
+     - Logic bench. **Open**.
+   * - T6
+     - ``make loop`` starts from 665-761 ps instead of 300, and its model comparison is off by 78-117 %.
+     - medium
+     - Not started.
+     - ``make loop`` at tt and ss (pending row make_loop_cosim). **Open**.
+   * - T7
+     - CI takes more than the plan's 360 CPU minutes.
+     - medium
+     - Not started.
+     - Clean-clone run of 03d40d5: 411.5 CPU minutes (pending row ci_cpu). **Open**.
 
 Doubled wire load (W1 to W4)
 ============================
