@@ -433,3 +433,28 @@ FAIL until every binding row is met or marked out of reach in the locked limits.
   one-cell bench (vgh drifts 0.5 mV).
 - Fix: not done. Step 0 and the procedure on this cell, with model/bank_procedure.py taught the two gate nets (pairs
   about twice today's), a stiffer vgh, and a gate bias that does not follow the supply.
+
+## model bench: every seed judged at the nominal VCO's lock points (design review T4; a branch not kept on main)
+- Run: the model bench at the five corners on the branch modelseed, made from 13f7fa4 (design runs).
+- What failed: with each seed drawn once for ring and pump (a draw fixed by seed and instance path), re-trimmed and
+  judged at its own lock points, the least bandwidth read 6.768 / 5.973 / 6.986 / 6.914 MHz at tt / ss / ff /
+  ss_fastrc against 7.676 / 8.105 / 6.700 / 8.543 on main, and at ff_slowrc the bench stopped: seed 3's ring trims
+  to code 111 and its band 0 reaches only 3.970 GHz at 0.50 V, so N = 16 has no lock point. Its log there read a
+  least margin of 45.70 deg (seed 1, N = 15).
+- Cause: seed 3's ring runs about 13 % slow, and at ff_slowrc nominal already trims to code 101, so two steps of
+  about 4.9 % are left above it. The earlier bench judged no seed's ring at all.
+- Fix: not landed. It moves the rows with the bank, whose ring and trim are being rebuilt (T1, T2), and the loop is
+  re-set on the landed bank. The bench also prints the I_u that centres nominal at tt on 8 MHz: 38.59 µA on main's
+  bank (tt, 7.19 to 8.76 MHz over N, least margin 58.16 deg), against today's 60 µA.
+
+## bias: the pump's reference followed the supply (design review T4; a branch not kept on main)
+- Run: a DC bench of bias and pump at the five corners (`make pump-ref` on the branch pumpref, made from 13f7fa4).
+- What failed: I_u·R1 read -4.48 / +5.10 / -5.74 / +5.37 % about tt at ss / ff / ss_fastrc / ff_slowrc.
+- Cause: V_ref was vlo, 2/7 of vdd, so I_u·R1 took the whole supply step of the corner; and the pump's reference
+  mirror, at 0.10 V across its devices, gained 5.7 to 7.8 % at ss and ss_fastrc.
+- Fix, on the branch: V_ref from the gate difference of an sram diode and an slvt follower on an amplifier of its
+  own, R_ref re-set for tt's I_u, the ring's amplifier unchanged in level. I_u·R1 then reads -1.99 / +1.92 / -3.63
+  / +2.44 %. The model bench's slope reading still puts ss_fastrc 7.2 % low, since the pump loses current at its
+  headroom during a pulse. Not landed: the leaf's new devices redraw the seeded offsets of every later instance (at
+  tt cp_dump 27.10 mV against 7.39 on the new draws, 25.41 on the old design with the same draws), and the ring ran
+  1.0 % faster at ss_fastrc in the model's ring decks (not traced).
