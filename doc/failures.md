@@ -417,7 +417,7 @@ FAIL until every binding row is met or marked out of reach in the locked limits.
 - Fix: tests/conftest.py makes the default relative (1e-6, no absolute term) for every test, unless a test names its
   own abs. All 771 tests pass under it on 098f5aa, so none of the project's known answers was wrong.
 
-## vco: a bank with branch plates, tried at the cell and in one bands run (design runs of the branch bankplate, not kept on main)
+## vco: a bank with branch plates, sized by its procedure (design runs of the branch bankplate, not kept on main)
 - Design: two gate nets a cell (slvt fins on gh at 0.66 V, sram fins on gl at 0.42 V, from an sram and slvt diode
   replica, each coupled at 4 times its MOS capacitance), the fixed fins' plate on vss when in and on vdd when out,
   the base's plates on vctrl in every mode, and bank_bias with a mode net on vctrl or vfix and a transmission gate a
@@ -431,8 +431,18 @@ FAIL until every binding row is met or marked out of reach in the locked limits.
   start failures 0. Fallback tuned forward in every band (spans 90-185 MHz). The replica's vgh follows the supply at
   0.72-0.75 V/V, because it must sit 40 mV under vdd, and the base cells through the select did not settle in the
   one-cell bench (vgh drifts 0.5 mV).
-- Fix: not done. Step 0 and the procedure on this cell, with model/bank_procedure.py taught the two gate nets (pairs
-  about twice today's), a stiffer vgh, and a gate bias that does not follow the supply.
+- Then, on the same branch: model/bank_procedure.py taught the two gate nets and each branch sized on its own ring
+  reading (the first pass's 1.6 times did not show: ring over model 1.04 to 1.18), the replica stack at five times
+  its fins so vgh settles under the base cell. Equal gain at tt met every bands row at tt (kvco_flatness 1.1 %), but
+  the out cells' fixed C pushed band 0 under 4.0 GHz, and each way of giving the ring its speed back cost a corner:
+  trim legs doubled left the trim no range at ss, ss_fastrc and ff; a stage 1.5 times wider left ss at code 111.
+- Latest state (bands bench, five corners, on the branch with the ring pair and latch on slvt and the bank sized for
+  42 % overlap at tt): kvco_flatness 1.4 / 4.6 / 6.9 / 4.5 / 7.5 % and overlap 37.3 / 43.7 / 30.0 / 43.4 / 30.7 %
+  at tt / ss / ff / ss_fastrc / ff_slowrc, all met, but band 0's top 3.9109 GHz at ss and 3.8923 at ss_fastrc against
+  4.0, and the trim residue 6.57 % at ff against 4. The Table I figures of nominal read +-1.1 / 4.3 / 6.3 / 4.5 /
+  7.3 % in KVCO and +-1.6 / 4.1 / 6.3 / 4.5 / 7.3 % in the steps. The bench took 18.6 to 20.5 CPU minutes a corner.
+- Fix: open. On this cell coverage at ss and overlap at ff pull the band plan against each other: the ss tuning ratio
+  is too short for the range that ff's overlap leaves. The gate bias still follows the supply (0.74 V/V on vgh).
 
 ## model bench: every seed judged at the nominal VCO's lock points (design review T4; a branch not kept on main)
 - Run: the model bench at the five corners on the branch modelseed, made from 13f7fa4 (design runs).
