@@ -441,6 +441,8 @@ FAIL until every binding row is met or marked out of reach in the locked limits.
   at tt / ss / ff / ss_fastrc / ff_slowrc, all met, but band 0's top 3.9109 GHz at ss and 3.8923 at ss_fastrc against
   4.0, and the trim residue 6.57 % at ff against 4. The Table I figures of nominal read +-1.1 / 4.3 / 6.3 / 4.5 /
   7.3 % in KVCO and +-1.6 / 4.1 / 6.3 / 4.5 / 7.3 % in the steps. The bench took 18.6 to 20.5 CPU minutes a corner.
+  Within a band the gain lost its straightness on this resize: at tt each band's KVCO rises from about 0.90 to 1.50
+  GHz/V over 0.20-0.50 V, against 12 to 14 % about its mean on the earlier sizes and the +-15 % asked.
 - Fix: open. On this cell coverage at ss and overlap at ff pull the band plan against each other: the ss tuning ratio
   is too short for the range that ff's overlap leaves. The gate bias still follows the supply (0.74 V/V on vgh).
 
