@@ -9,7 +9,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(LEAVES)))
 
 export CORNER
 
-.PHONY: all loop bands bands-sweep bank-cell bank-table bank-procedure logic model budget flow layout-plot wires crossings datasheet test netlists bypass review blocks plots check-corner
+.PHONY: all loop bands bands-sweep drift bank-cell bank-table bank-procedure logic model budget flow layout-plot wires crossings datasheet test netlists bypass review blocks plots check-corner
 
 all: netlists
 
@@ -135,13 +135,32 @@ CROSSINGS_JOBS ?= 3
 crossings: netlists
 	$(PYTHON) tools/crossings.py -j $(CROSSINGS_JOBS)
 
-# -j 10: the ten bench runs (bands and loop at five corners) start together on 8 cores, so that the loop runs, the
-# longest, do not wait for a core.
+# The drift bench at tt, ss and ff with the supply moves as well: the codes found at each end of the temperature and
+# supply ranges, held while one of them moves to its other end, and each lost lock run again in steps to find how far
+# it holds. The three corners at once, each in a process of its own with DRIFT_JOBS runs at a time; writes
+# doc/drift.md, which the datasheet reads. Not in CI (sign-off runs the temperature moves at ff alone, bench drift).
+DRIFT_JOBS ?= 3
+drift: netlists
+	@echo "make drift: tt, ss and ff at once, $(DRIFT_JOBS) runs at a time in each; about 255 CPU minutes, 45 minutes on eight cores, on 6c74b11"
+	$(PYTHON) benches/drift.py --record doc/drift.md --corners "tt ss ff" --jobs $(DRIFT_JOBS)
+
+# -j 20: sign-off runs each of the four planted faults with a quarter of -j (its fault runs' command lines read -j 2
+# under -j 10), so each reruns its bench at all five corners at once instead of two at a time. Under -j 10
+# lf_c2_decade ran the model bench in three rounds, each about as long as the model bench's 24-26 minutes of wall time
+# in the clean-clone run of 3459a8d, after the benches, and CI went past its 120 minutes in that phase. The benches
+# themselves run 20 at a time on the eight cores, which keeps every core busy until the last of them; their minutes in
+# signoff/pleat.toml allow for the sharing.
+# The project's tests (about 2 CPU minutes) run beside sign-off, and their log is printed after it; the target fails
+# if either fails.
 test: netlists
-	$(PYTHON) -m pytest -q tests
-	signoff run -j 10 signoff/pleat.toml
-	@echo "--- signoff/pending (open items, each with its reason) ---"
-	@cat signoff/pending
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	echo "pytest -q tests (beside sign-off; its log follows sign-off's)"; \
+	signoff run -j 20 signoff/pleat.toml; signoff=$$?; \
+	wait $$tests; passed=$$?; \
+	echo "--- pytest -q tests ---"; cat build/pytest.log; \
+	echo "--- signoff/pending (open items, each with its reason) ---"; cat signoff/pending; \
+	[ $$passed -eq 0 ] && [ $$signoff -eq 0 ]
 
 # The datasheet from a sign-off run's figures (DATASHEET_RUN, named in it as RUN_NAME) and the recorded targets'
 # documents; writes doc/datasheet.md. It fails rather than write a datasheet with a hole.

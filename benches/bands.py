@@ -185,6 +185,8 @@ def worst_abs(values):
 class Ring(vco_tune.Tuner):
     """The VCO with the bias leaf, nominal or under one seed's mismatch, run at fixed codes with vctrl in steps."""
 
+    start_cycles, hold_cycles, settle_cycles, least_edges = START, HOLD, SETTLE, LEAST_EDGES
+
     def __init__(self, tag, seed=0):
         d = ps.workdir(f"bands/{tag}")
         if seed:
@@ -238,9 +240,9 @@ class Ring(vco_tune.Tuner):
         key_ = (band, trim, tuple(levels), shaped)
         if key_ in self.cache:
             return self.cache[key_]
-        holds = [HOLD / self.expected(band, v)[0] for v in levels]
+        holds = [self.hold_cycles / self.expected(band, v)[0] for v in levels]
         fast = self.expected(band, levels[0])[1]
-        starts = [START / self.expected(band, levels[0])[0]]
+        starts = [self.start_cycles / self.expected(band, levels[0])[0]]
         for h in holds:
             starts.append(starts[-1] + h)
         pwl = []
@@ -252,8 +254,8 @@ class Ring(vco_tune.Tuner):
         out = []
         for i, lv in enumerate(levels):
             try:
-                t0 = starts[i + 1] - holds[i] * (HOLD - SETTLE) / HOLD
-                out.append(level_frequency(edges, t0, starts[i + 1] - 5e-12))
+                t0 = starts[i + 1] - holds[i] * (self.hold_cycles - self.settle_cycles) / self.hold_cycles
+                out.append(level_frequency(edges, t0, starts[i + 1] - 5e-12, self.least_edges))
             except ps.SimError as e:
                 raise ps.SimError(f"{self.tag} {name}: the ring stopped or ran below 0.85 of its plan at {lv} V ({e})")
         self.cache[key_] = out

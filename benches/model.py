@@ -6,6 +6,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -570,6 +571,13 @@ def main():
     for c in range(8):
         print(f"# pump {c}: up {up_dc[c](0.35) * 1e6:.1f} uA, down {dn_dc[c](0.35) * 1e6:.1f} uA DC at 0.35 V")
     v_pulse = shaped[16]["vctrl"] if "vctrl" in shaped.get(16, {}) else vco_tune.V_MID
+    # The seeds' sweeps (each in its own folder) run beside the nominal one, one ngspice run a thread: the same decks
+    # and figures as one after another, and where cores are free the five take the time of the longest (sign-off's
+    # planted faults rerun this bench at five corners after the other benches have ended). pump_cpu_min, a running
+    # total, then holds the seeds' runs that ended during the nominal sweep.
+    pool = ThreadPoolExecutor(len(SEEDS))
+    seed_runs = {seed: pool.submit(measure_pump_sweep, d, v_pulse, PULSE_CODE, seed, SEED_SKEWS_PS, to_zero=True)
+                 for seed in SEEDS}
     pump, charges = fit_pump(d, up_dc, dn_dc, v_pulse, PULSE_CODE)
     offset, gain = pump.lock(PULSE_CODE, v_pulse)
     print(f"# pump sweep, code {PULSE_CODE}, vctrl {v_pulse:.4f} V, charge (fC) at skew (ps): "
@@ -587,7 +595,7 @@ def main():
     seed_scale = {}
     for seed in SEEDS:
         try:
-            skews, q = measure_pump_sweep(d, v_pulse, PULSE_CODE, seed, SEED_SKEWS_PS, to_zero=True)
+            skews, q = seed_runs[seed].result()   # raises what the sweep raised
             print(f"# seed {seed} pump sweep, charge (fC) at skew (ps): "
                   + ", ".join(f"{x * 1e12:.0f}: {c * 1e15:.2f}" for x, c in zip(skews, q)))
             s_off = pc.zero_skew([x * 1e12 for x in skews], [x * 1e15 for x in q])
@@ -599,6 +607,7 @@ def main():
         print(f"seed{seed}_pump_offset_ps = {s_off:.2f}")
         print(f"seed{seed}_pump_gain_at_offset_ua = {s_gain * 1e6:.1f}")
         print(f"seed{seed}_pump_gain_ratio = {seed_scale[seed]:.4f}")
+    pool.shutdown()
     print(f"seeds_cpu_min = {ps.cpu_min():.2f}")
 
     # VCO PORT AND DIVIDER

@@ -6,7 +6,7 @@ PLEAT was reviewed five times. The plan was reviewed before any circuit was draw
 again against the specification with the blocks that existed run where they could be (cases 1 to 3). The first
 loop that locked on transistors was reviewed as a whole (R1 to R16), and so were the leaves, benches, logic and
 model once every corner was in sign-off (S1 to S8), and the rebuilt bank, the pump and the loop's gain once the
-bank, bias and pump repairs were on main (T1 to T7). The doubled wire load (W1 to W4) and the crossings (C1 and C2) are
+bank, bias and pump repairs were on main (T1 to T7). The doubled wire load (W1 to W4) and the crossings (C1 to C3) are
 rows of their runs, not of a review. The findings and their failing cases are set out in *PLEAT
 design review of the plan*: F1 to F11 in its opening part, R1 to R16 in the section *Review of the first loop (R1
 to R16)*, S1 to S8 in the section *Review of the logic, model and corners (S1 to S8)*, T1 to T7 in the section *Review of
@@ -540,7 +540,7 @@ net carries, on 95ca8cd at all five corners, beside the clean-clone run of 4ed3e
      - ``tests/test_divider.py``. Divider design runs of 949ef89: 0 at ss and ss_fastrc at 0.30 fF and at all five
        corners at 0.15 fF. Closed.
 
-Crossings (C1 to C2)
+Crossings (C1 to C3)
 ====================
 
 ``make crossings`` ran each block's shortest bench at slow and cold (ss, 0.665 V, -40 C), fast and hot at low
@@ -573,3 +573,8 @@ d6b4e99 (doc/crossings.md). Only the pump missed rows there.
      - Design runs of the ring at d6b4e99 (vco_tune.Tuner, one run a crossing); divider_failures 0 at every
        crossing in ``make crossings``. ``signoff sim`` of the divider at ss with ``--at temp=-40 --at vdd=0.665``
        on e50cc7c gave the same figures as the direct run (0 failures, 13.76 µW). Closed.
+   * - C3
+     - ff, 0.735 V: N = 16 found at -40 C; at 125 C the held codes run 4.32-4.84 GHz.
+     - high
+     - None on main: three attempts each broke another row (doc/failures.md).
+     - temp_drift at ff; ``make drift``. **Open**.

@@ -25,6 +25,7 @@ SOURCES = {
     "cp_pulse": "schematic",
     "bypass": "schematic",
     "divider": "schematic",
+    "drift": "schematic",
     "model": "model",
     "modelsim": "model",
     "loop": "transistor loop",
@@ -174,10 +175,15 @@ def read_report(path):
 
 
 def run_identity(report, report_path, root):
-    """(commit, changed, date): the commit report.json names, else the HEAD of the run's tree and whether it had
-    changes to tracked files; the date report.json names, else the time it was written."""
+    """(commit, changed, date): the commit report.json names, else the HEAD of the run's own tree (the clone that
+    holds report_path, which need not be this one) and whether it had changes to tracked files; the date
+    report.json names, else the time it was written."""
     commit, changed = report.get("commit"), False
     if not commit:
+        p = subprocess.run(["git", "-C", str(Path(report_path).parent), "rev-parse", "--show-toplevel"],
+                           capture_output=True, text=True)
+        if p.returncode == 0 and p.stdout.strip():
+            root = p.stdout.strip()
         p = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
         if p.returncode != 0:
             raise DatasheetError(f"{root}: no git HEAD to name the run by, and report.json names no commit")
@@ -282,6 +288,68 @@ def read_crossings(path):
     raise DatasheetError(f"{path}: no figures table (block, figure, limit, runs)")
 
 
+def read_drift(path):
+    """(commit, date, [{corner, move, misses, search_fails, margin, least_held, held}]) of doc/drift.md (make drift);
+    a record with a failed run, or a lost lock whose limit was not found, is refused."""
+    commit, date, text = generated_by(path, "benches/drift.py")
+    for t in md_tables(text):
+        if t[0][:6] == ["corner", "move", "misses", "searches that end in FAIL", "least margin (mV)",
+                        "least move held"]:
+            rows = []
+            for c in t[1:]:
+                try:
+                    margin = None if c[4] == "none" else float(c[4])
+                    rows.append(dict(corner=c[0], move=c[1], misses=int(c[2]), search_fails=int(c[3]), margin=margin,
+                                     least_held=c[5], held=c[6], failed=int(c[8])))
+                except (IndexError, ValueError):
+                    raise DatasheetError(f"{path}: a row of the drift table is garbled: {c}")
+                if rows[-1]["failed"] or rows[-1]["least_held"] == "not found":
+                    raise DatasheetError(f"{path}: {c[0]}, {c[1]}: failed runs or a limit not found; run make drift "
+                                         "again")
+                held_amount(rows[-1]["least_held"])
+            if not rows or {r["move"] for r in rows} != {"temperature", "supply"}:
+                raise DatasheetError(f"{path}: the drift table needs temperature and supply moves")
+            return commit, date, rows
+    raise DatasheetError(f"{path}: no drift table (corner, move, misses, ...)")
+
+
+def held_amount(text):
+    """('40 C' | 'under 20 C' | 'whole range (165 C)') -> (figure, under, whole)."""
+    m = re.fullmatch(r"(under )?([0-9.]+) (C|mV)|whole range \(([0-9.]+) (C|mV)\)", text)
+    if not m:
+        raise DatasheetError(f"doc/drift.md: a least move held reads '{text}'")
+    if m.group(4):
+        return float(m.group(4)), False, True
+    return float(m.group(2)), bool(m.group(1)), False
+
+
+LOST_LOCK = ("Where the held codes leave the lock point outside 0.15-0.55 V, vctrl runs into the end of its range, the "
+             "lock window drops and lock falls; the output stays on the PLL, off frequency, for the 512 reference "
+             "cycles of CLOSE, and then the logic runs the search again with the output on the reference. ")
+
+
+def held_move(rows, move, span, unit):
+    """The operating-conditions row for a move with the start-up codes held, and a sentence on it."""
+    got = [r for r in rows if r["move"] == move]
+    corners = ", ".join(r["corner"] for r in got)
+    if any(r["search_fails"] for r in got):
+        raise DatasheetError(f"doc/drift.md: a search at the ends of the {move} range ended in FAIL")
+    bad = [r for r in got if r["misses"]]
+    if bad:
+        worst = min(bad, key=lambda r: (held_amount(r["least_held"])[0], not held_amount(r["least_held"])[1]))
+        figure, under, _ = held_amount(worst["least_held"])
+        where = ", ".join(f"{r['corner']} ({r['misses']} held lock points lost, the least move held "
+                          f"{r['least_held']})" for r in bad)
+        return ([f"{move} move after the search, codes held", "", "", f"{'< ' if under else ''}{figure:g}", unit],
+                f"After the search, the {move} may move by {'less than ' if under else 'up to '}{figure:g} {unit} "
+                f"with every N kept in lock ({worst['corner']}; each lost lock run again in steps from the search's "
+                f"end); over its whole range of {span} {unit} lock is lost at {where}.")
+    least = min(got, key=lambda r: r["margin"] if r["margin"] is not None else float("inf"))
+    return ([f"{move} move after the search, codes held", "", "", span, unit],
+            f"The codes found at one end of the {move} range keep every N locked at the other end at {corners}, "
+            f"the held lock point at least {least['margin']:.1f} mV inside 0.15-0.55 V ({least['corner']}).")
+
+
 def read_pending(path):
     path = Path(path)
     if not path.exists():
@@ -360,6 +428,8 @@ def spec_line(r, corners, wires, pending):
         wire = "no wire load"
     elif r["name"] in wires:
         wire = wires[r["name"]]
+    elif re.search(rf"\b{re.escape(r['name'])}\b", pending.get("make_wires", "")):
+        wire = "not run"
     else:
         raise DatasheetError(f"doc/wires.md has no row {r['name']} (run make wires again)")
     status = {"met": "met", "missed": "unmet", "measured": "measured", "not measured": "not measured"}.get(r["status"])
@@ -393,6 +463,9 @@ def write(args):
     pending = read_pending(root / "signoff/pending")
     wire_commit, wire_date, wires = read_wires(root / "doc/wires.md")
     cross_commit, cross_date, cross_head, cross_rows = read_crossings(root / "doc/crossings.md")
+    drift_commit, drift_date, drift_rows = read_drift(root / "doc/drift.md")
+    temp_row, temp_text = held_move(drift_rows, "temperature", "165", "C")
+    supply_row, supply_text = held_move(drift_rows, "supply", "70", "mV")
     readme = (root / "README.md").read_text() if (root / "README.md").exists() else ""
     loop = read_loop_record(readme, pending)
     diagram = block_diagram(readme)
@@ -453,7 +526,13 @@ def write(args):
         ["output frequency, 250 MHz steps", "2.5", "", "4.0", "GHz"],
         ["division ratio N", "10", "", "16", ""],
         ["output load", "", "20", "", "fF"],
+        temp_row,
+        supply_row,
     ]) + [""]
+    lost = LOST_LOCK if any(r["misses"] for r in drift_rows) else ""
+    out += ["The logic finds the trim and band once, at start-up, and holds them while the loop runs. "
+            f"{temp_text} {supply_text} {lost}These are `make drift` on {drift_commit} ({drift_date}, doc/drift.md); "
+            "the temperature moves at ff are also the rows temp_drift and temp_drift_search below.", ""]
     out += ["Every row is judged at the corners below, unless it names its own. Resistors and capacitors of the loop filter and every "
             "other ideal passive scale by rspread and cspread, and cwire is the wire load on every local net.", ""]
     out += table(["corner", "process", "vdd (V)", "temp (C)", "rspread", "cspread", "cwire (fF)"], [

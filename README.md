@@ -23,14 +23,17 @@ design on the kit's predictive models; the limits of its specification are the l
 
 ## Results
 
-The figures are those of the clean-clone run of commit 03d40d5, made by `.ci/run` with an empty HOME on 8 cores with
-shared/ beside it (started 25 Dec 2026 00:22 UTC), which ended SIGNOFF OPEN, exit 0, after 4292 s in `make test` and
-411.5 CPU minutes. Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc. The "0.30 fF" column is `make
-wires` on 95ca8cd (the same benches with every local wire load doubled, doc/wires.md): the worst figure and its
-corner, "log" where the bench failed at another corner so signoff took no figure and the bench's own printed figure is
-shown, and the corners where it stopped before printing one. The last column is the earlier clean-clone run of
-914ea14, where the model bench had stopped at ss_fastrc and the loop bench at ff, so (‡) marks the model rows from
-design runs of d09644e and (§) the loop at ff from a design run of ae589df.
+The figures are those of the clean-clone run of commit 7bb7eac, made by `.ci/run` with an empty HOME on 8 cores with
+shared/ beside it (started 26 Dec 2026 10:14 UTC; SIGNOFF OPEN, exit 0, after 8276 s of `make test`, over CI's 7200 s
+on this machine that day, signoff/pending, ci_cpu). Every figure equals that of the clean-clone run of 3459a8d; the
+bands, loop, pump, bypass and divider figures also equal those of the clean-clone run of 03d40d5, while the model
+bench's moved slightly between 09211e2 and 3459a8d with no file it reads changed (signoff/pending, bandwidth_low) and
+has given the same figures in every run since. Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc.
+The "0.30 fF" column is `make wires` on 95ca8cd (the same benches with every local wire load doubled, doc/wires.md):
+the worst figure and its corner, "log" where the bench failed at another corner so signoff took no figure and the
+bench's own printed figure is shown, and the corners where it stopped before printing one. The last column is the
+earlier clean-clone run of 914ea14, where the model bench had stopped at ss_fastrc and the loop bench at ff, so (‡)
+marks the model rows from design runs of d09644e and (§) the loop at ff from a design run of ae589df.
 
 | row (limit) | figure | met | 0.30 fF, worst (corner) | 914ea14 |
 |---|---|---|---|---|
@@ -41,10 +44,10 @@ design runs of d09644e and (§) the loop at ff from a design run of ae589df.
 | trim_residue (project row, ≤ 4 %) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % | yes | 2.53 (tt) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % |
 | start_failures (project row, max 0), 64 ns start run | 0 / 0 / 0 / 0 / 0 | yes | 0 (tt) | 0 / 0 / 0 / 0 / 0 |
 | fallback (stretch, gates nothing) | f_low 2.4112 / 2.5043 / 2.3550 / 2.4246 / 2.4018, f_high 3.9007 / 3.8160 / 4.0821 / 3.7795 / 4.1079 GHz, overlap -422.2 / -1115.8 / -1672.8 / -1848.3 / -1910.7 %; kvco flatness, bandwidths and margin not measured: the fallback bands hardly tune, so no N has a lock point (signoff/pending, fallback_mode) | — | f_low 2.536 (ss), f_high 4.112 (ff) | f_low 2.4125 / 2.5042 / 2.3545 / 2.4246 / 2.4019, f_high 3.9008 / 3.8160 / 4.0783 / 3.7795 / 4.1071 GHz, overlap -433.7 / -1115.6 / -1393.5 / -1848.8 / -2103.9 % |
-| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | least 7.676 / 8.105 / 6.700 / 8.543 / 5.448, greatest 13.101 / 11.884 / 14.454 / 12.472 / 12.357 MHz | no | least 4.954 (ff_slowrc, log), greatest 12.94 (ff, log); none at tt, ss; tt 6.885-11.966 with the widened sweep of 2a450c4 (design run) | (‡) least 7.683 / 8.133 / 5.966 / 8.512 / 5.528, greatest 12.776 / 11.904 / 14.141 / 12.813 / 12.905 MHz |
-| phase_margin (≥ 50°), same | 51.258 / 50.756 / 51.581 / 54.443 / 49.740° | no (ff_slowrc) | 53.22 (ff_slowrc, log); none at tt, ss; tt 53.215 with 2a450c4 (design run) | (‡) 51.840 / 50.714 / 52.056 / 53.971 / 48.569° |
-| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.8380 / 2.9380 / 2.7820 / 3.0580 / 2.8820 µs; relock 0.5440 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs | yes | cold_start 2.882 (ff_slowrc, log); none at ss; relock 0.564 (tt, log); none at ss | (‡) 2.8340 / 2.9380 / 2.7820 / 3.0580 / 2.8740 µs; relock 0.5360 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs |
-| jitter (≤ 5 ps, 4 ps stretch), an estimate | 2.7442 / 2.3928 / 2.4120 / 2.7218 / 3.2223 ps | yes | 2.88 (ff_slowrc, log); none at ss | (‡) 2.8301 / 2.3903 / 3.2588 / 2.7055 / 3.0748 ps |
+| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | least 7.753 / 8.086 / 6.720 / 8.559 / 5.361, greatest 13.156 / 12.178 / 14.122 / 12.335 / 12.178 MHz | no | least 4.954 (ff_slowrc, log), greatest 12.94 (ff, log); none at tt, ss; tt 6.885-11.966 with the widened sweep of 2a450c4 (design run) | (‡) least 7.683 / 8.133 / 5.966 / 8.512 / 5.528, greatest 12.776 / 11.904 / 14.141 / 12.813 / 12.905 MHz |
+| phase_margin (≥ 50°), same | 51.157 / 50.135 / 52.083 / 54.631 / 50.119° | yes | 53.22 (ff_slowrc, log); none at tt, ss; tt 53.215 with 2a450c4 (design run) | (‡) 51.840 / 50.714 / 52.056 / 53.971 / 48.569° |
+| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.8380 / 2.9380 / 2.7820 / 3.0580 / 2.8820 µs; relock 0.5320 / 0.5240 / 0.4960 / 0.6080 / 0.5600 µs | yes | cold_start 2.882 (ff_slowrc, log); none at ss; relock 0.564 (tt, log); none at ss | (‡) 2.8340 / 2.9380 / 2.7820 / 3.0580 / 2.8740 µs; relock 0.5360 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs |
+| jitter (≤ 5 ps, 4 ps stretch), an estimate | 2.7411 / 2.3756 / 2.4043 / 2.7053 / 3.2212 ps | yes | 2.88 (ff_slowrc, log); none at ss | (‡) 2.8301 / 2.3903 / 3.2588 / 2.7055 / 3.0748 ps |
 | model_checks (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 0 (tt, log) | (‡) 0 / 0 / 0 / 0 / 0 |
 | lock, lock_typical (≤ 80 ps) | 1.97 / 3.84 / 4.16 / 3.23 / 7.55 ps (settling runs) | yes | 6.99 (ff_slowrc, log); none at ss | 1.99 / 3.83 / 4.19 (§) / 3.22 / 7.57 ps (settling runs) |
 | model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | 2.05 / 2.78 / 2.01 / 2.43 / 3.50 % (small step 1.24 / 2.78 / 2.01 / 2.43 / 3.50 %) | yes | 4.12 (ff_slowrc, log); none at ss | 2.14 / 3.99 / 2.17 (§) / 2.76 / 3.49 % (small step 2.10 / 3.99 / 2.17 (§) / 2.76 / 3.49 %) |
@@ -58,19 +61,22 @@ design runs of d09644e and (§) the loop at ff from a design run of ae589df.
 | cp_dump (project row, 5 mV) | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV | no | 16.49 (ss_fastrc) | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV |
 | bypass_pulse (≥ 90 ps), seed 1 | 123.17 / 123.83 / 122.54 / 122.63 / 124.34 ps | yes | 122.7 (ff) | 123.15 / 123.83 / 122.46 / 122.63 / 124.25 ps |
 | divider_counts (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 7 (ss_fastrc, log); the bench's fault: 0 at ss and ss_fastrc with the bench of 949ef89 (design runs) | 0 / 0 / 0 / 0 / 0 |
+| temp_drift, temp_drift_search (project rows, max 0), at ff | 28 of 28 held lock points lost, 0 searches in FAIL (tt 26, ss 7 in `make drift` on 6c74b11, doc/drift.md) | no | not run | not built |
 | logic_bench (0 failures) | 38 of 398 cases, every one a lock point of the VCO | no | no wire load (no corners) | 38 of 398 cases, every one a lock point of the VCO |
 | model_sims (0 failures) | 0 | yes | no wire load (no corners) | 0 |
 | flow_setup_slack, flow_hold_slack (≥ 0 ns), flow_violations (max 0), logic_power (stretch) | worst of slow and fast: setup 0.395 ns, hold 0.0286 ns, 0 violations, 0.389 mW at typical (the same in the design run of 735893e, flow/README.md) | yes | no wire load (no corners) | not built |
 
 What is open: the bank's gain curve is a bell (KVCO at vmid 1.16-1.71 GHz/V against the 0.85-1.20 budget, design
 review R1), so kvco_flatness misses at ff and ff_slowrc, the bandwidth leaves its 5.6-10.4 MHz window, the margin at
-ff_slowrc is under 50° and the logic bench's band-map checks fail, and the fallback bands hardly tune (T2). The pump
-misses its balance, slope ratio, extra-charge and dump rows (S1, S2, F9), also at the crossings of supply and
-temperature, where every other block meets its rows (doc/crossings.md, `make crossings` on d6b4e99). At twice the wire
-load band 0's top falls under 4.0 GHz at ss and ss_fastrc (W1, W2), and the run's 411.5 CPU minutes exceed the
-architecture's 360. Each open item is listed with its reason in `signoff/pending`, which CI prints. The run therefore
-ends SIGNOFF OPEN, and `signoff run --release`, under which an open item fails, ends SIGNOFF FAIL (doc/failures.md
-holds the runs).
+ff_slowrc is only 0.12° over 50°, the logic bench's band-map checks fail, and the fallback bands hardly tune (T2). The
+codes the logic finds at start-up hold every N in lock for a temperature move of 40 C only (temp_drift, design review
+C3; doc/drift.md). The pump misses its balance, slope ratio, extra-charge and dump rows (S1, S2, F9), also at the
+crossings of supply and temperature, where every other block meets its rows (doc/crossings.md, `make crossings` on
+d6b4e99). At twice the wire load band 0's top falls under 4.0 GHz at ss and ss_fastrc (W1, W2), and CI's CPU minutes
+exceed the architecture's 360 (1029.9 in the run of 7bb7eac on a slow day, 411.5 in the run of 03d40d5). Each open
+item is listed with its reason in `signoff/pending`, which CI prints. Every item the run of 7bb7eac failed is on that
+list, and it ended SIGNOFF OPEN; `signoff run --release`, under which an open item fails, ends SIGNOFF FAIL
+(doc/failures.md holds the runs).
 
 ## Plots
 
@@ -111,7 +117,7 @@ PATH), these do all the set-up themselves:
   counting rules, writes them through the register block's overrides, closes the loop with the reference 300 ps
   ahead and runs to the lock flag and 64 cycles more, printing its progress, lock time, lock error and the model's
   response to the same start. It costs about 2.5 CPU hours a corner, so it is not in CI.
-- `make test` — the tests: the project's own (`pytest`), then `signoff run -j 10 signoff/pleat.toml`, then the
+- `make test` — the tests: the project's own (`pytest`) beside `signoff run -j 20 signoff/pleat.toml`, then the
   pending list. `.ci/run` installs what these use (Python packages) and calls `make test`.
 
 `make loop` runs the whole transistor loop with the logic in d_cosim. Its last run, at tt on 536dac2 (design run, not
@@ -124,7 +130,8 @@ last line of **SIGNOFF PASS** from `signoff run signoff/pleat.toml` is signed of
 failed is on the pending list, and is not a sign-off.
 
 Other targets: `make bands` (tuning curves, both modes, seeds 1-4), `make bands-sweep` (seeds 1-8 on every band
-and level, about 47 CPU minutes), `make logic` (lint, synthesis, d_cosim check and the logic's testbench), `make
+and level, about 47 CPU minutes), `make drift` (the drift bench at tt, ss and ff at once with the supply moves as
+well, and how far each lost lock holds; writes doc/drift.md, which the datasheet reads), `make logic` (lint, synthesis, d_cosim check and the logic's testbench), `make
 model` (the loop model fitted at the corner, 12-14 CPU minutes in the clean-clone run of 4ed3ea0, then its benches in Icarus and Verilator), `make
 budget` (the jitter estimate by source), `make bypass` (the full bypass sweep, seeds 1-8, about 60 CPU minutes),
 `make bank-cell` (one bank cell's large-signal C at its node over plate levels 0.15-0.55 V, in, fallback and out,

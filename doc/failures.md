@@ -470,3 +470,40 @@ FAIL until every binding row is met or marked out of reach in the locked limits.
   headroom during a pulse. Not landed: the leaf's new devices redraw the seeded offsets of every later instance (at
   tt cp_dump 27.10 mV against 7.39 on the new draws, 25.41 on the old design with the same draws), and the ring ran
   1.0 % faster at ss_fastrc in the model's ring decks (not traced).
+
+## ring_trim: the start-up codes lost lock when the temperature moved (drift bench; three attempts, none kept)
+- Run: benches/drift.py at tt, ss and ff (design runs, one a corner, on d9c9ce9's bench): the logic's counting rules
+  find the trim and band at -40 and at 125 C, at 0.665 and 0.735 V, and the codes are held at the other temperature.
+- What failed: on 6578f41's leaves 26 / 7 / 28 of the 28 held lock points at tt / ss / ff left 0.15-0.55 V. At ff
+  and 0.735 V, N = 16 found cold locked at 0.261 V on trim 2, band 0, and the same codes ran 4.318-4.838 GHz hot.
+- Cause: the ring's reference is vlo / R_rr, flat with temperature, while the ring on fixed current runs up to 19 %
+  faster at 125 C than at -40 C. Two parts were seen at ff, trim 0, band 0: the trim legs' mirror gains about 8 %
+  hot (the stage's header and footer run in triode against saturated diodes; 14 fF ideal nodes in place of the
+  bank: +7.6 %), and the bank's charge a cycle falls about 7 % more (+14.4 % in all). The rise is largest where the
+  ring is most starved (low codes, the fast corner) and under 3 % at ss on high codes. One band spans about 12 % of
+  its frequency over the control range, and the search may leave the lock point anywhere in 0.20-0.50 V.
+- Attempt 1: a Vgs/R cell in ring_trim sinking beside the bias's current from the legs' diode (Vgs of sixteen slvt
+  fins at 1 uA a fin, 60 % of the reference). The drift fell to -5 to +6 % over codes 0-4 and bands 0, 4 and 7, but
+  the cell's follower sat under the diode with 17-30 mV across it at ss, 0.665 V, -40 C, so the current followed
+  the supply there.
+- Attempt 2: a loop sets the legs' gate so that a reference leg drives Vgs(Ngr) across Rg (eight slvt fins at 4 uA
+  a fin, Rg 2.45 kohm); the bias's current only starts it. The drift bench met temp_drift at tt / ss / ff with the
+  nearest held lock point 63.6 / 31.1 / 69.5 mV inside the range, and the supply moves too. But Ngr's Vgs runs
+  about 16 % less current at ff than at ss at equal R, so with R's spread the crossed corners became the trim's
+  ends: bands at ss_fastrc on code 000 at +4.04 % (trim_residue's limit is 4) and ff_slowrc on 111 at -2.53 %.
+- Attempt 3: a MOS resistor (sram, gate on vdd) in series with Rg, a fifth to a third of the loop's resistance:
+  larger at the slow corner, it brings the corners' codes together, but it adds a temperature share that is the
+  same at every corner (-10.8 to -12.4 % of current over the range), while the ring asks about -13 % at ff and less
+  at ss. Each variant missed a row that holds on main (drift and bands design runs, the bands bench with seeds 1-4
+  at ss_fastrc and ff_slowrc): Rg 2.42 kohm with a 12 uA start, temp_drift 0 / 1 / 0 at tt / ss / ff, but the ring
+  stayed static after a supply ramp in all eight bands at ff_slowrc (start_failures 8), since the loop waited on
+  the bias's own slow rise; with a 50 uA start, 0 / 1 / 2 and trim_residue 4.04 % at ff_slowrc; Rg 2.35 kohm with a
+  50 uA start, 0 / 0 / 1 and trim_residue 4.04 % at ss_fastrc; Ngr at 5.75 uA a fin, 0 / 1 / 0 (its bands run
+  with seeds did not finish).
+- Fix: none on main. In the three attempts, a reference that cancelled the ring's drift at every corner moved the
+  trim's centre across corners by more than the 3-bit trim's spare range; a fix needs the trim's range and the
+  reference's temperature share set together (design review C3). The drift bench stays, as the row temp_drift at ff
+  and `make drift` at tt, ss and ff, which also runs each lost lock again in steps to find how far the temperature may
+  move: every N keeps its lock for a move of 40 / 60 / 40 C from the search at tt / ss / ff, and of 35 / 17.5 / 35 mV
+  of supply (`make drift` on 6c74b11, doc/drift.md). The datasheet gives that limit. Kept from this work: the bench
+  and its record; the circuits are 6578f41's.
