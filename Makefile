@@ -141,13 +141,13 @@ crossings: netlists
 # doc/drift.md, which the datasheet reads. Not in CI (sign-off runs the temperature moves at ff alone, bench drift).
 DRIFT_JOBS ?= 3
 drift: netlists
-	@echo "make drift: tt, ss and ff at once, $(DRIFT_JOBS) runs at a time in each; about 255 CPU minutes, 45 minutes on eight cores, on 6c74b11"
+	@echo "make drift: tt, ss and ff at once, $(DRIFT_JOBS) runs at a time in each; about 255 CPU minutes, 45 minutes on eight cores, on a commit not kept on main"
 	$(PYTHON) benches/drift.py --record doc/drift.md --corners "tt ss ff" --jobs $(DRIFT_JOBS)
 
 # -j 20: sign-off runs each of the four planted faults with a quarter of -j (its fault runs' command lines read -j 2
 # under -j 10), so each reruns its bench at all five corners at once instead of two at a time. Under -j 10
 # lf_c2_decade ran the model bench in three rounds, each about as long as the model bench's 24-26 minutes of wall time
-# in the clean-clone run of 3459a8d, after the benches, and CI went past its 120 minutes in that phase. The benches
+# in a clean-clone run on 26 Dec 2026, after the benches, and CI went past its 120 minutes in that phase. The benches
 # themselves run 20 at a time on the eight cores, which keeps every core busy until the last of them; their minutes in
 # signoff/pleat.toml allow for the sharing.
 # The project's tests (about 2 CPU minutes) run beside sign-off, and their log is printed after it; the target fails

@@ -23,11 +23,11 @@ design on the kit's predictive models; the limits of its specification are the l
 
 ## Results
 
-The figures are those of the clean-clone run of commit 7bb7eac, made by `.ci/run` with an empty HOME on 8 cores with
+The figures are those of a clean-clone run of a commit not kept on main (the same benches and leaves as here), made by `.ci/run` with an empty HOME on 8 cores with
 shared/ beside it (started 26 Dec 2026 10:14 UTC; SIGNOFF OPEN, exit 0, after 8276 s of `make test`, over CI's 7200 s
-on this machine that day, signoff/pending, ci_cpu). Every figure equals that of the clean-clone run of 3459a8d; the
+on this machine that day, signoff/pending, ci_cpu). Every figure equals that of an earlier clean-clone run of such a commit; the
 bands, loop, pump, bypass and divider figures also equal those of the clean-clone run of 03d40d5, while the model
-bench's moved slightly between 09211e2 and 3459a8d with no file it reads changed (signoff/pending, bandwidth_low) and
+bench's moved slightly after 09211e2 with no file it reads changed (signoff/pending, bandwidth_low) and
 has given the same figures in every run since. Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc.
 The "0.30 fF" column is `make wires` on 95ca8cd (the same benches with every local wire load doubled, doc/wires.md):
 the worst figure and its corner, "log" where the bench failed at another corner so signoff took no figure and the
@@ -61,7 +61,7 @@ marks the model rows from design runs of d09644e and (§) the loop at ff from a 
 | cp_dump (project row, 5 mV) | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV | no | 16.49 (ss_fastrc) | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV |
 | bypass_pulse (≥ 90 ps), seed 1 | 123.17 / 123.83 / 122.54 / 122.63 / 124.34 ps | yes | 122.7 (ff) | 123.15 / 123.83 / 122.46 / 122.63 / 124.25 ps |
 | divider_counts (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 7 (ss_fastrc, log); the bench's fault: 0 at ss and ss_fastrc with the bench of 949ef89 (design runs) | 0 / 0 / 0 / 0 / 0 |
-| temp_drift, temp_drift_search (project rows, max 0), at ff | 28 of 28 held lock points lost, 0 searches in FAIL (tt 26, ss 7 in `make drift` on 6c74b11, doc/drift.md) | no | not run | not built |
+| temp_drift, temp_drift_search (project rows, max 0), at ff | 28 of 28 held lock points lost, 0 searches in FAIL (tt 26, ss 7 in `make drift` on a commit not kept on main, doc/drift.md) | no | not run | not built |
 | logic_bench (0 failures) | 38 of 398 cases, every one a lock point of the VCO | no | no wire load (no corners) | 38 of 398 cases, every one a lock point of the VCO |
 | model_sims (0 failures) | 0 | yes | no wire load (no corners) | 0 |
 | flow_setup_slack, flow_hold_slack (≥ 0 ns), flow_violations (max 0), logic_power (stretch) | worst of slow and fast: setup 0.395 ns, hold 0.0286 ns, 0 violations, 0.389 mW at typical (the same in the design run of 735893e, flow/README.md) | yes | no wire load (no corners) | not built |
@@ -73,8 +73,8 @@ codes the logic finds at start-up hold every N in lock for a temperature move of
 C3; doc/drift.md). The pump misses its balance, slope ratio, extra-charge and dump rows (S1, S2, F9), also at the
 crossings of supply and temperature, where every other block meets its rows (doc/crossings.md, `make crossings` on
 d6b4e99). At twice the wire load band 0's top falls under 4.0 GHz at ss and ss_fastrc (W1, W2), and CI's CPU minutes
-exceed the architecture's 360 (1029.9 in the run of 7bb7eac on a slow day, 411.5 in the run of 03d40d5). Each open
-item is listed with its reason in `signoff/pending`, which CI prints. Every item the run of 7bb7eac failed is on that
+exceed the architecture's 360 (1029.9 in that run on a slow day, 411.5 in the run of 03d40d5). Each open
+item is listed with its reason in `signoff/pending`, which CI prints. Every item that run failed is on that
 list, and it ended SIGNOFF OPEN; `signoff run --release`, under which an open item fails, ends SIGNOFF FAIL
 (doc/failures.md holds the runs).
 

@@ -472,7 +472,7 @@ FAIL until every binding row is met or marked out of reach in the locked limits.
   1.0 % faster at ss_fastrc in the model's ring decks (not traced).
 
 ## ring_trim: the start-up codes lost lock when the temperature moved (drift bench; three attempts, none kept)
-- Run: benches/drift.py at tt, ss and ff (design runs, one a corner, on d9c9ce9's bench): the logic's counting rules
+- Run: benches/drift.py at tt, ss and ff (design runs, one a corner, on the bench as first written, on a commit not kept on main): the logic's counting rules
   find the trim and band at -40 and at 125 C, at 0.665 and 0.735 V, and the codes are held at the other temperature.
 - What failed: on 6578f41's leaves 26 / 7 / 28 of the 28 held lock points at tt / ss / ff left 0.15-0.55 V. At ff
   and 0.735 V, N = 16 found cold locked at 0.261 V on trim 2, band 0, and the same codes ran 4.318-4.838 GHz hot.
@@ -505,5 +505,5 @@ FAIL until every binding row is met or marked out of reach in the locked limits.
   reference's temperature share set together (design review C3). The drift bench stays, as the row temp_drift at ff
   and `make drift` at tt, ss and ff, which also runs each lost lock again in steps to find how far the temperature may
   move: every N keeps its lock for a move of 40 / 60 / 40 C from the search at tt / ss / ff, and of 35 / 17.5 / 35 mV
-  of supply (`make drift` on 6c74b11, doc/drift.md). The datasheet gives that limit. Kept from this work: the bench
+  of supply (`make drift` on a commit not kept on main, doc/drift.md). The datasheet gives that limit. Kept from this work: the bench
   and its record; the circuits are 6578f41's.
