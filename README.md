@@ -23,12 +23,15 @@ design on the kit's predictive models; the limits of its specification are the l
 
 ## Results
 
-The figures are those of a clean-clone run of a commit not kept on main (the same benches and leaves as here), made by `.ci/run` with an empty HOME on 8 cores with
-shared/ beside it (started 26 Dec 2026 10:14 UTC; SIGNOFF OPEN, exit 0, after 8276 s of `make test`, over CI's 7200 s
-on this machine that day, signoff/pending, ci_cpu). Every figure equals that of an earlier clean-clone run of such a commit; the
-bands, loop, pump, bypass and divider figures also equal those of the clean-clone run of 03d40d5, while the model
-bench's moved slightly after 09211e2 with no file it reads changed (signoff/pending, bandwidth_low) and
-has given the same figures in every run since. Corners are given in the order tt / ss / ff / ss_fastrc / ff_slowrc.
+The figures are those of the clean-clone run of commit fe3bacc, made by `.ci/run` with an empty HOME on 8 cores with
+shared/ beside it (started 26 Dec 2026 17:21 UTC; SIGNOFF OPEN, exit 0, after 6652 s of `make test`, inside CI's 7200
+s; spec 5416 s, planted faults 1232 s). A `make drift` at the lowest priority shared the cores with it, and for its
+first 16 minutes so did one design run of the model bench; the run of f0a9982, alone on the machine, took 5705 s
+(signoff/pending, ci_cpu). Every figure equals that of the run of f0a9982, and the bands, loop, pump, bypass and
+divider figures also equal those of the clean-clone run of 03d40d5. The model bench gives one of two sets of figures
+from run to run with the same files (signoff/pending, bandwidth_low). This run gave the set of the runs of 4ed3ea0,
+09211e2 and f0a9982, in which the phase margin misses at ff_slowrc. Corners are given in the order tt / ss / ff /
+ss_fastrc / ff_slowrc.
 The "0.30 fF" column is `make wires` on 95ca8cd (the same benches with every local wire load doubled, doc/wires.md):
 the worst figure and its corner, "log" where the bench failed at another corner so signoff took no figure and the
 bench's own printed figure is shown, and the corners where it stopped before printing one. The last column is the
@@ -44,10 +47,10 @@ marks the model rows from design runs of d09644e and (§) the loop at ff from a 
 | trim_residue (project row, ≤ 4 %) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % | yes | 2.53 (tt) | 2.02 / 1.52 / 2.02 / 3.54 / 2.02 % |
 | start_failures (project row, max 0), 64 ns start run | 0 / 0 / 0 / 0 / 0 | yes | 0 (tt) | 0 / 0 / 0 / 0 / 0 |
 | fallback (stretch, gates nothing) | f_low 2.4112 / 2.5043 / 2.3550 / 2.4246 / 2.4018, f_high 3.9007 / 3.8160 / 4.0821 / 3.7795 / 4.1079 GHz, overlap -422.2 / -1115.8 / -1672.8 / -1848.3 / -1910.7 %; kvco flatness, bandwidths and margin not measured: the fallback bands hardly tune, so no N has a lock point (signoff/pending, fallback_mode) | — | f_low 2.536 (ss), f_high 4.112 (ff) | f_low 2.4125 / 2.5042 / 2.3545 / 2.4246 / 2.4019, f_high 3.9008 / 3.8160 / 4.0783 / 3.7795 / 4.1071 GHz, overlap -433.7 / -1115.6 / -1393.5 / -1848.8 / -2103.9 % |
-| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | least 7.753 / 8.086 / 6.720 / 8.559 / 5.361, greatest 13.156 / 12.178 / 14.122 / 12.335 / 12.178 MHz | no | least 4.954 (ff_slowrc, log), greatest 12.94 (ff, log); none at tt, ss; tt 6.885-11.966 with the widened sweep of 2a450c4 (design run) | (‡) least 7.683 / 8.133 / 5.966 / 8.512 / 5.528, greatest 12.776 / 11.904 / 14.141 / 12.813 / 12.905 MHz |
-| phase_margin (≥ 50°), same | 51.157 / 50.135 / 52.083 / 54.631 / 50.119° | yes | 53.22 (ff_slowrc, log); none at tt, ss; tt 53.215 with 2a450c4 (design run) | (‡) 51.840 / 50.714 / 52.056 / 53.971 / 48.569° |
-| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.8380 / 2.9380 / 2.7820 / 3.0580 / 2.8820 µs; relock 0.5320 / 0.5240 / 0.4960 / 0.6080 / 0.5600 µs | yes | cold_start 2.882 (ff_slowrc, log); none at ss; relock 0.564 (tt, log); none at ss | (‡) 2.8340 / 2.9380 / 2.7820 / 3.0580 / 2.8740 µs; relock 0.5360 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs |
-| jitter (≤ 5 ps, 4 ps stretch), an estimate | 2.7411 / 2.3756 / 2.4043 / 2.7053 / 3.2212 ps | yes | 2.88 (ff_slowrc, log); none at ss | (‡) 2.8301 / 2.3903 / 3.2588 / 2.7055 / 3.0748 ps |
+| bandwidth_low / high (5.6-10.4 MHz), nominal and seeds 1-4 at the pump's offset | least 7.676 / 8.105 / 6.700 / 8.543 / 5.448, greatest 13.101 / 11.884 / 14.454 / 12.472 / 12.357 MHz | no | least 4.954 (ff_slowrc, log), greatest 12.94 (ff, log); none at tt, ss; tt 6.885-11.966 with the widened sweep of 2a450c4 (design run) | (‡) least 7.683 / 8.133 / 5.966 / 8.512 / 5.528, greatest 12.776 / 11.904 / 14.141 / 12.813 / 12.905 MHz |
+| phase_margin (≥ 50°), same | 51.258 / 50.756 / 51.581 / 54.443 / 49.740° (50.119 at ff_slowrc in the other set) | no (ff_slowrc) | 53.22 (ff_slowrc, log); none at tt, ss; tt 53.215 with 2a450c4 (design run) | (‡) 51.840 / 50.714 / 52.056 / 53.971 / 48.569° |
+| cold_start (≤ 5 µs), relock (≤ 1.5 µs) | 2.8380 / 2.9380 / 2.7820 / 3.0580 / 2.8820 µs; relock 0.5440 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs | yes | cold_start 2.882 (ff_slowrc, log); none at ss; relock 0.564 (tt, log); none at ss | (‡) 2.8340 / 2.9380 / 2.7820 / 3.0580 / 2.8740 µs; relock 0.5360 / 0.5240 / 0.5000 / 0.6080 / 0.5600 µs |
+| jitter (≤ 5 ps, 4 ps stretch), an estimate | 2.7442 / 2.3928 / 2.4120 / 2.7218 / 3.2223 ps | yes | 2.88 (ff_slowrc, log); none at ss | (‡) 2.8301 / 2.3903 / 3.2588 / 2.7055 / 3.0748 ps |
 | model_checks (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 0 (tt, log) | (‡) 0 / 0 / 0 / 0 / 0 |
 | lock, lock_typical (≤ 80 ps) | 1.97 / 3.84 / 4.16 / 3.23 / 7.55 ps (settling runs) | yes | 6.99 (ff_slowrc, log); none at ss | 1.99 / 3.83 / 4.19 (§) / 3.22 / 7.57 ps (settling runs) |
 | model_agreement (≤ 20 %), worse of the 300 ps start and the 10 ps step | 2.05 / 2.78 / 2.01 / 2.43 / 3.50 % (small step 1.24 / 2.78 / 2.01 / 2.43 / 3.50 %) | yes | 4.12 (ff_slowrc, log); none at ss | 2.14 / 3.99 / 2.17 (§) / 2.76 / 3.49 % (small step 2.10 / 3.99 / 2.17 (§) / 2.76 / 3.49 %) |
@@ -68,15 +71,16 @@ marks the model rows from design runs of d09644e and (§) the loop at ff from a 
 
 What is open: the bank's gain curve is a bell (KVCO at vmid 1.16-1.71 GHz/V against the 0.85-1.20 budget, design
 review R1), so kvco_flatness misses at ff and ff_slowrc, the bandwidth leaves its 5.6-10.4 MHz window, the margin at
-ff_slowrc is only 0.12° over 50°, the logic bench's band-map checks fail, and the fallback bands hardly tune (T2). The
-codes the logic finds at start-up hold every N in lock for a temperature move of 40 C only (temp_drift, design review
-C3; doc/drift.md). The pump misses its balance, slope ratio, extra-charge and dump rows (S1, S2, F9), also at the
-crossings of supply and temperature, where every other block meets its rows (doc/crossings.md, `make crossings` on
-d6b4e99). At twice the wire load band 0's top falls under 4.0 GHz at ss and ss_fastrc (W1, W2), and CI's CPU minutes
-exceed the architecture's 360 (1029.9 in that run on a slow day, 411.5 in the run of 03d40d5). Each open
-item is listed with its reason in `signoff/pending`, which CI prints. Every item that run failed is on that
-list, and it ended SIGNOFF OPEN; `signoff run --release`, under which an open item fails, ends SIGNOFF FAIL
-(doc/failures.md holds the runs).
+ff_slowrc is 49.74° against 50° (50.12° in the model bench's other set of figures), the logic bench's band-map checks
+fail, and the fallback bands hardly tune (T2). The codes the logic finds at start-up hold every N in lock for a
+temperature move of 40 C only (temp_drift, design review C3; doc/drift.md). The pump misses its balance, slope ratio,
+extra-charge and dump rows (S1, S2, F9), also at the crossings of supply and temperature, where every other block
+meets its rows (doc/crossings.md, `make crossings` on d6b4e99). At twice the wire load band 0's top falls under 4.0
+GHz at ss and ss_fastrc (W1, W2), and CI's CPU minutes exceed the architecture's 360 (704.8 in the run of f0a9982,
+411.5 in that of 03d40d5, and on slower days up to 1029.9, which took CI past its 120 minutes). Each open item is
+listed with its reason in `signoff/pending`, which CI prints. Every item the run of fe3bacc failed is on that list,
+and it ended SIGNOFF OPEN; `signoff run --release`, under which an open item fails, ends SIGNOFF FAIL (doc/failures.md
+holds the runs).
 
 ## Plots
 

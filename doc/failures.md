@@ -507,3 +507,16 @@ FAIL until every binding row is met or marked out of reach in the locked limits.
   move: every N keeps its lock for a move of 40 / 60 / 40 C from the search at tt / ss / ff, and of 35 / 17.5 / 35 mV
   of supply (`make drift` on a commit not kept on main, doc/drift.md). The datasheet gives that limit. Kept from this work: the bench
   and its record; the circuits are 6578f41's.
+
+## model bench: phase_margin taken off the list after runs that gave the other set of figures
+- Run: the clean-clone run of f0a9982 ended SIGNOFF FAIL. phase_margin read 49.740 deg at ff_slowrc (seed 2, N = 14,
+  12.357 MHz) and was not on the pending list.
+- Cause: the model bench gives one of two sets of figures from run to run with the same files. Two clean-clone runs
+  on 25 and 26 Dec 2026, of commits not kept on main, gave the set in which the margin is met (50.119 deg), and the
+  row was taken off the list after them. Every other bench gave equal figures in both sets. The runs of 4ed3ea0,
+  09211e2, f0a9982 and fe3bacc gave the set with 49.740 deg. A design run of the model bench at ff_slowrc on this
+  machine, which ran at the lowest priority beside CI and was stopped by its 110 minutes, printed its first 55 lines
+  (trim, tuning curves, pump currents, the pump sweeps of nominal and seeds 1-4, port) as in the run of f0a9982.
+- Fix: the row is back on the list (fe3bacc), and the run of fe3bacc ended SIGNOFF OPEN. The cause of the two sets is
+  not traced. A list that fits one set fails CI on a machine that gives the other, since a pending row under which
+  nothing fails is itself a failure.
