@@ -141,7 +141,7 @@ crossings: netlists
 # doc/drift.md, which the datasheet reads. Not in CI (sign-off runs the temperature moves at ff alone, bench drift).
 DRIFT_JOBS ?= 3
 drift: netlists
-	@echo "make drift: tt, ss and ff at once, $(DRIFT_JOBS) runs at a time in each; about 255 CPU minutes, 45 minutes on eight cores, on a commit not kept on main"
+	@echo "make drift: tt, ss and ff at once, $(DRIFT_JOBS) runs at a time in each; about 232 CPU minutes (f0a9982; 141 minutes of wall time at the lowest priority beside a CI run)"
 	$(PYTHON) benches/drift.py --record doc/drift.md --corners "tt ss ff" --jobs $(DRIFT_JOBS)
 
 # -j 20: sign-off runs each of the four planted faults with a quarter of -j (its fault runs' command lines read -j 2

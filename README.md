@@ -64,7 +64,7 @@ marks the model rows from design runs of d09644e and (§) the loop at ff from a 
 | cp_dump (project row, 5 mV) | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV | no | 16.49 (ss_fastrc) | 7.39 / 9.69 / 7.28 / 15.86 / 9.91 mV |
 | bypass_pulse (≥ 90 ps), seed 1 | 123.17 / 123.83 / 122.54 / 122.63 / 124.34 ps | yes | 122.7 (ff) | 123.15 / 123.83 / 122.46 / 122.63 / 124.25 ps |
 | divider_counts (project row, max 0) | 0 / 0 / 0 / 0 / 0 | yes | 7 (ss_fastrc, log); the bench's fault: 0 at ss and ss_fastrc with the bench of 949ef89 (design runs) | 0 / 0 / 0 / 0 / 0 |
-| temp_drift, temp_drift_search (project rows, max 0), at ff | 28 of 28 held lock points lost, 0 searches in FAIL (tt 26, ss 7 in `make drift` on a commit not kept on main, doc/drift.md) | no | not run | not built |
+| temp_drift, temp_drift_search (project rows, max 0), at ff | 28 of 28 held lock points lost, 0 searches in FAIL (tt 26, ss 7 in `make drift` on f0a9982, doc/drift.md) | no | not run | not built |
 | logic_bench (0 failures) | 38 of 398 cases, every one a lock point of the VCO | no | no wire load (no corners) | 38 of 398 cases, every one a lock point of the VCO |
 | model_sims (0 failures) | 0 | yes | no wire load (no corners) | 0 |
 | flow_setup_slack, flow_hold_slack (≥ 0 ns), flow_violations (max 0), logic_power (stretch) | worst of slow and fast: setup 0.395 ns, hold 0.0286 ns, 0 violations, 0.389 mW at typical (the same in the design run of 735893e, flow/README.md) | yes | no wire load (no corners) | not built |

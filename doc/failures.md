@@ -505,7 +505,7 @@ FAIL until every binding row is met or marked out of reach in the locked limits.
   reference's temperature share set together (design review C3). The drift bench stays, as the row temp_drift at ff
   and `make drift` at tt, ss and ff, which also runs each lost lock again in steps to find how far the temperature may
   move: every N keeps its lock for a move of 40 / 60 / 40 C from the search at tt / ss / ff, and of 35 / 17.5 / 35 mV
-  of supply (`make drift` on a commit not kept on main, doc/drift.md). The datasheet gives that limit. Kept from this work: the bench
+  of supply (`make drift` on f0a9982, doc/drift.md). The datasheet gives that limit. Kept from this work: the bench
   and its record; the circuits are 6578f41's.
 
 ## model bench: phase_margin taken off the list after runs that gave the other set of figures
